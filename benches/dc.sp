@@ -1,0 +1,22 @@
+kanso-rail dc: operating point at vdd and iload
+.include $ROOT/netlist/kanso_rail_core.spice
+.include $ROOT/netlist/kanso_rail.spice
+.include $ROOT/benches/fixture.spice
+.param iload=20u
+
+vsupply SUPPLY 0 {vdd}
+rsupply SUPPLY VIN 0.5
+ven EN_DRIVE 0 {vdd}
+xsources VIN VREF IBIAS EN EN_DRIVE bench_sources
+xdut VIN VOUT 0 EN VREF IBIAS kanso_rail
+xdecap VOUT domain_decap
+iload VOUT 0 {iload}
+
+.control
+op
+let vout = v(vout)
+let gate = v(xdut.xcore.gate)
+echo "vout_v = $&vout"
+echo "gate_v = $&gate"
+.endc
+.end

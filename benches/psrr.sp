@@ -1,0 +1,27 @@
+kanso-rail psrr: DC supply rejection at 1 mA
+.include $ROOT/netlist/kanso_rail_core.spice
+.include $ROOT/netlist/kanso_rail.spice
+.include $ROOT/benches/fixture.spice
+.param iload=1m
+
+vsupply SUPPLY 0 {vdd} ac 1
+rsupply SUPPLY VIN 0.5
+ven EN_DRIVE 0 {vdd}
+xsources VIN VREF IBIAS EN EN_DRIVE bench_sources
+xdut VIN VOUT 0 EN VREF IBIAS kanso_rail
+xdecap VOUT domain_decap
+iload VOUT 0 {iload}
+
+.control
+op
+let vout_op = v(vout)
+echo "vout_v = $&vout_op"
+ac lin 1 1 1
+let psrr = -db(v(vout))
+if op1.vout_op > 1.164
+  if op1.vout_op < 1.236
+    echo "psrr_db = $&psrr"
+  end
+end
+.endc
+.end

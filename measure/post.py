@@ -1,0 +1,122 @@
+"""Figures of the transient and loop benches, printed as `name = value` after each run."""
+
+import os
+import re
+import sys
+
+import numpy as np
+
+from measure.waveforms import (
+    VOUT_NOMINAL, MeasureError, highest, in_window, lowest, mean_level, overshoot, phase_margin,
+    read_table, settle_time, settled_level, tian_loop_gain, undershoot)
+
+US = 1e-6
+
+# edge times of the decks, in seconds
+STEP_RISE, STEP_FALL, STEP_END = 50 * US, 100 * US, 150 * US
+STARTUP_EN, STARTUP_END = 2 * US, 60 * US
+FUNC_EN, FUNC_RISE, FUNC_FALL, FUNC_OFF, FUNC_END = 5 * US, 60 * US, 110 * US, 160 * US, 200 * US
+SETTLED = 5 * US
+
+
+def printed_value(log, name):
+    """The last `name = value` line that ngspice printed in the run log."""
+    try:
+        with open(log) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise MeasureError(f"{log}: {error.strerror}") from None
+    found = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", text, re.MULTILINE)
+    if not found:
+        raise MeasureError(f"{log}: no '{name} = ' line")
+    try:
+        return float(found[-1])
+    except ValueError:
+        raise MeasureError(f"{log}: '{name} = {found[-1]}' is not a number") from None
+
+
+def regulating(vout, where):
+    if not in_window(vout):
+        raise MeasureError(f"output {vout:.4f} V {where} is outside 1.164 to 1.236 V: no figure")
+
+
+def step(folder):
+    table = read_table(os.path.join(folder, "step.txt"), 2)
+    t, v = table[:, 0], table[:, 1]
+    light_before = settled_level(t, v, STEP_RISE - SETTLED, STEP_RISE)
+    heavy = settled_level(t, v, STEP_FALL - SETTLED, STEP_FALL)
+    light_after = settled_level(t, v, STEP_END - SETTLED, STEP_END)
+    for level, where in ((light_before, "before the step"), (heavy, "at 2 mA"),
+                         (light_after, "after the release")):
+        regulating(level, where)
+    low = lowest(t, v, STEP_RISE, STEP_FALL)
+    high = highest(t, v, STEP_FALL, STEP_END)
+    return [("vout_v", light_before),
+            ("undershoot_mv", 1e3 * undershoot(light_before, heavy, low)),
+            ("overshoot_mv", 1e3 * overshoot(heavy, light_after, high))]
+
+
+def startup(folder):
+    table = read_table(os.path.join(folder, "startup.txt"), 2)
+    t, v = table[:, 0], table[:, 1]
+    final = settled_level(t, v, STARTUP_END - SETTLED, STARTUP_END)
+    regulating(final, "at the end of the start-up")
+    return [("vout_v", final),
+            ("settle_us", settle_time(t, v, STARTUP_EN, final) / US),
+            ("vout_peak_v", highest(t, v, STARTUP_EN, STARTUP_END))]
+
+
+def func(folder):
+    table = read_table(os.path.join(folder, "func.txt"), 4)
+    t, v, iref = table[:, 0], table[:, 1], table[:, 3]
+    worst = 0.0
+    for stop in (FUNC_RISE, FUNC_FALL, FUNC_OFF):
+        start = stop - SETTLED
+        settled_level(t, v, start, stop)
+        error = max(abs(highest(t, v, start, stop) - VOUT_NOMINAL),
+                    abs(lowest(t, v, start, stop) - VOUT_NOMINAL))
+        worst = max(worst, error)
+    mask = (t >= FUNC_END - SETTLED) & (t <= FUNC_END)
+    if np.count_nonzero(mask) < 2:
+        raise MeasureError("no points late in power-down")
+    return [("vout_v", mean_level(t, v, FUNC_RISE - SETTLED, FUNC_RISE)),
+            ("vout_err_pct", 100 * worst / VOUT_NOMINAL),
+            ("vout_off_v", float(v[mask].max())),
+            ("i_vref_off_na", 1e9 * float(np.abs(iref[mask]).max()))]
+
+
+def loop(folder):
+    regulating(printed_value(os.path.join(folder, "run.log"), "vout_v"), "at the operating point")
+    runs = []
+    for name in ("loop_voltage.txt", "loop_current.txt"):
+        table = read_table(os.path.join(folder, name), 6)
+        runs.append((table[:, 0], table[:, 1] + 1j * table[:, 2], table[:, 4] + 1j * table[:, 5]))
+    (frequency, vv, iv), (frequency_i, vi, ii) = runs
+    if frequency.shape != frequency_i.shape or not np.allclose(frequency, frequency_i):
+        raise MeasureError("the two probe runs have different frequencies")
+    gain = tian_loop_gain((vv, iv), (vi, ii))
+    margin, crossing = phase_margin(frequency, gain)
+    return [("pm_deg", margin), ("ugf_khz", crossing / 1e3),
+            ("dc_gain_db", 20 * np.log10(abs(gain[0])))]
+
+
+BENCHES = {"step": step, "startup": startup, "func": func, "loop": loop}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: post.py {'|'.join(BENCHES)}", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        figures = BENCHES[argv[1]](folder)
+    except MeasureError as error:
+        print(f"{argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,132 @@
+"""Figures of the regulator's benches, from the tables that the decks write."""
+
+import math
+
+import numpy as np
+
+VOUT_NOMINAL = 1.2
+VOUT_WINDOW = (1.164, 1.236)
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_table(path, columns):
+    """Read an ngspice wrdata file of `columns` numbers a line; fail on anything else."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}") from None
+    if len(lines) < 2:
+        raise MeasureError(f"{path}: fewer than two rows")
+    rows = []
+    for number, fields in enumerate(lines, 1):
+        if len(fields) != columns:
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {columns}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number: {' '.join(fields)}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path}:{number}: not finite")
+        rows.append(values)
+    return np.array(rows)
+
+
+def in_window(vout):
+    return VOUT_WINDOW[0] <= vout <= VOUT_WINDOW[1]
+
+
+def _span(t, start, stop):
+    mask = (t >= start) & (t <= stop)
+    if np.count_nonzero(mask) < 2:
+        raise MeasureError(f"fewer than two points between {start:g} and {stop:g} s")
+    return mask
+
+
+def mean_level(t, v, start, stop):
+    """Time-weighted mean of v over [start, stop]."""
+    mask = _span(t, start, stop)
+    return float(np.trapezoid(v[mask], t[mask]) / (t[mask][-1] - t[mask][0]))
+
+
+def settled_level(t, v, start, stop, ripple=0.01):
+    """Mean of v over [start, stop], which must be flat to within `ripple` peak to peak."""
+    mask = _span(t, start, stop)
+    swing = float(v[mask].max() - v[mask].min())
+    if swing > ripple:
+        raise MeasureError(f"not settled between {start:g} and {stop:g} s: {swing * 1e3:.1f} mV peak to peak")
+    return mean_level(t, v, start, stop)
+
+
+def lowest(t, v, start, stop):
+    return float(v[_span(t, start, stop)].min())
+
+
+def highest(t, v, start, stop):
+    return float(v[_span(t, start, stop)].max())
+
+
+def undershoot(level_before, level_after, low):
+    """Drop below the worse (higher) of the settled levels on either side of the edge."""
+    return max(level_before, level_after) - low
+
+
+def overshoot(level_before, level_after, high):
+    """Rise above the worse (lower) of the settled levels on either side of the edge."""
+    return high - min(level_before, level_after)
+
+
+def settle_time(t, v, t_edge, final, band=0.02):
+    """Time from t_edge until v stays within band * final of final."""
+    outside = np.abs(v - final) > band * abs(final)
+    outside &= t >= t_edge
+    if outside[-1]:
+        raise MeasureError("still outside the band at the end of the run")
+    if not outside.any():
+        return 0.0
+    last = np.nonzero(outside)[0][-1]
+    # interpolate the crossing back into the band
+    t0, t1 = t[last], t[last + 1]
+    e0 = abs(v[last] - final) - band * abs(final)
+    e1 = abs(v[last + 1] - final) - band * abs(final)
+    crossing = t0 + (t1 - t0) * e0 / (e0 - e1) if e0 != e1 else t1
+    return float(crossing - t_edge)
+
+
+def tian_loop_gain(voltage_run, current_run):
+    """Loop gain from the two runs of a Tian probe.
+
+    The probe is `vprobe A B 0` from the driving side A to the driven input B, with `iprobe 0 B`
+    injecting into B. Each run gives (v(B), i(vprobe)) as complex arrays: the voltage run puts 1 V of
+    ac on vprobe, the current run 1 A on iprobe. The result is positive at low frequency for
+    negative feedback.
+    """
+    vv, iv = voltage_run
+    vi, ii = current_run
+    return -1.0 / (1.0 - 1.0 / (2.0 * (iv * vi - vv * ii) - vv - ii))
+
+
+def phase_margin(frequency, gain):
+    """Phase margin in degrees at the first unity crossing of the loop gain.
+
+    gain is the loop gain with positive real part at low frequency (negative feedback).
+    """
+    magnitude = np.abs(gain)
+    if magnitude[0] <= 1.0:
+        raise MeasureError("loop gain below unity at the lowest frequency")
+    below = np.nonzero(magnitude < 1.0)[0]
+    if below.size == 0:
+        raise MeasureError("loop gain never falls below unity")
+    k = below[0]
+    phase = np.unwrap(np.angle(gain))
+    phase -= 2 * np.pi * np.round(phase[0] / (2 * np.pi))
+    # interpolate in log frequency and log magnitude
+    x0, x1 = np.log(frequency[k - 1]), np.log(frequency[k])
+    y0, y1 = np.log(magnitude[k - 1]), np.log(magnitude[k])
+    share = y0 / (y0 - y1)
+    crossing_phase = phase[k - 1] + share * (phase[k] - phase[k - 1])
+    crossing = math.exp(x0 + share * (x1 - x0))
+    return float(180.0 + math.degrees(crossing_phase)), crossing

@@ -1,0 +1,109 @@
+"""Load step and OTA gain at tt for several splits a of the hm_ota, at equal current.
+
+Each split is a copy of the project under build/split/ with hm_ota's split units regated: a unit
+`xmn_splitN NFB NREF ...` is gated from NREF (share a); written `NFB NFB` it becomes a diode (share
+1 - a). The netlists so written are build outputs and are not committed.
+"""
+
+import argparse
+import csv
+import os
+import re
+import shutil
+import subprocess
+import sys
+from datetime import date
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from measure.post import printed_value  # noqa: E402
+from measure.waveforms import MeasureError  # noqa: E402
+
+CONFIG = "signoff/kanso_rail.toml"
+COPIED = ["netlist", "benches", "measure", "signoff"]
+SPLIT_LINE = re.compile(r"^(xmn_split\d+) NFB (NREF|NFB) ")
+
+
+def split_units(text):
+    return [line for line in text.splitlines() if SPLIT_LINE.match(line)]
+
+
+def regate(text, gated):
+    """hm_ota text with the first `gated` split units on NREF and the rest as diodes."""
+    out, seen = [], 0
+    for line in text.splitlines():
+        match = SPLIT_LINE.match(line)
+        if match:
+            gate = "NREF" if seen < gated else "NFB"
+            line = f"{match.group(1)} NFB {gate} " + line[match.end():]
+            seen += 1
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def row_value(folder, row):
+    path = os.path.join(folder, "build/signoff/kanso_rail.sim.step/spec/values.csv")
+    with open(path) as handle:
+        values = [r for r in csv.DictReader(handle) if r["row"] == row]
+    if not values:
+        raise MeasureError(f"{path}: no value of {row}")
+    return max(float(r["value"]) for r in values)
+
+
+def run(folder, bench):
+    result = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", "tt"], cwd=folder,
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise MeasureError(f"signoff sim {bench} in {folder} failed:\n{result.stdout}{result.stderr}")
+    return result.stdout
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", required=True)
+    args = parser.parse_args()
+
+    with open(os.path.join(ROOT, "netlist/hm_ota.spice")) as handle:
+        original = handle.read()
+    units = split_units(original)
+    total = len(units) + sum(1 for line in original.splitlines() if line.startswith("xmn_diode"))
+    chosen = sum(1 for line in units if " NREF " in line)
+    if not units or total < 2:
+        raise SystemExit("hm_ota has no split units to regate")
+
+    rows = []
+    for gated in sorted({0, chosen} | set(range(0, len(units) + 1))):
+        share = gated / total
+        folder = os.path.join(ROOT, "build", "split", f"a_{share:.2f}")
+        shutil.rmtree(folder, ignore_errors=True)
+        os.makedirs(folder)
+        for name in COPIED:
+            shutil.copytree(os.path.join(ROOT, name), os.path.join(folder, name))
+        with open(os.path.join(folder, "netlist/hm_ota.spice"), "w") as handle:
+            handle.write(regate(original, gated))
+        run(folder, "step")
+        run(folder, "ota")
+        log = os.path.join(folder, "build/signoff/kanso_rail.sim.ota/spec/ota/tt/run.log")
+        rows.append((share, gated == chosen, row_value(folder, "undershoot"),
+                     row_value(folder, "overshoot"), printed_value(log, "gain_min_db"),
+                     printed_value(log, "i_pulldown_ua"), printed_value(log, "i_ota_ua")))
+
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                            text=True).stdout.strip() or "uncommitted"
+    with open(os.path.join(ROOT, args.out), "w") as handle:
+        handle.write("# The split a at equal current\n\n")
+        handle.write("Written by `make split-sweep` (scripts/split_sweep.py): the step bench (20 uA to 2 mA "
+                     "and back, 1 us edges, 300 pF) and the ota bench at tt, 1.8 V, 27 C, on the schematic, "
+                     f"for each split of hm_ota's FB-side load. Run on {date.today()}, commit {commit}.\n\n")
+        handle.write("| a | undershoot (mV) | overshoot (mV) | OTA DC gain, lowest over the gate range (dB) "
+                     "| OTA pull-down at 100 mV (uA) | OTA current (uA) |\n|---|---|---|---|---|---|\n")
+        for share, is_chosen, under, over, gain, pulldown, current in rows:
+            mark = " (the design)" if is_chosen else ""
+            handle.write(f"| {share:.2f}{mark} | {under:.1f} | {over:.1f} | {gain:.1f} | {pulldown:.2f} "
+                         f"| {current:.2f} |\n")
+    print(open(os.path.join(ROOT, args.out)).read())
+
+
+if __name__ == "__main__":
+    main()

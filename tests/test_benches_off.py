@@ -1,0 +1,32 @@
+"""A bench whose regulator is switched off gives no figure (design review R4)."""
+
+import os
+import shutil
+import subprocess
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+needs_signoff = pytest.mark.skipif(shutil.which("signoff") is None or shutil.which("ngspice") is None,
+                                   reason="signoff and ngspice are needed; CI checks that they are there")
+
+
+def project_with_enable_low(tmp_path, bench):
+    for name in ("netlist", "benches", "measure", "signoff"):
+        shutil.copytree(os.path.join(ROOT, name), tmp_path / name)
+    deck = tmp_path / "benches" / f"{bench}.sp"
+    text = deck.read_text()
+    assert "ven EN_DRIVE 0 {vdd}\n" in text
+    deck.write_text(text.replace("ven EN_DRIVE 0 {vdd}\n", "ven EN_DRIVE 0 0\n"))
+
+
+@needs_signoff
+@pytest.mark.parametrize("bench, figure", [("psrr", "psrr_db"), ("loop", "pm_deg")])
+def test_enable_low_prints_no_figure(tmp_path, bench, figure):
+    project_with_enable_low(tmp_path, bench)
+    result = subprocess.run(["signoff", "sim", "signoff/kanso_rail.toml", bench, "--corner", "tt",
+                             "--at", "vdd=1.8", "--samples", "0"],
+                            cwd=tmp_path, capture_output=True, text=True, env=dict(os.environ))
+    output = result.stdout + result.stderr
+    assert "outside 1.164 to 1.236 V" in output or "no line 'psrr_db = number'" in output
+    assert f"{figure}=" not in output

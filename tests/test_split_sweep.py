@@ -1,0 +1,37 @@
+import importlib.util
+import os
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+spec = importlib.util.spec_from_file_location("split_sweep", os.path.join(ROOT, "scripts/split_sweep.py"))
+split_sweep = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(split_sweep)
+
+OTA = """* load
+xmn_diode1 NFB NFB GND GND sg13_hv_nmos w=4u l=2u ng=1
+xmn_split1 NFB NREF GND GND sg13_hv_nmos w=4u l=2u ng=1
+xmn_split2 NFB NREF GND GND sg13_hv_nmos w=4u l=2u ng=1
+xmn_split3 NFB NREF GND GND sg13_hv_nmos w=4u l=2u ng=1
+xmn_down1 OUT NFB GND GND sg13_hv_nmos w=4u l=2u ng=1
+"""
+
+
+def gates(text):
+    return [line.split()[2] for line in text.splitlines() if line.startswith("xmn_split")]
+
+
+def test_regate_to_the_plain_mirror():
+    assert gates(split_sweep.regate(OTA, 0)) == ["NFB", "NFB", "NFB"]
+
+
+def test_regate_keeps_the_first_units_on_nref():
+    assert gates(split_sweep.regate(OTA, 2)) == ["NREF", "NREF", "NFB"]
+
+
+def test_regate_touches_nothing_else():
+    other = [line for line in split_sweep.regate(OTA, 0).splitlines() if not line.startswith("xmn_split")]
+    assert other == [line for line in OTA.splitlines() if not line.startswith("xmn_split")]
+
+
+def test_the_design_has_split_units():
+    with open(os.path.join(ROOT, "netlist/hm_ota.spice")) as handle:
+        assert len(split_sweep.split_units(handle.read())) == 3
