@@ -94,10 +94,11 @@ def main():
     with open(os.path.join(ROOT, args.out), "w") as handle:
         handle.write("# The split a at equal current\n\n")
         handle.write("Written by `make split-sweep` (scripts/split_sweep.py): the step bench (20 uA to 2 mA "
-                     "and back, 1 us edges, 300 pF) and the ota bench at tt, 1.8 V, 27 C, on the schematic, "
-                     f"for each split of hm_ota's FB-side load. Run on {date.today()}, commit {commit}.\n\n")
-        handle.write("| a | undershoot (mV) | overshoot (mV) | OTA DC gain, lowest over the gate range (dB) "
-                     "| OTA pull-down at 100 mV (uA) | OTA current (uA) |\n|---|---|---|---|---|---|\n")
+                     "and back, 1 us edges, 300 pF; the worse of 1.5 V and 1.8 V) and the ota bench (1.8 V) at tt, "
+                     "27 C, on the schematic, for each split of hm_ota's FB-side load at equal current. "
+                     f"Run on {date.today()}, commit {commit}.\n\n")
+        handle.write("| a | undershoot (mV) | overshoot (mV) | OTA gain, lowest for OUT 0.15 V to VIN - 0.45 V (dB) "
+                     "| OTA pull-down, FB 100 mV low (uA) | OTA current (uA) |\n|---|---|---|---|---|---|\n")
         for share, is_chosen, under, over, gain, pulldown, current in rows:
             mark = " (the design)" if is_chosen else ""
             handle.write(f"| {share:.2f}{mark} | {under:.1f} | {over:.1f} | {gain:.1f} | {pulldown:.2f} "

@@ -1,0 +1,72 @@
+# kanso-rail
+
+kanso-rail is a capless low-dropout regulator on IHP SG13G2 for an always-on 1.2 V domain. It takes
+1.5 to 1.8 V, supplies 20 uA to 2 mA into the domain's 300 pF of cap_cmim, and holds from -20 to
+100 C with no external capacitor. Its error amplifier is a hybrid-mode OTA: the FB-side NMOS load
+of a current-mirror OTA is split, and a share a = 0.75 of it is gated from the REF-side load node.
+At equal current that raises the DC gain and the pass-gate pull-down by about 1/(1 - a), which is
+what holds the undershoot down when the domain wakes (docs/split-sweep.md).
+
+Every block is transistors on the kit (sg13_hv devices on the input supply, rhigh divider, rppd
+and cap_cmim in the compensation and soft-start). The bench supplies the 0.6 V reference and the
+1 uA bias through real source impedances.
+
+```
+                 +------------------------- kanso_rail_core ---------------------------+
+ VIN ------------+--+------------+-----------------+--------------------+               |
+                 |  |            |                 |                    | source        |
+ IBIAS ----------+->bias_mirror  |                 |               pass_device          |
+                 |  | EN_I  PB   |                 |               W = 1000 um          |
+ EN -------------+->enable_ss ---+-> hm_ota OUT ---+--- GATE --------> gate    drain --+-+-- VOUT
+ VREF -----------+->  | REFF ------> REF   FB <--+   (pull-up when off)   |             |  |
+                 |    +-- GATE pull-up         |              Cc 18 pF --+-- Rz 20k ---+  |
+                 |                             |                                       |  |
+                 |                   FB_AMP <--+-- (joined in kanso_rail) -- FB_DIV <--+  |
+                 |                                                   fb_divider        |  |
+ GND ------------+-----------------------------------------------------------------------+
+ On the bench only: 300 pF of cap_cmim and the load on VOUT.
+```
+
+| cell | ports | what it does |
+|---|---|---|
+| bias_mirror | VIN GND IBIAS EN_I PB | NMOS diode on the 1 uA bench current; a 0.5 uA leg makes PB for the OTA tail; off with EN_I low |
+| hm_ota | VIN GND REF FB OUT PB | PMOS pair, 1 uA tail, split FB-side load (a = 0.75); OUT rises when FB rises above REF; about 3.2 uA |
+| pass_device | VIN GATE VOUT | sg13_hv PMOS, 1000 um by 0.4 um in 100 fingers |
+| fb_divider | VOUT FB GND | rhigh, 2 x 8 units of 75 kOhm with dummies; FB = VOUT / 2, 1 uA |
+| enable_ss | VIN GND EN VREF REFF GATE EN_I | EN buffer, GATE pull-up when off, rppd and cap_cmim soft-start (tau 2.2 us) with a bottom-plate switch |
+| kanso_rail_core | VIN VOUT GND EN VREF IBIAS FB_DIV FB_AMP | the cells above with Cc and its zero resistor, feedback broken out for the loop bench |
+| kanso_rail | VIN VOUT GND EN VREF IBIAS | the core with FB_DIV and FB_AMP joined: the cell to place |
+
+## Results
+
+RESULTS_TABLE
+
+## Running it
+
+The whole regulator at typical, every regulator bench once, printing its figures:
+
+    make typical
+
+The tests of the measurement code and benches:
+
+    make test
+
+Sign-off needs `signoff`, the project's sign-off tool, on PATH. `make signoff` runs
+`signoff run` on every configuration in signoff/; only `SIGNOFF PASS` on its last line is signed
+off, and `SIGNOFF OPEN` means that all that failed is listed in signoff/pending. `.ci/run` does all
+of this from a fresh clone.
+
+Needed on the machine: ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT`, `signoff`, GNU
+make and Python 3. The Makefile puts numpy, scipy, pytest and matplotlib in `.venv`.
+
+## Layout of the repository
+
+| folder | holds |
+|---|---|
+| netlist/ | one hand-written SPICE subcircuit a cell |
+| benches/ | the ngspice decks, one a bench, and the shared bench sources |
+| measure/ | the Python that turns bench tables into figures (post-processing of loop, step, startup, func) |
+| scripts/ | `split_sweep.py`, the recorded run of the split a |
+| signoff/ | the configuration, the locked limits copy and the pending list |
+| tests/ | pytest cases, known-answer inputs in tests/cases/, planted faults in tests/faults/ |
+| docs/ | design notes, the design review's table, the split sweep |
