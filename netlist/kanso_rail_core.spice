@@ -15,7 +15,7 @@ xdivider VOUT FB_DIV GND fb_divider
 * ~300 kHz); 14 pF left 43 deg at ff_cold, 200 uA. Top plate on GATE
 xcc1 GATE CC_ZERO cap_cmim w=77.5u l=77.5u
 xcc2 GATE CC_ZERO cap_cmim w=77.5u l=77.5u
-* 20 kOhm of rppd puts the zero near 430 kHz, under the 20 uA crossover; 25 kOhm lifts the
+* 20 kOhm of rppd puts the zero near 430 kHz, by the 20 uA crossover; 25 kOhm lifts the
 * crossover at 200 uA cold until the gate pole takes the margin
 xrz CC_ZERO VOUT GND rppd w=1u l=80u b=0
 

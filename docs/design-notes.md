@@ -33,7 +33,7 @@ capped near e^(V_DS/U_T) / (n (1 - a)). We kept the design because the gate neve
 in regulation. It is 0.58 V at ss_cold, 1.5 V, 2 mA (dc bench), and the two figures that the
 budget protects have wide margins: psrr_dc is 90 dB or more and the systematic DC error is under 1 mV
 at every corner. Meeting the budget as written would need a larger split (a near 0.9) or another
-gain stage.
+gain stage. The budget stands as the project row ota_gain and is listed in signoff/pending.
 
 ## Ideal element between the bias mirror's pins
 

@@ -7,14 +7,14 @@ signoff/kanso_rail.toml at the five locked corners, 2026-12-25, unless the row s
 
 | id | failing case | severity | fix | test or run | status |
 |---|---|---|---|---|---|
-| R1 | tt, 1.8 V: with the reference on the + input the loop is positive and the output never regulates | serious | hm_ota's ports are REF and FB, and OUT rises when FB rises above REF | ota bench prints `sign = 1` at all five corners; row function_tt | closed |
+| R1 | tt, 1.8 V: with the reference on the + input the loop is positive and the output never regulates | serious | hm_ota's ports are REF and FB, and OUT rises when FB rises above REF | project row ota_sign (ota bench, `sign = 1` at all five corners); row function_tt | closed |
 | R2 | the stability needs a Miller capacitor that the undershoot budget left out; undershoot near 0.33 V at ff_hot with a minimum pass device | serious | Cc of 18 pF with a 20 kOhm rppd zero resistor in kanso_rail_core; pass device six times its dropout minimum (gate swing 0.27 to 0.36 V) | row undershoot at five corners (worst 150 mV, ss_hot); `make split-sweep` at tt, written to docs/split-sweep.md | closed on the schematic; the extracted layout is not drawn yet |
 | R3 | tt, 1.8 V, release: overshoot 0.34 to 0.41 V with the plain 2 uA pull-up | serious | wider pass device, no boost needed | row overshoot at five corners (worst 228 mV, ss_hot) | closed on the schematic; extracted layout pending |
 | R4 | psrr with EN pulsed is 0 at the operating point and reports a false pass above 100 dB | serious | EN held at {vdd} as DC in op and AC benches; no figure outside 1.164 to 1.236 V; resistive light loads with the step on top in startup and func | every bench prints vout_v; tests/test_benches_off.py runs psrr and loop with EN low and sees no figure | closed |
 | R5 | FB inside the six-port top cell, so a loop bench would rebuild the top by hand | serious | kanso_rail_core brings out FB_DIV and FB_AMP, kanso_rail joins them | loop bench probes kanso_rail_core with a Tian probe; tests/test_waveforms.py checks the probe's arithmetic on an ideal two-pole loop | closed |
 | R6 | ss, 100 C, 1.5 V, 2 mA: a pass device sized cold gives about 1 V out | serious | ss_hot corner in the lock; pass device sized there (2 mA at 1.5 V with the gate at 0.68 V) | rows dropout and psrr_dc at ss_hot (1.2 V and 90 dB) | closed on the schematic; dropout on the extracted layout pending |
 | R7 | passives always moved with the transistors, so the worst undershoot and start-up peaks were never run | serious | five corners with crossed passives (ss_hot, ff_cold) | every row at five corners | closed for the locked corners; the one-off crossings (sf, fs, ff hot at 1.5 V) are not run yet |
-| R8 | ss_cold, 2 mA: soft-start with rhigh takes 19 to 23 us against 20 | serious | rppd series resistor, tau 2.19 us nominal | softstart bench: tau 1.82 to 2.61 us; row startup_settle, worst 10.7 us (ss_cold) | closed on the schematic |
+| R8 | ss_cold, 2 mA: soft-start with rhigh takes 19 to 23 us against 20 | serious | rppd series resistor, tau 2.19 us nominal | project row softstart_tau (1.82 to 2.61 us, at most 3.5); row startup_settle, worst 10.7 us (ss_cold) | closed on the schematic |
 | R9 | EN high with IBIAS 10 us late: the OTA wakes with FB at 0 and the output may pass 1.32 V | serious | not built: neither the bias-present hold nor the sequencing note is done | start-up with IBIAS 1 us and 10 us late, and with VIN ramped, not run | open, in signoff/pending (late_bias_startup) |
-| R10 | a 40 dB OTA with the divider halving the loop gives 35 to 38 dB of PSRR | serious | split a = 0.75, long output devices, pass device near saturation at 1.5 V, 1 mA | row psrr_dc, 90 dB or more at five corners; ota bench gain_min_db 45 to 52 dB at OUT = 0.15 V | the rejection is closed; the 60 dB budget at OUT = 0.15 V is missed (docs/design-notes.md) while the gate stays above 0.58 V in regulation |
-| R11 | power-down bridges a shared reference to ground through the soft-start resistor | lesser | bottom-plate switch on the soft-start capacitor, no switch in the VREF path | func bench prints i_vref_off_na, 0.34 to 0.51 nA 35 to 40 us into power-down; softstart bench 0.035 nA at most later on | closed |
+| R10 | a 40 dB OTA with the divider halving the loop gives 35 to 38 dB of PSRR | serious | split a = 0.75, long output devices, pass device near saturation at 1.5 V, 1 mA | row psrr_dc, 90 dB or more at five corners; project row ota_gain, 45 to 52 dB at OUT = 0.15 V | the rejection is closed; the 60 dB budget at OUT = 0.15 V is missed and pending (docs/design-notes.md), while the gate stays above 0.58 V in regulation |
+| R11 | power-down bridges a shared reference to ground through the soft-start resistor | lesser | bottom-plate switch on the soft-start capacitor, no switch in the VREF path | project row vref_off_current (func bench, 0.34 to 0.51 nA 35 to 40 us into power-down, at most 1); softstart bench 0.035 nA at most later on | closed |
