@@ -39,7 +39,39 @@ and cap_cmim in the compensation and soft-start). The bench supplies the 0.6 V r
 
 ## Results
 
-RESULTS_TABLE
+All figures are from `.ci/run` (which calls `signoff run signoff/kanso_rail.toml`) on a fresh clone
+at commit c05e9eb, 2026-12-25, on the schematic: every block as transistors with estimated wire
+loads, no layout extracted yet. Each figure is the worst over the five locked corners (tt; ss_cold,
+ff_hot with passives moving with the transistors; ss_hot, ff_cold with them crossed) and over the
+supply and load points of its row. The verdict was SIGNOFF OPEN, with every open item in
+signoff/pending.
+
+| row | limit | worst | where | status |
+|---|---|---|---|---|
+| quiescent | at most 12 uA | 5.83 uA | tt | met |
+| quiescent_stretch (stretch) | at most 4 uA | 5.83 uA | tt | missed, gates nothing |
+| vout_dc | 1.164 to 1.236 V | 1.2006 V | ff_hot, 1.5 V, 20 uA | met |
+| vout_dc_mismatch (mean +- 3 sigma, 30 samples) | 1.164 to 1.236 V | 1.1856 to 1.2147 V | ss_hot, 1.5 V, 20 uA | met |
+| dropout | at least 1.164 V | 1.2000 V | ss_hot, 1.5 V, 2 mA | met on the schematic; the extracted layout is pending |
+| phase_margin | at least 45 deg | 53.3 deg | ff_hot, 1.8 V, 20 uA | met |
+| undershoot | at most 300 mV | 149.7 mV | ss_hot, 1.5 V | met on the schematic; extracted layout pending |
+| overshoot | at most 300 mV | 227.7 mV | ss_hot, 1.5 V | met on the schematic; extracted layout pending |
+| undershoot_stretch (stretch) | at most 180 mV | 149.7 mV | ss_hot, 1.5 V | met |
+| psrr_dc | at least 40 dB | 90.3 dB | ss_hot, 1.5 V, 1 mA | met |
+| startup_settle | at most 20 us | 10.66 us | ss_cold, 1.5 V, 2 mA | met |
+| startup_peak | at most 1.32 V | 1.2006 V | ff_hot, 1.5 V, 20 uA | met |
+| function_tt | at most 3% | 0.045% | tt | met |
+| function | at most 3% | 0.051% | ff_hot, 1.5 V | met |
+| model_undershoot | at most 20% | none | | not built, pending |
+| ota_sign (project, R1) | at least 1 | 1 | every corner | met |
+| ota_gain (project, R10) | at least 60 dB | 44.8 dB | ss_hot | missed, pending (docs/design-notes.md) |
+| softstart_tau (project, R8) | at most 3.5 us | 2.61 us | ss_cold | met |
+| vref_off_current (project, R11) | at most 1 nA | 0.51 nA | ff_cold | met |
+
+The planted fault (tests/faults/wide_bias_leg.patch, a bias leg typed ten times too wide) was
+caught by the quiescent row (40.5 uA against its 12 uA). The split a at equal current, from `make split-sweep` at tt, is in
+docs/split-sweep.md: going from a = 0 to the design's a = 0.75 takes the undershoot from 215 mV to
+119 mV and the overshoot from 212 mV to 189 mV.
 
 ## Running it
 
