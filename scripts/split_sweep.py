@@ -73,7 +73,7 @@ def main():
         raise SystemExit("hm_ota has no split units to regate")
 
     rows = []
-    for gated in sorted({0, chosen} | set(range(0, len(units) + 1))):
+    for gated in range(len(units) + 1):
         share = gated / total
         folder = os.path.join(ROOT, "build", "split", f"a_{share:.2f}")
         shutil.rmtree(folder, ignore_errors=True)
