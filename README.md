@@ -40,7 +40,7 @@ and cap_cmim in the compensation and soft-start). The bench supplies the 0.6 V r
 ## Results
 
 All figures are from `.ci/run` (which calls `signoff run signoff/kanso_rail.toml`) on a fresh clone
-at commit c05e9eb, 2026-12-25, on the schematic: every block as transistors with estimated wire
+at commit 05f549d, 2026-12-25, on the schematic: every block as transistors with estimated wire
 loads, no layout extracted yet. Each figure is the worst over the five locked corners (tt; ss_cold,
 ff_hot with passives moving with the transistors; ss_hot, ff_cold with them crossed) and over the
 supply and load points of its row. The verdict was SIGNOFF OPEN, with every open item in
