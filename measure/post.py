@@ -7,8 +7,9 @@ import sys
 import numpy as np
 
 from measure.waveforms import (
-    VOUT_NOMINAL, MeasureError, highest, in_window, lowest, mean_level, overshoot, phase_margin,
-    read_table, settle_time, settled_level, tian_loop_gain, undershoot)
+    VOUT_NOMINAL, MeasureError, gain_margin, highest, in_window, lowest, mean_level, overshoot,
+    phase_margin, read_table, settle_time, settled_level, tian_loop_gain, undershoot,
+    worst_phase_margin)
 
 US = 1e-6
 
@@ -51,9 +52,14 @@ def step(folder):
         regulating(level, where)
     low = lowest(t, v, STEP_RISE, STEP_FALL)
     high = highest(t, v, STEP_FALL, STEP_END)
+    # the pull-up boost can carry the gate past its light-load level: a dip after the peak
+    release = (t >= STEP_FALL) & (t <= STEP_END)
+    peak_time = t[release][np.argmax(v[release])]
+    dip = light_after - lowest(t, v, peak_time, STEP_END)
     return [("vout_v", light_before),
             ("undershoot_mv", 1e3 * undershoot(light_before, heavy, low)),
-            ("overshoot_mv", 1e3 * overshoot(heavy, light_after, high))]
+            ("overshoot_mv", 1e3 * overshoot(heavy, light_after, high)),
+            ("release_dip_mv", 1e3 * dip)]
 
 
 def startup(folder):
@@ -64,6 +70,29 @@ def startup(folder):
     return [("vout_v", final),
             ("settle_us", settle_time(t, v, STARTUP_EN, final) / US),
             ("vout_peak_v", highest(t, v, STARTUP_EN, STARTUP_END))]
+
+
+def delayed_startup(folder, name):
+    """Start-up from an edge that the deck prints as `edge_us`: the VIN ramp, or a late bias."""
+    edge = printed_value(os.path.join(folder, "run.log"), "edge_us") * US
+    table = read_table(os.path.join(folder, f"{name}.txt"), 2)
+    t, v = table[:, 0], table[:, 1]
+    end = t[-1]
+    if not 0 <= edge < end - SETTLED:
+        raise MeasureError(f"edge at {edge / US:g} us is outside the run")
+    final = settled_level(t, v, end - SETTLED, end)
+    regulating(final, "at the end of the run")
+    return [("vout_v", final),
+            ("settle_us", settle_time(t, v, edge, final) / US),
+            ("vout_peak_v", highest(t, v, 0.0, end))]
+
+
+def ramp(folder):
+    return delayed_startup(folder, "ramp")
+
+
+def latebias(folder):
+    return delayed_startup(folder, "latebias")
 
 
 def func(folder):
@@ -97,10 +126,13 @@ def loop(folder):
     gain = tian_loop_gain((vv, iv), (vi, ii))
     margin, crossing = phase_margin(frequency, gain)
     return [("pm_deg", margin), ("ugf_khz", crossing / 1e3),
+            ("pm_all_deg", worst_phase_margin(frequency, gain)),
+            ("gain_margin_db", gain_margin(frequency, gain)),
             ("dc_gain_db", 20 * np.log10(abs(gain[0])))]
 
 
-BENCHES = {"step": step, "startup": startup, "func": func, "loop": loop}
+BENCHES = {"step": step, "startup": startup, "func": func, "loop": loop, "ramp": ramp,
+           "latebias": latebias}
 
 
 def main(argv):

@@ -109,24 +109,58 @@ def tian_loop_gain(voltage_run, current_run):
     return -1.0 / (1.0 - 1.0 / (2.0 * (iv * vi - vv * ii) - vv - ii))
 
 
-def phase_margin(frequency, gain):
-    """Phase margin in degrees at the first unity crossing of the loop gain.
+def _phase(gain):
+    """Unwrapped phase of the loop gain in radians, near zero at the lowest frequency."""
+    phase = np.unwrap(np.angle(gain))
+    return phase - 2 * np.pi * np.round(phase[0] / (2 * np.pi))
 
-    gain is the loop gain with positive real part at low frequency (negative feedback).
-    """
+
+def _unity_crossings(frequency, gain):
+    """(frequency, phase in rad) at every unity crossing of |gain|, interpolated in log-log."""
     magnitude = np.abs(gain)
     if magnitude[0] <= 1.0:
         raise MeasureError("loop gain below unity at the lowest frequency")
-    below = np.nonzero(magnitude < 1.0)[0]
-    if below.size == 0:
+    level = np.log(magnitude)
+    phase = _phase(gain)
+    crossings = []
+    for k in np.nonzero(np.sign(level[:-1]) != np.sign(level[1:]))[0]:
+        share = level[k] / (level[k] - level[k + 1])
+        x = np.log(frequency[k]) + share * (np.log(frequency[k + 1]) - np.log(frequency[k]))
+        crossings.append((math.exp(x), phase[k] + share * (phase[k + 1] - phase[k])))
+    if not crossings:
         raise MeasureError("loop gain never falls below unity")
-    k = below[0]
-    phase = np.unwrap(np.angle(gain))
-    phase -= 2 * np.pi * np.round(phase[0] / (2 * np.pi))
-    # interpolate in log frequency and log magnitude
-    x0, x1 = np.log(frequency[k - 1]), np.log(frequency[k])
-    y0, y1 = np.log(magnitude[k - 1]), np.log(magnitude[k])
-    share = y0 / (y0 - y1)
-    crossing_phase = phase[k - 1] + share * (phase[k] - phase[k - 1])
-    crossing = math.exp(x0 + share * (x1 - x0))
-    return float(180.0 + math.degrees(crossing_phase)), crossing
+    return crossings
+
+
+def phase_margin(frequency, gain):
+    """Phase margin in degrees at the first unity crossing of the loop gain, and that frequency.
+
+    gain is the loop gain with positive real part at low frequency (negative feedback).
+    """
+    crossing, phase = _unity_crossings(frequency, gain)[0]
+    return float(180.0 + math.degrees(phase)), crossing
+
+
+def worst_phase_margin(frequency, gain):
+    """Lowest phase margin in degrees over every unity crossing, each phase taken modulo 360 deg."""
+    margins = [(math.degrees(phase) + 360.0) % 360.0 - 180.0
+               for _, phase in _unity_crossings(frequency, gain)]
+    return float(min(margins))
+
+
+def gain_margin(frequency, gain):
+    """Lowest gain margin in dB over every frequency where the phase passes an odd multiple of -180 deg.
+
+    A crossing where the loop gain is above unity gives a negative margin.
+    """
+    turns = (np.degrees(_phase(gain)) + 180.0) / 360.0
+    level = np.log(np.abs(gain))
+    margins = []
+    for k in range(len(frequency) - 1):
+        low, high = sorted((turns[k], turns[k + 1]))
+        for edge in range(math.floor(low) + 1, math.floor(high) + 1):
+            share = (edge - turns[k]) / (turns[k + 1] - turns[k])
+            margins.append(-20.0 / math.log(10) * (level[k] + share * (level[k + 1] - level[k])))
+    if not margins:
+        raise MeasureError("the loop phase never reaches -180 deg in the sweep")
+    return float(min(margins))

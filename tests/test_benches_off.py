@@ -7,8 +7,6 @@ import subprocess
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-needs_signoff = pytest.mark.skipif(shutil.which("signoff") is None or shutil.which("ngspice") is None,
-                                   reason="signoff and ngspice are needed; CI checks that they are there")
 
 
 def project_with_enable_low(tmp_path, bench):
@@ -20,9 +18,10 @@ def project_with_enable_low(tmp_path, bench):
     deck.write_text(text.replace("ven EN_DRIVE 0 {vdd}\n", "ven EN_DRIVE 0 0\n"))
 
 
-@needs_signoff
 @pytest.mark.parametrize("bench, figure", [("psrr", "psrr_db"), ("loop", "pm_deg")])
 def test_enable_low_prints_no_figure(tmp_path, bench, figure):
+    for tool in ("signoff", "ngspice"):
+        assert shutil.which(tool), f"{tool} is needed for this test and is not on PATH"
     project_with_enable_low(tmp_path, bench)
     result = subprocess.run(["signoff", "sim", "signoff/kanso_rail.toml", bench, "--corner", "tt",
                              "--at", "vdd=1.8", "--samples", "0"],

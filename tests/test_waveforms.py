@@ -8,8 +8,8 @@ import pytest
 
 from measure import post
 from measure.waveforms import (
-    MeasureError, mean_level, overshoot, phase_margin, read_table, settle_time, tian_loop_gain,
-    undershoot)
+    MeasureError, gain_margin, mean_level, overshoot, phase_margin, read_table, settle_time,
+    tian_loop_gain, undershoot, worst_phase_margin)
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
@@ -111,20 +111,22 @@ def test_phase_margin_of_a_two_pole_loop(pole2):
     assert margin == pytest.approx(expected_margin(1000, 1e3, pole2), abs=0.3)
 
 
-def test_phase_margin_below_unity_fails():
+@pytest.mark.parametrize("margin", [phase_margin, worst_phase_margin])
+def test_phase_margin_below_unity_fails(margin):
     f = np.logspace(0, 9, 100)
     with pytest.raises(MeasureError):
-        phase_margin(f, two_pole(f, 0.5, 1e3, 1e6))
+        margin(f, two_pole(f, 0.5, 1e3, 1e6))
 
 
-def test_phase_margin_never_crossing_fails():
+@pytest.mark.parametrize("margin", [phase_margin, worst_phase_margin])
+def test_phase_margin_never_crossing_fails(margin):
     f = np.logspace(0, 2, 100)
     with pytest.raises(MeasureError):
-        phase_margin(f, two_pole(f, 1e6, 1e6, 1e7))
+        margin(f, two_pole(f, 1e6, 1e6, 1e7))
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is needed; CI installs it")
 def test_tian_probe_on_a_known_loop(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is needed for this test and is not on PATH"
     deck = os.path.join(CASES, "tian_two_pole.sp")
     subprocess.run(["ngspice", "-b", deck], cwd=tmp_path, check=True, capture_output=True)
     voltage = read_table(tmp_path / "tian_voltage.txt", 6)
@@ -139,12 +141,78 @@ def test_tian_probe_on_a_known_loop(tmp_path):
     assert margin == pytest.approx(expected_margin(1000 * 0.5 / 1.05, 1e3, 1e6), abs=0.3)
 
 
+def test_margins_of_three_equal_poles():
+    # the phase reaches -180 deg at sqrt(3) p, where |T| = 2 / 8
+    f = np.logspace(0, 9, 901)
+    s = 2j * np.pi * f / (2 * np.pi * 1e5)
+    gain = 2 / (1 + s) ** 3
+    assert gain_margin(f, gain) == pytest.approx(20 * math.log10(4), abs=0.05)
+    x = math.sqrt(2 ** (2 / 3) - 1)
+    assert worst_phase_margin(f, gain) == pytest.approx(180 - 3 * math.degrees(math.atan(x)), abs=0.2)
+    assert phase_margin(f, gain)[0] == pytest.approx(180 - 3 * math.degrees(math.atan(x)), abs=0.2)
+
+
+def piecewise_loop(magnitude_db, phase_deg):
+    """Loop gain with magnitude (dB) and phase (deg) straight in log frequency between the given
+    (decade, value) corners, on a grid of 0.01 decade that holds every corner."""
+    decades = np.round(np.arange(0, 8.001, 0.01), 2)
+    level = np.interp(decades, *zip(*magnitude_db))
+    phase = np.interp(decades, *zip(*phase_deg))
+    return 10 ** decades, 10 ** (level / 20) * np.exp(1j * np.radians(phase))
+
+
+# three unity crossings at 10^3.4286, 10^5.6667 and 10^6.1111 Hz
+SHELF = [(0, 60), (4, -10), (5, -10), (6, 5), (7, -40), (8, -80)]
+
+
+def test_worst_phase_margin_at_a_later_crossing():
+    f, gain = piecewise_loop(SHELF, [(0, 0), (2, -90), (5, -90), (6, -170), (7, -250), (8, -300)])
+    # phases -90, -143.33 and -178.89 deg at the three crossings
+    assert phase_margin(f, gain)[0] == pytest.approx(90, abs=0.01)
+    assert worst_phase_margin(f, gain) == pytest.approx(180 - 170 - 80 / 9, abs=0.01)
+
+
+def test_worst_phase_margin_at_the_first_crossing():
+    f, gain = piecewise_loop(SHELF, [(0, 0), (2, -90), (3, -150), (4, -170), (5, -100), (6, -120),
+                                     (7, -200), (8, -250)])
+    # phases -158.57, -113.33 and -128.89 deg at the three crossings
+    assert worst_phase_margin(f, gain) == pytest.approx(180 - 150 - 20 * 3 / 7, abs=0.01)
+
+
+def test_gain_margin_at_the_first_of_three_phase_crossings():
+    f, gain = piecewise_loop([(0, 40), (6, -20), (8, -100)],
+                             [(0, 0), (2, -90), (4, -90), (5, -200), (6, -150), (7, -250), (8, -270)])
+    # -180 deg at 10^4.818 (-8.18 dB), 10^5.4 (-14 dB) and 10^6.3 Hz (-32 dB)
+    assert gain_margin(f, gain) == pytest.approx(90 / 11, abs=0.01)
+
+
+def test_gain_margin_at_the_last_of_three_phase_crossings():
+    f, gain = piecewise_loop([(0, 40), (4, -20), (6, -4), (7, -44), (8, -84)],
+                             [(0, 0), (2, -90), (3, -170), (4, -190), (5, -170), (6, -175), (7, -225),
+                              (8, -300)])
+    # -180 deg at 10^3.5 (-12.5 dB), 10^4.5 (-16 dB) and 10^6.1 Hz (-8 dB)
+    assert gain_margin(f, gain) == pytest.approx(8, abs=0.01)
+
+
+def test_gain_margin_is_negative_where_the_gain_is_above_unity():
+    f, gain = piecewise_loop([(0, 40), (5, -10), (8, -70)], [(0, 0), (1, -200), (2, -90), (8, -100)])
+    # -180 deg at 10^0.9 Hz, where the gain is 40 - 9 = 31 dB
+    assert gain_margin(f, gain) == pytest.approx(-31, abs=0.01)
+
+
+def test_gain_margin_without_a_phase_crossing_fails():
+    f = np.logspace(0, 9, 100)
+    with pytest.raises(MeasureError):
+        gain_margin(f, two_pole(f, 1000, 1e3, 1e6))
+
+
 # the step bench's figures, end to end on a made-up waveform
 
-def step_waveform(light, heavy, dip, peak):
+def step_waveform(light, heavy, dip, peak, release_dip=0.0):
     t = np.arange(0, 150e-6, 20e-9)
     v = np.where(t < 50e-6, light, np.where(t < 100e-6, heavy, light - 0.002))
     v = v - dip * np.exp(-((t - 52e-6) / 1e-6) ** 2) + peak * np.exp(-((t - 102e-6) / 1e-6) ** 2)
+    v = v - release_dip * np.exp(-((t - 106e-6) / 1e-6) ** 2)
     return np.column_stack([t, v])
 
 
@@ -157,6 +225,17 @@ def test_step_figures(tmp_path, monkeypatch, capsys):
     assert float(printed["undershoot_mv"]) == pytest.approx(160, abs=1)
     # peak above the heavy level: 100 mV plus the 8 mV that the released level sits above it
     assert float(printed["overshoot_mv"]) == pytest.approx(100 + 8, abs=1)
+    assert float(printed["release_dip_mv"]) == pytest.approx(0, abs=0.5)
+
+
+def test_release_dip_after_the_peak(tmp_path, monkeypatch, capsys):
+    # a 60 mV dip 4 us after the release peak; the load-on dip of 150 mV before it is not counted
+    write(tmp_path / "step.txt", step_waveform(1.200, 1.190, 0.150, 0.100, release_dip=0.060))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post.py", "step"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)
+    assert float(printed["release_dip_mv"]) == pytest.approx(60, abs=1)
+    assert float(printed["overshoot_mv"]) == pytest.approx(108, abs=1)
 
 
 def test_step_outside_the_window_prints_no_figure(tmp_path, monkeypatch, capsys):
