@@ -12,6 +12,11 @@ xdut VIN VOUT 0 EN VREF IBIAS kanso_rail
 xdecap VOUT domain_decap
 iload VOUT 0 {iload}
 
+* start the operating point from the regulated state: from zero it went singular in the divider's
+* rhigh (tt, 1.5 V, 2 mA) or the soft-start rppd (ss_cold, one mismatch sample), and ngspice's
+* transient fallback then failed or never finished
+.nodeset v(VOUT)=1.2 v(xdut.xcore.reff)=0.6 v(xdut.xcore.gate)={vdd - 0.6}
+
 .control
 op
 let vout = v(vout)

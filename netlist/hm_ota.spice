@@ -56,4 +56,34 @@ xmp_updiode2 NUP NUP VIN VIN sg13_hv_pmos w=4u l=4u ng=1
 xmp_up1 OUT NUP VIN VIN sg13_hv_pmos w=4u l=4u ng=1
 xmp_up2 OUT NUP VIN VIN sg13_hv_pmos w=4u l=4u ng=1
 
+* release boost
+* X stays at VIN until the REF side carries 1.5 times its resting current (FB about 40 mV above
+* REF), then falls and switches 6 uA from PB onto OUT, which cuts the overshoot on release
+* a third of a PB unit, 0.19 uA, against one REF load unit, 0.125 uA at rest
+xmp_cmp X PB VIN VIN sg13_hv_pmos w=1.5u l=4u ng=1
+* one load unit on NREF, so the NREF pole barely moves
+xmn_cmp X NREF GND GND sg13_hv_nmos w=4u l=2u ng=1
+* twelve PB units, 6 uA; it carries nothing while the switch is open
+xmp_bsrc BSRC PB VIN VIN sg13_hv_pmos w=48u l=4u ng=4
+* minimum switch, its gate swings rail to rail
+xmp_bsw OUT X BSRC VIN sg13_hv_pmos w=4u l=0.4u ng=1
+
+* supply-ramp feed-forward into the PMOS mirror
+* while VIN rises the gate must follow it, and Cc then takes Cc dVIN/dt (4.7 uA at 26 pF and
+* 0.18 V/us), more than the mirror's 2 uA. C_ff passes C_ff dVIN/dt into the FFN diode, and 24
+* copies sink it from NUP, so the mirror pulls OUT up by 33 pF worth of dVIN/dt. With VIN steady
+* FFN sits at 0 V and nothing flows
+* 30 um square, 1.36 pF; top plate on VIN keeps its series resistor off the high-impedance node
+xc_ff VIN FFN cap_cmim w=30u l=30u
+* 1 um square diode, the unit of the 1:24 copy
+xmn_ffdiode FFN FFN GND GND sg13_hv_nmos w=1u l=1u ng=1
+* keeper: holds FFN at 0 V at rest, so the operating point is well defined; a sixteenth of a
+* load unit (8 to 16 nA), a few percent of the diode current in a ramp
+xmn_ffkeep FFN NREF GND GND sg13_hv_nmos w=0.5u l=4u ng=1
+* 1:24 in four devices of six 1 um fingers
+xmn_ff1 NUP FFN GND GND sg13_hv_nmos w=6u l=1u ng=6
+xmn_ff2 NUP FFN GND GND sg13_hv_nmos w=6u l=1u ng=6
+xmn_ff3 NUP FFN GND GND sg13_hv_nmos w=6u l=1u ng=6
+xmn_ff4 NUP FFN GND GND sg13_hv_nmos w=6u l=1u ng=6
+
 .ends hm_ota

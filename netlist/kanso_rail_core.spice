@@ -10,14 +10,16 @@ xota VIN GND REFF FB_AMP GATE PB hm_ota
 xpass VIN GATE VOUT pass_device
 xdivider VOUT FB_DIV GND fb_divider
 
-* Miller capacitor, 18 pF in two 9 pF units, with its nulling resistor
-* Cc ~ beta Gm C_L / gm_p at 20 uA keeps the crossover near the output pole (gm_p / 300 pF,
-* ~300 kHz); 14 pF left 43 deg at ff_cold, 200 uA. Top plate on GATE
-xcc1 GATE CC_ZERO cap_cmim w=77.5u l=77.5u
-xcc2 GATE CC_ZERO cap_cmim w=77.5u l=77.5u
-* 20 kOhm of rppd puts the zero near 430 kHz, by the 20 uA crossover; 25 kOhm lifts the
-* crossover at 200 uA cold until the gate pole takes the margin
-xrz CC_ZERO VOUT GND rppd w=1u l=80u b=0
+* Miller capacitor, 26 pF in four 6.5 pF units, with its nulling resistor
+* each unit stays inside the largest MIM device the kit allows (75 um square, 8 pF in the PCell).
+* Above the zero the loop gain sits on a shelf of beta Gm Rz, which set the gain margin at 2 mA
+* whatever Cc is; the 20 uA margin then needs Cc: 18 pF left 43 deg at ff_hot even with 11 kOhm
+xcc1 GATE CC_ZERO cap_cmim w=65.8u l=65.8u
+xcc2 GATE CC_ZERO cap_cmim w=65.8u l=65.8u
+xcc3 GATE CC_ZERO cap_cmim w=65.8u l=65.8u
+xcc4 GATE CC_ZERO cap_cmim w=65.8u l=65.8u
+* 9.8 kOhm of rppd: the shelf 14 dB under unity at ff_cold, 2 mA; 20 kOhm left 5.6 dB
+xrz CC_ZERO VOUT GND rppd w=1u l=38u b=0
 
 * estimated wire loads
 cwire_gate GATE VIN 40f

@@ -1,0 +1,26 @@
+kanso-rail latebias: EN high, the bias current bias_late after it, resistive load
+.include $ROOT/netlist/kanso_rail_core.spice
+.include $ROOT/netlist/kanso_rail.spice
+.include $ROOT/benches/fixture.spice
+.param iload=20u bias_late=10u
+
+vsupply SUPPLY 0 {vdd}
+rsupply SUPPLY VIN 0.5
+xsources VIN VREF IBIAS EN EN_DRIVE bench_sources
+xdut VIN VOUT 0 EN VREF IBIAS kanso_rail
+xdecap VOUT domain_decap
+rload VOUT 0 {1.2/iload}
+
+* enable at 2 us; the bench's 1 uA is cancelled until bias_late after it, so only the
+* 20 MOhm of its source feeds the pin before then
+ven EN_DRIVE 0 pwl(0 0 2u 0 2.02u {vdd})
+ilate IBIAS VIN pwl(0 1u {2u + bias_late} 1u {2.02u + bias_late} 0)
+
+.csparam edge={(2u + bias_late) * 1e6}
+.control
+save v(vout)
+tran 20n 60u 0 20n
+wrdata latebias.txt v(vout)
+echo "edge_us = $&edge"
+.endc
+.end
