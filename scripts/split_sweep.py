@@ -42,19 +42,24 @@ def regate(text, gated):
     return "\n".join(out) + "\n"
 
 
-def row_value(folder, row):
+def row_value(folder, row, count):
+    """The worst (largest) of a row's values, which must number `count`, one for each run."""
     path = os.path.join(folder, "build/signoff/kanso_rail.sim.step/spec/values.csv")
-    with open(path) as handle:
-        values = [r for r in csv.DictReader(handle) if r["row"] == row]
-    if not values:
-        raise MeasureError(f"{path}: no value of {row}")
+    try:
+        with open(path) as handle:
+            values = [r for r in csv.DictReader(handle) if r["row"] == row]
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}") from None
+    if len(values) != count:
+        raise MeasureError(f"{path}: {len(values)} values of {row}, expected {count}")
     return max(float(r["value"]) for r in values)
 
 
 def run(folder, bench):
+    # exit 1 is a missed row (ota_gain misses at every split); the figures are checked where read
     result = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", "tt"], cwd=folder,
                             capture_output=True, text=True)
-    if result.returncode != 0:
+    if result.returncode not in (0, 1):
         raise MeasureError(f"signoff sim {bench} in {folder} failed:\n{result.stdout}{result.stderr}")
     return result.stdout
 
@@ -85,8 +90,8 @@ def main():
         run(folder, "step")
         run(folder, "ota")
         log = os.path.join(folder, "build/signoff/kanso_rail.sim.ota/spec/ota/tt/run.log")
-        rows.append((share, gated == chosen, row_value(folder, "undershoot"),
-                     row_value(folder, "overshoot"), printed_value(log, "gain_min_db"),
+        rows.append((share, gated == chosen, row_value(folder, "undershoot", 2),
+                     row_value(folder, "overshoot", 2), printed_value(log, "gain_min_db"),
                      printed_value(log, "i_pulldown_ua"), printed_value(log, "i_ota_ua")))
 
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,

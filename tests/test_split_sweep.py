@@ -1,6 +1,10 @@
 import importlib.util
 import os
 
+import pytest
+
+from measure.waveforms import MeasureError
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 spec = importlib.util.spec_from_file_location("split_sweep", os.path.join(ROOT, "scripts/split_sweep.py"))
 split_sweep = importlib.util.module_from_spec(spec)
@@ -35,3 +39,29 @@ def test_regate_touches_nothing_else():
 def test_the_design_has_split_units():
     with open(os.path.join(ROOT, "netlist/hm_ota.spice")) as handle:
         assert len(split_sweep.split_units(handle.read())) == 3
+
+
+def values_csv(tmp_path, rows):
+    folder = tmp_path / "build/signoff/kanso_rail.sim.step/spec"
+    folder.mkdir(parents=True)
+    lines = ["row,where,value,unit,netlist"] + [f"{row},tt vdd={vdd},{value},mV,schematic"
+                                                for row, vdd, value in rows]
+    (folder / "values.csv").write_text("\n".join(lines) + "\n")
+
+
+def test_row_value_takes_the_worst_in_either_order(tmp_path):
+    values_csv(tmp_path, [("undershoot", 1.5, 120.0), ("undershoot", 1.8, 130.0), ("overshoot", 1.5, 90.0),
+                          ("overshoot", 1.8, 80.0)])
+    assert split_sweep.row_value(tmp_path, "undershoot", 2) == 130.0
+    assert split_sweep.row_value(tmp_path, "overshoot", 2) == 90.0
+
+
+def test_row_value_with_a_run_missing_fails(tmp_path):
+    values_csv(tmp_path, [("undershoot", 1.8, 130.0)])
+    with pytest.raises(MeasureError):
+        split_sweep.row_value(tmp_path, "undershoot", 2)
+
+
+def test_row_value_without_a_table_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        split_sweep.row_value(tmp_path, "undershoot", 2)
