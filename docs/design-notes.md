@@ -59,3 +59,84 @@ On enable the bottom-plate switch grounds the soft-start capacitor, and REFF fal
 rather than to 0 V, because the charge on REFF's own 0.2 pF and the short switch's on-resistance
 share with the 4 pF capacitor. We left it, since a 5% head start of the reference shows no
 overshoot in the startup bench (the peak equals the settled output at every corner).
+
+## Gain shelf near unity at 2 mA
+
+The first circuit (Cc 18 pF, Rz 20 kOhm) read 83 to 106 deg of phase margin at 2 mA, yet its gain
+margin was only 5.6 dB at ff_cold, 1.8 V, 2 mA, and the step rang near 4 MHz. Above the Rz Cc zero
+the loop gain lies on a shelf of about beta Gm Rz, which at 20 kOhm sat within 0 to -6 dB of unity
+from 0.5 to 4 MHz, until the gate and NFB poles turned the phase through -180 deg. The first-crossing
+margin could not see it, so the loop bench now also prints the gain margin and the lowest phase
+margin over every unity crossing. A grid of Cc (18, 22, 26 and 30 pF) against Rz (5 to 20 kOhm) at
+the five corners showed the gain margin at 2 mA set by Rz alone (12.7 dB at 11 kOhm, 16 dB at
+8 kOhm) and the 20 uA margin set by Cc at a given Rz. We took 26 pF in four 6.5 pF units with
+9.8 kOhm of rppd: 51.9 deg at ff_hot, 1.8 V, 20 uA and 14.4 dB at ff_cold, 1.8 V, 2 mA. The larger
+Cc costs about 20 mV of undershoot and 25 mV of overshoot at ss_hot.
+
+## Miller units over the kit's largest MIM device
+
+The two 9 pF units of the first Cc were 77.5 um square (6006 um2), which is over the kit's 5625 um2
+for one MIM device and over the 8 pF that its PCell draws. The units are now 65.8 um square
+(6.5 pF), so the schematic and the layout use the same devices.
+
+## Late bias needs no hold
+
+The plan had enable_ss hold the gate high and the soft-start discharged until the bias current is
+present, because a hand estimate gave an output above 1.32 V for a bias 10 us late. The latebias
+bench shows no such peak. Before the bias arrives, the OTA tail is nearly off and the gate stays
+near VIN, where the power-down pull-up left it (it drifts down by 0.2 V in 10 us on the trickle
+through the bias source's 20 MOhm, which leaves the pass device off). When the bias arrives, the
+OTA pulls the gate down against Cc, so the output rises at about I_pd / Cc, 0.35 V/us, slowly enough
+for the loop to catch it. The peak is 1.214 V at worst (ff_hot, 1.8 V, 20 uA, 10 us late).
+The pin left open gives the same picture: a one-off run outside CI, on a copy of the benches with
+the bias source's 20 MOhm raised to 1 TOhm (`signoff sim signoff/kanso_rail.toml latebias` at the
+five corners, 20 uA and 2 mA, 10 us late, at commit 5bebaa0, 2026-12-25), peaked at 1.214 V and
+settled within 9.5 us. We built no bias detector, so there is no static current for it and no
+detector threshold to fail at ff_hot.
+
+## Output followed a VIN ramp to 1.76 V
+
+With EN tied to VIN and VIN ramped from 0 to 1.8 V in 10 us, the output rose to 1.757 V at ff_hot,
+20 uA (1.48 V at tt). The gate starts at 0 V, the OTA rightly holds it low while the output is
+below 1.2 V, and once FB passes REF the only pull-up at the gate is the PMOS mirror's 2 uA, against
+the 4.7 uA that 26 pF of Cc takes at 0.18 V/us before the gate catches up at all. A boost keyed on
+FB alone brought the peak to 1.41 V, because it can only act after the output is already high.
+The fix is a feed-forward from VIN's slope: a 1.36 pF cap_cmim from VIN into a small NMOS diode,
+copied 24 times onto NUP, so the pull-up mirror carries about 33 pF times dVIN/dt while VIN rises
+and nothing at rest. The ramp now peaks at 1.221 V and settles in 13 us at worst.
+
+## Release overshoot and the boost's dip
+
+The larger Cc raised the release overshoot to 255 mV at ss_hot, over the 250 mV schematic budget.
+A release boost now switches 6 uA from PB onto the gate once the REF side of the pair carries 1.5
+times its resting current, which brought the overshoot to 226 mV for 0.15 uA more quiescent
+current. The boost carries the gate past its light-load level, so the output dips below the settled
+level a few microseconds after the release peak (149 mV at ss_cold, 1.8 V, against about 40 mV
+without the boost). The step bench now prints this dip, and the project row release_dip holds it
+to the specification's 300 mV bound for undershoot. A trial with a 20 uA boost dipped to 1.0 V.
+
+## Operating points that never finished
+
+After the OTA gained the boost and the feed-forward, the loop bench's operating point at tt, 1.5 V,
+2 mA went singular in the divider's rhigh, every stepping method failed, and ngspice's transient
+fallback ran for over 20 minutes. Mismatch samples of the dc bench failed the same way, once in
+the soft-start rppd. Each of the parts alone converged there, so we took it as a matter of the
+starting point, not of the circuit. The benches that take an operating point with a current-source
+load (dc, iq, loop, psrr) now start from the regulated state with a nodeset on VOUT, REFF and GATE.
+All 1,800 operating points of the dc bench's mismatch run (seeds 1 to 3, five corners) then
+converged. The R4 test (EN held low) still sees no figure, so the nodeset does not hold the
+solution there.
+
+## Split sweep stopped on a missed row
+
+`make split-sweep` stopped at a = 0 because `signoff sim` exits with 1 when a row is missed, and the
+ota_gain row misses at every split. The script now accepts that exit code and instead checks that
+each row it reads has one value for each run.
+
+## Slower VIN ramps (open)
+
+The feed-forward scales with dVIN/dt, so a slower ramp leans on the release boost, which engages
+only 40 mV above REF. A one-off run outside CI, with the ramp bench's ramp stretched to 50 us in a
+copy (five corners, 20 uA and 2 mA, 2026-12-25), peaked at 1.365 V at ff_hot, 20 uA, over the
+1.32 V that the 10 us row holds. A boost keyed nearer to REF helped in a trial (1.28 V with a
+10 mV threshold) but deepened the release dip. This stays open in signoff/pending (slow_vin_ramp).
