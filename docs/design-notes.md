@@ -123,9 +123,13 @@ fallback ran for over 20 minutes. Mismatch samples of the dc bench failed the sa
 the soft-start rppd. Each of the parts alone converged there, so we took it as a matter of the
 starting point, not of the circuit. The benches that take an operating point with a current-source
 load (dc, iq, loop, psrr) now start from the regulated state with a nodeset on VOUT, REFF and GATE.
-All 1,800 operating points of the dc bench's mismatch run (seeds 1 to 3, five corners) then
-converged. The R4 test (EN held low) still sees no figure, so the nodeset does not hold the
-solution there.
+That cured the nominal points, but about one mismatch sample in 600 still failed at some seed,
+each time at another corner, and the KLU solver only moved the failures to other samples. What
+holds is ngspice's rshunt option at 1 TOhm, which puts at most 2 pA on any node: with it, all
+2,400 operating points of the dc bench's mismatch run (`signoff sim signoff/kanso_rail.toml dc
+--samples 30 --seed S` for S = 0 to 3, five corners, 2026-12-25) converged, with the same worst
+figures as without it to 3 uV, and the startup and func benches no longer fall back to a transient
+operating point. The R4 test (EN held low) still sees no figure.
 
 ## Split sweep stopped on a missed row
 
