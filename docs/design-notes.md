@@ -103,7 +103,8 @@ the 4.7 uA that 26 pF of Cc takes at 0.18 V/us before the gate catches up at all
 FB alone brought the peak to 1.41 V, because it can only act after the output is already high.
 The fix is a feed-forward from VIN's slope: a 1.36 pF cap_cmim from VIN into a small NMOS diode,
 copied 24 times onto NUP, so the pull-up mirror carries about 33 pF times dVIN/dt while VIN rises
-and nothing at rest. The ramp now peaks at 1.221 V and settles in 13 us at worst.
+and nothing at rest. In the CI run at commit 6003c9a the ramp peaks at 1.205 V and settles within
+12.3 us at worst (ss_hot, 20 uA).
 
 ## Release overshoot and the boost's dip
 
