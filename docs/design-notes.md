@@ -130,7 +130,8 @@ holds is ngspice's rshunt option at 1 TOhm, which puts at most 2 pA on any node:
 2,400 operating points of the dc bench's mismatch run (`signoff sim signoff/kanso_rail.toml dc
 --samples 30 --seed S` for S = 0 to 3, five corners, 2026-12-25) converged, with the same worst
 figures as without it to 3 uV, and the startup and func benches no longer fall back to a transient
-operating point. The R4 test (EN held low) still sees no figure.
+operating point. The two are needed together: rshunt with the nodesets taken out still failed one
+sample in 600 at seeds 1 and 2. The R4 test (EN held low) still sees no figure.
 
 ## Split sweep stopped on a missed row
 
