@@ -26,6 +26,4 @@ xr_bot8 B7 GND GND rhigh w=1u l=51u
 xr_dummy1 GND GND GND rhigh w=1u l=51u
 xr_dummy2 GND GND GND rhigh w=1u l=51u
 
-* wire loads
-cwire_fb FB GND 5f
 .ends fb_divider

@@ -21,12 +21,4 @@ xcc4 GATE CC_ZERO cap_cmim w=65.8u l=65.8u
 * 9.8 kOhm of rppd: the shelf 14 dB under unity at ff_cold, 2 mA; 20 kOhm left 5.6 dB
 xrz CC_ZERO VOUT GND rppd w=1u l=38u b=0
 
-* estimated wire loads
-cwire_gate GATE VIN 40f
-cwire_vout VOUT GND 40f
-cwire_fbdiv FB_DIV GND 10f
-cwire_fbamp FB_AMP GND 10f
-cwire_reff REFF GND 5f
-cwire_pb PB VIN 5f
-cwire_eni EN_I GND 5f
 .ends kanso_rail_core

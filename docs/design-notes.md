@@ -35,6 +35,22 @@ budget protects have wide margins: psrr_dc is 90 dB or more and the systematic D
 at every corner. Meeting the budget as written would need a larger split (a near 0.9) or another
 gain stage. The budget stands as the project row ota_gain and is listed in signoff/pending.
 
+Three attempts, each a change to netlist/hm_ota.spice in a copy of commit 30b4f1a, measured with
+`signoff sim signoff/kanso_rail.toml ota --corner tt,ss_hot,ff_cold,ss_cold,ff_hot` on 2026-12-25
+(lowest gain over OUT = 0.15 V to VIN - 0.45 V; the design as kept reads 44.8 dB at ss_hot):
+
+| attempt | change | tt | ss_hot | ff_cold | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| 1 | split a = 0.875: eight load units a side, 16 pull-down and 16 NUP units (same resting currents) | 56.9 | 51.9 | 58.9 | 59.1 | 51.9 dB |
+| 2 | pull-down and NUP sinks 8 um / 4 um (twice as long, same W/L) | 52.3 | 46.0 | 54.8 | 54.9 | 46.1 dB |
+| 3 | as 2, and the PMOS mirror 8 um / 8 um | 52.3 | 46.0 | 54.8 | 54.9 | 46.1 dB |
+
+The split does what the hand estimate says (1/(1 - a) doubles, +7 dB), length barely helps in weak
+inversion at a V_DS of 6 U_T, and the pull-up mirror plays no part at the bottom of the range, where
+the pull-down sets the output resistance. None reaches 60 dB at the hot corners; a = 0.875 would also
+halve the OTA's unit currents against the NFB pole that set the loop's compensation. The row keeps its
+60 dB limit, printed as unmet, with these three attempts as its out_of_reach record.
+
 ## Ideal element between the bias mirror's pins
 
 The first bias_mirror joined its NB port to the IBIAS diode with a 1 Ohm ideal resistor, which has
