@@ -43,3 +43,8 @@ split-sweep: $(PYTHON)
 
 clean:
 	rm -rf build
+
+# the drawn core: build/gds/kanso_rail_core.gds and docs/layout.png
+.PHONY: layout
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/kanso_rail_core.py -rd out=build/gds
