@@ -272,30 +272,352 @@ def draw_fb_divider(ly):
 
 
 # ---------------------------------------------------------------------------------------------
-# Stand-ins for the leaf blocks until their drawings are in: pins only.
-def _stand_in(ly, name, w, h, pins):
-    c = ly.create_cell(name)
-    for p, (x, y) in pins.items():
-        pin(c, "Metal2", p, x, y, x + 1, y + 1)
-    rect(c, "Metal2", 0, 0, 0.5, 0.5)
-    rect(c, "Metal2", w - 0.5, h - 0.5, w, h)
-    return c
+# Leaf blocks: bias_mirror, enable_ss, hm_ota. Each returns its cell with Metal2 pins on the
+# top or bottom edge, labelled on 10/25.
+# ---- leaf blocks: begin
+BK_LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0),
+    "Metal2.pin": (10, 2), "Metal2.text": (10, 25), "pSD": (14, 0), "Via1": (19, 0),
+    "Via2": (29, 0), "Metal3": (30, 0), "NWell": (31, 0), "ThickGateOx": (44, 0), "Via3": (49, 0),
+    "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
+    "TopMetal1": (126, 0),
+}
+BK_TRACK = 0.7      # Metal2 track pitch (0.3 um wide, 0.4 um apart)
+BK_SPINE = 1.4      # Metal1 spine pitch (0.3 um wide; room for a 1 um port at its end)
+BK_GAP = 1.0        # active-to-active gap between neighbours in a row
+
+
+def bk_um(v):
+    return int(round(v * 1000))
+
+
+def bk_rect(cell, name, x1, y1, x2, y2):
+    ly = cell.layout()
+    li = ly.layer(*BK_LAYERS[name])
+    cell.shapes(li).insert(pya.Box(bk_um(min(x1, x2)), bk_um(min(y1, y2)),
+                                   bk_um(max(x1, x2)), bk_um(max(y1, y2))))
+
+
+def bk_via(cell, x, y, lo=1, hi=2):
+    """Via stack centred on (x, y) from Metal<lo> to Metal<hi> (1..5), 0.19 um cuts, square pads."""
+    metals = {1: "Metal1", 2: "Metal2", 3: "Metal3", 4: "Metal4", 5: "Metal5"}
+    for m in range(lo, hi + 1):
+        h = 0.145 if m < 2 else 0.2
+        bk_rect(cell, metals[m], x - h, y - h, x + h, y + h)
+    for m in range(lo, hi):
+        bk_rect(cell, "Via%d" % m, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+def bk_place(cell, pcell, params, x, y, rot=0):
+    """Place one kit PCell, turned by rot x 90 degrees, with its active area's (or, without one,
+    its bbox's) lower left at (x, y). Returns the merged boxes of its layers, in block um."""
+    ly = cell.layout()
+    sub = ly.create_cell(pcell, "SG13_dev", params)
+    act = sub.bbox_per_layer(ly.layer(*BK_LAYERS["Activ"]))
+    ref = (act if not act.empty() else sub.bbox()).transformed(pya.Trans(rot, False, 0, 0))
+    t = pya.Trans(rot, False, bk_um(x) - ref.left, bk_um(y) - ref.bottom)
+    cell.insert(pya.CellInstArray(sub.cell_index(), t))
+
+    def boxes(name):
+        reg = pya.Region(sub.begin_shapes_rec(ly.layer(*BK_LAYERS[name]))).merged()
+        out = [p.bbox().transformed(t) for p in reg.each()]
+        return sorted((b.left / 1000.0, b.bottom / 1000.0, b.right / 1000.0, b.top / 1000.0)
+                      for b in out)
+    a = boxes("Activ")
+    return {"act": a[0] if a else None, "m1": boxes("Metal1"), "poly": boxes("GatPoly"),
+            "m5": boxes("Metal5"), "tm1": boxes("TopMetal1")}
+
+
+class BkBlock:
+    """A block under construction: its cell, the Metal2 tracks drawn so far and their nets."""
+
+    def __init__(self, ly, name):
+        self.cell = ly.create_cell(name)
+        self.tracks = []          # (net, y, x1, x2)
+
+    def track(self, net, y, x1, x2):
+        self.tracks.append((net, y, min(x1, x2), max(x1, x2)))
+
+    def row(self, items, base, sd, gates, well=None, hv=True):
+        """One row of devices on a common active bottom.
+        items: ("n"|"p", w, l, ng, d, g, s) for sg13_hv MOS, ("tap", net) for a tie, ("gap", um).
+        sd, gates: the nets of the tracks above (nearest first) and below (nearest first).
+        well: the net of the row's NWell (PMOS rows), drawn over the whole row with its ThickGateOx.
+        Returns the y of the row's top edge (above its last track)."""
+        c = self.cell
+        y0 = base + 0.35 + BK_TRACK * len(gates) + 0.65
+        gy = {n: y0 - 1.0 - BK_TRACK * i for i, n in enumerate(gates)}
+        x = 0.0 if not hasattr(self, "x0") else self.x0
+        hmax = 0.0
+        stubs_sd, stubs_g = [], []
+        xs = []
+        for it in items:
+            if it[0] == "gap":
+                x += it[1]
+                continue
+            if it[0] == "tap":
+                tap = "ntap1" if well else "ptap1"
+                d = bk_place(c, tap, {"w": "1u", "l": "1u"}, x, y0)
+                a = d["act"]
+                stubs_sd.append((it[1], (a[0] + a[2]) / 2, a[3] - 0.1, 0.3))
+                hmax = max(hmax, a[3] - a[1])
+            else:
+                kind, w, l, ng, dn, gn, sn = it
+                p = {"w": "%gu" % w, "l": "%gu" % l, "ng": ng}
+                d = bk_place(c, "pmosHV" if kind == "p" else "nmosHV", p, x, y0)
+                a = d["act"]
+                strips = [m for m in d["m1"]]
+                for i, m in enumerate(strips):
+                    stubs_sd.append((sn if i % 2 == 0 else dn, (m[0] + m[2]) / 2, m[3] - 0.1, 0.16))
+                for f in d["poly"]:
+                    fx = (f[0] + f[2]) / 2
+                    bk_rect(c, "GatPoly", f[0], a[1] - 0.62, f[2], f[1] + 0.01)
+                    bk_rect(c, "Cont", fx - 0.08, a[1] - 0.55, fx + 0.08, a[1] - 0.39)
+                    bk_rect(c, "Metal1", fx - 0.13, a[1] - 0.6, fx + 0.13, a[1] - 0.34)
+                    stubs_g.append((gn, fx))
+                hmax = max(hmax, a[3] - a[1])
+            xs.append((a[0], a[2]))
+            x = a[2] + BK_GAP
+        ytop = y0 + hmax + 0.8
+        sy = {n: ytop + BK_TRACK * i for i, n in enumerate(sd)}
+        ext = {}
+        for net, sx, ystart, wdt in stubs_sd:
+            ty = sy[net]
+            bk_rect(c, "Metal1", sx - wdt / 2, ystart, sx + wdt / 2, ty)
+            bk_via(c, sx, ty)
+            ext.setdefault((net, ty), []).append(sx)
+        for net, fx in stubs_g:
+            ty = gy[net]
+            bk_rect(c, "Metal1", fx - 0.13, ty, fx + 0.13, y0 - 0.5)
+            bk_via(c, fx, ty)
+            ext.setdefault((net, ty), []).append(fx)
+        for (net, ty), pts in ext.items():
+            self.track(net, ty, min(pts), max(pts))
+        xl, xr = xs[0][0], xs[-1][1]
+        if well:
+            bk_rect(c, "NWell", xl - 0.62, y0 - 0.62, xr + 0.62, y0 + hmax + 0.62)
+        if hv:
+            bk_rect(c, "ThickGateOx", xl - 0.62, y0 - 0.62, xr + 0.62, y0 + hmax + 0.62)
+        self.rows_x = getattr(self, "rows_x", []) + [(xl, xr)]
+        return ytop + BK_TRACK * (len(sd) - 1) + 0.35
+
+    def wire(self, spines, ports, top, bottom):
+        """Draw every track, extended to its net's spine (net -> x), the spines, and the ports
+        (net -> "top" or "bottom") at the given edge y."""
+        c = self.cell
+        span = {}
+        for net, y, x1, x2 in self.tracks:
+            if net in spines:
+                sx = spines[net]
+                x1, x2 = min(x1, sx), max(x2, sx)
+                bk_via(c, sx, y)
+                lo, hi = span.get(net, (y, y))
+                span[net] = (min(lo, y), max(hi, y))
+            bk_rect(c, "Metal2", x1 - 0.2, y - 0.15, x2 + 0.2, y + 0.15)
+        for net, sx in spines.items():
+            lo, hi = span[net]
+            if net in ports:
+                if ports[net] == "top":
+                    hi = top - 0.5
+                else:
+                    lo = bottom + 0.5
+                py = hi if ports[net] == "top" else lo
+                bk_via(c, sx, py)
+                bk_pin(c, net, sx - 0.5, py - 0.5, sx + 0.5, py + 0.5)
+            bk_rect(c, "Metal1", sx - 0.15, lo - 0.2, sx + 0.15, hi + 0.2)
+
+
+def bk_pin(cell, net, x1, y1, x2, y2):
+    """A port: Metal2 drawing, Metal2 pin and a Metal2 text label of the net's name."""
+    bk_rect(cell, "Metal2", x1, y1, x2, y2)
+    bk_rect(cell, "Metal2.pin", x1, y1, x2, y2)
+    ly = cell.layout()
+    cell.shapes(ly.layer(*BK_LAYERS["Metal2.text"])).insert(
+        pya.Text(net, pya.Trans(bk_um((x1 + x2) / 2), bk_um((y1 + y2) / 2))))
+
+
+def bk_cap(b, size, x, y, top_net, bot_net, y_top, y_bot):
+    """A cmim of size x size um with its Metal5 plate's lower left at (x, y), wired out of its right
+    side: the bottom plate by a Metal5 tab, the top plate by TopMetal1 onto a Metal5 island, each
+    with a via stack down to Metal2 that is left as a track end at (x, y_top) and (x, y_bot).
+    Returns the x right of the island, where the tracks start."""
+    c = b.cell
+    d = bk_place(c, "cmim", {"w": "%gu" % size, "l": "%gu" % size}, x, y)
+    m5 = d["m5"][0]
+    tm = d["tm1"][0]
+    xr = m5[2]
+    bk_rect(c, "Metal5", xr - 0.5, y_bot - 0.5, xr + 3.6, y_bot + 0.5)
+    bk_via(c, xr + 3.1, y_bot, 2, 5)
+    xi = xr + 0.6
+    bk_rect(c, "TopMetal1", tm[2] - 2.0, y_top - 0.82, xi + 1.64, y_top + 0.82)
+    bk_rect(c, "TopVia1", xi + 0.61, y_top - 0.21, xi + 1.03, y_top + 0.21)
+    bk_rect(c, "Metal5", xi, y_top - 0.82, xi + 3.0, y_top + 0.82)
+    bk_via(c, xi + 2.5, y_top, 2, 5)
+    b.track(bot_net, y_bot, xr + 3.1, xr + 3.1)
+    b.track(top_net, y_top, xi + 2.5, xi + 2.5)
+    return xi + 3.0
+
+
+def bk_finish(b):
+    """Move the block so that its bounding box starts at the origin."""
+    bb = b.cell.bbox()
+    b.cell.transform(pya.Trans(-bb.left, -bb.bottom))
+    return b.cell
 
 
 def draw_bias_mirror(ly):
-    return _stand_in(ly, "bias_mirror", 30, 25, {"VIN": (2, 24), "GND": (8, 24), "IBIAS": (0, 10),
-                                                   "EN_I": (14, 0), "PB": (29, 12)})
+    b = BkBlock(ly, "bias_mirror")
+    b.x0 = 0.0
+    n = [("tap", "GND"),
+         ("n", 2, 4, 1, "IBIAS", "IBIAS", "GND"),
+         ("n", 2, 4, 1, "LEG", "IBIAS", "GND"),
+         ("n", 2, 4, 1, "IBIAS", "IBIAS", "GND"),
+         ("n", 1, 0.45, 1, "PB", "EN_I", "LEG"),
+         ("tap", "GND")]
+    y = b.row(n, 0.0, sd=["GND", "LEG", "IBIAS", "PB"], gates=["IBIAS", "EN_I"])
+    p = [("tap", "VIN"),
+         ("p", 4, 4, 1, "PB", "PB", "VIN"),
+         ("p", 1, 0.4, 1, "PB", "EN_I", "VIN"),
+         ("tap", "VIN")]
+    y = b.row(p, y + 2.0, sd=["VIN", "PB"], gates=["PB", "EN_I"], well="VIN")
+    xl = min(r[0] for r in b.rows_x)
+    sp = {"GND": xl - 1.5, "IBIAS": xl - 1.5 - BK_SPINE, "PB": xl - 1.5 - 2 * BK_SPINE,
+          "EN_I": xl - 1.5 - 3 * BK_SPINE, "VIN": xl - 1.5 - 4 * BK_SPINE}
+    b.wire(sp, {k: "top" for k in sp}, y + 1.5, -1.0)
+    return bk_finish(b)
 
 
 def draw_enable_ss(ly):
-    return _stand_in(ly, "enable_ss", 70, 60, {"VIN": (2, 59), "GND": (10, 59), "EN": (0, 30),
-                                                 "VREF": (0, 20), "REFF": (69, 40), "GATE": (40, 59),
-                                                 "EN_I": (30, 0)})
+    b = BkBlock(ly, "enable_ss")
+    b.x0 = 0.0
+    n = [("tap", "GND"),
+         ("n", 1, 0.45, 1, "OFF", "EN", "GND"),
+         ("n", 2, 0.45, 1, "EN_I", "OFF", "GND"),
+         ("n", 1, 0.45, 1, "DISCHARGE", "EN_I", "GND"),
+         ("n", 2, 0.45, 1, "BOTTOM", "EN_I", "GND"),
+         ("n", 2, 0.45, 1, "REFF", "DISCHARGE", "BOTTOM"),
+         ("tap", "GND")]
+    y = b.row(n, 0.0, sd=["GND", "OFF", "EN_I", "DISCHARGE", "BOTTOM", "REFF"],
+              gates=["EN", "OFF", "EN_I", "DISCHARGE"])
+    p = [("tap", "VIN"),
+         ("p", 2, 0.4, 1, "OFF", "EN", "VIN"),
+         ("p", 4, 0.4, 1, "EN_I", "OFF", "VIN"),
+         ("p", 2, 0.4, 1, "DISCHARGE", "EN_I", "VIN"),
+         ("p", 2, 0.4, 1, "GATE", "EN_I", "VIN"),
+         ("tap", "VIN")]
+    y = b.row(p, y + 2.0, sd=["VIN", "OFF", "EN_I", "DISCHARGE", "GATE"],
+              gates=["EN", "OFF", "EN_I"], well="VIN")
+    xl = min(r[0] for r in b.rows_x)
+    xr = max(r[1] for r in b.rows_x)
+    left = ["GND", "VIN", "EN", "OFF", "GATE"]
+    right = ["EN_I", "DISCHARGE", "BOTTOM", "REFF"]
+    sp = {k: xl - 1.5 - i * BK_SPINE for i, k in enumerate(left)}
+    sp.update({k: xr + 1.5 + i * BK_SPINE for i, k in enumerate(right)})
+    # soft-start capacitor right of the spines, wired from its left side through Metal2 tracks
+    cx = xr + 1.5 + len(right) * BK_SPINE + 5.0
+    d = bk_place(b.cell, "cmim", {"w": "52u", "l": "52u"}, cx, 0.0)
+    m5, tm = d["m5"][0], d["tm1"][0]
+    yb, yt = 3.0, 12.0
+    bk_rect(b.cell, "Metal5", m5[0] - 3.6, yb - 0.5, m5[0] + 0.5, yb + 0.5)
+    bk_via(b.cell, m5[0] - 3.1, yb, 2, 5)
+    b.track("BOTTOM", yb, m5[0] - 3.1, m5[0] - 3.1)
+    xi = m5[0] - 0.6
+    bk_rect(b.cell, "TopMetal1", xi - 1.64, yt - 0.82, tm[0] + 2.0, yt + 0.82)
+    bk_rect(b.cell, "TopVia1", xi - 1.03, yt - 0.21, xi - 0.61, yt + 0.21)
+    bk_rect(b.cell, "Metal5", xi - 3.0, yt - 0.82, xi, yt + 0.82)
+    bk_via(b.cell, xi - 2.5, yt, 2, 5)
+    b.track("REFF", yt, xi - 2.5, xi - 2.5)
+    # soft-start resistor: eight rppd bars across the top, joined end to end
+    ybank = max(y, m5[3]) + 2.0
+    x0 = sp["GATE"] - 1.0
+    ends = []
+    for k in range(8):
+        d = bk_place(b.cell, "rppd", {"w": "0.5u", "l": "120u", "b": 0}, x0, ybank + 2.0 * k, 1)
+        pads = sorted(d["m1"])
+        ends.append((pads[0], pads[-1]))
+    ends.reverse()      # ends[0] is the top bar, xr_soft1
+    for k in range(7):
+        side = 1 if k % 2 == 0 else 0
+        p, q = ends[k][side], ends[k + 1][side]
+        bk_rect(b.cell, "Metal1", p[0], q[1], p[2], p[3])
+    vref, reff = ends[0][0], ends[7][0]
+    ytop = vref[3] + 2.0
+    vx = (vref[0] + vref[2]) / 2
+    bk_rect(b.cell, "Metal1", vx - 0.15, vref[1], vx + 0.15, ytop - 0.5)
+    bk_via(b.cell, vx, ytop - 0.5)
+    bk_pin(b.cell, "VREF", vx - 0.5, ytop - 1.0, vx + 0.5, ytop)
+    rx = (reff[0] + reff[2]) / 2
+    ry = (reff[1] + reff[3]) / 2
+    bk_via(b.cell, rx, ry)
+    b.track("REFF", ry, rx, rx)
+    ports = {"GND": "bottom", "VIN": "bottom", "EN": "bottom", "GATE": "bottom",
+             "EN_I": "bottom", "REFF": "bottom"}
+    b.wire(sp, ports, ytop, -1.5)
+    return bk_finish(b)
 
 
 def draw_hm_ota(ly):
-    return _stand_in(ly, "hm_ota", 70, 45, {"VIN": (2, 44), "GND": (10, 44), "REF": (0, 20),
-                                              "FB": (30, 44), "OUT": (50, 44), "PB": (20, 0)})
+    b = BkBlock(ly, "hm_ota")
+    b.x0 = 0.0
+    unit = {"R": ("NREF", "NREF"), "D": ("NFB", "NFB"), "S": ("NFB", "NREF"),
+            "P": ("OUT", "NFB"), "U": ("NUP", "NREF"), "C": ("X", "NREF"), "X": ("GND", "GND")}
+    # one row of 4 um / 2 um units, symmetric about the FB diode but for one split unit and the
+    # comparator unit; dummies at both ends; ties at the ends, beside the centre and between
+    order = "X U P U P U P | R U P R S S | D | S C R P U R | P U P U P U X"
+    a = []
+    for ch in order.split():
+        if ch == "|":
+            a.append(("tap", "GND"))
+        else:
+            dn, gn = unit[ch]
+            a.append(("n", 4, 2, 1, dn, gn, "GND"))
+    a = [("tap", "GND")] + a + [("tap", "GND")]
+    y = b.row(a, 0.0, sd=["GND", "NREF", "NFB", "OUT", "NUP", "X"], gates=["NREF", "NFB", "GND"])
+    c = [("tap", "VIN"),
+         ("p", 48, 4, 4, "BSRC", "PB", "VIN"),
+         ("p", 4, 0.4, 1, "OUT", "X", "BSRC"),
+         ("tap", "VIN"),
+         ("p", 4, 4, 1, "TAIL", "PB", "VIN"),
+         ("p", 1.5, 4, 1, "X", "PB", "VIN"),
+         ("p", 4, 4, 1, "TAIL", "PB", "VIN"),
+         ("tap", "VIN"),
+         ("p", 4, 4, 1, "NUP", "NUP", "VIN"),
+         ("p", 4, 4, 1, "OUT", "NUP", "VIN"),
+         ("p", 4, 4, 1, "OUT", "NUP", "VIN"),
+         ("p", 4, 4, 1, "NUP", "NUP", "VIN"),
+         ("tap", "VIN")]
+    y = b.row(c, y + 2.0, sd=["VIN", "TAIL", "NUP", "OUT", "X", "BSRC"],
+              gates=["PB", "NUP", "X"], well="VIN")
+    ff = ("n", 6, 1, 6, "NUP", "FFN", "GND")
+    r = [("tap", "GND"), ff, ff, ("tap", "GND"), ("n", 1, 1, 1, "FFN", "FFN", "GND"),
+         ("tap", "GND"), ff, ff, ("tap", "GND"), ("n", 0.5, 4, 1, "FFN", "NREF", "GND"),
+         ("tap", "GND")]
+    y_b = y + 2.0
+    y = b.row(r, y_b, sd=["GND", "FFN", "NUP"], gates=["FFN", "NREF"])
+    dm = ("p", 10, 1, 1, "TAIL", "TAIL", "TAIL")
+    pa = ("p", 20, 1, 2, "NREF", "REF", "TAIL")
+    pb = ("p", 20, 1, 2, "NFB", "FB", "TAIL")
+    dd = [("tap", "TAIL"), dm, pa, pb, pb, pa, dm, ("tap", "TAIL")]
+    y = b.row(dd, y + 2.5, sd=["TAIL", "NREF", "NFB"], gates=["REF", "FB", "TAIL"], well="TAIL")
+    xl = min(r[0] for r in b.rows_x)
+    xr = max(r[1] for r in b.rows_x)
+    left = ["GND", "NREF", "NFB", "TAIL", "REF", "FB"]
+    right = ["VIN", "FFN", "OUT", "NUP", "X", "PB"]
+    sp = {k: xl - 1.5 - i * BK_SPINE for i, k in enumerate(left)}
+    sp.update({k: xr + 1.5 + i * BK_SPINE for i, k in enumerate(right)})
+    # feed-forward capacitor at the top right, beside the narrow rows, wired out of its right side
+    used = [t[1] for t in b.tracks]
+    free = [v / 10.0 for v in range(int(y_b * 10) + 10, int(y * 10))
+            if all(abs(v / 10.0 - u) > 1.2 for u in used)]
+    yt, ybt = free[0], free[-1]
+    bk_cap(b, 30, xr - 40.0, y_b + 1.0, "VIN", "FFN", yt, ybt)
+    ports = {"GND": "bottom", "OUT": "bottom", "PB": "bottom", "VIN": "top", "REF": "top",
+             "FB": "top"}
+    b.wire(sp, ports, y + 1.5, -1.5)
+    return bk_finish(b)
+
+
+# ---- leaf blocks: end
 
 
 # ---------------------------------------------------------------------------------------------
@@ -318,42 +640,42 @@ BLOCK_GAP = 4.0
 COLUMN_PITCH = 2.0
 
 
-def route_block(top, cell, x0, y0, tracks, nets):
-    """Each pin of the block placed at (x0, y0) rises on a Metal4 column to its net's track.
-    A pin on the top or bottom edge rises from where it is; a pin on a side runs inward on
-    Metal3 to a free column first. Returns the columns used (x, net)."""
-    bb = cell.dbbox()
+def route_block(top, cell, trans, tracks, nets):
+    """Each pin of the block placed with `trans` runs straight up or down on a Metal4 column,
+    1 um wide at its own x, to its net's track, with a Via2 onto the pin and a Via3 at each end.
+    A port's pin on the block's far side from the channel is labelled where it is instead.
+    Returns the columns used as (x, net)."""
+    ly = top.layout()
     pins = read_pins(cell)
+    bb = cell.dbbox().transformed(trans)
+    y_ch = (tracks["GATE"][1] + tracks["VIN"][0]) / 2
+    for name in list(pins):
+        p = pins[name].transformed(trans)
+        far = (p.center().y - bb.center().y) * (y_ch - bb.center().y) < 0
+        if far and nets[name] in PORTS:
+            vias(top, "Via2", p.left, p.bottom, p.right, p.top)
+            pin(top, "Metal3", nets[name], p.left, p.bottom, p.right, p.top)
+            del pins[name]
+    block_m3m4 = [(m, b.transformed(trans)) for m in ("Metal3", "Metal4") for b in shapes_of(cell, m)]
     used = []
-    order = sorted(pins.items(), key=lambda kv: kv[1].center().x)
-
-    def free(xc):
-        return all(abs(xc - u) >= COLUMN_PITCH for u, _ in used)
-
-    for name, p in order:
+    for name, p in sorted(pins.items(), key=lambda kv: kv[1].center().x):
         net = nets[name]
-        d = {"top": bb.top - p.top, "bottom": p.bottom - bb.bottom,
-             "left": p.left - bb.left, "right": bb.right - p.right}
-        side = min(d, key=d.get)
-        px, py = x0 + p.center().x, y0 + p.center().y
-        vias(top, "Via2", x0 + p.left, y0 + p.bottom, x0 + p.right, y0 + p.top)
-        rect(top, "Metal3", x0 + p.left, y0 + p.bottom, x0 + p.right, y0 + p.top)
-        if side in ("top", "bottom"):
-            xc, step = px, COLUMN_PITCH
-        elif side == "left":
-            xc, step = x0 + bb.left + 1.5, COLUMN_PITCH
-        else:
-            xc, step = x0 + bb.right - 1.5, -COLUMN_PITCH
-        while not free(xc):
-            xc += step
-        used.append((xc, net))
-        if abs(xc - px) > 1e-6:
-            rect(top, "Metal3", min(xc, px) - 0.5, py - 0.5, max(xc, px) + 0.5, py + 0.5)
-        stack(top, "Metal3", "Metal4", xc - 0.5, py - 0.5, xc + 0.5, py + 0.5)
+        p = p.transformed(trans)
+        px, py = p.center().x, p.center().y
+        near = [u for u in used if abs(u[0] - px) < 1.4 - 1e-6]
+        if near:
+            raise RuntimeError("%s: pins %s and %s are closer than 1.4 um" % (cell.name, name, near[0][2]))
+        used.append((px, net, name))
         ty1, ty2 = tracks[net]
-        rect(top, "Metal4", xc - 0.5, py - 0.5, xc + 0.5, ty2)
-        vias(top, "Via3", xc - 0.5, ty1, xc + 0.5, ty2)
-    return used
+        col = pya.DBox(px - 0.5, min(p.bottom, ty1), px + 0.5, max(p.top, ty2))
+        for m, b in block_m3m4:
+            if b.overlaps(col.enlarged(0.3, 0.3)) or b.touches(col.enlarged(0.3, 0.3)):
+                raise RuntimeError("%s: the column of %s meets the block's %s" % (cell.name, name, m))
+        vias(top, "Via2", p.left, p.bottom, p.right, p.top)
+        stack(top, "Metal3", "Metal4", p.left, p.bottom, p.right, p.top)
+        rect(top, "Metal4", col.left, col.bottom, col.right, col.top)
+        vias(top, "Via3", px - 0.5, ty1, px + 0.5, ty2)
+    return [(x, n) for x, n, _ in used]
 
 
 def draw_core(ly):
@@ -402,7 +724,8 @@ def draw_core(ly):
     rect(top, "Metal1", xr + rt.left, yr + rt.bottom, xr + rt.right, yr + rt.top + 1.6)
     rect(top, "Metal4", xr - 0.7, yr + rt.top + 1.5, x_vout + 1.0, yr + rt.top + 3.9)
 
-    # blocks in one row under the channel
+    # blocks: enable_ss and hm_ota in a row under the channel, pins rising; fb_divider and
+    # bias_mirror beside the VOUT trunk over the channel, turned so that their pins face it
     cells = {}
     for inst, (name, _) in BLOCK_NETS.items():
         cells[inst] = {"bias_mirror": draw_bias_mirror, "enable_ss": draw_enable_ss,
@@ -414,20 +737,30 @@ def draw_core(ly):
         w = TRACK_WIDTH.get(net, 1.0)
         tracks[net] = (y - 0.4 - w, y - 0.4) if net == "GATE" else (y - w, y)
         y = tracks[net][0] - TRACK_SPACE - (1.4 if net == "GATE" else 0.0)
-    y_row = y - 2.0  # top edge of the blocks
-    x = 0.0
+    y_low = y - 2.0  # top edge of the lower row
+    y_up = tracks["GATE"][1] + 1.6  # bottom edge of the upper row
     columns = {net: [] for net in TRACK_ORDER}
     places = {}
-    for inst in ("xbias", "xenable", "xota", "xdivider"):
+    # (instance, x or None for next in its row, upper row, mirrored in y)
+    rows = [("xenable", 0.0, False, True), ("xota", None, False, False),
+            ("xdivider", x_vout + 8.0 + BLOCK_GAP, True, True), ("xbias", None, True, True)]
+    x_next = {False: 0.0, True: 0.0}
+    for inst, x, upper, mirror in rows:
         c = cells[inst]
+        x = x_next[upper] if x is None else x
         bb = c.dbbox()
-        x0, y0 = g(x - bb.left), g(y_row - bb.top)
-        place(top, c, x0, y0)
-        places[inst] = (c.name, x0 + bb.left, y0 + bb.bottom, x0 + bb.right, y0 + bb.top)
-        for xc, net in route_block(top, c, x0, y0, tracks, BLOCK_NETS[inst][1]):
+        if mirror:
+            dy = y_up + bb.top if upper else y_low + bb.bottom
+            trans = pya.DTrans(pya.DTrans.M0, pya.DVector(g(x - bb.left), g(dy)))
+        else:
+            dy = y_up - bb.bottom if upper else y_low - bb.top
+            trans = pya.DTrans(pya.DVector(g(x - bb.left), g(dy)))
+        top.insert(pya.DCellInstArray(c.cell_index(), trans))
+        pb = bb.transformed(trans)
+        places[inst] = (c.name, pb.left, pb.bottom, pb.right, pb.top)
+        for xc, net in route_block(top, c, trans, tracks, BLOCK_NETS[inst][1]):
             columns[net].append(xc)
-        x = x0 + bb.right + BLOCK_GAP
-    row_right = x - BLOCK_GAP
+        x_next[upper] = pb.right + BLOCK_GAP
 
     # GATE: from its track up to the bottom-row top plate
     xg = 30.0
@@ -447,6 +780,8 @@ def draw_core(ly):
     for net in TRACK_ORDER:
         y1, y2 = tracks[net]
         xs = columns[net]
+        if not xs:
+            continue
         left = x_port if net in PORTS and net != "VOUT" else min(xs) - 0.5
         rect(top, "Metal3", left, y1, max(xs) + 0.5, y2)
         if net in PORTS and net != "VOUT":
