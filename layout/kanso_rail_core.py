@@ -625,8 +625,8 @@ def draw_hm_ota(ly):
 CC_PITCH = 67.4  # cmim units: MIM 65.8 um, 1.6 um apart (MIM.b), top plates 1.88 um (TM1.b)
 TRACK_ORDER = ["GATE", "VOUT", "FB_DIV", "FB_AMP", "REFF", "PB", "EN_I", "EN", "VREF", "IBIAS",
                "GND", "VIN"]
-TRACK_WIDTH = {"VIN": 3.0, "GND": 3.0, "VOUT": 3.0}
-TRACK_SPACE = 1.0
+TRACK_WIDTH = {"VIN": 2.0, "GND": 2.0, "VOUT": 2.0}
+TRACK_SPACE = 0.6
 PORTS = ["VIN", "VOUT", "GND", "EN", "VREF", "IBIAS", "FB_DIV", "FB_AMP"]
 BLOCK_NETS = {
     "xbias": ("bias_mirror", {"VIN": "VIN", "GND": "GND", "IBIAS": "IBIAS", "EN_I": "EN_I", "PB": "PB"}),
@@ -691,41 +691,37 @@ def draw_core(ly):
         rect(top, "TopMetal1", s, 65.0, s + 10.0, 68.0)  # bottom row to top row
         rect(top, "TopMetal1", 65.0, s, 68.0, s + 10.0)  # left column to right column
 
-    # pass device above, centred, the gate stacks over the top plates
+    # pass device left of the Cc, turned by 90 degrees: VIN strap at the far left, VOUT strap
+    # towards the Cc; the gate stacks at its two ends run on TopMetal1 into the left top plates
     pd = draw_pass_device(ly)
     row_w = PASS["row_w"]
-    xp = g(cc_hi / 2 - row_w / 2)
-    yp = g(cc_hi + 0.6 + 3.0 - PASS["vout"][0])
-    place(top, pd, xp, yp)
     gs = PASS["gate_stack"]
-    for x1 in (xp - gs - 2.4, xp + row_w + gs):
-        rect(top, "TopMetal1", x1, cc_hi - 4.0, x1 + 2.4, yp + 0.9)
-
-    # VOUT trunk at the right, VIN trunk at the left (Metal4, 8 um)
-    x_vout = cc_hi + 0.6 + 8.0
-    x_vin = -0.6 - 6.0 - 8.0
-    vout_strap = (yp + PASS["vout"][0], yp + PASS["vout"][1])
-    vin_strap = (yp + PASS["vin"][0], yp + PASS["vin"][1])
-    rect(top, "Metal3", xp + row_w, vout_strap[0], x_vout + 8.0, vout_strap[1])
-    vias(top, "Via3", x_vout, vout_strap[0], x_vout + 8.0, vout_strap[1])
-    rect(top, "Metal3", x_vin, vin_strap[0], xp, vin_strap[1])
-    vias(top, "Via3", x_vin, vin_strap[0], x_vin + 8.0, vin_strap[1])
+    dx = g(-0.6 - 5.4 + PASS["vout"][0])  # VOUT strap 5.4 um left of the Cc's Metal5
+    dy = g(cc_hi / 2 - row_w / 2)
+    rot = pya.DTrans(1, False, dx, dy)  # (x, y) -> (dx - y, dy + x)
+    top.insert(pya.DCellInstArray(pd.cell_index(), rot))
+    for y1 in (dy - gs - 2.4, dy + row_w + gs):
+        rect(top, "TopMetal1", dx - 1.5, y1, 5.0, y1 + 2.4)
+    vout_x = (dx - PASS["vout"][1], dx - PASS["vout"][0])  # VOUT strap and trunk (Metal4)
+    vin_x = (dx - PASS["vin"][1], dx - PASS["vin"][0])  # VIN strap and trunk
+    strap_top = dy + row_w + 2.2
+    strap_bottom = dy - 2.2
 
     # Rz: rppd between the bottom plates and VOUT, beside the units on the VOUT side
     rz = pcell(ly, "rppd", w="1u", l="38u", b=0)
-    xr, yr = cc_hi + 3.0, cc_hi - 44.0
-    place(top, rz, xr, yr)
     heads = sorted(shapes_of(rz, "Metal1"), key=lambda b: b.bottom)
     rb, rt = heads[0], heads[-1]
+    xr, yr = -3.7, g(cc_hi / 2 - 19.0)
+    place(top, rz, xr, yr)
     stack(top, "Metal1", "Metal5", xr - 0.7, yr - 4.0, xr + 1.7, yr - 1.6)
     rect(top, "Metal1", xr + rb.left, yr - 1.7, xr + rb.right, yr + rb.top)
-    rect(top, "Metal5", cc_hi, yr - 4.0, xr + 1.7, yr - 1.6)
+    rect(top, "Metal5", xr - 0.7, yr - 4.0, 0.0, yr - 1.6)
     stack(top, "Metal1", "Metal4", xr - 0.7, yr + rt.top + 1.5, xr + 1.7, yr + rt.top + 3.9)
     rect(top, "Metal1", xr + rt.left, yr + rt.bottom, xr + rt.right, yr + rt.top + 1.6)
-    rect(top, "Metal4", xr - 0.7, yr + rt.top + 1.5, x_vout + 1.0, yr + rt.top + 3.9)
+    rect(top, "Metal4", vout_x[0], yr + rt.top + 1.5, xr + 1.7, yr + rt.top + 3.9)
 
     # blocks: enable_ss and hm_ota in a row under the channel, pins rising; fb_divider and
-    # bias_mirror beside the VOUT trunk over the channel, turned so that their pins face it
+    # bias_mirror right of the Cc over the channel, turned so that their pins face it
     cells = {}
     for inst, (name, _) in BLOCK_NETS.items():
         cells[inst] = {"bias_mirror": draw_bias_mirror, "enable_ss": draw_enable_ss,
@@ -740,21 +736,25 @@ def draw_core(ly):
     y_low = y - 2.0  # top edge of the lower row
     y_up = tracks["GATE"][1] + 1.6  # bottom edge of the upper row
     columns = {net: [] for net in TRACK_ORDER}
-    places = {}
+    pb = pd.dbbox().transformed(rot)
+    places = {"xpass": ("pass_device", pb.left, pb.bottom, pb.right, pb.top),
+              "xcc1-4": ("cap_cmim", -0.6, -0.6, cc_hi + 0.6, cc_hi + 0.6),
+              "xrz": ("rppd", xr - 0.7, yr - 4.0, xr + 1.7, yr + rt.top + 3.9)}
+    x_port = vin_x[0] - 4.0
     # (instance, x or None for next in its row, upper row, mirrored in y)
-    rows = [("xenable", 0.0, False, True), ("xota", None, False, False),
-            ("xdivider", x_vout + 8.0 + BLOCK_GAP, True, True), ("xbias", None, True, True)]
+    rows = [("xenable", vin_x[1] + BLOCK_GAP, False, True), ("xota", None, False, False),
+            ("xdivider", cc_hi + 0.6 + BLOCK_GAP, True, True), ("xbias", None, True, True)]
     x_next = {False: 0.0, True: 0.0}
     for inst, x, upper, mirror in rows:
         c = cells[inst]
         x = x_next[upper] if x is None else x
         bb = c.dbbox()
         if mirror:
-            dy = y_up + bb.top if upper else y_low + bb.bottom
-            trans = pya.DTrans(pya.DTrans.M0, pya.DVector(g(x - bb.left), g(dy)))
+            dyb = y_up + bb.top if upper else y_low + bb.bottom
+            trans = pya.DTrans(pya.DTrans.M0, pya.DVector(g(x - bb.left), g(dyb)))
         else:
-            dy = y_up - bb.bottom if upper else y_low - bb.top
-            trans = pya.DTrans(pya.DVector(g(x - bb.left), g(dy)))
+            dyb = y_up - bb.bottom if upper else y_low - bb.top
+            trans = pya.DTrans(pya.DVector(g(x - bb.left), g(dyb)))
         top.insert(pya.DCellInstArray(c.cell_index(), trans))
         pb = bb.transformed(trans)
         places[inst] = (c.name, pb.left, pb.bottom, pb.right, pb.top)
@@ -762,21 +762,19 @@ def draw_core(ly):
             columns[net].append(xc)
         x_next[upper] = pb.right + BLOCK_GAP
 
-    # GATE: from its track up to the bottom-row top plate
+    # GATE: from its track up to the bottom-left top plate
     xg = 30.0
     columns["GATE"].append(xg + 1.2)
     stack(top, "Metal3", "TopMetal1", xg, tracks["GATE"][0] - 0.8, xg + 2.4, tracks["GATE"][0] + 1.6)
     rect(top, "TopMetal1", xg, tracks["GATE"][0] - 0.8, xg + 2.4, 5.0)
-    # trunks down and up into the channel
-    columns["VOUT"] += [x_vout, x_vout + 8.0]
-    rect(top, "Metal4", x_vout, tracks["VOUT"][0], x_vout + 8.0, vout_strap[1])
-    vias(top, "Via3", x_vout, tracks["VOUT"][0], x_vout + 8.0, tracks["VOUT"][1])
-    columns["VIN"] += [x_vin, x_vin + 8.0]
-    rect(top, "Metal4", x_vin, tracks["VIN"][0], x_vin + 8.0, vin_strap[1])
-    vias(top, "Via3", x_vin, tracks["VIN"][0], x_vin + 8.0, tracks["VIN"][1])
+    # trunks on Metal4 over the straps, down into the channel
+    for net, (x1, x2) in (("VOUT", vout_x), ("VIN", vin_x)):
+        columns[net] += [x1 + 0.5, x2 - 0.5]
+        rect(top, "Metal4", x1, tracks[net][0], x2, strap_top)
+        vias(top, "Via3", x1, strap_bottom, x2, strap_top)
+        vias(top, "Via3", x1, tracks[net][0], x2, tracks[net][1])
 
     # the tracks, and the ports at their left ends
-    x_port = x_vin - 4.0
     for net in TRACK_ORDER:
         y1, y2 = tracks[net]
         xs = columns[net]
@@ -786,7 +784,7 @@ def draw_core(ly):
         rect(top, "Metal3", left, y1, max(xs) + 0.5, y2)
         if net in PORTS and net != "VOUT":
             pin(top, "Metal3", net, x_port, y1, x_port + 2.0, y2)
-    pin(top, "Metal4", "VOUT", x_vout, vout_strap[1] - 4.0, x_vout + 8.0, vout_strap[1])
+    pin(top, "Metal4", "VOUT", vout_x[0], strap_top - 4.0, vout_x[1], strap_top)
     return top, places
 
 
