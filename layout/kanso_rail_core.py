@@ -1,15 +1,17 @@
 # kanso_rail_core layout: the kit's PCells placed one at a time, every wire an explicit rectangle
 # or via. Run as
 #   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/kanso_rail_core.py -rd out=build/gds
-# It writes OUT/kanso_rail_core.gds and docs/layout.png.
+# It writes OUT/kanso_rail_core.gds (OUT from -rd out=..., default build/gds) and docs/layout.png.
 #
 # Floorplan (y up):
-#   VIN strap (Metal3, 7 um)        pass_device: 4 rows of 25 fingers side by side, ntap ring
-#   VOUT strap (Metal3, 7 um)       Rz (rppd) on the VOUT side, VOUT trunk (Metal4, 8 um) at the right
-#   Cc: four cmim units, 2 x 2; GATE on the top plates (TopMetal1), CC_ZERO on the bottom plates (Metal5)
-#   channel: one Metal3 track a net; the ports are labelled at the tracks' left ends
-#   bias_mirror, enable_ss, hm_ota, fb_divider in one row; each pin rises on Metal4 to its track
-# VIN trunk (Metal4, 8 um) at the left, from the channel to the VIN strap.
+#   VIN trunk | pass_device | VOUT trunk | Rz | Cc: four cmim units 2 x 2 | fb_divider, bias_mirror
+#   (Metal4 over the pass device's Metal3 straps, 7 um each; the pass device turned so that its
+#   gates face the Cc: GATE runs on TopMetal1 from both ends of the gate bar into the top plates)
+#   channel: one Metal3 track a net, the ports labelled at the tracks' left ends
+#   enable_ss, hm_ota
+# Every block pin runs straight up or down on a Metal4 column to its track. fb_divider and
+# bias_mirror are mirrored so that their pins face the channel, enable_ss so that all its pins
+# but VREF do (VREF is labelled on its pin, on the core's lower edge).
 import os
 import pya
 
@@ -83,14 +85,14 @@ def stack(cell, lo, hi, x1, y1, x2, y2):
 
 
 def pcell(ly, name, **params):
-    c = ly.create_cell(name, "SG13_dev", {k: v for k, v in params.items()})
+    c = ly.create_cell(name, "SG13_dev", params)
     if c is None:
         raise RuntimeError("PCell %s not found: set KLAYOUT_PATH to the kit's klayout folder" % name)
     return c
 
 
-def place(cell, child, x, y, rot=0, mirror=False):
-    cell.insert(pya.DCellInstArray(child.cell_index(), pya.DTrans(rot, mirror, g(x), g(y))))
+def place(cell, child, x, y):
+    cell.insert(pya.DCellInstArray(child.cell_index(), pya.DTrans(g(x), g(y))))
 
 
 def pin(cell, metal, name, x1, y1, x2, y2):
@@ -121,7 +123,7 @@ def read_pins(cell):
     boxes += [s.dbbox() for s in cell.shapes(layer(ly, "Metal2")).each() if not s.is_text()]
     for s in cell.shapes(layer(ly, "Metal2", 25)).each():
         if s.is_text():
-            p = pya.DPoint(s.text_dpos.x, s.text_dpos.y) if hasattr(s, "text_dpos") else s.dbbox().center()
+            p = pya.DPoint(s.dtext.x, s.dtext.y)
             hit = [b for b in boxes if b.contains(p)]
             if not hit:
                 raise RuntimeError("%s: label %s is on no Metal2 shape" % (cell.name, s.text_string))
@@ -131,10 +133,12 @@ def read_pins(cell):
 
 # ---------------------------------------------------------------------------------------------
 # pass_device: sg13_hv_pmos w=1000u l=0.4u ng=100 as four PCells of 25 fingers of 10 um
-# side by side, one NWell with an ntap ring. Even source/drain strips are VIN (up to the VIN
-# strap), odd ones VOUT (down to the VOUT strap), each on its own Metal2 strip. The gates are
-# joined by a poly bar under the row, contacted under every finger, and leave on Metal1 at both
-# ends to the GATE stacks.
+# (w=250u ng=25) in one line, one NWell with an ntap ring; LVS merges the four. One line rather
+# than four stacked rows: every strip then runs straight to a strap on its own side, and the
+# gate bar lies along the Cc's edge. Even source/drain strips are VIN (up to the VIN strap),
+# odd ones VOUT (down to the VOUT strap), each on its own Metal2 strip. The gates are joined by
+# a poly bar under the row, contacted under every finger, and leave on Metal1 at both ends to
+# the GATE stacks (Metal1 to TopMetal1).
 PASS_PITCH = 21.0  # PCell to PCell
 PASS = {"vin": (13.0, 20.0), "vout": (-11.0, -4.0), "ring_top": 11.0, "ring_bottom": -3.0,
         "gate_stack": 5.2}
@@ -146,7 +150,7 @@ def draw_pass_device(ly):
     act = pya.DBox()
     for b in shapes_of(unit, "Activ"):
         act += b
-    strips = sorted((b.center().x for b in shapes_of(unit, "Metal1") if b.height() > 5), )
+    strips = sorted(b.center().x for b in shapes_of(unit, "Metal1") if b.height() > 5)
     gates = sorted(b.center().x for b in shapes_of(unit, "GatPoly") if b.height() > 5)
     height = act.top
     row_w = 3 * PASS_PITCH + act.right
@@ -789,13 +793,21 @@ def draw_core(ly):
 
 
 def render_png(path, gds):
+    """docs/layout.png: the kit's layer colours, the MIM via field hidden (it paints the caps solid)."""
     view = pya.LayoutView()
     view.load_layout(gds, 0)
-    lyp = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
-    view.load_layer_props(lyp)
+    view.load_layer_props(os.path.join(os.environ["PDK_ROOT"],
+                                       "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
     view.max_hier()
+    it = view.begin_layers()
+    while not it.at_end():
+        lp = it.current()
+        if lp.source_layer == 129:  # Vmim
+            lp.visible = False
+            view.set_layer_properties(it, lp)
+        it.next()
     view.zoom_fit()
-    view.save_image_with_options(path, 1000, 1000, 0, 0, 0, pya.DBox(), True)
+    view.save_image_with_options(path, 1100, 1000, 0, 0, 0, pya.DBox(), True)
 
 
 def main():
