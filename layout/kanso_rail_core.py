@@ -338,20 +338,21 @@ class BkBlock:
     def __init__(self, ly, name):
         self.cell = ly.create_cell(name)
         self.tracks = []          # (net, y, x1, x2)
+        self.rows_x = []          # (left, right) of each row's active areas
 
     def track(self, net, y, x1, x2):
         self.tracks.append((net, y, min(x1, x2), max(x1, x2)))
 
-    def row(self, items, base, sd, gates, well=None, hv=True):
-        """One row of devices on a common active bottom.
+    def row(self, items, base, sd, gates, well=None):
+        """One row of devices on a common active bottom, the first one's left edge at x = 0.
         items: ("n"|"p", w, l, ng, d, g, s) for sg13_hv MOS, ("tap", net) for a tie, ("gap", um).
         sd, gates: the nets of the tracks above (nearest first) and below (nearest first).
-        well: the net of the row's NWell (PMOS rows), drawn over the whole row with its ThickGateOx.
+        well: the net of the row's NWell (PMOS rows), drawn over the whole row (ThickGateOx covers every row).
         Returns the y of the row's top edge (above its last track)."""
         c = self.cell
         y0 = base + 0.35 + BK_TRACK * len(gates) + 0.65
         gy = {n: y0 - 1.0 - BK_TRACK * i for i, n in enumerate(gates)}
-        x = 0.0 if not hasattr(self, "x0") else self.x0
+        x = 0.0
         hmax = 0.0
         stubs_sd, stubs_g = [], []
         xs = []
@@ -370,8 +371,7 @@ class BkBlock:
                 p = {"w": "%gu" % w, "l": "%gu" % l, "ng": ng}
                 d = bk_place(c, "pmosHV" if kind == "p" else "nmosHV", p, x, y0)
                 a = d["act"]
-                strips = [m for m in d["m1"]]
-                for i, m in enumerate(strips):
+                for i, m in enumerate(d["m1"]):     # source, drain, source, ... left to right
                     stubs_sd.append((sn if i % 2 == 0 else dn, (m[0] + m[2]) / 2, m[3] - 0.1, 0.16))
                 for f in d["poly"]:
                     fx = (f[0] + f[2]) / 2
@@ -400,15 +400,16 @@ class BkBlock:
         xl, xr = xs[0][0], xs[-1][1]
         if well:
             bk_rect(c, "NWell", xl - 0.62, y0 - 0.62, xr + 0.62, y0 + hmax + 0.62)
-        if hv:
-            bk_rect(c, "ThickGateOx", xl - 0.62, y0 - 0.62, xr + 0.62, y0 + hmax + 0.62)
-        self.rows_x = getattr(self, "rows_x", []) + [(xl, xr)]
+        bk_rect(c, "ThickGateOx", xl - 0.62, y0 - 0.62, xr + 0.62, y0 + hmax + 0.62)
+        self.rows_x.append((xl, xr))
         return ytop + BK_TRACK * (len(sd) - 1) + 0.35
 
     def wire(self, spines, ports, top, bottom):
         """Draw every track, extended to its net's spine (net -> x), the spines, and the ports
-        (net -> "top" or "bottom") at the given edge y."""
+        (net -> "top" or "bottom") at the given edge y, or at the block's edge if that is further."""
         c = self.cell
+        bb = c.dbbox()
+        top, bottom = max(top, bb.top), min(bottom, bb.bottom)
         span = {}
         for net, y, x1, x2 in self.tracks:
             if net in spines:
@@ -440,26 +441,26 @@ def bk_pin(cell, net, x1, y1, x2, y2):
         pya.Text(net, pya.Trans(bk_um((x1 + x2) / 2), bk_um((y1 + y2) / 2))))
 
 
-def bk_cap(b, size, x, y, top_net, bot_net, y_top, y_bot):
-    """A cmim of size x size um with its Metal5 plate's lower left at (x, y), wired out of its right
-    side: the bottom plate by a Metal5 tab, the top plate by TopMetal1 onto a Metal5 island, each
-    with a via stack down to Metal2 that is left as a track end at (x, y_top) and (x, y_bot).
-    Returns the x right of the island, where the tracks start."""
+def bk_cap(b, size, x, y, top_net, bot_net, y_top, y_bot, side):
+    """A cmim of size x size um with its Metal5 plate's lower left at (x, y), wired out of its
+    "left" or "right" side: the bottom plate by a Metal5 tab at y_bot, the top plate by TopMetal1
+    onto a Metal5 island at y_top, each with a via stack down to Metal2 left as a track end."""
     c = b.cell
     d = bk_place(c, "cmim", {"w": "%gu" % size, "l": "%gu" % size}, x, y)
-    m5 = d["m5"][0]
-    tm = d["tm1"][0]
-    xr = m5[2]
-    bk_rect(c, "Metal5", xr - 0.5, y_bot - 0.5, xr + 3.6, y_bot + 0.5)
-    bk_via(c, xr + 3.1, y_bot, 2, 5)
-    xi = xr + 0.6
-    bk_rect(c, "TopMetal1", tm[2] - 2.0, y_top - 0.82, xi + 1.64, y_top + 0.82)
-    bk_rect(c, "TopVia1", xi + 0.61, y_top - 0.21, xi + 1.03, y_top + 0.21)
-    bk_rect(c, "Metal5", xi, y_top - 0.82, xi + 3.0, y_top + 0.82)
-    bk_via(c, xi + 2.5, y_top, 2, 5)
-    b.track(bot_net, y_bot, xr + 3.1, xr + 3.1)
-    b.track(top_net, y_top, xi + 2.5, xi + 2.5)
-    return xi + 3.0
+    m5, tm = d["m5"][0], d["tm1"][0]
+    s = 1 if side == "right" else -1
+    e = m5[2] if side == "right" else m5[0]           # the plate's edge on that side
+    bk_rect(c, "Metal5", e - s * 0.5, y_bot - 0.5, e + s * 3.6, y_bot + 0.5)
+    bk_via(c, e + s * 3.1, y_bot, 2, 5)
+    b.track(bot_net, y_bot, e + s * 3.1, e + s * 3.1)
+    xi = e + s * 0.6                                  # the island's inner edge
+    t = tm[2] if side == "right" else tm[0]
+    bk_rect(c, "TopMetal1", t - s * 2.0, y_top - 0.82, xi + s * 1.64, y_top + 0.82)
+    bk_rect(c, "TopVia1", xi + s * 0.61, y_top - 0.21, xi + s * 1.03, y_top + 0.21)
+    bk_rect(c, "Metal5", xi, y_top - 0.82, xi + s * 3.0, y_top + 0.82)
+    bk_via(c, xi + s * 2.5, y_top, 2, 5)
+    b.track(top_net, y_top, xi + s * 2.5, xi + s * 2.5)
+    return m5
 
 
 def bk_finish(b):
@@ -471,7 +472,6 @@ def bk_finish(b):
 
 def draw_bias_mirror(ly):
     b = BkBlock(ly, "bias_mirror")
-    b.x0 = 0.0
     n = [("tap", "GND"),
          ("n", 2, 4, 1, "IBIAS", "IBIAS", "GND"),
          ("n", 2, 4, 1, "LEG", "IBIAS", "GND"),
@@ -493,7 +493,6 @@ def draw_bias_mirror(ly):
 
 def draw_enable_ss(ly):
     b = BkBlock(ly, "enable_ss")
-    b.x0 = 0.0
     n = [("tap", "GND"),
          ("n", 1, 0.45, 1, "OFF", "EN", "GND"),
          ("n", 2, 0.45, 1, "EN_I", "OFF", "GND"),
@@ -517,20 +516,9 @@ def draw_enable_ss(ly):
     right = ["EN_I", "DISCHARGE", "BOTTOM", "REFF"]
     sp = {k: xl - 1.5 - i * BK_SPINE for i, k in enumerate(left)}
     sp.update({k: xr + 1.5 + i * BK_SPINE for i, k in enumerate(right)})
-    # soft-start capacitor right of the spines, wired from its left side through Metal2 tracks
+    # soft-start capacitor right of the spines, wired out of its left side
     cx = xr + 1.5 + len(right) * BK_SPINE + 5.0
-    d = bk_place(b.cell, "cmim", {"w": "52u", "l": "52u"}, cx, 0.0)
-    m5, tm = d["m5"][0], d["tm1"][0]
-    yb, yt = 3.0, 12.0
-    bk_rect(b.cell, "Metal5", m5[0] - 3.6, yb - 0.5, m5[0] + 0.5, yb + 0.5)
-    bk_via(b.cell, m5[0] - 3.1, yb, 2, 5)
-    b.track("BOTTOM", yb, m5[0] - 3.1, m5[0] - 3.1)
-    xi = m5[0] - 0.6
-    bk_rect(b.cell, "TopMetal1", xi - 1.64, yt - 0.82, tm[0] + 2.0, yt + 0.82)
-    bk_rect(b.cell, "TopVia1", xi - 1.03, yt - 0.21, xi - 0.61, yt + 0.21)
-    bk_rect(b.cell, "Metal5", xi - 3.0, yt - 0.82, xi, yt + 0.82)
-    bk_via(b.cell, xi - 2.5, yt, 2, 5)
-    b.track("REFF", yt, xi - 2.5, xi - 2.5)
+    m5 = bk_cap(b, 52, cx, 0.0, "REFF", "BOTTOM", 12.0, 3.0, "left")
     # soft-start resistor: eight rppd bars across the top, joined end to end
     ybank = max(y, m5[3]) + 2.0
     x0 = sp["GATE"] - 1.0
@@ -562,11 +550,11 @@ def draw_enable_ss(ly):
 
 def draw_hm_ota(ly):
     b = BkBlock(ly, "hm_ota")
-    b.x0 = 0.0
     unit = {"R": ("NREF", "NREF"), "D": ("NFB", "NFB"), "S": ("NFB", "NREF"),
             "P": ("OUT", "NFB"), "U": ("NUP", "NREF"), "C": ("X", "NREF"), "X": ("GND", "GND")}
-    # one row of 4 um / 2 um units, symmetric about the FB diode but for one split unit and the
-    # comparator unit; dummies at both ends; ties at the ends, beside the centre and between
+    # one row of the 4 um / 2 um units: R REF load, D FB diode, S split, P pull-down, U NUP sink,
+    # C xmn_cmp, X dummy (all on GND), | ptap. Mirror-symmetric about the FB diode but for the
+    # third split unit, which faces the comparator unit; the ties stand at symmetric places
     order = "X U P U P U P | R U P R S S | D | S C R P U R | P U P U P U X"
     a = []
     for ch in order.split():
@@ -609,12 +597,14 @@ def draw_hm_ota(ly):
     right = ["VIN", "FFN", "OUT", "NUP", "X", "PB"]
     sp = {k: xl - 1.5 - i * BK_SPINE for i, k in enumerate(left)}
     sp.update({k: xr + 1.5 + i * BK_SPINE for i, k in enumerate(right)})
-    # feed-forward capacitor at the top right, beside the narrow rows, wired out of its right side
+    # feed-forward capacitor at the top right, beside the narrow rows, wired out of its right
+    # side at heights where no track runs
     used = [t[1] for t in b.tracks]
-    free = [v / 10.0 for v in range(int(y_b * 10) + 10, int(y * 10))
+    cy = y_b - 1.5
+    free = [v / 10.0 for v in range(int(cy * 10) + 20, int(cy * 10) + 290)
             if all(abs(v / 10.0 - u) > 1.2 for u in used)]
     yt, ybt = free[0], free[-1]
-    bk_cap(b, 30, xr - 40.0, y_b + 1.0, "VIN", "FFN", yt, ybt)
+    bk_cap(b, 30, xr - 40.0, cy, "VIN", "FFN", yt, ybt, "right")
     ports = {"GND": "bottom", "OUT": "bottom", "PB": "bottom", "VIN": "top", "REF": "top",
              "FB": "top"}
     b.wire(sp, ports, y + 1.5, -1.5)
