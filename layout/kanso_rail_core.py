@@ -8,7 +8,7 @@
 #   (Metal4 over the pass device's Metal3 straps, 7 um each; the pass device turned so that its
 #   gates face the Cc: GATE runs on TopMetal1 from both ends of the gate bar into the top plates)
 #   channel: one Metal3 track a net, the ports labelled at the tracks' left ends
-#   enable_ss, hm_ota
+#   hm_ota (its OUT near the GATE stack), enable_ss
 # Every block pin runs straight up or down on a Metal4 column to its track. fb_divider and
 # bias_mirror are mirrored so that their pins face the channel, enable_ss so that all its pins
 # but VREF do (VREF is labelled on its pin, on the core's lower edge).
@@ -162,7 +162,7 @@ def draw_pass_device(ly):
         place(c, unit, x0, 0)
         for i, xs in enumerate(strips):
             x = x0 + xs
-            rect(c, "Metal1", x - 0.13, 0, x + 0.13, height)
+            rect(c, "Metal1", x - 0.105, 0, x + 0.105, height)
             via_column(c, "Via1", x, 0, height)
             if i % 2 == 0:  # source: VIN, crosses the top ring (tied there) into the VIN strap
                 rect(c, "Metal2", x - 0.13, 0, x + 0.13, vin_hi)
@@ -714,7 +714,7 @@ def draw_core(ly):
     rect(top, "Metal1", xr + rt.left, yr + rt.bottom, xr + rt.right, yr + rt.top + 1.6)
     rect(top, "Metal4", vout_x[0], yr + rt.top + 1.5, xr + 1.7, yr + rt.top + 3.9)
 
-    # blocks: enable_ss and hm_ota in a row under the channel, pins rising; fb_divider and
+    # blocks: hm_ota and enable_ss in a row under the channel, pins rising; fb_divider and
     # bias_mirror right of the Cc over the channel, turned so that their pins face it
     cells = {}
     for inst, (name, _) in BLOCK_NETS.items():
@@ -736,7 +736,7 @@ def draw_core(ly):
               "xrz": ("rppd", xr - 0.7, yr - 4.0, xr + 1.7, yr + rt.top + 3.9)}
     x_port = vin_x[0] - 4.0
     # (instance, x or None for next in its row, upper row, mirrored in y)
-    rows = [("xenable", vin_x[1] + BLOCK_GAP, False, True), ("xota", None, False, False),
+    rows = [("xota", vin_x[1] + BLOCK_GAP, False, False), ("xenable", None, False, True),
             ("xdivider", cc_hi + 0.6 + BLOCK_GAP, True, True), ("xbias", None, True, True)]
     x_next = {False: 0.0, True: 0.0}
     for inst, x, upper, mirror in rows:
