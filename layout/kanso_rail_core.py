@@ -756,8 +756,9 @@ def draw_core(ly):
             columns[net].append(xc)
         x_next[upper] = pb.right + BLOCK_GAP
 
-    # GATE: from its track up to the bottom-left top plate
-    xg = 30.0
+    # GATE: from its track up to a bottom top plate, between the block pins on GATE
+    xs = columns["GATE"]
+    xg = g(min(max(sum(xs) / len(xs) - 1.2, 5.0), cc_hi - 8.0))
     columns["GATE"].append(xg + 1.2)
     stack(top, "Metal3", "TopMetal1", xg, tracks["GATE"][0] - 0.8, xg + 2.4, tracks["GATE"][0] + 1.6)
     rect(top, "TopMetal1", xg, tracks["GATE"][0] - 0.8, xg + 2.4, 5.0)
