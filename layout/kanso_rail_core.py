@@ -631,7 +631,6 @@ BLOCK_NETS = {
     "xdivider": ("fb_divider", {"VOUT": "VOUT", "FB": "FB_DIV", "GND": "GND"}),
 }
 BLOCK_GAP = 4.0
-COLUMN_PITCH = 2.0
 
 
 def route_block(top, cell, trans, tracks, nets):
@@ -639,7 +638,6 @@ def route_block(top, cell, trans, tracks, nets):
     1 um wide at its own x, to its net's track, with a Via2 onto the pin and a Via3 at each end.
     A port's pin on the block's far side from the channel is labelled where it is instead.
     Returns the columns used as (x, net)."""
-    ly = top.layout()
     pins = read_pins(cell)
     bb = cell.dbbox().transformed(trans)
     y_ch = (tracks["GATE"][1] + tracks["VIN"][0]) / 2
