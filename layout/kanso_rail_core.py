@@ -631,20 +631,24 @@ BLOCK_NETS = {
     "xdivider": ("fb_divider", {"VOUT": "VOUT", "FB": "FB_DIV", "GND": "GND"}),
 }
 BLOCK_GAP = 4.0
+# how many block pins a net has; VIN, VOUT and GATE reach the pass device and the Cc as well
+NET_USES = {n: sum(list(m.values()).count(n) for _, m in BLOCK_NETS.values()) for n in TRACK_ORDER}
+for n in ("VIN", "VOUT", "GATE"):
+    NET_USES[n] += 1
 
 
 def route_block(top, cell, trans, tracks, nets):
     """Each pin of the block placed with `trans` runs straight up or down on a Metal4 column,
     1 um wide at its own x, to its net's track, with a Via2 onto the pin and a Via3 at each end.
-    A port's pin on the block's far side from the channel is labelled where it is instead.
-    Returns the columns used as (x, net)."""
+    The pin of a port that no other part uses, on the block's far side from the channel, is
+    labelled where it is instead. Returns the columns used as (x, net)."""
     pins = read_pins(cell)
     bb = cell.dbbox().transformed(trans)
     y_ch = (tracks["GATE"][1] + tracks["VIN"][0]) / 2
     for name in list(pins):
         p = pins[name].transformed(trans)
         far = (p.center().y - bb.center().y) * (y_ch - bb.center().y) < 0
-        if far and nets[name] in PORTS:
+        if far and nets[name] in PORTS and NET_USES[nets[name]] == 1:
             vias(top, "Via2", p.left, p.bottom, p.right, p.top)
             pin(top, "Metal3", nets[name], p.left, p.bottom, p.right, p.top)
             del pins[name]
