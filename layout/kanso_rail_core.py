@@ -1,0 +1,822 @@
+# kanso_rail_core layout: the kit's PCells placed one at a time, every wire an explicit rectangle
+# or via. Run as
+#   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/kanso_rail_core.py -rd out=build/gds
+# It writes OUT/kanso_rail_core.gds (OUT from -rd out=..., default build/gds) and docs/layout.png.
+#
+# Floorplan (y up):
+#   VIN trunk | pass_device | VOUT trunk | Rz | Cc: four cmim units 2 x 2 | fb_divider, bias_mirror
+#   (Metal4 over the pass device's Metal3 straps, 7 um each; the pass device turned so that its
+#   gates face the Cc: GATE runs on TopMetal1 from both ends of the gate bar into the top plates)
+#   channel: one Metal3 track a net, the ports labelled at the tracks' left ends
+#   hm_ota (its OUT near the GATE stack), enable_ss
+# Every block pin runs straight up or down on a Metal4 column to its track. fb_divider and
+# bias_mirror are mirrored so that their pins face the channel, enable_ss so that all its pins
+# but VREF do (VREF is labelled on its pin, on the core's lower edge).
+import os
+import pya
+
+OUT = globals().get("out", "build/gds")
+
+# kit layers (sg13g2.map)
+LAYER = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "pSD": (14, 0),
+    "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0),
+    "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
+    "TopMetal1": (126, 0), "NWell": (31, 0), "ThickGateOx": (44, 0),
+}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
+# via: size, space in arrays (V*.b1, TV1.b), enclosure by the metal below and above (endcap values)
+VIA_RULE = {"Via1": (0.19, 0.29, 0.05, 0.05), "Via2": (0.19, 0.29, 0.05, 0.05),
+            "Via3": (0.19, 0.29, 0.05, 0.05), "Via4": (0.19, 0.29, 0.05, 0.05),
+            "TopVia1": (0.42, 0.42, 0.10, 0.42)}
+GRID = 0.005
+
+
+def g(v):
+    """Snap to the kit's 5 nm grid."""
+    return round(v / GRID) * GRID
+
+
+def layer(ly, name, purpose=None):
+    num, dt = LAYER[name]
+    return ly.layer(num, dt if purpose is None else purpose)
+
+
+def rect(cell, name, x1, y1, x2, y2):
+    ly = cell.layout()
+    cell.shapes(layer(ly, name)).insert(pya.DBox(g(x1), g(y1), g(x2), g(y2)))
+
+
+def vias(cell, via, x1, y1, x2, y2):
+    """An array of `via` inside the box (the box is the metal on both sides)."""
+    size, space, enc_lo, enc_hi = VIA_RULE[via]
+    enc = max(enc_lo, enc_hi)
+    pitch = size + space
+    spans = []
+    for lo, hi in ((x1, x2), (y1, y2)):
+        room = hi - lo - 2 * enc
+        n = int((room - size) / pitch + 1e-9) + 1
+        if room < size:
+            raise ValueError("no room for %s in %.3f um" % (via, hi - lo))
+        start = g(lo + (hi - lo - (n * size + (n - 1) * space)) / 2)
+        spans.append([start + i * pitch for i in range(n)])
+    for x in spans[0]:
+        for y in spans[1]:
+            rect(cell, via, x, y, x + size, y + size)
+
+
+def via_column(cell, via, x, y1, y2):
+    """A column of vias centred on a 0.26 um strip at x, from y1 to y2."""
+    size, space = VIA_RULE[via][:2]
+    n = int((y2 - y1 - 0.1 - size) / (size + space) + 1e-9) + 1
+    y = g((y1 + y2) / 2 - (n * size + (n - 1) * space) / 2)
+    for i in range(n):
+        rect(cell, via, x - size / 2, y + i * (size + space), x + size / 2, y + i * (size + space) + size)
+
+
+def stack(cell, lo, hi, x1, y1, x2, y2):
+    """Metal boxes from metal `lo` to metal `hi` with the vias between them."""
+    i, j = METALS.index(lo), METALS.index(hi)
+    for k in range(i, j + 1):
+        rect(cell, METALS[k], x1, y1, x2, y2)
+    for k in range(i, j):
+        vias(cell, VIAS[k], x1, y1, x2, y2)
+
+
+def pcell(ly, name, **params):
+    c = ly.create_cell(name, "SG13_dev", params)
+    if c is None:
+        raise RuntimeError("PCell %s not found: set KLAYOUT_PATH to the kit's klayout folder" % name)
+    return c
+
+
+def place(cell, child, x, y):
+    cell.insert(pya.DCellInstArray(child.cell_index(), pya.DTrans(g(x), g(y))))
+
+
+def pin(cell, metal, name, x1, y1, x2, y2):
+    """A port: drawn metal, the pin layer over it and a text label of the port name."""
+    ly = cell.layout()
+    num, _ = LAYER[metal]
+    rect(cell, metal, x1, y1, x2, y2)
+    cell.shapes(ly.layer(num, 2)).insert(pya.DBox(g(x1), g(y1), g(x2), g(y2)))
+    cell.shapes(ly.layer(num, 25)).insert(pya.DText(name, g((x1 + x2) / 2), g((y1 + y2) / 2)))
+
+
+def shapes_of(cell, name, purpose=None):
+    """Boxes of one layer over the whole hierarchy of `cell`, in its coordinates."""
+    boxes = []
+    it = cell.begin_shapes_rec(layer(cell.layout(), name, purpose))
+    while not it.at_end():
+        if not it.shape().is_text():
+            boxes.append(it.shape().dbbox().transformed(it.dtrans()))
+        it.next()
+    return boxes
+
+
+def read_pins(cell):
+    """Metal2 pins of a block: name -> box, from the labels on 10/25 in the block's own cell."""
+    ly = cell.layout()
+    pins = {}
+    boxes = [s.dbbox() for s in cell.shapes(layer(ly, "Metal2", 2)).each()]
+    boxes += [s.dbbox() for s in cell.shapes(layer(ly, "Metal2")).each() if not s.is_text()]
+    for s in cell.shapes(layer(ly, "Metal2", 25)).each():
+        if s.is_text():
+            p = pya.DPoint(s.dtext.x, s.dtext.y)
+            hit = [b for b in boxes if b.contains(p)]
+            if not hit:
+                raise RuntimeError("%s: label %s is on no Metal2 shape" % (cell.name, s.text_string))
+            pins[s.text_string] = min(hit, key=lambda b: b.area())
+    return pins
+
+
+# ---------------------------------------------------------------------------------------------
+# pass_device: sg13_hv_pmos w=1000u l=0.4u ng=100 as four PCells of 25 fingers of 10 um
+# (w=250u ng=25) in one line, one NWell with an ntap ring; LVS merges the four. One line rather
+# than four stacked rows: every strip then runs straight to a strap on its own side, and the
+# gate bar lies along the Cc's edge. Even source/drain strips are VIN (up to the VIN strap),
+# odd ones VOUT (down to the VOUT strap), each on its own Metal2 strip. The gates are joined by
+# a poly bar under the row, contacted under every finger, and leave on Metal1 at both ends to
+# the GATE stacks (Metal1 to TopMetal1).
+PASS_PITCH = 21.0  # PCell to PCell
+PASS = {"vin": (13.0, 20.0), "vout": (-11.0, -4.0), "ring_top": 11.0, "ring_bottom": -3.0,
+        "gate_stack": 5.2}
+
+
+def draw_pass_device(ly):
+    c = ly.create_cell("pass_device")
+    unit = pcell(ly, "pmosHV", w="250u", l="0.4u", ng=25)
+    act = pya.DBox()
+    for b in shapes_of(unit, "Activ"):
+        act += b
+    strips = sorted(b.center().x for b in shapes_of(unit, "Metal1") if b.height() > 5)
+    gates = sorted(b.center().x for b in shapes_of(unit, "GatPoly") if b.height() > 5)
+    height = act.top
+    row_w = 3 * PASS_PITCH + act.right
+    PASS["row_w"] = row_w
+    vin_lo, vin_hi = PASS["vin"]
+    vout_lo, vout_hi = PASS["vout"]
+    for k in range(4):
+        x0 = k * PASS_PITCH
+        place(c, unit, x0, 0)
+        for i, xs in enumerate(strips):
+            x = x0 + xs
+            rect(c, "Metal1", x - 0.105, 0, x + 0.105, height)
+            via_column(c, "Via1", x, 0, height)
+            if i % 2 == 0:  # source: VIN, crosses the top ring (tied there) into the VIN strap
+                rect(c, "Metal2", x - 0.13, 0, x + 0.13, vin_hi)
+                y = PASS["ring_top"] + 0.405
+                rect(c, "Via1", x - 0.095, y, x + 0.095, y + 0.19)
+                via_column(c, "Via2", x, vin_lo, vin_hi)
+            else:  # drain: VOUT, crosses the gate bar and the bottom ring into the VOUT strap
+                rect(c, "Metal2", x - 0.13, vout_lo, x + 0.13, height)
+                via_column(c, "Via2", x, vout_lo, vout_hi)
+        for xg in gates:
+            rect(c, "Cont", x0 + xg - 0.08, -0.41, x0 + xg + 0.08, -0.25)
+    # gate bar: poly joining every finger under the row, Metal1 out to both stacks
+    rect(c, "GatPoly", gates[0] - 0.2, -0.48, 3 * PASS_PITCH + gates[-1] + 0.2, -0.10)
+    gs = PASS["gate_stack"]
+    rect(c, "Metal1", -gs - 2.4, -0.46, row_w + gs + 2.4, -0.20)
+    for x1 in (-gs - 2.4, row_w + gs):
+        stack(c, "Metal1", "TopMetal1", x1, -1.5, x1 + 2.4, 0.9)
+    # ntap ring, 1 um wide (NBL.a): top and bottom across, sides between; nBuLay of the bottom
+    # piece stays 1.5 um from the sides' (NBL.b), and the gate bar leaves between them
+    rt, rb = PASS["ring_top"], PASS["ring_bottom"]
+    wide = pcell(ly, "ntap1", w="%.3fu" % (row_w + 4.4), l="1u")
+    side = pcell(ly, "ntap1", w="1u", l="10.4u")
+    place(c, wide, -2.2, rt)
+    place(c, wide, -2.2, rb)
+    place(c, side, -2.2, 0.2)
+    place(c, side, row_w + 1.2, 0.2)
+    rect(c, "Metal1", -2.12, 10.4, -1.28, rt + 0.2)
+    rect(c, "Metal1", row_w + 1.28, 10.4, row_w + 2.12, rt + 0.2)
+    rect(c, "NWell", -2.82, rb - 0.62, row_w + 2.82, rt + 1.62)
+    rect(c, "ThickGateOx", -2.82, rb - 0.62, row_w + 2.82, rt + 1.62)
+    # straps over the device (the top level extends them to the trunks)
+    rect(c, "Metal3", -2.2, vin_lo, row_w + 2.2, vin_hi)
+    rect(c, "Metal3", -2.2, vout_lo, row_w + 2.2, vout_hi)
+    pin(c, "Metal3", "VIN", -2.2, vin_lo, 0.8, vin_hi)
+    pin(c, "Metal3", "VOUT", -2.2, vout_lo, 0.8, vout_hi)
+    pin(c, "TopMetal1", "GATE", -gs - 2.4, -1.5, -gs, 0.9)
+    return c
+
+
+# ---------------------------------------------------------------------------------------------
+# fb_divider: 18 rhigh units w=1u l=51u in a row at 2 um pitch: dummy, then the upper half (A)
+# and the lower half (B) as A B B A A B B A ..., then a dummy. Series links alternate between
+# the ends: a unit's neighbour in its own half on Metal1, a jump over the other half on Metal2.
+# Pins VOUT, FB, GND on the top edge, the ptap row under them.
+DIV_PITCH = 2.0
+DIV_ORDER = "DABBAABBAABBAABBAD"
+
+
+def draw_fb_divider(ly):
+    c = ly.create_cell("fb_divider")
+    unit = pcell(ly, "rhigh", w="1u", l="51u", b=0)
+    heads = sorted(shapes_of(unit, "Metal1"), key=lambda b: b.bottom)
+    bot, top = heads[0], heads[-1]  # contact metal at the two ends
+    n = len(DIV_ORDER)
+    for k in range(n):
+        place(c, unit, k * DIV_PITCH, 0)
+    x = lambda k: k * DIV_PITCH + 0.5  # unit centre
+    a = [k for k, t in enumerate(DIV_ORDER) if t == "A"]
+    b = [k for k, t in enumerate(DIV_ORDER) if t == "B"]
+
+    def link(k1, k2, end, metal):
+        h = bot if end == "bottom" else top
+        yc = h.center().y
+        if metal == "Metal1":
+            rect(c, "Metal1", x(k1) - 0.48, h.bottom, x(k2) + 0.48, h.top)
+        else:
+            for k in (k1, k2):
+                rect(c, "Via1", x(k) - 0.095, yc - 0.095, x(k) + 0.095, yc + 0.095)
+            rect(c, "Metal2", x(k1) - 0.15, yc - 0.15, x(k2) + 0.15, yc + 0.15)
+
+    # upper half A: VOUT at the top of a[0], alternating ends, FB at the top of a[-1]
+    for i in range(len(a) - 1):
+        end = "bottom" if i % 2 == 0 else "top"
+        link(a[i], a[i + 1], end, "Metal2" if a[i + 1] - a[i] > 1 else "Metal1")
+    # lower half B: FB at the top of b[0], GND at the top of b[-1]
+    for i in range(len(b) - 1):
+        end = "bottom" if i % 2 == 0 else "top"
+        link(b[i], b[i + 1], end, "Metal2" if b[i + 1] - b[i] > 1 else "Metal1")
+    yt = top.top
+    y_fb = yt + 1.5  # FB track, Metal2
+    y_tap = yt + 3.0  # ptap row
+    # stubs from the top ends up: VOUT, FB (a[-1], b[0]), GND (b[-1], dummies)
+    gnd = [b[-1], 0, n - 1]
+    for k in [a[0], a[-1], b[0]]:
+        rect(c, "Metal1", x(k) - 0.25, top.bottom, x(k) + 0.25, y_fb + 0.25)
+        rect(c, "Via1", x(k) - 0.095, y_fb - 0.095, x(k) + 0.095, y_fb + 0.095)
+    for k in gnd:
+        rect(c, "Metal1", x(k) - 0.25, top.bottom, x(k) + 0.25, y_tap + 0.5)
+    rect(c, "Metal2", x(b[0]) - 0.25, y_fb - 0.25, x(a[-1]) + 0.25, y_fb + 0.25)
+    # dummies: bottom end to the top end on Metal1 outside the row
+    for k, xo in ((0, -1.2), (n - 1, (n - 1) * DIV_PITCH + 1.6)):
+        rect(c, "Metal1", xo, bot.bottom, xo + 0.6, y_tap + 0.5)
+        rect(c, "Metal1", min(xo, x(k)), bot.bottom, max(xo + 0.6, x(k)), bot.top)
+        rect(c, "Metal1", min(xo, x(k)), top.bottom, max(xo + 0.6, x(k)), top.top)
+    # ptap row across the top, tied to GND
+    tap_x1, tap_x2 = -1.2, (n - 1) * DIV_PITCH + 2.2
+    place(c, pcell(ly, "ptap1", w="%.3fu" % (tap_x2 - tap_x1), l="1u"), tap_x1, y_tap)
+    # pins on the top edge: VOUT rises on Metal2 over the ptap row, FB likewise, GND on the row
+    y_pin = y_tap + 1.4
+    xv = x(a[0])
+    rect(c, "Metal2", xv - 0.5, y_fb - 0.25, xv + 0.5, y_pin)
+    pin(c, "Metal2", "VOUT", xv - 0.5, y_pin - 1.0, xv + 0.5, y_pin)
+    xf = x(8)
+    rect(c, "Metal2", xf - 0.5, y_fb - 0.25, xf + 0.5, y_pin)
+    pin(c, "Metal2", "FB", xf - 0.5, y_pin - 1.0, xf + 0.5, y_pin)
+    xg = x(13)
+    vias(c, "Via1", xg - 0.5, y_tap + 0.08, xg + 0.5, y_tap + 0.92)
+    rect(c, "Metal2", xg - 0.5, y_tap + 0.08, xg + 0.5, y_pin)
+    pin(c, "Metal2", "GND", xg - 0.5, y_pin - 1.0, xg + 0.5, y_pin)
+    return c
+
+
+# ---------------------------------------------------------------------------------------------
+# Leaf blocks: bias_mirror, enable_ss, hm_ota. Each returns its cell with Metal2 pins on the
+# top or bottom edge, labelled on 10/25.
+# ---- leaf blocks: begin
+BK_LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0),
+    "Metal2.pin": (10, 2), "Metal2.text": (10, 25), "pSD": (14, 0), "Via1": (19, 0),
+    "Via2": (29, 0), "Metal3": (30, 0), "NWell": (31, 0), "ThickGateOx": (44, 0), "Via3": (49, 0),
+    "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
+    "TopMetal1": (126, 0),
+}
+BK_TRACK = 0.7      # Metal2 track pitch (0.3 um wide, 0.4 um apart)
+BK_SPINE = 1.4      # Metal1 spine pitch (0.3 um wide; room for a 1 um port at its end)
+BK_GAP = 1.0        # active-to-active gap between neighbours in a row
+
+
+def bk_um(v):
+    return int(round(v * 1000))
+
+
+def bk_rect(cell, name, x1, y1, x2, y2):
+    ly = cell.layout()
+    li = ly.layer(*BK_LAYERS[name])
+    cell.shapes(li).insert(pya.Box(bk_um(min(x1, x2)), bk_um(min(y1, y2)),
+                                   bk_um(max(x1, x2)), bk_um(max(y1, y2))))
+
+
+def bk_via(cell, x, y, lo=1, hi=2):
+    """Via stack centred on (x, y) from Metal<lo> to Metal<hi> (1..5), 0.19 um cuts, square pads."""
+    metals = {1: "Metal1", 2: "Metal2", 3: "Metal3", 4: "Metal4", 5: "Metal5"}
+    for m in range(lo, hi + 1):
+        h = 0.145 if m < 2 else 0.2
+        bk_rect(cell, metals[m], x - h, y - h, x + h, y + h)
+    for m in range(lo, hi):
+        bk_rect(cell, "Via%d" % m, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+def bk_place(cell, pcell, params, x, y, rot=0):
+    """Place one kit PCell, turned by rot x 90 degrees, with its active area's (or, without one,
+    its bbox's) lower left at (x, y). Returns the merged boxes of its layers, in block um."""
+    ly = cell.layout()
+    sub = ly.create_cell(pcell, "SG13_dev", params)
+    act = sub.bbox_per_layer(ly.layer(*BK_LAYERS["Activ"]))
+    ref = (act if not act.empty() else sub.bbox()).transformed(pya.Trans(rot, False, 0, 0))
+    t = pya.Trans(rot, False, bk_um(x) - ref.left, bk_um(y) - ref.bottom)
+    cell.insert(pya.CellInstArray(sub.cell_index(), t))
+
+    def boxes(name):
+        reg = pya.Region(sub.begin_shapes_rec(ly.layer(*BK_LAYERS[name]))).merged()
+        out = [p.bbox().transformed(t) for p in reg.each()]
+        return sorted((b.left / 1000.0, b.bottom / 1000.0, b.right / 1000.0, b.top / 1000.0)
+                      for b in out)
+    a = boxes("Activ")
+    return {"act": a[0] if a else None, "m1": boxes("Metal1"), "poly": boxes("GatPoly"),
+            "m5": boxes("Metal5"), "tm1": boxes("TopMetal1")}
+
+
+class BkBlock:
+    """A block under construction: its cell, the Metal2 tracks drawn so far and their nets."""
+
+    def __init__(self, ly, name):
+        self.cell = ly.create_cell(name)
+        self.tracks = []          # (net, y, x1, x2)
+        self.rows_x = []          # (left, right) of each row's active areas
+
+    def track(self, net, y, x1, x2):
+        self.tracks.append((net, y, min(x1, x2), max(x1, x2)))
+
+    def row(self, items, base, sd, gates, well=None):
+        """One row of devices on a common active bottom, the first one's left edge at x = 0.
+        items: ("n"|"p", w, l, ng, d, g, s) for sg13_hv MOS, ("tap", net) for a tie, ("gap", um).
+        sd, gates: the nets of the tracks above (nearest first) and below (nearest first).
+        well: the net of the row's NWell (PMOS rows), drawn over the whole row (ThickGateOx covers every row).
+        Returns the y of the row's top edge (above its last track)."""
+        c = self.cell
+        y0 = base + 0.35 + BK_TRACK * len(gates) + 0.65
+        gy = {n: y0 - 1.0 - BK_TRACK * i for i, n in enumerate(gates)}
+        x = 0.0
+        hmax = 0.0
+        stubs_sd, stubs_g = [], []
+        xs = []
+        for it in items:
+            if it[0] == "gap":
+                x += it[1]
+                continue
+            if it[0] == "tap":
+                tap = "ntap1" if well else "ptap1"
+                d = bk_place(c, tap, {"w": "1u", "l": "1u"}, x, y0)
+                a = d["act"]
+                stubs_sd.append((it[1], (a[0] + a[2]) / 2, a[3] - 0.1, 0.3))
+                hmax = max(hmax, a[3] - a[1])
+            else:
+                kind, w, l, ng, dn, gn, sn = it
+                p = {"w": "%gu" % w, "l": "%gu" % l, "ng": ng}
+                d = bk_place(c, "pmosHV" if kind == "p" else "nmosHV", p, x, y0)
+                a = d["act"]
+                for i, m in enumerate(d["m1"]):     # source, drain, source, ... left to right
+                    stubs_sd.append((sn if i % 2 == 0 else dn, (m[0] + m[2]) / 2, m[3] - 0.1, 0.16))
+                for f in d["poly"]:
+                    fx = (f[0] + f[2]) / 2
+                    bk_rect(c, "GatPoly", f[0], a[1] - 0.62, f[2], f[1] + 0.01)
+                    bk_rect(c, "Cont", fx - 0.08, a[1] - 0.55, fx + 0.08, a[1] - 0.39)
+                    bk_rect(c, "Metal1", fx - 0.13, a[1] - 0.6, fx + 0.13, a[1] - 0.34)
+                    stubs_g.append((gn, fx))
+                hmax = max(hmax, a[3] - a[1])
+            xs.append((a[0], a[2]))
+            x = a[2] + BK_GAP
+        ytop = y0 + hmax + 0.8
+        sy = {n: ytop + BK_TRACK * i for i, n in enumerate(sd)}
+        ext = {}
+        for net, sx, ystart, wdt in stubs_sd:
+            ty = sy[net]
+            bk_rect(c, "Metal1", sx - wdt / 2, ystart, sx + wdt / 2, ty)
+            bk_via(c, sx, ty)
+            ext.setdefault((net, ty), []).append(sx)
+        for net, fx in stubs_g:
+            ty = gy[net]
+            bk_rect(c, "Metal1", fx - 0.13, ty, fx + 0.13, y0 - 0.5)
+            bk_via(c, fx, ty)
+            ext.setdefault((net, ty), []).append(fx)
+        for (net, ty), pts in ext.items():
+            self.track(net, ty, min(pts), max(pts))
+        xl, xr = xs[0][0], xs[-1][1]
+        if well:
+            bk_rect(c, "NWell", xl - 0.62, y0 - 0.62, xr + 0.62, y0 + hmax + 0.62)
+        bk_rect(c, "ThickGateOx", xl - 0.62, y0 - 0.62, xr + 0.62, y0 + hmax + 0.62)
+        self.rows_x.append((xl, xr))
+        return ytop + BK_TRACK * (len(sd) - 1) + 0.35
+
+    def wire(self, spines, ports, top, bottom):
+        """Draw every track, extended to its net's spine (net -> x), the spines, and the ports
+        (net -> "top" or "bottom") at the given edge y, or at the block's edge if that is further."""
+        c = self.cell
+        bb = c.dbbox()
+        top, bottom = max(top, bb.top), min(bottom, bb.bottom)
+        span = {}
+        for net, y, x1, x2 in self.tracks:
+            if net in spines:
+                sx = spines[net]
+                x1, x2 = min(x1, sx), max(x2, sx)
+                bk_via(c, sx, y)
+                lo, hi = span.get(net, (y, y))
+                span[net] = (min(lo, y), max(hi, y))
+            bk_rect(c, "Metal2", x1 - 0.2, y - 0.15, x2 + 0.2, y + 0.15)
+        for net, sx in spines.items():
+            lo, hi = span[net]
+            if net in ports:
+                if ports[net] == "top":
+                    hi = top - 0.5
+                else:
+                    lo = bottom + 0.5
+                py = hi if ports[net] == "top" else lo
+                bk_via(c, sx, py)
+                bk_pin(c, net, sx - 0.5, py - 0.5, sx + 0.5, py + 0.5)
+            bk_rect(c, "Metal1", sx - 0.15, lo - 0.2, sx + 0.15, hi + 0.2)
+
+
+def bk_pin(cell, net, x1, y1, x2, y2):
+    """A port: Metal2 drawing, Metal2 pin and a Metal2 text label of the net's name."""
+    bk_rect(cell, "Metal2", x1, y1, x2, y2)
+    bk_rect(cell, "Metal2.pin", x1, y1, x2, y2)
+    ly = cell.layout()
+    cell.shapes(ly.layer(*BK_LAYERS["Metal2.text"])).insert(
+        pya.Text(net, pya.Trans(bk_um((x1 + x2) / 2), bk_um((y1 + y2) / 2))))
+
+
+def bk_cap(b, size, x, y, top_net, bot_net, y_top, y_bot, side):
+    """A cmim of size x size um with its Metal5 plate's lower left at (x, y), wired out of its
+    "left" or "right" side: the bottom plate by a Metal5 tab at y_bot, the top plate by TopMetal1
+    onto a Metal5 island at y_top, each with a via stack down to Metal2 left as a track end."""
+    c = b.cell
+    d = bk_place(c, "cmim", {"w": "%gu" % size, "l": "%gu" % size}, x, y)
+    m5, tm = d["m5"][0], d["tm1"][0]
+    s = 1 if side == "right" else -1
+    e = m5[2] if side == "right" else m5[0]           # the plate's edge on that side
+    bk_rect(c, "Metal5", e - s * 0.5, y_bot - 0.5, e + s * 3.6, y_bot + 0.5)
+    bk_via(c, e + s * 3.1, y_bot, 2, 5)
+    b.track(bot_net, y_bot, e + s * 3.1, e + s * 3.1)
+    xi = e + s * 0.6                                  # the island's inner edge
+    t = tm[2] if side == "right" else tm[0]
+    bk_rect(c, "TopMetal1", t - s * 2.0, y_top - 0.82, xi + s * 1.64, y_top + 0.82)
+    bk_rect(c, "TopVia1", xi + s * 0.61, y_top - 0.21, xi + s * 1.03, y_top + 0.21)
+    bk_rect(c, "Metal5", xi, y_top - 0.82, xi + s * 3.0, y_top + 0.82)
+    bk_via(c, xi + s * 2.5, y_top, 2, 5)
+    b.track(top_net, y_top, xi + s * 2.5, xi + s * 2.5)
+    return m5
+
+
+def bk_finish(b):
+    """Move the block so that its bounding box starts at the origin."""
+    bb = b.cell.bbox()
+    b.cell.transform(pya.Trans(-bb.left, -bb.bottom))
+    return b.cell
+
+
+def draw_bias_mirror(ly):
+    b = BkBlock(ly, "bias_mirror")
+    n = [("tap", "GND"),
+         ("n", 2, 4, 1, "IBIAS", "IBIAS", "GND"),
+         ("n", 2, 4, 1, "LEG", "IBIAS", "GND"),
+         ("n", 2, 4, 1, "IBIAS", "IBIAS", "GND"),
+         ("n", 1, 0.45, 1, "PB", "EN_I", "LEG"),
+         ("tap", "GND")]
+    y = b.row(n, 0.0, sd=["GND", "LEG", "IBIAS", "PB"], gates=["IBIAS", "EN_I"])
+    p = [("tap", "VIN"),
+         ("p", 4, 4, 1, "PB", "PB", "VIN"),
+         ("p", 1, 0.4, 1, "PB", "EN_I", "VIN"),
+         ("tap", "VIN")]
+    y = b.row(p, y + 2.0, sd=["VIN", "PB"], gates=["PB", "EN_I"], well="VIN")
+    xl = min(r[0] for r in b.rows_x)
+    sp = {"GND": xl - 1.5, "IBIAS": xl - 1.5 - BK_SPINE, "PB": xl - 1.5 - 2 * BK_SPINE,
+          "EN_I": xl - 1.5 - 3 * BK_SPINE, "VIN": xl - 1.5 - 4 * BK_SPINE}
+    b.wire(sp, {k: "top" for k in sp}, y + 1.5, -1.0)
+    return bk_finish(b)
+
+
+def draw_enable_ss(ly):
+    b = BkBlock(ly, "enable_ss")
+    n = [("tap", "GND"),
+         ("n", 1, 0.45, 1, "OFF", "EN", "GND"),
+         ("n", 2, 0.45, 1, "EN_I", "OFF", "GND"),
+         ("n", 1, 0.45, 1, "DISCHARGE", "EN_I", "GND"),
+         ("n", 2, 0.45, 1, "BOTTOM", "EN_I", "GND"),
+         ("n", 2, 0.45, 1, "REFF", "DISCHARGE", "BOTTOM"),
+         ("tap", "GND")]
+    y = b.row(n, 0.0, sd=["GND", "OFF", "EN_I", "DISCHARGE", "BOTTOM", "REFF"],
+              gates=["EN", "OFF", "EN_I", "DISCHARGE"])
+    p = [("tap", "VIN"),
+         ("p", 2, 0.4, 1, "OFF", "EN", "VIN"),
+         ("p", 4, 0.4, 1, "EN_I", "OFF", "VIN"),
+         ("p", 2, 0.4, 1, "DISCHARGE", "EN_I", "VIN"),
+         ("p", 2, 0.4, 1, "GATE", "EN_I", "VIN"),
+         ("tap", "VIN")]
+    y = b.row(p, y + 2.0, sd=["VIN", "OFF", "EN_I", "DISCHARGE", "GATE"],
+              gates=["EN", "OFF", "EN_I"], well="VIN")
+    xl = min(r[0] for r in b.rows_x)
+    xr = max(r[1] for r in b.rows_x)
+    left = ["GND", "VIN", "EN", "OFF", "GATE"]
+    right = ["EN_I", "DISCHARGE", "BOTTOM", "REFF"]
+    sp = {k: xl - 1.5 - i * BK_SPINE for i, k in enumerate(left)}
+    sp.update({k: xr + 1.5 + i * BK_SPINE for i, k in enumerate(right)})
+    # soft-start capacitor right of the spines, wired out of its left side
+    cx = xr + 1.5 + len(right) * BK_SPINE + 5.0
+    m5 = bk_cap(b, 52, cx, 0.0, "REFF", "BOTTOM", 12.0, 3.0, "left")
+    # soft-start resistor: eight rppd bars across the top, joined end to end
+    ybank = max(y, m5[3]) + 2.0
+    x0 = sp["GATE"] - 1.0
+    ends = []
+    for k in range(8):
+        d = bk_place(b.cell, "rppd", {"w": "0.5u", "l": "120u", "b": 0}, x0, ybank + 2.0 * k, 1)
+        pads = sorted(d["m1"])
+        ends.append((pads[0], pads[-1]))
+    ends.reverse()      # ends[0] is the top bar, xr_soft1
+    for k in range(7):
+        side = 1 if k % 2 == 0 else 0
+        p, q = ends[k][side], ends[k + 1][side]
+        bk_rect(b.cell, "Metal1", p[0], q[1], p[2], p[3])
+    vref, reff = ends[0][0], ends[7][0]
+    ytop = vref[3] + 2.0
+    vx = (vref[0] + vref[2]) / 2
+    bk_rect(b.cell, "Metal1", vx - 0.15, vref[1], vx + 0.15, ytop - 0.5)
+    bk_via(b.cell, vx, ytop - 0.5)
+    bk_pin(b.cell, "VREF", vx - 0.5, ytop - 1.0, vx + 0.5, ytop)
+    rx = (reff[0] + reff[2]) / 2
+    ry = (reff[1] + reff[3]) / 2
+    bk_via(b.cell, rx, ry)
+    b.track("REFF", ry, rx, rx)
+    ports = {"GND": "bottom", "VIN": "bottom", "EN": "bottom", "GATE": "bottom",
+             "EN_I": "bottom", "REFF": "bottom"}
+    b.wire(sp, ports, ytop, -1.5)
+    return bk_finish(b)
+
+
+def draw_hm_ota(ly):
+    b = BkBlock(ly, "hm_ota")
+    unit = {"R": ("NREF", "NREF"), "D": ("NFB", "NFB"), "S": ("NFB", "NREF"),
+            "P": ("OUT", "NFB"), "U": ("NUP", "NREF"), "C": ("X", "NREF"), "X": ("GND", "GND")}
+    # one row of the 4 um / 2 um units: R REF load, D FB diode, S split, P pull-down, U NUP sink,
+    # C xmn_cmp, X dummy (all on GND), | ptap. Mirror-symmetric about the FB diode but for the
+    # third split unit, which faces the comparator unit; the ties stand at symmetric places
+    order = "X U P U P U P | R U P R S S | D | S C R P U R | P U P U P U X"
+    a = []
+    for ch in order.split():
+        if ch == "|":
+            a.append(("tap", "GND"))
+        else:
+            dn, gn = unit[ch]
+            a.append(("n", 4, 2, 1, dn, gn, "GND"))
+    a = [("tap", "GND")] + a + [("tap", "GND")]
+    y = b.row(a, 0.0, sd=["GND", "NREF", "NFB", "OUT", "NUP", "X"], gates=["NREF", "NFB", "GND"])
+    c = [("tap", "VIN"),
+         ("p", 48, 4, 4, "BSRC", "PB", "VIN"),
+         ("p", 4, 0.4, 1, "OUT", "X", "BSRC"),
+         ("tap", "VIN"),
+         ("p", 4, 4, 1, "TAIL", "PB", "VIN"),
+         ("p", 1.5, 4, 1, "X", "PB", "VIN"),
+         ("p", 4, 4, 1, "TAIL", "PB", "VIN"),
+         ("tap", "VIN"),
+         ("p", 4, 4, 1, "NUP", "NUP", "VIN"),
+         ("p", 4, 4, 1, "OUT", "NUP", "VIN"),
+         ("p", 4, 4, 1, "OUT", "NUP", "VIN"),
+         ("p", 4, 4, 1, "NUP", "NUP", "VIN"),
+         ("tap", "VIN")]
+    y = b.row(c, y + 2.0, sd=["VIN", "TAIL", "NUP", "OUT", "X", "BSRC"],
+              gates=["PB", "NUP", "X"], well="VIN")
+    ff = ("n", 6, 1, 6, "NUP", "FFN", "GND")
+    r = [("tap", "GND"), ff, ff, ("tap", "GND"), ("n", 1, 1, 1, "FFN", "FFN", "GND"),
+         ("tap", "GND"), ff, ff, ("tap", "GND"), ("n", 0.5, 4, 1, "FFN", "NREF", "GND"),
+         ("tap", "GND")]
+    y_b = y + 2.0
+    y = b.row(r, y_b, sd=["GND", "FFN", "NUP"], gates=["FFN", "NREF"])
+    dm = ("p", 10, 1, 1, "TAIL", "TAIL", "TAIL")
+    pa = ("p", 20, 1, 2, "NREF", "REF", "TAIL")
+    pb = ("p", 20, 1, 2, "NFB", "FB", "TAIL")
+    dd = [("tap", "TAIL"), dm, pa, pb, pb, pa, dm, ("tap", "TAIL")]
+    y = b.row(dd, y + 2.5, sd=["TAIL", "NREF", "NFB"], gates=["REF", "FB", "TAIL"], well="TAIL")
+    xl = min(r[0] for r in b.rows_x)
+    xr = max(r[1] for r in b.rows_x)
+    left = ["GND", "NREF", "NFB", "TAIL", "REF", "FB"]
+    right = ["VIN", "FFN", "OUT", "NUP", "X", "PB"]
+    sp = {k: xl - 1.5 - i * BK_SPINE for i, k in enumerate(left)}
+    sp.update({k: xr + 1.5 + i * BK_SPINE for i, k in enumerate(right)})
+    # feed-forward capacitor at the top right, beside the narrow rows, wired out of its right
+    # side at heights where no track runs
+    used = [t[1] for t in b.tracks]
+    cy = y_b - 1.5
+    free = [v / 10.0 for v in range(int(cy * 10) + 20, int(cy * 10) + 290)
+            if all(abs(v / 10.0 - u) > 1.2 for u in used)]
+    yt, ybt = free[0], free[-1]
+    bk_cap(b, 30, xr - 40.0, cy, "VIN", "FFN", yt, ybt, "right")
+    ports = {"GND": "bottom", "OUT": "bottom", "PB": "bottom", "VIN": "top", "REF": "top",
+             "FB": "top"}
+    b.wire(sp, ports, y + 1.5, -1.5)
+    return bk_finish(b)
+
+
+# ---- leaf blocks: end
+
+
+# ---------------------------------------------------------------------------------------------
+# the top cell
+CC_PITCH = 67.4  # cmim units: MIM 65.8 um, 1.6 um apart (MIM.b), top plates 1.88 um (TM1.b)
+TRACK_ORDER = ["GATE", "VOUT", "FB_DIV", "FB_AMP", "REFF", "PB", "EN_I", "EN", "VREF", "IBIAS",
+               "GND", "VIN"]
+TRACK_WIDTH = {"VIN": 2.0, "GND": 2.0, "VOUT": 2.0}
+TRACK_SPACE = 0.6
+PORTS = ["VIN", "VOUT", "GND", "EN", "VREF", "IBIAS", "FB_DIV", "FB_AMP"]
+BLOCK_NETS = {
+    "xbias": ("bias_mirror", {"VIN": "VIN", "GND": "GND", "IBIAS": "IBIAS", "EN_I": "EN_I", "PB": "PB"}),
+    "xenable": ("enable_ss", {"VIN": "VIN", "GND": "GND", "EN": "EN", "VREF": "VREF", "REFF": "REFF",
+                              "GATE": "GATE", "EN_I": "EN_I"}),
+    "xota": ("hm_ota", {"VIN": "VIN", "GND": "GND", "REF": "REFF", "FB": "FB_AMP", "OUT": "GATE",
+                        "PB": "PB"}),
+    "xdivider": ("fb_divider", {"VOUT": "VOUT", "FB": "FB_DIV", "GND": "GND"}),
+}
+BLOCK_GAP = 4.0
+# how many block pins a net has; VIN, VOUT and GATE reach the pass device and the Cc as well
+NET_USES = {n: sum(list(m.values()).count(n) for _, m in BLOCK_NETS.values()) for n in TRACK_ORDER}
+for n in ("VIN", "VOUT", "GATE"):
+    NET_USES[n] += 1
+
+
+def route_block(top, cell, trans, tracks, nets):
+    """Each pin of the block placed with `trans` runs straight up or down on a Metal4 column,
+    1 um wide at its own x, to its net's track, with a Via2 onto the pin and a Via3 at each end.
+    The pin of a port that no other part uses, on the block's far side from the channel, is
+    labelled where it is instead. Returns the columns used as (x, net)."""
+    pins = read_pins(cell)
+    bb = cell.dbbox().transformed(trans)
+    y_ch = (tracks["GATE"][1] + tracks["VIN"][0]) / 2
+    for name in list(pins):
+        p = pins[name].transformed(trans)
+        far = (p.center().y - bb.center().y) * (y_ch - bb.center().y) < 0
+        if far and nets[name] in PORTS and NET_USES[nets[name]] == 1:
+            vias(top, "Via2", p.left, p.bottom, p.right, p.top)
+            pin(top, "Metal3", nets[name], p.left, p.bottom, p.right, p.top)
+            del pins[name]
+    block_m3m4 = [(m, b.transformed(trans)) for m in ("Metal3", "Metal4") for b in shapes_of(cell, m)]
+    used = []
+    for name, p in sorted(pins.items(), key=lambda kv: kv[1].center().x):
+        net = nets[name]
+        p = p.transformed(trans)
+        px, py = p.center().x, p.center().y
+        near = [u for u in used if abs(u[0] - px) < 1.4 - 1e-6]
+        if near:
+            raise RuntimeError("%s: pins %s and %s are closer than 1.4 um" % (cell.name, name, near[0][2]))
+        used.append((px, net, name))
+        ty1, ty2 = tracks[net]
+        col = pya.DBox(px - 0.5, min(p.bottom, ty1), px + 0.5, max(p.top, ty2))
+        for m, b in block_m3m4:
+            if b.overlaps(col.enlarged(0.3, 0.3)) or b.touches(col.enlarged(0.3, 0.3)):
+                raise RuntimeError("%s: the column of %s meets the block's %s" % (cell.name, name, m))
+        vias(top, "Via2", p.left, p.bottom, p.right, p.top)
+        stack(top, "Metal3", "Metal4", p.left, p.bottom, p.right, p.top)
+        rect(top, "Metal4", col.left, col.bottom, col.right, col.top)
+        vias(top, "Via3", px - 0.5, ty1, px + 0.5, ty2)
+    return [(x, n) for x, n, _ in used]
+
+
+def draw_core(ly):
+    top = ly.create_cell("kanso_rail_core")
+    # Cc: four units, 2 x 2, bottom plates joined on Metal5, top plates bridged on TopMetal1
+    cc = pcell(ly, "cmim", w="65.8u", l="65.8u")
+    for i in range(2):
+        for j in range(2):
+            place(top, cc, i * CC_PITCH, j * CC_PITCH)
+    cc_hi = CC_PITCH + 65.8
+    rect(top, "Metal5", -0.6, -0.6, cc_hi + 0.6, cc_hi + 0.6)
+    for s in (20.0, 100.0):
+        rect(top, "TopMetal1", s, 65.0, s + 10.0, 68.0)  # bottom row to top row
+        rect(top, "TopMetal1", 65.0, s, 68.0, s + 10.0)  # left column to right column
+
+    # pass device left of the Cc, turned by 90 degrees: VIN strap at the far left, VOUT strap
+    # towards the Cc; the gate stacks at its two ends run on TopMetal1 into the left top plates
+    pd = draw_pass_device(ly)
+    row_w = PASS["row_w"]
+    gs = PASS["gate_stack"]
+    dx = g(-0.6 - 5.4 + PASS["vout"][0])  # VOUT strap 5.4 um left of the Cc's Metal5
+    dy = g(cc_hi / 2 - row_w / 2)
+    rot = pya.DTrans(1, False, dx, dy)  # (x, y) -> (dx - y, dy + x)
+    top.insert(pya.DCellInstArray(pd.cell_index(), rot))
+    for y1 in (dy - gs - 2.4, dy + row_w + gs):
+        rect(top, "TopMetal1", dx - 1.5, y1, 5.0, y1 + 2.4)
+    vout_x = (dx - PASS["vout"][1], dx - PASS["vout"][0])  # VOUT strap and trunk (Metal4)
+    vin_x = (dx - PASS["vin"][1], dx - PASS["vin"][0])  # VIN strap and trunk
+    strap_top = dy + row_w + 2.2
+    strap_bottom = dy - 2.2
+
+    # Rz: rppd between the bottom plates and VOUT, beside the units on the VOUT side
+    rz = pcell(ly, "rppd", w="1u", l="38u", b=0)
+    heads = sorted(shapes_of(rz, "Metal1"), key=lambda b: b.bottom)
+    rb, rt = heads[0], heads[-1]
+    xr, yr = -3.7, g(cc_hi / 2 - 19.0)
+    place(top, rz, xr, yr)
+    stack(top, "Metal1", "Metal5", xr - 0.7, yr - 4.0, xr + 1.7, yr - 1.6)
+    rect(top, "Metal1", xr + rb.left, yr - 1.7, xr + rb.right, yr + rb.top)
+    rect(top, "Metal5", xr - 0.7, yr - 4.0, 0.0, yr - 1.6)
+    stack(top, "Metal1", "Metal4", xr - 0.7, yr + rt.top + 1.5, xr + 1.7, yr + rt.top + 3.9)
+    rect(top, "Metal1", xr + rt.left, yr + rt.bottom, xr + rt.right, yr + rt.top + 1.6)
+    rect(top, "Metal4", vout_x[0], yr + rt.top + 1.5, xr + 1.7, yr + rt.top + 3.9)
+
+    # blocks: hm_ota and enable_ss in a row under the channel, pins rising; fb_divider and
+    # bias_mirror right of the Cc over the channel, turned so that their pins face it
+    cells = {}
+    for inst, (name, _) in BLOCK_NETS.items():
+        cells[inst] = {"bias_mirror": draw_bias_mirror, "enable_ss": draw_enable_ss,
+                       "hm_ota": draw_hm_ota, "fb_divider": draw_fb_divider}[name](ly)
+    # channel tracks, from the top down, under the Cc's Metal5 and the GATE stack
+    tracks = {}
+    y = -0.6 - 2.4
+    for net in TRACK_ORDER:
+        w = TRACK_WIDTH.get(net, 1.0)
+        tracks[net] = (y - 0.4 - w, y - 0.4) if net == "GATE" else (y - w, y)
+        y = tracks[net][0] - TRACK_SPACE - (1.4 if net == "GATE" else 0.0)
+    y_low = y - 2.0  # top edge of the lower row
+    y_up = tracks["GATE"][1] + 1.6  # bottom edge of the upper row
+    columns = {net: [] for net in TRACK_ORDER}
+    pb = pd.dbbox().transformed(rot)
+    places = {"xpass": ("pass_device", pb.left, pb.bottom, pb.right, pb.top),
+              "xcc1-4": ("cap_cmim", -0.6, -0.6, cc_hi + 0.6, cc_hi + 0.6),
+              "xrz": ("rppd", xr - 0.7, yr - 4.0, xr + 1.7, yr + rt.top + 3.9)}
+    x_port = vin_x[0] - 4.0
+    # (instance, x or None for next in its row, upper row, mirrored in y)
+    rows = [("xota", vin_x[1] + BLOCK_GAP, False, False), ("xenable", None, False, True),
+            ("xdivider", cc_hi + 0.6 + BLOCK_GAP, True, True), ("xbias", None, True, True)]
+    x_next = {False: 0.0, True: 0.0}
+    for inst, x, upper, mirror in rows:
+        c = cells[inst]
+        x = x_next[upper] if x is None else x
+        bb = c.dbbox()
+        if mirror:
+            dyb = y_up + bb.top if upper else y_low + bb.bottom
+            trans = pya.DTrans(pya.DTrans.M0, pya.DVector(g(x - bb.left), g(dyb)))
+        else:
+            dyb = y_up - bb.bottom if upper else y_low - bb.top
+            trans = pya.DTrans(pya.DVector(g(x - bb.left), g(dyb)))
+        top.insert(pya.DCellInstArray(c.cell_index(), trans))
+        pb = bb.transformed(trans)
+        places[inst] = (c.name, pb.left, pb.bottom, pb.right, pb.top)
+        for xc, net in route_block(top, c, trans, tracks, BLOCK_NETS[inst][1]):
+            columns[net].append(xc)
+        x_next[upper] = pb.right + BLOCK_GAP
+
+    # GATE: from its track up to a bottom top plate, between the block pins on GATE
+    xs = columns["GATE"]
+    xg = g(min(max(sum(xs) / len(xs) - 1.2, 5.0), cc_hi - 8.0))
+    columns["GATE"].append(xg + 1.2)
+    stack(top, "Metal3", "TopMetal1", xg, tracks["GATE"][0] - 0.8, xg + 2.4, tracks["GATE"][0] + 1.6)
+    rect(top, "TopMetal1", xg, tracks["GATE"][0] - 0.8, xg + 2.4, 5.0)
+    # trunks on Metal4 over the straps, down into the channel
+    for net, (x1, x2) in (("VOUT", vout_x), ("VIN", vin_x)):
+        columns[net] += [x1 + 0.5, x2 - 0.5]
+        rect(top, "Metal4", x1, tracks[net][0], x2, strap_top)
+        vias(top, "Via3", x1, strap_bottom, x2, strap_top)
+        vias(top, "Via3", x1, tracks[net][0], x2, tracks[net][1])
+
+    # the tracks, and the ports at their left ends
+    for net in TRACK_ORDER:
+        y1, y2 = tracks[net]
+        xs = columns[net]
+        if not xs:
+            continue
+        left = x_port if net in PORTS and net != "VOUT" else min(xs) - 0.5
+        rect(top, "Metal3", left, y1, max(xs) + 0.5, y2)
+        if net in PORTS and net != "VOUT":
+            pin(top, "Metal3", net, x_port, y1, x_port + 2.0, y2)
+    pin(top, "Metal4", "VOUT", vout_x[0], strap_top - 4.0, vout_x[1], strap_top)
+    return top, places
+
+
+def render_png(path, gds):
+    """docs/layout.png: the kit's layer colours, the MIM via field hidden (it paints the caps solid)."""
+    view = pya.LayoutView()
+    view.load_layout(gds, 0)
+    view.load_layer_props(os.path.join(os.environ["PDK_ROOT"],
+                                       "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
+    view.max_hier()
+    it = view.begin_layers()
+    while not it.at_end():
+        lp = it.current()
+        if lp.source_layer == 129:  # Vmim
+            lp.visible = False
+            view.set_layer_properties(it, lp)
+        it.next()
+    view.zoom_fit()
+    view.save_image_with_options(path, 1100, 1000, 0, 0, 0, pya.DBox(), True)
+
+
+def main():
+    ly = pya.Layout()
+    ly.dbu = 0.001
+    ly.technology_name = "sg13g2"
+    top, places = draw_core(ly)
+    os.makedirs(OUT, exist_ok=True)
+    gds = os.path.join(OUT, "kanso_rail_core.gds")
+    ly.write(gds)
+    bb = top.dbbox()
+    print("kanso_rail_core: %.1f x %.1f um, %.4f mm2" % (bb.width(), bb.height(), bb.area() * 1e-6))
+    for inst, (name, x1, y1, x2, y2) in places.items():
+        print("  %s (%s): (%.1f, %.1f) to (%.1f, %.1f)" % (inst, name, x1, y1, x2, y2))
+    png = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "docs", "layout.png")
+    render_png(os.path.normpath(png), gds)
+
+
+main()
