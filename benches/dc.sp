@@ -21,9 +21,7 @@ iload VOUT 0 {iload}
 op
 let vout = v(vout)
 let gate = v(xdut.xcore.gate)
-let tail = v(vin) - v(xdut.xcore.xota.tail)
 echo "vout_v = $&vout"
 echo "gate_v = $&gate"
-echo "tail_headroom_v = $&tail"
 .endc
 .end

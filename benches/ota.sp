@@ -1,4 +1,7 @@
 hm_ota open-loop dc bench
+* the leaf netlists: the regulator configuration lists only the drawn core
+.include $ROOT/netlist/bias_mirror.spice
+.include $ROOT/netlist/hm_ota.spice
 
 * supply, 0.5 Ohm
 vsupply SUPPLY 0 {vdd}

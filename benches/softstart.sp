@@ -1,4 +1,6 @@
 softstart: enable_ss alone, two enables
+* the leaf netlists: the regulator configuration lists only the drawn core
+.include $ROOT/netlist/enable_ss.spice
 
 * supply
 vvin vin_source 0 {vdd}

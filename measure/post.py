@@ -8,7 +8,7 @@ import numpy as np
 
 from measure.waveforms import (
     VOUT_NOMINAL, MeasureError, gain_margin, highest, in_window, lowest, mean_level, overshoot,
-    phase_margin, read_table, settle_time, settled_level, tian_loop_gain, undershoot,
+    nearest_phase_approach, phase_margin, read_table, settle_time, settled_level, tian_loop_gain, undershoot,
     worst_phase_margin)
 
 US = 1e-6
@@ -125,9 +125,17 @@ def loop(folder):
         raise MeasureError("the two probe runs have different frequencies")
     gain = tian_loop_gain((vv, iv), (vi, ii))
     margin, crossing = phase_margin(frequency, gain)
+    # where the phase never passes -180 deg in the sweep, the margin at its nearest approach, and
+    # how near it came (0 where it does pass)
+    try:
+        margin_db, gap_deg = gain_margin(frequency, gain), 0.0
+    except MeasureError as error:
+        if "never reaches -180" not in str(error):
+            raise
+        margin_db, gap_deg, _ = nearest_phase_approach(frequency, gain)
     return [("pm_deg", margin), ("ugf_khz", crossing / 1e3),
             ("pm_all_deg", worst_phase_margin(frequency, gain)),
-            ("gain_margin_db", gain_margin(frequency, gain)),
+            ("gain_margin_db", margin_db), ("gm_phase_gap_deg", gap_deg),
             ("dc_gain_db", 20 * np.log10(abs(gain[0])))]
 
 

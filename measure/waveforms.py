@@ -164,3 +164,18 @@ def gain_margin(frequency, gain):
     if not margins:
         raise MeasureError("the loop phase never reaches -180 deg in the sweep")
     return float(min(margins))
+
+
+def nearest_phase_approach(frequency, gain):
+    """Where the phase never passes -180 deg: the gain margin in dB at the frequency above the first
+    unity crossing where the phase comes nearest to an odd multiple of -180 deg, that distance in
+    degrees, and that frequency. The true margin is larger (no crossing); this is the margin that a
+    small extra phase lag would leave.
+    """
+    first, _ = _unity_crossings(frequency, gain)[0]
+    above = frequency > first
+    if not np.any(above):
+        raise MeasureError("no point of the sweep lies above the unity crossing")
+    gap = np.abs((np.degrees(_phase(gain)) % 360.0) - 180.0)
+    k = np.flatnonzero(above)[np.argmin(gap[above])]
+    return float(-20.0 * np.log10(np.abs(gain[k]))), float(gap[k]), float(frequency[k])

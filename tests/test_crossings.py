@@ -42,5 +42,5 @@ def test_table_marks_the_miss():
     text = crossings.table([("ota", "sf_1v5", rows)])
     lines = text.splitlines()
     assert len(lines) == 2 + 3
-    assert "| ota | sf_1v5 | ota_gain | 51.8612 dB | at least 60 | ss_hot | **missed** |" in lines
-    assert "| ota | sf_1v5 | ota_sign | 1 | at least 1 | tt | met |" in lines
+    assert "| ota | sf_1v5 | ota_gain | 51.8612 dB | at least 60 | ss_hot | **missed on the schematic** |" in lines
+    assert "| ota | sf_1v5 | ota_sign | 1 | at least 1 | tt | met on the schematic |" in lines

@@ -8,7 +8,7 @@ import pytest
 
 from measure import post
 from measure.waveforms import (
-    MeasureError, gain_margin, mean_level, overshoot, phase_margin, read_table, settle_time,
+    MeasureError, gain_margin, mean_level, nearest_phase_approach, overshoot, phase_margin, read_table, settle_time,
     tian_loop_gain, undershoot, worst_phase_margin)
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
@@ -204,6 +204,42 @@ def test_gain_margin_without_a_phase_crossing_fails():
     f = np.logspace(0, 9, 100)
     with pytest.raises(MeasureError):
         gain_margin(f, two_pole(f, 1000, 1e3, 1e6))
+
+
+# two approaches of the phase toward -180 deg above the unity crossing at 10^4 Hz: to -175 deg
+# (5 deg away) at 10^5 Hz, where the gain is -20 dB, and to -165 deg (15 deg away) at 10^6.5 Hz,
+# where it is -35 dB; the nearer approach sets the figure whichever comes first
+NEAR_FIRST = ([(0, 80), (4, 0), (5, -20), (6.5, -35), (8, -60)],
+              [(0, 0), (2, -90), (4, -120), (5, -175), (6, -120), (6.5, -165), (7, -120), (8, -150)])
+NEAR_LAST = ([(0, 80), (4, 0), (5, -35), (6.5, -20), (8, -60)],
+             [(0, 0), (2, -90), (4, -120), (5, -165), (6, -120), (6.5, -175), (7, -120), (8, -150)])
+
+
+@pytest.mark.parametrize("corners, decade", [(NEAR_FIRST, 5), (NEAR_LAST, 6.5)])
+def test_nearest_phase_approach_picks_the_nearer_in_either_order(corners, decade):
+    f, gain = piecewise_loop(*corners)
+    with pytest.raises(MeasureError):
+        gain_margin(f, gain)
+    margin, gap, frequency = nearest_phase_approach(f, gain)
+    assert margin == pytest.approx(20, abs=0.01)
+    assert gap == pytest.approx(5, abs=0.01)
+    assert frequency == pytest.approx(10 ** decade, rel=1e-6)
+
+
+def test_nearest_phase_approach_ignores_the_phase_below_the_unity_crossing():
+    # the phase comes to -179 deg at 10^2 Hz with 60 dB of gain: not a margin; above the unity
+    # crossing at 10^5 Hz it comes to -160 deg at 10^6 Hz, where the gain is -10 dB
+    f, gain = piecewise_loop([(0, 80), (5, 0), (6, -10), (8, -50)],
+                             [(0, 0), (2, -179), (4, -100), (6, -160), (8, -120)])
+    margin, gap, frequency = nearest_phase_approach(f, gain)
+    assert (margin, gap) == (pytest.approx(10, abs=0.01), pytest.approx(20, abs=0.01))
+    assert frequency == pytest.approx(1e6, rel=1e-6)
+
+
+def test_nearest_phase_approach_with_no_unity_crossing_fails():
+    f = np.logspace(0, 2, 100)
+    with pytest.raises(MeasureError):
+        nearest_phase_approach(f, two_pole(f, 1e6, 1e6, 1e7))
 
 
 # the step bench's figures, end to end on a made-up waveform
