@@ -3,6 +3,9 @@ CONFIG := signoff/kanso_rail.toml
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+# the drawn core and its schematic (every subcircuit in one file)
+GDS := build/gds/kanso_rail_core.gds
+CORE_NETLIST := build/lvs/kanso_rail_core.spice
 
 REGULATOR_BENCHES := iq dc dropout loop step psrr startup func
 BLOCK_BENCHES := ota softstart
@@ -19,8 +22,8 @@ $(PYTHON): requirements.txt
 
 venv: $(PYTHON)
 
-# measurement code
-test: $(PYTHON)
+# measurement code; the R4 test simulates the drawn core
+test: $(PYTHON) $(GDS) $(CORE_NETLIST)
 	$(PYTHON) -m pytest -q tests
 
 # the whole regulator at typical, one bench after another
@@ -32,7 +35,6 @@ blocks: $(PYTHON)
 
 # the drawn core's schematic for LVS and for its simulation: every subcircuit it uses, in one file
 LEAVES := bias_mirror enable_ss hm_ota pass_device fb_divider
-CORE_NETLIST := build/lvs/kanso_rail_core.spice
 lvs-netlist: $(CORE_NETLIST)
 $(CORE_NETLIST): $(foreach cell,$(LEAVES),netlist/$(cell).spice) netlist/kanso_rail_core.spice
 	mkdir -p $(@D)
@@ -41,10 +43,14 @@ $(CORE_NETLIST): $(foreach cell,$(LEAVES),netlist/$(cell).spice) netlist/kanso_r
 	  for file in $^; do echo; echo "* from $$file"; cat $$file; done; } > $@
 
 # the drawn core: build/gds/kanso_rail_core.gds and docs/layout.png
-GDS := build/gds/kanso_rail_core.gds
 layout: $(GDS)
+# the kit's PCell library writes a file of fixed name into the temporary folder while it loads, so two
+# runs at once (faults are built side by side) each get their own folder
 $(GDS): layout/kanso_rail_core.py
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/kanso_rail_core.py -rd out=build/gds
+	rm -f $@; scratch=$$(mktemp -d) && \
+	  TMPDIR=$$scratch KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
+	  klayout -zz -r layout/kanso_rail_core.py -rd out=build/gds; \
+	  status=$$?; rm -rf $$scratch; exit $$status
 	test -s $@
 
 # LU.b and the wide-line spacing rules on the drawn core, by the project's own script: any violation,
