@@ -48,13 +48,19 @@ $(GDS): layout/kanso_rail_core.py
 	test -s $@
 
 # LU.b and the wide-line spacing rules on the drawn core, by the project's own script: any violation,
-# or a rule whose count is not printed, fails
+# or a rule whose count is not printed, fails. Then every substrate tie on the GND port's metal
+# net (LVS joins ties through the substrate): a tie off it, a GND port on more than one net, or
+# a figure not printed, fails
 KIT_RULES := lub wide_m1 wide_m1_10 wide_mx wide_mx10 wide_tm2
 kit-rules: $(PYTHON) $(GDS)
 	$(PYTHON) -m measure.kit_rules $(GDS) kanso_rail_core > build/kit_rules.txt
+	$(PYTHON) -m measure.substrate_ties $(GDS) kanso_rail_core >> build/kit_rules.txt
 	cat build/kit_rules.txt
 	@for rule in $(KIT_RULES); do \
 	  grep -q "^$${rule}_violations = 0$$" build/kit_rules.txt || { echo "kit-rules: $$rule not met"; exit 1; }; \
+	done
+	@for figure in "ties_off_gnd = 0" "gnd_label_nets = 1"; do \
+	  grep -qx "$$figure" build/kit_rules.txt || { echo "kit-rules: $$figure not printed"; exit 1; }; \
 	done
 
 # every configuration, whole
