@@ -162,3 +162,52 @@ only 40 mV above REF. A one-off run outside CI, with the ramp bench's ramp stret
 copy (five corners, 20 uA and 2 mA, 2026-12-25), peaked at 1.365 V at ff_hot, 20 uA, over the
 1.32 V that the 10 us row holds. A boost keyed nearer to REF helped in a trial (1.28 V with a
 10 mV threshold) but deepened the release dip. This stays open in signoff/pending (slow_vin_ramp).
+
+## The drawn core
+
+`make layout` draws kanso_rail_core with layout/kanso_rail_core.py; `signoff run
+signoff/kanso_rail_core.toml` finds no DRC error, an LVS match and an extraction, and the regulator's
+benches now simulate that extraction (2026-12-25). What the drawing met:
+
+- Area. The core is 268.8 um by 236.2 um, 0.0635 mm2, against the plan's 0.03 mm2. The four Cc units
+  take 0.018 mm2 as planned; the blocks take more than the plan allowed: enable_ss lays its eight
+  120 um soft-start rppd bars end to end (121 um by 73 um with its 52 um capacitor), and hm_ota
+  stacks four rows (128 um by 67 um). Folding both would save area; no row depends on it.
+- A block's ground reached only through the substrate. One version of the layout left hm_ota's GND
+  pin without metal to the core's GND: its ptaps and NMOS sources met the other blocks' ptaps only
+  through the substrate, and LVS matched it all the same, since the extraction joins every ptap
+  through the substrate node. A metal-only connectivity check, run outside the project, found it;
+  the layout now ties every block's GND on metal, and measure/substrate_ties.py (in `make
+  kit-rules`) fails when any ptap is off the GND port's metal net.
+- GATE's wiring. The extraction puts 233 fF on GATE, against the 40 fF estimate that the schematic
+  carried (76 fF of it inside the pass device, between its gates and VIN).
+- Two layouts built at once. The kit's PCell library writes a file of fixed name into the temporary
+  folder while it loads and removes it after, so the two planted faults, built side by side, broke
+  each other's build (FileNotFoundError on /tmp/bondpad_code_pre.py). Each run of the layout script
+  now gets its own TMPDIR.
+
+## A probe inside a block of the drawn core
+
+The dc bench printed the OTA's tail headroom from v(xdut.xcore.xota.tail). On the extracted core
+that net is xota_tail, flat, and ngspice stopped on the missing vector (`signoff help spec` says
+inner nets are probed as in the schematic; a net two levels down was not mapped here). No row reads the figure,
+and the ota bench prints the tail headroom on the block, so the dc bench no longer prints it.
+
+## No phase crossing on the extracted core
+
+On the extraction, at 20 uA, the loop's phase comes to -179.7 deg at 2.5 MHz, where the gain is
+-35 dB, and turns back without passing -180 deg (tt, 1.5 V; `signoff run signoff/kanso_rail.toml`,
+2026-12-25). The gain margin, defined at the phase crossings, then had no figure and the loop bench
+gave none of its margins. Where the phase never passes -180 deg, the loop bench now prints the gain
+margin at the frequency above the unity crossing where the phase comes nearest to -180 deg, and how
+near (gm_phase_gap_deg; 0 where it does pass). That margin is smaller than the true one, which has
+no crossing at all; the gain_margin row holds it to the same 10 dB.
+
+## The project's kit-rule bench refused
+
+measure/kit_rules.py measures LU.b and the wide-line spacing rules on the drawn GDS. As a command
+bench of signoff/kanso_rail_core.toml (no_corners), signoff ran it and then dropped every figure:
+"the command of bench kit_rules never read $SIGNOFF_NETLIST, so its figures are not this
+circuit's". A layout measurement has no netlist to read, and reading one only to pass that test
+would work round the tool, so the rows stay in the configuration, open in signoff/pending under
+a 'tool:' reason, and `make kit-rules`, which CI runs before `signoff run`, fails on any violation.
