@@ -101,17 +101,29 @@ Sign-off needs `signoff`, the project's sign-off tool, on PATH. `make signoff` r
 off, and `SIGNOFF OPEN` means that all that failed is listed in signoff/pending. `.ci/run` does all
 of this from a fresh clone.
 
-Needed on the machine: ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT`, `signoff`, GNU
-make and Python 3. The Makefile puts numpy, scipy, pytest and matplotlib in `.venv`.
+The drawn core and the project's own checks of it:
+
+    make layout       # build/gds/kanso_rail_core.gds (not committed) and docs/layout.png
+    make lvs-netlist  # build/lvs/kanso_rail_core.spice: the core and every leaf, for LVS
+    make kit-rules    # LU.b, the wide-line spacing rules and the substrate ties on the GDS
+
+Longer runs outside CI, whose results are committed: `make crossings` (docs/crossings.md) and
+`make split-sweep` (docs/split-sweep.md).
+
+Needed on the machine: ngspice 45 with OSDI, KLayout, Magic and netgen (which `signoff` calls for
+DRC, LVS and extraction), the IHP SG13G2 kit under `$PDK_ROOT`, `signoff`, GNU make and Python 3.
+The Makefile puts numpy, scipy, pytest, matplotlib and the klayout module in `.venv`.
 
 ## Layout of the repository
 
 | folder | holds |
 |---|---|
 | netlist/ | one hand-written SPICE subcircuit a cell |
+| layout/ | kanso_rail_core.py, the KLayout script that draws the core from the kit's PCells |
 | benches/ | the ngspice decks, one a bench, and the shared bench sources |
-| measure/ | the Python that turns bench tables into figures (post-processing of loop, step, startup, func) |
-| scripts/ | `split_sweep.py`, the recorded run of the split a |
-| signoff/ | the configuration, the locked limits copy and the pending list |
+| measure/ | the Python that turns bench tables into figures (post-processing of loop, step, startup, func), and the checks of the drawn GDS (kit_rules.py, substrate_ties.py) |
+| scripts/ | `split_sweep.py` and `crossings.py`, the recorded runs outside CI |
+| signoff/ | the configurations (kanso_rail.toml, the regulator; kanso_rail_core.toml, the drawn core), the locked limits copies and the pending list |
+| crossings/ | the configuration of the crossings outside the locked corners, kept out of signoff/ so CI does not run it |
 | tests/ | pytest cases, known-answer inputs in tests/cases/, planted faults in tests/faults/ |
-| docs/ | design notes, the design review's table, the split sweep |
+| docs/ | design notes, the design review's table, the split sweep, the crossings, the ota_gain attempts, the layout plot |
