@@ -39,48 +39,88 @@ and cap_cmim in the compensation and soft-start). The bench supplies the 0.6 V r
 | kanso_rail_core | VIN VOUT GND EN VREF IBIAS FB_DIV FB_AMP | the cells above with Cc (four 6.5 pF cap_cmim units) and its 9.8 kOhm rppd zero resistor, feedback broken out for the loop bench |
 | kanso_rail | VIN VOUT GND EN VREF IBIAS | the core with FB_DIV and FB_AMP joined: the cell to place |
 
+The core as drawn by layout/kanso_rail_core.py (`make layout`): the pass device at the left with its
+VIN and VOUT straps, the four Cc units beside its gates, the divider and bias mirror at the right,
+hm_ota and enable_ss below the routing channel.
+
+![kanso_rail_core layout](docs/layout.png)
+
 ## Results
 
-All figures are from `.ci/run` (which calls `signoff run signoff/kanso_rail.toml`) on a fresh clone
-at commit 6003c9a, 2026-12-25, on the schematic: every block as transistors with estimated wire
-loads, no layout extracted yet. Each figure is the worst over the five locked corners (tt; ss_cold,
-ff_hot with passives moving with the transistors; ss_hot, ff_cold with them crossed) and over the
-supply, load and delay points of its row. The verdict was SIGNOFF OPEN, with every open item in
-signoff/pending.
+All figures are from `.ci/run` (which calls `make test`, `make kit-rules` and `signoff run` on
+signoff/kanso_rail.toml and signoff/kanso_rail_core.toml) on a fresh clone at commit f6fba89,
+2026-12-25. The regulator's benches simulate kanso_rail_core as drawn (layout/kanso_rail_core.py)
+and extracted by Magic (capacitance only): "extracted" below. The block benches (ota, softstart)
+simulate their leaf netlists: "schematic". Each figure is the worst over the five locked corners
+(tt; ss_cold, ff_hot with passives moving with the transistors; ss_hot, ff_cold with them crossed)
+and over the supply, load, delay and mismatch points of its row. Both verdicts were SIGNOFF OPEN,
+with every open item in signoff/pending.
 
-| row | limit | worst | where | status |
-|---|---|---|---|---|
-| quiescent | at most 12 uA | 5.98 uA | tt | met |
-| quiescent_stretch (stretch) | at most 4 uA | 5.98 uA | tt | missed, gates nothing |
-| vout_dc | 1.164 to 1.236 V | 1.2006 V | ff_hot, 1.5 V, 20 uA | met |
-| vout_dc_mismatch (mean +- 3 sigma, 30 samples) | 1.164 to 1.236 V | 1.1872 to 1.2145 V | ss_hot, 1.5 V, 20 uA | met |
-| dropout | at least 1.164 V | 1.2000 V | ss_hot, 1.5 V, 2 mA | met on the schematic; the extracted layout is pending |
-| phase_margin | at least 45 deg | 51.8 deg | ff_hot, 1.8 V, 20 uA | met |
-| undershoot | at most 300 mV | 172.2 mV | ss_hot, 1.5 V | met on the schematic; extracted layout pending |
-| overshoot | at most 300 mV | 226.4 mV | ss_hot, 1.5 V | met on the schematic; extracted layout pending |
-| undershoot_stretch (stretch) | at most 180 mV | 172.2 mV | ss_hot, 1.5 V | met |
-| psrr_dc | at least 40 dB | 90.2 dB | ss_hot, 1.5 V, 1 mA | met |
-| startup_settle | at most 20 us | 10.85 us | ss_cold, 1.5 V, 2 mA | met |
-| startup_peak | at most 1.32 V | 1.2006 V | ff_hot, 1.5 V, 20 uA | met |
-| function_tt | at most 3% | 0.045% | tt | met |
-| function | at most 3% | 0.050% | ss_hot, 1.5 V | met |
-| model_undershoot | at most 20% | none | | not built, pending |
-| ota_sign (project, R1) | at least 1 | 1 | every corner | met |
-| ota_gain (project, R10) | at least 60 dB | 44.8 dB | ss_hot | missed, pending (docs/design-notes.md) |
-| softstart_tau (project, R8) | at most 3.5 us | 2.61 us | ss_cold | met |
-| vref_off_current (project, R11) | at most 1 nA | 0.54 nA | ff_cold | met |
-| gain_margin (project, R12) | at least 10 dB | 14.4 dB | ff_cold, 1.8 V, 2 mA | met |
-| phase_margin_all (project, R12) | at least 45 deg | 51.8 deg | ff_hot, 1.8 V, 20 uA | met |
-| latebias_peak (project, R9) | at most 1.32 V | 1.214 V | ff_hot, 20 uA, bias 10 us late | met |
-| latebias_settle (project, R9) | at most 20 us | 10.15 us | ss_cold, 2 mA, bias 1 us late | met |
-| ramp_peak (project, R16) | at most 1.32 V | 1.2053 V | ss_hot, 20 uA | met |
-| ramp_settle (project, R16) | at most 20 us | 12.31 us | ss_hot, 20 uA | met |
-| release_dip (project) | at most 300 mV | 148.8 mV | ss_cold, 1.8 V | met |
+| row | limit | worst | where | from | status |
+|---|---|---|---|---|---|
+| quiescent | at most 12 uA | 5.98 uA | tt | extracted | met |
+| quiescent_stretch (stretch) | at most 4 uA | 5.98 uA | tt | extracted | missed, gates nothing |
+| vout_dc | 1.164 to 1.236 V | 1.2006 V | ff_hot, 1.5 V, 20 uA | extracted | met |
+| vout_dc_mismatch (mean +- 3 sigma, 30 samples) | 1.164 to 1.236 V | 1.1846 to 1.2144 V | ss_hot, 1.5 V, 2 mA | extracted | met |
+| dropout | at least 1.164 V | 1.2000 V | ss_hot, 1.5 V, 2 mA | extracted | met |
+| core_dropout (kanso_rail_core) | at least 1.164 V | 1.2000 V | ss_hot, 1.5 V, 2 mA | extracted | met |
+| phase_margin | at least 45 deg | 50.2 deg | ff_hot, 1.8 V, 20 uA | extracted | met |
+| undershoot | at most 300 mV | 173.5 mV | ss_hot, 1.5 V | extracted | met |
+| overshoot | at most 300 mV | 251.9 mV | ss_hot, 1.8 V | extracted | met |
+| undershoot_stretch (stretch) | at most 180 mV | 173.5 mV | ss_hot, 1.5 V | extracted | met |
+| psrr_dc | at least 40 dB | 89.6 dB | ss_hot, 1.5 V, 1 mA | extracted | met |
+| startup_settle | at most 20 us | 10.91 us | ss_cold, 1.5 V, 2 mA | extracted | met |
+| startup_peak | at most 1.32 V | 1.2006 V | ff_hot, 1.5 V, 20 uA | extracted | met |
+| function_tt | at most 3% | 0.045% | tt | extracted | met |
+| function | at most 3% | 0.050% | ss_hot, 1.5 V | extracted | met |
+| model_undershoot | at most 20% | none | | | the model is not built, pending |
+| ota_sign (project, R1) | at least 1 | 1 | every corner | schematic | met |
+| ota_gain (project, R10) | at least 60 dB | 44.8 dB | ss_hot | schematic | missed; out of reach after three recorded attempts (docs/attempts/) |
+| softstart_tau (project, R8) | at most 3.5 us | 2.61 us | ss_cold | schematic | met |
+| vref_off_current (project, R11) | at most 1 nA | 0.55 nA | ff_cold | extracted | met |
+| gain_margin (project, R12) | at least 10 dB | 16.0 dB | ff_cold, 1.8 V, 200 uA | extracted | met |
+| phase_margin_all (project, R12) | at least 45 deg | 50.2 deg | ff_hot, 1.8 V, 20 uA | extracted | met |
+| latebias_peak (project, R9) | at most 1.32 V | 1.215 V | ss_hot, 20 uA, bias 10 us late | extracted | met |
+| latebias_settle (project, R9) | at most 20 us | 10.22 us | ss_cold, 2 mA, bias 1 us late | extracted | met |
+| ramp_peak (project, R16) | at most 1.32 V | 1.2052 V | ff_hot, 20 uA | extracted | met |
+| ramp_settle (project, R16) | at most 20 us | 12.41 us | ss_hot, 20 uA | extracted | met |
+| release_dip (project) | at most 300 mV | 170.6 mV | ss_cold, 1.8 V | extracted | met |
+| undershoot_mismatch (project, 30 samples) | at most 300 mV | 180.3 mV | ss_hot, 1.5 V, sample 13 | extracted | met |
+| phase_margin_mismatch (project, 30 samples) | at least 45 deg | 48.1 deg | ff_hot, 1.8 V, 20 uA, sample 1 | extracted | met |
+| gain_margin_mismatch (project, 30 samples) | at least 10 dB | 16.7 dB | ff_cold, 1.8 V, 2 mA, sample 22 | extracted | met |
 
-The project rows hold the plan's budgets and the design review's cases (docs/review.md). The
-planted fault (tests/faults/wide_bias_leg.patch, a bias leg typed ten times too wide) was caught
-by the quiescent row (42.0 uA against its 12 uA). The schematic budgets that leave room for the
-extraction (undershoot 200 mV, overshoot 250 mV) hold with 28 mV and 24 mV to spare.
+At 20 uA the extracted loop's phase comes within 0.3 to 2 deg of -180 deg without passing it; there
+the gain margin is read at that nearest approach (32 to 34 dB), which is smaller than the true one
+(docs/design-notes.md). The mismatch rows run at tt and at the corner where each figure is worst
+without mismatch.
+
+The drawn core (`signoff run signoff/kanso_rail_core.toml`, same run): no DRC error in the kit's
+KLayout deck, an LVS match (Magic and netgen), 268.8 um by 236.2 um (63,473 um2), 1,444 fF of
+extracted wiring. `make kit-rules`, the project's own measurement of the GDS, found no LU.b
+violation (every point of N+ outside a well within 13.7 um of a substrate tie), no wide-line
+spacing violation (nearest space beside a wide Metal1 line 0.85 um, beside a wide Metal2 to 5 line
+0.40 um; no line reaches the 10 um or TopMetal2 rules), and all 16 substrate ties on the GND port's
+metal net. signoff drops the figures of that measurement as a command bench (it reads no netlist),
+so its rows stay open under 'tool:' reasons in signoff/pending and `make kit-rules` gates CI.
+
+The planted faults were both caught: tests/faults/wide_bias_leg.patch (a bias leg ten times too
+wide, in the schematic and the layout) by the quiescent row, 42.0 uA against 12 uA; and
+tests/faults/short_rz.patch (Rz drawn 3.8 um long instead of 38 um in the layout script) by the
+phase_margin row, 35.2 deg at ff_cold, 1.8 V, 20 uA. The schematic budgets that were to leave room
+for the extraction (undershoot 200 mV, overshoot 250 mV) hold for the undershoot (173.5 mV) and
+are passed by 1.9 mV for the overshoot on the extraction (251.9 mV, against the specification's
+300 mV).
+
+One-off crossings outside the lock (`make crossings`, docs/crossings.md, commit caf1f5c, on the
+extracted core): sf and fs at 1.5 and 1.8 V, ff at 100 C and 1.5 V, ss at -20 C and 1.8 V, the
+transistors crossed against the passives, and the resistors against the capacitors. Every row but
+ota_gain held; the worst were an overshoot of 238.7 mV and an undershoot of 169.6 mV (ff, 100 C,
+slow passives), a phase margin of 50.2 deg and a gain margin of 16.7 dB.
+
+Not run: the Verilog-A model and its row model_undershoot, and the datasheet (signoff/pending);
+wire resistance (the extraction is capacitance only); the kit's antenna and density rules (signoff
+runs neither on this block); mismatch at the crossings; the 50 us VIN ramp on the extraction (one
+run on the schematic, signoff/pending, slow_vin_ramp).
 
 The split a at equal current, from `make split-sweep` at tt (commit 5bebaa0), is in docs/split-sweep.md:
 going from a = 0 to the design's a = 0.75 takes the undershoot from 244 mV to 133 mV, while the

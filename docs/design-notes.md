@@ -180,7 +180,10 @@ benches now simulate that extraction (2026-12-25). What the drawing met:
   the layout now ties every block's GND on metal, and measure/substrate_ties.py (in `make
   kit-rules`) fails when any ptap is off the GND port's metal net.
 - GATE's wiring. The extraction puts 233 fF on GATE, against the 40 fF estimate that the schematic
-  carried (76 fF of it inside the pass device, between its gates and VIN).
+  carried (76 fF of it inside the pass device, between its gates and VIN). With it, the worst
+  overshoot on the extraction is 251.9 mV (ss_hot, 1.8 V; CI at commit f6fba89), 1.9 mV over the
+  250 mV that the schematic budget set aside, 48 mV under the specification's 300 mV. Nothing was
+  changed for it: the budget was there to be spent by the extraction, and the limit holds.
 - Two layouts built at once. The kit's PCell library writes a file of fixed name into the temporary
   folder while it loads and removes it after, so the two planted faults, built side by side, broke
   each other's build (FileNotFoundError on /tmp/bondpad_code_pre.py). Each run of the layout script
