@@ -69,14 +69,15 @@ def kit_file(name):
         raise RuleError(f"{path}: {error.strerror}") from None
 
 
-def kit_layers():
-    """GDS layer and datatype of each layer named in LAYERS, as the kit's deck reads them."""
+def kit_layers(names=LAYERS):
+    """GDS layer and datatype of each named layer (polygons or labels), as the kit's deck reads them."""
     found = dict((name, (int(layer), int(datatype))) for name, layer, datatype in re.findall(
-        r"^(\w+) = get_polygons\((\d+), (\d+)\)", kit_file("layers_def.drc"), re.MULTILINE))
-    missing = [name for name in LAYERS if name not in found]
+        r"^(\w+) = (?:get_polygons|labels)\((\d+), (\d+)\)", kit_file("layers_def.drc"),
+        re.MULTILINE))
+    missing = [name for name in names if name not in found]
     if missing:
         raise RuleError(f"layers_def.drc defines no {', '.join(missing)}")
-    return {name: found[name] for name in LAYERS}
+    return {name: found[name] for name in names}
 
 
 def kit_values():
@@ -92,8 +93,8 @@ def kit_values():
     return rules
 
 
-def read_top(path, name):
-    """The layout and its top cell, flattened."""
+def open_top(path, name):
+    """The layout and its top cell (the only one, or the one named), as drawn."""
     try:
         with open(path, "rb") as handle:
             head = handle.read(4)
@@ -115,6 +116,12 @@ def read_top(path, name):
         top = layout.cell(name)
         if top is None:
             raise RuleError(f"{path}: no cell {name}")
+    return layout, top
+
+
+def read_top(path, name):
+    """The layout and its top cell, flattened."""
+    layout, top = open_top(path, name)
     top.flatten(-1, True)
     return layout, top
 

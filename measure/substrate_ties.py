@@ -24,12 +24,11 @@ prints its reason on stderr, no figure, and exits 1. Where ties are off GND, eac
 stderr (largest first): its place, the placed cells over it and the labels on its own net.
 """
 
-import re
 import sys
 
 import klayout.db as db
 
-from measure.kit_rules import RuleError, kit_file
+from measure.kit_rules import RuleError, kit_layers, open_top
 
 PORT = "GND"
 # the conducting chain from the tie up, each joined to the next (general_connections.lvs)
@@ -41,42 +40,6 @@ LAYERS = (["activ_drw", "psd_drw", "nwell_drw", "pwell_block", "digisub_drw", "c
            "mim_drw", "ind_drw"]
           + [f"{metal}_{purpose}" for metal in METALS for purpose in ("drw", "res", "text")])
 REPORTED = 10       # off-GND ties described on stderr, at most
-
-
-def kit_layers():
-    """GDS layer and datatype of each layer named in LAYERS (polygons and labels)."""
-    found = dict((name, (int(layer), int(datatype))) for name, layer, datatype in re.findall(
-        r"^(\w+) = (?:get_polygons|labels)\((\d+), (\d+)\)", kit_file("layers_def.drc"),
-        re.MULTILINE))
-    missing = [name for name in LAYERS if name not in found]
-    if missing:
-        raise RuleError(f"layers_def.drc defines no {', '.join(missing)}")
-    return {name: found[name] for name in LAYERS}
-
-
-def read_top(path, name):
-    """The layout and its top cell (not flattened: the top's own labels are told apart)."""
-    try:
-        with open(path, "rb") as handle:
-            head = handle.read(4)
-    except OSError as error:
-        raise RuleError(f"{path}: {error.strerror}") from None
-    if head != b"\x00\x06\x00\x02":     # a GDS stream opens with its HEADER record
-        raise RuleError(f"{path}: not a GDS stream")
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except Exception as error:
-        raise RuleError(f"{path}: unreadable ({error})") from None
-    if name is None:
-        tops = layout.top_cells()
-        if len(tops) != 1:
-            raise RuleError(f"{path}: {len(tops)} top cells; name the one to measure")
-        return layout, tops[0]
-    top = layout.cell(name)
-    if top is None:
-        raise RuleError(f"{path}: no cell {name}")
-    return layout, top
 
 
 def conductors(layout, top, layers):
@@ -160,8 +123,8 @@ def describe(layout, top, tie, chain, found):
 
 
 def measure(path, name=None, notes=None):
-    layers = kit_layers()
-    layout, top = read_top(path, name)
+    layers = kit_layers(LAYERS)
+    layout, top = open_top(path, name)
     chain = conductors(layout, top, layers)
     found = labels(layout, top, layers)
     ports = [(point, k) for text, point, k, cell in found if text == PORT and cell == top.name]
