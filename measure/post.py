@@ -114,8 +114,8 @@ def func(folder):
             ("i_vref_off_na", 1e9 * float(np.abs(iref[mask]).max()))]
 
 
-def loop(folder):
-    regulating(printed_value(os.path.join(folder, "run.log"), "vout_v"), "at the operating point")
+def loop_gain(folder):
+    """Frequencies and complex loop gain from the two probe tables of a loop run."""
     runs = []
     for name in ("loop_voltage.txt", "loop_current.txt"):
         table = read_table(os.path.join(folder, name), 6)
@@ -123,7 +123,12 @@ def loop(folder):
     (frequency, vv, iv), (frequency_i, vi, ii) = runs
     if frequency.shape != frequency_i.shape or not np.allclose(frequency, frequency_i):
         raise MeasureError("the two probe runs have different frequencies")
-    gain = tian_loop_gain((vv, iv), (vi, ii))
+    return frequency, tian_loop_gain((vv, iv), (vi, ii))
+
+
+def loop(folder):
+    regulating(printed_value(os.path.join(folder, "run.log"), "vout_v"), "at the operating point")
+    frequency, gain = loop_gain(folder)
     margin, crossing = phase_margin(frequency, gain)
     # where the phase never passes -180 deg in the sweep, the margin at its nearest approach, and
     # how near it came (0 where it does pass)
