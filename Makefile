@@ -10,7 +10,7 @@ CORE_NETLIST := build/lvs/kanso_rail_core.spice
 REGULATOR_BENCHES := iq dc dropout loop step psrr startup func
 BLOCK_BENCHES := ota softstart
 
-.PHONY: all venv test typical blocks signoff split-sweep crossings clean lvs-netlist layout kit-rules
+.PHONY: all venv test typical blocks signoff split-sweep crossings datasheet clean lvs-netlist layout kit-rules
 
 all: test
 
@@ -84,6 +84,11 @@ split-sweep: $(PYTHON)
 # (outside CI)
 crossings: $(PYTHON)
 	$(PYTHON) scripts/crossings.py --out docs/crossings.md
+
+# the datasheet's curves on the drawn core's extraction: PNG plots and curves.md in docs/datasheet/,
+# from datasheet/kanso_rail_datasheet.toml (outside CI)
+datasheet: $(PYTHON) $(GDS) $(CORE_NETLIST)
+	$(PYTHON) scripts/datasheet.py --out docs/datasheet
 
 clean:
 	rm -rf build

@@ -1,0 +1,27 @@
+kanso-rail psrr_sweep: supply rejection from 1 Hz to 10 MHz at 1 mA, for the datasheet
+.include $ROOT/netlist/kanso_rail_core.spice
+.include $ROOT/netlist/kanso_rail.spice
+.include $ROOT/benches/fixture.spice
+.param iload=1m
+
+* the circuit of benches/psrr.sp: 1 V of ac on the supply source, ahead of its 0.5 Ohm
+vsupply SUPPLY 0 {vdd} ac 1
+rsupply SUPPLY VIN 0.5
+ven EN_DRIVE 0 {vdd}
+xsources VIN VREF IBIAS EN EN_DRIVE bench_sources
+xdut VIN VOUT 0 EN VREF IBIAS kanso_rail
+xdecap VOUT domain_decap
+iload VOUT 0 {iload}
+
+* start the operating point from the regulated state, as in benches/psrr.sp
+.nodeset v(VOUT)=1.2 v(xdut.xcore.reff)=0.6 v(xdut.xcore.gate)={vdd - 0.6}
+
+* 20 points a decade from 1 Hz to 10 MHz; v(vout) per volt of supply, as real and imaginary parts
+.control
+op
+let vout_op = v(vout)
+echo "vout_v = $&vout_op"
+ac dec 20 1 10meg
+wrdata psrr_sweep.txt v(vout)
+.endc
+.end

@@ -1,0 +1,626 @@
+"""The datasheet's curves (`make datasheet`), outside CI.
+
+Each plot's benches run once through `signoff sim` on datasheet/kanso_rail_datasheet.toml (the
+regulator's configuration, the supply-rejection sweep bench and typical corners at -20 and 100 C),
+which simulates kanso_rail_core as drawn and extracted. The script reads the tables and logs that
+the decks write in the run folders (build/datasheet/PLOT/spec/BENCH/RUN/), draws one small PNG a
+plot into the output folder, and writes curves.md there: for each plot its command, commit, date
+and the figures read off its curves. The layout plot, docs/layout.png, is made by `make layout`
+and only linked.
+
+`signoff sim` exits with 1 when a row is missed (the stretch rows are); that is a result here, not
+a failure. Any other exit, a run folder that is missing or extra, a table or log that can't be
+read, or a run on the core's schematic in place of its extraction stops the script with an error.
+"""
+import argparse
+import datetime
+import itertools
+import math
+import os
+import re
+import subprocess
+import sys
+import tomllib
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from measure import post  # noqa: E402
+from measure.waveforms import MeasureError, _phase, read_table  # noqa: E402
+
+CONFIG = "datasheet/kanso_rail_datasheet.toml"
+RUNS = "build/datasheet"
+JOBS = 2
+LOCKED = ["tt", "ss_cold", "ff_hot", "ss_hot", "ff_cold"]
+EXTREMES = ["tt", "ss_cold", "ff_hot"]
+TEMPERATURES = ["tt_cold", "tt", "tt_hot"]
+# the second line of the cells file of a run on the drawn core's extraction
+EXTRACTED = "* kanso_rail_core, extracted by Magic"
+PSRR_FREQUENCIES = [1.0, 1e3, 1e5, 1e6, 1e7]
+PNG_LIMIT = 60_000
+US = 1e-6
+
+# what each plot simulates: benches, corners, and the points of each corner (--at)
+PLOTS = {
+    "step": {"benches": ["step"], "corners": LOCKED, "at": {"vdd": ["1.5", "1.8"]}},
+    "startup": {"benches": ["startup"], "corners": EXTREMES,
+                "at": {"vdd": ["1.5", "1.8"], "iload": ["20u", "2m"]}},
+    "loop": {"benches": ["loop"], "corners": ["tt"], "at": {"vdd": ["1.8"], "iload": ["20u", "2m"]}},
+    "psrr": {"benches": ["psrr_sweep", "psrr"], "corners": ["tt"],
+             "at": {"vdd": ["1.5", "1.8"], "iload": ["1m"]}},
+    "iq": {"benches": ["iq"], "corners": TEMPERATURES, "at": {"vdd": ["1.5", "1.65", "1.8"]}},
+}
+
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+            "f": 1e-15}
+
+
+# ---- reading runs and tables
+
+def spice_number(text):
+    """A SPICE number with an optional scale suffix (20u, 2m, 1meg, 1.65); anything else fails."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(t|g|meg|k|m|u|n|p|f)?",
+                         text.strip().lower())
+    if not match:
+        raise MeasureError(f"not a SPICE number: {text!r}")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def read_conditions(text):
+    """Process, passives, temperature and parameters from the head of a run deck that signoff
+    wrote: '* run at PROCESS, VDD V, TEMP C[, res R, cap C, hbt H]', then .temp and .param lines, up
+    to '.include cells.spice'."""
+    lines = text.splitlines()
+    match = (re.fullmatch(r"\* run at (\w+), (\S+) V, (\S+) C((?:, \w+ \w+)*)", lines[0].strip())
+             if lines else None)
+    if not match:
+        raise MeasureError("the run deck does not start with '* run at PROCESS, VDD V, TEMP C'")
+    passives = dict(item.split() for item in match.group(4).split(",")[1:])
+    temp, params = None, {}
+    for line in lines[1:]:
+        line = line.strip()
+        if line.lower() == ".include cells.spice":
+            break
+        if line.lower().startswith(".temp "):
+            temp = float(line.split()[1])
+        elif line.lower().startswith(".param "):
+            for item in line.split()[1:]:
+                name, _, value = item.partition("=")
+                params[name.lower()] = spice_number(value)
+    else:
+        raise MeasureError("the run deck has no '.include cells.spice' after its head")
+    if temp is None or "vdd" not in params:
+        raise MeasureError("the run deck's head sets no .temp or no vdd")
+    if not (math.isclose(temp, float(match.group(3))) and math.isclose(params["vdd"], float(match.group(2)))):
+        raise MeasureError("the run deck's head line and its .temp or vdd disagree")
+    return {"process": match.group(1), "passives": passives, "temp": temp, "params": params}
+
+
+def corner_of(run_name, corners):
+    """The corner of a run folder (CORNER or CORNER_PARAM_VALUE...): the longest name that fits."""
+    fits = [corner for corner in corners if run_name == corner or run_name.startswith(corner + "_")]
+    if not fits:
+        raise MeasureError(f"run {run_name} is at none of the corners {', '.join(corners)}")
+    return max(fits, key=len)
+
+
+def extracted(folder):
+    """True where the run simulated the drawn core's extraction; a missing cells file fails."""
+    path = os.path.join(folder, "cells.spice")
+    try:
+        with open(path) as handle:
+            head = [handle.readline().strip() for _ in range(2)]
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}") from None
+    return head[1] == EXTRACTED
+
+
+def collect(spec_folder, bench, corners, at, corner_table):
+    """The runs of a bench, one for each corner and combination of `at`, keyed by (corner, values
+    of `at` as numbers in the order of `at`). A run missing, extra, on the schematic, or at another
+    temperature or process than its corner's fails."""
+    folder = os.path.join(spec_folder, bench)
+    try:
+        names = sorted(os.listdir(folder))
+    except OSError as error:
+        raise MeasureError(f"{folder}: {error.strerror}") from None
+    runs = {}
+    for name in names:
+        run = os.path.join(folder, name)
+        corner = corner_of(name, corners)
+        try:
+            with open(os.path.join(run, "run.sp")) as handle:
+                conditions = read_conditions(handle.read())
+        except OSError as error:
+            raise MeasureError(f"{run}/run.sp: {error.strerror}") from None
+        defined = corner_table[corner]
+        passives = {name: defined[name] for name in ("res", "cap", "hbt") if name in defined}
+        if (conditions["process"] != defined["process"] or conditions["passives"] != passives
+                or not math.isclose(conditions["temp"], defined["temp"])):
+            raise MeasureError(f"{run}: {conditions['process']} {conditions['passives']} at "
+                               f"{conditions['temp']:g} C is not corner {corner}")
+        if not extracted(run):
+            raise MeasureError(f"{run}: not the drawn core's extraction")
+        try:
+            key = (corner,) + tuple(conditions["params"][p] for p in at)
+        except KeyError as error:
+            raise MeasureError(f"{run}: no parameter {error}") from None
+        if key in runs:
+            raise MeasureError(f"{run}: a second run at {key}")
+        runs[key] = {"folder": run, "temp": conditions["temp"], **conditions["params"]}
+    wanted = {(corner,) + tuple(spice_number(v) for v in values)
+              for corner in corners for values in itertools.product(*at.values())}
+    found = set(runs)
+    if not _same_points(found, wanted):
+        raise MeasureError(f"{folder}: runs at {sorted(found)}, expected {sorted(wanted)}")
+    return runs
+
+
+def _same_points(found, wanted):
+    def rounded(keys):
+        return {(k[0],) + tuple(float(f"{x:.6g}") for x in k[1:]) for k in keys}
+    return rounded(found) == rounded(wanted) and len(found) == len(wanted)
+
+
+def read_complex_table(path):
+    """A wrdata table of one complex vector: frequency, real, imaginary a line."""
+    table = read_table(path, 3)
+    return table[:, 0], table[:, 1] + 1j * table[:, 2]
+
+
+def psrr_db(ratio):
+    """Supply rejection in dB from the output's response to 1 V of supply (complex ratio)."""
+    magnitude = np.abs(ratio)
+    if np.any(magnitude <= 0):
+        raise MeasureError("output response of zero: no rejection figure")
+    return -20.0 * np.log10(magnitude)
+
+
+def value_at(frequency, values, wanted, tolerance=0.01):
+    """The value at the sweep's point nearest `wanted`, which must lie within `tolerance` (relative)."""
+    frequency = np.asarray(frequency)
+    k = int(np.argmin(np.abs(np.log(frequency / wanted))))
+    if abs(frequency[k] / wanted - 1.0) > tolerance:
+        raise MeasureError(f"no point of the sweep at {wanted:g} Hz (nearest {frequency[k]:g} Hz)")
+    return float(values[k])
+
+
+def worst(items, pick):
+    """(label, value) of the largest ('max') or smallest ('min') value of (label, value) pairs."""
+    items = list(items)
+    if not items:
+        raise MeasureError("no values to pick from")
+    if pick not in ("max", "min"):
+        raise ValueError(pick)
+    return (max if pick == "max" else min)(items, key=lambda item: item[1])
+
+
+def corners_of(config):
+    """Every [[corner]] of a configuration and the files it includes, by name."""
+    table = {}
+
+    def read(path):
+        with open(os.path.join(ROOT, path), "rb") as handle:
+            data = tomllib.load(handle)
+        includes = data.get("include", [])
+        for include in [includes] if isinstance(includes, str) else includes:
+            read(include)
+        for corner in data.get("corner", []):
+            table[corner["name"]] = corner
+
+    read(config)
+    return table
+
+
+# ---- running
+
+def sim(plot, out_folder):
+    """`signoff sim` for one plot; the command as text and the time it started."""
+    spec = PLOTS[plot]
+    command = ["signoff", "sim", CONFIG, *spec["benches"], "--corner", ",".join(spec["corners"]),
+               "--samples", "0", "-j", str(JOBS), "--out", out_folder]
+    for name, values in spec["at"].items():
+        command += ["--at", f"{name}={','.join(values)}"]
+    started = datetime.datetime.now(datetime.timezone.utc)
+    print(f"datasheet: {' '.join(command)}", file=sys.stderr, flush=True)
+    done = subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
+    text = f"{done.stdout}\n{done.stderr}"
+    if done.returncode not in (0, 1):
+        raise RuntimeError(f"{' '.join(command)} exited {done.returncode}:\n{text}")
+    missed = [line.removeprefix("row ").split(";")[0] for line in done.stdout.splitlines()
+              if re.match(r"row \w+, missed", line)]
+    if done.returncode == 1 and not missed:
+        raise RuntimeError(f"{' '.join(command)} exited 1 with no missed row:\n{text}")
+    if "on the schematic" in done.stdout:
+        raise RuntimeError(f"{' '.join(command)} simulated a schematic:\n{text}")
+    return " ".join(command), started.strftime("%Y-%m-%d %H:%M UTC"), missed
+
+
+# ---- plots and figures
+
+def corner_label(name, corner_table):
+    corner = corner_table[name]
+    passives = corner.get("res")
+    text = f"{name} ({corner['temp']:g} C"
+    return text + (f", passives {passives})" if passives else ")")
+
+
+def nearest(values, value):
+    """Index of the value nearest `value` (a parameter read back from a run deck)."""
+    return int(np.argmin([abs(v - value) for v in values]))
+
+
+COLOURS = ["#1f77b4", "#d62728", "#2ca02c", "#9467bd", "#ff7f0e"]
+STYLES = {1.5: "-", 1.65: "-.", 1.8: "--"}
+
+
+def style(vdd):
+    """Line style of a supply: solid at 1.5 V, dashed at 1.8 V."""
+    return STYLES[min(STYLES, key=lambda v: abs(v - vdd))]
+
+
+def save(fig, path, commit, caption):
+    """The figure as a PNG of 128 colours, 700 px wide, with its caption line and a note of what
+    generated it (in the image and in its text chunks); more than PNG_LIMIT bytes fails."""
+    from PIL import Image, PngImagePlugin
+    fig.text(0.01, 0.008, caption, fontsize=7, color="0.3", ha="left", va="bottom")
+    fig.text(0.99, 0.008, f"scripts/datasheet.py, {commit}", fontsize=6.5, color="0.45", ha="right",
+             va="bottom")
+    fig.set_dpi(100)
+    fig.canvas.draw()
+    image = Image.fromarray(np.asarray(fig.canvas.buffer_rgba())).convert("RGB")
+    info = PngImagePlugin.PngInfo()
+    info.add_text("Software", "scripts/datasheet.py (make datasheet)")
+    info.add_text("Description", f"generated by scripts/datasheet.py at commit {commit}; do not edit")
+    image.quantize(colors=128, method=Image.Quantize.MEDIANCUT).save(path, optimize=True, pnginfo=info)
+    size = os.path.getsize(path)
+    if size > PNG_LIMIT:
+        raise RuntimeError(f"{path}: {size} bytes, more than {PNG_LIMIT}")
+
+
+def pyplot():
+    """matplotlib's pyplot on the file-only backend."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    return plt
+
+
+def plot_step(runs, corner_table, path, commit):
+    plt = pyplot()
+    rows = []
+    fig, axes = plt.subplots(2, 2, figsize=(7, 5.6), sharey=True)
+    windows = [(48, 58, "20 uA to 2 mA at 50 us"), (98, 114, "2 mA to 20 uA at 100 us")]
+    for (corner, vdd), run in sorted(runs.items(), key=lambda item: (item[0][1], LOCKED.index(item[0][0]))):
+        figures = dict(post.step(run["folder"]))
+        rows.append((corner, vdd, figures))
+        table = read_table(os.path.join(run["folder"], "step.txt"), 2)
+        t, v = table[:, 0] / US, table[:, 1]
+        row = nearest([1.5, 1.8], vdd)
+        for col, (start, stop, _) in enumerate(windows):
+            mask = (t >= start) & (t <= stop)
+            axes[row][col].plot(t[mask], v[mask], color=COLOURS[LOCKED.index(corner)], lw=1.1,
+                                label=corner_label(corner, corner_table) if row == col == 0 else None)
+    for row, vdd in enumerate([1.5, 1.8]):
+        for col, (start, stop, title) in enumerate(windows):
+            ax = axes[row][col]
+            ax.set_xlim(start, stop)
+            ax.grid(alpha=0.3)
+            ax.set_title(f"VIN {vdd:g} V, {title}", fontsize=9)
+            if col == 0:
+                ax.set_ylabel("VOUT (V)")
+            if row == 1:
+                ax.set_xlabel("time (us)")
+            ax.set_xticks(range(start, stop, 2))
+    fig.suptitle("Load step 20 uA - 2 mA - 20 uA, 1 us edges, 300 pF", fontsize=11, y=0.985)
+    fig.legend(loc="upper center", ncol=3, fontsize=7.5, frameon=False, bbox_to_anchor=(0.5, 0.95))
+    fig.subplots_adjust(left=0.09, right=0.98, top=0.82, bottom=0.115, hspace=0.4, wspace=0.06)
+    save(fig, path, commit, "Five locked corners, extracted kanso_rail_core, VIN 1.5 V and 1.8 V")
+    plt.close(fig)
+    return rows
+
+
+def plot_startup(runs, corner_table, path, commit):
+    plt = pyplot()
+    rows = []
+    fig, axes = plt.subplots(1, 2, figsize=(7, 3.9), sharey=True)
+    loads = [20e-6, 2e-3]
+    order = sorted(runs.items(), key=lambda item: (item[0][2], EXTREMES.index(item[0][0]), item[0][1]))
+    for (corner, vdd, iload), run in order:
+        figures = dict(post.startup(run["folder"]))
+        table = read_table(os.path.join(run["folder"], "startup.txt"), 2)
+        t, v = table[:, 0] / US, table[:, 1]
+        low = worst(zip(t, v), "min")
+        figures["vout_low_mv"], figures["low_us"] = 1e3 * low[1], low[0]
+        rows.append((corner, vdd, iload, figures))
+        ax = axes[nearest(loads, iload)]
+        mask = t <= 25
+        ax.plot(t[mask], v[mask], color=COLOURS[EXTREMES.index(corner)], ls=style(vdd), lw=1.1,
+                label=f"{corner_label(corner, corner_table)}, {vdd:g} V" if nearest(loads, iload) == 0 else None)
+    for ax, iload in zip(axes, ["20 uA", "2 mA"]):
+        ax.set_title(f"load {iload} (resistor)", fontsize=9)
+        ax.set_xlabel("time (us)")
+        ax.grid(alpha=0.3)
+    axes[0].set_ylabel("VOUT (V)")
+    fig.suptitle("Start-up from EN (edge at 2 us), 300 pF", fontsize=11, y=0.985)
+    fig.legend(loc="upper center", ncol=3, fontsize=7, frameon=False, bbox_to_anchor=(0.5, 0.93))
+    fig.subplots_adjust(left=0.09, right=0.98, top=0.74, bottom=0.19, wspace=0.06)
+    save(fig, path, commit, "tt and the two extremes, extracted kanso_rail_core; VIN 1.5 V solid, 1.8 V dashed")
+    plt.close(fig)
+    return rows
+
+
+def plot_loop(runs, path, commit):
+    plt = pyplot()
+    rows = []
+    fig, (magnitude, phase) = plt.subplots(2, 1, figsize=(7, 5.0), sharex=True)
+    for colour, ((corner, vdd, iload), run) in zip(COLOURS, sorted(runs.items(), key=lambda i: i[0][2])):
+        figures = dict(post.loop(run["folder"]))
+        rows.append((corner, vdd, iload, figures))
+        frequency, gain = post.loop_gain(run["folder"])
+        label = (f"{load_label(iload)}: unity at {figures['ugf_khz']:.0f} kHz, "
+                 f"phase margin {figures['pm_deg']:.1f} deg")
+        magnitude.semilogx(frequency, 20 * np.log10(np.abs(gain)), color=colour, lw=1.2, label=label)
+        phase.semilogx(frequency, np.degrees(_phase(gain)), color=colour, lw=1.2)
+        for ax in (magnitude, phase):
+            ax.axvline(figures["ugf_khz"] * 1e3, color=colour, lw=0.8, ls=":")
+    magnitude.axhline(0, color="0.4", lw=0.8)
+    phase.axhline(-180, color="0.4", lw=0.8)
+    magnitude.set_ylabel("loop gain (dB)")
+    phase.set_ylabel("loop phase (deg)")
+    phase.set_xlabel("frequency (Hz)")
+    phase.set_yticks(range(-270, 1, 45))
+    for ax in (magnitude, phase):
+        ax.grid(alpha=0.3, which="both")
+    magnitude.legend(fontsize=8, loc="lower left")
+    fig.suptitle("Loop gain (Tian probe at FB), tt, 1.8 V, 27 C, 300 pF", fontsize=11)
+    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    save(fig, path, commit, "Extracted kanso_rail_core; the loop broken between FB_DIV and FB_AMP")
+    plt.close(fig)
+    return rows
+
+
+def psrr_figures(run, dc_run):
+    """Rejection at the datasheet's frequencies, the lowest of the sweep and where, the phase of
+    the output's response at 1 Hz, and benches/psrr.sp's figure at the same point, which must
+    agree with the sweep's 1 Hz point."""
+    post.regulating(post.printed_value(os.path.join(run["folder"], "run.log"), "vout_v"),
+                    "at the operating point")
+    frequency, ratio = read_complex_table(os.path.join(run["folder"], "psrr_sweep.txt"))
+    rejection = psrr_db(ratio)
+    at = {f: value_at(frequency, rejection, f) for f in PSRR_FREQUENCIES}
+    lowest_f, lowest = worst(zip(frequency, rejection), "min")
+    single = post.printed_value(os.path.join(dc_run["folder"], "run.log"), "psrr_db")
+    if abs(single - at[1.0]) > 0.1:
+        raise MeasureError(f"benches/psrr.sp gives {single:.2f} dB, the sweep {at[1.0]:.2f} dB at 1 Hz")
+    phase_1hz = math.degrees(np.angle(ratio[int(np.argmin(np.abs(frequency - 1.0)))]))
+    return frequency, rejection, {"at": at, "lowest": (lowest_f, lowest), "psrr_sp": single,
+                                  "phase_1hz": phase_1hz}
+
+
+def plot_psrr(runs, dc_runs, path, commit):
+    plt = pyplot()
+    rows = []
+    fig, ax = plt.subplots(figsize=(7, 3.9))
+    for colour, (key, run) in zip(COLOURS, sorted(runs.items())):
+        corner, vdd, iload = key
+        frequency, rejection, figures = psrr_figures(run, dc_runs[key])
+        rows.append((corner, vdd, iload, figures))
+        ax.semilogx(frequency, rejection, color=colour, lw=1.3, label=f"VIN {vdd:g} V")
+        ax.plot(PSRR_FREQUENCIES, [figures["at"][f] for f in PSRR_FREQUENCIES], "o", color=colour, ms=3.5)
+    ax.set_xlabel("frequency (Hz)")
+    ax.set_ylabel("supply rejection (dB)")
+    ax.grid(alpha=0.3, which="both")
+    ax.legend(fontsize=8)
+    ax.set_title("Supply rejection, tt, 27 C, 1 mA, 300 pF", fontsize=11)
+    fig.tight_layout(rect=(0, 0.04, 1, 1))
+    save(fig, path, commit, "Extracted kanso_rail_core; -20 log10 |v(VOUT)| per volt on the supply source")
+    plt.close(fig)
+    return rows
+
+
+def plot_iq(runs, path, commit):
+    plt = pyplot()
+    points = []
+    for (corner, vdd), run in runs.items():
+        points.append((run["temp"], vdd, post.printed_value(os.path.join(run["folder"], "run.log"), "iq_ua")))
+    fig, ax = plt.subplots(figsize=(7, 3.6))
+    for colour, vdd in zip(COLOURS, [1.5, 1.65, 1.8]):
+        line = sorted((temp, iq) for temp, v, iq in points if math.isclose(v, vdd))
+        ax.plot([p[0] for p in line], [p[1] for p in line], "o", ls=style(vdd), color=colour, lw=1.2,
+                label=f"VIN {vdd:g} V")
+    ax.set_xlabel("temperature (C)")
+    ax.set_ylabel("quiescent current (uA)")
+    ax.set_xticks([-20, 27, 100])
+    ax.grid(alpha=0.3)
+    ax.legend(fontsize=8)
+    ax.set_title("Quiescent current at 20 uA load, tt, 1 uA bias included", fontsize=11)
+    fig.tight_layout(rect=(0, 0.04, 1, 1))
+    save(fig, path, commit, "Extracted kanso_rail_core; input current less load current, mean of 50 to 100 us")
+    plt.close(fig)
+    return sorted(points)
+
+
+# ---- the Markdown
+
+def step_section(rows):
+    lines = ["| corner | VIN | VOUT at 20 uA | undershoot | overshoot | release dip |", "|---|---|---|---|---|---|"]
+    for corner, vdd, f in rows:
+        lines.append(f"| {corner} | {vdd:g} V | {f['vout_v']:.4f} V | {f['undershoot_mv']:.1f} mV | "
+                     f"{f['overshoot_mv']:.1f} mV | {f['release_dip_mv']:.1f} mV |")
+    largest = []
+    for name, words in (("undershoot_mv", "undershoot"), ("overshoot_mv", "overshoot"),
+                        ("release_dip_mv", "release dip")):
+        where, value = worst(((f"{c}, {v:g} V", f[name]) for c, v, f in rows), "max")
+        largest.append(f"{words} {value:.1f} mV ({where})")
+    return lines + ["", "Largest " + "; ".join(largest) + "."]
+
+
+def startup_section(rows):
+    lines = ["| corner | VIN | load | settled VOUT | settling from EN (2%) | highest VOUT | lowest VOUT |",
+             "|---|---|---|---|---|---|---|"]
+    for corner, vdd, iload, f in rows:
+        lines.append(f"| {corner} | {vdd:g} V | {load_label(iload)} | {f['vout_v']:.4f} V | {f['settle_us']:.2f} us | "
+                     f"{f['vout_peak_v']:.4f} V | {f['vout_low_mv']:.1f} mV at {f['low_us']:.2f} us |")
+    where = [(f"{c}, {v:g} V, {load_label(i)}", f) for c, v, i, f in rows]
+    slow = worst(((w, f["settle_us"]) for w, f in where), "max")
+    high = worst(((w, f["vout_peak_v"]) for w, f in where), "max")
+    low = worst(((w, f["vout_low_mv"]) for w, f in where), "min")
+    lines += ["", f"Longest settling {slow[1]:.2f} us ({slow[0]}); highest output {high[1]:.4f} V ({high[0]}); "
+              f"lowest output {low[1]:.1f} mV ({low[0]})."]
+    return lines
+
+
+def loop_section(rows):
+    lines = ["| load | DC loop gain | unity-gain frequency | phase margin | lowest phase margin, every unity crossing | gain margin |",
+             "|---|---|---|---|---|---|"]
+    notes = []
+    for corner, vdd, iload, f in rows:
+        load = load_label(iload)
+        margin = f"{f['gain_margin_db']:.1f} dB"
+        if f["gm_phase_gap_deg"] > 0:
+            margin += " (at the phase's nearest approach to -180 deg)"
+            notes.append(f"At {load} the phase never passes -180 deg; it comes within "
+                         f"{f['gm_phase_gap_deg']:.1f} deg.")
+        lines.append(f"| {load} | {f['dc_gain_db']:.1f} dB | {f['ugf_khz']:.1f} kHz | {f['pm_deg']:.1f} deg | "
+                     f"{f['pm_all_deg']:.1f} deg | {margin} |")
+    return lines + ([""] + notes if notes else [])
+
+
+def frequency_label(frequency):
+    for scale, unit in ((1e6, "MHz"), (1e3, "kHz"), (1.0, "Hz")):
+        if frequency >= scale:
+            return f"{frequency / scale:g} {unit}"
+    return f"{frequency:g} Hz"
+
+
+def load_label(iload):
+    return f"{iload * 1e6:g} uA" if iload < 1e-3 else f"{iload * 1e3:g} mA"
+
+
+def psrr_section(rows):
+    head = " | ".join(frequency_label(f) for f in PSRR_FREQUENCIES)
+    lines = [f"| VIN | {head} | lowest in the sweep | benches/psrr.sp |", "|---|" + "---|" * (len(PSRR_FREQUENCIES) + 2)]
+    for corner, vdd, iload, f in rows:
+        cells = " | ".join(f"{f['at'][x]:.1f} dB" for x in PSRR_FREQUENCIES)
+        lowest_f, lowest = f["lowest"]
+        lines.append(f"| {vdd:g} V | {cells} | {lowest:.1f} dB at {lowest_f / 1e6:.2f} MHz | {f['psrr_sp']:.1f} dB |")
+    below = [f"{vdd:g} V" for _, vdd, _, f in rows if f["lowest"][1] < 0]
+    phases = ", ".join(f"{f['phase_1hz']:.0f} deg at {vdd:g} V" for _, vdd, _, f in rows)
+    lines += ["", "The last column is benches/psrr.sp (the psrr_dc row's bench, one AC point at 1 Hz) at the "
+              "same point; it agrees with the sweep's 1 Hz point. The output's response to the supply already "
+              f"has a phase of {phases} at 1 Hz: the rejection is falling there, from a corner below 1 Hz."]
+    if below:
+        lines += ["", f"Below 0 dB (at {', '.join(below)}) the output's ripple is larger than the supply's."]
+    return lines
+
+
+def iq_section(points):
+    temps = sorted({p[0] for p in points})
+    supplies = sorted({p[1] for p in points})
+    lines = ["| temperature | " + " | ".join(f"VIN {v:g} V" for v in supplies) + " |",
+             "|---|" + "---|" * len(supplies)]
+    for temp in temps:
+        cells = " | ".join(f"{iq:.2f} uA" for t, v, iq in points if t == temp)
+        lines.append(f"| {temp:g} C | {cells} |")
+    low = worst(((f"{t:g} C, {v:g} V", iq) for t, v, iq in points), "min")
+    high = worst(((f"{t:g} C, {v:g} V", iq) for t, v, iq in points), "max")
+    lines += ["", f"Lowest {low[1]:.2f} uA ({low[0]}); highest {high[1]:.2f} uA ({high[0]})."]
+    return lines
+
+
+def commit_of():
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
+                            check=True, cwd=ROOT).stdout.strip()
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".",
+                              ":(exclude)docs/datasheet"], capture_output=True, text=True, check=True,
+                             cwd=ROOT).stdout.strip()
+    return f"{commit} with uncommitted changes" if changed else commit
+
+
+def layout_record():
+    done = subprocess.run(["git", "log", "-1", "--format=%h %cs", "--", "docs/layout.png"],
+                          capture_output=True, text=True, check=True, cwd=ROOT).stdout.split()
+    if len(done) != 2:
+        raise RuntimeError("docs/layout.png is not committed")
+    return done
+
+
+SECTIONS = [
+    ("step", "Load step", "VOUT for a load step from 20 uA to 2 mA at 50 us and back at 100 us (1 us edges, "
+     "benches/step.sp), at the five locked corners and VIN 1.5 and 1.8 V. Undershoot: the higher settled level "
+     "either side of the step less the lowest output; overshoot: the highest output after the release less "
+     "the lower settled level; release dip: the settled output less the lowest output after the release peak "
+     "(measure/post.py)."),
+    ("startup", "Start-up from EN", "VOUT from the EN edge at 2 us (benches/startup.sp), resistive loads of "
+     "20 uA and 2 mA, at tt and the two extremes (ss_cold, ff_hot), VIN 1.5 and 1.8 V. Settling: from the EN "
+     "edge until VOUT stays within 2% of its settled value."),
+    ("loop", "Loop gain", "Loop gain and phase from the Tian probe between FB_DIV and FB_AMP (benches/loop.sp, "
+     "measure.waveforms.tian_loop_gain as in measure/post.py), tt, VIN 1.8 V, 27 C, 20 uA and 2 mA."),
+    ("psrr", "Supply rejection", "Supply rejection from 1 Hz to 10 MHz (benches/psrr_sweep.sp: the circuit of "
+     "benches/psrr.sp with 20 points a decade), tt, 27 C, 1 mA, VIN 1.5 and 1.8 V: -20 log10 |v(VOUT)| for "
+     "1 V of ac on the supply source, ahead of its 0.5 Ohm."),
+    ("iq", "Quiescent current", "Input current less load current at 20 uA (benches/iq.sp, the 1 uA bench bias "
+     "included), tt at -20, 27 and 100 C (corners tt_cold, tt, tt_hot) and VIN 1.5, 1.65 and 1.8 V."),
+]
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser.add_argument("--out", default="docs/datasheet")
+    args = parser.parse_args()
+    out = os.path.join(ROOT, args.out)
+    os.makedirs(out, exist_ok=True)
+    commit = commit_of()
+    corner_table = corners_of(CONFIG)
+    records, results = {}, {}
+    for plot, spec in PLOTS.items():
+        runs_folder = os.path.join(RUNS, plot)
+        records[plot] = sim(plot, runs_folder)
+        spec_folder = os.path.join(ROOT, runs_folder, "spec")
+        runs = {bench: collect(spec_folder, bench, spec["corners"], spec["at"], corner_table)
+                for bench in spec["benches"]}
+        path = os.path.join(out, f"{plot}.png")
+        if plot == "step":
+            results[plot] = plot_step({(c, v): r for (c, v), r in runs["step"].items()}, corner_table, path, commit)
+        elif plot == "startup":
+            results[plot] = plot_startup(runs["startup"], corner_table, path, commit)
+        elif plot == "loop":
+            results[plot] = plot_loop(runs["loop"], path, commit)
+        elif plot == "psrr":
+            results[plot] = plot_psrr(runs["psrr_sweep"], runs["psrr"], path, commit)
+        elif plot == "iq":
+            results[plot] = plot_iq(runs["iq"], path, commit)
+    writers = {"step": step_section, "startup": startup_section, "loop": loop_section,
+               "psrr": psrr_section, "iq": iq_section}
+    layout_commit, layout_date = layout_record()
+    lines = ["# kanso_rail: the datasheet's curves", "",
+             "Generated by scripts/datasheet.py (`make datasheet`); do not edit. Every curve is from "
+             f"`signoff sim` on {CONFIG} (signoff/kanso_rail.toml with a supply-rejection sweep bench and "
+             "typical corners at -20 and 100 C), which simulates kanso_rail_core as drawn "
+             "(layout/kanso_rail_core.py) and extracted by Magic, capacitance only, with 300 pF of cap_cmim "
+             "on VOUT; the script read the tables and logs that the decks wrote in the run folders. "
+             "Voltages, currents and times are as the benches print them.", ""]
+    for plot, title, words in SECTIONS:
+        command, date, missed = records[plot]
+        lines += [f"## {title}", "", f"![{title}]({plot}.png)", "", words, "",
+                  f"Made by `{command}` at commit {commit}, {date}."]
+        if missed:
+            lines += ["", "signoff's rows on these runs reported missed: " + "; ".join(missed) + "."]
+        lines += [""] + writers[plot](results[plot]) + [""]
+    lines += ["## Layout", "", "![kanso_rail_core layout](../layout.png)", "",
+              "docs/layout.png, made by `make layout` (layout/kanso_rail_core.py) and linked here, not redrawn: "
+              f"last committed at {layout_commit}, {layout_date}.", ""]
+    with open(os.path.join(out, "curves.md"), "w") as handle:
+        handle.write("\n".join(lines))
+    print(f"datasheet: {len(PLOTS)} plots and curves.md written to {args.out}", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, RuntimeError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        sys.exit(1)
