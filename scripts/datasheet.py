@@ -136,7 +136,7 @@ def collect(spec_folder, bench, corners, at, corner_table):
         except OSError as error:
             raise MeasureError(f"{run}/run.sp: {error.strerror}") from None
         defined = corner_table[corner]
-        passives = {name: defined[name] for name in ("res", "cap", "hbt") if name in defined}
+        passives = {kind: defined[kind] for kind in ("res", "cap", "hbt") if kind in defined}
         if (conditions["process"] != defined["process"] or conditions["passives"] != passives
                 or not math.isclose(conditions["temp"], defined["temp"])):
             raise MeasureError(f"{run}: {conditions['process']} {conditions['passives']} at "
@@ -229,8 +229,8 @@ def sim(plot, out_folder):
     text = f"{done.stdout}\n{done.stderr}"
     if done.returncode not in (0, 1):
         raise RuntimeError(f"{' '.join(command)} exited {done.returncode}:\n{text}")
-    missed = [line.removeprefix("row ").split(";")[0] for line in done.stdout.splitlines()
-              if re.match(r"row \w+, missed", line)]
+    missed = [line.removeprefix("row ").split(";")[0].replace(", missed:", ":")
+              for line in done.stdout.splitlines() if re.match(r"row \w+, missed", line)]
     if done.returncode == 1 and not missed:
         raise RuntimeError(f"{' '.join(command)} exited 1 with no missed row:\n{text}")
     if "on the schematic" in done.stdout:
@@ -446,7 +446,8 @@ def plot_iq(runs, path, commit):
 # ---- the Markdown
 
 def step_section(rows):
-    lines = ["| corner | VIN | VOUT at 20 uA | undershoot | overshoot | release dip |", "|---|---|---|---|---|---|"]
+    lines = ["| corner | VIN | VOUT at 20 uA | undershoot | overshoot | release dip |",
+             "|---|---|---|---|---|---|"]
     for corner, vdd, f in rows:
         lines.append(f"| {corner} | {vdd:g} V | {f['vout_v']:.4f} V | {f['undershoot_mv']:.1f} mV | "
                      f"{f['overshoot_mv']:.1f} mV | {f['release_dip_mv']:.1f} mV |")
@@ -462,8 +463,9 @@ def startup_section(rows):
     lines = ["| corner | VIN | load | settled VOUT | settling from EN (2%) | highest VOUT | lowest VOUT |",
              "|---|---|---|---|---|---|---|"]
     for corner, vdd, iload, f in rows:
-        lines.append(f"| {corner} | {vdd:g} V | {load_label(iload)} | {f['vout_v']:.4f} V | {f['settle_us']:.2f} us | "
-                     f"{f['vout_peak_v']:.4f} V | {f['vout_low_mv']:.1f} mV at {f['low_us']:.2f} us |")
+        lines.append(f"| {corner} | {vdd:g} V | {load_label(iload)} | {f['vout_v']:.4f} V | "
+                     f"{f['settle_us']:.2f} us | {f['vout_peak_v']:.4f} V | "
+                     f"{f['vout_low_mv']:.1f} mV at {f['low_us']:.2f} us |")
     where = [(f"{c}, {v:g} V, {load_label(i)}", f) for c, v, i, f in rows]
     slow = worst(((w, f["settle_us"]) for w, f in where), "max")
     high = worst(((w, f["vout_peak_v"]) for w, f in where), "max")
@@ -474,7 +476,8 @@ def startup_section(rows):
 
 
 def loop_section(rows):
-    lines = ["| load | DC loop gain | unity-gain frequency | phase margin | lowest phase margin, every unity crossing | gain margin |",
+    lines = ["| load | DC loop gain | unity-gain frequency | phase margin | "
+             "lowest phase margin, every unity crossing | gain margin |",
              "|---|---|---|---|---|---|"]
     notes = []
     for corner, vdd, iload, f in rows:
@@ -502,11 +505,13 @@ def load_label(iload):
 
 def psrr_section(rows):
     head = " | ".join(frequency_label(f) for f in PSRR_FREQUENCIES)
-    lines = [f"| VIN | {head} | lowest in the sweep | benches/psrr.sp |", "|---|" + "---|" * (len(PSRR_FREQUENCIES) + 2)]
+    lines = [f"| VIN | {head} | lowest in the sweep | benches/psrr.sp |",
+             "|---|" + "---|" * (len(PSRR_FREQUENCIES) + 2)]
     for corner, vdd, iload, f in rows:
         cells = " | ".join(f"{f['at'][x]:.1f} dB" for x in PSRR_FREQUENCIES)
         lowest_f, lowest = f["lowest"]
-        lines.append(f"| {vdd:g} V | {cells} | {lowest:.1f} dB at {lowest_f / 1e6:.2f} MHz | {f['psrr_sp']:.1f} dB |")
+        lines.append(f"| {vdd:g} V | {cells} | {lowest:.1f} dB at {lowest_f / 1e6:.2f} MHz | "
+                     f"{f['psrr_sp']:.1f} dB |")
     below = [f"{vdd:g} V" for _, vdd, _, f in rows if f["lowest"][1] < 0]
     phases = ", ".join(f"{f['phase_1hz']:.0f} deg at {vdd:g} V" for _, vdd, _, f in rows)
     lines += ["", "The last column is benches/psrr.sp (the psrr_dc row's bench, one AC point at 1 Hz) at the "
@@ -584,7 +589,7 @@ def main():
                 for bench in spec["benches"]}
         path = os.path.join(out, f"{plot}.png")
         if plot == "step":
-            results[plot] = plot_step({(c, v): r for (c, v), r in runs["step"].items()}, corner_table, path, commit)
+            results[plot] = plot_step(runs["step"], corner_table, path, commit)
         elif plot == "startup":
             results[plot] = plot_startup(runs["startup"], corner_table, path, commit)
         elif plot == "loop":
@@ -608,7 +613,7 @@ def main():
         lines += [f"## {title}", "", f"![{title}]({plot}.png)", "", words, "",
                   f"Made by `{command}` at commit {commit}, {date}."]
         if missed:
-            lines += ["", "signoff's rows on these runs reported missed: " + "; ".join(missed) + "."]
+            lines += ["", "Rows that signoff reported missed on these runs: " + "; ".join(missed) + "."]
         lines += [""] + writers[plot](results[plot]) + [""]
     lines += ["## Layout", "", "![kanso_rail_core layout](../layout.png)", "",
               "docs/layout.png, made by `make layout` (layout/kanso_rail_core.py) and linked here, not redrawn: "
