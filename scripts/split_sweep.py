@@ -22,6 +22,8 @@ from measure.waveforms import MeasureError  # noqa: E402
 
 CONFIG = "signoff/kanso_rail.toml"
 COPIED = ["netlist", "benches", "measure", "signoff"]
+# built files that signoff/kanso_rail.toml loads ([spice] osdi), copied as they are
+BUILT = ["build/model/kanso_rail.osdi"]
 SPLIT_LINE = re.compile(r"^(xmn_split\d+) NFB (NREF|NFB) ")
 
 
@@ -85,6 +87,11 @@ def main():
         os.makedirs(folder)
         for name in COPIED:
             shutil.copytree(os.path.join(ROOT, name), os.path.join(folder, name))
+        for name in BUILT:
+            if not os.path.isfile(os.path.join(ROOT, name)):
+                raise SystemExit(f"{name} is missing: make model")
+            os.makedirs(os.path.dirname(os.path.join(folder, name)), exist_ok=True)
+            shutil.copy(os.path.join(ROOT, name), os.path.join(folder, name))
         with open(os.path.join(folder, "netlist/hm_ota.spice"), "w") as handle:
             handle.write(regate(original, gated))
         run(folder, "step")

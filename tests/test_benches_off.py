@@ -12,10 +12,11 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 def project_with_enable_low(tmp_path, bench):
     for name in ("netlist", "benches", "measure", "signoff"):
         shutil.copytree(os.path.join(ROOT, name), tmp_path / name)
-    # the drawn core and its schematic, which `make test` builds first
-    for built in ("build/gds/kanso_rail_core.gds", "build/lvs/kanso_rail_core.spice"):
+    # the drawn core, its schematic and the compiled model (which the configuration loads), which
+    # `make test` builds first
+    for built in ("build/gds/kanso_rail_core.gds", "build/lvs/kanso_rail_core.spice", "build/model/kanso_rail.osdi"):
         source = os.path.join(ROOT, built)
-        assert os.path.isfile(source), f"{built} is needed for this test: run make layout lvs-netlist"
+        assert os.path.isfile(source), f"{built} is needed for this test: run make layout lvs-netlist model"
         os.makedirs(tmp_path / os.path.dirname(built), exist_ok=True)
         shutil.copy(source, tmp_path / built)
     deck = tmp_path / "benches" / f"{bench}.sp"

@@ -280,3 +280,15 @@ print v(vout)
     assert len(values) == 2, done.stdout
     assert values[0] == pytest.approx(1.2, abs=0.01)
     assert values[1] == pytest.approx(1.1, abs=0.01)
+
+
+def test_bench_fails_without_its_inputs(tmp_path, monkeypatch, capsys):
+    """A check that can't run fails: no folder, header or netlist from signoff means exit 1."""
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    assert model.main() == 1
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    assert model.main() == 1
+    assert "missing" in capsys.readouterr().err

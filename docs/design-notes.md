@@ -214,3 +214,38 @@ bench of signoff/kanso_rail_core.toml (no_corners), signoff ran it and then drop
 circuit's". A layout measurement has no netlist to read, and reading one only to pass that test
 would work round the tool, so the rows stay in the configuration, open in signoff/pending under
 a 'tool:' reason, and `make kit-rules`, which CI runs before `signoff run`, fails on any violation.
+
+## The model bench without scipy
+
+The first run of the model bench (`signoff sim signoff/kanso_rail.toml model --corner tt`,
+2026-12-25) stopped on `ModuleNotFoundError: No module named 'scipy'`. signoff starts the command
+with the PATH it was given, and outside make that PATH finds the system python3, which has numpy
+(enough for measure/post.py) but not scipy. The Makefile puts .venv/bin first on PATH, so `make
+signoff` and CI find the fits' packages; a run by hand needs `PATH=$PWD/.venv/bin:$PATH` too.
+
+## One-row tables refused
+
+The next run stopped on pass_caps.txt: "fewer than two rows". The pass device's capacitances come
+from an ac run at one frequency (1 MHz), and the OTA's supply current and the passives from an
+operating point, each of which writes one row, while measure/waveforms.read_table asks for two or
+more (a waveform). measure/model.py now reads these with its own reader, which asks for one row
+or more and, after `op`, exactly one; each value must still be a finite number.
+
+## A garbled capacitor value read as a number
+
+The model bench sums the extracted wiring capacitors on GATE from $SIGNOFF_NETLIST. Its first
+number reader let any letters follow a value, so the test's garbled `8.1x` read as 8.1 F, and the
+test failed. The reader now takes only a SPICE scale (meg, t, g, k, m, u, n, p, f, a) and a unit
+(F, Ohm, V, A, s) after the number, and anything else fails the bench.
+
+## The model's overshoot is low
+
+At every corner the model's undershoot is within 9% of the transistors' (model_undershoot holds
+at most 20%), but its overshoot is 24 to 35% low (`signoff sim signoff/kanso_rail.toml model
+--corner tt,ss_cold,ff_hot,ss_hot,ff_cold -j 3`, 2026-12-25: 130.6 mV against 200.6 mV at
+ss_cold), and it has almost none of the release dip. The plan's OTA equation folds the release
+boost into Ipu from the first millivolt (Ipu tanh(Gm Vd / Ipu), Ipu read at 400 mV with the boost
+on), while the transistors pull up with the mirror's 2 uA until FB is 40 mV above REF and then keep
+the boost on until the gate is past its light-load level. No row judges the model's overshoot, so
+the model keeps the plan's equation; the bench prints overshoot_err_pct so that the gap stays
+visible.
