@@ -393,7 +393,6 @@ wrdata ota_ac.txt i(vout) i(vout2)
 """
         where = self.run("ota", body)
         fb, (current,) = read_vectors(os.path.join(where, "ota_sweep.txt"), 1)
-        # two copies share the supply: the op's supply current is twice one OTA's plus the bias leg
         fit = fit_ota(fb - VREF, current)
         out, (current2,) = read_vectors(os.path.join(where, "ota_go.txt"), 1)
         go = -float(np.polyfit(out, current2, 1)[0])

@@ -1,6 +1,5 @@
 """Known answers for the model bench's fits and readers (measure/model.py), and the model itself."""
 
-import math
 import os
 import re
 import subprocess

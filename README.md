@@ -73,7 +73,7 @@ with every open item in signoff/pending.
 | startup_peak | at most 1.32 V | 1.2006 V | ff_hot, 1.5 V, 20 uA | extracted | met |
 | function_tt | at most 3% | 0.045% | tt | extracted | met |
 | function | at most 3% | 0.050% | ss_hot, 1.5 V | extracted | met |
-| model_undershoot | at most 20% | none | | | the model is not built, pending |
+| model_undershoot | at most 20% | 8.9% | ff_cold, 1.8 V | model against extracted | met; from `signoff sim ... model` at the five corners (commit 67f5c8c), not yet in a CI run |
 | ota_sign (project, R1) | at least 1 | 1 | every corner | schematic | met |
 | ota_gain (project, R10) | at least 60 dB | 44.8 dB | ss_hot | schematic | missed; out of reach after three recorded attempts (docs/attempts/) |
 | softstart_tau (project, R8) | at most 3.5 us | 2.61 us | ss_cold | schematic | met |
@@ -117,7 +117,7 @@ transistors crossed against the passives, and the resistors against the capacito
 ota_gain held; the worst were an overshoot of 238.7 mV and an undershoot of 169.6 mV (ff, 100 C,
 slow passives), a phase margin of 50.2 deg and a gain margin of 16.7 dB.
 
-Not run: the Verilog-A model and its row model_undershoot, and the datasheet (signoff/pending);
+Not run: the datasheet (signoff/pending);
 wire resistance (the extraction is capacitance only); the kit's antenna and density rules (signoff
 runs neither on this block); mismatch at the crossings; the 50 us VIN ramp on the extraction (one
 run on the schematic, signoff/pending, slow_vin_ramp).
@@ -147,10 +147,19 @@ The drawn core and the project's own checks of it:
     make lvs-netlist  # build/lvs/kanso_rail_core.spice: the core and every leaf, for LVS
     make kit-rules    # LU.b, the wide-line spacing rules and the substrate ties on the GDS
 
+The Verilog-A model, model/kanso_rail.va, and its command bench:
+
+    make model        # build/model/kanso_rail.osdi (OpenVAF), which signoff/kanso_rail.toml loads
+    signoff sim signoff/kanso_rail.toml model --corner tt   # with .venv/bin first on PATH (scipy)
+
+The bench (measure/model.py) fits the model's parameters from hm_ota, pass_device and the passives
+at the corner, runs the step deck on the model and on the extracted core, and prints
+undershoot_err_pct with both runs' step figures and every parameter.
+
 Longer runs outside CI, whose results are committed: `make crossings` (docs/crossings.md) and
 `make split-sweep` (docs/split-sweep.md).
 
-Needed on the machine: ngspice 45 with OSDI, KLayout, Magic and netgen (which `signoff` calls for
+Needed on the machine: ngspice 45 with OSDI, OpenVAF, KLayout, Magic and netgen (which `signoff` calls for
 DRC, LVS and extraction), the IHP SG13G2 kit under `$PDK_ROOT`, `signoff`, GNU make and Python 3.
 The Makefile puts numpy, scipy, pytest, matplotlib and the klayout module in `.venv`.
 
@@ -160,8 +169,9 @@ The Makefile puts numpy, scipy, pytest, matplotlib and the klayout module in `.v
 |---|---|
 | netlist/ | one hand-written SPICE subcircuit a cell |
 | layout/ | kanso_rail_core.py, the KLayout script that draws the core from the kit's PCells |
+| model/ | kanso_rail.va, the Verilog-A model of kanso_rail (continuous time, OpenVAF) |
 | benches/ | the ngspice decks, one a bench, and the shared bench sources |
-| measure/ | the Python that turns bench tables into figures (post-processing of loop, step, startup, func), and the checks of the drawn GDS (kit_rules.py, substrate_ties.py) |
+| measure/ | the Python that turns bench tables into figures (post-processing of loop, step, startup, func), the model bench (model.py), and the checks of the drawn GDS (kit_rules.py, substrate_ties.py) |
 | scripts/ | `split_sweep.py` and `crossings.py`, the recorded runs outside CI |
 | signoff/ | the configurations (kanso_rail.toml, the regulator; kanso_rail_core.toml, the drawn core), the locked limits copies and the pending list |
 | crossings/ | the configuration of the crossings outside the locked corners, kept out of signoff/ so CI does not run it |
