@@ -73,7 +73,7 @@ with every open item in signoff/pending.
 | startup_peak | at most 1.32 V | 1.2006 V | ff_hot, 1.5 V, 20 uA | extracted | met |
 | function_tt | at most 3% | 0.045% | tt | extracted | met |
 | function | at most 3% | 0.050% | ss_hot, 1.5 V | extracted | met |
-| model_undershoot | at most 20% | 8.9% | ff_cold, 1.8 V | model against extracted | met; from `signoff sim ... model` at the five corners (commit 67f5c8c), not yet in a CI run |
+| model_undershoot | at most 20% | 8.9% | ff_cold, 1.8 V | model against extracted | met; `signoff run signoff/kanso_rail.toml` at commit 3e49e3f (verdict OPEN, ota_gain alone open), not yet in a CI run |
 | ota_sign (project, R1) | at least 1 | 1 | every corner | schematic | met |
 | ota_gain (project, R10) | at least 60 dB | 44.8 dB | ss_hot | schematic | missed; out of reach after three recorded attempts (docs/attempts/) |
 | softstart_tau (project, R8) | at most 3.5 us | 2.61 us | ss_cold | schematic | met |
