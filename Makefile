@@ -12,7 +12,7 @@ MODEL := build/model/kanso_rail.osdi
 REGULATOR_BENCHES := iq dc dropout loop step psrr startup func
 BLOCK_BENCHES := ota softstart
 
-.PHONY: all venv test typical blocks signoff split-sweep crossings datasheet clean lvs-netlist layout kit-rules model
+.PHONY: all venv test typical blocks signoff split-sweep crossings datasheet model-sweeps clean lvs-netlist layout kit-rules model
 
 all: test
 
@@ -93,6 +93,11 @@ split-sweep: $(PYTHON) $(MODEL)
 # (outside CI)
 crossings: $(PYTHON) $(MODEL)
 	$(PYTHON) scripts/crossings.py --out docs/crossings.md
+
+# the model over load steps and edge times at the five corners, a few points beside the extracted
+# core (outside CI)
+model-sweeps: $(PYTHON) $(GDS) $(CORE_NETLIST) $(MODEL)
+	$(PYTHON) scripts/model_sweeps.py --out docs/model-sweeps.md
 
 # the datasheet's curves on the drawn core's extraction: PNG plots and curves.md in docs/datasheet/,
 # from datasheet/kanso_rail_datasheet.toml (outside CI)

@@ -632,24 +632,30 @@ def fit_corner(bench, netlist_text):
     return params, figures
 
 
-def main():
+def corner_bench(kind=None):
+    """The bench of the corner that signoff gives through its environment, and the text of the
+    netlist it simulates; kind is the Bench class to make."""
     folder = os.environ.get("SIGNOFF_DIR")
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
+    for name, value in (("SIGNOFF_DIR", folder), ("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist)):
+        if not value:
+            raise MeasureError(f"{name} is not set")
+    for path in (header, netlist):
+        if not os.path.isfile(path):
+            raise MeasureError(f"{path} is missing")
     try:
-        for name, value in (("SIGNOFF_DIR", folder), ("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist)):
-            if not value:
-                raise MeasureError(f"{name} is not set")
-        for path in (header, netlist):
-            if not os.path.isfile(path):
-                raise MeasureError(f"{path} is missing")
-        try:
-            vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
-        except (KeyError, ValueError):
-            raise MeasureError("SIGNOFF_VDD and SIGNOFF_TEMP must be numbers") from None
-        with open(netlist) as handle:
-            netlist_text = handle.read()
-        bench = Bench(folder, header, netlist, os.getcwd(), vdd, temp)
+        vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError):
+        raise MeasureError("SIGNOFF_VDD and SIGNOFF_TEMP must be numbers") from None
+    with open(netlist) as handle:
+        netlist_text = handle.read()
+    return (kind or Bench)(folder, header, netlist, os.getcwd(), vdd, temp), netlist_text
+
+
+def main():
+    try:
+        bench, netlist_text = corner_bench()
         params, figures = fit_corner(bench, netlist_text)
         model = bench.step_model(params)
         transistors = bench.step_transistors()

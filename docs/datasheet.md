@@ -1,0 +1,159 @@
+# kanso_rail: capless LDO for an always-on 1.2 V domain, IHP SG13G2
+
+kanso_rail regulates an always-on 1.2 V domain from a 1.5 to 1.8 V input, with 20 uA to 2 mA of load
+and no capacitor but the domain's own 300 pF of cap_cmim, from -20 to 100 C. Its error amplifier is
+a hybrid-mode OTA: the FB-side load of a current-mirror OTA is split, and a share a = 0.75 of it is
+gated from the REF-side load, which raises both the DC gain and the pass gate's pull-down by about
+1/(1 - a) at the same few microamps. It draws 6 uA. Every device is the kit's: sg13_hv MOS, rhigh
+and rppd resistors, cap_cmim capacitors.
+
+The regulator has no synthesised logic (EN is handled by transistors), so there is no logic bench,
+flow or slack.
+
+## Block diagram
+
+```
+                 +------------------------- kanso_rail_core ---------------------------+
+ VIN ------------+--+------------+-----------------+--------------------+               |
+                 |  |            |                 |                    | source        |
+ IBIAS ----------+->bias_mirror  |                 |               pass_device          |
+                 |  | EN_I  PB   |                 |               W = 1000 um          |
+ EN -------------+->enable_ss ---+-> hm_ota OUT ---+--- GATE --------> gate    drain --+-+-- VOUT
+ VREF -----------+->  | REFF ------> REF   FB <--+   (pull-up when off)   |             |  |
+                 |    +-- GATE pull-up         |              Cc 26 pF --+-- Rz 9.8k --+  |
+                 |                             |                                       |  |
+                 |                   FB_AMP <--+-- (joined in kanso_rail) -- FB_DIV <--+  |
+                 |                                                   fb_divider        |  |
+ GND ------------+-----------------------------------------------------------------------+
+ Off the IP: the domain's 300 pF of cap_cmim and its load on VOUT.
+```
+
+## Pins
+
+| pin | direction | what it is |
+|---|---|---|
+| VIN | supply | input, 1.5 to 1.8 V; every bias and the pass device's source |
+| VOUT | output | the regulated 1.2 V domain; 300 pF of cap_cmim expected on it |
+| GND | supply | ground and substrate |
+| EN | input | high (VIN) enables; low powers down, with the pass gate pulled to VIN and the soft-start discharged |
+| VREF | input | 0.6 V reference; VOUT = 2 VREF. In power-down it draws under 1 nA (no switch in its path) |
+| IBIAS | input | 1 uA into the pin from VIN (a current source); an NMOS diode to GND inside |
+
+The drawn core, kanso_rail_core, brings the feedback out as FB_DIV (the divider's tap) and FB_AMP
+(the OTA's input); kanso_rail joins them. Its ports are labelled on metal in the layout.
+
+## Operating conditions
+
+| quantity | range |
+|---|---|
+| input VIN | 1.5 to 1.8 V |
+| load | 20 uA to 2 mA, steps of 1 us edges |
+| output capacitance | 300 pF of cap_cmim, no other capacitor |
+| temperature | -20 to 100 C |
+| reference | 0.6 V, through up to 50 kOhm of source impedance (the benches' source) |
+| bias | 1 uA |
+
+## Figures
+
+Every row of the specification and the project's own rows, from the CI run of `signoff run` on
+signoff/kanso_rail.toml and signoff/kanso_rail_core.toml at commit f6fba89, 2026-12-25, except the
+model's row, from `signoff run signoff/kanso_rail.toml` at commit 3e49e3f the same day. "Typical"
+is tt (27 C, 1.8 V unless the row sets the supply), over the row's loads and supplies; "worst" is the
+worst over the five locked corners (tt; ss_cold, ff_hot with the passives moving with the
+transistors; ss_hot, ff_cold with them crossed), the loads, supplies and mismatch samples. "Extracted"
+is kanso_rail_core as drawn and extracted (capacitance only); "schematic" the leaf netlists (the
+block benches); "model" the Verilog-A model against the extracted core.
+
+| row | limit | typical | worst | where | from |
+|---|---|---|---|---|---|
+| quiescent current | at most 12 uA | 5.98 uA | 5.98 uA | tt (the specification sets tt only) | extracted |
+| output, DC | 1.164 to 1.236 V | 1.2000 to 1.2006 V | 1.2006 V | ff_hot, 1.5 V, 20 uA | extracted |
+| output, DC, mismatch (mean +- 3 sigma, 30 samples) | 1.164 to 1.236 V | 1.1848 to 1.2141 V | 1.1846 to 1.2144 V | ss_hot, 1.5 V, 2 mA | extracted |
+| dropout: output at 1.5 V, 2 mA | at least 1.164 V | 1.2000 V | 1.2000 V | ss_hot | extracted (both configurations) |
+| phase margin | at least 45 deg | 54.0 deg | 50.2 deg | ff_hot, 1.8 V, 20 uA | extracted |
+| phase margin, every unity crossing | at least 45 deg | 54.0 deg | 50.2 deg | ff_hot, 1.8 V, 20 uA | extracted |
+| phase margin, mismatch (30 samples) | at least 45 deg | | 48.1 deg | ff_hot, 1.8 V, 20 uA | extracted |
+| gain margin | at least 10 dB | 18.9 dB | 16.0 dB | ff_cold, 1.8 V, 200 uA | extracted |
+| gain margin, mismatch (30 samples) | at least 10 dB | | 16.7 dB | ff_cold, 1.8 V, 2 mA | extracted |
+| undershoot, 20 uA to 2 mA in 1 us | at most 300 mV | 131.7 to 134.2 mV | 173.5 mV | ss_hot, 1.5 V | extracted |
+| undershoot, mismatch (30 samples) | at most 300 mV | | 180.3 mV | ss_hot, 1.5 V | extracted |
+| overshoot, 2 mA to 20 uA in 1 us | at most 300 mV | 210.2 to 214.7 mV | 251.9 mV | ss_hot, 1.8 V | extracted |
+| release dip after the overshoot | at most 300 mV | 152.0 mV | 170.6 mV | ss_cold, 1.8 V | extracted |
+| supply rejection, DC (1 Hz) at 1 mA | at least 40 dB | 108.3 dB | 89.6 dB | ss_hot, 1.5 V | extracted |
+| start-up settling from EN, within 2% | at most 20 us | 8.8 to 9.4 us | 10.91 us | ss_cold, 1.5 V, 2 mA | extracted |
+| start-up peak | at most 1.32 V | 1.2006 V | 1.2006 V | ff_hot, 1.5 V, 20 uA | extracted |
+| VIN ramped from 0 in 10 us, EN tied to VIN: peak | at most 1.32 V | 1.2005 V | 1.2052 V | ff_hot, 20 uA | extracted |
+| the same: settling within 2% | at most 20 us | 11.6 us | 12.41 us | ss_hot, 20 uA | extracted |
+| IBIAS 1 or 10 us after EN: peak | at most 1.32 V | 1.211 V | 1.215 V | ss_hot, 20 uA, 10 us late | extracted |
+| the same: settling within 2% | at most 20 us | 8.6 us | 10.22 us | ss_cold, 2 mA, 1 us late | extracted |
+| function (EN toggled, steps), worst error | at most 3% | 0.045% | 0.050% | ss_hot, 1.5 V | extracted |
+| VREF current 35 to 40 us into power-down | at most 1 nA | 0.53 nA | 0.55 nA | ff_cold | extracted |
+| OTA sign (OUT rises with FB above REF) | 1 | 1 | 1 | every corner | schematic |
+| OTA DC gain, OUT from 0.15 V to VIN - 0.45 V | at least 60 dB | 49.5 dB | 44.8 dB | ss_hot | schematic: unmet, out of reach after three recorded attempts (docs/attempts/) |
+| soft-start time constant | at most 3.5 us | 2.19 us | 2.61 us | ss_cold | schematic |
+| model against transistors, undershoot | at most 20% | 3.8% | 8.9% | ff_cold | model |
+
+Two stretch rows gate nothing: quiescent current at most 4 uA (missed, 5.98 uA) and undershoot at
+most 180 mV (met, 173.5 mV).
+
+The drawn core: 268.8 um by 236.2 um (0.0635 mm2), no DRC error in the kit's deck, an LVS match,
+1,444 fF of extracted wiring. The project's own checks of the GDS (`make kit-rules`, same run): no
+LU.b violation (every point of N+ outside a well within 13.7 um of a substrate tie), no wide-line
+spacing violation, all 16 substrate ties on the GND port's metal.
+
+## Curves
+
+Each curve is from `make datasheet` (scripts/datasheet.py) on the extracted core; the commands,
+commit and figures of each are in docs/datasheet/curves.md (commit 0684fb6, 2026-12-25).
+
+Load step at the five corners, 1.5 and 1.8 V:
+
+![Load step](datasheet/step.png)
+
+Start-up from EN at tt and the two extremes. At 20 uA the output dips 11 to 37 mV below ground
+(ss_cold, 1.5 V, the deepest) before it rises, as the gate falls and Cc couples the edge onto VOUT;
+at 2 mA it dips 4 to 5 mV. No row judges it.
+
+![Start-up](datasheet/startup.png)
+
+Loop gain and phase at tt, 1.8 V: 20 uA, unity gain at 237 kHz, 54.0 deg, gain margin 31.5 dB
+(where the phase comes nearest to -180 deg without passing it); 2 mA, 331 kHz, 100.1 deg, 19.6 dB.
+
+![Loop gain](datasheet/loop.png)
+
+Supply rejection at tt, 1 mA: 108 dB at 1 Hz, 49 dB at 1 kHz, 10 dB at 100 kHz, 1 dB at 1 MHz and
+6 dB at 10 MHz; it falls to -1.0 dB at 2.8 MHz, where the output's ripple is slightly larger than the
+supply's. A capless regulator with 300 pF has little to reject with there; a domain that needs
+rejection above 100 kHz needs a quieter VIN.
+
+![Supply rejection](datasheet/psrr.png)
+
+Quiescent current at tt over temperature and supply: 5.68 uA (-20 C, 1.5 V) to 6.19 uA (100 C,
+1.8 V), the 1 uA of bias included.
+
+![Quiescent current](datasheet/iq.png)
+
+Layout of kanso_rail_core (`make layout`):
+
+![Layout](layout.png)
+
+## The model
+
+model/kanso_rail.va is a Verilog-A module with kanso_rail's ports, continuous time only, compiled by
+OpenVAF (`make model`, build/model/kanso_rail.osdi) and loaded in ngspice with `osdi`. Its
+parameters are fitted at each corner from the blocks' own simulations by the model bench
+(`python3 -m measure.model`, run by signoff as the bench `model`): the OTA's Gm, Go, and its
+pull-up and pull-down read with 400 mV of input; the pass device over its 20 uA to 2 mA range;
+Cc, Rz and the gate's wiring from the extracted core. Against the extracted core on the load step,
+its undershoot is within 0.2 to 8.9% (worst ff_cold); its overshoot is 24 to 35% low, because the
+model's pull-up carries the release boost from the first millivolt while the transistors switch it
+on about 40 mV above REF. No row judges the overshoot; use the transistors for it.
+`make model-sweeps` runs the model over load steps and edge times (docs/model-sweeps.md).
+
+## Not run
+
+Wire resistance (the extraction is capacitance only); the kit's antenna and density rules; noise;
+mismatch at the crossings and in the block benches; a 50 us VIN ramp on the extraction (one run on
+the schematic peaked at 1.365 V, over 1.32 V, at ff_hot, 20 uA: signoff/pending, slow_vin_ramp);
+loads outside 20 uA to 2 mA and temperatures outside -20 to 100 C. The crossings outside the locked
+corners (sf, fs, ff hot at 1.5 V, ss cold at 1.8 V, passives crossed) are in docs/crossings.md.
