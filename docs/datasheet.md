@@ -148,7 +148,11 @@ Cc, Rz and the gate's wiring from the extracted core. Against the extracted core
 its undershoot is within 0.2 to 8.9% (worst ff_cold); its overshoot is 24 to 35% low, because the
 model's pull-up carries the release boost from the first millivolt while the transistors switch it
 on about 40 mV above REF. No row judges the overshoot; use the transistors for it.
-`make model-sweeps` runs the model over load steps and edge times (docs/model-sweeps.md).
+`make model-sweeps` runs the model over load steps of 0.2 to 2 mA and edge times of 100 ns to 10 us
+at the five corners, with three points beside the extracted core at each (docs/model-sweeps.md,
+commit 3adc3ed): the model's undershoot is within 8.1% of the transistors' there. Edges faster than
+the specification's 1 us deepen the undershoot: with 100 ns edges to 2 mA the extracted core dips
+334 mV (ff_hot) and 344 mV (ss_hot), over the 300 mV that holds for 1 us edges.
 
 ## Not run
 

@@ -249,3 +249,13 @@ on), while the transistors pull up with the mirror's 2 uA until FB is 40 mV abov
 the boost on until the gate is past its light-load level. No row judges the model's overshoot, so
 the model keeps the plan's equation; the bench prints overshoot_err_pct so that the gap stays
 visible.
+
+## Output below ground at start-up (open, no row)
+
+The datasheet's start-up curves (`make datasheet`, commit 0684fb6, 2026-12-25) show VOUT falling 11
+to 37 mV below ground at 20 uA (ss_cold, 1.5 V, the deepest) and 4 to 5 mV at 2 mA, just before it
+rises. When EN rises the gate leaves VIN for the pass device's threshold, and Cc, with Rz, couples
+that fall onto VOUT, which the light load cannot hold up. 37 mV is far from forward-biasing the
+domain's junctions, and no row of the specification judges it; the curve and the figure are in the
+datasheet. Releasing the gate pull-up a little after the soft-start begins, or through a resistor,
+would take it away; not tried.
