@@ -48,7 +48,7 @@ hm_ota and enable_ss below the routing channel.
 ## Results
 
 All figures are from `.ci/run` (which calls `make test`, `make kit-rules` and `signoff run` on
-signoff/kanso_rail.toml and signoff/kanso_rail_core.toml) on a fresh clone at commit f6fba89,
+signoff/kanso_rail.toml and signoff/kanso_rail_core.toml) on a fresh clone at commit 76af8c8,
 2026-12-25. The regulator's benches simulate kanso_rail_core as drawn (layout/kanso_rail_core.py)
 and extracted by Magic (capacitance only): "extracted" below. The block benches (ota, softstart)
 simulate their leaf netlists: "schematic". Each figure is the worst over the five locked corners
@@ -73,7 +73,7 @@ with every open item in signoff/pending.
 | startup_peak | at most 1.32 V | 1.2006 V | ff_hot, 1.5 V, 20 uA | extracted | met |
 | function_tt | at most 3% | 0.045% | tt | extracted | met |
 | function | at most 3% | 0.050% | ss_hot, 1.5 V | extracted | met |
-| model_undershoot | at most 20% | 8.9% | ff_cold, 1.8 V | model against extracted | met; `signoff run signoff/kanso_rail.toml` at commit 3e49e3f (verdict OPEN, ota_gain alone open), not yet in a CI run |
+| model_undershoot | at most 20% | 8.9% | ff_cold, 1.8 V | model against extracted | met |
 | ota_sign (project, R1) | at least 1 | 1 | every corner | schematic | met |
 | ota_gain (project, R10) | at least 60 dB | 44.8 dB | ss_hot | schematic | missed; out of reach after three recorded attempts (docs/attempts/) |
 | softstart_tau (project, R8) | at most 3.5 us | 2.61 us | ss_cold | schematic | met |
@@ -103,10 +103,11 @@ spacing violation (nearest space beside a wide Metal1 line 0.85 um, beside a wid
 metal net. signoff drops the figures of that measurement as a command bench (it reads no netlist),
 so its rows stay open under 'tool:' reasons in signoff/pending and `make kit-rules` gates CI.
 
-The planted faults were both caught: tests/faults/wide_bias_leg.patch (a bias leg ten times too
-wide, in the schematic and the layout) by the quiescent row, 42.0 uA against 12 uA; and
-tests/faults/short_rz.patch (Rz drawn 3.8 um long instead of 38 um in the layout script) by the
-phase_margin row, 35.2 deg at ff_cold, 1.8 V, 20 uA. The schematic budgets that were to leave room
+The three planted faults were caught: tests/faults/wide_bias_leg.patch (a bias leg ten times too
+wide, in the schematic and the layout) by the quiescent row, 42.0 uA against 12 uA;
+tests/faults/split_as_diode.patch (a split unit of hm_ota wired as a diode in the schematic) by
+model_undershoot, 43.3% at ss_cold; and tests/faults/short_rz.patch (Rz drawn 3.8 um long instead
+of 38 um in the layout script) by the phase_margin row, 35.2 deg at ff_cold, 1.8 V, 20 uA. The schematic budgets that were to leave room
 for the extraction (undershoot 200 mV, overshoot 250 mV) hold for the undershoot (173.5 mV) and
 are passed by 1.9 mV for the overshoot on the extraction (251.9 mV, against the specification's
 300 mV).
@@ -117,8 +118,10 @@ transistors crossed against the passives, and the resistors against the capacito
 ota_gain held; the worst were an overshoot of 238.7 mV and an undershoot of 169.6 mV (ff, 100 C,
 slow passives), a phase margin of 50.2 deg and a gain margin of 16.7 dB.
 
-Not run: the datasheet (signoff/pending);
-wire resistance (the extraction is capacitance only); the kit's antenna and density rules (signoff
+The datasheet is docs/datasheet.md, its curves from `make datasheet` (docs/datasheet/curves.md), and
+the model over load steps and edge times from `make model-sweeps` (docs/model-sweeps.md).
+
+Not run: wire resistance (the extraction is capacitance only); the kit's antenna and density rules (signoff
 runs neither on this block); mismatch at the crossings; the 50 us VIN ramp on the extraction (one
 run on the schematic, signoff/pending, slow_vin_ramp).
 
@@ -156,8 +159,9 @@ The bench (measure/model.py) fits the model's parameters from hm_ota, pass_devic
 at the corner, runs the step deck on the model and on the extracted core, and prints
 undershoot_err_pct with both runs' step figures and every parameter.
 
-Longer runs outside CI, whose results are committed: `make crossings` (docs/crossings.md) and
-`make split-sweep` (docs/split-sweep.md).
+Longer runs outside CI, whose results are committed: `make crossings` (docs/crossings.md),
+`make model-sweeps` (docs/model-sweeps.md), `make datasheet` (docs/datasheet/) and `make
+split-sweep` (docs/split-sweep.md).
 
 Needed on the machine: ngspice 45 with OSDI, OpenVAF, KLayout, Magic and netgen (which `signoff` calls for
 DRC, LVS and extraction), the IHP SG13G2 kit under `$PDK_ROOT`, `signoff`, GNU make and Python 3.
@@ -172,8 +176,8 @@ The Makefile puts numpy, scipy, pytest, matplotlib and the klayout module in `.v
 | model/ | kanso_rail.va, the Verilog-A model of kanso_rail (continuous time, OpenVAF) |
 | benches/ | the ngspice decks, one a bench, and the shared bench sources |
 | measure/ | the Python that turns bench tables into figures (post-processing of loop, step, startup, func), the model bench (model.py), and the checks of the drawn GDS (kit_rules.py, substrate_ties.py) |
-| scripts/ | `split_sweep.py` and `crossings.py`, the recorded runs outside CI |
+| scripts/ | `split_sweep.py`, `crossings.py`, `model_sweeps.py` and `datasheet.py`, the recorded runs outside CI |
 | signoff/ | the configurations (kanso_rail.toml, the regulator; kanso_rail_core.toml, the drawn core), the locked limits copies and the pending list |
-| crossings/ | the configuration of the crossings outside the locked corners, kept out of signoff/ so CI does not run it |
+| crossings/, sweeps/, datasheet/ | the configurations of the runs outside CI (crossings, model sweeps, datasheet curves), kept out of signoff/ so CI does not run them |
 | tests/ | pytest cases, known-answer inputs in tests/cases/, planted faults in tests/faults/ |
-| docs/ | design notes, the design review's table, the split sweep, the crossings, the ota_gain attempts, the layout plot |
+| docs/ | the datasheet and its curves, design notes, the design review's table, the split sweep, the crossings, the model sweeps, the ota_gain attempts, the layout plot |

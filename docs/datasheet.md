@@ -55,9 +55,9 @@ The drawn core, kanso_rail_core, brings the feedback out as FB_DIV (the divider'
 
 ## Figures
 
-Every row of the specification and the project's own rows, from the CI run of `signoff run` on
-signoff/kanso_rail.toml and signoff/kanso_rail_core.toml at commit f6fba89, 2026-12-25, except the
-model's row, from `signoff run signoff/kanso_rail.toml` at commit 3e49e3f the same day. "Typical"
+Every row of the specification and the project's own rows, from the CI run (`.ci/run` on a fresh
+clone: `signoff run` on signoff/kanso_rail.toml and signoff/kanso_rail_core.toml) at commit 76af8c8,
+2026-12-25. "Typical"
 is tt (27 C, 1.8 V unless the row sets the supply), over the row's loads and supplies; "worst" is the
 worst over the five locked corners (tt; ss_cold, ff_hot with the passives moving with the
 transistors; ss_hot, ff_cold with them crossed), the loads, supplies and mismatch samples. "Extracted"
@@ -145,7 +145,7 @@ parameters are fitted at each corner from the blocks' own simulations by the mod
 (`python3 -m measure.model`, run by signoff as the bench `model`): the OTA's Gm, Go, and its
 pull-up and pull-down read with 400 mV of input; the pass device over its 20 uA to 2 mA range;
 Cc, Rz and the gate's wiring from the extracted core. Against the extracted core on the load step,
-its undershoot is within 0.2 to 8.9% (worst ff_cold); its overshoot is 24 to 35% low, because the
+its undershoot is within 0.1 to 8.9% (worst ff_cold); its overshoot is 24 to 35% low, because the
 model's pull-up carries the release boost from the first millivolt while the transistors switch it
 on about 40 mV above REF. No row judges the overshoot; use the transistors for it.
 `make model-sweeps` runs the model over load steps of 0.2 to 2 mA and edge times of 100 ns to 10 us

@@ -4,7 +4,7 @@ The plan was reviewed once before any circuit was drawn (R1 to R11), and the fir
 more (R12 to R19); each finding changed the plan. This table keeps each finding's failing case,
 its severity, the fix, and the test or run that covers it, with its status today.
 Figures are from the CI run's `signoff run` of signoff/kanso_rail.toml and
-signoff/kanso_rail_core.toml at commit f6fba89, at the five locked corners, 2026-12-25, on the
+signoff/kanso_rail_core.toml at commit 76af8c8, at the five locked corners, 2026-12-25, on the
 drawn core's extraction unless the row says otherwise.
 
 | id | failing case | severity | fix | test or run | status |
@@ -27,4 +27,4 @@ drawn core's extraction unless the row says otherwise.
 | R16 | ff_hot, 1.8 V, 20 uA, EN tied to VIN, VIN to 1.8 V in 10 us: the output follows VIN to 1.76 V | serious | a feed-forward from dVIN/dt into the OTA's pull-up mirror (no static current), and a release boost when FB is about 40 mV above REF (6 uA from PB, 0.15 uA more at rest) | project rows ramp_peak and ramp_settle at five corners, 20 uA and 2 mA, on the extraction: peak 1.2052 V, settled within 12.4 us | closed for the 10 us ramp; a 50 us ramp peaked at 1.365 V in a one-off run on the schematic (signoff/pending, slow_vin_ramp) |
 | R17 | ff_hot, 1.8 V: a voltage bias-present detector never releases | lesser | no detector is built (R9 needs none), so nothing can fail to release | rows latebias_peak and latebias_settle | closed, no detector |
 | R18 | LVS of the drawn core: eight wire-load capacitors in its schematic, counted twice in an extracted run | lesser | drawn cells lose their wire loads: kanso_rail_core and fb_divider carry none | lvs of kanso_rail_core matches; the regulator rows run on the extraction | closed |
-| R19 | ss_hot: the model's pull-down read with FB 100 mV below REF is 6.6 uA against 8 uA saturated | lesser | the model bench (measure/model.py) reads Ipd and Ipu with 400 mV of input, where the current at 300 mV is 0.994 to 1.000 of it | locked row model_undershoot at five corners (worst 8.9%, ff_cold); the fault split_as_diode (pull-down halved in the schematic) is caught by it at 37 to 38% | closed |
+| R19 | ss_hot: the model's pull-down read with FB 100 mV below REF is 6.6 uA against 8 uA saturated | lesser | the model bench (measure/model.py) reads Ipd and Ipu with 400 mV of input, where the current at 300 mV is 0.994 to 1.000 of it | locked row model_undershoot at five corners (worst 8.9%, ff_cold); the fault split_as_diode (pull-down halved in the schematic) is caught by it at 34.6 to 43.3% over the five corners | closed |
