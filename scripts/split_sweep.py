@@ -59,8 +59,10 @@ def row_value(folder, row, count):
 
 def run(folder, bench):
     # exit 1 is a missed row (ota_gain misses at every split); the figures are checked where read
-    result = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", "tt"], cwd=folder,
-                            capture_output=True, text=True)
+    # --schematic: the drawn core's layout holds the chosen split only, so each split is simulated
+    # from its netlists
+    result = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", "tt", "--schematic"],
+                            cwd=folder, capture_output=True, text=True)
     if result.returncode not in (0, 1):
         raise MeasureError(f"signoff sim {bench} in {folder} failed:\n{result.stdout}{result.stderr}")
     return result.stdout
@@ -94,6 +96,9 @@ def main():
             shutil.copy(os.path.join(ROOT, name), os.path.join(folder, name))
         with open(os.path.join(folder, "netlist/hm_ota.spice"), "w") as handle:
             handle.write(regate(original, gated))
+        # the core's schematic (every subcircuit in one file), made from the regated netlists
+        shutil.copy(os.path.join(ROOT, "Makefile"), folder)
+        subprocess.run(["make", "-s", "lvs-netlist"], cwd=folder, check=True)
         run(folder, "step")
         run(folder, "ota")
         log = os.path.join(folder, "build/signoff/kanso_rail.sim.ota/spec/ota/tt/run.log")
