@@ -125,9 +125,9 @@ Not run: wire resistance (the extraction is capacitance only); the kit's antenna
 runs neither on this block); mismatch at the crossings; the 50 us VIN ramp on the extraction (one
 run on the schematic, signoff/pending, slow_vin_ramp).
 
-The split a at equal current, from `make split-sweep` at tt (commit 5bebaa0), is in docs/split-sweep.md:
-going from a = 0 to the design's a = 0.75 takes the undershoot from 244 mV to 133 mV, while the
-overshoot stays near 192 mV.
+The split a at equal current, from `make split-sweep` at tt on the schematic (commit 09c869e), is in
+docs/split-sweep.md: going from a = 0 to the design's a = 0.75 takes the undershoot from 243 mV to
+131 mV, while the overshoot stays between 189 and 196 mV.
 
 ## Running it
 
