@@ -118,6 +118,11 @@ transistors crossed against the passives, and the resistors against the capacito
 ota_gain held; the worst were an overshoot of 238.7 mV and an undershoot of 169.6 mV (ff, 100 C,
 slow passives), a phase margin of 50.2 deg and a gain margin of 16.7 dB.
 
+`signoff run --release` on the same commit (76af8c8): kanso_rail ends SIGNOFF OPEN, ota_gain being
+its one open row and recorded as out of reach; kanso_rail_core ends SIGNOFF FAIL, because the seven
+kit-rule rows that signoff cannot judge (their 'tool:' rows in signoff/pending) may not stand open
+at a release. Neither is signed off.
+
 The datasheet is docs/datasheet.md, its curves from `make datasheet` (docs/datasheet/curves.md), and
 the model over load steps and edge times from `make model-sweeps` (docs/model-sweeps.md).
 
