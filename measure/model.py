@@ -362,10 +362,9 @@ class Bench:
         return f".include {path}"
 
     # -- hm_ota --------------------------------------------------------------------------------
-    def ota(self, vsgq):
-        """hm_ota and bias_mirror, OUT held at VIN - vsgq: its sweep, its Go, its ac response."""
-        vgq = self.vdd - vsgq
-        body = f"""{self.leaf('bias_mirror')}
+    def ota_fixture(self):
+        """hm_ota's leaves, its supply and the bias mirror, as the ota decks share them."""
+        return f"""{self.leaf('bias_mirror')}
 {self.leaf('hm_ota')}
 * supply of the OTA and the bias leg; the 1 uA bias from its own source, so that i(vsupply) is theirs
 vsupply VIN 0 {{vdd}}
@@ -374,7 +373,12 @@ ibias BSUPPLY IBIAS 1u
 ven EN_I 0 {{vdd}}
 xbias VIN 0 IBIAS EN_I PB bias_mirror
 vref REF 0 {VREF}
-* copy 1: FB swept, OUT held at the gate's level between 20 uA and 2 mA
+"""
+
+    def ota(self, vsgq):
+        """hm_ota and bias_mirror, OUT held at VIN - vsgq: its sweep, its Go, its ac response."""
+        vgq = self.vdd - vsgq
+        body = self.ota_fixture() + f"""* copy 1: FB swept, OUT held at the gate's level between 20 uA and 2 mA
 vfb FB 0 dc {VREF} ac 1
 vout OUT 0 dc {vgq:.6f}
 xota VIN 0 REF FB OUT PB hm_ota
@@ -417,15 +421,7 @@ wrdata ota_ac.txt i(vout) i(vout2)
     def ota_supply(self, vsgq):
         """Supply current of one hm_ota and the bias mirror at rest (FB at REF, OUT held at VIN - vsgq),
         and the IBIAS pin's voltage."""
-        body = f"""{self.leaf('bias_mirror')}
-{self.leaf('hm_ota')}
-vsupply VIN 0 {{vdd}}
-vbsupply BSUPPLY 0 {{vdd}}
-ibias BSUPPLY IBIAS 1u
-ven EN_I 0 {{vdd}}
-xbias VIN 0 IBIAS EN_I PB bias_mirror
-vref REF 0 {VREF}
-vfb FB 0 {VREF}
+        body = self.ota_fixture() + f"""vfb FB 0 {VREF}
 xota VIN 0 REF FB OUT PB hm_ota
 vout OUT 0 {self.vdd - vsgq:.6f}
 .control
