@@ -434,13 +434,17 @@ wrdata ota_iq.txt i(vsupply) v(ibias)
         return -op[1], op[3]
 
     # -- pass_device ---------------------------------------------------------------------------
-    def pass_levels(self):
-        body = f"""{self.leaf('pass_device')}
+    def pass_fixture(self):
+        """The pass device alone, VIN at the supply and the gate and drain on sources to sweep."""
+        return f"""{self.leaf('pass_device')}
 vin VIN 0 {{vdd}}
 vg GATE 0 0
 vd VOUT 0 {VOUT_NOMINAL}
 xpass VIN GATE VOUT pass_device
-.control
+"""
+
+    def pass_levels(self):
+        body = self.pass_fixture() + f""".control
 dc vg 0 {self.vdd} 2m
 wrdata pass_gate.txt i(vd)
 .endc
@@ -456,12 +460,7 @@ wrdata pass_gate.txt i(vd)
         vg_high = self.vdd - (vsg_light - 0.1)
         vd_low = VOUT_NOMINAL - 0.35
         vd_high = self.vdd - 0.1
-        body = f"""{self.leaf('pass_device')}
-vin VIN 0 {{vdd}}
-vg GATE 0 0
-vd VOUT 0 {VOUT_NOMINAL}
-xpass VIN GATE VOUT pass_device
-.control
+        body = self.pass_fixture() + f""".control
 dc vg {vg_low:.6f} {vg_high:.6f} 5m vd {vd_low:.6f} {vd_high:.6f} 25m
 let vsg = {self.vdd} - v(gate)
 let vsd = {self.vdd} - v(vout)
