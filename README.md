@@ -49,7 +49,7 @@ hm_ota and enable_ss below the routing channel.
 
 All figures are from `.ci/run` (which calls `make test`, `make kit-rules` and `signoff run` on
 signoff/kanso_rail.toml and signoff/kanso_rail_core.toml) on a fresh clone at commit 76af8c8,
-2026-12-25; the CI runs at 300bcd3 and e95defe, after changes to docs, the split sweep and the
+2026-12-25; the CI runs at 300bcd3, e95defe and fd45250, after changes to docs, the split sweep and the
 model bench's deck text only, gave the same figures. The regulator's benches simulate kanso_rail_core as drawn (layout/kanso_rail_core.py)
 and extracted by Magic (capacitance only): "extracted" below. The block benches (ota, softstart)
 simulate their leaf netlists: "schematic". Each figure is the worst over the five locked corners
