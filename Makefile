@@ -29,10 +29,10 @@ test: $(PYTHON) $(GDS) $(CORE_NETLIST) $(MODEL)
 	$(PYTHON) -m pytest -q tests
 
 # the whole regulator at typical, one bench after another
-typical: $(PYTHON) $(MODEL)
+typical: $(PYTHON) $(GDS) $(CORE_NETLIST) $(MODEL)
 	@for bench in $(REGULATOR_BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
 
-blocks: $(PYTHON) $(MODEL)
+blocks: $(PYTHON) $(GDS) $(CORE_NETLIST) $(MODEL)
 	@for bench in $(BLOCK_BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
 
 # the drawn core's schematic for LVS and for its simulation: every subcircuit it uses, in one file
@@ -86,12 +86,12 @@ signoff: $(PYTHON) $(CORE_NETLIST) $(GDS) $(MODEL) kit-rules
 	done
 
 # load step at tt for the chosen split and for a = 0 at the same current (outside CI)
-split-sweep: $(PYTHON) $(MODEL)
+split-sweep: $(PYTHON) $(GDS) $(CORE_NETLIST) $(MODEL)
 	$(PYTHON) scripts/split_sweep.py --out docs/split-sweep.md
 
 # each block bench and the func, step and loop benches at corners the specification does not lock
 # (outside CI)
-crossings: $(PYTHON) $(MODEL)
+crossings: $(PYTHON) $(GDS) $(CORE_NETLIST) $(MODEL)
 	$(PYTHON) scripts/crossings.py --out docs/crossings.md
 
 # the model over load steps and edge times at the five corners, a few points beside the extracted
