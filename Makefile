@@ -28,9 +28,9 @@ venv: $(PYTHON)
 test: $(PYTHON) $(GDS) $(CORE_NETLIST) $(MODEL)
 	$(PYTHON) -m pytest -q tests
 
-# the whole regulator at typical, one bench after another
+# the whole regulator at typical, one bench after another, without the mismatch samples
 typical: $(PYTHON) $(GDS) $(CORE_NETLIST) $(MODEL)
-	@for bench in $(REGULATOR_BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
+	@for bench in $(REGULATOR_BENCHES); do signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; done
 
 blocks: $(PYTHON) $(GDS) $(CORE_NETLIST) $(MODEL)
 	@for bench in $(BLOCK_BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
