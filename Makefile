@@ -12,7 +12,7 @@ MODEL := build/model/kanso_rail.osdi
 REGULATOR_BENCHES := iq dc dropout loop step psrr startup func
 BLOCK_BENCHES := ota softstart
 
-.PHONY: all venv test typical blocks signoff split-sweep crossings datasheet model-sweeps clean lvs-netlist layout kit-rules model
+.PHONY: all venv test typical blocks signoff split-sweep boost-sweep crossings datasheet model-sweeps clean lvs-netlist layout kit-rules model
 
 all: test
 
@@ -88,6 +88,11 @@ signoff: $(PYTHON) $(CORE_NETLIST) $(GDS) $(MODEL) kit-rules
 # load step at tt for the chosen split and for a = 0 at the same current (outside CI)
 split-sweep: $(PYTHON) $(MODEL)
 	$(PYTHON) scripts/split_sweep.py --out docs/split-sweep.md
+
+# quiescent current, step and loop figures against the load boost's ratio, at the five corners on the
+# schematic (outside CI)
+boost-sweep: $(PYTHON) $(MODEL)
+	$(PYTHON) scripts/boost_sweep.py --out docs/boost-sweep.md
 
 # each block bench and the func, step and loop benches at corners the specification does not lock
 # (outside CI)

@@ -1,4 +1,4 @@
-kanso-rail iq: input current less load at 20 uA, from a transient
+kanso-rail iq: input current less load at iload (20 uA unless set), from a transient
 .include $ROOT/netlist/kanso_rail_core.spice
 .include $ROOT/netlist/kanso_rail.spice
 .include $ROOT/benches/fixture.spice

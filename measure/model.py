@@ -378,14 +378,15 @@ vref REF 0 {VREF}
     def ota(self, vsgq):
         """hm_ota and bias_mirror, OUT held at VIN - vsgq: its sweep, its Go, its ac response."""
         vgq = self.vdd - vsgq
-        body = self.ota_fixture() + f"""* copy 1: FB swept, OUT held at the gate's level between 20 uA and 2 mA
+        body = self.ota_fixture() + f"""* SENSE on ground in both copies: the OTA at its rest point, without the load boost
+* copy 1: FB swept, OUT held at the gate's level between 20 uA and 2 mA
 vfb FB 0 dc {VREF} ac 1
 vout OUT 0 dc {vgq:.6f}
-xota VIN 0 REF FB OUT PB hm_ota
+xota VIN 0 REF FB OUT PB 0 hm_ota
 * copy 2: FB at REF, OUT swept (Go) and driven in ac (output capacitance)
 vfb2 FB2 0 {VREF}
 vout2 OUT2 0 dc {vgq:.6f} ac 1
-xota2 VIN 0 REF FB2 OUT2 PB hm_ota
+xota2 VIN 0 REF FB2 OUT2 PB 0 hm_ota
 .control
 dc vfb {VREF - READ_INPUT - 0.1} {VREF + READ_INPUT + 0.1} 0.5m
 wrdata ota_sweep.txt i(vout)
@@ -422,7 +423,7 @@ wrdata ota_ac.txt i(vout) i(vout2)
         """Supply current of one hm_ota and the bias mirror at rest (FB at REF, OUT held at VIN - vsgq),
         and the IBIAS pin's voltage."""
         body = self.ota_fixture() + f"""vfb FB 0 {VREF}
-xota VIN 0 REF FB OUT PB hm_ota
+xota VIN 0 REF FB OUT PB 0 hm_ota
 vout OUT 0 {self.vdd - vsgq:.6f}
 .control
 op
@@ -440,7 +441,8 @@ wrdata ota_iq.txt i(vsupply) v(ibias)
 vin VIN 0 {{vdd}}
 vg GATE 0 0
 vd VOUT 0 {VOUT_NOMINAL}
-xpass VIN GATE VOUT pass_device
+* the sense finger's drain on VOUT: its current (about 1/1500) is counted with the pass device
+xpass VIN GATE VOUT VOUT pass_device
 """
 
     def pass_levels(self):
@@ -480,11 +482,11 @@ wrdata pass_table.txt vsg vsd i(vd)
 vin{k}g VIN{k}G 0 {{vdd}}
 vg{k}g GATE{k}G 0 dc {vg:.6f} ac 1
 vd{k}g VOUT{k}G 0 {VOUT_NOMINAL}
-xpass{k}g VIN{k}G GATE{k}G VOUT{k}G pass_device
+xpass{k}g VIN{k}G GATE{k}G VOUT{k}G VOUT{k}G pass_device
 vin{k}d VIN{k}D 0 {{vdd}}
 vg{k}d GATE{k}D 0 {vg:.6f}
 vd{k}d VOUT{k}D 0 dc {VOUT_NOMINAL} ac 1
-xpass{k}d VIN{k}D GATE{k}D VOUT{k}D pass_device""")
+xpass{k}d VIN{k}D GATE{k}D VOUT{k}D VOUT{k}D pass_device""")
         body = f"""{self.leaf('pass_device')}
 {chr(10).join(lines)}
 .control

@@ -259,3 +259,79 @@ that fall onto VOUT, which the light load cannot hold up. 37 mV is far from forw
 domain's junctions, and no row of the specification judges it; the curve and the figure are in the
 datasheet. Releasing the gate pull-up a little after the soft-start begins, or through a resistor,
 would take it away; not tried.
+
+## Load boost: a 0.5 uA rest tail lost the wake edge
+
+The load boost (design review R21) adds a sense finger to the pass device, 0.5 um beside its 1000 um
+(1/2000 of its width), whose current, taken by an NMOS diode in hm_ota, is copied onto PB, so that the tail, both
+output branches and the release boost grow with the load. The first cut rested the tail at 0.5 uA
+(PB leg 0.0625 uA), as the review's budget for the 4 uA stretch asks. On the schematic it read
+4.03 uA of quiescent current at tt, but an undershoot of 214.2 mV at ss_hot, 1.5 V (`signoff sim
+signoff/kanso_rail.toml step --corner tt,ss_cold,ff_hot,ss_hot,ff_cold --schematic --samples 0`,
+2026-12-25), over the 200 mV schematic budget and the 180 mV stretch. The cause is the time scale of
+the wake edge: the output reaches its lowest 0.4 us into the 1 us edge, when the load is at 0.8 mA,
+and by then the boost has moved the tail by 0.04 uA, because the sense path starts from nanoamps
+(the sense diode's node and PB each take some hundreds of nanoseconds to follow at 20 uA). Until
+then the pull-down is at most eight times the resting tail. Three trials, each on a copy of the
+netlists, at ss_hot, 1.5 V:
+- a wake boost keyed on FB 23 mV below REF (the mirror of the release boost: a comparator on a
+  REF load unit switching a 4 uA PB-fed sink onto OUT): 206.6 mV, 199.9 mV with a 12 mV threshold.
+  Its comparator runs on 42 nA and switched 0.45 us into the edge, after the lowest point;
+- a sense path with 1 um by 1 um diode units and the release source at L = 1 um (a faster PB) and
+  twice the boost: 195.6 mV;
+- Cc of 19.5 pF (three units) in place of 26 pF: 205.7 mV, and 8 deg less phase margin at 20 uA.
+The undershoot follows the resting tail (PB leg length swept, the rest as designed): 206 mV at
+0.56 uA, 193 mV at 0.72 uA, 180 mV at 0.85 uA, 173 mV at 1.0 uA and 146 mV at 1.6 uA. So the tail
+rests at 1 uA again, the wake boost was taken out (fewer parts), and the quiescent current was
+saved elsewhere: the REF-side sink into the PMOS mirror has four units and the mirror is 1:2
+(0.5 uA less, the pull-up unchanged; the pull-up path carries an eighth of the Gm, and the phase
+margin moved by 0.2 deg), and the PB leg is 0.125 uA with a 1:8 tail (0.125 uA less). The
+quiescent current is 4.84 uA at tt (from 5.98 uA); the stretch of 4 uA stays missed. With a 1 uA
+tail, a 1 uA output branch and a 0.5 uA NUP branch beside the fixed 2.05 uA and the 0.1 uA set
+aside for the power-up replica, this OTA cannot go under about 4.7 uA; less needs a wake mechanism
+that acts within 0.3 us of the edge.
+
+The NUP mirror at 1:2 doubles what the supply-ramp feed-forward's 24 copies pull up (about 66 pF
+worth of dVIN/dt instead of 33 pF); the feed-forward itself is unchanged.
+
+## Load boost: the shelf rose at 2 mA
+
+With the boost (tail 1 uA at rest, 1.3 to 2 uA at 2 mA), the gain margin fell to 9.7 dB at ff_cold,
+1.8 V, 2 mA (`signoff sim signoff/kanso_rail.toml loop --corner tt,ss_cold,ff_hot,ss_hot,ff_cold
+--schematic --samples 0`, 2026-12-25), under the 10 dB row and the 12 dB schematic budget: above the
+Rz Cc zero the loop gain is beta Gm Rz (design review R22), and Gm had grown by half. A smaller Rz
+(7.35 kOhm) gave 12.9 dB but 49.4 deg at ff_hot, 1.8 V, 20 uA, next to the 48 deg budget. The fix is
+the review's: a triode PMOS beside the rppd Rz whose gate is set by a PMOS diode sourced at VOUT,
+which carries an eighth of the sense current, so its conductance follows the load and not VIN. At
+20 uA the diode carries nanoamps and the triode device is off, so the 20 uA loop is as before.
+With one boost copy and six triode units the gain margin was 13.5 dB; the design has two copies
+(the tail about 2 uA at 2 mA, which takes the overshoot from 213 to 197 mV at ss_hot, 1.5 V) and
+twelve units: 13.8 dB.
+
+## The NFB pole at the rest point
+
+The rest point keeps a = 0.75 and eight pull-down units, so (1 - a) / (M_d (1 + M_d)) is today's,
+0.25 / 72. The NFB pole against the 20 uA crossover, by hand from the operating point of the loop
+bench at 20 uA (gm of the FB-side diode over the cgg of the diode and eight pull-down units, plus
+about 20 fF of drain junctions), is in the table; it stays more than ten times the crossover at
+every corner.
+From the loop runs of `signoff sim signoff/kanso_rail.toml loop --corner
+tt,ss_cold,ff_hot,ss_hot,ff_cold --schematic`, 2026-12-25:
+
+| corner | vdd (V) | tail (uA) | gm of the diode (uS) | C on NFB (fF) | NFB pole (MHz) | crossover (kHz) | ratio |
+|---|---|---|---|---|---|---|---|
+| tt | 1.5 | 0.97 | 2.82 | 135 | 3.32 | 218 | 15.2 |
+| tt | 1.8 | 0.98 | 2.87 | 136 | 3.36 | 225 | 14.9 |
+| ss_cold | 1.5 | 0.92 | 3.07 | 137 | 3.56 | 225 | 15.8 |
+| ss_cold | 1.8 | 0.94 | 3.13 | 138 | 3.60 | 233 | 15.4 |
+| ff_hot | 1.5 | 1.02 | 2.43 | 134 | 2.88 | 202 | 14.3 |
+| ff_hot | 1.8 | 1.04 | 2.47 | 135 | 2.91 | 207 | 14.1 |
+| ss_hot | 1.5 | 0.99 | 2.32 | 129 | 2.86 | 192 | 14.9 |
+| ss_hot | 1.8 | 1.01 | 2.36 | 130 | 2.89 | 197 | 14.7 |
+| ff_cold | 1.5 | 0.95 | 3.24 | 143 | 3.59 | 240 | 15.0 |
+| ff_cold | 1.8 | 0.97 | 3.29 | 144 | 3.63 | 249 | 14.6 |
+
+The sense finger's drain sits on the sense diode (about 0.6 V), not at VOUT, so its share drifts
+with dropout: at 2 mA it carries 1/1325 (ff_cold, 1.5 V) to 1/1688 (ss_cold, 1.8 V) of the load,
+slightly more at 1.5 V than at 1.8 V, and at ss_hot, 1.5 V, 2 mA it still gives 1.21 uA and a
+2.14 uA tail (same runs). The boost does not collapse at dropout; it grows a little.
