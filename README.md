@@ -5,9 +5,13 @@ kanso-rail is a capless low-dropout regulator on IHP SG13G2 for an always-on 1.2
 100 C with no external capacitor. Its error amplifier is a hybrid-mode OTA: the FB-side NMOS load
 of a current-mirror OTA is split, and a share a = 0.75 of it is gated from the REF-side load node.
 At equal current that raises the DC gain and the pass-gate pull-down by about 1/(1 - a), which is
-what holds the undershoot down when the domain wakes (docs/split-sweep.md). The OTA's pull-up gets a
-6 uA boost once FB is about 40 mV above REF, which trims the overshoot on release, and a
-feed-forward from the slope of VIN, so the gate can follow VIN when EN is tied to it.
+what holds the undershoot down when the domain wakes (docs/split-sweep.md). The OTA's bias follows
+the load: a sense finger beside the pass device (1/2000 of its width) feeds a copy of the load
+current into the OTA's PB, so its tail goes from 1 uA at rest to about 2 uA at 2 mA, and a triode
+PMOS beside the zero resistor Rz, biased from the same sense current, lowers Rz as the OTA's Gm
+rises. The OTA's pull-up gets a boost (3 uA at rest, more at heavy load) once FB is about 40 mV
+above REF, which trims the overshoot on release, and a feed-forward from the slope of VIN, so the
+gate can follow VIN when EN is tied to it.
 
 Every block is transistors on the kit (sg13_hv devices on the input supply, rhigh divider, rppd
 and cap_cmim in the compensation and soft-start). The bench supplies the 0.6 V reference and the
@@ -18,10 +22,11 @@ and cap_cmim in the compensation and soft-start). The bench supplies the 0.6 V r
  VIN ------------+--+------------+-----------------+--------------------+               |
                  |  |            |                 |                    | source        |
  IBIAS ----------+->bias_mirror  |                 |               pass_device          |
-                 |  | EN_I  PB   |                 |               W = 1000 um          |
+                 |  | EN_I  PB <-+--- SENSE -------+-------------- W = 1000 um + sense  |
  EN -------------+->enable_ss ---+-> hm_ota OUT ---+--- GATE --------> gate    drain --+-+-- VOUT
  VREF -----------+->  | REFF ------> REF   FB <--+   (pull-up when off)   |             |  |
                  |    +-- GATE pull-up         |              Cc 26 pF --+-- Rz 9.8k --+  |
+                 |                             |       triode PMOS beside Rz, on SENSE |  |
                  |                             |                                       |  |
                  |                   FB_AMP <--+-- (joined in kanso_rail) -- FB_DIV <--+  |
                  |                                                   fb_divider        |  |
@@ -31,12 +36,12 @@ and cap_cmim in the compensation and soft-start). The bench supplies the 0.6 V r
 
 | cell | ports | what it does |
 |---|---|---|
-| bias_mirror | VIN GND IBIAS EN_I PB | NMOS diode on the 1 uA bench current; a 0.5 uA leg makes PB for the OTA tail; off with EN_I low |
-| hm_ota | VIN GND REF FB OUT PB | PMOS pair, 1 uA tail, split FB-side load (a = 0.75); OUT rises when FB rises above REF; a 6 uA pull-up boost once FB is about 40 mV above REF; a VIN-slope feed-forward into the pull-up mirror; about 3.4 uA |
-| pass_device | VIN GATE VOUT | sg13_hv PMOS, 1000 um by 0.4 um in 100 fingers |
+| bias_mirror | VIN GND IBIAS EN_I PB | NMOS diode on the 1 uA bench current; a 0.125 uA leg makes PB for the OTA tail (1:8); off with EN_I low |
+| hm_ota | VIN GND REF FB OUT PB SENSE | PMOS pair, 1 uA tail at rest, split FB-side load (a = 0.75); OUT rises when FB rises above REF; a sense diode on SENSE whose two copies add to PB (the load boost: about 2 uA of tail at 2 mA); REF-side branch at half current into a 1:2 PMOS mirror; a pull-up boost (3 uA at rest) once FB is about 40 mV above REF; a VIN-slope feed-forward into the pull-up mirror; about 2.7 uA at rest with the bias leg |
+| pass_device | VIN GATE VOUT SENSE | sg13_hv PMOS, 1000 um by 0.4 um in 100 fingers, and a 0.5 um sense finger whose drain is SENSE |
 | fb_divider | VOUT FB GND | rhigh, 2 x 8 units of 75 kOhm with dummies; FB = VOUT / 2, 1 uA |
 | enable_ss | VIN GND EN VREF REFF GATE EN_I | EN buffer, GATE pull-up when off, rppd and cap_cmim soft-start (tau 2.2 us) with a bottom-plate switch |
-| kanso_rail_core | VIN VOUT GND EN VREF IBIAS FB_DIV FB_AMP | the cells above with Cc (four 6.5 pF cap_cmim units) and its 9.8 kOhm rppd zero resistor, feedback broken out for the loop bench |
+| kanso_rail_core | VIN VOUT GND EN VREF IBIAS FB_DIV FB_AMP | the cells above with Cc (four 6.5 pF cap_cmim units), its 9.8 kOhm rppd zero resistor and a triode PMOS beside it whose gate follows the sense current, feedback broken out for the loop bench |
 | kanso_rail | VIN VOUT GND EN VREF IBIAS | the core with FB_DIV and FB_AMP joined: the cell to place |
 
 The core as drawn by layout/kanso_rail_core.py (`make layout`): the pass device at the left with its
@@ -44,6 +49,49 @@ VIN and VOUT straps, the four Cc units beside its gates, the divider and bias mi
 hm_ota and enable_ss below the routing channel.
 
 ![kanso_rail_core layout](docs/layout.png)
+
+## The load boost, on the schematic
+
+The load boost (the sense finger in pass_device, hm_ota's sense diode and its two copies onto PB,
+the triode PMOS beside Rz) and the half-current REF-side branch are in the netlists, not yet in the
+drawn core: layout/kanso_rail_core.py still draws the circuit of commit 76af8c8. So the figures
+under Results below are of that circuit, and kanso_rail_core's LVS cannot match the netlists until
+the layout follows. On the schematic, `signoff sim signoff/kanso_rail.toml BENCH --corner
+tt,ss_cold,ff_hot,ss_hot,ff_cold --schematic -j 2` for iq, dc, dropout, loop, step, psrr, startup,
+func, ota, ramp, latebias and softstart, the mismatch rows with their 30 samples, on the netlists of
+commit 96f5005, 2026-12-25; "before" is the same command on the circuit of commit 47c74d2:
+
+| row | limit (schematic budget) | before | with the boost | where |
+|---|---|---|---|---|
+| quiescent | at most 12 uA | 5.98 uA | 4.84 uA | tt |
+| quiescent_stretch (stretch) | at most 4 uA | 5.98 uA | 4.84 uA, missed | tt |
+| ground_current (project) | at most 15 uA | | 11.1 uA | ff_hot, 1.8 V, 2 mA |
+| vout_dc | 1.164 to 1.236 V | | 1.2002 to 1.2006 V | |
+| vout_dc_mismatch | 1.164 to 1.236 V | | 1.1894 to 1.2144 V | ss_hot, 1.5 V, 20 uA |
+| dropout | at least 1.164 V | | 1.2002 V | ss_cold, 1.5 V, 2 mA |
+| phase_margin, phase_margin_all | at least 45 deg (48) | 52.2 deg | 52.6 deg | ff_hot, 1.8 V, 20 uA |
+| gain_margin | at least 10 dB (12) | 14.0 dB | 13.8 dB | ff_cold, 1.8 V, 2 mA |
+| undershoot, undershoot_stretch | at most 300 mV (200), stretch 180 mV | 171.1 mV | 172.8 mV | ss_hot, 1.5 V |
+| overshoot | at most 300 mV (250) | 225.2 mV | 197.2 mV | ss_hot, 1.5 V |
+| release_dip | at most 300 mV | 145.9 mV (ss_cold, 1.8 V) | 110.9 mV | ss_hot, 1.8 V |
+| undershoot_mismatch | at most 300 mV | | 179.0 mV | ss_hot, 1.5 V, sample 6 |
+| phase_margin_mismatch | at least 45 deg | 50.5 deg | 50.1 deg | ff_hot, 1.8 V, 20 uA |
+| gain_margin_mismatch | at least 10 dB | 13.2 dB | 13.1 dB | ff_cold, 1.8 V, 2 mA |
+| psrr_dc | at least 40 dB | | 79.0 dB | ff_cold, 1.5 V, 1 mA |
+| startup_settle, startup_peak | at most 20 us, 1.32 V | | 11.73 us, 1.2057 V | ss_cold, 1.5 V, 20 uA; ss_hot, 1.5 V, 20 uA |
+| function_tt, function | at most 3% | | 0.049% | ss_hot, 1.5 V |
+| vref_off_current | at most 1 nA | | 0.54 nA | ff_cold |
+| ota_sign, ota_gain | at least 1, 60 dB | | 1, 45.0 dB (out of reach, as before) | ss_hot |
+| ramp_peak, ramp_settle | at most 1.32 V, 20 us | | 1.2038 V, 14.30 us | ss_cold, 2 mA; ss_cold, 20 uA |
+| latebias_peak, latebias_settle | at most 1.32 V, 20 us | | 1.2147 V, 11.68 us | ff_hot, 20 uA, 10 us late; ss_cold, 20 uA, 1 us late |
+| softstart_tau | at most 3.5 us | | 2.61 us | ss_cold |
+
+Not run on the schematic: model_undershoot (the model bench reads the extraction's wiring on GATE
+and stops on the schematic, after its fits of hm_ota and pass_device, which run with the new ports).
+The undershoot is set by the 1 uA resting tail, which the wake edge needs (docs/design-notes.md):
+with the OTA's 1 uA output branch and 0.5 uA REF-side branch, the quiescent current cannot go much
+under 4.7 uA, and the 4 uA stretch stays missed. The boost ratio, from no boost to four copies, is in
+docs/boost-sweep.md (`make boost-sweep`).
 
 ## Results
 
@@ -166,8 +214,8 @@ at the corner, runs the step deck on the model and on the extracted core, and pr
 undershoot_err_pct with both runs' step figures and every parameter.
 
 Longer runs outside CI, whose results are committed: `make crossings` (docs/crossings.md),
-`make model-sweeps` (docs/model-sweeps.md), `make datasheet` (docs/datasheet/) and `make
-split-sweep` (docs/split-sweep.md).
+`make model-sweeps` (docs/model-sweeps.md), `make datasheet` (docs/datasheet/), `make
+split-sweep` (docs/split-sweep.md) and `make boost-sweep` (docs/boost-sweep.md).
 
 Needed on the machine: ngspice 45 with OSDI, OpenVAF, KLayout, Magic and netgen (which `signoff` calls for
 DRC, LVS and extraction), the IHP SG13G2 kit under `$PDK_ROOT`, `signoff`, GNU make and Python 3.
@@ -182,8 +230,8 @@ The Makefile puts numpy, scipy, pytest, matplotlib and the klayout module in `.v
 | model/ | kanso_rail.va, the Verilog-A model of kanso_rail (continuous time, OpenVAF) |
 | benches/ | the ngspice decks, one a bench, and the shared bench sources |
 | measure/ | the Python that turns bench tables into figures (post-processing of loop, step, startup, func), the model bench (model.py), and the checks of the drawn GDS (kit_rules.py, substrate_ties.py) |
-| scripts/ | `split_sweep.py`, `crossings.py`, `model_sweeps.py` and `datasheet.py`, the recorded runs outside CI |
+| scripts/ | `split_sweep.py`, `boost_sweep.py`, `crossings.py`, `model_sweeps.py` and `datasheet.py`, the recorded runs outside CI |
 | signoff/ | the configurations (kanso_rail.toml, the regulator; kanso_rail_core.toml, the drawn core), the locked limits copies and the pending list |
 | crossings/, sweeps/, datasheet/ | the configurations of the runs outside CI (crossings, model sweeps, datasheet curves), kept out of signoff/ so CI does not run them |
 | tests/ | pytest cases, known-answer inputs in tests/cases/, planted faults in tests/faults/ |
-| docs/ | the datasheet and its curves, design notes, the design review's table, the split sweep, the crossings, the model sweeps, the ota_gain attempts, the layout plot |
+| docs/ | the datasheet and its curves, design notes, the design review's table, the split sweep, the boost sweep, the crossings, the model sweeps, the ota_gain attempts, the layout plot |
