@@ -335,3 +335,16 @@ The sense finger's drain sits on the sense diode (about 0.6 V), not at VOUT, so 
 with dropout: at 2 mA it carries 1/1325 (ff_cold, 1.5 V) to 1/1688 (ss_cold, 1.8 V) of the load,
 slightly more at 1.5 V than at 1.8 V, and at ss_hot, 1.5 V, 2 mA it still gives 1.21 uA and a
 2.14 uA tail (same runs). The boost does not collapse at dropout; it grows a little.
+
+## The drawn core no longer matches (open)
+
+After the load boost went into the netlists, `make test` failed its R4 test
+(tests/test_benches_off.py, psrr and loop with EN low, 2026-12-25, commit 1b0fd4c): ngspice stopped
+on `.nodeset syntax error` for v(xdut.xcore.reff). The benches that do not say --schematic simulate
+the drawn core's extraction, and signoff names its nets after the schematic's only where the layout
+matches it; layout/kanso_rail_core.py still draws the circuit without the sense finger, the sense
+diode and copies, the triode Rz and with eight REF-side sinks, so every extracted net is anonymous
+and no nodeset finds its node. The same test passes on commit 47c74d2. The fix is the drawn core
+following the netlists; until then every regulator bench on the extraction, and so `signoff run`,
+fails, while the schematic runs (--schematic) hold every row but the ota_gain and the stretch
+quiescent rows.
