@@ -37,7 +37,7 @@ and cap_cmim in the compensation and soft-start). The bench supplies the 0.6 V r
 | cell | ports | what it does |
 |---|---|---|
 | bias_mirror | VIN GND IBIAS EN_I PB | NMOS diode on the 1 uA bench current; a 0.125 uA leg makes PB for the OTA tail (1:8); off with EN_I low |
-| hm_ota | VIN GND REF FB OUT PB SENSE | PMOS pair, 1 uA tail at rest, split FB-side load (a = 0.75); OUT rises when FB rises above REF; a sense diode on SENSE whose two copies add to PB (the load boost: about 2 uA of tail at 2 mA); REF-side branch at half current into a 1:2 PMOS mirror; a pull-up boost (3 uA at rest) once FB is about 40 mV above REF; a VIN-slope feed-forward into the pull-up mirror; about 2.7 uA at rest with the bias leg |
+| hm_ota | VIN GND REF FB OUT PB SENSE | PMOS pair, 1 uA tail at rest, split FB-side load (a = 0.75); OUT rises when FB rises above REF; a sense diode on SENSE whose two copies add to PB (the load boost: about 2 uA of tail at 2 mA); REF-side branch at half current into a 1:2 PMOS mirror; a pull-up boost (3 uA at rest) once FB is about 40 mV above REF; a VIN-slope feed-forward into the pull-up mirror; about 2.8 uA at rest with the bias leg |
 | pass_device | VIN GATE VOUT SENSE | sg13_hv PMOS, 1000 um by 0.4 um in 100 fingers, and a 0.5 um sense finger whose drain is SENSE |
 | fb_divider | VOUT FB GND | rhigh, 2 x 8 units of 75 kOhm with dummies; FB = VOUT / 2, 1 uA |
 | enable_ss | VIN GND EN VREF REFF GATE EN_I | EN buffer, GATE pull-up when off, rppd and cap_cmim soft-start (tau 2.2 us) with a bottom-plate switch |

@@ -280,19 +280,40 @@ netlists, at ss_hot, 1.5 V:
 - a sense path with 1 um by 1 um diode units and the release source at L = 1 um (a faster PB) and
   twice the boost: 195.6 mV;
 - Cc of 19.5 pF (three units) in place of 26 pF: 205.7 mV, and 8 deg less phase margin at 20 uA.
-The undershoot follows the resting tail (PB leg length swept, the rest as designed): 206 mV at
-0.56 uA, 193 mV at 0.72 uA, 180 mV at 0.85 uA, 173 mV at 1.0 uA and 146 mV at 1.6 uA. So the tail
-rests at 1 uA again, the wake boost was taken out (fewer parts), and the quiescent current was
-saved elsewhere: the REF-side sink into the PMOS mirror has four units and the mirror is 1:2
-(0.5 uA less, the pull-up unchanged; the pull-up path carries an eighth of the Gm, and the phase
-margin moved by 0.2 deg), and the PB leg is 0.125 uA with a 1:8 tail (0.125 uA less). The
-quiescent current is 4.84 uA at tt (from 5.98 uA); the stretch of 4 uA stays missed. With a 1 uA
-tail, a 1 uA output branch and a 0.5 uA NUP branch beside the fixed 2.05 uA and the 0.1 uA set
-aside for the power-up replica, this OTA cannot go under about 4.7 uA; less needs a wake mechanism
-that acts within 0.3 us of the edge.
+The undershoot follows the resting tail (the PB leg's length swept, the rest as then designed;
+quiescent current at tt): 206 mV with a 0.5 uA tail (4.03 uA), 193 mV at 4.66 uA, 180 mV at
+5.16 uA, 173 mV with a 1.0 uA tail (5.48 uA) and 146 mV with a 1.6 uA tail. The wake
+boost was taken out (fewer parts), the tail went back to 1 uA for a first cut (commit 96f5005,
+4.84 uA at tt, 172.8 mV), and the quiescent current was saved elsewhere: the REF-side sink into the
+PMOS mirror has four units and the mirror is 1:2 (0.5 uA less, the pull-up unchanged; the pull-up
+path carries an eighth of the Gm, and the phase margin moved by 0.2 deg), and the PB leg feeds a
+1:8 tail (0.125 uA less). The 4 uA stretch stays missed: with a 1 uA tail, a 1 uA output branch
+and a 0.5 uA NUP branch beside the fixed 2.05 uA and the 0.1 uA set aside for the power-up replica,
+this OTA cannot go much under 4.7 uA; less needs a wake mechanism that acts within 0.3 us of the
+edge (the kick below did, and broke the start-up).
 
 The NUP mirror at 1:2 doubles what the supply-ramp feed-forward's 24 copies pull up (about 66 pF
 worth of dVIN/dt instead of 33 pF); the feed-forward itself is unchanged.
+
+## Wake kick: the regulator no longer started
+
+What acts within 0.3 us of the wake edge is the common source: when FB falls below REF, TAIL follows
+it down at once, while a rise of FB leaves TAIL to the REF side. A capacitor from TAIL to PB (a wake
+kick) pulls PB down with it, so the tail grows on the wake edge alone. At ss_hot, 1.5 V, on copies
+of the netlists at 96f5005 (`signoff sim signoff/kanso_rail.toml step --corner ss_hot --schematic
+--samples 0`, 2026-12-25): 161.1 mV with 1 pF, 158.0 mV with 2 pF, against 172.8 mV. Traded for
+current (the PB leg 22 or 24 um long in place of 18 um; quiescent current at tt): 2 pF, 171.3 mV at
+4.36 uA; 8 pF, 172.8 mV at 4.17 uA. But with 8 pF and the 24 um leg, the five-corner runs on the
+schematic (`signoff sim signoff/kanso_rail.toml BENCH --corner tt,ss_cold,ff_hot,ss_hot,ff_cold
+--schematic -j 2`, 2026-12-25) found the output still at 0 V at the end of every startup and latebias
+run, the func run unsettled at 2 mA (252 mV peak to peak at tt), and one ramp run unsettled (ss_cold,
+20 uA). The cause is the capacitor's charge at enable: in power-down PB sits at VIN and TAIL near
+0.45 V, in regulation PB is 0.05 V under TAIL, so the capacitor must swing by about 1.4 V, and only
+the PB leg (0.09 uA) can move PB against it: 11 pC, over 100 us. Smaller capacitors only shorten
+it: with 1 pF (leg 22 um) and 0.5 pF (leg 20 um), startup_settle read 40.4 and 24.7 us at ss_cold, 1.5 V, 20 uA (limit
+20 us). The kick was taken out; the circuit is that of commit 96f5005. A kick that works needs
+its capacitor held at its operating voltage in power-down (a switch on EN_I, which hm_ota does not
+have), or a start-up path for PB.
 
 ## Load boost: the shelf rose at 2 mA
 
@@ -316,7 +337,7 @@ bench at 20 uA (gm of the FB-side diode over the cgg of the diode and eight pull
 about 20 fF of drain junctions), is in the table; it stays more than ten times the crossover at
 every corner.
 From the loop runs of `signoff sim signoff/kanso_rail.toml loop --corner
-tt,ss_cold,ff_hot,ss_hot,ff_cold --schematic`, 2026-12-25:
+tt,ss_cold,ff_hot,ss_hot,ff_cold --schematic` on the netlists of commit 96f5005, 2026-12-25:
 
 | corner | vdd (V) | tail (uA) | gm of the diode (uS) | C on NFB (fF) | NFB pole (MHz) | crossover (kHz) | ratio |
 |---|---|---|---|---|---|---|---|
