@@ -1,21 +1,28 @@
-kanso-rail ramp: VIN from 0 to vdd in 10 us with EN tied to VIN, resistive load
+kanso-rail ramp: VIN from 0 to vdd in tramp with EN tied to VIN, resistive load
 .include $ROOT/netlist/kanso_rail_core.spice
 .include $ROOT/netlist/kanso_rail.spice
 .include $ROOT/benches/fixture.spice
-.param iload=20u
+.param iload=20u tramp=10u
 
-* ramp from 2 us to 12 us; EN follows VIN through its 1 kOhm
-vsupply SUPPLY 0 pwl(0 0 2u 0 12u {vdd})
+* ramp from 2 us; EN follows VIN through its 1 kOhm
+vsupply SUPPLY 0 pwl(0 0 2u 0 {2u + tramp} {vdd})
 rsupply SUPPLY VIN 0.5
 xsources VIN VREF IBIAS EN VIN bench_sources
 xdut VIN VOUT 0 EN VREF IBIAS kanso_rail
 xdecap VOUT domain_decap
 rload VOUT 0 {1.2/iload}
 
+* settling counts from the ramp's start for ramps up to 10 us, from its end for slower ones
+.csparam edge={tramp > 10.5u ? 2 + tramp * 1e6 : 2}
+.csparam tstop={2u + tramp + 48u}
+* longest step: 20 ns up to a 40 us ramp, 500 ns at 1 ms, where the figures match a 20 ns run to
+* 0.1 mV. With 2 us, one run stopped on a too small step where the release latch flips
+.csparam tmax={max(20n, tramp / 2000)}
+
 .control
 save v(vout)
-tran 20n 60u 0 20n
+tran 20n $&tstop 0 $&tmax
 wrdata ramp.txt v(vout)
-echo "edge_us = 2"
+echo "edge_us = $&edge"
 .endc
 .end

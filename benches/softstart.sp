@@ -1,6 +1,7 @@
 softstart: enable_ss alone, two enables
 * the leaf netlists: the regulator configuration lists only the drawn core
 .include $ROOT/netlist/enable_ss.spice
+.include $ROOT/netlist/bias_mirror.spice
 
 * supply
 vvin vin_source 0 {vdd}
@@ -15,7 +16,19 @@ cvref vref 0 0.2p
 ven en_source 0 pwl(0 0 5u 0 5.02u {vdd} 35u {vdd} 35.02u 0 65u 0 65.02u {vdd})
 ren en_source en 1k
 
-xdut vin 0 en vref reff gate en_i enable_ss
+* enable_ss's own supply current through vmeter
+vmeter vin vin_ss 0
+xdut vin_ss 0 en vref reff gate en_i bias_en ibias ready_i vout enable_ss
+
+* bias: 1 uA from VIN into the pin, and the bias mirror that enable_ss switches
+ibias vin ibias 1u
+rbias vin ibias 20meg
+cbias vin ibias 0.2p
+xbias vin 0 ibias bias_en pb bias_mirror
+
+* hm_ota's power-up replica, as there
+xmp_readytail readytail pb vin vin sg13_hv_pmos w=1u l=4u ng=1
+xmp_readyref ready_i vref readytail readytail sg13_hv_pmos w=2.5u l=1u ng=1
 
 * OTA input gate on REFF
 xmp_ref vin reff vin vin sg13_hv_pmos w=10u l=4u ng=1
@@ -24,11 +37,16 @@ xc_gate1 gate 0 cap_cmim w=53.25u l=53.25u
 xc_gate2 gate 0 cap_cmim w=53.25u l=53.25u
 xc_gate3 gate 0 cap_cmim w=53.25u l=53.25u
 xc_gate4 gate 0 cap_cmim w=53.25u l=53.25u
+* the domain's 300 pF, which the output clamp holds while off
+xc_vout1 vout 0 cap_cmim w=223.6u l=223.6u
+xc_vout2 vout 0 cap_cmim w=223.6u l=223.6u
+xc_vout3 vout 0 cap_cmim w=223.6u l=223.6u
+xc_vout4 vout 0 cap_cmim w=223.6u l=223.6u
 * stands in for the OTA pulling the gate down while enabled
 xmn_ota gate en_i 0 0 sg13_hv_nmos w=1u l=4u ng=1
 
 .csparam half={vdd/2}
-.save v(en) v(reff) v(gate) v(en_i) i(vvin) i(vvref)
+.save v(en) v(reff) v(gate) v(en_i) i(vmeter) i(vvref)
 
 .control
 tran 5n 95u
@@ -48,8 +66,8 @@ meas tran gate_off avg v(gate) from=60u to=65u
 meas tran en_i_on avg v(en_i) from=30u to=35u
 meas tran en_i_off avg v(en_i) from=60u to=65u
 meas tran i_vref_off avg i(vvref) from=60u to=65u
-meas tran i_vin_on avg i(vvin) from=30u to=35u
-meas tran i_vin_off avg i(vvin) from=60u to=65u
+meas tran i_vin_on avg i(vmeter) from=30u to=35u
+meas tran i_vin_off avg i(vmeter) from=60u to=65u
 echo "reff_final_v = $&reff_final"
 echo "gate_off_v = $&gate_off"
 echo "en_i_on_v = $&en_i_on"

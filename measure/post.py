@@ -69,7 +69,8 @@ def startup(folder):
     regulating(final, "at the end of the start-up")
     return [("vout_v", final),
             ("settle_us", settle_time(t, v, STARTUP_EN, final) / US),
-            ("vout_peak_v", highest(t, v, STARTUP_EN, STARTUP_END))]
+            ("vout_peak_v", highest(t, v, STARTUP_EN, STARTUP_END)),
+            ("vout_floor_v", lowest(t, v, STARTUP_EN, STARTUP_END))]
 
 
 def delayed_startup(folder, name):

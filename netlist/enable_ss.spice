@@ -1,12 +1,41 @@
-* enable_ss: enable buffer, gate pull-up and soft-start
-.subckt enable_ss VIN GND EN VREF REFF GATE EN_I
+* enable_ss: enable buffer, power-up hold, gate pull-up and soft-start
+.subckt enable_ss VIN GND EN VREF REFF GATE EN_I BIAS_EN IBIAS READY_I VOUT
 
-* enable buffer
-* DISCHARGE follows EN_I by one stage: the bottom plate opens before the cap is shorted
+* bias enable, from EN alone
+* the bias runs while the regulator is held off, so the replica in hm_ota can tell when to release
 * PMOS twice the NMOS width: threshold near mid-supply
-xmn_in OFF EN GND GND sg13_hv_nmos w=1u l=0.45u ng=1
+xmn_en ENB EN GND GND sg13_hv_nmos w=1u l=0.45u ng=1
+xmp_en ENB EN VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
+* drives bias_mirror's leg switch and pull-up
+xmn_bias BIAS_EN ENB GND GND sg13_hv_nmos w=1u l=0.45u ng=1
+xmp_bias BIAS_EN ENB VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
+
+* release comparator
+* READY_I carries the replica's current, up to 0.125 uA once VIN gives it headroom, against half
+* of that sunk from the bias diode: two sinks of a sixteenth of a diode unit (W/L 1/32 against
+* 1/2, 31 nA each). Once ready, READY_B opens the second, so the replica must fall to a quarter of
+* its current to clear it. Latched, READY_I sits near VIN and only the one sink's 31 nA flows
+xmn_sink1 READY_I IBIAS GND GND sg13_hv_nmos w=0.5u l=16u ng=1
+xmn_sink2 SINK2 IBIAS GND GND sg13_hv_nmos w=0.5u l=16u ng=1
+* minimum switch
+xmn_sink2_switch READY_I READY_B SINK2 GND sg13_hv_nmos w=1u l=0.45u ng=1
+* with no bias at all the sinks and the replica are both off: this off device's leakage, picoamps
+* against their tens of nanoamps, then pulls READY_I to GND
+xmn_leak READY_I GND GND GND sg13_hv_nmos w=2u l=0.45u ng=1
+* two inverters to full logic levels; minimum size, they drive two gates each
+xmn_ready_b READY_B READY_I GND GND sg13_hv_nmos w=1u l=0.45u ng=1
+xmp_ready_b READY_B READY_I VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
+xmn_ready READY READY_B GND GND sg13_hv_nmos w=1u l=0.45u ng=1
+xmp_ready READY READY_B VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
+
+* enable buffer: OFF = NAND of EN and READY
+* DISCHARGE follows EN_I by one stage: the bottom plate opens before the cap is shorted
+* series NMOS twice the inverters' width, so the threshold stays near mid-supply
+xmn_in OFF EN STACK GND sg13_hv_nmos w=2u l=0.45u ng=1
+xmn_in_ready STACK READY GND GND sg13_hv_nmos w=2u l=0.45u ng=1
 xmp_in OFF EN VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
-* twice the first stage: drives bias_mirror, the pull-up and both switch stages
+xmp_in_ready OFF READY VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
+* twice the first stage: drives the pull-up and both switch stages
 xmn_enable EN_I OFF GND GND sg13_hv_nmos w=2u l=0.45u ng=1
 xmp_enable EN_I OFF VIN VIN sg13_hv_pmos w=4u l=0.4u ng=1
 xmn_discharge DISCHARGE EN_I GND GND sg13_hv_nmos w=1u l=0.45u ng=1
@@ -14,10 +43,30 @@ xmp_discharge DISCHARGE EN_I VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
 
 * gate pull-up
 * full VIN of drive when off: tens of uA, 17 pF to VIN in well under 2 us at ss, 1.5 V
-xmp_gate GATE EN_I VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
+xmp_gate GATE EN_I VIN VIN sg13_hv_pmos w=8u l=0.4u ng=1
+
+* output clamp
+* Holds VOUT at GND while the regulator is off and after the release until the pass device conducts.
+* Without it the gate's first fall from VIN, before the pass device turns on, pulls VOUT below
+* GND through Cc (37 mV at ss_cold, 20 uA)
+* one 10 um finger of the pass device's 100: carries a hundredth of the pass current
+xmp_detect DETECT GATE VIN VIN sg13_hv_pmos w=10u l=0.4u ng=1
+* the release comparator's sink, 31 nA: DETECT rises once the pass device carries about 3 uA, a
+* seventh of the lightest load's current
+xmn_detect_sink DETECT IBIAS GND GND sg13_hv_nmos w=0.5u l=16u ng=1
+* cleared while off; minimum size, it overrides the keeper
+xmn_detect_reset DETECT DISCHARGE GND GND sg13_hv_nmos w=1u l=0.45u ng=1
+* minimum inverter
+xmn_clamp_drive CLAMP DETECT GND GND sg13_hv_nmos w=1u l=0.45u ng=1
+xmp_clamp_drive CLAMP DETECT VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
+* keeper: once the pass device has conducted, the clamp stays off until the regulator is off
+* again, whatever the gate does on a load release. Long, so the reset wins
+xmp_detect_keep DETECT CLAMP VIN VIN sg13_hv_pmos w=1u l=4u ng=1
+* about 1 kOhm at ss, -20 C: 8 uA of Cc current into VOUT moves it by 8 mV
+xmn_clamp VOUT CLAMP GND GND sg13_hv_nmos w=5u l=0.45u ng=1
 
 * soft-start series resistor, rppd
-* 8 x 120 um at 0.5 um: about 490 kOhm; with the 50 kOhm source and 4 pF, tau 2.2 us
+* 8 x 120 um at 0.5 um: about 490 kOhm; with the 50 kOhm source and 3.2 pF, tau 1.7 us
 xr_soft1 VREF SOFT1 GND rppd w=0.5u l=120u b=0
 xr_soft2 SOFT1 SOFT2 GND rppd w=0.5u l=120u b=0
 xr_soft3 SOFT2 SOFT3 GND rppd w=0.5u l=120u b=0
@@ -28,8 +77,10 @@ xr_soft7 SOFT6 SOFT7 GND rppd w=0.5u l=120u b=0
 xr_soft8 SOFT7 REFF GND rppd w=0.5u l=120u b=0
 
 * soft-start capacitor
-* 52 um square: 4.06 pF, against tens of fF of OTA gate; bottom plate on the switched node
-xc_soft REFF BOTTOM cap_cmim w=52u l=52u
+* 46 um square: 3.2 pF, against tens of fF of OTA gate; bottom plate on the switched node.
+* tau 1.7 us leaves room for the release at the top of a 10 us VIN ramp (2.2 us settled 20.1 us
+* after the ramp's start, ss_cold, 1.5 V, 2 mA)
+xc_soft REFF BOTTOM cap_cmim w=46u l=46u
 
 * bottom-plate switch
 * the only switch in the charging path, with its source at GND: full VIN of drive,

@@ -1,5 +1,5 @@
 * hm_ota: hybrid-mode error amplifier, split a = 0.75
-.subckt hm_ota VIN GND REF FB OUT PB
+.subckt hm_ota VIN GND REF FB OUT PB VREF READY_I
 
 * tail, 1 uA
 * two units of the bias mirror's PMOS diode (W = 4 um L = 4 um, 0.5 uA each)
@@ -85,5 +85,15 @@ xmn_ff1 NUP FFN GND GND sg13_hv_nmos w=6u l=1u ng=6
 xmn_ff2 NUP FFN GND GND sg13_hv_nmos w=6u l=1u ng=6
 xmn_ff3 NUP FFN GND GND sg13_hv_nmos w=6u l=1u ng=6
 xmn_ff4 NUP FFN GND GND sg13_hv_nmos w=6u l=1u ng=6
+
+* power-up replica of the REF side
+* a quarter of a tail unit and a quarter of one pair finger at the same current, so its pair device
+* runs at four times the pair's current density and needs n U_T ln 4 (40 to 50 mV) more headroom
+* than the OTA; it sees the VREF pin, not REFF, which is held at 0 V while the regulator is off.
+* Its drain current leaves on READY_I for the release comparator in enable_ss
+* 0.125 uA when saturated: W = 1 um of the tail's 4 um unit, same L
+xmp_readytail READYTAIL PB VIN VIN sg13_hv_pmos w=1u l=4u ng=1
+* 2.5 um of a 10 um pair finger, same L; bulk on its source as in the pair
+xmp_readyref READY_I VREF READYTAIL READYTAIL sg13_hv_pmos w=2.5u l=1u ng=1
 
 .ends hm_ota

@@ -2,11 +2,11 @@
 .subckt kanso_rail_core VIN VOUT GND EN VREF IBIAS FB_DIV FB_AMP
 
 * bias and enable
-xbias VIN GND IBIAS EN_I PB bias_mirror
-xenable VIN GND EN VREF REFF GATE EN_I enable_ss
+xbias VIN GND IBIAS BIAS_EN PB bias_mirror
+xenable VIN GND EN VREF REFF GATE EN_I BIAS_EN IBIAS READY_I VOUT enable_ss
 
 * error amplifier, pass device, divider
-xota VIN GND REFF FB_AMP GATE PB hm_ota
+xota VIN GND REFF FB_AMP GATE PB VREF READY_I hm_ota
 xpass VIN GATE VOUT pass_device
 xdivider VOUT FB_DIV GND fb_divider
 

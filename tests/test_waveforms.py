@@ -302,3 +302,46 @@ def test_an_oscillating_level_is_not_settled(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["post.py", "step"]) == 1
     assert "overshoot_mv" not in capsys.readouterr().out
+
+
+# the startup bench's figures
+
+def startup_waveform(floor, early_dip=0.0):
+    t = np.arange(0, 60e-6, 20e-9)
+    rise = np.where(t < 5e-6, 0.0, 1.2 * (1 - np.exp(-(t - 5e-6) / 2e-6)))
+    dip = floor * np.exp(-((t - 3.5e-6) / 0.5e-6) ** 2)
+    # a dip before the EN edge at 2 us, which must not count
+    before = early_dip * np.exp(-((t - 1e-6) / 0.2e-6) ** 2)
+    return np.column_stack([t, rise + dip + before])
+
+
+def test_startup_floor_after_the_enable_edge(tmp_path, monkeypatch, capsys):
+    write(tmp_path / "startup.txt", startup_waveform(-0.025, early_dip=-0.100))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post.py", "startup"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)
+    assert float(printed["vout_floor_v"]) == pytest.approx(-0.025, abs=0.5e-3)
+    # 2% of 1.2 V is reached 2 us ln(50) after the rise begins, 3 us after the edge
+    assert float(printed["settle_us"]) == pytest.approx(3 + 2 * math.log(50), abs=0.05)
+
+
+def test_startup_floor_above_ground(tmp_path, monkeypatch, capsys):
+    write(tmp_path / "startup.txt", startup_waveform(+0.010))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post.py", "startup"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)
+    # the output never leaves 0 V before the rise, and never goes below it
+    assert float(printed["vout_floor_v"]) == pytest.approx(0.0, abs=0.5e-3)
+
+
+def test_startup_missing_table_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post.py", "startup"]) == 1
+    assert "vout_floor_v" not in capsys.readouterr().out
+
+
+def test_startup_garbled_table_fails(tmp_path, monkeypatch, capsys):
+    shutil.copy(os.path.join(CASES, "garbled_step.txt"), tmp_path / "startup.txt")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post.py", "startup"]) == 1
+    assert "vout_floor_v" not in capsys.readouterr().out
