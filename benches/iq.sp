@@ -13,10 +13,10 @@ xdecap VOUT domain_decap
 vmeter VOUT LOAD 0
 iload LOAD 0 {iload}
 
-* start the operating point from the regulated state, release latch set: from zero it went singular in the divider's
+* start the operating point from the regulated state: from zero it went singular in the divider's
 * rhigh (tt, 1.5 V, 2 mA) or the soft-start rppd (ss_cold, one mismatch sample), and ngspice's
 * transient fallback then failed or never finished
-.nodeset v(VOUT)=1.2 v(xdut.xcore.reff)=0.6 v(xdut.xcore.gate)={vdd - 0.6} v(xdut.xcore.ready_i)={vdd}
+.nodeset v(VOUT)=1.2 v(xdut.xcore.reff)=0.6 v(xdut.xcore.gate)={vdd - 0.6}
 
 .control
 save v(vout) i(vsupply) i(vmeter)

@@ -15,10 +15,10 @@ iload VOUT 0 {iload}
 vprobe FB_DIV FB_AMP dc 0 ac 0
 iprobe 0 FB_AMP dc 0 ac 0
 
-* start the operating point from the regulated state, release latch set: from zero it went singular in the divider's
+* start the operating point from the regulated state: from zero it went singular in the divider's
 * rhigh (tt, 1.5 V, 2 mA) or the soft-start rppd (ss_cold, one mismatch sample), and ngspice's
 * transient fallback then failed or never finished
-.nodeset v(VOUT)=1.2 v(xcore.reff)=0.6 v(xcore.gate)={vdd - 0.6} v(xcore.ready_i)={vdd}
+.nodeset v(VOUT)=1.2 v(xcore.reff)=0.6 v(xcore.gate)={vdd - 0.6}
 
 .control
 op

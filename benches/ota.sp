@@ -18,8 +18,8 @@ vref REF 0 0.6
 
 * open loop, FB swept
 vfb FB 0 0.6
-* the power-up replica's drain at VIN, where the latched release comparator holds it
-xota VIN 0 REF FB OUT PB REF VIN hm_ota
+* the power-up replica's drain to ground, as into the release comparator's diode
+xota VIN 0 REF FB OUT PB REF 0 hm_ota
 * gate load, about 17 pF to VIN
 xcgate1 OUT VIN cap_cmim w=53u l=53u
 xcgate2 OUT VIN cap_cmim w=53u l=53u
@@ -30,7 +30,7 @@ xcgate4 OUT VIN cap_cmim w=53u l=53u
 vfbheld FBHELD 0 0.6
 vsense VIN VINHELD 0
 vhold OUTHELD VIN -0.7
-xheld VINHELD 0 REF FBHELD OUTHELD PB REF VINHELD hm_ota
+xheld VINHELD 0 REF FBHELD OUTHELD PB REF 0 hm_ota
 
 .control
 save v(vin) v(fb) v(out) v(xheld.tail) vhold#branch vsense#branch

@@ -14,7 +14,7 @@ xdecap VOUT domain_decap
 iload VOUT 0 {iload}
 
 * start the operating point from the regulated state, as in benches/psrr.sp
-.nodeset v(VOUT)=1.2 v(xdut.xcore.reff)=0.6 v(xdut.xcore.gate)={vdd - 0.6} v(xdut.xcore.ready_i)={vdd}
+.nodeset v(VOUT)=1.2 v(xdut.xcore.reff)=0.6 v(xdut.xcore.gate)={vdd - 0.6}
 
 * 20 points a decade from 1 Hz to 10 MHz; v(vout) per volt of supply, as real and imaginary parts
 .control

@@ -1,5 +1,5 @@
 * enable_ss: enable buffer, power-up hold, gate pull-up and soft-start
-.subckt enable_ss VIN GND EN VREF REFF GATE EN_I BIAS_EN IBIAS READY_I VOUT
+.subckt enable_ss VIN GND EN VREF REFF GATE EN_I BIAS_EN IBIAS PB READY_I VOUT
 
 * bias enable, from EN alone
 * the bias runs while the regulator is held off, so the replica in hm_ota can tell when to release
@@ -11,22 +11,24 @@ xmn_bias BIAS_EN ENB GND GND sg13_hv_nmos w=1u l=0.45u ng=1
 xmp_bias BIAS_EN ENB VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
 
 * release comparator
-* READY_I carries the replica's current, up to 0.125 uA once VIN gives it headroom, against half
-* of that sunk from the bias diode: two sinks of a sixteenth of a diode unit (W/L 1/32 against
-* 1/2, 31 nA each). Once ready, READY_B opens the second, so the replica must fall to a quarter of
-* its current to clear it. Latched, READY_I sits near VIN and only the one sink's 31 nA flows
-xmn_sink1 READY_I IBIAS GND GND sg13_hv_nmos w=0.5u l=16u ng=1
-xmn_sink2 SINK2 IBIAS GND GND sg13_hv_nmos w=0.5u l=16u ng=1
-* minimum switch
-xmn_sink2_switch READY_I READY_B SINK2 GND sg13_hv_nmos w=1u l=0.45u ng=1
-* with no bias at all the sinks and the replica are both off: this off device's leakage, picoamps
-* against their tens of nanoamps, then pulls READY_I to GND
-xmn_leak READY_I GND GND GND sg13_hv_nmos w=2u l=0.45u ng=1
-* two inverters to full logic levels; minimum size, they drive two gates each
-xmn_ready_b READY_B READY_I GND GND sg13_hv_nmos w=1u l=0.45u ng=1
-xmp_ready_b READY_B READY_I VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
-xmn_ready READY READY_B GND GND sg13_hv_nmos w=1u l=0.45u ng=1
-xmp_ready READY READY_B VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
+* The replica's current, up to 62 nA once VIN gives it headroom, comes in on READY_I into an NMOS
+* diode whose copy pulls NREADY down against PB copies: 31 nA until it is ready, 16 nA after, so
+* the replica must fall to a quarter of its current to clear it. NREADY is low when ready, the state
+* that an operating point's gmin steps start from
+* W/L half a bias diode unit, L = 4 um: 0.5 to 0.7 V at 62 nA, which keeps the replica saturated
+xmn_ready_diode READY_I READY_I GND GND sg13_hv_nmos w=1u l=4u ng=1
+xmn_ready_copy NREADY READY_I GND GND sg13_hv_nmos w=1u l=4u ng=1
+* a 32nd of a PB unit each (W/L 1/32 against 1), 16 nA
+xmp_ready_ref1 NREADY PB VIN VIN sg13_hv_pmos w=0.5u l=16u ng=1
+xmp_ready_ref2 REF2 PB VIN VIN sg13_hv_pmos w=0.5u l=16u ng=1
+* minimum switch, on until ready
+xmp_ready_ref2_switch NREADY READY REF2 VIN sg13_hv_pmos w=1u l=0.4u ng=1
+* with no bias the copies and the replica are all off: this off device's leakage, picoamps against
+* their tens of nanoamps, then pulls NREADY up to not ready
+xmp_leak NREADY VIN VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
+* minimum inverter to full logic levels
+xmn_ready READY NREADY GND GND sg13_hv_nmos w=1u l=0.45u ng=1
+xmp_ready READY NREADY VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
 
 * enable buffer: OFF = NAND of EN and READY
 * DISCHARGE follows EN_I by one stage: the bottom plate opens before the cap is shorted
@@ -42,7 +44,9 @@ xmn_discharge DISCHARGE EN_I GND GND sg13_hv_nmos w=1u l=0.45u ng=1
 xmp_discharge DISCHARGE EN_I VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
 
 * gate pull-up
-* full VIN of drive when off: tens of uA, 17 pF to VIN in well under 2 us at ss, 1.5 V
+* full VIN of drive when off. 8 um, because while the regulator is held off with the bias running
+* the OTA pulls the gate down with its full 8 uA: 2 um let the gate fall to 0.3 V at VIN = 0.9 V
+* on a VIN ramp (ss_cold)
 xmp_gate GATE EN_I VIN VIN sg13_hv_pmos w=8u l=0.4u ng=1
 
 * output clamp
@@ -51,9 +55,9 @@ xmp_gate GATE EN_I VIN VIN sg13_hv_pmos w=8u l=0.4u ng=1
 * GND through Cc (37 mV at ss_cold, 20 uA)
 * one 10 um finger of the pass device's 100: carries a hundredth of the pass current
 xmp_detect DETECT GATE VIN VIN sg13_hv_pmos w=10u l=0.4u ng=1
-* the release comparator's sink, 31 nA: DETECT rises once the pass device carries about 3 uA, a
-* seventh of the lightest load's current
-xmn_detect_sink DETECT IBIAS GND GND sg13_hv_nmos w=0.5u l=16u ng=1
+* a 64th of a bias diode unit (W/L 1/64 against 1/2), 16 nA: DETECT rises once the pass device
+* carries about 1.6 uA, a thirteenth of the lightest load's current
+xmn_detect_sink DETECT IBIAS GND GND sg13_hv_nmos w=0.5u l=32u ng=1
 * cleared while off; minimum size, it overrides the keeper
 xmn_detect_reset DETECT DISCHARGE GND GND sg13_hv_nmos w=1u l=0.45u ng=1
 * minimum inverter

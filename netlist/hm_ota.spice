@@ -68,32 +68,15 @@ xmp_bsrc BSRC PB VIN VIN sg13_hv_pmos w=48u l=4u ng=4
 * minimum switch, its gate swings rail to rail
 xmp_bsw OUT X BSRC VIN sg13_hv_pmos w=4u l=0.4u ng=1
 
-* supply-ramp feed-forward into the PMOS mirror
-* while VIN rises the gate must follow it, and Cc then takes Cc dVIN/dt (4.7 uA at 26 pF and
-* 0.18 V/us), more than the mirror's 2 uA. C_ff passes C_ff dVIN/dt into the FFN diode, and 24
-* copies sink it from NUP, so the mirror pulls OUT up by 33 pF worth of dVIN/dt. With VIN steady
-* FFN sits at 0 V and nothing flows
-* 30 um square, 1.36 pF; top plate on VIN keeps its series resistor off the high-impedance node
-xc_ff VIN FFN cap_cmim w=30u l=30u
-* 1 um square diode, the unit of the 1:24 copy
-xmn_ffdiode FFN FFN GND GND sg13_hv_nmos w=1u l=1u ng=1
-* keeper: holds FFN at 0 V at rest, so the operating point is well defined; a sixteenth of a
-* load unit (8 to 16 nA), a few percent of the diode current in a ramp
-xmn_ffkeep FFN NREF GND GND sg13_hv_nmos w=0.5u l=4u ng=1
-* 1:24 in four devices of six 1 um fingers
-xmn_ff1 NUP FFN GND GND sg13_hv_nmos w=6u l=1u ng=6
-xmn_ff2 NUP FFN GND GND sg13_hv_nmos w=6u l=1u ng=6
-xmn_ff3 NUP FFN GND GND sg13_hv_nmos w=6u l=1u ng=6
-xmn_ff4 NUP FFN GND GND sg13_hv_nmos w=6u l=1u ng=6
-
 * power-up replica of the REF side
-* a quarter of a tail unit and a quarter of one pair finger at the same current, so its pair device
-* runs at four times the pair's current density and needs n U_T ln 4 (40 to 50 mV) more headroom
-* than the OTA; it sees the VREF pin, not REFF, which is held at 0 V while the regulator is off.
-* Its drain current leaves on READY_I for the release comparator in enable_ss
-* 0.125 uA when saturated: W = 1 um of the tail's 4 um unit, same L
-xmp_readytail READYTAIL PB VIN VIN sg13_hv_pmos w=1u l=4u ng=1
-* 2.5 um of a 10 um pair finger, same L; bulk on its source as in the pair
-xmp_readyref READY_I VREF READYTAIL READYTAIL sg13_hv_pmos w=2.5u l=1u ng=1
+* an eighth of a tail unit over an eighth of one pair finger at half the finger's current, so its
+* pair device runs at four times the pair's current density and needs n U_T ln 4 more headroom
+* than the OTA (64 mV at ss_cold, 81 mV at ff_hot, at rest). It sees the VREF pin, the level that
+* REFF ends at, not REFF, which starts from 0 V at the release. Its drain current leaves on READY_I
+* for the release comparator in enable_ss
+* 62 nA when saturated: W = 0.5 um of the tail's 4 um unit, same L
+xmp_readytail READYTAIL PB VIN VIN sg13_hv_pmos w=0.5u l=4u ng=1
+* 1.25 um of a 10 um pair finger, same L; bulk on its source as in the pair
+xmp_readyref READY_I VREF READYTAIL READYTAIL sg13_hv_pmos w=1.25u l=1u ng=1
 
 .ends hm_ota

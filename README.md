@@ -6,8 +6,9 @@ kanso-rail is a capless low-dropout regulator on IHP SG13G2 for an always-on 1.2
 of a current-mirror OTA is split, and a share a = 0.75 of it is gated from the REF-side load node.
 At equal current that raises the DC gain and the pass-gate pull-down by about 1/(1 - a), which is
 what holds the undershoot down when the domain wakes (docs/split-sweep.md). The OTA's pull-up gets a
-6 uA boost once FB is about 40 mV above REF, which trims the overshoot on release, and a
-feed-forward from the slope of VIN, so the gate can follow VIN when EN is tied to it.
+6 uA boost once FB is about 40 mV above REF, which trims the overshoot on release. With EN tied
+to VIN, the regulator stays off until a replica of the OTA's input side says that the loop has
+headroom, so the output does not follow VIN up at any ramp rate.
 
 Every block is transistors on the kit (sg13_hv devices on the input supply, rhigh divider, rppd
 and cap_cmim in the compensation and soft-start). The bench supplies the 0.6 V reference and the
@@ -31,11 +32,11 @@ and cap_cmim in the compensation and soft-start). The bench supplies the 0.6 V r
 
 | cell | ports | what it does |
 |---|---|---|
-| bias_mirror | VIN GND IBIAS EN_I PB | NMOS diode on the 1 uA bench current; a 0.5 uA leg makes PB for the OTA tail; off with EN_I low |
-| hm_ota | VIN GND REF FB OUT PB | PMOS pair, 1 uA tail, split FB-side load (a = 0.75); OUT rises when FB rises above REF; a 6 uA pull-up boost once FB is about 40 mV above REF; a VIN-slope feed-forward into the pull-up mirror; about 3.4 uA |
+| bias_mirror | VIN GND IBIAS EN_I PB | NMOS diode on the 1 uA bench current; a 0.5 uA leg makes PB for the OTA tail; off with EN_I low (in the core, BIAS_EN: EN buffered, so the bias runs while the regulator is held off) |
+| hm_ota | VIN GND REF FB OUT PB VREF READY_I | PMOS pair, 1 uA tail, split FB-side load (a = 0.75); OUT rises when FB rises above REF; a 6 uA pull-up boost once FB is about 40 mV above REF; about 3.4 uA. A replica of the REF side gated from VREF, with about 50 mV less headroom, sends its current (62 nA) out on READY_I |
 | pass_device | VIN GATE VOUT | sg13_hv PMOS, 1000 um by 0.4 um in 100 fingers |
 | fb_divider | VOUT FB GND | rhigh, 2 x 8 units of 75 kOhm with dummies; FB = VOUT / 2, 1 uA |
-| enable_ss | VIN GND EN VREF REFF GATE EN_I | EN buffer, GATE pull-up when off, rppd and cap_cmim soft-start (tau 2.2 us) with a bottom-plate switch |
+| enable_ss | VIN GND EN VREF REFF GATE EN_I BIAS_EN IBIAS PB READY_I VOUT | EN buffer (BIAS_EN follows EN alone); holds the regulator off until READY_I passes half its current (power-up hold); GATE pull-up when off; rppd and cap_cmim soft-start (tau 1.7 us) with a bottom-plate switch; an output clamp from the hold until the pass device conducts |
 | kanso_rail_core | VIN VOUT GND EN VREF IBIAS FB_DIV FB_AMP | the cells above with Cc (four 6.5 pF cap_cmim units) and its 9.8 kOhm rppd zero resistor, feedback broken out for the loop bench |
 | kanso_rail | VIN VOUT GND EN VREF IBIAS | the core with FB_DIV and FB_AMP joined: the cell to place |
 
@@ -127,9 +128,17 @@ at a release. Neither is signed off.
 The datasheet is docs/datasheet.md, its curves from `make datasheet` (docs/datasheet/curves.md), and
 the model over load steps and edge times from `make model-sweeps` (docs/model-sweeps.md).
 
+The power-up hold and the output clamp (docs/design-notes.md) are in the schematic only: the drawn
+core does not have them yet, so the figures above are from the core before them. On the schematic
+(`signoff sim signoff/kanso_rail.toml BENCH --corner tt,ss_cold,ff_hot,ss_hot,ff_cold --schematic
+-j 2 --samples 0`, 2026-12-25) the ramp rows hold at 10 us, 50 us and
+1 ms (1.237 V at most, ff_hot, 1.8 V, 20 uA, 1 ms; settled within 18.5 us, ss_cold, 1.5 V, 2 mA,
+10 us) and startup_floor holds (-5.5 mV, ss_hot, 1.5 V, 20 uA); until the layout follows, its LVS
+and those rows on the extraction stand in signoff/pending.
+
 Not run: wire resistance (the extraction is capacitance only); the kit's antenna and density rules (signoff
-runs neither on this block); mismatch at the crossings; the 50 us VIN ramp on the extraction (one
-run on the schematic, signoff/pending, slow_vin_ramp).
+runs neither on this block); mismatch at the crossings; the VIN ramps and the start-up floor on the
+extraction, whose core has no power-up hold yet.
 
 The split a at equal current, from `make split-sweep` at tt on the schematic (commit 09c869e), is in
 docs/split-sweep.md: going from a = 0 to the design's a = 0.75 takes the undershoot from 243 mV to

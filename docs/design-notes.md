@@ -120,7 +120,8 @@ FB alone brought the peak to 1.41 V, because it can only act after the output is
 The fix is a feed-forward from VIN's slope: a 1.36 pF cap_cmim from VIN into a small NMOS diode,
 copied 24 times onto NUP, so the pull-up mirror carries about 33 pF times dVIN/dt while VIN rises
 and nothing at rest. In the CI run at commit 6003c9a the ramp peaks at 1.205 V and settles within
-12.3 us at worst (ss_hot, 20 uA).
+12.3 us at worst (ss_hot, 20 uA). The power-up hold has since made the feed-forward unnecessary, and it
+was taken out (Power-up hold, below).
 
 ## Release overshoot and the boost's dip
 
@@ -155,13 +156,13 @@ sample in 600 at seeds 1 and 2. The R4 test (EN held low) still sees no figure.
 ota_gain row misses at every split. The script now accepts that exit code and instead checks that
 each row it reads has one value for each run.
 
-## Slower VIN ramps (open)
+## Slower VIN ramps
 
 The feed-forward scales with dVIN/dt, so a slower ramp leans on the release boost, which engages
 only 40 mV above REF. A one-off run outside CI, with the ramp bench's ramp stretched to 50 us in a
 copy (five corners, 20 uA and 2 mA, 2026-12-25), peaked at 1.365 V at ff_hot, 20 uA, over the
 1.32 V that the 10 us row holds. A boost keyed nearer to REF helped in a trial (1.28 V with a
-10 mV threshold) but deepened the release dip. This stays open in signoff/pending (slow_vin_ramp).
+10 mV threshold) but deepened the release dip. The power-up hold below replaced both.
 
 ## The drawn core
 
@@ -250,12 +251,79 @@ the boost on until the gate is past its light-load level. No row judges the mode
 the model keeps the plan's equation; the bench prints overshoot_err_pct so that the gap stays
 visible.
 
-## Output below ground at start-up (open, no row)
+## Output below ground at start-up
 
 The datasheet's start-up curves (`make datasheet`, commit 0684fb6, 2026-12-25) show VOUT falling 11
 to 37 mV below ground at 20 uA (ss_cold, 1.5 V, the deepest) and 4 to 5 mV at 2 mA, just before it
 rises. When EN rises the gate leaves VIN for the pass device's threshold, and Cc, with Rz, couples
-that fall onto VOUT, which the light load cannot hold up. 37 mV is far from forward-biasing the
-domain's junctions, and no row of the specification judges it; the curve and the figure are in the
-datasheet. Releasing the gate pull-up a little after the soft-start begins, or through a resistor,
-would take it away; not tried.
+that fall onto VOUT, which the light load cannot hold up. The project row startup_floor now holds
+the lowest output after the EN edge to -10 mV. Two attempts, each `signoff sim
+signoff/kanso_rail.toml startup --corner tt,ss_cold,ff_hot,ss_hot,ff_cold --schematic -j 2` on
+2026-12-25:
+
+| attempt | change | worst floor |
+|---|---|---|
+| 0 | none (commit 47c74d2) | -36.7 mV, ss_cold, 1.5 V, 20 uA |
+| 1 | the power-up hold alone, before the clamp went in | -36.7 mV, ss_cold, 1.5 V, 20 uA |
+| 2 | an output clamp in enable_ss | -5.5 mV, ss_hot, 1.5 V, 20 uA |
+
+The clamp is an NMOS from VOUT to GND that is on while the regulator is off and stays on after the
+release until the pass device conducts. A PMOS of one pass-device finger, gated from GATE, tells
+when that is: it carries a hundredth of the pass current against a 16 nA sink, so it trips at
+about 1.6 uA of pass current, and a keeper then holds the clamp off until the regulator is off
+again. Without the keeper a load release, which can take the pass current below that for a few
+microseconds, would fire the clamp. The clamp also holds VOUT at GND while the regulator is held
+off during a VIN ramp, where the pass device's leakage at low VIN had lifted it to 0.14 V.
+
+## Power-up hold
+
+With EN tied to VIN, the output followed VIN until the OTA had headroom, and the loop then woke
+with the gate far from its level: a 50 us ramp peaked at 1.365 V (ff_hot, 20 uA). The regulator
+now counts as off (gate pull-up on, soft-start discharged) until a replica of the OTA's REF side
+says that the loop can act. The replica is an eighth of a tail unit over an eighth of one pair
+finger at half the finger's current, gated from the VREF pin, at the end of netlist/hm_ota.spice. Its pair
+device runs at four times the pair's current density, so it needs about n U_T ln 4 more headroom
+than the OTA: its tail has 64 mV less drop than the OTA's at ss_cold and 81 mV less at ff_hot (dc
+bench, 1.5 V, 20 uA). Its current leaves on READY_I for a comparator in enable_ss, which
+releases when the replica passes half its current and clears when it falls below a quarter.
+bias_mirror now runs from EN alone (BIAS_EN), so the replica has bias while the regulator is held
+off. EN low, or VIN below the replica's headroom, clears it. With no bias at all, the comparator's
+leakage device reads not ready. The bias the bench's 20 MOhm leaks into the pin while the 1 uA is
+late is enough for it, since it compares two currents that both scale with the bias; the latebias
+rows show that this start is safe (1.211 V and 9.5 us at worst).
+
+What the ramps gave on the way, each from `signoff sim signoff/kanso_rail.toml ramp --corner
+tt,ss_cold,ff_hot,ss_hot,ff_cold --schematic -j 2` (2026-12-25):
+
+- The gate sagged during the hold. Bias runs while the regulator is held off, REFF sits at VREF
+  (the soft-start capacitor is shorted, its bottom plate open), and FB is low, so the OTA pulls
+  the gate down with its full 8 uA. The 2 um pull-up had only VIN - |Vtp| of drive at low VIN and
+  let the gate fall to 0.3 V at VIN = 0.9 V (ss_cold, 20 uA, 10 us). The pull-up is now 8 um wide.
+- The 10 us ramp settled 20.1 us after its start at ss_cold, 1.5 V, 2 mA, since the replica releases
+  only near the top of that ramp (VIN = 1.43 V) and the soft-start then takes its full time. The
+  soft-start capacitor went from 4.06 to 3.2 pF (tau 2.2 to 1.7 us), and the row reads 18.5 us
+  (softstart_tau 2.04 us at ss_cold).
+- The 1 ms ramp, run with a 2 us longest step, stopped on a too small step at ff_cold, 1.5 V, 2 mA
+  where the release latch flips. The bench now takes 500 ns at 1 ms (20 ns for the 10 us ramp, as
+  before). Rerun with a 20 ns step, two 1 ms points gave the same figures to 0.01 mV (ff_hot,
+  1.8 V, 20 uA: peak 1.23700 V, settled 1.20058 V; ss_cold, 1.5 V, 2 mA: 1.20097 and 1.20001 V;
+  both settled before VIN reached vdd) and took 72 and 66 s of CPU against 4.0 and 4.6 s. The 60
+  ramp runs take 184 s of CPU, 95 s on two cores.
+- Operating points. The first comparator read ready when READY_I, pulled up by the replica against
+  a 31 nA sink, was high. The dc bench then fell back to a transient operating point in 10 of its
+  20 points and printed 1.097 V at ss_cold, 1.5 V, 2 mA, and the step bench's operating point failed
+  at tt and ff_cold, 1.8 V. ngspice's gmin steps pull every node towards ground, which there meant
+  not ready and the regulator off, so each homotopy had to jump from off to on. Nodesets on the
+  comparator's nodes did not help. The replica's current now feeds an NMOS diode whose copy pulls
+  NREADY down against PB copies, so ground is the ready state, and every point of the dc, step and
+  loop benches converges without the fallback. The replica runs at 62 nA into the diode, which
+  with the comparator's 16 nA and the clamp detector's 16 nA raised the quiescent current by
+  0.11 uA (6.09 against 5.98 uA at tt, `signoff sim signoff/kanso_rail.toml iq --corner tt
+  --schematic` on this design and on commit 47c74d2).
+
+Without the feed-forward (C_ff, the FFN diode, its keeper and the 24 copies in hm_ota) every ramp
+row still holds, so it was taken out: on a copy without it, the ramp bench at the five corners, vdd
+1.5 and 1.8 V, 20 uA and 2 mA and all three ramps (`signoff sim signoff/kanso_rail.toml ramp
+--corner tt,ss_cold,ff_hot,ss_hot,ff_cold --schematic -j 2 --samples 0`, 2026-12-25) peaked at
+1.237 V (ff_hot, 1.8 V, 20 uA, 1 ms) and settled within 18.5 us (ss_cold, 1.5 V, 2 mA, 10 us), and
+the latebias bench gave 1.211 V and 9.5 us.
