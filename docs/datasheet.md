@@ -158,6 +158,7 @@ the specification's 1 us deepen the undershoot: with 100 ns edges to 2 mA the ex
 
 Wire resistance (the extraction is capacitance only); the kit's antenna and density rules; noise;
 mismatch at the crossings and in the block benches; a 50 us VIN ramp on the extraction (one run on
-the schematic peaked at 1.365 V, over 1.32 V, at ff_hot, 20 uA: signoff/pending, slow_vin_ramp);
+the schematic peaked at 1.365 V, over 1.32 V, at ff_hot, 20 uA; the power-up hold that fixes it is
+in the schematic only, docs/design-notes.md);
 loads outside 20 uA to 2 mA and temperatures outside -20 to 100 C. The crossings outside the locked
 corners (sf, fs, ff hot at 1.5 V, ss cold at 1.8 V, passives crossed) are in docs/crossings.md.

@@ -327,3 +327,18 @@ row still holds, so it was taken out: on a copy without it, the ramp bench at th
 --corner tt,ss_cold,ff_hot,ss_hot,ff_cold --schematic -j 2 --samples 0`, 2026-12-25) peaked at
 1.237 V (ff_hot, 1.8 V, 20 uA, 1 ms) and settled within 18.5 us (ss_cold, 1.5 V, 2 mA, 10 us), and
 the latebias bench gave 1.211 V and 9.5 us.
+
+Two one-off checks of the hold (2026-12-25, on the schematic):
+
+- Bias gone. On a copy of the latebias deck at ff_hot, 1.8 V, 20 uA, with the bias pin's 20 MOhm
+  raised to 1 TOhm and the 1 uA taken away 40 us after the enable, the output drifted from 1.2006 to
+  1.180 V over 160 us, and the hold then cleared (about 250 us after the bias went) and turned the
+  regulator off. The clear rests on the comparator's leakage device, so it is slower when cold.
+- Mismatch. The dc bench over mismatch (`signoff sim signoff/kanso_rail.toml dc --corner
+  tt,ss_cold,ff_hot,ss_hot,ff_cold --schematic -j 2 --samples 30`, 600 points) met vout_dc_mismatch
+  (1.1849 to 1.2150 V), but 3 of the 600 operating points fell back to ngspice's transient
+  operating point (sample 8 at ss_cold and ff_cold, 1.5 V, 20 uA, both 1.1902 V; sample 24 at
+  ss_cold, 1.5 V, 20 uA, 1.1999 V), whose figures are not quite settled (REFF at 0.594 V). In
+  sample 8 the gmin steps complete once the clamp or its keeper is taken out: the keeper's latch
+  is a jump in the homotopy, as the first comparator was. This is open.
+

@@ -1,8 +1,9 @@
 # Design review: findings and their closure
 
-The plan was reviewed once before any circuit was drawn (R1 to R11), and the first circuit once
-more (R12 to R19); each finding changed the plan. This table keeps each finding's failing case,
-its severity, the fix, and the test or run that covers it, with its status today.
+The plan was reviewed once before any circuit was drawn (R1 to R11), the first circuit once more
+(R12 to R19), and the power-up at every VIN ramp after the core was drawn (R20); each finding
+changed the plan. This table keeps each finding's failing case, its severity, the fix, and the test
+or run that covers it, with its status today.
 Figures are from the CI run's `signoff run` of signoff/kanso_rail.toml and
 signoff/kanso_rail_core.toml at commit 76af8c8, at the five locked corners, 2026-12-25, on the
 drawn core's extraction unless the row says otherwise.
@@ -24,7 +25,8 @@ drawn core's extraction unless the row says otherwise.
 | R13 | DRC of the drawn core: each 9 pF Miller unit is 77.5 um square, over MIM.g's 5625 um2 and the PCell's 8 pF | serious | Cc in four units of 65.8 um square (6.5 pF), the same in the schematic and the layout | drc of kanso_rail_core: no error; lvs matches the four units | closed |
 | R14 | `make test` without signoff or ngspice skipped the R4 test, a silent pass | serious | the tests that run signoff or ngspice fail when either is missing | tests/test_benches_off.py and the Tian probe test, run once with both taken off PATH: three failures | closed |
 | R15 | ff_hot, 1.8 V, 20 uA: an Rz small enough for the shelf leaves about 34 deg | serious | Cc 26 pF with 9.8 kOhm, from a grid of Cc against Rz at the five corners; a release boost in hm_ota takes back the overshoot that the larger Cc costs | rows phase_margin, gain_margin, undershoot, overshoot on the extraction: 50.2 deg, 16.0 dB, 173.5 mV and 251.9 mV at the worst corners; the layout fault short_rz (Rz a tenth long) is caught by phase_margin at 35.2 deg | closed |
-| R16 | ff_hot, 1.8 V, 20 uA, EN tied to VIN, VIN to 1.8 V in 10 us: the output follows VIN to 1.76 V | serious | a feed-forward from dVIN/dt into the OTA's pull-up mirror (no static current), and a release boost when FB is about 40 mV above REF (6 uA from PB, 0.15 uA more at rest) | project rows ramp_peak and ramp_settle at five corners, 20 uA and 2 mA, on the extraction: peak 1.2052 V, settled within 12.4 us | closed for the 10 us ramp; a 50 us ramp peaked at 1.365 V in a one-off run on the schematic (signoff/pending, slow_vin_ramp) |
+| R16 | ff_hot, 1.8 V, 20 uA, EN tied to VIN, VIN to 1.8 V in 10 us: the output follows VIN to 1.76 V | serious | a feed-forward from dVIN/dt into the OTA's pull-up mirror (no static current), and a release boost when FB is about 40 mV above REF (6 uA from PB, 0.15 uA more at rest) | project rows ramp_peak and ramp_settle at five corners, 20 uA and 2 mA, on the extraction: peak 1.2052 V, settled within 12.4 us | closed for the 10 us ramp; a 50 us ramp peaked at 1.365 V in a one-off run on the schematic, which R20 takes up |
 | R17 | ff_hot, 1.8 V: a voltage bias-present detector never releases | lesser | no detector is built (R9 needs none), so nothing can fail to release | rows latebias_peak and latebias_settle | closed, no detector |
 | R18 | LVS of the drawn core: eight wire-load capacitors in its schematic, counted twice in an extracted run | lesser | drawn cells lose their wire loads: kanso_rail_core and fb_divider carry none | lvs of kanso_rail_core matches; the regulator rows run on the extraction | closed |
 | R19 | ss_hot: the model's pull-down read with FB 100 mV below REF is 6.6 uA against 8 uA saturated | lesser | the model bench (measure/model.py) reads Ipd and Ipu with 400 mV of input, where the current at 300 mV is 0.994 to 1.000 of it | locked row model_undershoot at five corners (worst 8.9%, ff_cold); the fault split_as_diode (pull-down halved in the schematic) is caught by it at 34.6 to 43.3% over the five corners | closed |
+| R20 | ff_hot, 20 uA, EN tied to VIN, VIN to 1.8 V in 50 us: the output follows VIN until the OTA has headroom and peaks at 1.365 V; a UVLO's window would be under 50 mV and the OTA's own tail sees REFF = 0 | serious | enable_ss holds the regulator off until a replica of the OTA's REF side on VREF, with about 50 mV less headroom, passes half its current (power-up hold); an output clamp until the pass device conducts; the feed-forward taken out | project rows ramp_peak and ramp_settle at 10 us, 50 us and 1 ms, vdd 1.5 and 1.8 V, 20 uA and 2 mA, and startup_floor, five corners, on the schematic (2026-12-25): peak 1.237 V, settled within 18.5 us, floor -5.5 mV | met on the schematic; the drawn core has no hold yet (signoff/pending) |
