@@ -1,23 +1,76 @@
-* enable_ss: enable buffer, gate pull-up and soft-start
-.subckt enable_ss VIN GND EN VREF REFF GATE EN_I
+* enable_ss: enable buffer, power-up hold, gate pull-up and soft-start
+.subckt enable_ss VIN GND EN VREF REFF GATE EN_I BIAS_EN IBIAS PB READY_I VOUT
 
-* enable buffer
-* DISCHARGE follows EN_I by one stage: the bottom plate opens before the cap is shorted
+* bias enable, from EN alone
+* the bias runs while the regulator is held off, so the replica in hm_ota can tell when to release
 * PMOS twice the NMOS width: threshold near mid-supply
-xmn_in OFF EN GND GND sg13_hv_nmos w=1u l=0.45u ng=1
+xmn_en ENB EN GND GND sg13_hv_nmos w=1u l=0.45u ng=1
+xmp_en ENB EN VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
+* drives bias_mirror's leg switch and pull-up
+xmn_bias BIAS_EN ENB GND GND sg13_hv_nmos w=1u l=0.45u ng=1
+xmp_bias BIAS_EN ENB VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
+
+* release comparator
+* The replica's current, up to 62 nA once VIN gives it headroom, comes in on READY_I into an NMOS
+* diode whose copy pulls NREADY down against PB copies: 31 nA until it is ready, 16 nA after, so
+* the replica must fall to a quarter of its current to clear it. NREADY is low when ready, the state
+* that an operating point's gmin steps start from
+* W/L half a bias diode unit, L = 4 um: 0.5 to 0.7 V at 62 nA, which keeps the replica saturated
+xmn_ready_diode READY_I READY_I GND GND sg13_hv_nmos w=1u l=4u ng=1
+xmn_ready_copy NREADY READY_I GND GND sg13_hv_nmos w=1u l=4u ng=1
+* a 32nd of a PB unit each (W/L 1/32 against 1), 16 nA
+xmp_ready_ref1 NREADY PB VIN VIN sg13_hv_pmos w=0.5u l=16u ng=1
+xmp_ready_ref2 REF2 PB VIN VIN sg13_hv_pmos w=0.5u l=16u ng=1
+* minimum switch, on until ready
+xmp_ready_ref2_switch NREADY READY REF2 VIN sg13_hv_pmos w=1u l=0.4u ng=1
+* with no bias the copies and the replica are all off: this off device's leakage, picoamps against
+* their tens of nanoamps, then pulls NREADY up to not ready
+xmp_leak NREADY VIN VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
+* minimum inverter to full logic levels
+xmn_ready READY NREADY GND GND sg13_hv_nmos w=1u l=0.45u ng=1
+xmp_ready READY NREADY VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
+
+* enable buffer: OFF = NAND of EN and READY
+* DISCHARGE follows EN_I by one stage: the bottom plate opens before the cap is shorted
+* series NMOS twice the inverters' width, so the threshold stays near mid-supply
+xmn_in OFF EN STACK GND sg13_hv_nmos w=2u l=0.45u ng=1
+xmn_in_ready STACK READY GND GND sg13_hv_nmos w=2u l=0.45u ng=1
 xmp_in OFF EN VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
-* twice the first stage: drives bias_mirror, the pull-up and both switch stages
+xmp_in_ready OFF READY VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
+* twice the first stage: drives the pull-up and both switch stages
 xmn_enable EN_I OFF GND GND sg13_hv_nmos w=2u l=0.45u ng=1
 xmp_enable EN_I OFF VIN VIN sg13_hv_pmos w=4u l=0.4u ng=1
 xmn_discharge DISCHARGE EN_I GND GND sg13_hv_nmos w=1u l=0.45u ng=1
 xmp_discharge DISCHARGE EN_I VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
 
 * gate pull-up
-* full VIN of drive when off: tens of uA, 17 pF to VIN in well under 2 us at ss, 1.5 V
-xmp_gate GATE EN_I VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
+* full VIN of drive when off. 8 um, because while the regulator is held off with the bias running
+* the OTA pulls the gate down with its full 8 uA: 2 um let the gate fall to 0.3 V at VIN = 0.9 V
+* on a VIN ramp (ss_cold)
+xmp_gate GATE EN_I VIN VIN sg13_hv_pmos w=8u l=0.4u ng=1
+
+* output clamp
+* Holds VOUT at GND while the regulator is off and after the release until the pass device conducts.
+* Without it the gate's first fall from VIN, before the pass device turns on, pulls VOUT below
+* GND through Cc (37 mV at ss_cold, 20 uA)
+* one 10 um finger of the pass device's 100: carries a hundredth of the pass current
+xmp_detect DETECT GATE VIN VIN sg13_hv_pmos w=10u l=0.4u ng=1
+* a 64th of a bias diode unit (W/L 1/64 against 1/2), 16 nA: DETECT rises once the pass device
+* carries about 1.6 uA, a thirteenth of the lightest load's current
+xmn_detect_sink DETECT IBIAS GND GND sg13_hv_nmos w=0.5u l=32u ng=1
+* cleared while off; minimum size, it overrides the keeper
+xmn_detect_reset DETECT DISCHARGE GND GND sg13_hv_nmos w=1u l=0.45u ng=1
+* minimum inverter
+xmn_clamp_drive CLAMP DETECT GND GND sg13_hv_nmos w=1u l=0.45u ng=1
+xmp_clamp_drive CLAMP DETECT VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
+* keeper: once the pass device has conducted, the clamp stays off until the regulator is off
+* again, whatever the gate does on a load release. Long, so the reset wins
+xmp_detect_keep DETECT CLAMP VIN VIN sg13_hv_pmos w=1u l=4u ng=1
+* about 1 kOhm at ss, -20 C: 8 uA of Cc current into VOUT moves it by 8 mV
+xmn_clamp VOUT CLAMP GND GND sg13_hv_nmos w=5u l=0.45u ng=1
 
 * soft-start series resistor, rppd
-* 8 x 120 um at 0.5 um: about 490 kOhm; with the 50 kOhm source and 4 pF, tau 2.2 us
+* 8 x 120 um at 0.5 um: about 490 kOhm; with the 50 kOhm source and 3.2 pF, tau 1.7 us
 xr_soft1 VREF SOFT1 GND rppd w=0.5u l=120u b=0
 xr_soft2 SOFT1 SOFT2 GND rppd w=0.5u l=120u b=0
 xr_soft3 SOFT2 SOFT3 GND rppd w=0.5u l=120u b=0
@@ -28,8 +81,10 @@ xr_soft7 SOFT6 SOFT7 GND rppd w=0.5u l=120u b=0
 xr_soft8 SOFT7 REFF GND rppd w=0.5u l=120u b=0
 
 * soft-start capacitor
-* 52 um square: 4.06 pF, against tens of fF of OTA gate; bottom plate on the switched node
-xc_soft REFF BOTTOM cap_cmim w=52u l=52u
+* 46 um square: 3.2 pF, against tens of fF of OTA gate; bottom plate on the switched node.
+* tau 1.7 us leaves room for the release at the top of a 10 us VIN ramp (2.2 us settled 20.1 us
+* after the ramp's start, ss_cold, 1.5 V, 2 mA)
+xc_soft REFF BOTTOM cap_cmim w=46u l=46u
 
 * bottom-plate switch
 * the only switch in the charging path, with its source at GND: full VIN of drive,
