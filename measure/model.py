@@ -3,17 +3,21 @@
 The command bench `model` runs this once per corner, in $SIGNOFF_DIR, with $SIGNOFF_HEADER (models,
 temperature, corner, vdd) included in every deck it writes:
 
-1. hm_ota with bias_mirror, output held: Gm, Go, the input offset, the pull-up and pull-down currents
-   read with 400 mV of input (saturated, design review R19), the inner poles' time constant, the
-   output capacitance and the supply current;
+1. hm_ota with bias_mirror, output held: Gm, Go, the input offset, the mirror's pull-up, the release
+   boost and the pull-down currents read with 400 mV of input (saturated, design review R19), the
+   mirror's own share of Gm and the boost's threshold and width from the same sweep, the boost's
+   switching time from FB ramped through its threshold and back, the inner poles' time constant,
+   the output capacitance, the supply current and the tail current;
 2. pass_device alone: its drain current over the gate and drain voltages of 20 uA and 2 mA and
    between them, fitted by the EKV law; its gate and drain capacitances at both operating points;
 3. the passives: Cc and Rz as extracted ($SIGNOFF_NETLIST), the gate's wiring capacitance read from
    the same netlist, fb_divider, and enable_ss (threshold, gate pull-up, soft-start R and C);
-4. the step deck (benches/step.sp) twice: on the model, and on the extracted core.
+   the ota decks carry the wiring that the same netlist puts on hm_ota's inner nets (none when
+   signoff gives the schematic, --schematic);
+4. the step deck (benches/step.sp) twice: on the model, and on the extracted core (or the schematic).
 
-It prints `name = value` lines: undershoot_err_pct, the step figures of both runs and every fitted
-parameter. Any failed simulation, read or fit exits non-zero.
+It prints `name = value` lines: undershoot_err_pct, overshoot_err_pct, the step figures of both runs
+and every parameter. Any failed simulation, read or fit exits non-zero.
 """
 
 import math
@@ -23,7 +27,7 @@ import subprocess
 import sys
 
 import numpy as np
-from scipy.optimize import curve_fit, least_squares
+from scipy.optimize import brentq, curve_fit, least_squares
 
 from measure import post
 from measure.waveforms import MeasureError, read_table
@@ -36,6 +40,28 @@ VREF = 0.6
 READ_INPUT = 0.4
 SATURATED_INPUT = 0.3
 FIT_SPAN = 0.3
+
+# the boost's switching time: FB ramped from REF to REF + BOOST_SWING and back at BOOST_RAMP, about
+# FB's slope when the load is released in 1 us, with each level held BOOST_HOLD
+BOOST_SWING = 0.2
+BOOST_RAMP = 0.1e6
+BOOST_HOLD = 3e-6
+BOOST_STEP = 1e-9
+
+# the release boost's switch and the tail's devices in hm_ota, whose drain currents the ota decks
+# read (the kit's MOS is a subcircuit around one PSP instance)
+BOOST_SWITCH = "xmp_bsw"
+# hm_ota in the flat extraction of kanso_rail_core: its inner nets' prefix and its pins' nets
+OTA_PREFIX = "xota_"
+OTA_PINS = {"vin": "VIN", "gnd": "GND", "reff": "REF", "fb_amp": "FB", "gate": "OUT", "pb": "PB"}
+TAIL_DEVICES = ("xmp_tail1", "xmp_tail2")
+KIT_DEVICE = {"p": "nsg13_hv_pmos", "n": "nsg13_hv_nmos"}
+
+# parts of the model that today's circuit does not have: no sense PMOS beside the pass device
+# (1/N = 0) and no power-up hold (V_ready = 0); the hold's width is then unused
+SENSE_RATIO = 0.0
+V_READY = 0.0
+W_READY = 0.01
 
 # the pass device's two operating points and the grid the fit covers around them
 I_LIGHT, I_HEAVY = 20e-6, 2e-3
@@ -51,9 +77,12 @@ DUT_PREFIX = "xdut "
 
 # parameters of model/kanso_rail.va, in order, with the unit and scale they are printed in
 PRINTED = [
-    ("gm", "gm_us", 1e6), ("ipu", "ipu_ua", 1e6), ("ipd", "ipd_ua", 1e6), ("voff", "voff_mv", 1e3),
+    ("gm", "gm_us", 1e6), ("ipu", "ipu_ua", 1e6), ("gmu", "gmu_us", 1e6), ("ipd", "ipd_ua", 1e6),
+    ("voff", "voff_mv", 1e3), ("iboost", "iboost_ua", 1e6), ("vboost", "vboost_mv", 1e3),
+    ("wboost", "wboost_mv", 1e3), ("tboost", "tboost_ns", 1e9),
     ("go", "go_ns", 1e9), ("vsgq", "vsgq_v", 1), ("tota", "tota_ns", 1e9), ("cota", "cota_ff", 1e15),
-    ("iq", "iq_ua", 1e6), ("rbias", "rbias_kohm", 1e-3),
+    ("iq", "iq_ua", 1e6), ("rbias", "rbias_kohm", 1e-3), ("itail", "itail_ua", 1e6),
+    ("ksense", "ksense", 1), ("vready", "vready_v", 1), ("wready", "wready_mv", 1e3),
     ("is", "is_ua", 1e6), ("vt", "vt_v", 1), ("n", "n", 1), ("lambda", "lambda_per_v", 1),
     ("theta", "theta_per_v", 1), ("cgs", "cgs_pf", 1e12), ("cgd", "cgd_pf", 1e12), ("cds", "cds_pf", 1e12),
     ("cc", "cc_pf", 1e12), ("rz", "rz_kohm", 1e-3), ("rtop", "rtop_kohm", 1e-3), ("rbot", "rbot_kohm", 1e-3),
@@ -161,48 +190,155 @@ def compensation_devices(text):
     return caps, resistors[0]
 
 
-def gate_wiring(text):
-    """The extracted wiring capacitors on GATE, summed by the other node: to VIN, to VOUT, across Cc
-    (to cc_zero) and to the rest (taken to GND). Fails if GATE has none."""
-    sums = {"vin": 0.0, "vout": 0.0, "cc_zero": 0.0, "other": 0.0}
-    found = 0
+def _wiring(text):
+    """The extracted wiring capacitors: (node, node, farads), node names in lower case."""
+    caps = []
     for line in _netlist_lines(text):
         words = line.split()
         if not words[0].lower().startswith("c") or len(words) < 4:
             continue
         a, b = words[1].lower(), words[2].lower()
-        if "gate" not in (a, b) or a == b:
+        if a != b:
+            caps.append((a, b, spice_number(words[3])))
+    return caps
+
+
+def extracted(text):
+    """Whether the netlist carries wiring: an extraction has capacitor elements, a schematic none (its
+    capacitors are cap_cmim devices)."""
+    return any(line.split()[0].lower().startswith("c") for line in _netlist_lines(text))
+
+
+def gate_wiring(text):
+    """The extracted wiring capacitors on GATE, summed by the other node: to VIN, to VOUT, across Cc
+    (to cc_zero), to hm_ota's inner nets (which the ota decks carry, ota_wiring) and to the rest
+    (taken to GND). A schematic has none; an extraction with none on GATE fails."""
+    sums = {"vin": 0.0, "vout": 0.0, "cc_zero": 0.0, "ota": 0.0, "other": 0.0}
+    if not extracted(text):
+        return sums
+    found = 0
+    for a, b, farads in _wiring(text):
+        if "gate" not in (a, b):
             continue
         other = b if a == "gate" else a
-        sums[other if other in sums else "other"] += spice_number(words[3])
+        if other.startswith(OTA_PREFIX):
+            other = "ota"
+        sums[other if other in sums else "other"] += farads
         found += 1
     if not found:
         raise MeasureError("no wiring capacitor on gate in the netlist")
     return sums
 
 
+def ota_wiring(text):
+    """The extracted wiring capacitors on hm_ota's inner nets (xota_NET in the flat extraction), as
+    (node, node, farads) in hm_ota's own names: the other end on one of its pins, on another inner
+    net, or on GND (any other net of the core). A schematic has none; an extraction with none fails."""
+    if not extracted(text):
+        return []
+    def inside(node):
+        if node.startswith(OTA_PREFIX):
+            return node[len(OTA_PREFIX):].upper()
+        return OTA_PINS.get(node, "GND")
+
+    caps = [(inside(a), inside(b), farads) for a, b, farads in _wiring(text)
+            if a.startswith(OTA_PREFIX) or b.startswith(OTA_PREFIX)]
+    caps = [(a, b, farads) for a, b, farads in caps if a != b]
+    if not caps:
+        raise MeasureError(f"no wiring capacitor on an inner net of hm_ota ({OTA_PREFIX}*) in the netlist")
+    return caps
+
+
+def wired_subcircuit(leaf_text, caps):
+    """A leaf's subcircuit text with wiring capacitors added before its one .ends line."""
+    lines = leaf_text.splitlines()
+    ends = [k for k, line in enumerate(lines) if line.strip().lower().startswith(".ends")]
+    if len(ends) != 1:
+        raise MeasureError(f"{len(ends)} .ends lines in the leaf, expected 1")
+    added = ["* wiring as extracted"] + [f"cwire{k} {a} {b} {farads:.6g}" for k, (a, b, farads) in enumerate(caps)]
+    return "\n".join(lines[:ends[0]] + added + lines[ends[0]:]) + "\n"
+
+
 # ---------------------------------------------------------------------------------------------
 # fits
 
-def ota_current(vd, gm, ipu, ipd):
-    """hm_ota's output current into GATE for Vd = FB - REF - Voff (model/kanso_rail.va)."""
+def boost_share(vd, vboost, wboost):
+    """The share of the release boost that is on: (1 + tanh((Vd - Vboost) / Wboost)) / 2."""
+    return 0.5 * (1 + np.tanh((np.asarray(vd, dtype=float) - vboost) / wboost))
+
+
+def pull_up(vd, gm, ipu, gmu):
+    """The mirror's pull-up above the offset: half of Ipu, the rest current, taken from the pull-down
+    at the fast rate Gm - Gmu, and the other half added by the pair at the slow rate Gmu."""
+    half = 0.5 * ipu
+    return half * (np.tanh((gm - gmu) * vd / half) + np.tanh(gmu * vd / half))
+
+
+def ota_current(vd, gm, ipu, ipd, iboost=0.0, vboost=0.05, wboost=0.002, gmu=None):
+    """hm_ota's output current into GATE for Vd = FB - REF - Voff, held (model/kanso_rail.va): the
+    mirror's pull-up or the pull-down, and the release boost. Without gmu, Gmu = Gm / 2."""
     vd = np.asarray(vd, dtype=float)
-    return np.where(vd > 0, ipu * np.tanh(gm * vd / ipu), ipd * np.tanh(gm * vd / ipd))
+    gmu = gm / 2 if gmu is None else gmu
+    main = np.where(vd > 0, pull_up(np.maximum(vd, 0), gm, ipu, gmu), ipd * np.tanh(gm * np.minimum(vd, 0) / ipd))
+    return main + iboost * boost_share(vd, vboost, wboost)
 
 
-def fit_ota(vd, current):
-    """Offset, Ipu, Ipd and Gm from the OTA's output current over Vd = FB - REF (output held).
+def _check_sweep(vd, values, what):
+    vd = np.asarray(vd, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if vd.ndim != 1 or vd.shape != values.shape or len(vd) < 20 or np.any(np.diff(vd) <= 0):
+        raise MeasureError(f"the {what} is not a rising sweep of 20 points or more")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError(f"the {what} holds a value that is not finite")
+    return vd, values
 
-    Ipu and Ipd are read READ_INPUT either side of the offset; Gm is fitted to the pull-down side,
+
+def fit_boost(vd, boost, voff):
+    """Iboost, Vboost and Wboost of the release boost from its switch's current over Vd = FB - REF.
+
+    Iboost is read READ_INPUT above the offset; Vboost (from the offset) is where half of it flows,
+    and Wboost matches the span from a quarter to three quarters of it, which the model's
+    (1 + tanh((Vd - Vboost) / Wboost)) / 2 covers in 2 atanh(1/2) Wboost.
+    """
+    vd, boost = _check_sweep(vd, boost, "boost sweep")
+    if vd[0] > voff - READ_INPUT or vd[-1] < voff + READ_INPUT:
+        raise MeasureError(f"the boost sweep does not reach {READ_INPUT * 1e3:.0f} mV either side of the offset")
+    iboost = float(np.interp(voff + READ_INPUT, vd, boost))
+    if not iboost > 0:
+        raise MeasureError(f"the boost carries {iboost:.3g} A with FB {READ_INPUT * 1e3:.0f} mV above REF")
+    share = boost / iboost
+    resting = float(np.interp(voff, vd, share))
+    if abs(resting) > 0.05 or abs(float(np.interp(voff - READ_INPUT, vd, share))) > 0.05:
+        raise MeasureError(f"the boost is on below the offset: {100 * resting:.1f}% of it at FB = REF")
+    edges = []
+    for level in (0.25, 0.5, 0.75):
+        above = share >= level
+        ups = np.nonzero(np.diff(above.astype(int)) > 0)[0]
+        downs = np.nonzero(np.diff(above.astype(int)) < 0)[0]
+        if len(ups) != 1 or len(downs):
+            raise MeasureError(f"the boost passes {100 * level:.0f}% of its current {len(ups)} times upwards "
+                               f"and {len(downs)} times downwards, expected once upwards")
+        k = ups[0]
+        edges.append(float(vd[k] + (level - share[k]) * (vd[k + 1] - vd[k]) / (share[k + 1] - share[k])))
+    quarter, half, three_quarters = edges
+    vboost = half - voff
+    if not vboost > 0:
+        raise MeasureError(f"the boost turns on {-vboost * 1e3:.1f} mV below the offset")
+    wboost = (three_quarters - quarter) / (2 * math.atanh(0.5))
+    return {"iboost": iboost, "vboost": vboost, "wboost": wboost,
+            "boost_sat_ratio": float(np.interp(voff + SATURATED_INPUT, vd, boost)) / iboost}
+
+
+def fit_ota(vd, current, boost):
+    """Offset, Ipu, Ipd, Gm and the release boost from the OTA's output current and its boost switch's
+    current over Vd = FB - REF (output held).
+
+    The total pull-up and Ipd are read READ_INPUT either side of the offset; Ipu is the total less the
+    boost there, the mirror's own; the boost from fit_boost. Gm is fitted to the pull-down side,
     Ipd tanh(Gm Vd / Ipd), over FIT_SPAN below the offset. Returns a dict with the saturation ratios
     (current at SATURATED_INPUT over current at READ_INPUT) too.
     """
-    vd = np.asarray(vd, dtype=float)
-    current = np.asarray(current, dtype=float)
-    if vd.ndim != 1 or vd.shape != current.shape or len(vd) < 20 or np.any(np.diff(vd) <= 0):
-        raise MeasureError("the OTA sweep is not a rising sweep of 20 points or more")
-    if not np.all(np.isfinite(current)):
-        raise MeasureError("the OTA sweep holds a value that is not finite")
+    vd, current = _check_sweep(vd, current, "OTA sweep")
     crossings = np.nonzero(np.diff(np.sign(current)) > 0)[0]
     if len(crossings) != 1:
         raise MeasureError(f"the OTA current crosses zero upwards {len(crossings)} times, expected once "
@@ -215,7 +351,9 @@ def fit_ota(vd, current):
     def at(x):
         return float(np.interp(x, vd, current))
 
-    ipu, ipd = at(voff + READ_INPUT), -at(voff - READ_INPUT)
+    release = fit_boost(vd, boost, voff)
+    boost = np.asarray(boost, dtype=float)
+    ipu, ipd = at(voff + READ_INPUT) - release["iboost"], -at(voff - READ_INPUT)
     if ipu <= 0 or ipd <= 0:
         raise MeasureError(f"saturated currents of the wrong sign: Ipu {ipu:.3g} A, Ipd {ipd:.3g} A")
     side = (vd <= voff) & (vd >= voff - FIT_SPAN)
@@ -231,9 +369,89 @@ def fit_ota(vd, current):
         raise MeasureError(f"the Gm fit failed: {error}") from None
     fitted = ipd * np.tanh(gm * (vd[side] - voff) / ipd)
     rms = float(np.sqrt(np.mean((fitted - current[side]) ** 2)) / ipd)
+    # Gmu from the pull-up side below the boost, the boost's own tail included; the two halves trade
+    # places at Gmu = Gm / 2, so the slow one is taken as the mirror's
+    up = (vd > voff) & (vd <= voff + release["vboost"] - 3 * release["wboost"])
+    if np.count_nonzero(up) < 10:
+        raise MeasureError("fewer than 10 points on the pull-up side below the boost")
+    x_up = vd[up] - voff
+    boost_up = release["iboost"] * boost_share(x_up, release["vboost"], release["wboost"])
+    try:
+        # in amperes the residuals are too small for the fit's tolerances: fit in units of Ipu
+        (share,), _ = curve_fit(lambda x, r: (pull_up(x, gm, ipu, r * gm) + boost_up) / ipu, x_up, current[up] / ipu,
+                                p0=[0.25], bounds=([1e-3], [0.5]))
+    except (RuntimeError, ValueError) as error:
+        raise MeasureError(f"the Gmu fit failed: {error}") from None
+    gmu = share * gm
+    fitted_up = pull_up(x_up, gm, ipu, gmu) + boost_up
+    rms_up = float(np.sqrt(np.mean((fitted_up - current[up]) ** 2)) / ipu)
+    mirror_saturated = at(voff + SATURATED_INPUT) - float(np.interp(voff + SATURATED_INPUT, vd, boost))
     return {"voff": voff, "ipu": ipu, "ipd": ipd, "gm": float(gm), "gm_slope": float(slope0),
-            "gm_fit_rms_pct": 100 * rms,
-            "ipd_sat_ratio": -at(voff - SATURATED_INPUT) / ipd, "ipu_sat_ratio": at(voff + SATURATED_INPUT) / ipu}
+            "gm_fit_rms_pct": 100 * rms, "gmu": float(gmu), "gmu_fit_rms_pct": 100 * rms_up, **release,
+            "ipd_sat_ratio": -at(voff - SATURATED_INPUT) / ipd, "ipu_sat_ratio": mirror_saturated / ipu}
+
+
+def lag(t, u, tau):
+    """u through a first-order lag of time constant tau, from rest at u[0]; exact for u linear
+    between the samples."""
+    t, u = np.asarray(t, dtype=float), np.asarray(u, dtype=float)
+    y = np.empty_like(u)
+    y[0] = u[0]
+    for k in range(1, len(u)):
+        h = t[k] - t[k - 1]
+        a = math.exp(-h / tau)
+        slope = (u[k] - u[k - 1]) / h
+        # the lag's response to a ramp: it trails the input by tau
+        y[k] = u[k] - slope * tau + a * (y[k - 1] - u[k - 1] + slope * tau)
+    return y
+
+
+def _crossings(t, share):
+    """The times at which share passes 1/2 upwards, then downwards, once each."""
+    above = share >= 0.5
+    ups = np.nonzero(np.diff(above.astype(int)) > 0)[0]
+    downs = np.nonzero(np.diff(above.astype(int)) < 0)[0]
+    if len(ups) != 1 or len(downs) != 1 or downs[0] < ups[0]:
+        raise MeasureError(f"the boost passes half its current {len(ups)} times upwards and {len(downs)} times "
+                           "downwards, expected once each, upwards first")
+    times = []
+    for k in (ups[0], downs[0]):
+        times.append(float(t[k] + (0.5 - share[k]) * (t[k + 1] - t[k]) / (share[k + 1] - share[k])))
+    return times
+
+
+def boost_model_share(t, vd, vboost, wboost, tboost, tota):
+    """The model's boost, as a share of Iboost, at the OTA's held output: the share of the static
+    curve through the boost's lag and the inner poles' lag."""
+    return lag(t, lag(t, boost_share(vd, vboost, wboost), tboost), tota)
+
+
+def fit_boost_time(t, vd, boost, iboost, vboost, wboost, tota):
+    """Tboost from the boost switch's current while Vd = FB - REF - Voff is ramped up through the
+    threshold and back: the lag that puts the model's two half-current times, summed, where the
+    transistors' are. Returns (tboost, the transistors' delays on and off against the static curve)."""
+    t, boost = _check_sweep(t, boost, "boost's transient")
+    t, vd = _check_sweep(t, vd, "boost's transient")
+    if not iboost > 0:
+        raise MeasureError(f"the boost current {iboost:g} A is not positive")
+    measured = _crossings(t, boost / iboost)
+    static = _crossings(t, boost_share(vd, vboost, wboost))
+    target = sum(measured)
+
+    def late(tau):
+        return sum(_crossings(t, boost_model_share(t, vd, vboost, wboost, tau, tota))) - target
+
+    # a lag as long as the hold still lets the model's boost pass half before FB falls back
+    low, high = 1e-3 * tota, BOOST_HOLD
+    if late(low) > 0:
+        raise MeasureError("the boost switches faster than the OTA's inner poles: no lag of its own fits")
+    if late(high) < 0:
+        raise MeasureError(f"the boost switches over {high * 1e9:.0f} ns late: no lag fits")
+    try:
+        tboost = brentq(late, low, high, xtol=1e-12, rtol=1e-4)
+    except (RuntimeError, ValueError) as error:
+        raise MeasureError(f"the boost's lag fit failed: {error}") from None
+    return float(tboost), measured[0] - static[0], measured[1] - static[1]
 
 
 def _ln2exp(x):
@@ -322,10 +540,26 @@ def swap_core_include(text, replacement):
     return "\n".join(lines) + "\n"
 
 
-def undershoot_error_pct(model, transistors):
+def step_error_pct(model, transistors, what):
+    """The model's step figure against the transistors', in % of the latter."""
+    if not (math.isfinite(model) and math.isfinite(transistors)):
+        raise MeasureError(f"the {what} is not a number: model {model}, transistors {transistors}")
     if not transistors > 0:
-        raise MeasureError(f"the transistors' undershoot {transistors:g} mV is not positive")
+        raise MeasureError(f"the transistors' {what} {transistors:g} mV is not positive")
     return 100 * abs(model - transistors) / transistors
+
+
+def undershoot_error_pct(model, transistors):
+    return step_error_pct(model, transistors, "undershoot")
+
+
+def overshoot_error_pct(model, transistors):
+    return step_error_pct(model, transistors, "overshoot")
+
+
+def device_current(instance, device, polarity):
+    """The ngspice vector of the drain current of a kit MOS `device` inside the top-level `instance`."""
+    return f"@n.{instance}.{device}.{KIT_DEVICE[polarity]}[ids]"
 
 
 # ---------------------------------------------------------------------------------------------
@@ -362,10 +596,28 @@ class Bench:
         return f".include {path}"
 
     # -- hm_ota --------------------------------------------------------------------------------
+    def wire_ota(self, netlist_text):
+        """hm_ota with the wiring that the extraction puts on its inner nets, for the ota decks."""
+        path = os.path.join(self.root, "netlist", "hm_ota.spice")
+        try:
+            with open(path) as handle:
+                leaf = handle.read()
+        except OSError as error:
+            raise MeasureError(f"{path}: {error.strerror}") from None
+        caps = ota_wiring(netlist_text)
+        os.makedirs(self.folder, exist_ok=True)
+        self.wired_ota = os.path.join(self.folder, "hm_ota_wired.spice")
+        with open(self.wired_ota, "w") as handle:
+            handle.write(wired_subcircuit(leaf, caps))
+        return sum(farads for _, _, farads in caps)
+
     def ota_fixture(self):
-        """hm_ota's leaves, its supply and the bias mirror, as the ota decks share them."""
+        """hm_ota (with its extracted wiring, wire_ota), its supply and the bias mirror, as the ota decks
+        share them."""
+        if not getattr(self, "wired_ota", None):
+            raise MeasureError("hm_ota's wiring is not read yet")
         return f"""{self.leaf('bias_mirror')}
-{self.leaf('hm_ota')}
+.include {self.wired_ota}
 * supply of the OTA and the bias leg; the 1 uA bias from its own source, so that i(vsupply) is theirs
 vsupply VIN 0 {{vdd}}
 vbsupply BSUPPLY 0 {{vdd}}
@@ -387,8 +639,10 @@ vfb2 FB2 0 {VREF}
 vout2 OUT2 0 dc {vgq:.6f} ac 1
 xota2 VIN 0 REF FB2 OUT2 PB hm_ota
 .control
-dc vfb {VREF - READ_INPUT - 0.1} {VREF + READ_INPUT + 0.1} 0.5m
-wrdata ota_sweep.txt i(vout)
+save i(vout) {device_current('xota', BOOST_SWITCH, 'p')}
+dc vfb {VREF - READ_INPUT - 0.1} {VREF + READ_INPUT + 0.1} 0.25m
+wrdata ota_sweep.txt i(vout) {device_current('xota', BOOST_SWITCH, 'p')}
+save all
 dc vout2 {vgq - 0.05:.6f} {vgq + 0.05:.6f} 1m
 wrdata ota_go.txt i(vout2)
 ac dec 20 1k 1g
@@ -396,8 +650,8 @@ wrdata ota_ac.txt i(vout) i(vout2)
 .endc
 """
         where = self.run("ota", body)
-        fb, (current,) = read_vectors(os.path.join(where, "ota_sweep.txt"), 1)
-        fit = fit_ota(fb - VREF, current)
+        fb, (current, boost) = read_vectors(os.path.join(where, "ota_sweep.txt"), 2)
+        fit = fit_ota(fb - VREF, current, boost)
         out, (current2,) = read_vectors(os.path.join(where, "ota_go.txt"), 1)
         go = -float(np.polyfit(out, current2, 1)[0])
         if not go > 0:
@@ -418,20 +672,49 @@ wrdata ota_ac.txt i(vout) i(vout2)
             raise MeasureError(f"the OTA's output capacitance {cout:g} F is not positive")
         return {**fit, "go": go, "tota": 1 / (2 * math.pi * f3), "cout": cout}
 
+    def ota_boost_time(self, vsgq, voff, vboost, wboost, iboost, tota):
+        """hm_ota and bias_mirror, OUT held at VIN - vsgq, FB ramped through the boost's threshold and
+        back: Tboost, and the delays on and off."""
+        rise = BOOST_SWING / BOOST_RAMP
+        points = [(0, VREF), (BOOST_HOLD, VREF), (BOOST_HOLD + rise, VREF + BOOST_SWING),
+                  (2 * BOOST_HOLD + rise, VREF + BOOST_SWING), (2 * BOOST_HOLD + 2 * rise, VREF),
+                  (3 * BOOST_HOLD + 2 * rise, VREF)]
+        pwl = " ".join(f"{time:.6g} {level:.6g}" for time, level in points)
+        switch = device_current("xota", BOOST_SWITCH, "p")
+        body = self.ota_fixture() + f"""vfb FB 0 pwl({pwl})
+vout OUT 0 {self.vdd - vsgq:.6f}
+xota VIN 0 REF FB OUT PB hm_ota
+.control
+save v(fb) {switch}
+tran {BOOST_STEP:g} {points[-1][0]:.6g} 0 {BOOST_STEP:g}
+wrdata ota_boost.txt v(fb) {switch}
+.endc
+"""
+        where = self.run("ota_boost", body)
+        t, (fb, boost) = read_vectors(os.path.join(where, "ota_boost.txt"), 2)
+        # the simulator's own time points may repeat at the breakpoints
+        keep = np.concatenate(([True], np.diff(t) > 0))
+        return fit_boost_time(t[keep], fb[keep] - VREF - voff, boost[keep], iboost, vboost, wboost, tota)
+
     def ota_supply(self, vsgq):
         """Supply current of one hm_ota and the bias mirror at rest (FB at REF, OUT held at VIN - vsgq),
-        and the IBIAS pin's voltage."""
+        the IBIAS pin's voltage and the OTA's tail current."""
+        tail = " ".join(device_current("xota", device, "p") for device in TAIL_DEVICES)
         body = self.ota_fixture() + f"""vfb FB 0 {VREF}
 xota VIN 0 REF FB OUT PB hm_ota
 vout OUT 0 {self.vdd - vsgq:.6f}
 .control
+save i(vsupply) v(ibias) {tail}
 op
-wrdata ota_iq.txt i(vsupply) v(ibias)
+wrdata ota_iq.txt i(vsupply) v(ibias) {tail}
 .endc
 """
         where = self.run("ota_iq", body)
-        op = read_row(os.path.join(where, "ota_iq.txt"), 4)
-        return -op[1], op[3]
+        op = read_row(os.path.join(where, "ota_iq.txt"), 2 * (2 + len(TAIL_DEVICES)))
+        itail = float(sum(op[5::2]))
+        if not itail > 0:
+            raise MeasureError(f"the OTA's tail current {itail:g} A is not positive")
+        return -op[1], op[3], itail
 
     # -- pass_device ---------------------------------------------------------------------------
     def pass_fixture(self):
@@ -608,22 +891,31 @@ def fit_corner(bench, netlist_text):
     vsg, vsd, current = bench.pass_table(vsg_light, vsg_heavy)
     ekv, rms_pct, worst_pct = fit_ekv(vsg, vsd, current, bench.ut)
     cgs, cgd, cds = bench.pass_caps(vsg_light, vsg_heavy)
+    ota_wires = bench.wire_ota(netlist_text)
     ota = bench.ota(vsgq)
-    iq, vbias = bench.ota_supply(vsgq)
+    tboost, delay_on, delay_off = bench.ota_boost_time(vsgq, ota["voff"], ota["vboost"], ota["wboost"],
+                                                       ota["iboost"], ota["tota"])
+    iq, vbias, itail = bench.ota_supply(vsgq)
     passive = bench.passives(netlist_text)
     wiring = gate_wiring(netlist_text)
     params = {
-        "gm": ota["gm"], "ipu": ota["ipu"], "ipd": ota["ipd"], "voff": ota["voff"], "go": ota["go"],
+        "gm": ota["gm"], "ipu": ota["ipu"], "gmu": ota["gmu"], "ipd": ota["ipd"], "voff": ota["voff"],
+        "iboost": ota["iboost"], "vboost": ota["vboost"], "wboost": ota["wboost"], "tboost": tboost,
+        "go": ota["go"],
         "vsgq": vsgq, "tota": ota["tota"], "cota": ota["cout"] + wiring["other"], "iq": iq,
-        "rbias": vbias / 1e-6, **ekv,
+        "rbias": vbias / 1e-6, "itail": itail, "ksense": SENSE_RATIO, "vready": V_READY, "wready": W_READY,
+        **ekv,
         "cgs": cgs + wiring["vin"], "cgd": cgd + wiring["vout"], "cds": cds,
         **{name: passive[name] for name in ("rz", "rtop", "rbot", "ken", "wen", "gpu", "rss", "css", "rsw")},
         "cc": passive["cc"] + wiring["cc_zero"],
     }
     figures = {"vsg_light_v": vsg_light, "vsg_heavy_v": vsg_heavy, "pass_fit_rms_pct": rms_pct,
                "pass_fit_worst_pct": worst_pct, "gm_slope_us": 1e6 * ota["gm_slope"],
-               "gm_fit_rms_pct": ota["gm_fit_rms_pct"], "ipd_sat_ratio": ota["ipd_sat_ratio"],
-               "ipu_sat_ratio": ota["ipu_sat_ratio"], "gate_wiring_ff": 1e15 * sum(wiring.values())}
+               "gm_fit_rms_pct": ota["gm_fit_rms_pct"], "gmu_fit_rms_pct": ota["gmu_fit_rms_pct"],
+               "boost_delay_on_ns": 1e9 * delay_on, "boost_delay_off_ns": 1e9 * delay_off,
+               "ipd_sat_ratio": ota["ipd_sat_ratio"],
+               "ipu_sat_ratio": ota["ipu_sat_ratio"], "boost_sat_ratio": ota["boost_sat_ratio"],
+               "gate_wiring_ff": 1e15 * sum(wiring.values()), "ota_wiring_ff": 1e15 * ota_wires}
     return params, figures
 
 
@@ -654,15 +946,16 @@ def main():
         params, figures = fit_corner(bench, netlist_text)
         model = bench.step_model(params)
         transistors = bench.step_transistors()
-        error = undershoot_error_pct(model["undershoot_mv"], transistors["undershoot_mv"])
+        undershoot = undershoot_error_pct(model["undershoot_mv"], transistors["undershoot_mv"])
+        overshoot = overshoot_error_pct(model["overshoot_mv"], transistors["overshoot_mv"])
     except MeasureError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
-    print(f"undershoot_err_pct = {error:.6g}")
-    for name in ("undershoot_mv", "overshoot_mv", "vout_v"):
+    print(f"undershoot_err_pct = {undershoot:.6g}")
+    print(f"overshoot_err_pct = {overshoot:.6g}")
+    for name in ("undershoot_mv", "overshoot_mv", "release_dip_mv", "vout_v"):
         print(f"model_{name} = {model[name]:.6g}")
         print(f"tran_{name} = {transistors[name]:.6g}")
-    print(f"overshoot_err_pct = {100 * abs(model['overshoot_mv'] - transistors['overshoot_mv']) / transistors['overshoot_mv']:.6g}")
     for name, printed, scale in PRINTED:
         print(f"{printed} = {params[name] * scale:.6g}")
     for name, value in figures.items():

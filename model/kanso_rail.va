@@ -3,21 +3,30 @@
 // at each corner from the blocks' own simulations by measure/model.py; the defaults are only
 // placeholders of the right order.
 //
-// hm_ota      with Vd = FB - REFF - Voff, the current into GATE is
-//               Ipu tanh(Gm Vd / Ipu)   for Vd > 0 (pull-up, its boost included)
-//               Ipd tanh(Gm Vd / Ipd)   for Vd < 0 (pull-down)
-//             which is continuous in value and slope at Vd = 0 (slope Gm); OUT rises when FB rises
-//             above REF (design review R1). It reaches GATE through a first-order lag (the OTA's
-//             inner poles), into the output conductance Go and the gate node's capacitance.
+// hm_ota      with Vd = FB - REFF - Voff and the tail's scale k = (I0 + Ipass / N) / I0, the current
+//             into GATE is
+//               k Ipu / 2 [tanh((Gm - Gmu) Vd / (Ipu / 2)) + tanh(Gmu Vd / (Ipu / 2))]   for Vd > 0
+//               k Ipd tanh(Gm Vd / Ipd)                                                for Vd < 0
+//             continuous in value and slope at Vd = 0 (slope k Gm). Above REF the pull-down's rest
+//             current, Ipu / 2, goes fast, and the PMOS mirror's pull-up rises slowly (Gmu) from Ipu / 2
+//             to Ipu. On top comes the release boost, switched by a comparator that lags by Tboost:
+//               Iboost b,   Tboost db/dt + b = (1 + tanh((Vd - Vboost) / Wboost)) / 2
+//             so it switches on once FB is Vboost above REF and stays on a while after FB falls back.
+//             OUT rises when FB rises above REF (design review R1). The sum reaches GATE through a
+//             first-order lag (the OTA's inner poles), into the output conductance Go and the gate
+//             node's capacitance. Its supply current is k Iq, and the sense leg draws Ipass / N;
+//             1/N = 0 is the circuit without a sense PMOS (k = 1), the boost is not scaled.
 // pass_device EKV drain current of VSG and VSD, bulk on VIN:
 //               Id = Is [F(Vp / Ut) - F((Vp - VSD) / Ut)] (1 + lambda VSD) / (1 + theta Vov)
 //               F(x) = ln^2(1 + e^(x / 2)),  Vp = (VSG - Vt) / n,  Vov = 2 n Ut ln(1 + e^((VSG - Vt) / (2 n Ut)))
 //             with its gate capacitances to VIN and VOUT and its drain capacitance.
 // Cc, Rz      Miller capacitor from GATE to CC_ZERO and its zero resistor from CC_ZERO to VOUT.
 // fb_divider  Rtop from VOUT to FB, Rbot from FB to GND.
-// enable_ss   en = (1 + tanh((V(EN) - ken V(VIN)) / Wen)) / 2: smooth in EN. Off, the gate is pulled to
-//             VIN through Gpu and the soft-start capacitor is shorted and floats; on, REFF is a first-order
-//             lag of VREF through Rss and Css (a switch of Rsw in series).
+// enable_ss   en = ready (1 + tanh((V(EN) - ken V(VIN)) / Wen)) / 2: smooth in EN. Off, the gate is pulled
+//             to VIN through Gpu and the soft-start capacitor is shorted and floats; on, REFF is a
+//             first-order lag of VREF through Rss and Css (a switch of Rsw in series).
+//             The power-up hold keeps it off until VIN passes V_ready:
+//               ready = (1 + tanh((V(VIN) - V_ready) / W_ready)) / 2,   or 1 for V_ready = 0 (no hold)
 // bias        IBIAS: the bias mirror's diode as a resistor to GND.
 
 `include "constants.vams"
@@ -27,20 +36,28 @@ module kanso_rail(VIN, VOUT, GND, EN, VREF, IBIAS);
     inout VIN, VOUT, GND, EN, VREF, IBIAS;
     electrical VIN, VOUT, GND, EN, VREF, IBIAS;
     // inner nodes: the gate, the zero resistor's top, the feedback, the filtered reference, the
-    // soft-start capacitor's bottom plate, and the OTA's lagged output current (1 V = 1 A)
-    electrical GATE, CC_ZERO, FB, REFF, BOTTOM, IOTA;
+    // soft-start capacitor's bottom plate, the OTA's lagged output current (1 V = 1 A) and the share
+    // of the release boost that is on (1 V = all of it)
+    electrical GATE, CC_ZERO, FB, REFF, BOTTOM, IOTA, BOOST;
 
     // hm_ota
     (* type = "instance" *) parameter real gm = 80e-6 from (0:inf);       // S, transconductance at Vd = 0
-    (* type = "instance" *) parameter real ipu = 8e-6 from (0:inf);       // A, pull-up current, saturated, boost included
+    (* type = "instance" *) parameter real ipu = 2e-6 from (0:inf);       // A, mirror's pull-up current, saturated
+    (* type = "instance" *) parameter real gmu = 20e-6 from (0:gm);       // S, the mirror's own share of Gm
     (* type = "instance" *) parameter real ipd = 8e-6 from (0:inf);       // A, pull-down current, saturated
     (* type = "instance" *) parameter real voff = 0 from (-0.1:0.1);      // V, input offset at the rest gate level
+    (* type = "instance" *) parameter real iboost = 6e-6 from [0:inf);    // A, release boost, saturated
+    (* type = "instance" *) parameter real vboost = 0.05 from (0:inf);    // V, Vd at which half the boost flows
+    (* type = "instance" *) parameter real wboost = 2e-3 from (0:inf);    // V, width of the boost's transition
+    (* type = "instance" *) parameter real tboost = 300e-9 from (0:inf);  // s, time constant of the boost's switching
     (* type = "instance" *) parameter real go = 1e-8 from [0:inf);        // S, output conductance
     (* type = "instance" *) parameter real vsgq = 0.7 from [0:inf);       // V, VIN - GATE at which Go and Voff are read
     (* type = "instance" *) parameter real tota = 10e-9 from (0:inf);     // s, time constant of the OTA's inner poles
     (* type = "instance" *) parameter real cota = 0.1e-12 from [0:inf);   // F, OTA output and gate wiring to GND
     (* type = "instance" *) parameter real iq = 3e-6 from [0:inf);        // A, OTA and bias supply current
     (* type = "instance" *) parameter real rbias = 0.7e6 from (0:inf);    // Ohm, IBIAS pin voltage over its current
+    (* type = "instance" *) parameter real itail = 1e-6 from (0:inf);     // A, tail current I0 at rest
+    (* type = "instance" *) parameter real ksense = 0 from [0:1);         // 1, sense ratio 1/N into the tail; 0 = none
 
     // pass_device
     (* type = "instance" *) parameter real is = 1e-3 from (0:inf);        // A, specific current 2 n beta Ut^2
@@ -65,8 +82,10 @@ module kanso_rail(VIN, VOUT, GND, EN, VREF, IBIAS);
     (* type = "instance" *) parameter real rss = 490e3 from (0:inf);      // Ohm, soft-start series resistor
     (* type = "instance" *) parameter real css = 4e-12 from (0:inf);      // F, soft-start capacitor
     (* type = "instance" *) parameter real rsw = 5e3 from (0:inf);        // Ohm, soft-start switches, each when closed
+    (* type = "instance" *) parameter real vready = 0 from [0:inf);       // V, VIN at which the hold lets go; 0 = no hold
+    (* type = "instance" *) parameter real wready = 0.01 from (0:inf);    // V, width of the hold's transition
 
-    real en, vd, iota, ipull_up, ipull_down, ut, vsg, vsd, vp, vov, id, x;
+    real en, ready, vd, k, iota, ipull_up, ipull_down, ut, vsg, vsd, vp, vov, id, x;
 
     analog function real ln2exp;  // F(x) = ln^2(1 + e^(x / 2)), without overflow
         input x;
@@ -82,26 +101,11 @@ module kanso_rail(VIN, VOUT, GND, EN, VREF, IBIAS);
 
     analog begin
         ut = $vt;
-        en = 0.5 * (1 + tanh((V(EN, GND) - ken * V(VIN, GND)) / wen));
-
-        // hm_ota
-        vd = V(FB, GND) - V(REFF, GND) - voff;
-        if (vd > 0)
-            iota = ipu * tanh(gm * vd / ipu);
+        if (vready > 0)
+            ready = 0.5 * (1 + tanh((V(VIN, GND) - vready) / wready));
         else
-            iota = ipd * tanh(gm * vd / ipd);
-        // the inner poles as one lag: V(IOTA) in volts equals the output current in amperes
-        I(IOTA, GND) <+ V(IOTA, GND) - iota;
-        I(IOTA, GND) <+ tota * ddt(V(IOTA, GND));
-        // the pull-up from VIN, the pull-down to GND; each fades within a few Ut of its rail
-        ipull_up = en * max(V(IOTA, GND), 0) * (1 - exp(-max(V(VIN, GATE), 0) / (4 * ut)));
-        ipull_down = en * max(-V(IOTA, GND), 0) * (1 - exp(-max(V(GATE, GND), 0) / (4 * ut)));
-        I(VIN, GATE) <+ ipull_up;
-        I(GATE, GND) <+ ipull_down;
-        I(GATE, VIN) <+ en * go * (V(GATE, VIN) + vsgq);
-        I(GATE, GND) <+ cota * ddt(V(GATE, GND));
-        I(VIN, GND) <+ en * iq;
-        I(IBIAS, GND) <+ V(IBIAS, GND) / rbias;
+            ready = 1;
+        en = ready * 0.5 * (1 + tanh((V(EN, GND) - ken * V(VIN, GND)) / wen));
 
         // pass_device, bulk on VIN
         vsg = V(VIN, GATE);
@@ -117,6 +121,30 @@ module kanso_rail(VIN, VOUT, GND, EN, VREF, IBIAS);
         I(GATE, VIN) <+ cgs * ddt(V(GATE, VIN));
         I(GATE, VOUT) <+ cgd * ddt(V(GATE, VOUT));
         I(VOUT, VIN) <+ cds * ddt(V(VOUT, VIN));
+
+        // hm_ota: the tail follows the sense copy of the pass current
+        k = 1 + ksense * max(id, 0) / itail;
+        vd = V(FB, GND) - V(REFF, GND) - voff;
+        if (vd > 0)
+            iota = k * 0.5 * ipu * (tanh((gm - gmu) * vd / (0.5 * ipu)) + tanh(gmu * vd / (0.5 * ipu)));
+        else
+            iota = k * ipd * tanh(gm * vd / ipd);
+        // the release boost's share that is on, lagged by its comparator
+        I(BOOST, GND) <+ V(BOOST, GND) - 0.5 * (1 + tanh((vd - vboost) / wboost));
+        I(BOOST, GND) <+ tboost * ddt(V(BOOST, GND));
+        iota = iota + iboost * V(BOOST, GND);
+        // the inner poles as one lag: V(IOTA) in volts equals the output current in amperes
+        I(IOTA, GND) <+ V(IOTA, GND) - iota;
+        I(IOTA, GND) <+ tota * ddt(V(IOTA, GND));
+        // the pull-up from VIN, the pull-down to GND; each fades within a few Ut of its rail
+        ipull_up = en * max(V(IOTA, GND), 0) * (1 - exp(-max(V(VIN, GATE), 0) / (4 * ut)));
+        ipull_down = en * max(-V(IOTA, GND), 0) * (1 - exp(-max(V(GATE, GND), 0) / (4 * ut)));
+        I(VIN, GATE) <+ ipull_up;
+        I(GATE, GND) <+ ipull_down;
+        I(GATE, VIN) <+ en * go * (V(GATE, VIN) + vsgq);
+        I(GATE, GND) <+ cota * ddt(V(GATE, GND));
+        I(VIN, GND) <+ en * (k * iq + ksense * max(id, 0));
+        I(IBIAS, GND) <+ V(IBIAS, GND) / rbias;
 
         // Cc, Rz and the divider
         I(GATE, CC_ZERO) <+ cc * ddt(V(GATE, CC_ZERO));

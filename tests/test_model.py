@@ -14,62 +14,184 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 UT = 0.025852  # V, at 27 C
 
 
-# --- hm_ota: Ipu tanh(Gm Vd / Ipu) above the offset, Ipd tanh(Gm Vd / Ipd) below
+# --- hm_ota: Ipu tanh(Gm Vd / Ipu) above the offset, Ipd tanh(Gm Vd / Ipd) below, and the release
+# boost Iboost (1 + tanh((Vd - Vboost) / Wboost)) / 2
 
-def ota_table(gm=100e-6, ipu=8e-6, ipd=6e-6, voff=2e-3):
-    vd = np.arange(-0.5, 0.5 + 1e-9, 0.5e-3)
-    return vd, model.ota_current(vd - voff, gm, ipu, ipd)
+KNOWN_BOOST = {"iboost": 6e-6, "vboost": 0.045, "wboost": 2e-3}
+
+
+def ota_table(gm=100e-6, ipu=2e-6, ipd=6e-6, voff=2e-3, gmu=25e-6, **boost):
+    """The OTA's output current and its boost switch's current, as the ota deck writes them."""
+    b = {**KNOWN_BOOST, **boost}
+    vd = np.arange(-0.5, 0.5 + 1e-9, 0.25e-3)
+    current = model.ota_current(vd - voff, gm, ipu, ipd, b["iboost"], b["vboost"], b["wboost"], gmu)
+    return vd, current, b["iboost"] * model.boost_share(vd - voff, b["vboost"], b["wboost"])
 
 
 def test_ota_fit_known_answer():
-    vd, current = ota_table()
-    fit = model.fit_ota(vd, current)
+    fit = model.fit_ota(*ota_table())
     assert fit["gm"] == pytest.approx(100e-6, rel=0.01)
-    assert fit["ipu"] == pytest.approx(8e-6, rel=0.01)
+    assert fit["ipu"] == pytest.approx(2e-6, rel=0.01)
     assert fit["ipd"] == pytest.approx(6e-6, rel=0.01)
     assert fit["voff"] == pytest.approx(2e-3, abs=0.1e-3)
+    assert fit["iboost"] == pytest.approx(6e-6, rel=0.01)
+    assert fit["vboost"] == pytest.approx(0.045, abs=0.2e-3)
+    assert fit["wboost"] == pytest.approx(2e-3, rel=0.1)
+    assert fit["gmu"] == pytest.approx(25e-6, rel=0.02)
     assert fit["ipd_sat_ratio"] == pytest.approx(1.0, abs=0.01)
+    assert fit["ipu_sat_ratio"] == pytest.approx(1.0, abs=0.01)
+    assert fit["boost_sat_ratio"] == pytest.approx(1.0, abs=0.01)
+
+
+def test_ota_fit_follows_the_mirror_share():
+    assert model.fit_ota(*ota_table(gmu=40e-6))["gmu"] == pytest.approx(40e-6, rel=0.02)
+    assert model.fit_ota(*ota_table(gmu=10e-6))["gmu"] == pytest.approx(10e-6, rel=0.05)
+
+
+def test_pull_up_known_answer():
+    gm, ipu, gmu = 100e-6, 2e-6, 20e-6
+    h = 1e-7
+    assert model.pull_up(h, gm, ipu, gmu) / h == pytest.approx(gm, rel=1e-3)
+    assert model.pull_up(1.0, gm, ipu, gmu) == pytest.approx(ipu, rel=1e-6)
+    # at 50 mV: 1 uA tanh(80 uS 50 mV / 1 uA) + 1 uA tanh(20 uS 50 mV / 1 uA)
+    assert model.pull_up(0.05, gm, ipu, gmu) == pytest.approx(1e-6 * (np.tanh(4.0) + np.tanh(1.0)), rel=1e-6)
 
 
 def test_ota_fit_tells_pull_up_from_pull_down():
-    vd, current = ota_table(ipu=3e-6, ipd=12e-6)
-    fit = model.fit_ota(vd, current)
+    fit = model.fit_ota(*ota_table(ipu=3e-6, ipd=12e-6))
     assert fit["ipu"] == pytest.approx(3e-6, rel=0.01)
     assert fit["ipd"] == pytest.approx(12e-6, rel=0.01)
 
 
+def test_ota_fit_tells_mirror_from_boost():
+    fit = model.fit_ota(*ota_table(ipu=4e-6, iboost=2e-6))
+    assert fit["ipu"] == pytest.approx(4e-6, rel=0.01)
+    assert fit["iboost"] == pytest.approx(2e-6, rel=0.01)
+
+
+def test_ota_fit_follows_the_boost_threshold_and_width():
+    fit = model.fit_ota(*ota_table(vboost=0.09, wboost=4e-3))
+    assert fit["vboost"] == pytest.approx(0.09, abs=0.2e-3)
+    assert fit["wboost"] == pytest.approx(4e-3, rel=0.1)
+
+
 def test_ota_fit_gm_not_halved():
-    vd, current = ota_table(gm=50e-6)
-    assert model.fit_ota(vd, current)["gm"] == pytest.approx(50e-6, rel=0.01)
+    assert model.fit_ota(*ota_table(gm=50e-6))["gm"] == pytest.approx(50e-6, rel=0.01)
 
 
 def test_ota_current_continuous_in_value_and_slope():
     h = 1e-7
-    left, zero, right = model.ota_current([-h, 0.0, h], 100e-6, 8e-6, 3e-6)
-    assert zero == 0
+    left, zero, right = model.ota_current([-h, 0.0, h], 100e-6, 8e-6, 3e-6, 6e-6, 0.05, 2e-3)
+    assert zero == pytest.approx(0, abs=1e-15)
     assert (right - zero) / h == pytest.approx((zero - left) / h, rel=1e-3)
+    # the boost adds its current past its threshold, smoothly
+    vd = [0.03, 0.05, 0.07]
+    boost = model.ota_current(vd, 100e-6, 2e-6, 3e-6, 6e-6, 0.05, 2e-3) - model.ota_current(vd, 100e-6, 2e-6, 3e-6)
+    assert boost == pytest.approx([0, 3e-6, 6e-6], abs=1e-12)
+
+
+def test_fit_boost_refuses_garbage():
+    vd, _, boost = ota_table()
+    with pytest.raises(MeasureError, match="does not reach"):
+        model.fit_boost(vd[vd < 0.3], boost[vd < 0.3], 2e-3)
+    bad = boost.copy()
+    bad[:1000] = 3e-6
+    with pytest.raises(MeasureError, match="on below the offset"):
+        model.fit_boost(vd, bad, 2e-3)
+    bad = boost.copy()
+    bad[2300] = 0
+    with pytest.raises(MeasureError, match="times"):
+        model.fit_boost(vd, bad, 2e-3)
+    with pytest.raises(MeasureError, match="not finite"):
+        model.fit_boost(vd, np.where(vd > 0.2, np.inf, boost), 2e-3)
 
 
 def test_ota_fit_refuses_a_swapped_sign():
-    vd, current = ota_table()
+    vd, current, boost = ota_table()
     with pytest.raises(MeasureError, match="upwards"):
-        model.fit_ota(vd, -current)
+        model.fit_ota(vd, -current, boost)
+
+
+def test_ota_fit_refuses_a_boost_of_the_wrong_sign_or_side():
+    vd, current, boost = ota_table()
+    with pytest.raises(MeasureError, match="boost carries"):
+        model.fit_ota(vd, current, -boost)
+    # a boost that is on below REF and off above it
+    with pytest.raises(MeasureError):
+        model.fit_ota(vd, current, boost[::-1])
+    with pytest.raises(MeasureError, match="boost carries"):
+        model.fit_ota(vd, current, np.zeros_like(boost))
 
 
 def test_ota_fit_refuses_a_short_sweep():
-    vd, current = ota_table()
+    vd, current, boost = ota_table()
     inside = np.abs(vd) < 0.2
     with pytest.raises(MeasureError, match="does not reach"):
-        model.fit_ota(vd[inside], current[inside])
+        model.fit_ota(vd[inside], current[inside], boost[inside])
 
 
 def test_ota_fit_refuses_garbage():
-    vd, current = ota_table()
-    current[100] = np.nan
+    vd, current, boost = ota_table()
+    bad = current.copy()
+    bad[100] = np.nan
     with pytest.raises(MeasureError):
-        model.fit_ota(vd, current)
+        model.fit_ota(vd, bad, boost)
+    bad = boost.copy()
+    bad[2000] = np.nan
+    with pytest.raises(MeasureError, match="not finite"):
+        model.fit_ota(vd, current, bad)
     with pytest.raises(MeasureError):
-        model.fit_ota(vd[:5], current[:5])
+        model.fit_ota(vd, current, boost[:-1])
+    with pytest.raises(MeasureError):
+        model.fit_ota(vd[:5], current[:5], boost[:5])
+
+
+# --- the boost's switching time
+
+def test_lag_known_answer():
+    t = np.linspace(0, 5e-6, 5001)
+    step = model.lag(t, np.where(t > 0, 1.0, 0.0), 1e-6)
+    assert np.interp(1e-6, t, step) == pytest.approx(1 - np.exp(-1), rel=1e-3)
+    # a ramp comes out tau late
+    ramp = model.lag(t, 1e6 * t, 0.5e-6)
+    assert ramp[-1] == pytest.approx(1e6 * (t[-1] - 0.5e-6), rel=1e-3)
+
+
+def boost_transient(tboost=600e-9, tota=80e-9, vboost=0.05, wboost=2e-3, iboost=6e-6):
+    """Vd ramped at 0.1 V/us from 0 to 0.2 V and back, and the boost that the model makes of it."""
+    t = np.arange(0, 13e-6, 2e-9)
+    vd = np.interp(t, [0, 3e-6, 5e-6, 8e-6, 10e-6, 13e-6], [0, 0, 0.2, 0.2, 0, 0])
+    return t, vd, iboost * model.boost_model_share(t, vd, vboost, wboost, tboost, tota)
+
+
+def test_boost_time_known_answer():
+    t, vd, boost = boost_transient()
+    tboost, on, off = model.fit_boost_time(t, vd, boost, 6e-6, 0.05, 2e-3, 80e-9)
+    assert tboost == pytest.approx(600e-9, rel=0.02)
+    # a step through the lags: half of it after about (tboost + tota) ln 2 at least
+    assert 0.4e-6 < on < 0.8e-6 and 0.4e-6 < off < 0.8e-6
+
+
+def test_boost_time_follows_a_doubled_lag():
+    t, vd, boost = boost_transient(tboost=1.2e-6)
+    assert model.fit_boost_time(t, vd, boost, 6e-6, 0.05, 2e-3, 80e-9)[0] == pytest.approx(1.2e-6, rel=0.02)
+
+
+def test_boost_time_refuses_garbage():
+    t, vd, boost = boost_transient()
+    with pytest.raises(MeasureError, match="passes half"):
+        model.fit_boost_time(t, vd, np.zeros_like(boost), 6e-6, 0.05, 2e-3, 80e-9)
+    with pytest.raises(MeasureError, match="passes half"):
+        model.fit_boost_time(t, vd, 6e-6 - boost, 6e-6, 0.05, 2e-3, 80e-9)
+    # faster than the inner poles alone
+    with pytest.raises(MeasureError, match="faster"):
+        model.fit_boost_time(t, vd, boost, 6e-6, 0.05, 2e-3, 2e-6)
+    bad = boost.copy()
+    bad[10] = np.nan
+    with pytest.raises(MeasureError, match="not finite"):
+        model.fit_boost_time(t, vd, bad, 6e-6, 0.05, 2e-3, 80e-9)
+    with pytest.raises(MeasureError):
+        model.fit_boost_time(t[::-1], vd, boost, 6e-6, 0.05, 2e-3, 80e-9)
 
 
 # --- pass_device: EKV law
@@ -139,6 +261,10 @@ Cw140 cc_zero gate 30f
 Cw48 GND gate 4.66916e-14
 Cw165 gate xota_x 9.24096e-15
 Cw3 EN IBIAS 2.8486e-15
+Cw109 GND xota_x 9.21072e-15
+Cw7 xota_nref xota_x 2f
+Cw8 xota_nup xenable_off 3e-15
+Cw9 reff xota_tail 6.17579e-15
 .ends
 """
 
@@ -158,17 +284,67 @@ def test_compensation_devices_missing_fails():
 
 def test_gate_wiring_known_answer():
     sums = model.gate_wiring(NETLIST)
-    assert sums["vin"] == pytest.approx(81.1715e-15)
-    assert sums["vout"] == pytest.approx(29.6167e-15)
-    assert sums["cc_zero"] == pytest.approx(30e-15)
-    assert sums["other"] == pytest.approx(46.6916e-15 + 9.24096e-15)
+    assert sums["vin"] == pytest.approx(81.1715e-15, rel=1e-6)
+    assert sums["vout"] == pytest.approx(29.6167e-15, rel=1e-6)
+    assert sums["cc_zero"] == pytest.approx(30e-15, rel=1e-6)
+    # the wiring to hm_ota's inner nets goes with the ota decks, not with the rest
+    assert sums["ota"] == pytest.approx(9.24096e-15, rel=1e-6)
+    assert sums["other"] == pytest.approx(46.6916e-15, rel=1e-6)
+
+
+def test_ota_wiring_known_answer():
+    caps = model.ota_wiring(NETLIST)
+    assert sorted(caps) == sorted([("OUT", "X", pytest.approx(9.24096e-15, rel=1e-6)),
+                                   ("GND", "X", pytest.approx(9.21072e-15, rel=1e-6)),
+                                   ("NREF", "X", pytest.approx(2e-15, rel=1e-6)),
+                                   ("NUP", "GND", pytest.approx(3e-15, rel=1e-6)),
+                                   ("REF", "TAIL", pytest.approx(6.17579e-15, rel=1e-6))])
+
+
+def test_ota_wiring_missing_or_garbled_fails():
+    with pytest.raises(MeasureError, match="inner net"):
+        model.ota_wiring(NETLIST.replace("xota_", "xbias_"))
+    with pytest.raises(MeasureError, match="not a SPICE number"):
+        model.ota_wiring(NETLIST.replace("9.21072e-15", "9.2q"))
+
+
+def test_wired_subcircuit():
+    leaf = "* leaf\n.subckt hm_ota VIN GND\nm1 a b c d x\n.ends hm_ota\n"
+    text = model.wired_subcircuit(leaf, [("OUT", "X", 9e-15), ("NREF", "GND", 2e-15)])
+    lines = text.splitlines()
+    assert lines[-1] == ".ends hm_ota"
+    assert "cwire0 OUT X 9e-15" in lines and "cwire1 NREF GND 2e-15" in lines
+    assert lines.index("cwire0 OUT X 9e-15") > lines.index("m1 a b c d x")
+    with pytest.raises(MeasureError, match=".ends"):
+        model.wired_subcircuit(leaf + ".subckt other a\n.ends other\n", [])
+    with pytest.raises(MeasureError, match=".ends"):
+        model.wired_subcircuit("* no subcircuit\n", [])
+
+
+def test_device_current():
+    assert model.device_current("xota", "xmp_bsw", "p") == "@n.xota.xmp_bsw.nsg13_hv_pmos[ids]"
+    assert model.device_current("xota", "xmn_up1", "n") == "@n.xota.xmn_up1.nsg13_hv_nmos[ids]"
+
+
+SCHEMATIC = """* schematic
+.subckt kanso_rail_core VIN VOUT GND EN VREF IBIAS FB_DIV FB_AMP
+xcc1 GATE CC_ZERO cap_cmim w=65.8u l=65.8u
+xota VIN GND REFF FB_AMP GATE PB hm_ota
+.ends
+"""
+
+
+def test_schematic_has_no_wiring():
+    assert not model.extracted(SCHEMATIC) and model.extracted(NETLIST)
+    assert model.ota_wiring(SCHEMATIC) == []
+    assert sum(model.gate_wiring(SCHEMATIC).values()) == 0
 
 
 def test_gate_wiring_garbled_fails():
     with pytest.raises(MeasureError, match="not a SPICE number"):
         model.gate_wiring(NETLIST.replace("8.11715e-14", "8.1x"))
     with pytest.raises(MeasureError, match="no wiring"):
-        model.gate_wiring("* nothing\nR1 a b 1k\n")
+        model.gate_wiring("* nothing on gate\nR1 a b 1k\nCw1 a b 1f\n")
 
 
 def test_spice_number():
@@ -227,6 +403,15 @@ def test_undershoot_error_known_answer():
         model.undershoot_error_pct(90.0, 0.0)
 
 
+def test_overshoot_error_known_answer():
+    assert model.overshoot_error_pct(130.6, 200.6) == pytest.approx(34.895, rel=1e-4)
+    assert model.overshoot_error_pct(240.0, 200.0) == pytest.approx(20.0)
+    with pytest.raises(MeasureError, match="overshoot"):
+        model.overshoot_error_pct(90.0, -5.0)
+    with pytest.raises(MeasureError, match="not a number"):
+        model.overshoot_error_pct(float("nan"), 200.0)
+
+
 # --- the model itself
 
 def test_model_is_continuous_time_only():
@@ -279,6 +464,63 @@ print v(vout)
     assert len(values) == 2, done.stdout
     assert values[0] == pytest.approx(1.2, abs=0.01)
     assert values[1] == pytest.approx(1.1, abs=0.01)
+
+
+MODEL_PARAMS = ("gm=100u ipu=2u gmu=20u ipd=8u go=80n vsgq=0.65 is=160u vt=0.57 n=1.35 lambda=0.15 theta=0.2 "
+                "rtop=600k rbot=600k iq=3u itail=1u")
+
+
+def run_model_op(tmp_path, name, vin, instance, load="rload VOUT 0 1.2k", probes="v(vout) i(vin)"):
+    """The compiled model at one operating point, EN tied to VIN: the printed values of probes."""
+    osdi = os.path.join(ROOT, "build", "model", "kanso_rail.osdi")
+    assert os.path.isfile(osdi), "build/model/kanso_rail.osdi is missing: make model"
+    deck = tmp_path / f"{name}.sp"
+    deck.write_text(f"""kanso_rail model: {name}
+.model kanso_rail_va kanso_rail
+vin VIN 0 {vin}
+ven EN 0 {vin}
+vref VREF 0 0.6
+vbias BSUPPLY 0 {vin}
+ibias BSUPPLY IBIAS 1u
+{load}
+ndut VIN VOUT 0 EN VREF IBIAS kanso_rail_va {MODEL_PARAMS} {instance}
+.control
+pre_osdi {osdi}
+op
+print {probes}
+.endc
+.end
+""")
+    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path)
+    assert done.returncode == 0, done.stdout + done.stderr
+    values = {}
+    for probe in probes.split():
+        found = re.findall(rf"^{re.escape(probe)} = (\S+)", done.stdout, re.M)
+        assert len(found) == 1, done.stdout
+        values[probe] = float(found[0])
+    return values
+
+
+def test_model_power_up_hold(tmp_path):
+    """V_ready = 1.3 V: off at VIN = 1.2 V (gate at VIN, no output), on at 1.5 V; V_ready = 0 is no hold."""
+    held = run_model_op(tmp_path, "held", 1.2, "vready=1.3 wready=10m")
+    assert abs(held["v(vout)"]) < 0.01
+    released = run_model_op(tmp_path, "released", 1.5, "vready=1.3 wready=10m")
+    assert released["v(vout)"] == pytest.approx(1.2, abs=0.01)
+    free = run_model_op(tmp_path, "free", 1.2, "vready=0")
+    assert free["v(vout)"] > 1.0
+
+
+def test_model_load_tracking_bias(tmp_path):
+    """1/N = 1/1000 with I0 = 1 uA at 1 mA of load: the tail scale k = 1 + 1 mA / 1000 / 1 uA = 2, so the
+    OTA's 3 uA of supply current doubles and the sense leg adds 1 uA: 4 uA more than with 1/N = 0."""
+    load = "iload VOUT 0 0.999m"
+    base = run_model_op(tmp_path, "base", 1.8, "ksense=0", load=load)
+    boosted = run_model_op(tmp_path, "boosted", 1.8, "ksense=1m", load=load)
+    assert boosted["v(vout)"] == pytest.approx(1.2, abs=0.01)
+    # the pass device carries the 0.999 mA load and the divider's 1 uA
+    extra = -(boosted["i(vin)"] - base["i(vin)"])
+    assert extra == pytest.approx(3e-6 + 1e-6, rel=0.01)
 
 
 def test_bench_fails_without_its_inputs(tmp_path, monkeypatch, capsys):
