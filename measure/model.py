@@ -51,11 +51,12 @@ BOOST_STEP = 1e-9
 # the release boost's switch and the tail's devices in hm_ota, whose drain currents the ota decks
 # read (the kit's MOS is a subcircuit around one PSP instance)
 BOOST_SWITCH = "xmp_bsw"
+TAIL_DEVICES = ("xmp_tail1", "xmp_tail2")
+KIT_DEVICE = {"p": "nsg13_hv_pmos", "n": "nsg13_hv_nmos"}
+
 # hm_ota in the flat extraction of kanso_rail_core: its inner nets' prefix and its pins' nets
 OTA_PREFIX = "xota_"
 OTA_PINS = {"vin": "VIN", "gnd": "GND", "reff": "REF", "fb_amp": "FB", "gate": "OUT", "pb": "PB"}
-TAIL_DEVICES = ("xmp_tail1", "xmp_tail2")
-KIT_DEVICE = {"p": "nsg13_hv_pmos", "n": "nsg13_hv_nmos"}
 
 # parts of the model that today's circuit does not have: no sense PMOS beside the pass device
 # (1/N = 0) and no power-up hold (V_ready = 0); the hold's width is then unused
@@ -250,11 +251,17 @@ def ota_wiring(text):
 
 
 def wired_subcircuit(leaf_text, caps):
-    """A leaf's subcircuit text with wiring capacitors added before its one .ends line."""
+    """A leaf's subcircuit text with wiring capacitors added before its one .ends line. Fails on a
+    net that the leaf does not have."""
     lines = leaf_text.splitlines()
     ends = [k for k, line in enumerate(lines) if line.strip().lower().startswith(".ends")]
     if len(ends) != 1:
         raise MeasureError(f"{len(ends)} .ends lines in the leaf, expected 1")
+    nets = {word.upper() for line in _netlist_lines(leaf_text) for word in line.split()}
+    for a, b, _ in caps:
+        for net in (a, b):
+            if net not in nets:
+                raise MeasureError(f"the extraction's net {net} is not in the leaf")
     added = ["* wiring as extracted"] + [f"cwire{k} {a} {b} {farads:.6g}" for k, (a, b, farads) in enumerate(caps)]
     return "\n".join(lines[:ends[0]] + added + lines[ends[0]:]) + "\n"
 

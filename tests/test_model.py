@@ -309,12 +309,14 @@ def test_ota_wiring_missing_or_garbled_fails():
 
 
 def test_wired_subcircuit():
-    leaf = "* leaf\n.subckt hm_ota VIN GND\nm1 a b c d x\n.ends hm_ota\n"
+    leaf = "* leaf\n.subckt hm_ota VIN GND OUT\nm1 NREF X VIN GND x\n.ends hm_ota\n"
     text = model.wired_subcircuit(leaf, [("OUT", "X", 9e-15), ("NREF", "GND", 2e-15)])
     lines = text.splitlines()
     assert lines[-1] == ".ends hm_ota"
     assert "cwire0 OUT X 9e-15" in lines and "cwire1 NREF GND 2e-15" in lines
-    assert lines.index("cwire0 OUT X 9e-15") > lines.index("m1 a b c d x")
+    assert lines.index("cwire0 OUT X 9e-15") > lines.index("m1 NREF X VIN GND x")
+    with pytest.raises(MeasureError, match="NUP"):
+        model.wired_subcircuit(leaf, [("NUP", "GND", 2e-15)])
     with pytest.raises(MeasureError, match=".ends"):
         model.wired_subcircuit(leaf + ".subckt other a\n.ends other\n", [])
     with pytest.raises(MeasureError, match=".ends"):

@@ -74,7 +74,8 @@ with every open item in signoff/pending.
 | startup_peak | at most 1.32 V | 1.2006 V | ff_hot, 1.5 V, 20 uA | extracted | met |
 | function_tt | at most 3% | 0.045% | tt | extracted | met |
 | function | at most 3% | 0.050% | ss_hot, 1.5 V | extracted | met |
-| model_undershoot | at most 20% | 8.9% | ff_cold, 1.8 V | model against extracted | met |
+| model_undershoot | at most 20% | 5.7% | ff_hot, 1.8 V | model against extracted | met (run at 1b4e3d5, below) |
+| model_overshoot (project) | at most 20% | 9.9% | ff_cold, 1.8 V | model against extracted | met (run at 1b4e3d5, below) |
 | ota_sign (project, R1) | at least 1 | 1 | every corner | schematic | met |
 | ota_gain (project, R10) | at least 60 dB | 44.8 dB | ss_hot | schematic | missed; out of reach after three recorded attempts (docs/attempts/) |
 | softstart_tau (project, R8) | at most 3.5 us | 2.61 us | ss_cold | schematic | met |
@@ -89,6 +90,13 @@ with every open item in signoff/pending.
 | undershoot_mismatch (project, 30 samples) | at most 300 mV | 180.3 mV | ss_hot, 1.5 V, sample 13 | extracted | met |
 | phase_margin_mismatch (project, 30 samples) | at least 45 deg | 48.1 deg | ff_hot, 1.8 V, 20 uA, sample 1 | extracted | met |
 | gain_margin_mismatch (project, 30 samples) | at least 10 dB | 16.7 dB | ff_cold, 1.8 V, 2 mA, sample 22 | extracted | met |
+
+The two model rows are from `signoff sim signoff/kanso_rail.toml model --corner
+tt,ss_cold,ff_hot,ss_hot,ff_cold -j 2` at commit 1b4e3d5, 2026-12-25, after the model's pull-up
+became the mirror's with a lagged release boost (docs/design-notes.md); the CI run at 76af8c8, with
+the plan's equation, gave 8.9% for model_undershoot (ff_cold) and an overshoot 24 to 35% low, which
+no row judged then. On the schematic (`--schematic`, same run) the two rows read 8.5% and 13.2%,
+both at ff_cold.
 
 At 20 uA the extracted loop's phase comes within 0.3 to 2 deg of -180 deg without passing it; there
 the gain margin is read at that nearest approach (32 to 34 dB), which is smaller than the true one
@@ -107,7 +115,8 @@ so its rows stay open under 'tool:' reasons in signoff/pending and `make kit-rul
 The three planted faults were caught: tests/faults/wide_bias_leg.patch (a bias leg ten times too
 wide, in the schematic and the layout) by the quiescent row, 42.0 uA against 12 uA;
 tests/faults/split_as_diode.patch (a split unit of hm_ota wired as a diode in the schematic) by
-model_undershoot, 43.3% at ss_cold; and tests/faults/short_rz.patch (Rz drawn 3.8 um long instead
+model_undershoot, 43.3% at ss_cold (44.6% with the model at 1b4e3d5, the model bench alone on a
+patched copy); and tests/faults/short_rz.patch (Rz drawn 3.8 um long instead
 of 38 um in the layout script) by the phase_margin row, 35.2 deg at ff_cold, 1.8 V, 20 uA. The schematic budgets that were to leave room
 for the extraction (undershoot 200 mV, overshoot 250 mV) hold for the undershoot (173.5 mV) and
 are passed by 1.9 mV for the overshoot on the extraction (251.9 mV, against the specification's
@@ -161,9 +170,13 @@ The Verilog-A model, model/kanso_rail.va, and its command bench:
     make model        # build/model/kanso_rail.osdi (OpenVAF), which signoff/kanso_rail.toml loads
     signoff sim signoff/kanso_rail.toml model --corner tt   # with .venv/bin first on PATH (scipy)
 
-The bench (measure/model.py) fits the model's parameters from hm_ota, pass_device and the passives
-at the corner, runs the step deck on the model and on the extracted core, and prints
-undershoot_err_pct with both runs' step figures and every parameter.
+The bench (measure/model.py) fits the model's parameters from hm_ota (with the wiring that the
+extraction puts on its nets), pass_device and the passives at the corner, runs the step deck on the
+model and on the extracted core (on the schematic with `--schematic`), and prints
+undershoot_err_pct and overshoot_err_pct with both runs' step figures and every parameter. The
+model also has a load-tracking tail, k = (I0 + Ipass / N) / I0 scaling the OTA's currents
+(parameter ksense = 1/N), and a power-up hold that keeps it off until VIN passes vready; the bench
+sets both to 0, today's circuit, which has neither.
 
 Longer runs outside CI, whose results are committed: `make crossings` (docs/crossings.md),
 `make model-sweeps` (docs/model-sweeps.md), `make datasheet` (docs/datasheet/) and `make

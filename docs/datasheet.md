@@ -142,15 +142,19 @@ Layout of kanso_rail_core (`make layout`):
 model/kanso_rail.va is a Verilog-A module with kanso_rail's ports, continuous time only, compiled by
 OpenVAF (`make model`, build/model/kanso_rail.osdi) and loaded in ngspice with `osdi`. Its
 parameters are fitted at each corner from the blocks' own simulations by the model bench
-(`python3 -m measure.model`, run by signoff as the bench `model`): the OTA's Gm, Go, and its
-pull-up and pull-down read with 400 mV of input; the pass device over its 20 uA to 2 mA range;
-Cc, Rz and the gate's wiring from the extracted core. Against the extracted core on the load step,
-its undershoot is within 0.1 to 8.9% (worst ff_cold); its overshoot is 24 to 35% low, because the
-model's pull-up carries the release boost from the first millivolt while the transistors switch it
-on about 40 mV above REF. No row judges the overshoot; use the transistors for it.
+(`python3 -m measure.model`, run by signoff as the bench `model`): the OTA's Gm, Go, its mirror's
+pull-up, its release boost and its pull-down read with 400 mV of input, the boost's threshold and
+its switching time, with the wiring that the extraction puts on the OTA's nets; the pass device
+over its 20 uA to 2 mA range; Cc, Rz and the gate's wiring from the extracted core. Against the
+extracted core on the load step (`signoff sim signoff/kanso_rail.toml model --corner
+tt,ss_cold,ff_hot,ss_hot,ff_cold -j 2`, commit 1b4e3d5, 2026-12-25), its undershoot is within 2.0
+to 5.7% (worst ff_hot) and its overshoot within 2.3 to 9.9% (worst ff_cold, low), rows
+model_undershoot and model_overshoot. The model has parameters for a load-tracking OTA tail and a
+power-up hold on VIN, both off (0) for this circuit.
 `make model-sweeps` runs the model over load steps of 0.2 to 2 mA and edge times of 100 ns to 10 us
 at the five corners, with three points beside the extracted core at each (docs/model-sweeps.md,
-commit 3adc3ed): the model's undershoot is within 8.1% of the transistors' there. Edges faster than
+commit 1b4e3d5, run with 2 jobs): the model's undershoot is within 6.7% and its overshoot within
+14.1% of the transistors' there (worst ff_hot, 10 us edges, model high). Edges faster than
 the specification's 1 us deepen the undershoot: with 100 ns edges to 2 mA the extracted core dips
 334 mV (ff_hot) and 344 mV (ss_hot), over the 300 mV that holds for 1 us edges.
 

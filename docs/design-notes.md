@@ -240,15 +240,52 @@ test failed. The reader now takes only a SPICE scale (meg, t, g, k, m, u, n, p, 
 
 ## The model's overshoot is low
 
-At every corner the model's undershoot is within 9% of the transistors' (model_undershoot holds
-at most 20%), but its overshoot is 24 to 35% low (`signoff sim signoff/kanso_rail.toml model
+At every corner the model's undershoot was within 9% of the transistors' (model_undershoot holds
+at most 20%), but its overshoot was 24 to 35% low (`signoff sim signoff/kanso_rail.toml model
 --corner tt,ss_cold,ff_hot,ss_hot,ff_cold -j 3`, 2026-12-25: 130.6 mV against 200.6 mV at
-ss_cold), and it has almost none of the release dip. The plan's OTA equation folds the release
+ss_cold), and it had almost none of the release dip. The plan's OTA equation folded the release
 boost into Ipu from the first millivolt (Ipu tanh(Gm Vd / Ipu), Ipu read at 400 mV with the boost
 on), while the transistors pull up with the mirror's 2 uA until FB is 40 mV above REF and then keep
-the boost on until the gate is past its light-load level. No row judges the model's overshoot, so
-the model keeps the plan's equation; the bench prints overshoot_err_pct so that the gap stays
-visible.
+the boost on until the gate is past its light-load level. The project row model_overshoot (at most
+20%, every corner) now judges it. Three tries, each `signoff sim signoff/kanso_rail.toml model
+--corner tt,ss_cold,ff_hot,ss_hot,ff_cold -j 2` on the extraction, 2026-12-25:
+
+- The mirror's pull-up (Ipu, 2 uA, the total at 400 mV less the boost switch's own current) plus a
+  boost term, Iboost (1 + tanh((Vd - Vboost) / Wboost)) / 2, read from the same sweep (6 uA half on
+  at 41 to 63 mV, 1.8 to 2.8 mV wide), made the overshoot lower still: 41% low at tt, 45% at
+  ff_cold. A step with the OTA's inner nets probed (ss_cold, schematic) showed why. The boost's
+  comparator node X is pulled down by a quarter of the REF side's current less 0.19 uA, 0.06 uA at
+  most, so the boost comes 200 to 400 ns after FB passes its threshold (hm_ota alone, FB ramped
+  at 30 to 300 mV/us) and goes as late; in the model it came at once, cut the peak short and was
+  gone before the gate passed its light-load level.
+- The fix is a lag on the boost's share, Tboost db/dt + b = the static share, fitted from hm_ota
+  alone with FB ramped through the threshold and back at 0.1 V/us: the lag that puts the model's two
+  half-current times where the transistors' are, through the inner poles' own lag. With Tboost
+  from the leaf netlist (270 to 350 ns) the overshoot was 14 to 25% low (25.3% at ff_cold). The
+  extraction puts 37 fF of wiring on X (15 fF of it to NUP, 9 fF to GATE), more than its devices
+  do, and with that wiring hm_ota's boost comes 0.78 us after FB passes its threshold instead of
+  0.28 us (tt, FB at 0.1 V/us). The ota decks now carry
+  the wiring that the extraction puts on hm_ota's inner nets (read from $SIGNOFF_NETLIST, as the
+  gate's already was), and the gate's wiring to those nets left Cota, since the block's output
+  capacitance now holds it: Tboost 0.93 to 1.08 us, overshoot 5 to 12% low.
+- The mirror's share was fitted as Gmu in Ipu / 2 [tanh((Gm - Gmu) Vd / (Ipu / 2)) + tanh(Gmu Vd /
+  (Ipu / 2))], the pull-down's rest current going fast and the mirror's rising slowly, but every
+  corner printed Gmu = Gm / 4, the fit's starting point: in amperes the residuals lay under the
+  fit's tolerances. The fit now works in units of Ipu, and is held to Gmu <= Gm / 2 (the two
+  halves trade places there). With Gmu at 10 to 16 uS the overshoot is 2.3 to 9.9% low and the
+  undershoot within 2.0 to 5.7% (worst: overshoot at ff_cold, undershoot at ff_hot; at commit
+  1b4e3d5). On the schematic (`--schematic`, which the bench now runs with no wiring) the same run
+  gives 2.2 to 13.2% and 0.6 to 8.5%, both worst at ff_cold.
+- The model now has the release dip, 1 to 24% under the transistors' on the extraction (127 mV
+  against 168 mV at ss_cold), where the plan's equation had almost none. No row judges it.
+
+Two failures of the bench's own code on the way: the lag fit first stopped on "the boost passes
+half its current 0 times", because its upper bound of 1,000 times the inner poles' time constant
+left the model's boost under half for the whole 3 us hold; the bound is now the hold. And
+test_gate_wiring_known_answer passed whatever went into "other": pytest.approx adds an absolute
+tolerance of 1e-12, which is larger than any femtofarad figure. The wiring tests now compare
+relatively. The planted fault split_as_diode still fails model_undershoot (44.6% at ss_cold, in a
+copy with the patch applied, same command, 2026-12-25).
 
 ## Output below ground at start-up (open, no row)
 
