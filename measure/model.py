@@ -51,7 +51,7 @@ BOOST_STEP = 1e-9
 # the release boost's switch and the tail's devices in hm_ota, whose drain currents the ota decks
 # read (the kit's MOS is a subcircuit around one PSP instance)
 BOOST_SWITCH = "xmp_bsw"
-TAIL_DEVICES = ("xmp_tail1", "xmp_tail2")
+TAIL_DEVICES = ("xmp_tail1", "xmp_tail2", "xmp_tail3", "xmp_tail4")
 KIT_DEVICE = {"p": "nsg13_hv_pmos", "n": "nsg13_hv_nmos"}
 
 # hm_ota in the flat extraction of kanso_rail_core: its inner nets' prefix and its pins' nets
@@ -641,11 +641,11 @@ vref REF 0 {VREF}
 * copy 1: FB swept, OUT held at the gate's level between 20 uA and 2 mA
 vfb FB 0 dc {VREF} ac 1
 vout OUT 0 dc {vgq:.6f}
-xota VIN 0 REF FB OUT PB 0 hm_ota
+xota VIN 0 REF FB OUT PB 0 REF 0 hm_ota
 * copy 2: FB at REF, OUT swept (Go) and driven in ac (output capacitance)
 vfb2 FB2 0 {VREF}
 vout2 OUT2 0 dc {vgq:.6f} ac 1
-xota2 VIN 0 REF FB2 OUT2 PB 0 hm_ota
+xota2 VIN 0 REF FB2 OUT2 PB 0 REF 0 hm_ota
 .control
 save i(vout) {device_current('xota', BOOST_SWITCH, 'p')}
 dc vfb {VREF - READ_INPUT - 0.1} {VREF + READ_INPUT + 0.1} 0.25m
@@ -691,7 +691,7 @@ wrdata ota_ac.txt i(vout) i(vout2)
         switch = device_current("xota", BOOST_SWITCH, "p")
         body = self.ota_fixture() + f"""vfb FB 0 pwl({pwl})
 vout OUT 0 {self.vdd - vsgq:.6f}
-xota VIN 0 REF FB OUT PB hm_ota
+xota VIN 0 REF FB OUT PB 0 REF 0 hm_ota
 .control
 save v(fb) {switch}
 tran {BOOST_STEP:g} {points[-1][0]:.6g} 0 {BOOST_STEP:g}
@@ -709,7 +709,7 @@ wrdata ota_boost.txt v(fb) {switch}
         the IBIAS pin's voltage and the OTA's tail current."""
         tail = " ".join(device_current("xota", device, "p") for device in TAIL_DEVICES)
         body = self.ota_fixture() + f"""vfb FB 0 {VREF}
-xota VIN 0 REF FB OUT PB 0 hm_ota
+xota VIN 0 REF FB OUT PB 0 REF 0 hm_ota
 vout OUT 0 {self.vdd - vsgq:.6f}
 .control
 save i(vsupply) v(ibias) {tail}
