@@ -56,7 +56,8 @@ KIT_DEVICE = {"p": "nsg13_hv_pmos", "n": "nsg13_hv_nmos"}
 
 # hm_ota in the flat extraction of kanso_rail_core: its inner nets' prefix and its pins' nets
 OTA_PREFIX = "xota_"
-OTA_PINS = {"vin": "VIN", "gnd": "GND", "reff": "REF", "fb_amp": "FB", "gate": "OUT", "pb": "PB"}
+OTA_PINS = {"vin": "VIN", "gnd": "GND", "reff": "REF", "fb_amp": "FB", "gate": "OUT", "pb": "PB",
+            "sense": "SENSE", "vref": "VREF", "ready_i": "READY_I"}
 
 # parts of the model that today's circuit does not have: no sense PMOS beside the pass device
 # (1/N = 0) and no power-up hold (V_ready = 0); the hold's width is then unused
