@@ -15,9 +15,9 @@ rload VOUT 0 {1.2/iload}
 * settling counts from the ramp's start for ramps up to 10 us, from its end for slower ones
 .csparam edge={tramp > 10.5u ? 2 + tramp * 1e6 : 2}
 .csparam tstop={2u + tramp + 48u}
-* longest step: 20 ns up to a 40 us ramp, 500 ns at 1 ms, where the figures match a 20 ns run to
-* 0.1 mV. With 2 us, one run stopped on a too small step where the release latch flips
-.csparam tmax={max(20n, tramp / 2000)}
+* longest step: 20 ns up to a 100 us ramp, 200 ns at 1 ms, where the figures match a 20 ns run to
+* 0.1 mV. With 500 ns or 2 us, a run stopped on a too small step where the hold releases
+.csparam tmax={max(20n, tramp / 5000)}
 
 .control
 save v(vout)

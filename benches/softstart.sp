@@ -1,4 +1,4 @@
-softstart: enable_ss alone, two enables
+softstart: enable_ss with its bias mirror and the replica it reads, two enables
 * the leaf netlists: the regulator configuration lists only the drawn core
 .include $ROOT/netlist/enable_ss.spice
 .include $ROOT/netlist/bias_mirror.spice

@@ -58,14 +58,19 @@ xmp_detect DETECT GATE VIN VIN sg13_hv_pmos w=10u l=0.4u ng=1
 * a 64th of a bias diode unit (W/L 1/64 against 1/2), 16 nA: DETECT rises once the pass device
 * carries about 1.6 uA, a thirteenth of the lightest load's current
 xmn_detect_sink DETECT IBIAS GND GND sg13_hv_nmos w=0.5u l=32u ng=1
-* cleared while off; minimum size, it overrides the keeper
-xmn_detect_reset DETECT DISCHARGE GND GND sg13_hv_nmos w=1u l=0.45u ng=1
-* minimum inverter
-xmn_clamp_drive CLAMP DETECT GND GND sg13_hv_nmos w=1u l=0.45u ng=1
-xmp_clamp_drive CLAMP DETECT VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
-* keeper: once the pass device has conducted, the clamp stays off until the regulator is off
-* again, whatever the gate does on a load release. Long, so the reset wins
-xmp_detect_keep DETECT CLAMP VIN VIN sg13_hv_pmos w=1u l=4u ng=1
+* DONE_N falls once DETECT rises and stays low until the regulator is off again, whatever the
+* gate does on a load release. Low is the done state, the one that an operating point's gmin steps
+* start from
+xmn_done DONE_N DETECT GND GND sg13_hv_nmos w=1u l=0.45u ng=1
+* set while off; minimum size, it overrides the keeper
+xmp_done_set DONE_N EN_I VIN VIN sg13_hv_pmos w=1u l=0.4u ng=1
+* minimum inverters to the clamp's gate
+xmn_done_inv DONE DONE_N GND GND sg13_hv_nmos w=1u l=0.45u ng=1
+xmp_done_inv DONE DONE_N VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
+xmn_clamp_drive CLAMP DONE GND GND sg13_hv_nmos w=1u l=0.45u ng=1
+xmp_clamp_drive CLAMP DONE VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
+* keeper; long, so the set wins
+xmn_done_keep DONE_N DONE GND GND sg13_hv_nmos w=1u l=4u ng=1
 * about 1 kOhm at ss, -20 C: 8 uA of Cc current into VOUT moves it by 8 mV
 xmn_clamp VOUT CLAMP GND GND sg13_hv_nmos w=5u l=0.45u ng=1
 

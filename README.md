@@ -33,7 +33,7 @@ and cap_cmim in the compensation and soft-start). The bench supplies the 0.6 V r
 | cell | ports | what it does |
 |---|---|---|
 | bias_mirror | VIN GND IBIAS EN_I PB | NMOS diode on the 1 uA bench current; a 0.5 uA leg makes PB for the OTA tail; off with EN_I low (in the core, BIAS_EN: EN buffered, so the bias runs while the regulator is held off) |
-| hm_ota | VIN GND REF FB OUT PB VREF READY_I | PMOS pair, 1 uA tail, split FB-side load (a = 0.75); OUT rises when FB rises above REF; a 6 uA pull-up boost once FB is about 40 mV above REF; about 3.4 uA. A replica of the REF side gated from VREF, with about 50 mV less headroom, sends its current (62 nA) out on READY_I |
+| hm_ota | VIN GND REF FB OUT PB VREF READY_I | PMOS pair, 1 uA tail, split FB-side load (a = 0.75); OUT rises when FB rises above REF; a 6 uA pull-up boost once FB is about 40 mV above REF; about 3.4 uA. A replica of the REF side gated from VREF, which needs 60 to 80 mV more headroom than the OTA, sends its current (62 nA) out on READY_I |
 | pass_device | VIN GATE VOUT | sg13_hv PMOS, 1000 um by 0.4 um in 100 fingers |
 | fb_divider | VOUT FB GND | rhigh, 2 x 8 units of 75 kOhm with dummies; FB = VOUT / 2, 1 uA |
 | enable_ss | VIN GND EN VREF REFF GATE EN_I BIAS_EN IBIAS PB READY_I VOUT | EN buffer (BIAS_EN follows EN alone); holds the regulator off until READY_I passes half its current (power-up hold); GATE pull-up when off; rppd and cap_cmim soft-start (tau 1.7 us) with a bottom-plate switch; an output clamp from the hold until the pass device conducts |
@@ -131,10 +131,10 @@ the model over load steps and edge times from `make model-sweeps` (docs/model-sw
 The power-up hold and the output clamp (docs/design-notes.md) are in the schematic only: the drawn
 core does not have them yet, so the figures above are from the core before them. On the schematic
 (`signoff sim signoff/kanso_rail.toml BENCH --corner tt,ss_cold,ff_hot,ss_hot,ff_cold --schematic
--j 2 --samples 0`, 2026-12-25) the ramp rows hold at 10 us, 50 us and
-1 ms (1.237 V at most, ff_hot, 1.8 V, 20 uA, 1 ms; settled within 18.5 us, ss_cold, 1.5 V, 2 mA,
-10 us) and startup_floor holds (-5.5 mV, ss_hot, 1.5 V, 20 uA); until the layout follows, its LVS
-and those rows on the extraction stand in signoff/pending.
+-j 2 --samples 0`, 2026-12-25) the ramp rows hold at 10 us, 50 us and 1 ms (1.237 V at most,
+ff_hot, 1.8 V, 20 uA, 1 ms; settled within 18.5 us, ss_cold, 1.5 V, 2 mA, 10 us) and
+startup_floor holds (-5.5 mV, ss_hot, 1.5 V, 20 uA). Until the layout follows, the core's LVS and
+those rows on the extraction stand in signoff/pending.
 
 Not run: wire resistance (the extraction is capacitance only); the kit's antenna and density rules (signoff
 runs neither on this block); mismatch at the crossings; the VIN ramps and the start-up floor on the

@@ -304,11 +304,11 @@ tt,ss_cold,ff_hot,ss_hot,ff_cold --schematic -j 2` (2026-12-25):
   soft-start capacitor went from 4.06 to 3.2 pF (tau 2.2 to 1.7 us), and the row reads 18.5 us
   (softstart_tau 2.04 us at ss_cold).
 - The 1 ms ramp, run with a 2 us longest step, stopped on a too small step at ff_cold, 1.5 V, 2 mA
-  where the release latch flips. The bench now takes 500 ns at 1 ms (20 ns for the 10 us ramp, as
-  before). Rerun with a 20 ns step, two 1 ms points gave the same figures to 0.01 mV (ff_hot,
-  1.8 V, 20 uA: peak 1.23700 V, settled 1.20058 V; ss_cold, 1.5 V, 2 mA: 1.20097 and 1.20001 V;
-  both settled before VIN reached vdd) and took 72 and 66 s of CPU against 4.0 and 4.6 s. The 60
-  ramp runs take 184 s of CPU, 95 s on two cores.
+  where the hold releases, and with 500 ns once at ff_cold, 1.8 V, 2 mA. The bench now takes
+  200 ns at 1 ms (20 ns up to 100 us, as before), and all 60 runs finish. Rerun with a 20 ns step,
+  two 1 ms points gave the same figures to 0.01 mV (ff_hot, 1.8 V, 20 uA: peak 1.2370 V, settled
+  1.2006 V; ff_cold, 1.8 V, 2 mA: 1.2023 and 1.2001 V; both settled before VIN reached vdd) and took
+  66 and 67 s of CPU against 6.6 and 6.8 s. The 60 ramp runs take 265 s of CPU, 137 s on two cores.
 - Operating points. The first comparator read ready when READY_I, pulled up by the replica against
   a 31 nA sink, was high. The dc bench then fell back to a transient operating point in 10 of its
   20 points and printed 1.097 V at ss_cold, 1.5 V, 2 mA, and the step bench's operating point failed
@@ -330,15 +330,22 @@ the latebias bench gave 1.211 V and 9.5 us.
 
 Two one-off checks of the hold (2026-12-25, on the schematic):
 
-- Bias gone. On a copy of the latebias deck at ff_hot, 1.8 V, 20 uA, with the bias pin's 20 MOhm
-  raised to 1 TOhm and the 1 uA taken away 40 us after the enable, the output drifted from 1.2006 to
-  1.180 V over 160 us, and the hold then cleared (about 250 us after the bias went) and turned the
-  regulator off. The clear rests on the comparator's leakage device, so it is slower when cold.
-- Mismatch. The dc bench over mismatch (`signoff sim signoff/kanso_rail.toml dc --corner
-  tt,ss_cold,ff_hot,ss_hot,ff_cold --schematic -j 2 --samples 30`, 600 points) met vout_dc_mismatch
+- Bias gone. On a copy of the latebias deck, 20 uA, with the bias pin's 20 MOhm raised to 1 TOhm
+  and the 1 uA taken away 40 us after the enable, the output at ff_hot, 1.8 V drifted from 1.2006
+  to 1.180 V over 160 us, and the hold then cleared (about 250 us after the bias went), turned the
+  regulator off and clamped the output. At ss_cold, 1.5 V it had not cleared 2 ms later (NREADY at
+  0.09 V), while the output, with every node frozen but for leakage, stayed at 1.195 V. The clear
+  rests on the comparator's leakage device, so with the bias gone it is slow, and slowest cold:
+  open.
+- Mismatch. With the clamp's first latch, the dc bench over mismatch (`signoff sim
+  signoff/kanso_rail.toml dc --corner tt,ss_cold,ff_hot,ss_hot,ff_cold --schematic -j 2 --samples
+  30`, 600 points) met vout_dc_mismatch
   (1.1849 to 1.2150 V), but 3 of the 600 operating points fell back to ngspice's transient
   operating point (sample 8 at ss_cold and ff_cold, 1.5 V, 20 uA, both 1.1902 V; sample 24 at
   ss_cold, 1.5 V, 20 uA, 1.1999 V), whose figures are not quite settled (REFF at 0.594 V). In
-  sample 8 the gmin steps complete once the clamp or its keeper is taken out: the keeper's latch
-  is a jump in the homotopy, as the first comparator was. This is open.
+  sample 8 the gmin steps completed once the clamp or its keeper was taken out: the keeper then
+  held DETECT high, so its latch was a jump in the homotopy, as the first comparator had been. The
+  latch now keeps its state on DONE_N, pulled low by DETECT and held low by a keeper, set high
+  while off, so low is the done state, and the same run converged at all 600 points without the
+  fallback (1.1823 to 1.2182 V).
 
