@@ -142,6 +142,17 @@ def read_pins(cell):
 PASS_PITCH = 21.0  # PCell to PCell
 PASS = {"vin": (13.0, 20.0), "vout": (-11.0, -4.0), "ring_top": 11.0, "ring_bottom": -3.0,
         "gate_stack": 5.2}
+# sense finger: one more finger of the pass device's L between its second and third PCells, at the
+# same active spacing as the PCells have from each other, so that it sees the array's surroundings.
+# Its drain leaves on Metal2 past the VOUT strap to the SENSE pin
+SENSE_W = 0.5
+SENSE_SLOT = 2.3
+SENSE_PIN = (-14.0, -13.0)
+
+
+def pass_x(k):
+    """Left edge of the k-th PCell of the pass device, the sense slot after the second."""
+    return k * PASS_PITCH + (SENSE_SLOT if k >= 2 else 0.0)
 
 
 def draw_pass_device(ly):
@@ -153,12 +164,12 @@ def draw_pass_device(ly):
     strips = sorted(b.center().x for b in shapes_of(unit, "Metal1") if b.height() > 5)
     gates = sorted(b.center().x for b in shapes_of(unit, "GatPoly") if b.height() > 5)
     height = act.top
-    row_w = 3 * PASS_PITCH + act.right
+    row_w = pass_x(3) + act.right
     PASS["row_w"] = row_w
     vin_lo, vin_hi = PASS["vin"]
     vout_lo, vout_hi = PASS["vout"]
     for k in range(4):
-        x0 = k * PASS_PITCH
+        x0 = pass_x(k)
         place(c, unit, x0, 0)
         for i, xs in enumerate(strips):
             x = x0 + xs
@@ -174,8 +185,29 @@ def draw_pass_device(ly):
                 via_column(c, "Via2", x, vout_lo, vout_hi)
         for xg in gates:
             rect(c, "Cont", x0 + xg - 0.08, -0.41, x0 + xg + 0.08, -0.25)
+    # sense finger: source to VIN as the array's sources are, drain on its own Metal2 under the
+    # VOUT strap, with no via to it
+    sense = pcell(ly, "pmosHV", w="%gu" % SENSE_W, l="0.4u", ng=1)
+    xs0 = pass_x(1) + PASS_PITCH
+    place(c, sense, xs0, 0)
+    s_strips = sorted(b.center().x for b in shapes_of(sense, "Metal1"))
+    s_gate = [b.center().x for b in shapes_of(sense, "GatPoly")][0]
+    for i, xs in enumerate(s_strips):
+        x = xs0 + xs
+        rect(c, "Metal1", x - 0.105, 0, x + 0.105, SENSE_W)
+        rect(c, "Via1", x - 0.095, SENSE_W / 2 - 0.095, x + 0.095, SENSE_W / 2 + 0.095)
+        if i == 0:
+            rect(c, "Metal2", x - 0.13, 0, x + 0.13, vin_hi)
+            y = PASS["ring_top"] + 0.405
+            rect(c, "Via1", x - 0.095, y, x + 0.095, y + 0.19)
+            via_column(c, "Via2", x, vin_lo, vin_hi)
+        else:
+            rect(c, "Metal2", x - 0.13, SENSE_PIN[0], x + 0.13, SENSE_W)
+            pin(c, "Metal2", "SENSE", x - 0.5, SENSE_PIN[0], x + 0.5, SENSE_PIN[1])
+            PASS["sense_x"] = x
+    rect(c, "Cont", xs0 + s_gate - 0.08, -0.41, xs0 + s_gate + 0.08, -0.25)
     # gate bar: poly joining every finger under the row, Metal1 out to both stacks
-    rect(c, "GatPoly", gates[0] - 0.2, -0.48, 3 * PASS_PITCH + gates[-1] + 0.2, -0.10)
+    rect(c, "GatPoly", gates[0] - 0.2, -0.48, pass_x(3) + gates[-1] + 0.2, -0.10)
     gs = PASS["gate_stack"]
     rect(c, "Metal1", -gs - 2.4, -0.46, row_w + gs + 2.4, -0.20)
     for x1 in (-gs - 2.4, row_w + gs):
@@ -345,9 +377,12 @@ class BkBlock:
 
     def row(self, items, base, sd, gates, well=None):
         """One row of devices on a common active bottom, the first one's left edge at x = 0.
-        items: ("n"|"p", w, l, ng, d, g, s) for sg13_hv MOS, ("tap", net) for a tie, ("gap", um).
+        items: ("n"|"p", w, l, ng, d, g, s) for sg13_hv MOS, ("tap", net) for a tie, ("gap", um), and
+        ("split", um), a gap that also ends the NWell, so that the devices after it sit in a well of
+        their own (tied by their own tap).
         sd, gates: the nets of the tracks above (nearest first) and below (nearest first).
-        well: the net of the row's NWell (PMOS rows), drawn over the whole row (ThickGateOx covers every row).
+        well: the net of the row's NWell (PMOS rows), drawn over the whole row or each part of it
+        between splits (ThickGateOx covers every row).
         Returns the y of the row's top edge (above its last track)."""
         c = self.cell
         y0 = base + 0.35 + BK_TRACK * len(gates) + 0.65
@@ -356,9 +391,12 @@ class BkBlock:
         hmax = 0.0
         stubs_sd, stubs_g = [], []
         xs = []
+        parts = [0]
         for it in items:
-            if it[0] == "gap":
+            if it[0] in ("gap", "split"):
                 x += it[1]
+                if it[0] == "split":
+                    parts.append(len(xs))
                 continue
             if it[0] == "tap":
                 tap = "ntap1" if well else "ptap1"
@@ -399,7 +437,9 @@ class BkBlock:
             self.track(net, ty, min(pts), max(pts))
         xl, xr = xs[0][0], xs[-1][1]
         if well:
-            bk_rect(c, "NWell", xl - 0.62, y0 - 0.62, xr + 0.62, y0 + hmax + 0.62)
+            for first, last in zip(parts, parts[1:] + [len(xs)]):
+                bk_rect(c, "NWell", xs[first][0] - 0.62, y0 - 0.62, xs[last - 1][1] + 0.62,
+                        y0 + hmax + 0.62)
         bk_rect(c, "ThickGateOx", xl - 0.62, y0 - 0.62, xr + 0.62, y0 + hmax + 0.62)
         self.rows_x.append((xl, xr))
         return ytop + BK_TRACK * (len(sd) - 1) + 0.35
@@ -474,13 +514,14 @@ def draw_bias_mirror(ly):
     b = BkBlock(ly, "bias_mirror")
     n = [("tap", "GND"),
          ("n", 2, 4, 1, "IBIAS", "IBIAS", "GND"),
-         ("n", 2, 4, 1, "LEG", "IBIAS", "GND"),
          ("n", 2, 4, 1, "IBIAS", "IBIAS", "GND"),
+         ("tap", "GND"),
+         ("n", 2, 18, 1, "LEG", "IBIAS", "GND"),
          ("n", 1, 0.45, 1, "PB", "EN_I", "LEG"),
          ("tap", "GND")]
     y = b.row(n, 0.0, sd=["GND", "LEG", "IBIAS", "PB"], gates=["IBIAS", "EN_I"])
     p = [("tap", "VIN"),
-         ("p", 4, 4, 1, "PB", "PB", "VIN"),
+         ("p", 2, 4, 1, "PB", "PB", "VIN"),
          ("p", 1, 0.4, 1, "PB", "EN_I", "VIN"),
          ("tap", "VIN")]
     y = b.row(p, y + 2.0, sd=["VIN", "PB"], gates=["PB", "EN_I"], well="VIN")
@@ -493,32 +534,80 @@ def draw_bias_mirror(ly):
 
 def draw_enable_ss(ly):
     b = BkBlock(ly, "enable_ss")
+    # logic: EN buffer for the bias, the release flag's inverter, the NAND of EN and READY, and
+    # the enable stages
     n = [("tap", "GND"),
-         ("n", 1, 0.45, 1, "OFF", "EN", "GND"),
+         ("n", 1, 0.45, 1, "ENB", "EN", "GND"),
+         ("n", 1, 0.45, 1, "BIAS_EN", "ENB", "GND"),
+         ("n", 1, 0.45, 1, "READY", "NREADY", "GND"),
+         ("n", 2, 0.45, 1, "OFF", "EN", "STACK"),
+         ("n", 2, 0.45, 1, "STACK", "READY", "GND"),
          ("n", 2, 0.45, 1, "EN_I", "OFF", "GND"),
          ("n", 1, 0.45, 1, "DISCHARGE", "EN_I", "GND"),
+         ("tap", "GND")]
+    y = b.row(n, 0.0, sd=["GND", "ENB", "BIAS_EN", "READY", "OFF", "STACK", "EN_I", "DISCHARGE"],
+              gates=["EN", "ENB", "NREADY", "READY", "OFF", "EN_I"])
+    # the release comparator's diode and copy, the output clamp's detector and latch
+    m = [("tap", "GND"),
+         ("n", 1, 4, 1, "READY_I", "READY_I", "GND"),
+         ("n", 1, 4, 1, "NREADY", "READY_I", "GND"),
+         ("tap", "GND"),
+         ("n", 0.5, 32, 1, "DETECT", "IBIAS", "GND"),
+         ("tap", "GND"),
+         ("n", 1, 0.45, 1, "DONE_N", "DETECT", "GND"),
+         ("n", 1, 0.45, 1, "DONE", "DONE_N", "GND"),
+         ("n", 1, 0.45, 1, "CLAMP", "DONE", "GND"),
+         ("n", 1, 4, 1, "DONE_N", "DONE", "GND"),
+         ("tap", "GND")]
+    y = b.row(m, y + 2.0, sd=["GND", "READY_I", "NREADY", "DETECT", "DONE_N", "DONE", "CLAMP"],
+              gates=["READY_I", "IBIAS", "DETECT", "DONE_N", "DONE"])
+    # the output clamp and the soft-start switches
+    k = [("tap", "GND"),
+         ("n", 5, 0.45, 1, "VOUT", "CLAMP", "GND"),
          ("n", 2, 0.45, 1, "BOTTOM", "EN_I", "GND"),
          ("n", 2, 0.45, 1, "REFF", "DISCHARGE", "BOTTOM"),
          ("tap", "GND")]
-    y = b.row(n, 0.0, sd=["GND", "OFF", "EN_I", "DISCHARGE", "BOTTOM", "REFF"],
-              gates=["EN", "OFF", "EN_I", "DISCHARGE"])
+    y = b.row(k, y + 2.0, sd=["GND", "VOUT", "BOTTOM", "REFF"], gates=["CLAMP", "EN_I", "DISCHARGE"])
+    # ties between the groups keep every P+ area within LU.a's 20 um of an ntap
     p = [("tap", "VIN"),
+         ("p", 2, 0.4, 1, "ENB", "EN", "VIN"),
+         ("p", 2, 0.4, 1, "BIAS_EN", "ENB", "VIN"),
+         ("tap", "VIN"),
+         ("p", 1, 16, 1, "NREADY", "PB", "VIN"),
+         ("tap", "VIN"),
+         ("p", 1, 16, 1, "REF2", "PB", "VIN"),
+         ("tap", "VIN"),
+         ("p", 1, 0.4, 1, "NREADY", "READY", "REF2"),
+         ("p", 2, 0.4, 1, "NREADY", "VIN", "VIN"),
+         ("p", 2, 0.4, 1, "READY", "NREADY", "VIN"),
          ("p", 2, 0.4, 1, "OFF", "EN", "VIN"),
+         ("p", 2, 0.4, 1, "OFF", "READY", "VIN"),
+         ("tap", "VIN"),
          ("p", 4, 0.4, 1, "EN_I", "OFF", "VIN"),
          ("p", 2, 0.4, 1, "DISCHARGE", "EN_I", "VIN"),
-         ("p", 2, 0.4, 1, "GATE", "EN_I", "VIN"),
+         ("p", 8, 0.4, 1, "GATE", "EN_I", "VIN"),
+         ("p", 10, 0.4, 1, "DETECT", "GATE", "VIN"),
+         ("p", 1, 0.4, 1, "DONE_N", "EN_I", "VIN"),
+         ("p", 2, 0.4, 1, "DONE", "DONE_N", "VIN"),
+         ("p", 2, 0.4, 1, "CLAMP", "DONE", "VIN"),
          ("tap", "VIN")]
-    y = b.row(p, y + 2.0, sd=["VIN", "OFF", "EN_I", "DISCHARGE", "GATE"],
-              gates=["EN", "OFF", "EN_I"], well="VIN")
+    y = b.row(p, y + 2.0, sd=["VIN", "ENB", "BIAS_EN", "NREADY", "REF2", "READY", "OFF", "EN_I",
+                              "DISCHARGE", "GATE", "DETECT", "DONE_N", "DONE", "CLAMP"],
+              gates=["EN", "ENB", "PB", "READY", "VIN", "NREADY", "OFF", "EN_I", "GATE",
+                     "DONE_N", "DONE"], well="VIN")
     xl = min(r[0] for r in b.rows_x)
     xr = max(r[1] for r in b.rows_x)
-    left = ["GND", "VIN", "EN", "OFF", "GATE"]
-    right = ["EN_I", "DISCHARGE", "BOTTOM", "REFF"]
+    left = ["GND", "VIN", "EN", "ENB", "BIAS_EN", "READY", "NREADY", "OFF", "DETECT", "DONE_N",
+            "DONE", "CLAMP", "PB", "GATE", "VREF"]
+    right = ["READY_I", "IBIAS", "EN_I", "DISCHARGE", "VOUT", "BOTTOM", "REFF"]
     sp = {k: xl - 1.5 - i * BK_SPINE for i, k in enumerate(left)}
     sp.update({k: xr + 1.5 + i * BK_SPINE for i, k in enumerate(right)})
     # soft-start capacitor right of the spines, wired out of its left side
     cx = xr + 1.5 + len(right) * BK_SPINE + 5.0
-    m5 = bk_cap(b, 52, cx, 0.0, "REFF", "BOTTOM", 12.0, 3.0, "left")
+    # its two tracks at heights where no row's track runs
+    used = [t[1] for t in b.tracks]
+    free = [v / 10.0 for v in range(20, 440) if all(abs(v / 10.0 - u) > 1.2 for u in used)]
+    m5 = bk_cap(b, 46, cx, 0.0, "REFF", "BOTTOM", free[-1], free[0], "left")
     # soft-start resistor: eight rppd bars across the top, joined end to end
     ybank = max(y, m5[3]) + 2.0
     x0 = sp["GATE"] - 1.0
@@ -537,13 +626,14 @@ def draw_enable_ss(ly):
     vx = (vref[0] + vref[2]) / 2
     bk_rect(b.cell, "Metal1", vx - 0.15, vref[1], vx + 0.15, ytop - 0.5)
     bk_via(b.cell, vx, ytop - 0.5)
-    bk_pin(b.cell, "VREF", vx - 0.5, ytop - 1.0, vx + 0.5, ytop)
+    b.track("VREF", ytop - 0.5, vx, vx)
     rx = (reff[0] + reff[2]) / 2
     ry = (reff[1] + reff[3]) / 2
     bk_via(b.cell, rx, ry)
     b.track("REFF", ry, rx, rx)
-    ports = {"GND": "bottom", "VIN": "bottom", "EN": "bottom", "GATE": "bottom",
-             "EN_I": "bottom", "REFF": "bottom"}
+    ports = {"GND": "bottom", "VIN": "bottom", "EN": "bottom", "GATE": "bottom", "EN_I": "bottom",
+             "REFF": "bottom", "VREF": "bottom", "BIAS_EN": "bottom", "IBIAS": "bottom",
+             "READY_I": "bottom", "PB": "bottom", "VOUT": "bottom"}
     b.wire(sp, ports, ytop, -1.5)
     return bk_finish(b)
 
@@ -555,7 +645,7 @@ def draw_hm_ota(ly):
     # one row of the 4 um / 2 um units: R REF load, D FB diode, S split, P pull-down, U NUP sink,
     # C xmn_cmp, X dummy (all on GND), | ptap. Mirror-symmetric about the FB diode but for the
     # third split unit, which faces the comparator unit; the ties stand at symmetric places
-    order = "X U P U P U P | R U P R S S | D | S C R P U R | P U P U P U X"
+    order = "X P U P P | R U P R S S | D | S C R P U R | P P U P X"
     a = []
     for ch in order.split():
         if ch == "|":
@@ -565,49 +655,63 @@ def draw_hm_ota(ly):
             a.append(("n", 4, 2, 1, dn, gn, "GND"))
     a = [("tap", "GND")] + a + [("tap", "GND")]
     y = b.row(a, 0.0, sd=["GND", "NREF", "NFB", "OUT", "NUP", "X"], gates=["NREF", "NFB", "GND"])
+    tail = ("p", 4, 4, 1, "TAIL", "PB", "VIN")
+    up = ("p", 4, 4, 1, "OUT", "NUP", "VIN")
+    # the power-up replica's tail unit among the tail units
     c = [("tap", "VIN"),
          ("p", 48, 4, 4, "BSRC", "PB", "VIN"),
          ("p", 4, 0.4, 1, "OUT", "X", "BSRC"),
          ("tap", "VIN"),
-         ("p", 4, 4, 1, "TAIL", "PB", "VIN"),
-         ("p", 1.5, 4, 1, "X", "PB", "VIN"),
-         ("p", 4, 4, 1, "TAIL", "PB", "VIN"),
+         tail, tail,
+         ("p", 3, 4, 1, "X", "PB", "VIN"),
+         tail, tail,
+         ("p", 1, 4, 1, "READYTAIL", "PB", "VIN"),
          ("tap", "VIN"),
-         ("p", 4, 4, 1, "NUP", "NUP", "VIN"),
-         ("p", 4, 4, 1, "OUT", "NUP", "VIN"),
-         ("p", 4, 4, 1, "OUT", "NUP", "VIN"),
-         ("p", 4, 4, 1, "NUP", "NUP", "VIN"),
+         up, ("p", 4, 4, 1, "NUP", "NUP", "VIN"), up,
          ("tap", "VIN")]
-    y = b.row(c, y + 2.0, sd=["VIN", "TAIL", "NUP", "OUT", "X", "BSRC"],
+    y = b.row(c, y + 2.0, sd=["VIN", "TAIL", "NUP", "OUT", "X", "BSRC", "READYTAIL"],
               gates=["PB", "NUP", "X"], well="VIN")
-    ff = ("n", 6, 1, 6, "NUP", "FFN", "GND")
-    r = [("tap", "GND"), ff, ff, ("tap", "GND"), ("n", 1, 1, 1, "FFN", "FFN", "GND"),
-         ("tap", "GND"), ff, ff, ("tap", "GND"), ("n", 0.5, 4, 1, "FFN", "NREF", "GND"),
-         ("tap", "GND")]
-    y_b = y + 2.0
-    y = b.row(r, y_b, sd=["GND", "FFN", "NUP"], gates=["FFN", "NREF"])
+    # the load boost's sense diode, eight units, with its two copies onto PB in the middle
+    sense = ("n", 2, 4, 1, "SENSE", "SENSE", "GND")
+    boost = ("n", 1, 4, 1, "PB", "SENSE", "GND")
+    r = [("tap", "GND"), sense, sense, sense, sense, boost, ("tap", "GND"), boost, sense, sense,
+         sense, sense, ("tap", "GND")]
+    y = b.row(r, y + 2.0, sd=["GND", "SENSE", "PB"], gates=["SENSE"])
     dm = ("p", 10, 1, 1, "TAIL", "TAIL", "TAIL")
     pa = ("p", 20, 1, 2, "NREF", "REF", "TAIL")
     pb = ("p", 20, 1, 2, "NFB", "FB", "TAIL")
-    dd = [("tap", "TAIL"), dm, pa, pb, pb, pa, dm, ("tap", "TAIL")]
-    y = b.row(dd, y + 2.5, sd=["TAIL", "NREF", "NFB"], gates=["REF", "FB", "TAIL"], well="TAIL")
+    # the power-up replica's pair unit beside the pair, in a well of its own on its source
+    dd = [("tap", "TAIL"), dm, pa, pb, pb, pa, dm, ("tap", "TAIL"), ("split", 3.0),
+          ("tap", "READYTAIL"), ("p", 1.25, 1, 1, "READY_I", "VREF", "READYTAIL"),
+          ("tap", "READYTAIL")]
+    y = b.row(dd, y + 2.5, sd=["TAIL", "NREF", "NFB", "READYTAIL", "READY_I"],
+              gates=["REF", "FB", "TAIL", "VREF"], well="TAIL")
     xl = min(r[0] for r in b.rows_x)
     xr = max(r[1] for r in b.rows_x)
     left = ["GND", "NREF", "NFB", "TAIL", "REF", "FB"]
-    right = ["VIN", "FFN", "OUT", "NUP", "X", "PB"]
+    right = ["VIN", "SENSE", "OUT", "NUP", "X", "PB", "READYTAIL", "VREF", "READY_I"]
     sp = {k: xl - 1.5 - i * BK_SPINE for i, k in enumerate(left)}
     sp.update({k: xr + 1.5 + i * BK_SPINE for i, k in enumerate(right)})
-    # feed-forward capacitor at the top right, beside the narrow rows, wired out of its right
-    # side at heights where no track runs
-    used = [t[1] for t in b.tracks]
-    cy = y_b - 1.5
-    free = [v / 10.0 for v in range(int(cy * 10) + 20, int(cy * 10) + 290)
-            if all(abs(v / 10.0 - u) > 1.2 for u in used)]
-    yt, ybt = free[0], free[-1]
-    bk_cap(b, 30, xr - 40.0, cy, "VIN", "FFN", yt, ybt, "right")
     ports = {"GND": "bottom", "OUT": "bottom", "PB": "bottom", "VIN": "top", "REF": "top",
-             "FB": "top"}
+             "FB": "top", "VREF": "top", "READY_I": "top", "SENSE": "top"}
     b.wire(sp, ports, y + 1.5, -1.5)
+    return bk_finish(b)
+
+
+def draw_tracking_rz(ly):
+    b = BkBlock(ly, "tracking_rz")
+    n = [("tap", "GND"), ("n", 2, 4, 1, "RZG", "SENSE", "GND"), ("tap", "GND")]
+    y = b.row(n, 0.0, sd=["GND", "RZG"], gates=["SENSE"])
+    # the triode device's well on VOUT, as its source and the diode's are
+    p = [("tap", "VOUT"),
+         ("p", 4, 0.4, 1, "RZG", "RZG", "VOUT"),
+         ("p", 48, 0.4, 8, "CC_ZERO", "RZG", "VOUT"),
+         ("tap", "VOUT")]
+    y = b.row(p, y + 2.0, sd=["VOUT", "RZG", "CC_ZERO"], gates=["RZG"], well="VOUT")
+    xl = min(r[0] for r in b.rows_x)
+    left = ["GND", "SENSE", "RZG", "VOUT", "CC_ZERO"]
+    sp = {k: xl - 1.5 - i * BK_SPINE for i, k in enumerate(left)}
+    b.wire(sp, {"GND": "top", "SENSE": "top", "VOUT": "top", "CC_ZERO": "top"}, y + 1.5, -1.0)
     return bk_finish(b)
 
 
@@ -617,24 +721,76 @@ def draw_hm_ota(ly):
 # ---------------------------------------------------------------------------------------------
 # the top cell
 CC_PITCH = 67.4  # cmim units: MIM 65.8 um, 1.6 um apart (MIM.b), top plates 1.88 um (TM1.b)
-TRACK_ORDER = ["GATE", "VOUT", "FB_DIV", "FB_AMP", "REFF", "PB", "EN_I", "EN", "VREF", "IBIAS",
-               "GND", "VIN"]
+TRACK_ORDER = ["GATE", "VOUT", "CC_ZERO", "FB_DIV", "FB_AMP", "REFF", "PB", "SENSE", "READY_I",
+               "BIAS_EN", "EN_I", "EN", "VREF", "IBIAS", "GND", "VIN"]
 TRACK_WIDTH = {"VIN": 2.0, "GND": 2.0, "VOUT": 2.0}
 TRACK_SPACE = 0.6
 PORTS = ["VIN", "VOUT", "GND", "EN", "VREF", "IBIAS", "FB_DIV", "FB_AMP"]
 BLOCK_NETS = {
-    "xbias": ("bias_mirror", {"VIN": "VIN", "GND": "GND", "IBIAS": "IBIAS", "EN_I": "EN_I", "PB": "PB"}),
+    "xbias": ("bias_mirror", {"VIN": "VIN", "GND": "GND", "IBIAS": "IBIAS", "EN_I": "BIAS_EN",
+                              "PB": "PB"}),
     "xenable": ("enable_ss", {"VIN": "VIN", "GND": "GND", "EN": "EN", "VREF": "VREF", "REFF": "REFF",
-                              "GATE": "GATE", "EN_I": "EN_I"}),
+                              "GATE": "GATE", "EN_I": "EN_I", "BIAS_EN": "BIAS_EN", "IBIAS": "IBIAS",
+                              "PB": "PB", "READY_I": "READY_I", "VOUT": "VOUT"}),
     "xota": ("hm_ota", {"VIN": "VIN", "GND": "GND", "REF": "REFF", "FB": "FB_AMP", "OUT": "GATE",
-                        "PB": "PB"}),
+                        "PB": "PB", "SENSE": "SENSE", "VREF": "VREF", "READY_I": "READY_I"}),
     "xdivider": ("fb_divider", {"VOUT": "VOUT", "FB": "FB_DIV", "GND": "GND"}),
+    "xtrack": ("tracking_rz", {"VOUT": "VOUT", "CC_ZERO": "CC_ZERO", "SENSE": "SENSE", "GND": "GND"}),
 }
 BLOCK_GAP = 4.0
 # how many block pins a net has; VIN, VOUT and GATE reach the pass device and the Cc as well
 NET_USES = {n: sum(list(m.values()).count(n) for _, m in BLOCK_NETS.values()) for n in TRACK_ORDER}
-for n in ("VIN", "VOUT", "GATE"):
+for n in ("VIN", "VOUT", "GATE", "SENSE", "CC_ZERO"):
     NET_USES[n] += 1
+# the sense finger's drain drops to its track on Metal2 under the Cc, at this x; CC_ZERO drops
+# from Rz's lower end beside the pass device
+SENSE_DROP = 1.0
+CC_ZERO_DROP = -3.2
+
+
+# every block's Metal4 columns drawn so far, with their nets: the upper and the lower row reach the
+# same channel, so a column of one may not meet a column of the other
+COLUMNS = []
+
+
+def block_columns(cell, trans, tracks, nets):
+    """The Metal4 column of each pin of the block placed with `trans`: (name, pin box, column box),
+    checked against the block's own Metal3 and Metal4 and against every column already drawn.
+    The pins of ports that no other part uses, on the block's far side from the channel, come back
+    apart, to be labelled where they are."""
+    pins = read_pins(cell)
+    bb = cell.dbbox().transformed(trans)
+    y_ch = (tracks["GATE"][1] + tracks["VIN"][0]) / 2
+    labelled = []
+    for name in list(pins):
+        p = pins[name].transformed(trans)
+        far = (p.center().y - bb.center().y) * (y_ch - bb.center().y) < 0
+        if far and nets[name] in PORTS and NET_USES[nets[name]] == 1:
+            labelled.append((name, p))
+            del pins[name]
+    block_m3m4 = [(m, b.transformed(trans)) for m in ("Metal3", "Metal4") for b in shapes_of(cell, m)]
+    columns = []
+    for name, p in sorted(pins.items(), key=lambda kv: kv[1].center().x):
+        net = nets[name]
+        p = p.transformed(trans)
+        px = p.center().x
+        near = [c for c in columns if abs(c[1].center().x - px) < 1.4 - 1e-6]
+        if near:
+            raise RuntimeError("%s: pins %s and %s are closer than 1.4 um" % (cell.name, name, near[0][0]))
+        ty1, ty2 = tracks[net]
+        col = pya.DBox(px - 0.5, min(p.bottom, ty1), px + 0.5, max(p.top, ty2))
+        for m, b in block_m3m4:
+            if b.overlaps(col.enlarged(0.3, 0.3)) or b.touches(col.enlarged(0.3, 0.3)):
+                raise RuntimeError("%s: the column of %s meets the block's %s" % (cell.name, name, m))
+        for other, other_net in COLUMNS:
+            if other.enlarged(0.3, 0.3).overlaps(col) and other_net != net:
+                raise ColumnClash("%s: the column of %s meets a column of %s" % (cell.name, name, other_net))
+        columns.append((name, p, col))
+    return columns, labelled
+
+
+class ColumnClash(RuntimeError):
+    pass
 
 
 def route_block(top, cell, trans, tracks, nets):
@@ -642,36 +798,20 @@ def route_block(top, cell, trans, tracks, nets):
     1 um wide at its own x, to its net's track, with a Via2 onto the pin and a Via3 at each end.
     The pin of a port that no other part uses, on the block's far side from the channel, is
     labelled where it is instead. Returns the columns used as (x, net)."""
-    pins = read_pins(cell)
-    bb = cell.dbbox().transformed(trans)
-    y_ch = (tracks["GATE"][1] + tracks["VIN"][0]) / 2
-    for name in list(pins):
-        p = pins[name].transformed(trans)
-        far = (p.center().y - bb.center().y) * (y_ch - bb.center().y) < 0
-        if far and nets[name] in PORTS and NET_USES[nets[name]] == 1:
-            vias(top, "Via2", p.left, p.bottom, p.right, p.top)
-            pin(top, "Metal3", nets[name], p.left, p.bottom, p.right, p.top)
-            del pins[name]
-    block_m3m4 = [(m, b.transformed(trans)) for m in ("Metal3", "Metal4") for b in shapes_of(cell, m)]
-    used = []
-    for name, p in sorted(pins.items(), key=lambda kv: kv[1].center().x):
+    columns, labelled = block_columns(cell, trans, tracks, nets)
+    for name, p in labelled:
+        vias(top, "Via2", p.left, p.bottom, p.right, p.top)
+        pin(top, "Metal3", nets[name], p.left, p.bottom, p.right, p.top)
+    for name, p, col in columns:
         net = nets[name]
-        p = p.transformed(trans)
-        px, py = p.center().x, p.center().y
-        near = [u for u in used if abs(u[0] - px) < 1.4 - 1e-6]
-        if near:
-            raise RuntimeError("%s: pins %s and %s are closer than 1.4 um" % (cell.name, name, near[0][2]))
-        used.append((px, net, name))
         ty1, ty2 = tracks[net]
-        col = pya.DBox(px - 0.5, min(p.bottom, ty1), px + 0.5, max(p.top, ty2))
-        for m, b in block_m3m4:
-            if b.overlaps(col.enlarged(0.3, 0.3)) or b.touches(col.enlarged(0.3, 0.3)):
-                raise RuntimeError("%s: the column of %s meets the block's %s" % (cell.name, name, m))
+        px = col.center().x
+        COLUMNS.append((col, net))
         vias(top, "Via2", p.left, p.bottom, p.right, p.top)
         stack(top, "Metal3", "Metal4", p.left, p.bottom, p.right, p.top)
         rect(top, "Metal4", col.left, col.bottom, col.right, col.top)
         vias(top, "Via3", px - 0.5, ty1, px + 0.5, ty2)
-    return [(x, n) for x, n, _ in used]
+    return [(col.center().x, nets[name]) for name, _, col in columns]
 
 
 def draw_core(ly):
@@ -721,7 +861,8 @@ def draw_core(ly):
     cells = {}
     for inst, (name, _) in BLOCK_NETS.items():
         cells[inst] = {"bias_mirror": draw_bias_mirror, "enable_ss": draw_enable_ss,
-                       "hm_ota": draw_hm_ota, "fb_divider": draw_fb_divider}[name](ly)
+                       "hm_ota": draw_hm_ota, "fb_divider": draw_fb_divider,
+                       "tracking_rz": draw_tracking_rz}[name](ly)
     # channel tracks, from the top down, under the Cc's Metal5 and the GATE stack
     tracks = {}
     y = -0.6 - 2.4
@@ -739,7 +880,8 @@ def draw_core(ly):
     x_port = vin_x[0] - 4.0
     # (instance, x or None for next in its row, upper row, mirrored in y)
     rows = [("xota", vin_x[1] + BLOCK_GAP, False, False), ("xenable", None, False, True),
-            ("xdivider", cc_hi + 0.6 + BLOCK_GAP, True, True), ("xbias", None, True, True)]
+            ("xdivider", cc_hi + 0.6 + BLOCK_GAP, True, True), ("xbias", None, True, True),
+            ("xtrack", None, True, True)]
     x_next = {False: 0.0, True: 0.0}
     for inst, x, upper, mirror in rows:
         c = cells[inst]
@@ -751,6 +893,14 @@ def draw_core(ly):
         else:
             dyb = y_up - bb.bottom if upper else y_low - bb.top
             trans = pya.DTrans(pya.DVector(g(x - bb.left), g(dyb)))
+        # the upper row's pins reach the same channel as the lower row's: step the block right
+        # until none of its columns meets one already drawn
+        for _ in range(60):
+            try:
+                block_columns(c, trans, tracks, BLOCK_NETS[inst][1])
+                break
+            except ColumnClash:
+                trans = pya.DTrans(pya.DVector(0.7, 0)) * trans
         top.insert(pya.DCellInstArray(c.cell_index(), trans))
         pb = bb.transformed(trans)
         places[inst] = (c.name, pb.left, pb.bottom, pb.right, pb.top)
@@ -764,6 +914,15 @@ def draw_core(ly):
     columns["GATE"].append(xg + 1.2)
     stack(top, "Metal3", "TopMetal1", xg, tracks["GATE"][0] - 0.8, xg + 2.4, tracks["GATE"][0] + 1.6)
     rect(top, "TopMetal1", xg, tracks["GATE"][0] - 0.8, xg + 2.4, 5.0)
+    # SENSE: from the pass device's pin on Metal2 across Rz, under the Cc and down to its track
+    ys = dy + PASS["sense_x"]
+    rect(top, "Metal2", dx - SENSE_PIN[1], ys - 0.5, SENSE_DROP + 0.5, ys + 0.5)
+    rect(top, "Metal2", SENSE_DROP - 0.5, tracks["SENSE"][0], SENSE_DROP + 0.5, ys + 0.5)
+    vias(top, "Via2", SENSE_DROP - 0.5, tracks["SENSE"][0], SENSE_DROP + 0.5, tracks["SENSE"][1])
+    columns["SENSE"].append(SENSE_DROP)
+    rect(top, "Metal2", CC_ZERO_DROP - 0.5, tracks["CC_ZERO"][0], CC_ZERO_DROP + 0.5, yr - 3.0)
+    vias(top, "Via2", CC_ZERO_DROP - 0.5, tracks["CC_ZERO"][0], CC_ZERO_DROP + 0.5, tracks["CC_ZERO"][1])
+    columns["CC_ZERO"].append(CC_ZERO_DROP)
     # trunks on Metal4 over the straps, down into the channel
     for net, (x1, x2) in (("VOUT", vout_x), ("VIN", vin_x)):
         columns[net] += [x1 + 0.5, x2 - 0.5]

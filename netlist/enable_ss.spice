@@ -18,9 +18,9 @@ xmp_bias BIAS_EN ENB VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
 * W/L half a bias diode unit, L = 4 um: 0.5 to 0.7 V at 62 nA, which keeps the replica saturated
 xmn_ready_diode READY_I READY_I GND GND sg13_hv_nmos w=1u l=4u ng=1
 xmn_ready_copy NREADY READY_I GND GND sg13_hv_nmos w=1u l=4u ng=1
-* a 32nd of a PB unit each (W/L 1/32 against 1), 16 nA
-xmp_ready_ref1 NREADY PB VIN VIN sg13_hv_pmos w=0.5u l=16u ng=1
-xmp_ready_ref2 REF2 PB VIN VIN sg13_hv_pmos w=0.5u l=16u ng=1
+* an eighth of the PB diode's W/L each (1/16 against 1/2), 16 nA at rest
+xmp_ready_ref1 NREADY PB VIN VIN sg13_hv_pmos w=1u l=16u ng=1
+xmp_ready_ref2 REF2 PB VIN VIN sg13_hv_pmos w=1u l=16u ng=1
 * minimum switch, on until ready
 xmp_ready_ref2_switch NREADY READY REF2 VIN sg13_hv_pmos w=1u l=0.4u ng=1
 * with no bias the copies and the replica are all off: this off device's leakage, picoamps against
