@@ -1,16 +1,19 @@
 """The datasheet's curves (`make datasheet`), outside CI.
 
 Each plot's benches run once through `signoff sim` on datasheet/kanso_rail_datasheet.toml (the
-regulator's configuration, the supply-rejection sweep bench and typical corners at -20 and 100 C),
-which simulates kanso_rail_core as drawn and extracted. The script reads the tables and logs that
-the decks write in the run folders (build/datasheet/PLOT/spec/BENCH/RUN/), draws one small PNG a
-plot into the output folder, and writes curves.md there: for each plot its command, commit, date
-and the figures read off its curves. The layout plot, docs/layout.png, is made by `make layout`
-and only linked.
+regulator's configuration, the supply-rejection sweep bench, the ramp deck at each corner's own
+supply and typical corners at -20 and 100 C), which simulates kanso_rail_core as drawn and
+extracted. The script reads the tables and logs that the decks write in the run folders
+(build/datasheet/PLOT/spec/BENCH/RUN/), draws one small PNG a plot into the output folder, and
+writes curves.md there: for each plot its command, commit, date and the figures read off its
+curves. The layout plot, docs/layout.png, is made by `make layout` and only linked. `--only
+ground,ramp` makes some of the plots, into a folder other than docs/datasheet, whose curves.md
+then holds those plots alone.
 
 `signoff sim` exits with 1 when a row is missed (the stretch rows are); that is a result here, not
 a failure. Any other exit, a run folder that is missing or extra, a table or log that can't be
-read, or a run on the core's schematic in place of its extraction stops the script with an error.
+read, a run on the core's schematic in place of its extraction, or a ramp or ground run at another
+supply than its corner's stops the script with an error.
 """
 import argparse
 import datetime
@@ -39,6 +42,10 @@ TEMPERATURES = ["tt_cold", "tt", "tt_hot"]
 # the second line of the cells file of a run on the drawn core's extraction
 EXTRACTED = "* kanso_rail_core, extracted by Magic"
 PSRR_FREQUENCIES = [1.0, 1e3, 1e5, 1e6, 1e7]
+GROUND_LOADS = ["20u", "50u", "100u", "200u", "500u", "1m", "2m"]
+RAMP_TIMES = ["10u", "50u", "1m"]
+# benches/ramp.sp: VIN starts rising at 2 us
+RAMP_START = 2e-6
 PNG_LIMIT = 60_000
 US = 1e-6
 
@@ -47,10 +54,13 @@ PLOTS = {
     "step": {"benches": ["step"], "corners": LOCKED, "at": {"vdd": ["1.5", "1.8"]}},
     "startup": {"benches": ["startup"], "corners": EXTREMES,
                 "at": {"vdd": ["1.5", "1.8"], "iload": ["20u", "2m"]}},
+    # the corner's own supply: no vdd here
+    "ramp": {"benches": ["ramp_curve"], "corners": EXTREMES, "at": {"iload": ["20u"], "tramp": RAMP_TIMES}},
     "loop": {"benches": ["loop"], "corners": ["tt"], "at": {"vdd": ["1.8"], "iload": ["20u", "2m"]}},
     "psrr": {"benches": ["psrr_sweep", "psrr"], "corners": ["tt"],
              "at": {"vdd": ["1.5", "1.8"], "iload": ["1m"]}},
     "iq": {"benches": ["iq"], "corners": TEMPERATURES, "at": {"vdd": ["1.5", "1.65", "1.8"]}},
+    "ground": {"benches": ["iq"], "corners": LOCKED, "at": {"iload": GROUND_LOADS}},
 }
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
@@ -212,6 +222,25 @@ def corners_of(config):
 
     read(config)
     return table
+
+
+def at_corner_supply(runs, corner_table):
+    """Fails unless every run is at its own corner's supply."""
+    for key, run in sorted(runs.items()):
+        supply = corner_table[key[0]]["vdd"]
+        if not math.isclose(run["vdd"], supply):
+            raise MeasureError(f"{run['folder']}: VIN {run['vdd']:g} V, not corner {key[0]}'s {supply:g} V")
+
+
+def chosen_plots(text):
+    """The plots named in `--only` (commas between them), in the order of PLOTS; every plot without it."""
+    if text is None:
+        return list(PLOTS)
+    names = [name.strip() for name in text.split(",")]
+    unknown = [name for name in names if name not in PLOTS]
+    if unknown or not names:
+        raise RuntimeError(f"--only {text!r}: not a plot: {', '.join(unknown)} (plots: {', '.join(PLOTS)})")
+    return [plot for plot in PLOTS if plot in names]
 
 
 # ---- running
@@ -400,6 +429,52 @@ def psrr_figures(run, dc_run):
                                   "phase_1hz": phase_1hz}
 
 
+def ground_points(runs, corners):
+    """(corner, VIN, load, ground current in uA) of each iq run, in the order of `corners`, then by
+    load. The deck prints iq_ua only while the output regulates, so a run without it fails."""
+    points = []
+    for (corner, iload), run in runs.items():
+        log = os.path.join(run["folder"], "run.log")
+        post.regulating(post.printed_value(log, "vout_v"), "at the operating point")
+        points.append((corner, run["vdd"], iload, post.printed_value(log, "iq_ua")))
+    return sorted(points, key=lambda point: (corners.index(point[0]), point[2]))
+
+
+def ground_at(points, load):
+    """(corner, ground current) at `load`, one for each corner of the points; a corner without it fails."""
+    found = []
+    for corner in dict.fromkeys(point[0] for point in points):
+        at = [point[3] for point in points if point[0] == corner and math.isclose(point[2], load, rel_tol=1e-6)]
+        if len(at) != 1:
+            raise MeasureError(f"{corner}: {len(at)} ground currents at {load_label(load)}, expected 1")
+        found.append((corner, at[0]))
+    return found
+
+
+def settle_reference(edge, tramp):
+    """Where benches/ramp.sp counts settling from, read off its printed edge (s): 'start' or 'end' of
+    the ramp; any other edge fails."""
+    for name, at in (("start", RAMP_START), ("end", RAMP_START + tramp)):
+        if math.isclose(edge, at, rel_tol=1e-6, abs_tol=1e-12):
+            return name
+    raise MeasureError(f"edge at {edge / US:g} us is neither the start ({RAMP_START / US:g} us) nor the end "
+                       f"({(RAMP_START + tramp) / US:g} us) of a {tramp / US:g} us ramp")
+
+
+def ramp_figures(run):
+    """VOUT against time from the ramp's start (s, V) of a ramp run, and its figures: those of
+    measure.post.ramp and where its settling counts from."""
+    folder = run["folder"]
+    figures = dict(post.ramp(folder))
+    edge = post.printed_value(os.path.join(folder, "run.log"), "edge_us") * US
+    figures["from"] = settle_reference(edge, run["tramp"])
+    table = read_table(os.path.join(folder, "ramp.txt"), 2)
+    t, v = table[:, 0], table[:, 1]
+    if t[-1] <= RAMP_START + run["tramp"]:
+        raise MeasureError(f"{folder}: the run ends at {t[-1] / US:g} us, before the ramp does")
+    return t - RAMP_START, v, figures
+
+
 def plot_psrr(runs, dc_runs, path, commit):
     plt = pyplot()
     rows = []
@@ -441,6 +516,64 @@ def plot_iq(runs, path, commit):
     save(fig, path, commit, "Extracted kanso_rail_core; input current less load current, mean of 50 to 100 us")
     plt.close(fig)
     return sorted(points)
+
+
+def plot_ground(runs, corner_table, path, commit):
+    plt = pyplot()
+    at_corner_supply(runs, corner_table)
+    points = ground_points(runs, LOCKED)
+    fig, ax = plt.subplots(figsize=(7, 3.9))
+    for colour, corner in zip(COLOURS, LOCKED):
+        line = [(iload, current, vdd) for c, vdd, iload, current in points if c == corner]
+        ax.semilogx([p[0] for p in line], [p[1] for p in line], "o", ls="-", color=colour, lw=1.2, ms=3.5,
+                    label=f"{corner_label(corner, corner_table)}, {line[0][2]:g} V")
+    loads = sorted({point[2] for point in points})
+    ax.set_xticks(loads)
+    ax.set_xticklabels([load_label(load) for load in loads])
+    ax.minorticks_off()
+    ax.set_ylim(0, 1.1 * max(point[3] for point in points))
+    ax.set_xlabel("load current")
+    ax.set_ylabel("ground current (uA)")
+    ax.grid(alpha=0.3)
+    fig.suptitle("Ground current against load, each corner at its own supply", fontsize=11, y=0.985)
+    fig.legend(loc="upper center", ncol=3, fontsize=7, frameon=False, bbox_to_anchor=(0.5, 0.93))
+    fig.subplots_adjust(left=0.09, right=0.98, top=0.78, bottom=0.19)
+    save(fig, path, commit, "Extracted kanso_rail_core; input current less load current, mean of 50 to 100 us")
+    plt.close(fig)
+    return points
+
+
+def plot_ramp(runs, corner_table, path, commit):
+    plt = pyplot()
+    at_corner_supply(runs, corner_table)
+    ramps = sorted({key[2] for key in runs})
+    fig, axes = plt.subplots(1, len(ramps), figsize=(7, 3.9), sharey=True)
+    rows, ends = [], [0.0] * len(ramps)
+    order = sorted(runs.items(), key=lambda item: (item[0][2], EXTREMES.index(item[0][0])))
+    for (corner, iload, tramp), run in order:
+        t, v, figures = ramp_figures(run)
+        rows.append((corner, run["vdd"], tramp, figures))
+        column = ramps.index(tramp)
+        ends[column] = max(ends[column], t[-1])
+        axes[column].plot(t / US, v, color=COLOURS[EXTREMES.index(corner)], lw=1.1,
+                          label=f"{corner_label(corner, corner_table)}, {run['vdd']:g} V" if column == 0 else None)
+    supplies = sorted({row[1] for row in rows})
+    for column, (ax, tramp) in enumerate(zip(axes, ramps)):
+        for vdd in supplies:
+            ax.plot([-RAMP_START / US, 0.0, tramp / US, ends[column] / US], [0.0, 0.0, vdd, vdd], color="0.55",
+                    ls=":", lw=1.0, label="supply source" if column == 0 and vdd == supplies[0] else None)
+        ax.set_xlim(-RAMP_START / US, ends[column] / US)
+        ax.set_title(f"ramp of {time_label(tramp)}", fontsize=9)
+        ax.set_xlabel("time (us)")
+        ax.grid(alpha=0.3)
+    axes[0].set_ylabel("VOUT (V)")
+    fig.suptitle("VIN ramped from 0 with EN tied to VIN, 20 uA (resistor), 300 pF; time from the ramp's start",
+                 fontsize=10, y=0.985)
+    fig.legend(loc="upper center", ncol=4, fontsize=7, frameon=False, bbox_to_anchor=(0.5, 0.93))
+    fig.subplots_adjust(left=0.09, right=0.98, top=0.76, bottom=0.19, wspace=0.08)
+    save(fig, path, commit, "Extracted kanso_rail_core, each corner at its own supply")
+    plt.close(fig)
+    return rows
 
 
 # ---- the Markdown
@@ -536,6 +669,42 @@ def iq_section(points):
     return lines
 
 
+def time_label(seconds):
+    return f"{seconds * 1e6:g} us" if seconds < 1e-3 else f"{seconds * 1e3:g} ms"
+
+
+RAMP_FROM = {"start": "the ramp's start", "end": "VIN reaching its supply"}
+
+
+def ramp_section(rows):
+    lines = ["| corner | VIN | ramp | settled VOUT | highest VOUT | settling (2%) | counted from |",
+             "|---|---|---|---|---|---|---|"]
+    for corner, vdd, tramp, f in rows:
+        lines.append(f"| {corner} | {vdd:g} V | {time_label(tramp)} | {f['vout_v']:.4f} V | "
+                     f"{f['vout_peak_v']:.4f} V | {f['settle_us']:.2f} us | {RAMP_FROM[f['from']]} |")
+    where = [(f"{c}, {v:g} V, {time_label(r)} ramp", f) for c, v, r, f in rows]
+    high = worst(((w, f["vout_peak_v"]) for w, f in where), "max")
+    slow = worst(((f"{w}, from {RAMP_FROM[f['from']]}", f["settle_us"]) for w, f in where), "max")
+    return lines + ["", f"Highest output {high[1]:.4f} V ({high[0]}); longest settling {slow[1]:.2f} us "
+                    f"({slow[0]})."]
+
+
+def ground_section(points):
+    loads = sorted({point[2] for point in points})
+    columns = [ground_at(points, load) for load in loads]
+    supply = {corner: vdd for corner, vdd, _, _ in points}
+    lines = ["| corner | VIN | " + " | ".join(load_label(load) for load in loads) + " |",
+             "|---|---|" + "---|" * len(loads)]
+    for row, (corner, _) in enumerate(columns[0]):
+        cells = " | ".join(f"{column[row][1]:.2f} uA" for column in columns)
+        lines.append(f"| {corner} | {supply[corner]:g} V | {cells} |")
+    light = worst(ground_at(points, 20e-6), "max")
+    heavy = worst(ground_at(points, 2e-3), "max")
+    high = worst(((f"{c}, {load_label(i)}", current) for c, _, i, current in points), "max")
+    return lines + ["", f"Highest at 20 uA {light[1]:.2f} uA ({light[0]}); at 2 mA {heavy[1]:.2f} uA "
+                    f"({heavy[0]}); over every load {high[1]:.2f} uA ({high[0]})."]
+
+
 def commit_of():
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
                             check=True, cwd=ROOT).stdout.strip()
@@ -562,6 +731,12 @@ SECTIONS = [
     ("startup", "Start-up from EN", "VOUT from the EN edge at 2 us (benches/startup.sp), resistive loads of "
      "20 uA and 2 mA, at tt and the two extremes (ss_cold, ff_hot), VIN 1.5 and 1.8 V. Settling: from the EN "
      "edge until VOUT stays within 2% of its settled value."),
+    ("ramp", "VIN ramp", "VOUT with VIN ramped from 0 to the corner's supply in 10 us, 50 us and 1 ms from "
+     "2 us, EN tied to VIN (benches/ramp.sp), a resistive load of 20 uA, at tt and the two extremes (ss_cold, "
+     "ff_hot), each at its own supply. Time from the ramp's start; dotted, the supply source. Highest output: "
+     "over the whole run; settling: until VOUT stays within 2% of its settled value, counted from the ramp's "
+     "start for the 10 us ramp and from VIN reaching its supply for the slower ones, as the deck prints its "
+     "edge (measure/post.py)."),
     ("loop", "Loop gain", "Loop gain and phase from the Tian probe between FB_DIV and FB_AMP (benches/loop.sp, "
      "measure.waveforms.tian_loop_gain as in measure/post.py), tt, VIN 1.8 V, 27 C, 20 uA and 2 mA."),
     ("psrr", "Supply rejection", "Supply rejection from 1 Hz to 10 MHz (benches/psrr_sweep.sp: the circuit of "
@@ -569,19 +744,29 @@ SECTIONS = [
      "1 V of ac on the supply source, ahead of its 0.5 Ohm."),
     ("iq", "Quiescent current", "Input current less load current at 20 uA (benches/iq.sp, the 1 uA bench bias "
      "included), tt at -20, 27 and 100 C (corners tt_cold, tt, tt_hot) and VIN 1.5, 1.65 and 1.8 V."),
+    ("ground", "Ground current", "Input current less load current (benches/iq.sp, mean of 50 to 100 us, the 1 uA "
+     "bench bias included) against a load current of 20 uA to 2 mA, at the five locked corners, each at its own "
+     "supply."),
 ]
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("--out", default="docs/datasheet")
+    parser.add_argument("--only", help=f"these plots, with commas between them ({', '.join(PLOTS)})")
     args = parser.parse_args()
+    plots = chosen_plots(args.only)
     out = os.path.join(ROOT, args.out)
+    # a subset's curves.md would stand in docs/datasheet for the whole datasheet
+    if args.only is not None and os.path.realpath(out) == os.path.realpath(os.path.join(ROOT, "docs/datasheet")):
+        raise RuntimeError("--only writes a curves.md of some plots alone: give --out a folder other than "
+                           "docs/datasheet")
     os.makedirs(out, exist_ok=True)
     commit = commit_of()
     corner_table = corners_of(CONFIG)
     records, results = {}, {}
-    for plot, spec in PLOTS.items():
+    for plot in plots:
+        spec = PLOTS[plot]
         runs_folder = os.path.join(RUNS, plot)
         records[plot] = sim(plot, runs_folder)
         spec_folder = os.path.join(ROOT, runs_folder, "spec")
@@ -592,35 +777,44 @@ def main():
             results[plot] = plot_step(runs["step"], corner_table, path, commit)
         elif plot == "startup":
             results[plot] = plot_startup(runs["startup"], corner_table, path, commit)
+        elif plot == "ramp":
+            results[plot] = plot_ramp(runs["ramp_curve"], corner_table, path, commit)
         elif plot == "loop":
             results[plot] = plot_loop(runs["loop"], path, commit)
         elif plot == "psrr":
             results[plot] = plot_psrr(runs["psrr_sweep"], runs["psrr"], path, commit)
         elif plot == "iq":
             results[plot] = plot_iq(runs["iq"], path, commit)
-    writers = {"step": step_section, "startup": startup_section, "loop": loop_section,
-               "psrr": psrr_section, "iq": iq_section}
+        elif plot == "ground":
+            results[plot] = plot_ground(runs["iq"], corner_table, path, commit)
+    writers = {"step": step_section, "startup": startup_section, "ramp": ramp_section, "loop": loop_section,
+               "psrr": psrr_section, "iq": iq_section, "ground": ground_section}
     layout_commit, layout_date = layout_record()
     lines = ["# kanso_rail: the datasheet's curves", "",
              "Generated by scripts/datasheet.py (`make datasheet`); do not edit. Every curve is from "
-             f"`signoff sim` on {CONFIG} (signoff/kanso_rail.toml with a supply-rejection sweep bench and "
-             "typical corners at -20 and 100 C), which simulates kanso_rail_core as drawn "
-             "(layout/kanso_rail_core.py) and extracted by Magic, capacitance only, with 300 pF of cap_cmim "
-             "on VOUT; the script read the tables and logs that the decks wrote in the run folders. "
-             "Voltages, currents and times are as the benches print them.", ""]
+             f"`signoff sim` on {CONFIG} (signoff/kanso_rail.toml with a supply-rejection sweep bench, the "
+             "ramp deck at each corner's own supply and typical corners at -20 and 100 C), which simulates "
+             "kanso_rail_core as drawn (layout/kanso_rail_core.py) and extracted by Magic, capacitance only, "
+             "with 300 pF of cap_cmim on VOUT; the script read the tables and logs that the decks wrote in the "
+             "run folders. Voltages, currents and times are as the benches print them.", ""]
+    if args.only is not None:
+        lines += [f"These are the plots {', '.join(plots)} alone (`--only`), not the whole datasheet.", ""]
     for plot, title, words in SECTIONS:
+        if plot not in plots:
+            continue
         command, date, missed = records[plot]
         lines += [f"## {title}", "", f"![{title}]({plot}.png)", "", words, "",
                   f"Made by `{command}` at commit {commit}, {date}."]
         if missed:
             lines += ["", "Rows that signoff reported missed on these runs: " + "; ".join(missed) + "."]
         lines += [""] + writers[plot](results[plot]) + [""]
-    lines += ["## Layout", "", "![kanso_rail_core layout](../layout.png)", "",
-              "docs/layout.png, made by `make layout` (layout/kanso_rail_core.py) and linked here, not redrawn: "
-              f"last committed at {layout_commit}, {layout_date}.", ""]
+    if args.only is None:
+        lines += ["## Layout", "", "![kanso_rail_core layout](../layout.png)", "",
+                  "docs/layout.png, made by `make layout` (layout/kanso_rail_core.py) and linked here, not "
+                  f"redrawn: last committed at {layout_commit}, {layout_date}.", ""]
     with open(os.path.join(out, "curves.md"), "w") as handle:
         handle.write("\n".join(lines))
-    print(f"datasheet: {len(PLOTS)} plots and curves.md written to {args.out}", file=sys.stderr)
+    print(f"datasheet: {len(plots)} plots and curves.md written to {args.out}", file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -249,3 +249,203 @@ def test_psrr_figures_without_regulation_fail(tmp_path):
     (tmp_path / "sweep" / "run.log").write_text("vout_v = 0.4\n")
     with pytest.raises(MeasureError, match="outside"):
         datasheet.psrr_figures(run, single)
+
+
+# choosing plots
+
+def test_only_keeps_the_order_of_the_plots():
+    assert datasheet.chosen_plots(None) == list(datasheet.PLOTS)
+    assert datasheet.chosen_plots("ground,ramp") == ["ramp", "ground"]
+    assert datasheet.chosen_plots(" iq ") == ["iq"]
+
+
+@pytest.mark.parametrize("text", ["", "ground,", "grond", "ramp,bode"])
+def test_only_an_unknown_plot_fails(text):
+    with pytest.raises(RuntimeError, match="not a plot"):
+        datasheet.chosen_plots(text)
+
+
+@pytest.mark.parametrize("args", [["--only", "ramp"], ["--only", "ramp", "--out", "docs/datasheet/"],
+                                  ["--only", "grond", "--out", "build/none"]])
+def test_only_into_the_datasheet_or_of_an_unknown_plot_fails_before_any_run(args):
+    import subprocess
+    import sys
+    done = subprocess.run([sys.executable, os.path.join(ROOT, "scripts/datasheet.py"), *args],
+                          capture_output=True, text=True, cwd=ROOT)
+    assert done.returncode == 1
+    assert "--only" in done.stderr and "signoff sim" not in done.stderr
+
+
+# the corner's own supply
+
+SUPPLIES = {"tt": {"vdd": 1.8}, "ss_cold": {"vdd": 1.5}}
+
+
+def test_runs_at_their_corners_supply_pass():
+    datasheet.at_corner_supply({("tt", 2e-3): {"folder": "a", "vdd": 1.8},
+                                ("ss_cold", 2e-3): {"folder": "b", "vdd": 1.5}}, SUPPLIES)
+
+
+def test_a_run_at_another_supply_fails():
+    with pytest.raises(MeasureError, match="not corner ss_cold"):
+        datasheet.at_corner_supply({("tt", 2e-3): {"folder": "a", "vdd": 1.8},
+                                    ("ss_cold", 2e-3): {"folder": "b", "vdd": 1.8}}, SUPPLIES)
+
+
+# ground current
+
+def ground_runs(tmp_path, logs):
+    """iq runs keyed (corner, load) from {(corner, vdd, load): run.log text}, in the order given."""
+    runs = {}
+    for number, ((corner, vdd, load), text) in enumerate(logs.items()):
+        folder = tmp_path / f"run{number}"
+        folder.mkdir()
+        (folder / "run.log").write_text(text)
+        runs[(corner, load)] = {"folder": str(folder), "vdd": vdd}
+    return runs
+
+
+def iq_log(current, vout=1.2003):
+    return f"vout_v = {vout}\niq_ua = {current}\n"
+
+
+# ss_cold is higher at 20 uA, tt at 2 mA
+GROUND = {("tt", 1.8, 2e-3): iq_log(9.25), ("ss_cold", 1.5, 20e-6): iq_log(6.40),
+          ("tt", 1.8, 20e-6): iq_log(5.98), ("ss_cold", 1.5, 2e-3): iq_log(8.10),
+          ("tt", 1.8, 200e-6): iq_log(6.60), ("ss_cold", 1.5, 200e-6): iq_log(7.05)}
+
+
+def test_ground_points_in_corner_then_load_order(tmp_path):
+    points = datasheet.ground_points(ground_runs(tmp_path, GROUND), ["tt", "ss_cold"])
+    assert [(c, v, i) for c, v, i, _ in points] == [
+        ("tt", 1.8, 20e-6), ("tt", 1.8, 200e-6), ("tt", 1.8, 2e-3),
+        ("ss_cold", 1.5, 20e-6), ("ss_cold", 1.5, 200e-6), ("ss_cold", 1.5, 2e-3)]
+    assert [g for *_, g in points] == [5.98, 6.60, 9.25, 6.40, 7.05, 8.10]
+
+
+@pytest.mark.parametrize("text", ["vout_v = 1.2003\n", "vout_v = 1.2003\niq_ua = 5.9e\n",
+                                  "vout_v = 0.31\niq_ua = 2.1\n", "iq_ua = 5.98\n"])
+def test_ground_points_of_a_bad_log_fail(tmp_path, text):
+    logs = dict(GROUND)
+    logs[("tt", 1.8, 200e-6)] = text
+    with pytest.raises(MeasureError):
+        datasheet.ground_points(ground_runs(tmp_path, logs), ["tt", "ss_cold"])
+
+
+def test_ground_points_of_a_missing_log_fail(tmp_path):
+    runs = ground_runs(tmp_path, GROUND)
+    os.remove(os.path.join(runs[("ss_cold", 2e-3)]["folder"], "run.log"))
+    with pytest.raises(MeasureError):
+        datasheet.ground_points(runs, ["tt", "ss_cold"])
+
+
+def test_ground_at_a_load():
+    points = [("tt", 1.8, 20e-6, 5.98), ("tt", 1.8, 2e-3, 9.25), ("ss_cold", 1.5, 20e-6, 6.40),
+              ("ss_cold", 1.5, 2e-3, 8.10)]
+    assert datasheet.ground_at(points, 20e-6) == [("tt", 5.98), ("ss_cold", 6.40)]
+    assert datasheet.ground_at(points, 2e-3) == [("tt", 9.25), ("ss_cold", 8.10)]
+
+
+@pytest.mark.parametrize("points", [
+    [("tt", 1.8, 20e-6, 5.98), ("ss_cold", 1.5, 2e-3, 8.10)],
+    [("tt", 1.8, 2e-3, 9.25), ("tt", 1.8, 2e-3, 9.30), ("ss_cold", 1.5, 2e-3, 8.10)],
+])
+def test_ground_at_a_load_missing_or_twice_fails(points):
+    with pytest.raises(MeasureError):
+        datasheet.ground_at(points, 2e-3)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_ground_section_picks_the_highest_in_either_order(tmp_path, reverse):
+    corners = ["ss_cold", "tt"] if reverse else ["tt", "ss_cold"]
+    points = datasheet.ground_points(ground_runs(tmp_path, GROUND), corners)
+    lines = datasheet.ground_section(points)
+    assert lines[0] == "| corner | VIN | 20 uA | 200 uA | 2 mA |"
+    assert "| tt | 1.8 V | 5.98 uA | 6.60 uA | 9.25 uA |" in lines
+    assert "| ss_cold | 1.5 V | 6.40 uA | 7.05 uA | 8.10 uA |" in lines
+    assert lines[-1] == ("Highest at 20 uA 6.40 uA (ss_cold); at 2 mA 9.25 uA (tt); over every load 9.25 uA "
+                         "(tt, 2 mA).")
+
+
+# the VIN ramp
+
+@pytest.mark.parametrize("edge, tramp, where", [(2e-6, 10e-6, "start"), (52e-6, 50e-6, "end"),
+                                                (1002e-6, 1e-3, "end"), (2e-6, 1e-3, "start")])
+def test_settle_reference(edge, tramp, where):
+    assert datasheet.settle_reference(edge, tramp) == where
+
+
+@pytest.mark.parametrize("edge, tramp", [(4e-6, 10e-6), (1e-6, 10e-6), (102e-6, 50e-6), (0.0, 50e-6)])
+def test_settle_reference_of_another_edge_fails(edge, tramp):
+    with pytest.raises(MeasureError):
+        datasheet.settle_reference(edge, tramp)
+
+
+def ramp_run(tmp_path, tramp, edge_us):
+    """A ramp run: VOUT 0 until 2 us, up to 1.25 V at 12 us, down to 1.2 V at 32 us, then flat to
+    tramp + 50 us; it leaves the 2% band (1.224 V) for the last time at 22.4 us."""
+    folder = tmp_path / "ramp"
+    folder.mkdir()
+    t = np.arange(0, round((tramp + 50e-6) / 10e-9) + 1) * 10e-9
+    v = np.interp(t, [0, 2e-6, 12e-6, 32e-6, t[-1]], [0.0, 0.0, 1.25, 1.2, 1.2])
+    np.savetxt(folder / "ramp.txt", np.column_stack([t, v]), fmt=" %.8e")
+    (folder / "run.log").write_text(f"edge_us = {edge_us}\n")
+    return {"folder": str(folder), "tramp": tramp, "vdd": 1.8}
+
+
+def test_ramp_figures_from_the_start(tmp_path):
+    t, v, figures = datasheet.ramp_figures(ramp_run(tmp_path, 10e-6, 2))
+    assert t[0] == pytest.approx(-2e-6) and t[-1] == pytest.approx(58e-6)
+    assert v[np.argmin(np.abs(t - 10e-6))] == pytest.approx(1.25, abs=1e-6)
+    assert figures["vout_peak_v"] == pytest.approx(1.25, abs=1e-6)
+    assert figures["settle_us"] == pytest.approx(20.4, abs=0.02)
+    assert figures["vout_v"] == pytest.approx(1.2, abs=1e-6)
+    assert figures["from"] == "start"
+
+
+def test_ramp_figures_from_the_end(tmp_path):
+    _, _, figures = datasheet.ramp_figures(ramp_run(tmp_path, 20e-6, 22))
+    # 22.4 us less the ramp's end at 22 us
+    assert figures["settle_us"] == pytest.approx(0.4, abs=0.02)
+    assert figures["from"] == "end"
+
+
+@pytest.mark.parametrize("edge_us", [4, 12, "two"])
+def test_ramp_figures_with_a_wrong_edge_fail(tmp_path, edge_us):
+    with pytest.raises(MeasureError):
+        datasheet.ramp_figures(ramp_run(tmp_path, 20e-6, edge_us))
+
+
+@pytest.mark.parametrize("damage", ["no log", "no table", "garbled", "short"])
+def test_ramp_figures_of_a_damaged_run_fail(tmp_path, damage):
+    run = ramp_run(tmp_path, 10e-6, 2)
+    table = os.path.join(run["folder"], "ramp.txt")
+    if damage == "no log":
+        os.remove(os.path.join(run["folder"], "run.log"))
+    elif damage == "no table":
+        os.remove(table)
+    elif damage == "garbled":
+        with open(table, "a") as handle:
+            handle.write(" 6.0e-05 nan\n")
+    else:
+        # a run that stops before the ramp ends
+        run["tramp"] = 1e-3
+    with pytest.raises(MeasureError):
+        datasheet.ramp_figures(run)
+
+
+RAMP_ROWS = [
+    ("tt", 1.8, 10e-6, {"vout_v": 1.2005, "vout_peak_v": 1.2052, "settle_us": 11.6, "from": "start"}),
+    ("ff_hot", 1.8, 50e-6, {"vout_v": 1.2006, "vout_peak_v": 1.3650, "settle_us": 3.2, "from": "end"}),
+    ("ss_cold", 1.5, 1e-3, {"vout_v": 1.2004, "vout_peak_v": 1.2010, "settle_us": 14.9, "from": "end"}),
+]
+
+
+@pytest.mark.parametrize("rows", [RAMP_ROWS, RAMP_ROWS[::-1]])
+def test_ramp_section_picks_the_worst_in_either_order(rows):
+    lines = datasheet.ramp_section(rows)
+    assert "| ff_hot | 1.8 V | 50 us | 1.2006 V | 1.3650 V | 3.20 us | VIN reaching its supply |" in lines
+    assert "| tt | 1.8 V | 10 us | 1.2005 V | 1.2052 V | 11.60 us | the ramp's start |" in lines
+    assert "| ss_cold | 1.5 V | 1 ms | 1.2004 V | 1.2010 V | 14.90 us | VIN reaching its supply |" in lines
+    assert lines[-1] == ("Highest output 1.3650 V (ff_hot, 1.8 V, 50 us ramp); longest settling 14.90 us "
+                         "(ss_cold, 1.5 V, 1 ms ramp, from VIN reaching its supply).")

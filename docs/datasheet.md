@@ -104,7 +104,8 @@ spacing violation, all 16 substrate ties on the GND port's metal.
 ## Curves
 
 Each curve is from `make datasheet` (scripts/datasheet.py) on the extracted core; the commands,
-commit and figures of each are in docs/datasheet/curves.md (commit 0684fb6, 2026-12-25).
+commit and figures of each are in docs/datasheet/curves.md (commit 0684fb6, 2026-12-25). The VIN
+ramp and the ground current are listed ahead of their first run.
 
 Load step at the five corners, 1.5 and 1.8 V:
 
@@ -115,6 +116,11 @@ Start-up from EN at tt and the two extremes. At 20 uA the output dips 11 to 37 m
 at 2 mA it dips 4 to 5 mV. No row judges it.
 
 ![Start-up](datasheet/startup.png)
+
+VIN ramped from 0 to the corner's supply in 10 us, 50 us and 1 ms with EN tied to VIN, at tt and the two
+extremes, 20 uA: three panels, one a ramp; curves.md gives the peak and settling time of each.
+
+![VIN ramp](datasheet/ramp.png)
 
 Loop gain and phase at tt, 1.8 V: 20 uA, unity gain at 237 kHz, 54.0 deg, gain margin 31.5 dB
 (where the phase comes nearest to -180 deg without passing it); 2 mA, 331 kHz, 100.1 deg, 19.6 dB.
@@ -132,6 +138,11 @@ Quiescent current at tt over temperature and supply: 5.68 uA (-20 C, 1.5 V) to 6
 1.8 V), the 1 uA of bias included.
 
 ![Quiescent current](datasheet/iq.png)
+
+Ground current (input current less load) against load from 20 uA to 2 mA at the five corners, each at
+its own supply, the 1 uA of bias included.
+
+![Ground current](datasheet/ground.png)
 
 Layout of kanso_rail_core (`make layout`):
 
