@@ -27,7 +27,7 @@ cbias vin ibias 0.2p
 xbias vin 0 ibias bias_en pb bias_mirror
 
 * hm_ota's power-up replica, as there
-xmp_readytail readytail pb vin vin sg13_hv_pmos w=0.5u l=4u ng=1
+xmp_readytail readytail pb vin vin sg13_hv_pmos w=1u l=4u ng=1
 xmp_readyref ready_i vref readytail readytail sg13_hv_pmos w=1.25u l=1u ng=1
 
 * OTA input gate on REFF
