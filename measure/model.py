@@ -373,6 +373,7 @@ ibias BSUPPLY IBIAS 1u
 ven EN_I 0 {{vdd}}
 xbias VIN 0 IBIAS EN_I PB bias_mirror
 vref REF 0 {VREF}
+* each copy's power-up replica drains to ground, as into the release comparator's diode
 """
 
     def ota(self, vsgq):
@@ -381,11 +382,11 @@ vref REF 0 {VREF}
         body = self.ota_fixture() + f"""* copy 1: FB swept, OUT held at the gate's level between 20 uA and 2 mA
 vfb FB 0 dc {VREF} ac 1
 vout OUT 0 dc {vgq:.6f}
-xota VIN 0 REF FB OUT PB hm_ota
+xota VIN 0 REF FB OUT PB REF 0 hm_ota
 * copy 2: FB at REF, OUT swept (Go) and driven in ac (output capacitance)
 vfb2 FB2 0 {VREF}
 vout2 OUT2 0 dc {vgq:.6f} ac 1
-xota2 VIN 0 REF FB2 OUT2 PB hm_ota
+xota2 VIN 0 REF FB2 OUT2 PB REF 0 hm_ota
 .control
 dc vfb {VREF - READ_INPUT - 0.1} {VREF + READ_INPUT + 0.1} 0.5m
 wrdata ota_sweep.txt i(vout)
@@ -422,7 +423,7 @@ wrdata ota_ac.txt i(vout) i(vout2)
         """Supply current of one hm_ota and the bias mirror at rest (FB at REF, OUT held at VIN - vsgq),
         and the IBIAS pin's voltage."""
         body = self.ota_fixture() + f"""vfb FB 0 {VREF}
-xota VIN 0 REF FB OUT PB hm_ota
+xota VIN 0 REF FB OUT PB REF 0 hm_ota
 vout OUT 0 {self.vdd - vsgq:.6f}
 .control
 op
@@ -520,17 +521,22 @@ vdiv DIV 0 {VOUT_NOMINAL}
 xdivider DIV FB 0 fb_divider
 * enable_ss: EN swept (threshold), EN low with GATE held (pull-up), EN high with REFF held (soft-start)
 vin VIN 0 {{vdd}}
+* the hold released: PB at VIN turns its references off and IBIAS at ground the clamp's detector
+* sink, and a stand-in for the replica's 62 nA reads ready; VOUT at ground
 ven1 EN1 0 0
-xen1 VIN 0 EN1 VREF1 REFF1 GATE1 EN_I1 enable_ss
+iready1 VIN READY1 62n
+xen1 VIN 0 EN1 VREF1 REFF1 GATE1 EN_I1 BIAS_EN1 0 VIN READY1 0 enable_ss
 vref1 VREF1 0 {VREF}
 vgate1 GATE1 0 {{vdd - 0.2}}
 ven2 EN2 0 {{vdd}}
 vref2 VREF2 0 {VREF}
 vreff2 REFF2 0 dc {VREF - 0.1} ac 0
-xen2 VIN 0 EN2 VREF2 REFF2 GATE2 EN_I2 enable_ss
+iready2 VIN READY2 62n
+xen2 VIN 0 EN2 VREF2 REFF2 GATE2 EN_I2 BIAS_EN2 0 VIN READY2 0 enable_ss
 vreff3 REFF3 0 dc {VREF} ac 1
 vref3 VREF3 0 {VREF}
-xen3 VIN 0 EN2 VREF3 REFF3 GATE3 EN_I3 enable_ss
+iready3 VIN READY3 62n
+xen3 VIN 0 EN2 VREF3 REFF3 GATE3 EN_I3 BIAS_EN3 0 VIN READY3 0 enable_ss
 .control
 op
 wrdata passives_op.txt i(vrz) i(vdiv) v(fb) i(vgate1) i(vreff2)
