@@ -13,7 +13,6 @@ import argparse
 import csv
 import os
 import re
-import shutil
 import subprocess
 import sys
 from datetime import date
@@ -21,13 +20,12 @@ from datetime import date
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
 from measure.waveforms import MeasureError  # noqa: E402
+from split_sweep import copy_with_ota  # noqa: E402
 
 CONFIG = "signoff/kanso_rail.toml"
 CORNERS = "tt,ss_cold,ff_hot,ss_hot,ff_cold"
-COPIED = ["netlist", "benches", "measure", "signoff"]
-# built files that signoff/kanso_rail.toml loads ([spice] osdi), copied as they are
-BUILT = ["build/model/kanso_rail.osdi"]
 RATIOS = [0, 1, 2, 4]
 COPY_LINE = re.compile(r"^xmn_boost\d+ PB SENSE GND GND (.*)$")
 
@@ -136,20 +134,7 @@ def main():
     results = []
     for ratio in RATIOS:
         folder = os.path.join(ROOT, "build", "boost", f"copies_{ratio}")
-        shutil.rmtree(folder, ignore_errors=True)
-        os.makedirs(folder)
-        for name in COPIED:
-            shutil.copytree(os.path.join(ROOT, name), os.path.join(folder, name))
-        for name in BUILT:
-            if not os.path.isfile(os.path.join(ROOT, name)):
-                raise SystemExit(f"{name} is missing: make model")
-            os.makedirs(os.path.dirname(os.path.join(folder, name)), exist_ok=True)
-            shutil.copy(os.path.join(ROOT, name), os.path.join(folder, name))
-        with open(os.path.join(folder, "netlist/hm_ota.spice"), "w") as handle:
-            handle.write(with_copies(original, ratio))
-        # the core's schematic (every subcircuit in one file), made from the rewritten netlists
-        shutil.copy(os.path.join(ROOT, "Makefile"), folder)
-        subprocess.run(["make", "-s", "lvs-netlist"], cwd=folder, check=True)
+        copy_with_ota(folder, with_copies(original, ratio))
         run(folder, "iq", CORNERS)
         run(folder, "step", CORNERS)
         run(folder, "loop", CORNERS)

@@ -57,6 +57,24 @@ def row_value(folder, row, count):
     return max(float(r["value"]) for r in values)
 
 
+def copy_with_ota(folder, ota_text):
+    """A fresh copy of the sources and the compiled model in `folder`, with hm_ota's netlist
+    replaced by `ota_text` and the core's schematic (every subcircuit in one file) made from it."""
+    shutil.rmtree(folder, ignore_errors=True)
+    os.makedirs(folder)
+    for name in COPIED:
+        shutil.copytree(os.path.join(ROOT, name), os.path.join(folder, name))
+    for name in BUILT:
+        if not os.path.isfile(os.path.join(ROOT, name)):
+            raise SystemExit(f"{name} is missing: make model")
+        os.makedirs(os.path.dirname(os.path.join(folder, name)), exist_ok=True)
+        shutil.copy(os.path.join(ROOT, name), os.path.join(folder, name))
+    with open(os.path.join(folder, "netlist/hm_ota.spice"), "w") as handle:
+        handle.write(ota_text)
+    shutil.copy(os.path.join(ROOT, "Makefile"), folder)
+    subprocess.run(["make", "-s", "lvs-netlist"], cwd=folder, check=True)
+
+
 def run(folder, bench):
     # exit 1 is a missed row (ota_gain misses at every split); the figures are checked where read
     # --schematic: the drawn core's layout holds the chosen split only, so each split is simulated
@@ -85,20 +103,7 @@ def main():
     for gated in range(len(units) + 1):
         share = gated / total
         folder = os.path.join(ROOT, "build", "split", f"a_{share:.2f}")
-        shutil.rmtree(folder, ignore_errors=True)
-        os.makedirs(folder)
-        for name in COPIED:
-            shutil.copytree(os.path.join(ROOT, name), os.path.join(folder, name))
-        for name in BUILT:
-            if not os.path.isfile(os.path.join(ROOT, name)):
-                raise SystemExit(f"{name} is missing: make model")
-            os.makedirs(os.path.dirname(os.path.join(folder, name)), exist_ok=True)
-            shutil.copy(os.path.join(ROOT, name), os.path.join(folder, name))
-        with open(os.path.join(folder, "netlist/hm_ota.spice"), "w") as handle:
-            handle.write(regate(original, gated))
-        # the core's schematic (every subcircuit in one file), made from the regated netlists
-        shutil.copy(os.path.join(ROOT, "Makefile"), folder)
-        subprocess.run(["make", "-s", "lvs-netlist"], cwd=folder, check=True)
+        copy_with_ota(folder, regate(original, gated))
         run(folder, "step")
         run(folder, "ota")
         log = os.path.join(folder, "build/signoff/kanso_rail.sim.ota/spec/ota/tt/run.log")

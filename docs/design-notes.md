@@ -293,10 +293,24 @@ copy with the patch applied, same command, 2026-12-25).
 The datasheet's start-up curves (`make datasheet`, commit 0684fb6, 2026-12-25) show VOUT falling 11
 to 37 mV below ground at 20 uA (ss_cold, 1.5 V, the deepest) and 4 to 5 mV at 2 mA, just before it
 rises. When EN rises the gate leaves VIN for the pass device's threshold, and Cc, with Rz, couples
-that fall onto VOUT, which the light load cannot hold up. 37 mV is far from forward-biasing the
-domain's junctions, and no row of the specification judges it; the curve and the figure are in the
-datasheet. Releasing the gate pull-up a little after the soft-start begins, or through a resistor,
-would take it away; not tried.
+that fall onto VOUT, which the light load cannot hold up. The project row startup_floor now holds
+the lowest output after the EN edge to -10 mV. Two attempts, each `signoff sim
+signoff/kanso_rail.toml startup --corner tt,ss_cold,ff_hot,ss_hot,ff_cold --schematic -j 2` on
+2026-12-25:
+
+| attempt | change | worst floor |
+|---|---|---|
+| 0 | none (commit 47c74d2) | -36.7 mV, ss_cold, 1.5 V, 20 uA |
+| 1 | the power-up hold alone, before the clamp went in | -36.7 mV, ss_cold, 1.5 V, 20 uA |
+| 2 | an output clamp in enable_ss | -5.5 mV, ss_hot, 1.5 V, 20 uA |
+
+The clamp is an NMOS from VOUT to GND that is on while the regulator is off and stays on after the
+release until the pass device conducts. A PMOS of one pass-device finger, gated from GATE, tells
+when that is: it carries a hundredth of the pass current against a 16 nA sink, so it trips at
+about 1.6 uA of pass current, and a keeper then holds the clamp off until the regulator is off
+again. Without the keeper a load release, which can take the pass current below that for a few
+microseconds, would fire the clamp. The clamp also holds VOUT at GND while the regulator is held
+off during a VIN ramp, where the pass device's leakage at low VIN had lifted it to 0.14 V.
 
 ## Load boost: a 0.5 uA rest tail lost the wake edge
 
@@ -395,37 +409,49 @@ with dropout: at 2 mA it carries 1/1325 (ff_cold, 1.5 V) to 1/1688 (ss_cold, 1.8
 slightly more at 1.5 V than at 1.8 V, and at ss_hot, 1.5 V, 2 mA it still gives 1.21 uA and a
 2.14 uA tail (same runs). The boost does not collapse at dropout; it grows a little.
 
-## The drawn core no longer matches (open)
+## The drawn core no longer matched
 
 After the load boost went into the netlists, `make test` failed its R4 test
 (tests/test_benches_off.py, psrr and loop with EN low, 2026-12-25, commit 1b0fd4c): ngspice stopped
 on `.nodeset syntax error` for v(xdut.xcore.reff). The benches that do not say --schematic simulate
 the drawn core's extraction, and signoff names its nets after the schematic's only where the layout
-matches it; layout/kanso_rail_core.py still draws the circuit without the sense finger, the sense
-diode and copies, the triode Rz and with eight REF-side sinks, so every extracted net is anonymous
-and no nodeset finds its node. The same test passes on commit 47c74d2. The fix is the drawn core
-following the netlists; until then every regulator bench on the extraction, and so `signoff run`,
-fails, while the schematic runs (--schematic) hold every row but the ota_gain and the stretch
-quiescent rows.
+matches it. With the layout behind the netlists every extracted net was anonymous, no nodeset found
+its node, and every regulator bench on the extraction failed. layout/kanso_rail_core.py now draws
+the new circuit, and LVS matches again. What the redrawing met (`make layout`, `signoff run
+signoff/kanso_rail_core.toml --only drc,lvs` and `make kit-rules`, 2026-12-25):
 
-that fall onto VOUT, which the light load cannot hold up. The project row startup_floor now holds
-the lowest output after the EN edge to -10 mV. Two attempts, each `signoff sim
-signoff/kanso_rail.toml startup --corner tt,ss_cold,ff_hot,ss_hot,ff_cold --schematic -j 2` on
-2026-12-25:
+- The sense finger sits between the pass device's second and third PCells, one PCell gap from
+  each, so that it sees the array's surroundings; the PCells after it moved 2.3 um. Its drain
+  leaves on Metal2 past the VOUT strap, with no via to it, across Rz and under the Cc to a SENSE
+  track in the channel.
+- The triode Rz became its own leaf, tracking_rz, drawn in the upper row with its PMOS well on VOUT.
+  Its CC_ZERO pin reaches Rz's lower end through a CC_ZERO track and a Metal2 drop beside the pass
+  device.
+- Two Metal4 columns crossed. enable_ss grew under bias_mirror, and a column of bias_mirror's VIN met
+  one of enable_ss's REFF: LVS found VIN, REFF, BIAS_EN and ENB as one net, while DRC was clean. The
+  script now checks every column against those already drawn, and steps an upper-row block right
+  until none meets.
+- The soft-start capacitor's two tracks were at fixed heights, which the new rows of enable_ss
+  used too; they now take heights where no row's track runs.
+- LU.a failed on the long PMOS references of the release comparator (P+ 20 um and more from the
+  row's end ties), and `make kit-rules` found one N+ area 23 um from a ptap (the 32 um clamp
+  detector sink in enable_ss). Ties between the groups of those rows put the worst LU.b distance at
+  17.3 um, and DRC is clean.
+- The core is 297.4 um by 259.5 um (0.0772 mm2) against 0.0635 mm2 before: enable_ss now holds
+  three NMOS rows and a PMOS row of 16 devices, with 22 spines. The plan's aim of 0.05 mm2 for the
+  placed cell is not met.
 
-| attempt | change | worst floor |
-|---|---|---|
-| 0 | none (commit 47c74d2) | -36.7 mV, ss_cold, 1.5 V, 20 uA |
-| 1 | the power-up hold alone, before the clamp went in | -36.7 mV, ss_cold, 1.5 V, 20 uA |
-| 2 | an output clamp in enable_ss | -5.5 mV, ss_hot, 1.5 V, 20 uA |
+The softstart bench copies hm_ota's replica beside enable_ss, and its copy kept the tail width of
+the first hold (0.5 um) after the replica's tail had doubled to keep 62 nA at the load boost's
+smaller PB. The replica then carried 31 nA against the comparator's 31 nA, the first enable released
+late at the hot corners, and softstart_tau read 3.85 us at ff_hot against 3.5 us (`signoff sim
+signoff/kanso_rail.toml softstart --corner tt,ss_cold,ff_hot,ss_hot,ff_cold`, 2026-12-25). With the
+copy at hm_ota's width the row reads 2.29 us at worst (ss_hot).
 
-The clamp is an NMOS from VOUT to GND that is on while the regulator is off and stays on after the
-release until the pass device conducts. A PMOS of one pass-device finger, gated from GATE, tells
-when that is: it carries a hundredth of the pass current against a 16 nA sink, so it trips at
-about 1.6 uA of pass current, and a keeper then holds the clamp off until the regulator is off
-again. Without the keeper a load release, which can take the pass current below that for a few
-microseconds, would fire the clamp. The clamp also holds VOUT at GND while the regulator is held
-off during a VIN ramp, where the pass device's leakage at low VIN had lifted it to 0.14 V.
+One operating point of the loop bench, over mismatch at a corner that no mismatch row runs
+(ss_cold, 1.8 V, 20 uA, sample 4 of 30, on the extraction), failed every homotopy and ngspice's
+transient operating point settled at 0.715 V, so the bench gave no figure. The loop's mismatch
+rows run at tt, ff_hot and ff_cold, where all their points converge; this one was not looked into.
 
 ## Power-up hold
 
