@@ -8,10 +8,16 @@ temperature, corner, vdd) included in every deck it writes:
    mirror's own share of Gm and the boost's threshold and width from the same sweep, the boost's
    switching time from FB ramped through its threshold and back, the inner poles' time constant,
    the output capacitance, the supply current and the tail current;
+   the load boost: pass_device's sense finger into hm_ota's SENSE, the gate swept from past the 2 mA
+   level to VIN, for the tail's growth per ampere of pass current (1/N), and stepped between the
+   20 uA and 2 mA levels, for the lag with which the tail follows (Tsense);
+   the power-up hold: enable_ss, hm_ota and bias_mirror with the bench's bias and reference sources,
+   EN tied to VIN and VIN ramped slowly, for the VIN at which the hold lets go (V_ready);
 2. pass_device alone: its drain current over the gate and drain voltages of 20 uA and 2 mA and
    between them, fitted by the EKV law; its gate and drain capacitances at both operating points;
 3. the passives: Cc and Rz as extracted ($SIGNOFF_NETLIST), the gate's wiring capacitance read from
-   the same netlist, fb_divider, and enable_ss (threshold, gate pull-up, soft-start R and C);
+   the same netlist, fb_divider, and enable_ss with its hold let go (threshold, gate pull-up,
+   soft-start R and C);
    the ota decks carry the wiring that the same netlist puts on hm_ota's inner nets (none when
    signoff gives the schematic, --schematic);
 4. the step deck (benches/step.sp) twice: on the model, and on the extracted core (or the schematic).
@@ -59,11 +65,28 @@ OTA_PREFIX = "xota_"
 OTA_PINS = {"vin": "VIN", "gnd": "GND", "reff": "REF", "fb_amp": "FB", "gate": "OUT", "pb": "PB",
             "sense": "SENSE", "vref": "VREF", "ready_i": "READY_I"}
 
-# parts of the model that today's circuit does not have: no sense PMOS beside the pass device
-# (1/N = 0) and no power-up hold (V_ready = 0); the hold's width is then unused
-SENSE_RATIO = 0.0
-V_READY = 0.0
-W_READY = 0.01
+# the load boost: the pass device's gate swept from SENSE_BEYOND past its 2 mA level to VIN in
+# SENSE_STEP; the tail is checked against the model's at I_CHECK
+SENSE_BEYOND = 0.02
+SENSE_STEP = 1e-3
+I_CHECK = 200e-6
+# the tail's lag: the gate stepped from the 20 uA level to the 2 mA level and back in SENSE_EDGE,
+# each level held SENSE_HOLD (about 15 of the lag's time constants), longest step SENSE_TRAN_STEP
+SENSE_EDGE = 0.1e-6
+SENSE_HOLD = 10e-6
+SENSE_TRAN_STEP = 5e-9
+# the power-up hold, let go in the enable decks that need the regulator on: each READY_I takes this
+# current, four times the replica's 62 nA at rest
+READY_CURRENT = 0.25e-6
+# the hold's release: VIN ramped from 0 to the supply in RELEASE_RAMP with EN tied to it, longest
+# step RELEASE_STEP. EN_I is read from RELEASE_FLOOR of VIN up, past the hv thresholds (0.77 V at
+# most, 27 C): below, the logic has no levels (EN_I is 61% of VIN at 0.5 V, ss_cold). The release
+# is a latch's edge, sharper than the ramp resolves; the model's smooth factor gets at least
+# W_READY_MIN, a 150th of the hold's margin at the lowest supply (1.343 V at ss_cold, 1.5 V)
+RELEASE_RAMP = 1e-3
+RELEASE_STEP = 200e-9
+RELEASE_FLOOR = 0.8
+W_READY_MIN = 1e-3
 
 # the pass device's two operating points and the grid the fit covers around them
 I_LIGHT, I_HEAVY = 20e-6, 2e-3
@@ -84,7 +107,7 @@ PRINTED = [
     ("wboost", "wboost_mv", 1e3), ("tboost", "tboost_ns", 1e9),
     ("go", "go_ns", 1e9), ("vsgq", "vsgq_v", 1), ("tota", "tota_ns", 1e9), ("cota", "cota_ff", 1e15),
     ("iq", "iq_ua", 1e6), ("rbias", "rbias_kohm", 1e-3), ("itail", "itail_ua", 1e6),
-    ("ksense", "ksense", 1), ("vready", "vready_v", 1), ("wready", "wready_mv", 1e3),
+    ("ksense", "ksense", 1), ("tsense", "tsense_ns", 1e9), ("vready", "vready_v", 1), ("wready", "wready_mv", 1e3),
     ("is", "is_ua", 1e6), ("vt", "vt_v", 1), ("n", "n", 1), ("lambda", "lambda_per_v", 1),
     ("theta", "theta_per_v", 1), ("cgs", "cgs_pf", 1e12), ("cgd", "cgd_pf", 1e12), ("cds", "cds_pf", 1e12),
     ("cc", "cc_pf", 1e12), ("rz", "rz_kohm", 1e-3), ("rtop", "rtop_kohm", 1e-3), ("rbot", "rbot_kohm", 1e-3),
@@ -513,6 +536,106 @@ def fit_ekv(vsg, vsd, current, ut):
     return params, float(100 * np.sqrt(np.mean(error ** 2))), float(100 * error.max())
 
 
+def fit_sense_ratio(ipass, itail, i0):
+    """The load boost's 1/N, the tail current's growth per ampere of pass current, from the tail over
+    a sweep of the pass device's gate: from the pass device off (the OTA at rest) to I_HEAVY.
+
+    The model's tail is I0 + 1/N Ipass, with I0 the tail at rest (`i0`, read with SENSE on ground);
+    its error against the transistors' at I_LIGHT, I_CHECK and I_HEAVY is returned in % of the
+    latter, with 1/N."""
+    ipass, itail = np.asarray(ipass, dtype=float), np.asarray(itail, dtype=float)
+    if ipass.ndim != 1 or ipass.shape != itail.shape or len(ipass) < 20:
+        raise MeasureError("the sense sweep needs 20 points or more of pass and tail current, of equal length")
+    if not (np.all(np.isfinite(ipass)) and np.all(np.isfinite(itail))):
+        raise MeasureError("the sense sweep holds a value that is not finite")
+    order = np.argsort(ipass)
+    ipass, itail = ipass[order], itail[order]
+    if np.any(np.diff(ipass) <= 0):
+        raise MeasureError("the sense sweep's pass current repeats a value")
+    if not ipass[0] < 0.01 * I_LIGHT:
+        raise MeasureError(f"the sense sweep's pass device carries {ipass[0]:.3g} A at rest, not off")
+    if ipass[-1] < I_HEAVY:
+        raise MeasureError(f"the sense sweep does not reach {I_HEAVY:g} A of pass current")
+    if not (np.all(itail > 0) and i0 > 0):
+        raise MeasureError("a tail current that is not positive")
+    rest = itail[0]
+    if abs(rest - i0) > 0.05 * i0:
+        raise MeasureError(f"the tail at rest, {rest:.4g} A, is not the OTA's own {i0:.4g} A")
+    heavy = float(np.interp(I_HEAVY, ipass, itail))
+    ratio = (heavy - rest) / (I_HEAVY - ipass[0])
+    if not ratio > 0:
+        raise MeasureError(f"the tail does not grow with the pass current: {ratio:.3g} A/A")
+    errors = {}
+    for name, level in (("light", I_LIGHT), ("check", I_CHECK), ("heavy", I_HEAVY)):
+        measured = float(np.interp(level, ipass, itail))
+        errors[name] = 100 * (i0 + ratio * level - measured) / measured
+    return float(ratio), errors
+
+
+def fit_sense_lag(t, tail, static, turn):
+    """Tsense, the time constant of the tail's following, from its current over a step of the pass
+    current up and, from `turn` on, back down; `static` is the tail that the static sweep gives at
+    each instant's pass current.
+
+    For a first-order lag y of u, Tsense dy/dt = u - y, so over an edge that starts and ends settled
+    the area between u and y is Tsense times y's change: Tsense is the two edges' areas, in size,
+    over the sizes of their changes. Returns (Tsense, Tsense of the rising edge, of the falling edge)."""
+    t, tail = _check_sweep(t, tail, "tail's transient")
+    static = np.asarray(static, dtype=float)
+    if static.shape != tail.shape or not np.all(np.isfinite(static)):
+        raise MeasureError("the static tail does not match the tail's transient")
+    if not t[0] < turn < t[-1]:
+        raise MeasureError("the tail's transient does not turn back inside its span")
+    areas, changes = [], []
+    for part in (t < turn, t >= turn):
+        x, y, u = t[part], tail[part], static[part]
+        change = y[-1] - y[0]
+        for end, what in ((0, "start"), (-1, "end")):
+            if abs(y[end] - u[end]) > 0.01 * abs(change):
+                raise MeasureError(f"the tail is not settled at the {what} of an edge: {y[end]:.4g} A against "
+                                   f"{u[end]:.4g} A")
+        areas.append(float(np.trapezoid(u - y, x)))
+        changes.append(change)
+    if not (changes[0] > 0 > changes[1]):
+        raise MeasureError("the tail does not rise with the pass current and fall back with it")
+    taus = [area / change for area, change in zip(areas, changes)]
+    if not all(tau > 0 for tau in taus):
+        raise MeasureError(f"the tail leads the pass current: lags of {taus[0]:.3g} and {taus[1]:.3g} s")
+    return (areas[0] - areas[1]) / (changes[0] - changes[1]), taus[0], taus[1]
+
+
+def fit_release(vin, en_i, vdd):
+    """V_ready and W_ready of the power-up hold from EN_I over a slow VIN ramp with EN tied to VIN.
+
+    V_ready is the VIN at which EN_I passes half of VIN, read above RELEASE_FLOOR; W_ready matches the
+    span in which it goes from a quarter to three quarters of VIN, which the model's
+    (1 + tanh((V(VIN) - V_ready) / W_ready)) / 2 covers in 2 atanh(1/2) W_ready, and is at least
+    W_READY_MIN."""
+    vin, en_i = _check_sweep(vin, en_i, "VIN ramp")
+    if vin[-1] < vdd - 1e-3:
+        raise MeasureError(f"the VIN ramp ends at {vin[-1]:.3f} V, short of the supply {vdd:.3f} V")
+    window = vin >= RELEASE_FLOOR
+    if np.count_nonzero(window) < 20:
+        raise MeasureError(f"fewer than 20 points of the VIN ramp above {RELEASE_FLOOR} V")
+    v, share = vin[window], en_i[window] / vin[window]
+    if share[0] >= 0.25:
+        raise MeasureError(f"EN_I is {100 * share[0]:.0f}% of VIN at {v[0]:.2f} V: the hold does not hold")
+    if share[-1] < 0.9:
+        raise MeasureError(f"the hold has not let go at {v[-1]:.3f} V (EN_I {100 * share[-1]:.0f}% of VIN)")
+    edges = []
+    for level in (0.25, 0.5, 0.75):
+        above = share >= level
+        ups = np.nonzero(np.diff(above.astype(int)) > 0)[0]
+        downs = np.nonzero(np.diff(above.astype(int)) < 0)[0]
+        if len(ups) != 1 or len(downs):
+            raise MeasureError(f"EN_I passes {100 * level:.0f}% of VIN {len(ups)} times upwards and {len(downs)} "
+                               "times downwards on the ramp, expected once upwards")
+        k = ups[0]
+        edges.append(float(v[k] + (level - share[k]) * (v[k + 1] - v[k]) / (share[k + 1] - share[k])))
+    quarter, half, three_quarters = edges
+    return half, max((three_quarters - quarter) / (2 * math.atanh(0.5)), W_READY_MIN)
+
+
 def gate_levels(vg, current, vdd):
     """VSG of the pass device at I_LIGHT and I_HEAVY, from a sweep of its gate (current rising as the gate falls)."""
     vg, current = np.asarray(vg, dtype=float), np.asarray(current, dtype=float)
@@ -725,6 +848,80 @@ wrdata ota_iq.txt i(vsupply) v(ibias) {tail}
             raise MeasureError(f"the OTA's tail current {itail:g} A is not positive")
         return -op[1], op[3], itail
 
+    def sense_tail(self, vsg_heavy, vsgq):
+        """pass_device, hm_ota and bias_mirror, the sense finger's drain on hm_ota's SENSE and the pass
+        device's on the nominal output, FB at REF and OUT held at VIN - vsgq: the gate swept from past the
+        2 mA level to VIN (the pass device off, the OTA at rest). Returns (pass current, tail current)."""
+        tail = [device_current("xota", device, "p") for device in TAIL_DEVICES]
+        body = self.ota_fixture() + f"""{self.leaf('pass_device')}
+vfb FB 0 {VREF}
+vout OUT 0 {self.vdd - vsgq:.6f}
+xota VIN 0 REF FB OUT PB SENSE REF 0 hm_ota
+vg GATE 0 {{vdd}}
+vd DRAIN 0 {VOUT_NOMINAL}
+xpass VIN GATE DRAIN SENSE pass_device
+.control
+save i(vd) {' '.join(tail)}
+dc vg {self.vdd - vsg_heavy - SENSE_BEYOND:.6f} {self.vdd} {SENSE_STEP:g}
+wrdata sense_tail.txt i(vd) {' '.join(tail)}
+.endc
+"""
+        where = self.run("sense_tail", body)
+        _, (ipass, *tails) = read_vectors(os.path.join(where, "sense_tail.txt"), 1 + len(TAIL_DEVICES))
+        return ipass, np.sum(tails, axis=0)
+
+    def sense_lag(self, vsg_light, vsg_heavy, vsgq):
+        """The sense_tail deck with the gate stepped from the 20 uA level to the 2 mA level and back:
+        (time, pass current, tail current)."""
+        light, heavy = self.vdd - vsg_light, self.vdd - vsg_heavy
+        points = [(0, light), (SENSE_HOLD, light), (SENSE_HOLD + SENSE_EDGE, heavy),
+                  (2 * SENSE_HOLD + SENSE_EDGE, heavy), (2 * SENSE_HOLD + 2 * SENSE_EDGE, light),
+                  (3 * SENSE_HOLD + 2 * SENSE_EDGE, light)]
+        pwl = " ".join(f"{time:.6g} {level:.6f}" for time, level in points)
+        tail = [device_current("xota", device, "p") for device in TAIL_DEVICES]
+        body = self.ota_fixture() + f"""{self.leaf('pass_device')}
+vfb FB 0 {VREF}
+vout OUT 0 {self.vdd - vsgq:.6f}
+xota VIN 0 REF FB OUT PB SENSE REF 0 hm_ota
+vg GATE 0 pwl({pwl})
+vd DRAIN 0 {VOUT_NOMINAL}
+xpass VIN GATE DRAIN SENSE pass_device
+.control
+save i(vd) {' '.join(tail)}
+tran {SENSE_TRAN_STEP:g} {points[-1][0]:.6g} 0 {SENSE_TRAN_STEP:g}
+wrdata sense_lag.txt i(vd) {' '.join(tail)}
+.endc
+"""
+        where = self.run("sense_lag", body)
+        t, (ipass, *tails) = read_vectors(os.path.join(where, "sense_lag.txt"), 1 + len(TAIL_DEVICES))
+        keep = np.concatenate(([True], np.diff(t) > 0))
+        return t[keep], ipass[keep], np.sum(tails, axis=0)[keep]
+
+    def release(self):
+        """enable_ss, hm_ota and bias_mirror joined as in the core, with the bench's bias and reference
+        sources, EN tied to VIN and VIN ramped from 0 to the supply in RELEASE_RAMP. Held off, the
+        output and FB sit at GND and the pass device sends nothing on SENSE. Returns (VIN, EN_I)."""
+        if not getattr(self, "wired_ota", None):
+            raise MeasureError("hm_ota's wiring is not read yet")
+        body = f"""{self.leaf('bias_mirror')}
+{self.leaf('enable_ss')}
+.include {self.wired_ota}
+.include {os.path.join(self.root, 'benches', 'fixture.spice')}
+vsupply VIN 0 pwl(0 0 {RELEASE_RAMP:g} {{vdd}})
+xsources VIN VREF IBIAS EN VIN bench_sources
+xbias VIN 0 IBIAS BIAS_EN PB bias_mirror
+xenable VIN 0 EN VREF REFF GATE EN_I BIAS_EN IBIAS PB READY_I 0 enable_ss
+xota VIN 0 REFF 0 GATE PB 0 VREF READY_I hm_ota
+.control
+save v(vin) v(en_i)
+tran {RELEASE_STEP:g} {RELEASE_RAMP:g} 0 {RELEASE_STEP:g}
+wrdata release.txt v(vin) v(en_i)
+.endc
+"""
+        where = self.run("release", body)
+        _, (vin, en_i) = read_vectors(os.path.join(where, "release.txt"), 2)
+        return vin, en_i
+
     # -- pass_device ---------------------------------------------------------------------------
     def pass_fixture(self):
         """The pass device alone, VIN at the supply and the gate and drain on sources to sweep."""
@@ -803,6 +1000,7 @@ wrdata pass_caps.txt i(vin0g) i(vd0g) i(vin0d) i(vin1g) i(vd1g) i(vin1d)
         cap_lines = "\n".join(f"xcc{k} CC 0 cap_cmim w={w} l={l}" for k, (w, l) in enumerate(caps))
         body = f"""{self.leaf('fb_divider')}
 {self.leaf('enable_ss')}
+{self.leaf('bias_mirror')}
 * Cc and Rz as extracted
 vcc CC 0 dc 0 ac 1
 {cap_lines}
@@ -811,19 +1009,28 @@ xrz RZ 0 0 rppd w={rz_w} l={rz_l} b={rz_b}
 * the divider at the nominal output
 vdiv DIV 0 {VOUT_NOMINAL}
 xdivider DIV FB 0 fb_divider
-* enable_ss: EN swept (threshold), EN low with GATE held (pull-up), EN high with REFF held (soft-start)
+* enable_ss: EN swept (threshold), EN low with GATE held (pull-up), EN high with REFF held (soft-start).
+* The power-up hold has let go in all three: each READY_I takes READY_CURRENT, more than the
+* replica's own, and PB and IBIAS come from one bias mirror, on the gates of the hold's comparator
+* and the output clamp's detector only. VOUT on GND: the output clamp has nothing to hold
 vin VIN 0 {{vdd}}
+vbsupply BSUPPLY 0 {{vdd}}
+ibias BSUPPLY IBIAS 1u
+xbias VIN 0 IBIAS VIN PB bias_mirror
+iready1 VIN READY_I1 {READY_CURRENT:g}
+iready2 VIN READY_I2 {READY_CURRENT:g}
+iready3 VIN READY_I3 {READY_CURRENT:g}
 ven1 EN1 0 0
-xen1 VIN 0 EN1 VREF1 REFF1 GATE1 EN_I1 enable_ss
+xen1 VIN 0 EN1 VREF1 REFF1 GATE1 EN_I1 BIAS_EN1 IBIAS PB READY_I1 0 enable_ss
 vref1 VREF1 0 {VREF}
 vgate1 GATE1 0 {{vdd - 0.2}}
 ven2 EN2 0 {{vdd}}
 vref2 VREF2 0 {VREF}
 vreff2 REFF2 0 dc {VREF - 0.1} ac 0
-xen2 VIN 0 EN2 VREF2 REFF2 GATE2 EN_I2 enable_ss
+xen2 VIN 0 EN2 VREF2 REFF2 GATE2 EN_I2 BIAS_EN2 IBIAS PB READY_I2 0 enable_ss
 vreff3 REFF3 0 dc {VREF} ac 1
 vref3 VREF3 0 {VREF}
-xen3 VIN 0 EN2 VREF3 REFF3 GATE3 EN_I3 enable_ss
+xen3 VIN 0 EN2 VREF3 REFF3 GATE3 EN_I3 BIAS_EN3 IBIAS PB READY_I3 0 enable_ss
 .control
 op
 wrdata passives_op.txt i(vrz) i(vdiv) v(fb) i(vgate1) i(vreff2)
@@ -906,6 +1113,13 @@ def fit_corner(bench, netlist_text):
     tboost, delay_on, delay_off = bench.ota_boost_time(vsgq, ota["voff"], ota["vboost"], ota["wboost"],
                                                        ota["iboost"], ota["tota"])
     iq, vbias, itail = bench.ota_supply(vsgq)
+    ipass_static, tail_static = bench.sense_tail(vsg_heavy, vsgq)
+    ksense, tail_errors = fit_sense_ratio(ipass_static, tail_static, itail)
+    t, ipass, tail = bench.sense_lag(vsg_light, vsg_heavy, vsgq)
+    order = np.argsort(ipass_static)
+    tsense, tsense_rise, tsense_fall = fit_sense_lag(
+        t, tail, np.interp(ipass, ipass_static[order], tail_static[order]), 2 * SENSE_HOLD + SENSE_EDGE)
+    vready, wready = fit_release(*bench.release(), bench.vdd)
     passive = bench.passives(netlist_text)
     wiring = gate_wiring(netlist_text)
     params = {
@@ -913,7 +1127,7 @@ def fit_corner(bench, netlist_text):
         "iboost": ota["iboost"], "vboost": ota["vboost"], "wboost": ota["wboost"], "tboost": tboost,
         "go": ota["go"],
         "vsgq": vsgq, "tota": ota["tota"], "cota": ota["cout"] + wiring["other"], "iq": iq,
-        "rbias": vbias / 1e-6, "itail": itail, "ksense": SENSE_RATIO, "vready": V_READY, "wready": W_READY,
+        "rbias": vbias / 1e-6, "itail": itail, "ksense": ksense, "tsense": tsense, "vready": vready, "wready": wready,
         **ekv,
         "cgs": cgs + wiring["vin"], "cgd": cgd + wiring["vout"], "cds": cds,
         **{name: passive[name] for name in ("rz", "rtop", "rbot", "ken", "wen", "gpu", "rss", "css", "rsw")},
@@ -925,7 +1139,9 @@ def fit_corner(bench, netlist_text):
                "boost_delay_on_ns": 1e9 * delay_on, "boost_delay_off_ns": 1e9 * delay_off,
                "ipd_sat_ratio": ota["ipd_sat_ratio"],
                "ipu_sat_ratio": ota["ipu_sat_ratio"], "boost_sat_ratio": ota["boost_sat_ratio"],
-               "gate_wiring_ff": 1e15 * sum(wiring.values()), "ota_wiring_ff": 1e15 * ota_wires}
+               "gate_wiring_ff": 1e15 * sum(wiring.values()), "ota_wiring_ff": 1e15 * ota_wires,
+               **{f"tail_err_{name}_pct": value for name, value in tail_errors.items()},
+               "tsense_rise_ns": 1e9 * tsense_rise, "tsense_fall_ns": 1e9 * tsense_fall}
     return params, figures
 
 

@@ -3,19 +3,22 @@
 // at each corner from the blocks' own simulations by measure/model.py; the defaults are only
 // placeholders of the right order.
 //
-// hm_ota      with Vd = FB - REFF - Voff and the tail's scale k = (I0 + Ipass / N) / I0, the current
-//             into GATE is
+// hm_ota      with Vd = FB - REFF - Voff and the tail's scale k, the current into GATE is
 //               k Ipu / 2 [tanh((Gm - Gmu) Vd / (Ipu / 2)) + tanh(Gmu Vd / (Ipu / 2))]   for Vd > 0
 //               k Ipd tanh(Gm Vd / Ipd)                                                for Vd < 0
 //             continuous in value and slope at Vd = 0 (slope k Gm). Above REF the pull-down's rest
 //             current, Ipu / 2, goes fast, and the PMOS mirror's pull-up rises slowly (Gmu) from Ipu / 2
-//             to Ipu. On top comes the release boost, switched by a comparator that lags by Tboost:
-//               Iboost b,   Tboost db/dt + b = (1 + tanh((Vd - Vboost) / Wboost)) / 2
+//             to Ipu. On top comes the release boost, a copy of the tail's bias switched by a
+//             comparator that lags by Tboost:
+//               k Iboost b,   Tboost db/dt + b = (1 + tanh((Vd - Vboost) / Wboost)) / 2
 //             so it switches on once FB is Vboost above REF and stays on a while after FB falls back.
 //             OUT rises when FB rises above REF (design review R1). The sum reaches GATE through a
 //             first-order lag (the OTA's inner poles), into the output conductance Go and the gate
-//             node's capacitance. Its supply current is k Iq, and the sense leg draws Ipass / N;
-//             1/N = 0 is the circuit without a sense PMOS (k = 1), the boost is not scaled.
+//             node's capacitance. Its supply current is k Iq, and the sense leg draws Ipass / N.
+//             The load boost: the tail, I0 at rest, grows by 1/N of the pass current, through the
+//             bias node's lag Tsense:
+//               k = 1 + s,   Tsense ds/dt + s = Ipass / (N I0)
+//             1/N = 0 is the circuit without a sense PMOS (k = 1).
 // pass_device EKV drain current of VSG and VSD, bulk on VIN:
 //               Id = Is [F(Vp / Ut) - F((Vp - VSD) / Ut)] (1 + lambda VSD) / (1 + theta Vov)
 //               F(x) = ln^2(1 + e^(x / 2)),  Vp = (VSG - Vt) / n,  Vov = 2 n Ut ln(1 + e^((VSG - Vt) / (2 n Ut)))
@@ -36,9 +39,9 @@ module kanso_rail(VIN, VOUT, GND, EN, VREF, IBIAS);
     inout VIN, VOUT, GND, EN, VREF, IBIAS;
     electrical VIN, VOUT, GND, EN, VREF, IBIAS;
     // inner nodes: the gate, the zero resistor's top, the feedback, the filtered reference, the
-    // soft-start capacitor's bottom plate, the OTA's lagged output current (1 V = 1 A) and the share
-    // of the release boost that is on (1 V = all of it)
-    electrical GATE, CC_ZERO, FB, REFF, BOTTOM, IOTA, BOOST;
+    // soft-start capacitor's bottom plate, the OTA's lagged output current (1 V = 1 A), the share
+    // of the release boost that is on (1 V = all of it) and the tail's growth (1 V = I0)
+    electrical GATE, CC_ZERO, FB, REFF, BOTTOM, IOTA, BOOST, SHARE;
 
     // hm_ota
     (* type = "instance" *) parameter real gm = 80e-6 from (0:inf);       // S, transconductance at Vd = 0
@@ -58,6 +61,7 @@ module kanso_rail(VIN, VOUT, GND, EN, VREF, IBIAS);
     (* type = "instance" *) parameter real rbias = 0.7e6 from (0:inf);    // Ohm, IBIAS pin voltage over its current
     (* type = "instance" *) parameter real itail = 1e-6 from (0:inf);     // A, tail current I0 at rest
     (* type = "instance" *) parameter real ksense = 0 from [0:1);         // 1, sense ratio 1/N into the tail; 0 = none
+    (* type = "instance" *) parameter real tsense = 500e-9 from (0:inf);  // s, time constant of the tail's following
 
     // pass_device
     (* type = "instance" *) parameter real is = 1e-3 from (0:inf);        // A, specific current 2 n beta Ut^2
@@ -123,7 +127,10 @@ module kanso_rail(VIN, VOUT, GND, EN, VREF, IBIAS);
         I(VOUT, VIN) <+ cds * ddt(V(VOUT, VIN));
 
         // hm_ota: the tail follows the sense copy of the pass current
-        k = 1 + ksense * max(id, 0) / itail;
+        // the tail's growth over I0, lagged by the bias node
+        I(SHARE, GND) <+ V(SHARE, GND) - ksense * max(id, 0) / itail;
+        I(SHARE, GND) <+ tsense * ddt(V(SHARE, GND));
+        k = 1 + max(V(SHARE, GND), 0);
         vd = V(FB, GND) - V(REFF, GND) - voff;
         if (vd > 0)
             iota = k * 0.5 * ipu * (tanh((gm - gmu) * vd / (0.5 * ipu)) + tanh(gmu * vd / (0.5 * ipu)));
@@ -132,7 +139,7 @@ module kanso_rail(VIN, VOUT, GND, EN, VREF, IBIAS);
         // the release boost's share that is on, lagged by its comparator
         I(BOOST, GND) <+ V(BOOST, GND) - 0.5 * (1 + tanh((vd - vboost) / wboost));
         I(BOOST, GND) <+ tboost * ddt(V(BOOST, GND));
-        iota = iota + iboost * V(BOOST, GND);
+        iota = iota + k * iboost * V(BOOST, GND);
         // the inner poles as one lag: V(IOTA) in volts equals the output current in amperes
         I(IOTA, GND) <+ V(IOTA, GND) - iota;
         I(IOTA, GND) <+ tota * ddt(V(IOTA, GND));

@@ -194,6 +194,139 @@ def test_boost_time_refuses_garbage():
         model.fit_boost_time(t[::-1], vd, boost, 6e-6, 0.05, 2e-3, 80e-9)
 
 
+# --- the load boost: the tail's growth per ampere of pass current, and its lag
+
+def sense_sweep(ratio=6.3e-4, i0=0.92e-6, curve=0.0):
+    """The tail over a gate sweep, pass current falling from past 2 mA to off, as the sense deck writes it."""
+    ipass = np.concatenate((np.geomspace(2.3e-3, 1e-9, 400), [1e-11]))
+    return ipass, i0 + ratio * ipass + curve * ipass ** 2
+
+
+def test_sense_ratio_known_answer():
+    ratio, errors = model.fit_sense_ratio(*sense_sweep(), 0.92e-6)
+    assert ratio == pytest.approx(6.3e-4, rel=1e-3)
+    for error in errors.values():
+        assert error == pytest.approx(0, abs=0.01)
+
+
+def test_sense_ratio_follows_a_doubled_ratio_and_reports_a_bent_tail():
+    assert model.fit_sense_ratio(*sense_sweep(ratio=12.6e-4), 0.92e-6)[0] == pytest.approx(12.6e-4, rel=1e-3)
+    # a tail that bends up: the line through rest and 2 mA runs over it at 200 uA
+    ipass, tail = sense_sweep(ratio=4e-4, curve=0.1)
+    ratio, errors = model.fit_sense_ratio(ipass, tail, 0.92e-6)
+    assert ratio == pytest.approx(4e-4 + 0.1 * 2e-3, rel=1e-3)
+    expected = 100 * (0.92e-6 + ratio * 200e-6 - (0.92e-6 + 4e-4 * 200e-6 + 0.1 * 200e-6 ** 2)) / (
+        0.92e-6 + 4e-4 * 200e-6 + 0.1 * 200e-6 ** 2)
+    assert errors["check"] == pytest.approx(expected, rel=1e-3)
+    assert errors["check"] > 1
+    assert errors["heavy"] == pytest.approx(0, abs=1e-6)
+
+
+def test_sense_ratio_refuses_garbage():
+    ipass, tail = sense_sweep()
+    # a swapped sign: the tail falls as the pass current grows
+    with pytest.raises(MeasureError, match="does not grow"):
+        model.fit_sense_ratio(*sense_sweep(ratio=-1e-4), 0.92e-6)
+    with pytest.raises(MeasureError, match="does not reach"):
+        model.fit_sense_ratio(ipass[ipass < 1.5e-3], tail[ipass < 1.5e-3], 0.92e-6)
+    with pytest.raises(MeasureError, match="not off"):
+        model.fit_sense_ratio(ipass[ipass > 1e-4], tail[ipass > 1e-4], 0.92e-6)
+    with pytest.raises(MeasureError, match="not the OTA's own"):
+        model.fit_sense_ratio(ipass, tail, 1.84e-6)
+    bad = tail.copy()
+    bad[7] = np.nan
+    with pytest.raises(MeasureError, match="not finite"):
+        model.fit_sense_ratio(ipass, bad, 0.92e-6)
+    with pytest.raises(MeasureError, match="equal length"):
+        model.fit_sense_ratio(ipass, tail[:-1], 0.92e-6)
+    with pytest.raises(MeasureError, match="not positive"):
+        model.fit_sense_ratio(ipass, tail - 1e-6, 0.92e-6)
+
+
+def sense_transient(tau=530e-9, hold=10e-6, edge=0.1e-6):
+    """The static tail stepped up and back down as the sense lag deck does it, and the tail through a lag."""
+    t = np.arange(0, 3 * hold + 2 * edge, 2e-9)
+    static = np.interp(t, [0, hold, hold + edge, 2 * hold + edge, 2 * hold + 2 * edge, 3 * hold + 2 * edge],
+                       [0.93e-6, 0.93e-6, 2.2e-6, 2.2e-6, 0.93e-6, 0.93e-6])
+    return t, model.lag(t, static, tau), static, 2 * hold + edge
+
+
+def test_sense_lag_known_answer():
+    t, tail, static, turn = sense_transient()
+    tau, rise, fall = model.fit_sense_lag(t, tail, static, turn)
+    assert tau == pytest.approx(530e-9, rel=0.01)
+    assert rise == pytest.approx(530e-9, rel=0.01) and fall == pytest.approx(530e-9, rel=0.01)
+    assert model.fit_sense_lag(*sense_transient(tau=1.06e-6))[0] == pytest.approx(1.06e-6, rel=0.01)
+
+
+def test_sense_lag_refuses_garbage():
+    t, tail, static, turn = sense_transient()
+    # the tail ahead of the pass current
+    with pytest.raises(MeasureError, match="leads"):
+        model.fit_sense_lag(t, static, tail, turn)
+    # a lag too long for the holds to settle
+    with pytest.raises(MeasureError, match="not settled"):
+        model.fit_sense_lag(*sense_transient(tau=4e-6))
+    with pytest.raises(MeasureError, match="rise"):
+        model.fit_sense_lag(t, 3.13e-6 - tail, 3.13e-6 - static, turn)
+    with pytest.raises(MeasureError, match="turn back"):
+        model.fit_sense_lag(t, tail, static, t[-1] + 1e-6)
+    with pytest.raises(MeasureError, match="does not match"):
+        model.fit_sense_lag(t, tail, static[:-1], turn)
+    bad = tail.copy()
+    bad[100] = np.inf
+    with pytest.raises(MeasureError, match="not finite"):
+        model.fit_sense_lag(t, bad, static, turn)
+
+
+# --- the power-up hold: VIN at which EN_I rises, EN tied to VIN
+
+def release_ramp(vready=1.232, wready=4e-3, vdd=1.8):
+    vin = np.linspace(0, vdd, 5001)
+    en_i = vin * 0.5 * (1 + np.tanh((vin - vready) / wready))
+    # below the thresholds the logic has no levels
+    en_i = np.where(vin < 0.6, 0.6 * vin, en_i)
+    return vin, en_i
+
+
+def test_release_known_answer():
+    vready, wready = model.fit_release(*release_ramp(), 1.8)
+    assert vready == pytest.approx(1.232, abs=0.2e-3)
+    assert wready == pytest.approx(4e-3, rel=0.05)
+    vready, wready = model.fit_release(*release_ramp(vready=1.343, wready=8e-3, vdd=1.5), 1.5)
+    assert vready == pytest.approx(1.343, abs=0.2e-3)
+    assert wready == pytest.approx(8e-3, rel=0.05)
+
+
+def test_release_of_a_latch_gets_the_least_width():
+    vin, _ = release_ramp()
+    en_i = np.where(vin >= 1.232, vin, 0.0)
+    vready, wready = model.fit_release(vin, en_i, 1.8)
+    assert vready == pytest.approx(1.232, abs=1e-3)
+    assert wready == model.W_READY_MIN
+
+
+def test_release_refuses_garbage():
+    vin, en_i = release_ramp()
+    with pytest.raises(MeasureError, match="not let go"):
+        model.fit_release(vin, 0.01 * en_i, 1.8)
+    with pytest.raises(MeasureError, match="does not hold"):
+        model.fit_release(vin, vin, 1.8)
+    with pytest.raises(MeasureError, match="short of the supply"):
+        model.fit_release(vin[vin < 1.5], en_i[vin < 1.5], 1.8)
+    # a glitch: EN_I up, down and up again
+    bad = en_i.copy()
+    bad[(vin > 1.0) & (vin < 1.01)] = 1.0
+    with pytest.raises(MeasureError, match="times"):
+        model.fit_release(vin, bad, 1.8)
+    bad = en_i.copy()
+    bad[4000] = np.nan
+    with pytest.raises(MeasureError, match="not finite"):
+        model.fit_release(vin, bad, 1.8)
+    with pytest.raises(MeasureError, match="rising sweep"):
+        model.fit_release(vin[::-1], en_i[::-1], 1.8)
+
+
 # --- pass_device: EKV law
 
 KNOWN_EKV = {"is": 160e-6, "vt": 0.57, "n": 1.35, "lambda": 0.15, "theta": 0.2}
@@ -523,6 +656,45 @@ def test_model_load_tracking_bias(tmp_path):
     # the pass device carries the 0.999 mA load and the divider's 1 uA
     extra = -(boosted["i(vin)"] - base["i(vin)"])
     assert extra == pytest.approx(3e-6 + 1e-6, rel=0.01)
+
+
+def test_model_tail_follows_the_load_with_its_lag(tmp_path):
+    """1/N = 1/1000, I0 = 1 uA, Iq = 3 uA, the load stepped from nothing to 1 mA at 5 us: the tail's scale
+    goes from 1 to 2 through the lag Tsense, so Tsense after the step the supply current still lacks
+    3 uA e^-1 = 1.10 uA of its final value. With Tsense = 40 us the shortfall 20 us after the step is
+    3 uA e^-0.5 = 1.82 uA."""
+    osdi = os.path.join(ROOT, "build", "model", "kanso_rail.osdi")
+    assert os.path.isfile(osdi), "build/model/kanso_rail.osdi is missing: make model"
+
+    def shortfall(tsense):
+        deck = tmp_path / "lag.sp"
+        deck.write_text(f"""kanso_rail model: the tail's lag
+.model kanso_rail_va kanso_rail
+vin VIN 0 1.8
+ven EN 0 1.8
+vref VREF 0 0.6
+vbias BSUPPLY 0 1.8
+ibias BSUPPLY IBIAS 1u
+iload VOUT 0 pwl(0 0 5u 0 5.1u 1m)
+cload VOUT 0 300p
+ndut VIN VOUT 0 EN VREF IBIAS kanso_rail_va {MODEL_PARAMS} ksense=1m tsense={tsense}
+.control
+pre_osdi {osdi}
+tran 20n 600u 0 200n
+meas tran early find i(vin) at=25u
+meas tran late find i(vin) at=600u
+.endc
+.end
+""")
+        done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path)
+        assert done.returncode == 0, done.stdout + done.stderr
+        found = {name: re.findall(rf"^{name}\s*=\s*(\S+)", done.stdout, re.M) for name in ("early", "late")}
+        assert all(len(values) == 1 for values in found.values()), done.stdout
+        # i(vin) is negative: the supply's current flows out of its + node
+        return float(found["early"][0]) - float(found["late"][0])
+
+    assert shortfall("20u") == pytest.approx(3e-6 * np.exp(-1), rel=0.05)
+    assert shortfall("40u") == pytest.approx(3e-6 * np.exp(-0.5), rel=0.05)
 
 
 def test_bench_fails_without_its_inputs(tmp_path, monkeypatch, capsys):
