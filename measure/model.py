@@ -897,12 +897,14 @@ wrdata sense_lag.txt i(vd) {' '.join(tail)}
         keep = np.concatenate(([True], np.diff(t) > 0))
         return t[keep], ipass[keep], np.sum(tails, axis=0)[keep]
 
-    def release(self):
+    def release(self, netlist_text):
         """enable_ss, hm_ota and bias_mirror joined as in the core, with the bench's bias and reference
         sources, EN tied to VIN and VIN ramped from 0 to the supply in RELEASE_RAMP. Held off, the
         output and FB sit at GND and the pass device sends nothing on SENSE. Returns (VIN, EN_I)."""
         if not getattr(self, "wired_ota", None):
             raise MeasureError("hm_ota's wiring is not read yet")
+        caps, _ = compensation_devices(netlist_text)
+        cap_lines = "\n".join(f"xcc{k} GATE 0 cap_cmim w={w} l={l}" for k, (w, l) in enumerate(caps))
         body = f"""{self.leaf('bias_mirror')}
 {self.leaf('enable_ss')}
 .include {self.wired_ota}
@@ -912,6 +914,9 @@ xsources VIN VREF IBIAS EN VIN bench_sources
 xbias VIN 0 IBIAS BIAS_EN PB bias_mirror
 xenable VIN 0 EN VREF REFF GATE EN_I BIAS_EN IBIAS PB READY_I 0 enable_ss
 xota VIN 0 REFF 0 GATE PB 0 VREF READY_I hm_ota
+* Cc as the netlist has it, its zero side on the held output. Without it the OTA, released with FB
+* at GND, drops the bare gate in nanoseconds, and the schematic's run stopped on a too small step
+{cap_lines}
 .control
 save v(vin) v(en_i)
 tran {RELEASE_STEP:g} {RELEASE_RAMP:g} 0 {RELEASE_STEP:g}
@@ -1119,7 +1124,7 @@ def fit_corner(bench, netlist_text):
     order = np.argsort(ipass_static)
     tsense, tsense_rise, tsense_fall = fit_sense_lag(
         t, tail, np.interp(ipass, ipass_static[order], tail_static[order]), 2 * SENSE_HOLD + SENSE_EDGE)
-    vready, wready = fit_release(*bench.release(), bench.vdd)
+    vready, wready = fit_release(*bench.release(netlist_text), bench.vdd)
     passive = bench.passives(netlist_text)
     wiring = gate_wiring(netlist_text)
     params = {
