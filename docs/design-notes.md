@@ -501,3 +501,69 @@ Two one-off checks of the hold (2026-12-25, on the schematic):
   while off, so low is the done state, and the same run converged at all 600 points without the
   fallback (1.1823 to 1.2182 V).
 
+
+## The model follows the load boost and the power-up hold
+
+measure/model.py passed 1/N = 0 and V_ready = 0, so the model had neither the load boost nor the
+hold. Both are now fitted at each corner. 1/N is the growth of hm_ota's tail (xmp_tail1 to 4) per
+ampere of pass current, from pass_device's sense finger on hm_ota's SENSE with bias_mirror, the
+gate swept from the 2 mA level to VIN (pass device off), drain at 1.2 V. V_ready is the VIN at
+which EN_I rises, from enable_ss, hm_ota and bias_mirror with the bench's bias and reference
+sources, EN tied to VIN, VIN ramped from 0 in 1 ms. What failed on the way, each run `signoff sim
+signoff/kanso_rail.toml model --corner tt,ss_cold,ff_hot,ss_hot,ff_cold -j 2` on the extraction
+unless it says otherwise, 2026-12-25:
+
+- The bench stopped in its passives deck at commit 6c6783e: "Too few parameters for subcircuit
+  type enable_ss". The deck still gave enable_ss its seven old ports. It now gives all twelve. In
+  each copy the hold has let go (0.25 uA into READY_I, four times the replica's current), and PB
+  and IBIAS come from one bias mirror.
+- The release reader stopped at ss_cold with "EN_I is 61% of VIN at 0.50 V". Below the hv
+  thresholds the logic has no levels. The reader now starts at 0.8 V, where EN_I is under 0.01%
+  of VIN at every corner.
+- With the fitted 1/N and V_ready, both rows held, but the model's overshoot was 3.8 to 17.0% high
+  (221.0 mV against 188.9 mV at ff_hot) and its undershoot 6 to 7% low at the cold corners. The
+  tail follows the pass current through PB, a large gate area (the tail units and the boost's
+  48 um source) on a diode carrying 0.13 to 0.3 uA. With the gate stepped from the 20 uA level to
+  the 2 mA level in 0.1 us and back, the transistors' tail rose and fell with a time constant of
+  0.47 to 0.62 us. In the model it followed the pass current at once, so on release the pull-up
+  lost its boosted bias too soon. The model's tail now follows through a first-order lag,
+  Tsense ds/dt + s = Ipass / (N I0), k = 1 + s (model/kanso_rail.va, one inner node). Tsense is
+  fitted from that step: for a first-order lag, the area between the static tail and the lagged one
+  over an edge is Tsense times the change. On the rising and falling edges the two areas give the
+  same Tsense to within 1% at every corner. The release boost is a PB copy (xmp_bsrc), so the
+  model now scales it by k too. On its own that moved the ff_hot overshoot only from 17.03 to
+  16.69%.
+- The lag fit first printed -2.4 to -122 ms: it added the signed areas of both edges, whose changes
+  cancel. The model's run then stopped on "Parameter tsense is out of bounds". The fit now adds
+  their sizes.
+- On the schematic (`--schematic`), the release deck stopped at ss_cold on a too small step at
+  the release (VIN 1.343 V, node ibias), with a 200 ns and with a 100 ns longest step; 50 ns and
+  20 ns finished. Released with FB at GND, the OTA pulls down a gate that had nothing of the core's
+  load on it. The deck now has Cc on the gate as the netlist gives it. With it the 200 ns run
+  finishes, at the same V_ready to 1 uV as the 20 ns run without it.
+
+The release is the comparator latch's edge, sharper than the ramp resolves, so W_ready sits at its
+least value, 1 mV, at every corner. That is a 150th of the hold's margin at the lowest supply
+(V_ready 1.343 V at ss_cold, 1.5 V). The fitted values: 1/N = 1/1836 (ss_cold) to 1/1403
+(ff_hot), Tsense 473 ns (ff_cold) to 617 ns (ss_hot), V_ready 1.076 V (ff_hot) to 1.343 V
+(ss_cold). The model's tail, I0 + Ipass / N, is within -4.9% (ff_hot) to +0.3% of the
+transistors' at 200 uA. The model does not have tracking_rz: its Rz is the rppd alone. Its release
+dip is still 42 to 46% smaller than the transistors' (61 to 82 mV against 105 to 138 mV), and no
+row judges the dip.
+
+Figures, at commit f5e4846, 2026-12-25, model against transistors, in % of the transistors' figure:
+`PATH=$PWD/.venv/bin:$PATH signoff sim signoff/kanso_rail.toml model --corner
+tt,ss_cold,ff_hot,ss_hot,ff_cold -j 2` on the drawn core's extraction (`make venv
+build/lvs/kanso_rail_core.spice build/model/kanso_rail.osdi build/gds/kanso_rail_core.gds` first),
+and the same with `--schematic`:
+
+| row (at most 20%) | tt | ss_cold | ff_hot | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| model_undershoot, extraction | 2.10 | 1.70 | 5.57 | 4.18 | 2.36 |
+| model_overshoot, extraction | 3.51 | 6.98 | 2.50 | 1.45 | 6.25 |
+| model_undershoot, schematic | 2.77 | 6.69 | 0.82 | 0.36 | 8.02 |
+| model_overshoot, schematic | 2.84 | 8.03 | 4.41 | 0.14 | 8.35 |
+
+The planted fault split_as_diode is still caught. On a copy with tests/faults/split_as_diode.patch
+applied (same command, extraction, code of f5e4846), model_undershoot read 23.8 to 29.2% (ss_cold
+worst), against 44.6% with the model at 1b4e3d5.
