@@ -59,7 +59,9 @@ PLOTS = {
     "loop": {"benches": ["loop"], "corners": ["tt"], "at": {"vdd": ["1.8"], "iload": ["20u", "2m"]}},
     "psrr": {"benches": ["psrr_sweep", "psrr"], "corners": ["tt"],
              "at": {"vdd": ["1.5", "1.8"], "iload": ["1m"]}},
-    "iq": {"benches": ["iq"], "corners": TEMPERATURES, "at": {"vdd": ["1.5", "1.65", "1.8"]}},
+    # the iq bench runs at 2 mA too (ground_current), so the load is named here
+    "iq": {"benches": ["iq"], "corners": TEMPERATURES,
+           "at": {"vdd": ["1.5", "1.65", "1.8"], "iload": ["20u"]}},
     "ground": {"benches": ["iq"], "corners": LOCKED, "at": {"iload": GROUND_LOADS}},
 }
 
@@ -499,7 +501,7 @@ def plot_psrr(runs, dc_runs, path, commit):
 def plot_iq(runs, path, commit):
     plt = pyplot()
     points = []
-    for (corner, vdd), run in runs.items():
+    for (corner, vdd, _), run in runs.items():
         points.append((run["temp"], vdd, post.printed_value(os.path.join(run["folder"], "run.log"), "iq_ua")))
     fig, ax = plt.subplots(figsize=(7, 3.6))
     for colour, vdd in zip(COLOURS, [1.5, 1.65, 1.8]):
