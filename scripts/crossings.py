@@ -14,7 +14,7 @@ import sys
 CONFIG = "crossings/kanso_rail_crossings.toml"
 CORNERS = ["sf_1v5", "sf_1v8", "fs_1v5", "fs_1v8", "ff_hot_1v5", "ss_cold_1v8",
            "ss_cold_fastpass", "ff_hot_slowpass", "tt_highr_lowc", "tt_lowr_highc"]
-BENCHES = ["ota", "softstart", "func", "step", "loop"]
+BENCHES = ["ota", "softstart", "func", "step", "loop", "startup", "ramp"]
 
 # row ota_gain, missed on the schematic: 51.8612 dB (at least 60) at ss_hot; 5 values from ...
 ROW = re.compile(r"^row (?P<name>\w+), (?P<status>[^:]+): (?P<value>-?[0-9.eE+-]+)"

@@ -593,3 +593,25 @@ and the same with `--schematic`:
 The planted fault split_as_diode is still caught. On a copy with tests/faults/split_as_diode.patch
 applied (same command, extraction, code of f5e4846), model_undershoot read 23.8 to 29.2% (ss_cold
 worst), against 44.6% with the model at 1b4e3d5.
+
+## Brown-out (open, no row)
+
+No row judges a supply that dips and comes back, so one-off runs outside CI looked at it: a copy of
+the ramp deck on the schematic (commit 4195c83, 2026-12-25), 20 uA, EN tied to VIN, VIN at 1.8 V
+falling in 10 us to a dip level, held 20 us, and back to 1.8 V in 10 us.
+
+| corner | dip to | hold cleared | highest output after the dip |
+|---|---|---|---|
+| tt | 1.0 V | yes | 1.223 V |
+| tt | 1.2 V | no | 1.277 V |
+| tt | 1.3 V | no | 1.255 V |
+| tt | 1.4 V | no | 1.224 V |
+| ff_hot | 1.1 V | yes | 1.306 V |
+| ff_hot | 1.2 V | no | 1.254 V |
+| ff_hot | 1.3 V | no | 1.238 V |
+
+The hold clears only once the replica falls to a quarter of its current, so a dip that leaves VIN
+above about 1.1 V keeps the regulator enabled, and the output follows VIN down and the loop catches
+it on the way back. Every peak stayed under 1.32 V, the closest 14 mV under it (ff_hot, 1.1 V);
+the other corners, 2 mA and other dip depths were not run.
+
