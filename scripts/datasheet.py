@@ -62,7 +62,7 @@ PLOTS = {
     # the iq bench runs at 2 mA too (ground_current), so the load is named here
     "iq": {"benches": ["iq"], "corners": TEMPERATURES,
            "at": {"vdd": ["1.5", "1.65", "1.8"], "iload": ["20u"]}},
-    "ground": {"benches": ["iq"], "corners": LOCKED, "at": {"iload": GROUND_LOADS}},
+    "ground": {"benches": ["iq_curve"], "corners": LOCKED, "at": {"iload": GROUND_LOADS}},
 }
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
@@ -788,7 +788,7 @@ def main():
         elif plot == "iq":
             results[plot] = plot_iq(runs["iq"], path, commit)
         elif plot == "ground":
-            results[plot] = plot_ground(runs["iq"], corner_table, path, commit)
+            results[plot] = plot_ground(runs["iq_curve"], corner_table, path, commit)
     writers = {"step": step_section, "startup": startup_section, "ramp": ramp_section, "loop": loop_section,
                "psrr": psrr_section, "iq": iq_section, "ground": ground_section}
     layout_commit, layout_date = layout_record()
