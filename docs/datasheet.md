@@ -4,8 +4,10 @@ kanso_rail regulates an always-on 1.2 V domain from a 1.5 to 1.8 V input, with 2
 and no capacitor but the domain's own 300 pF of cap_cmim, from -20 to 100 C. Its error amplifier is
 a hybrid-mode OTA: the FB-side load of a current-mirror OTA is split, and a share a = 0.75 of it is
 gated from the REF-side load, which raises both the DC gain and the pass gate's pull-down by about
-1/(1 - a) at the same few microamps. It draws 6 uA. Every device is the kit's: sg13_hv MOS, rhigh
-and rppd resistors, cap_cmim capacitors.
+1/(1 - a) at the same few microamps. Its bias follows the load: it draws 4.9 uA at rest and about
+10 uA with 2 mA out. With EN tied to VIN it holds itself off until its loop has headroom, so it
+powers up cleanly at any VIN ramp. Every device is the kit's: sg13_hv MOS, rhigh and rppd
+resistors, cap_cmim capacitors.
 
 The regulator has no synthesised logic (EN is handled by transistors), so there is no logic bench,
 flow or slack.
@@ -13,18 +15,19 @@ flow or slack.
 ## Block diagram
 
 ```
-                 +------------------------- kanso_rail_core ---------------------------+
- VIN ------------+--+------------+-----------------+--------------------+               |
-                 |  |            |                 |                    | source        |
- IBIAS ----------+->bias_mirror  |                 |               pass_device          |
-                 |  | EN_I  PB   |                 |               W = 1000 um          |
- EN -------------+->enable_ss ---+-> hm_ota OUT ---+--- GATE --------> gate    drain --+-+-- VOUT
- VREF -----------+->  | REFF ------> REF   FB <--+   (pull-up when off)   |             |  |
-                 |    +-- GATE pull-up         |              Cc 26 pF --+-- Rz 9.8k --+  |
-                 |                             |                                       |  |
-                 |                   FB_AMP <--+-- (joined in kanso_rail) -- FB_DIV <--+  |
-                 |                                                   fb_divider        |  |
- GND ------------+-----------------------------------------------------------------------+
+                 +---------------------------- kanso_rail_core ------------------------------+
+ VIN ------------+--+-------------+------------------+--------------------+                   |
+                 |  |             |                  |                    | source            |
+ IBIAS ----------+->bias_mirror   |                  |               pass_device              |
+                 |  | BIAS_EN PB -+-> hm_ota <-- SENSE -------------- W = 1000 um + sense     |
+ EN -------------+->enable_ss <---+-- READY_I (replica on VREF)       |                       |
+ VREF -----------+->  | REFF -------> REF  OUT ------+--- GATE ----------> gate    drain --+---+-- VOUT
+                 |    | GATE pull-up, hold        FB <--+       Cc 26 pF --+-- Rz 9.8k --+ |   |
+                 |    | VOUT clamp until the pass device conducts |  tracking_rz beside Rz | |   |
+                 |    |                                 |                                | |   |
+                 |    |                      FB_AMP <---+-- (joined in kanso_rail) -- FB_DIV <-+
+                 |    |                                                    fb_divider        |   |
+ GND ------------+-----------------------------------------------------------------------------+
  Off the IP: the domain's 300 pF of cap_cmim and its load on VOUT.
 ```
 
@@ -33,9 +36,9 @@ flow or slack.
 | pin | direction | what it is |
 |---|---|---|
 | VIN | supply | input, 1.5 to 1.8 V; every bias and the pass device's source |
-| VOUT | output | the regulated 1.2 V domain; 300 pF of cap_cmim expected on it |
+| VOUT | output | the regulated 1.2 V domain; 300 pF of cap_cmim expected on it. Pulled to GND (about 1 kOhm) while the regulator is off and after the release until the pass device conducts |
 | GND | supply | ground and substrate |
-| EN | input | high (VIN) enables; low powers down, with the pass gate pulled to VIN and the soft-start discharged |
+| EN | input | high (VIN) enables; low powers down, with the pass gate pulled to VIN and the soft-start discharged. May be tied to VIN: the regulator stays off until VIN gives the OTA headroom (1.08 to 1.34 V over the corners), then starts as from EN |
 | VREF | input | 0.6 V reference; VOUT = 2 VREF. In power-down it draws under 1 nA (no switch in its path) |
 | IBIAS | input | 1 uA into the pin from VIN (a current source); an NMOS diode to GND inside |
 
@@ -56,50 +59,53 @@ The drawn core, kanso_rail_core, brings the feedback out as FB_DIV (the divider'
 ## Figures
 
 Every row of the specification and the project's own rows, from the CI run (`.ci/run` on a fresh
-clone: `signoff run` on signoff/kanso_rail.toml and signoff/kanso_rail_core.toml) at commit 76af8c8,
-2026-12-25. "Typical"
-is tt (27 C, 1.8 V unless the row sets the supply), over the row's loads and supplies; "worst" is the
-worst over the five locked corners (tt; ss_cold, ff_hot with the passives moving with the
-transistors; ss_hot, ff_cold with them crossed), the loads, supplies and mismatch samples. "Extracted"
-is kanso_rail_core as drawn and extracted (capacitance only); "schematic" the leaf netlists (the
-block benches); "model" the Verilog-A model against the extracted core.
+clone: `signoff run` on signoff/kanso_rail.toml and signoff/kanso_rail_core.toml) at commit 4195c83,
+2026-12-25. "Typical" is tt (27 C, 1.8 V unless the row sets the supply), over the row's loads,
+supplies and ramps; "worst" is the worst over the five locked corners (tt; ss_cold, ff_hot with the
+passives moving with the transistors; ss_hot, ff_cold with them crossed), the loads, supplies and
+mismatch samples. "Extracted" is kanso_rail_core as drawn and extracted (capacitance only);
+"schematic" the leaf netlists (the block benches); "model" the Verilog-A model against the
+extracted core.
 
 | row | limit | typical | worst | where | from |
 |---|---|---|---|---|---|
-| quiescent current | at most 12 uA | 5.98 uA | 5.98 uA | tt (the specification sets tt only) | extracted |
-| output, DC | 1.164 to 1.236 V | 1.2000 to 1.2006 V | 1.2006 V | ff_hot, 1.5 V, 20 uA | extracted |
-| output, DC, mismatch (mean +- 3 sigma, 30 samples) | 1.164 to 1.236 V | 1.1848 to 1.2141 V | 1.1846 to 1.2144 V | ss_hot, 1.5 V, 2 mA | extracted |
-| dropout: output at 1.5 V, 2 mA | at least 1.164 V | 1.2000 V | 1.2000 V | ss_hot | extracted (both configurations) |
-| phase margin | at least 45 deg | 54.0 deg | 50.2 deg | ff_hot, 1.8 V, 20 uA | extracted |
-| phase margin, every unity crossing | at least 45 deg | 54.0 deg | 50.2 deg | ff_hot, 1.8 V, 20 uA | extracted |
-| phase margin, mismatch (30 samples) | at least 45 deg | | 48.1 deg | ff_hot, 1.8 V, 20 uA | extracted |
-| gain margin | at least 10 dB | 18.9 dB | 16.0 dB | ff_cold, 1.8 V, 200 uA | extracted |
-| gain margin, mismatch (30 samples) | at least 10 dB | | 16.7 dB | ff_cold, 1.8 V, 2 mA | extracted |
-| undershoot, 20 uA to 2 mA in 1 us | at most 300 mV | 131.7 to 134.2 mV | 173.5 mV | ss_hot, 1.5 V | extracted |
-| undershoot, mismatch (30 samples) | at most 300 mV | | 180.3 mV | ss_hot, 1.5 V | extracted |
-| overshoot, 2 mA to 20 uA in 1 us | at most 300 mV | 210.2 to 214.7 mV | 251.9 mV | ss_hot, 1.8 V | extracted |
-| release dip after the overshoot | at most 300 mV | 152.0 mV | 170.6 mV | ss_cold, 1.8 V | extracted |
-| supply rejection, DC (1 Hz) at 1 mA | at least 40 dB | 108.3 dB | 89.6 dB | ss_hot, 1.5 V | extracted |
-| start-up settling from EN, within 2% | at most 20 us | 8.8 to 9.4 us | 10.91 us | ss_cold, 1.5 V, 2 mA | extracted |
-| start-up peak | at most 1.32 V | 1.2006 V | 1.2006 V | ff_hot, 1.5 V, 20 uA | extracted |
-| VIN ramped from 0 in 10 us, EN tied to VIN: peak | at most 1.32 V | 1.2005 V | 1.2052 V | ff_hot, 20 uA | extracted |
-| the same: settling within 2% | at most 20 us | 11.6 us | 12.41 us | ss_hot, 20 uA | extracted |
-| IBIAS 1 or 10 us after EN: peak | at most 1.32 V | 1.211 V | 1.215 V | ss_hot, 20 uA, 10 us late | extracted |
-| the same: settling within 2% | at most 20 us | 8.6 us | 10.22 us | ss_cold, 2 mA, 1 us late | extracted |
-| function (EN toggled, steps), worst error | at most 3% | 0.045% | 0.050% | ss_hot, 1.5 V | extracted |
-| VREF current 35 to 40 us into power-down | at most 1 nA | 0.53 nA | 0.55 nA | ff_cold | extracted |
+| quiescent current | at most 12 uA | 4.94 uA | 4.94 uA | tt (the specification sets tt only) | extracted |
+| ground current at 2 mA (input current less load) | at most 15 uA | 9.81 to 9.97 uA | 11.33 uA | ff_hot, 1.8 V | extracted |
+| output, DC | 1.164 to 1.236 V | 1.2002 to 1.2006 V | 1.2006 V | ff_hot, 1.5 V, 20 uA | extracted |
+| output, DC, mismatch (mean +- 3 sigma, 30 samples) | 1.164 to 1.236 V | | 1.1892 to 1.2123 V | ff_hot, 1.5 V, 20 uA | extracted |
+| dropout: output at 1.5 V, 2 mA | at least 1.164 V | 1.2003 V | 1.2002 V | ss_cold | extracted (both configurations) |
+| phase margin | at least 45 deg | 54.8 deg | 50.7 deg | ff_hot, 1.8 V, 20 uA | extracted |
+| phase margin, every unity crossing | at least 45 deg | 54.8 deg | 50.7 deg | ff_hot, 1.8 V, 20 uA | extracted |
+| phase margin, mismatch (30 samples) | at least 45 deg | | 47.7 deg | ff_hot, 1.8 V, 20 uA | extracted |
+| gain margin | at least 10 dB | 14.1 dB | 12.9 dB | ff_cold, 1.8 V, 2 mA | extracted |
+| gain margin, mismatch (30 samples) | at least 10 dB | | 12.0 dB | ff_cold, 1.8 V, 2 mA | extracted |
+| undershoot, 20 uA to 2 mA in 1 us | at most 300 mV | 134.4 to 136.5 mV | 176.3 mV | ss_hot, 1.5 V | extracted |
+| undershoot, mismatch (30 samples) | at most 300 mV | | 183.8 mV | ss_hot, 1.5 V | extracted |
+| overshoot, 2 mA to 20 uA in 1 us | at most 300 mV | 173.6 to 178.7 mV | 213.8 mV | ss_hot, 1.5 V | extracted |
+| release dip after the overshoot | at most 300 mV | 122.7 to 130.9 mV | 145.2 mV | ss_hot, 1.8 V | extracted |
+| supply rejection, DC (1 Hz) at 1 mA | at least 40 dB | 81.2 to 88.9 dB | 79.0 dB | ff_cold, 1.5 V | extracted |
+| start-up settling from EN, within 2% | at most 20 us | 10.3 to 10.8 us | 12.76 us | ss_cold, 1.5 V, 20 uA | extracted |
+| start-up peak | at most 1.32 V | 1.2087 V | 1.2087 V | tt, 1.8 V, 20 uA | extracted |
+| start-up, lowest output after the EN edge | at least -10 mV | -3.6 mV | -5.1 mV | ss_hot, 1.5 V, 20 uA | extracted |
+| VIN ramped from 0 in 10 us, 50 us or 1 ms, EN tied to VIN: peak | at most 1.32 V | 1.2203 V | 1.2235 V | ss_hot, 1.8 V, 20 uA, 50 us | extracted |
+| the same: settling within 2% (from the start of a 10 us ramp, from VIN at its level for slower ones) | at most 20 us | 16.6 us | 18.96 us | ss_cold, 1.5 V, 20 uA, 10 us | extracted |
+| IBIAS 1 or 10 us after EN: peak | at most 1.32 V | 1.2112 V | 1.2112 V | tt, 20 uA, 10 us late | extracted |
+| the same: settling within 2% | at most 20 us | 10.6 us | 12.83 us | ss_cold, 20 uA, 1 us late | extracted |
+| function (EN toggled, steps), worst error | at most 3% | 0.043% | 0.049% | ff_hot, 1.5 V | extracted |
+| VREF current 35 to 40 us into power-down | at most 1 nA | 0.13 nA | 0.19 nA | ff_hot | extracted |
 | OTA sign (OUT rises with FB above REF) | 1 | 1 | 1 | every corner | schematic |
-| OTA DC gain, OUT from 0.15 V to VIN - 0.45 V | at least 60 dB | 49.5 dB | 44.8 dB | ss_hot | schematic: unmet, out of reach after three recorded attempts (docs/attempts/) |
-| soft-start time constant | at most 3.5 us | 2.19 us | 2.61 us | ss_cold | schematic |
-| model against transistors, undershoot | at most 20% | 3.8% | 8.9% | ff_cold | model |
+| OTA DC gain, OUT from 0.15 V to VIN - 0.45 V | at least 60 dB | 49.8 dB | 45.0 dB | ss_hot | schematic: unmet, out of reach after three recorded attempts (docs/attempts/) |
+| soft-start time constant | at most 3.5 us | 1.71 us | 2.29 us | ss_hot | schematic |
+| model against transistors, undershoot | at most 20% | 2.1% | 5.6% | ff_hot | model |
+| model against transistors, overshoot | at most 20% | 3.5% | 7.0% | ss_cold | model |
 
-Two stretch rows gate nothing: quiescent current at most 4 uA (missed, 5.98 uA) and undershoot at
-most 180 mV (met, 173.5 mV).
+Two stretch rows gate nothing: quiescent current at most 4 uA (missed, 4.94 uA) and undershoot at
+most 180 mV (met, 176.3 mV).
 
-The drawn core: 268.8 um by 236.2 um (0.0635 mm2), no DRC error in the kit's deck, an LVS match,
-1,444 fF of extracted wiring. The project's own checks of the GDS (`make kit-rules`, same run): no
-LU.b violation (every point of N+ outside a well within 13.7 um of a substrate tie), no wide-line
-spacing violation, all 16 substrate ties on the GND port's metal.
+The drawn core: 297.4 um by 259.5 um (0.0772 mm2), no DRC error in the kit's deck, an LVS match,
+1,990 fF of extracted wiring. The project's own checks of the GDS (`make kit-rules`, same run): no
+LU.b violation (every point of N+ outside a well within 17.3 um of a substrate tie), no wide-line
+spacing violation, all 23 substrate ties on the GND port's metal.
 
 ## Curves
 
@@ -155,25 +161,28 @@ OpenVAF (`make model`, build/model/kanso_rail.osdi) and loaded in ngspice with `
 parameters are fitted at each corner from the blocks' own simulations by the model bench
 (`python3 -m measure.model`, run by signoff as the bench `model`): the OTA's Gm, Go, its mirror's
 pull-up, its release boost and its pull-down read with 400 mV of input, the boost's threshold and
-its switching time, with the wiring that the extraction puts on the OTA's nets; the pass device
-over its 20 uA to 2 mA range; Cc, Rz and the gate's wiring from the extracted core. Against the
-extracted core on the load step (`signoff sim signoff/kanso_rail.toml model --corner
-tt,ss_cold,ff_hot,ss_hot,ff_cold -j 2`, commit 1b4e3d5, 2026-12-25), its undershoot is within 2.0
-to 5.7% (worst ff_hot) and its overshoot within 2.3 to 9.9% (worst ff_cold, low), rows
-model_undershoot and model_overshoot. The model has parameters for a load-tracking OTA tail and a
-power-up hold on VIN, both off (0) for this circuit.
+its switching time, with the wiring that the extraction puts on the OTA's nets; the load boost's
+ratio (1/1836 to 1/1403 of the pass current into the tail) and its lag from pass_device and hm_ota
+at rest and at 2 mA; the power-up hold's release level (1.08 to 1.34 V of VIN) from a slow VIN ramp
+of enable_ss, hm_ota and bias_mirror; the pass device over its 20 uA to 2 mA range; Cc, Rz and the
+gate's wiring from the extracted core. Against the extracted core on the load step (CI run at
+4195c83), its undershoot is within 1.7 to 5.6% (worst ff_hot) and its overshoot within 1.4 to 7.0%
+(worst ss_cold), rows model_undershoot and model_overshoot. The model has no tracking Rz (its Rz is
+the rppd alone) and its release dip is smaller than the transistors'; no row judges either.
 `make model-sweeps` runs the model over load steps of 0.2 to 2 mA and edge times of 100 ns to 10 us
 at the five corners, with three points beside the extracted core at each (docs/model-sweeps.md,
-commit 1b4e3d5, run with 2 jobs): the model's undershoot is within 6.7% and its overshoot within
-14.1% of the transistors' there (worst ff_hot, 10 us edges, model high). Edges faster than
-the specification's 1 us deepen the undershoot: with 100 ns edges to 2 mA the extracted core dips
-334 mV (ff_hot) and 344 mV (ss_hot), over the 300 mV that holds for 1 us edges.
+commit 1b4e3d5, the circuit before the power-up hold and the load boost, run with 2 jobs): the
+model's undershoot was within 6.7% and its overshoot within 14.1% of the transistors' there. Edges
+faster than the specification's 1 us deepened the undershoot of that circuit: with 100 ns edges to
+2 mA the extracted core dipped 334 mV (ff_hot) and 344 mV (ss_hot), over the 300 mV that holds for
+1 us edges. The sweep has not been run on this circuit.
 
 ## Not run
 
 Wire resistance (the extraction is capacitance only); the kit's antenna and density rules; noise;
-mismatch at the crossings and in the block benches; a 50 us VIN ramp on the extraction (one run on
-the schematic peaked at 1.365 V, over 1.32 V, at ff_hot, 20 uA; the power-up hold that fixes it is
-in the schematic only, docs/design-notes.md);
-loads outside 20 uA to 2 mA and temperatures outside -20 to 100 C. The crossings outside the locked
-corners (sf, fs, ff hot at 1.5 V, ss cold at 1.8 V, passives crossed) are in docs/crossings.md.
+mismatch at the crossings and in the block benches; loads outside 20 uA to 2 mA and temperatures
+outside -20 to 100 C; a supply that dips and comes back (one-off runs on the schematic at tt and
+ff_hot, 20 uA, peaked at 1.306 V at most, docs/design-notes.md); the bias going away with the
+regulator on (the hold then clears only through a leakage device, slowly). The crossings outside
+the locked corners (sf, fs, ff hot at 1.5 V, ss cold at 1.8 V, passives crossed) are in
+docs/crossings.md.
