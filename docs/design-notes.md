@@ -436,10 +436,11 @@ signoff/kanso_rail_core.toml --only drc,lvs` and `make kit-rules`, 2026-12-25):
 - LU.a failed on the long PMOS references of the release comparator (P+ 20 um and more from the
   row's end ties), and `make kit-rules` found one N+ area 23 um from a ptap (the 32 um clamp
   detector sink in enable_ss). Ties between the groups of those rows put the worst LU.b distance at
-  17.3 um, and DRC is clean.
-- The core is 297.4 um by 259.5 um (0.0772 mm2) against 0.0635 mm2 before: enable_ss now holds
-  three NMOS rows and a PMOS row of 16 devices, with 22 spines. The plan's aim of 0.05 mm2 for the
-  placed cell is not met.
+  18.4 um, and DRC is clean.
+- The core is 323.9 um by 262.3 um (0.0849 mm2) against 0.0635 mm2 before: enable_ss now holds
+  three NMOS rows, two of its devices 32 um long, and a PMOS row of 17 devices, three of them 16 um
+  long, with 22 spines. The plan's aim of 0.05 mm2 for the placed cell is not met; folding the long
+  devices into rows of their own would take some of it back, and was not tried.
 
 The softstart bench copies hm_ota's replica beside enable_ss, and its copy kept the tail width of
 the first hold (0.5 um) after the replica's tail had doubled to keep 62 nA at the load boost's
@@ -614,4 +615,25 @@ The hold clears only once the replica falls to a quarter of its current, so a di
 above about 1.1 V keeps the regulator enabled, and the output follows VIN down and the loop catches
 it on the way back. Every peak stayed under 1.32 V, the closest 14 mV under it (ff_hot, 1.1 V);
 the other corners, 2 mA and other dip depths were not run.
+
+## The hold releases and clears on a slow ramp (open)
+
+The datasheet's VIN-ramp curve (`make datasheet`, commit f0b9937, 2026-12-25) shows the output at
+ff_hot, 1.8 V, 20 uA on the 1 ms ramp going up to about 1.1 V and back to 0 V four times before it
+holds, while every ramp row is met (the peaks stay under 1.32 V). On a copy of the ramp deck with
+the hold's nodes saved (the schematic at ff_hot), the hold released at VIN = 1.076 V, the output
+rose in dropout with the gate near 0.35 V, and PB fell from 0.45 to 0.25 V: the sense finger,
+saturated while the pass device was in triode, fed the load boost, and the comparator's
+references, copies of PB, grew while the replica, at the edge of its headroom, could not follow.
+NREADY rose, the regulator turned off, the clamp pulled the output down, PB recovered, and the hold
+released again. Two attempts, both taken out again:
+
+| attempt | change | what it gave |
+|---|---|---|
+| 1 | the references from a 16 nA leg of the bench bias (IBIAS) into a PMOS diode of their own (PREF), switched by BIAS_EN; the replica's tail still on PB | the same deck released once and never cleared, and `signoff sim ... ramp startup latebias softstart iq func --schematic` held every row at the five corners; but in CI (commit f741731) `make typical` found the loop bench's operating point at tt, 1.5 V, 200 uA at 0.663 V (no figure) and the dc bench's at 1.1948 V: the replica and its references no longer scale together in ngspice's homotopy |
+| 2 | as 1, with the replica's tail on PREF too | the nominal operating points converged again, but 82 of the dc bench's 600 mismatch points fell back to the transient operating point (22 of 30 at ss_cold, 1.5 V, 20 uA) and vout_dc_mismatch read 0.874 to 1.474 V on the schematic |
+
+The circuit stays as it was at f0b9937, references and replica on PB. A row that counts the
+restarts on the ramps, and a fix (a boost that cannot run away in dropout, or a comparator whose
+bias ignores it and still converges), remain to be done; signoff/pending lists it (hold_restarts).
 
