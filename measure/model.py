@@ -324,6 +324,23 @@ def _check_sweep(vd, values, what):
     return vd, values
 
 
+def rising_edges(x, share, what):
+    """Where `share` rises through a quarter, a half and three quarters along `x`, each by linear
+    interpolation; a share that passes a level other than exactly once upwards fails (`what`
+    names it, with {level} for the level)."""
+    edges = []
+    for level in (0.25, 0.5, 0.75):
+        above = share >= level
+        ups = np.nonzero(np.diff(above.astype(int)) > 0)[0]
+        downs = np.nonzero(np.diff(above.astype(int)) < 0)[0]
+        if len(ups) != 1 or len(downs):
+            raise MeasureError(what.format(level=f"{100 * level:.0f}%") + f" {len(ups)} times upwards and "
+                               f"{len(downs)} times downwards, expected once upwards")
+        k = ups[0]
+        edges.append(float(x[k] + (level - share[k]) * (x[k + 1] - x[k]) / (share[k + 1] - share[k])))
+    return edges
+
+
 def fit_boost(vd, boost, voff):
     """Iboost, Vboost and Wboost of the release boost from its switch's current over Vd = FB - REF.
 
@@ -341,17 +358,7 @@ def fit_boost(vd, boost, voff):
     resting = float(np.interp(voff, vd, share))
     if abs(resting) > 0.05 or abs(float(np.interp(voff - READ_INPUT, vd, share))) > 0.05:
         raise MeasureError(f"the boost is on below the offset: {100 * resting:.1f}% of it at FB = REF")
-    edges = []
-    for level in (0.25, 0.5, 0.75):
-        above = share >= level
-        ups = np.nonzero(np.diff(above.astype(int)) > 0)[0]
-        downs = np.nonzero(np.diff(above.astype(int)) < 0)[0]
-        if len(ups) != 1 or len(downs):
-            raise MeasureError(f"the boost passes {100 * level:.0f}% of its current {len(ups)} times upwards "
-                               f"and {len(downs)} times downwards, expected once upwards")
-        k = ups[0]
-        edges.append(float(vd[k] + (level - share[k]) * (vd[k + 1] - vd[k]) / (share[k + 1] - share[k])))
-    quarter, half, three_quarters = edges
+    quarter, half, three_quarters = rising_edges(vd, share, "the boost passes {level} of its current")
     vboost = half - voff
     if not vboost > 0:
         raise MeasureError(f"the boost turns on {-vboost * 1e3:.1f} mV below the offset")
@@ -622,17 +629,7 @@ def fit_release(vin, en_i, vdd):
         raise MeasureError(f"EN_I is {100 * share[0]:.0f}% of VIN at {v[0]:.2f} V: the hold does not hold")
     if share[-1] < 0.9:
         raise MeasureError(f"the hold has not let go at {v[-1]:.3f} V (EN_I {100 * share[-1]:.0f}% of VIN)")
-    edges = []
-    for level in (0.25, 0.5, 0.75):
-        above = share >= level
-        ups = np.nonzero(np.diff(above.astype(int)) > 0)[0]
-        downs = np.nonzero(np.diff(above.astype(int)) < 0)[0]
-        if len(ups) != 1 or len(downs):
-            raise MeasureError(f"EN_I passes {100 * level:.0f}% of VIN {len(ups)} times upwards and {len(downs)} "
-                               "times downwards on the ramp, expected once upwards")
-        k = ups[0]
-        edges.append(float(v[k] + (level - share[k]) * (v[k + 1] - v[k]) / (share[k + 1] - share[k])))
-    quarter, half, three_quarters = edges
+    quarter, half, three_quarters = rising_edges(v, share, "EN_I passes {level} of VIN on the ramp")
     return half, max((three_quarters - quarter) / (2 * math.atanh(0.5)), W_READY_MIN)
 
 
