@@ -63,7 +63,10 @@ density, carries half its current; then the soft-start runs as it does from EN. 
 60 to 80 mV more headroom than the OTA, tracks it over the corners by construction, and draws 62 nA.
 EN low or VIN below its headroom clears it. The output clamp stays on after the release until the
 pass device conducts, which keeps the gate's first fall from pulling VOUT below ground through Cc.
-The dVIN/dt feed-forward that the 10 us ramp once needed is gone: no ramp row needs it.
+The dVIN/dt feed-forward that the 10 us ramp once needed is gone: no ramp row needs it. One flaw
+stays open (signoff/pending, hold_restarts): on a 1 ms ramp at ff_hot the hold releases and clears
+four times before it holds, because the load boost lifts PB, and with it the comparator's
+references, while the output climbs in dropout; every ramp row is met all the same.
 
 The load boost scales the OTA with the load. A 0.5 um finger in the pass array carries 1/1400 to
 1/1800 of the load into hm_ota's sense diode, whose copies add to PB, so the tail goes from 1 uA at
@@ -78,7 +81,8 @@ current stays near 5 uA and the 4 uA stretch is missed (docs/design-notes.md).
 
 All figures are from `.ci/run` (which calls `make test`, `make typical`, `make kit-rules` and
 `signoff run` on signoff/kanso_rail.toml and signoff/kanso_rail_core.toml) on a fresh clone at
-commit 4195c83, 2026-12-25, in 14 min 25 s on 8 cores. The regulator's benches simulate
+commit 17baafd, 2026-12-25, in 15 min 24 s on 8 cores; the CI run at 4195c83, on the same netlists,
+layout and benches, gave the same figures. The regulator's benches simulate
 kanso_rail_core as drawn (layout/kanso_rail_core.py) and extracted by Magic (capacitance only):
 "extracted" below. The block benches (ota, softstart) simulate their leaf netlists: "schematic".
 Each figure is the worst over the five locked corners (tt; ss_cold, ff_hot with passives moving with
@@ -158,7 +162,8 @@ docs/crossings.md). Those of the split and the model sweeps are of the circuit b
 the boost.
 
 Not run: wire resistance (the extraction is capacitance only); the kit's antenna and density rules
-(signoff runs neither on this block); mismatch at the crossings; a supply that dips and comes back
+(signoff runs neither on this block); mismatch at the crossings; a count of the hold's restarts on
+the ramps (signoff/pending, hold_restarts); a supply that dips and comes back
 (a few one-off runs on the schematic in docs/design-notes.md, no row); the bias going away with the
 regulator on beyond one run a corner (docs/design-notes.md); `signoff run --release` on this commit.
 

@@ -59,8 +59,8 @@ The drawn core, kanso_rail_core, brings the feedback out as FB_DIV (the divider'
 ## Figures
 
 Every row of the specification and the project's own rows, from the CI run (`.ci/run` on a fresh
-clone: `signoff run` on signoff/kanso_rail.toml and signoff/kanso_rail_core.toml) at commit 4195c83,
-2026-12-25. "Typical" is tt (27 C, 1.8 V unless the row sets the supply), over the row's loads,
+clone: `signoff run` on signoff/kanso_rail.toml and signoff/kanso_rail_core.toml) at commit 17baafd,
+2026-12-25 (the same as at 4195c83). "Typical" is tt (27 C, 1.8 V unless the row sets the supply), over the row's loads,
 supplies and ramps; "worst" is the worst over the five locked corners (tt; ss_cold, ff_hot with the
 passives moving with the transistors; ss_hot, ff_cold with them crossed), the loads, supplies and
 mismatch samples. "Extracted" is kanso_rail_core as drawn and extracted (capacitance only);
@@ -110,43 +110,51 @@ spacing violation, all 23 substrate ties on the GND port's metal.
 ## Curves
 
 Each curve is from `make datasheet` (scripts/datasheet.py) on the extracted core; the commands,
-commit and figures of each are in docs/datasheet/curves.md (commit 0684fb6, 2026-12-25). The VIN
-ramp and the ground current are listed ahead of their first run.
+commit and figures of each are in docs/datasheet/curves.md (commit f0b9937, 2026-12-25, the
+circuit of the CI run above).
 
 Load step at the five corners, 1.5 and 1.8 V:
 
 ![Load step](datasheet/step.png)
 
-Start-up from EN at tt and the two extremes. At 20 uA the output dips 11 to 37 mV below ground
-(ss_cold, 1.5 V, the deepest) before it rises, as the gate falls and Cc couples the edge onto VOUT;
-at 2 mA it dips 4 to 5 mV. No row judges it.
+Start-up from EN at tt and the two extremes. The output clamp holds VOUT at ground until the pass
+device conducts, so the dip that Cc couples onto VOUT as the gate first falls is 1.5 to 3.7 mV
+(ss_cold, 1.5 V, 20 uA, the deepest); settling takes 10.3 to 12.8 us.
 
 ![Start-up](datasheet/startup.png)
 
-VIN ramped from 0 to the corner's supply in 10 us, 50 us and 1 ms with EN tied to VIN, at tt and the two
-extremes, 20 uA: three panels, one a ramp; curves.md gives the peak and settling time of each.
+VIN ramped from 0 to the corner's supply in 10 us, 50 us and 1 ms with EN tied to VIN, at tt and
+the two extremes, 20 uA. The highest output is 1.2223 V (ff_hot, 50 us) and the longest settling
+18.96 us (ss_cold, 10 us ramp, from its start). Two things show that no row judges. Before the
+hold releases the output rises by up to a few hundred millivolts and comes back to ground (0.38 V at
+tt, 10 us, with VIN at 1.1 V, the most of the nine runs where it came back to under 50 mV), since
+below about 0.7 V of VIN the logic has no defined levels. And on the 1 ms ramp at ff_hot the
+hold releases and clears four times, the output each time rising to about 1.1 V and falling back,
+before it holds: the load boost lifts the release comparator's references in dropout (open,
+docs/design-notes.md).
 
 ![VIN ramp](datasheet/ramp.png)
 
-Loop gain and phase at tt, 1.8 V: 20 uA, unity gain at 237 kHz, 54.0 deg, gain margin 31.5 dB
-(where the phase comes nearest to -180 deg without passing it); 2 mA, 331 kHz, 100.1 deg, 19.6 dB.
+Loop gain and phase at tt, 1.8 V: 20 uA, unity gain at 225 kHz, 54.8 deg, gain margin 25.7 dB;
+2 mA, 665 kHz, 96.3 deg, 14.1 dB.
 
 ![Loop gain](datasheet/loop.png)
 
-Supply rejection at tt, 1 mA: 108 dB at 1 Hz, 49 dB at 1 kHz, 10 dB at 100 kHz, 1 dB at 1 MHz and
-6 dB at 10 MHz; it falls to -1.0 dB at 2.8 MHz, where the output's ripple is slightly larger than the
-supply's. A capless regulator with 300 pF has little to reject with there; a domain that needs
-rejection above 100 kHz needs a quieter VIN.
+Supply rejection at tt, 1 mA: 81 to 89 dB at 1 Hz, 52 dB at 1 kHz, 13 dB at 100 kHz, 2 dB at
+1 MHz and 6 dB at 10 MHz; it falls to -1.2 dB at 3.2 MHz, where the output's ripple is slightly
+larger than the supply's. A capless regulator with 300 pF has little to reject with there; a domain
+that needs rejection above 100 kHz needs a quieter VIN.
 
 ![Supply rejection](datasheet/psrr.png)
 
-Quiescent current at tt over temperature and supply: 5.68 uA (-20 C, 1.5 V) to 6.19 uA (100 C,
+Quiescent current at tt over temperature and supply: 4.64 uA (-20 C, 1.5 V) to 5.23 uA (100 C,
 1.8 V), the 1 uA of bias included.
 
 ![Quiescent current](datasheet/iq.png)
 
-Ground current (input current less load) against load from 20 uA to 2 mA at the five corners, each at
-its own supply, the 1 uA of bias included.
+Ground current (input current less load) against load from 20 uA to 2 mA at the five corners, each
+at its own supply, the 1 uA of bias included: 4.4 to 5.7 uA at 20 uA, rising with the load boost to
+8.7 to 11.3 uA at 2 mA (ff_hot the highest).
 
 ![Ground current](datasheet/ground.png)
 
@@ -166,7 +174,7 @@ ratio (1/1836 to 1/1403 of the pass current into the tail) and its lag from pass
 at rest and at 2 mA; the power-up hold's release level (1.08 to 1.34 V of VIN) from a slow VIN ramp
 of enable_ss, hm_ota and bias_mirror; the pass device over its 20 uA to 2 mA range; Cc, Rz and the
 gate's wiring from the extracted core. Against the extracted core on the load step (CI run at
-4195c83), its undershoot is within 1.7 to 5.6% (worst ff_hot) and its overshoot within 1.4 to 7.0%
+17baafd), its undershoot is within 1.7 to 5.6% (worst ff_hot) and its overshoot within 1.4 to 7.0%
 (worst ss_cold), rows model_undershoot and model_overshoot. The model has no tracking Rz (its Rz is
 the rppd alone) and its release dip is smaller than the transistors'; no row judges either.
 `make model-sweeps` runs the model over load steps of 0.2 to 2 mA and edge times of 100 ns to 10 us

@@ -436,11 +436,11 @@ signoff/kanso_rail_core.toml --only drc,lvs` and `make kit-rules`, 2026-12-25):
 - LU.a failed on the long PMOS references of the release comparator (P+ 20 um and more from the
   row's end ties), and `make kit-rules` found one N+ area 23 um from a ptap (the 32 um clamp
   detector sink in enable_ss). Ties between the groups of those rows put the worst LU.b distance at
-  18.4 um, and DRC is clean.
-- The core is 323.9 um by 262.3 um (0.0849 mm2) against 0.0635 mm2 before: enable_ss now holds
-  three NMOS rows, two of its devices 32 um long, and a PMOS row of 17 devices, three of them 16 um
-  long, with 22 spines. The plan's aim of 0.05 mm2 for the placed cell is not met; folding the long
-  devices into rows of their own would take some of it back, and was not tried.
+  17.3 um, and DRC is clean.
+- The core is 297.4 um by 259.5 um (0.0772 mm2) against 0.0635 mm2 before: enable_ss now holds
+  three NMOS rows, one device 32 um long, and a PMOS row of 16 devices, two of them 16 um long, with
+  22 spines. The plan's aim of 0.05 mm2 for the placed cell is not met; folding the long devices
+  into rows of their own would take some of it back, and was not tried.
 
 The softstart bench copies hm_ota's replica beside enable_ss, and its copy kept the tail width of
 the first hold (0.5 um) after the replica's tail had doubled to keep 62 nA at the load boost's

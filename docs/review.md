@@ -5,7 +5,7 @@ The plan was reviewed once before any circuit was drawn (R1 to R11), the first c
 R24); each finding changed the plan. This table keeps each finding's failing case, its severity, the fix, and the test
 or run that covers it, with its status today.
 Figures are from the CI run's `signoff run` of signoff/kanso_rail.toml and
-signoff/kanso_rail_core.toml at commit 4195c83, at the five locked corners, 2026-12-25, on the
+signoff/kanso_rail_core.toml at commit 17baafd (the same as at 4195c83), at the five locked corners, 2026-12-25, on the
 drawn core's extraction unless the row says otherwise.
 
 | id | failing case | severity | fix | test or run | status |
@@ -29,7 +29,7 @@ drawn core's extraction unless the row says otherwise.
 | R17 | ff_hot, 1.8 V: a voltage bias-present detector never releases | lesser | no voltage detector is built: the power-up hold (R20) compares currents, a replica of the OTA's REF side against copies of PB, as the fix asks | rows latebias_peak and latebias_settle; the ramp rows of R20 | closed |
 | R18 | LVS of the drawn core: eight wire-load capacitors in its schematic, counted twice in an extracted run | lesser | drawn cells lose their wire loads: kanso_rail_core and fb_divider carry none | lvs of kanso_rail_core matches; the regulator rows run on the extraction | closed |
 | R19 | ss_hot: the model's pull-down read with FB 100 mV below REF is 6.6 uA against 8 uA saturated | lesser | the model bench (measure/model.py) reads Ipd and Ipu with 400 mV of input, where the current at 300 mV is 0.994 to 1.000 of it | locked row model_undershoot at five corners (worst 5.6%, ff_hot); the fault split_as_diode (pull-down halved in the schematic) is caught by it at 23.8 to 29.2% over the five corners | closed |
-| R20 | ff_hot, 20 uA, EN tied to VIN, VIN to 1.8 V in 50 us: the output follows VIN until the OTA has headroom and peaks at 1.365 V; a UVLO's window would be under 50 mV and the OTA's own tail sees REFF = 0 | serious | enable_ss holds the regulator off until a replica of the OTA's REF side on VREF, needing 60 to 80 mV more headroom, passes half its current (power-up hold); an output clamp until the pass device conducts; the feed-forward taken out | project rows ramp_peak and ramp_settle at 10 us, 50 us and 1 ms, vdd 1.5 and 1.8 V, 20 uA and 2 mA, and startup_floor, five corners, on the extraction: peak 1.2235 V (ss_hot, 1.8 V, 20 uA, 50 us), settled within 18.96 us (ss_cold, 1.5 V, 20 uA, 10 us), floor -5.1 mV (ss_hot, 1.5 V, 20 uA) | closed; with the bias gone the hold clears only through a leakage device, slowly and slowest cold, and a falling VIN was not run (docs/design-notes.md) |
+| R20 | ff_hot, 20 uA, EN tied to VIN, VIN to 1.8 V in 50 us: the output follows VIN until the OTA has headroom and peaks at 1.365 V; a UVLO's window would be under 50 mV and the OTA's own tail sees REFF = 0 | serious | enable_ss holds the regulator off until a replica of the OTA's REF side on VREF, needing 60 to 80 mV more headroom, passes half its current (power-up hold); an output clamp until the pass device conducts; the feed-forward taken out | project rows ramp_peak and ramp_settle at 10 us, 50 us and 1 ms, vdd 1.5 and 1.8 V, 20 uA and 2 mA, and startup_floor, five corners, on the extraction: peak 1.2235 V (ss_hot, 1.8 V, 20 uA, 50 us), settled within 18.96 us (ss_cold, 1.5 V, 20 uA, 10 us), floor -5.1 mV (ss_hot, 1.5 V, 20 uA) | closed for its rows; on the 1 ms ramp at ff_hot the hold releases and clears four times before it holds (signoff/pending, hold_restarts); with the bias gone it clears only through a leakage device, slowly and slowest cold; a dipping VIN was run once a corner at tt and ff_hot (docs/design-notes.md) |
 | R21 | tt, 20 uA: a 0.5 uA resting tail with a = 0.875 and 16 pull-down units puts the NFB pole near 1.7 times the crossover (about 25 deg) | serious | the resting tail stays 1 uA with a = 0.75 and M_d = 8, so (1 - a) / (M_d (1 + M_d)) is unchanged; the load boost adds to it; a pull-down boost keyed on FB below REF was tried and taken out (it switched too late, docs/design-notes.md) | NFB pole 14.1 to 15.8 times the 20 uA crossover over the corners (design note, from the loop bench's operating point on the schematic); rows phase_margin and undershoot on the extraction: 50.7 deg (ff_hot, 1.8 V, 20 uA; 47.7 deg over 30 mismatch samples), 176.3 mV (ss_hot, 1.5 V; 183.8 mV over mismatch) | closed; the 4 uA stretch is missed (4.94 uA at tt), since the 1 uA resting tail is what the wake edge needs |
 | R22 | ff_cold, 1.8 V, 2 mA with Gm boosted: the shelf beta Gm Rz rises, and a PMOS Rz gated from GATE never conducts | serious | tracking_rz: a triode PMOS beside Rz whose gate comes from a PMOS diode at VOUT carrying a copy of the sense current; a capped boost without it left 9.7 dB | project rows gain_margin and phase_margin_all at five corners, 20 uA, 200 uA and 2 mA, on the extraction: 12.9 dB (ff_cold, 1.8 V, 2 mA; 12.0 dB over mismatch), 50.7 deg (ff_hot, 1.8 V, 20 uA; 47.7 deg over 30 mismatch samples); ground_current 11.3 uA at most (ff_hot, 1.8 V, 2 mA; the fault wide_sense_finger is caught by it at 46.8 uA); `make boost-sweep` (docs/boost-sweep.md, on the netlists) | closed |
 | R23 | ss_hot, 20 uA: a retention entry faster than I_load / C_L winds the gate up and the output dips to about 0.73 V against 0.85 V | serious | planned: the level moves on a ramp slower than the light load can follow, with the release boost held off while it moves | none yet: the retention level is not built (signoff/pending, retention_level) | open |
