@@ -158,8 +158,13 @@ datasheet`, docs/datasheet/curves.md), the boost ratio (`make boost-sweep`, docs
 commit 96f5005, on the netlists before the power-up hold), the split (`make split-sweep`,
 docs/split-sweep.md, commit 09c869e), the model over load steps and edge times (`make
 model-sweeps`, docs/model-sweeps.md, commit 1b4e3d5) and the crossings (`make crossings`,
-docs/crossings.md). Those of the split and the model sweeps are of the circuit before the hold and
-the boost.
+docs/crossings.md, commit 17baafd). Those of the split and the model sweeps are of the circuit
+before the hold and the boost. The crossings (sf and fs at 1.5 and 1.8 V, ff at 100 C and 1.5 V, ss
+at -20 C and 1.8 V, the transistors against the passives, and the resistors against the
+capacitors) ran the ota, softstart, func, step, loop, startup and ramp benches on the extracted
+core: every row but ota_gain held, the worst an undershoot of 171.3 mV and an overshoot of
+198.3 mV (ff, 100 C, slow passives), a phase margin of 50.7 deg, a gain margin of 13.5 dB, a ramp
+peak of 1.2266 V and a ramp settling of 18.96 us.
 
 Not run: wire resistance (the extraction is capacitance only); the kit's antenna and density rules
 (signoff runs neither on this block); mismatch at the crossings; a count of the hold's restarts on

@@ -193,4 +193,4 @@ outside -20 to 100 C; a supply that dips and comes back (one-off runs on the sch
 ff_hot, 20 uA, peaked at 1.306 V at most, docs/design-notes.md); the bias going away with the
 regulator on (the hold then clears only through a leakage device, slowly). The crossings outside
 the locked corners (sf, fs, ff hot at 1.5 V, ss cold at 1.8 V, passives crossed) are in
-docs/crossings.md.
+docs/crossings.md (commit 17baafd): every row but the OTA's gain held there.

@@ -16,7 +16,7 @@ drawn core's extraction unless the row says otherwise.
 | R4 | psrr with EN pulsed is 0 at the operating point and reports a false pass above 100 dB | serious | EN held at {vdd} as DC in op and AC benches; no figure outside 1.164 to 1.236 V; resistive light loads with the step on top in startup and func | every bench prints vout_v; tests/test_benches_off.py runs psrr and loop with EN low and sees no figure | closed |
 | R5 | FB inside the six-port top cell, so a loop bench would rebuild the top by hand | serious | kanso_rail_core brings out FB_DIV and FB_AMP, kanso_rail joins them | loop bench probes kanso_rail_core with a Tian probe; tests/test_waveforms.py checks the probe's arithmetic on an ideal two-pole loop | closed |
 | R6 | ss, 100 C, 1.5 V, 2 mA: a pass device sized cold gives about 1 V out | serious | ss_hot corner in the lock; pass device sized there (2 mA at 1.5 V with the gate at 0.68 V) | rows dropout and core_dropout on the extraction (1.2002 V at ss_cold) and psrr_dc (79.0 dB, ff_cold) | closed |
-| R7 | passives always moved with the transistors, so the worst undershoot and start-up peaks were never run | serious | five corners with crossed passives (ss_hot, ff_cold) | every row at five corners; `make crossings` (docs/crossings.md, commit caf1f5c): sf, fs, ff hot at 1.5 V, ss cold at 1.8 V, passives crossed against transistors and resistors against capacitors, on the extraction: every row but ota_gain held | closed |
+| R7 | passives always moved with the transistors, so the worst undershoot and start-up peaks were never run | serious | five corners with crossed passives (ss_hot, ff_cold) | every row at five corners; `make crossings` (docs/crossings.md, commit 17baafd): sf, fs, ff hot at 1.5 V, ss cold at 1.8 V, passives crossed against transistors and resistors against capacitors, with the startup and ramp benches as well, on the extraction: every row but ota_gain held | closed |
 | R8 | ss_cold, 2 mA: soft-start with rhigh takes 19 to 23 us against 20 | serious | rppd series resistor, tau 1.7 us nominal (3.2 pF since the power-up hold, R20) | project row softstart_tau (1.71 to 2.29 us on the schematic, at most 3.5); row startup_settle on the extraction, worst 12.76 us (ss_cold) | closed |
 | R9 | EN high with IBIAS 10 us late: the OTA wakes with FB at 0 and the output may pass 1.32 V | serious | none needed: the bench shows the gate held near VIN until the bias arrives and a normal start-up after it (docs/design-notes.md) | project rows latebias_peak and latebias_settle (bias 1 us and 10 us late, 20 uA and 2 mA, five corners, on the extraction: peak 1.2112 V, settled within 12.83 us); a one-off run with the pin open (design notes) | closed |
 | R10 | a 40 dB OTA with the divider halving the loop gives 35 to 38 dB of PSRR | serious | split a = 0.75, long output devices, pass device near saturation at 1.5 V, 1 mA | row psrr_dc, 79.0 dB or more at five corners; project row ota_gain, 45.0 to 51.9 dB at OUT = 0.15 V (schematic) | the rejection is closed; the 60 dB budget at OUT = 0.15 V is out of reach after three recorded attempts (docs/attempts/ota_gain_1.md to _3.md, best 51.9 dB at ss_hot with a = 0.875), printed as unmet, while the gate stays above 0.58 V in regulation |
