@@ -344,8 +344,8 @@ and a 0.5 uA NUP branch beside the fixed 2.05 uA and the 0.1 uA set aside for th
 this OTA cannot go much under 4.7 uA; less needs a wake mechanism that acts within 0.3 us of the
 edge (the kick below did, and broke the start-up).
 
-The NUP mirror at 1:2 doubles what the supply-ramp feed-forward's 24 copies pull up (about 66 pF
-worth of dVIN/dt instead of 33 pF); the feed-forward itself is unchanged.
+The NUP mirror at 1:2 doubled what the supply-ramp feed-forward's 24 copies pulled up (about 66 pF
+worth of dVIN/dt instead of 33 pF); the feed-forward has since gone with the power-up hold (below).
 
 ## Wake kick: the regulator no longer started
 
@@ -459,8 +459,9 @@ rows run at tt, ff_hot and ff_cold, where all their points converge; this one wa
 With EN tied to VIN, the output followed VIN until the OTA had headroom, and the loop then woke
 with the gate far from its level: a 50 us ramp peaked at 1.365 V (ff_hot, 20 uA). The regulator
 now counts as off (gate pull-up on, soft-start discharged) until a replica of the OTA's REF side
-says that the loop can act. The replica is an eighth of a tail unit over an eighth of one pair
-finger at half the finger's current, gated from the VREF pin, at the end of netlist/hm_ota.spice. Its pair
+says that the loop can act. The replica was first an eighth of a tail unit over an eighth of one
+pair finger at half the finger's current (a quarter of a tail unit since the load boost halved the
+current of PB's diode), gated from the VREF pin, at the end of netlist/hm_ota.spice. Its pair
 device runs at four times the pair's current density, so it needs about n U_T ln 4 more headroom
 than the OTA: its tail has 64 mV less drop than the OTA's at ss_cold and 81 mV less at ff_hot (dc
 bench, 1.5 V, 20 uA). Its current leaves on READY_I for a comparator in enable_ss, which
