@@ -81,8 +81,8 @@ current stays near 5 uA and the 4 uA stretch is missed (docs/design-notes.md).
 
 All figures are from `.ci/run` (which calls `make test`, `make typical`, `make kit-rules` and
 `signoff run` on signoff/kanso_rail.toml and signoff/kanso_rail_core.toml) on a fresh clone at
-commit 17baafd, 2026-12-25, in 15 min 24 s on 8 cores; the CI run at 4195c83, on the same netlists,
-layout and benches, gave the same figures. The regulator's benches simulate
+commit 17baafd, 2026-12-25, in 15 min 24 s on 8 cores; the CI runs at 4195c83 and at c85e76b (15 min
+3 s), on the same netlists, layout and benches, gave the same figures. The regulator's benches simulate
 kanso_rail_core as drawn (layout/kanso_rail_core.py) and extracted by Magic (capacitance only):
 "extracted" below. The block benches (ota, softstart) simulate their leaf netlists: "schematic".
 Each figure is the worst over the five locked corners (tt; ss_cold, ff_hot with passives moving with
