@@ -18,7 +18,7 @@ ren en_source en 1k
 
 * enable_ss's own supply current through vmeter
 vmeter vin vin_ss 0
-xdut vin_ss 0 en vref reff gate en_i bias_en ibias pb ready_i vout enable_ss
+xdut vin_ss 0 en vref reff gate en_i bias_en ibias ready_i vout enable_ss
 
 * bias: 1 uA from VIN into the pin, and the bias mirror that enable_ss switches
 ibias vin ibias 1u

@@ -554,13 +554,17 @@ def draw_enable_ss(ly):
          ("tap", "GND"),
          ("n", 0.5, 32, 1, "DETECT", "IBIAS", "GND"),
          ("tap", "GND"),
+         ("n", 2, 18, 1, "PREF_LEG", "IBIAS", "GND"),
+         ("n", 1, 0.45, 1, "PREF", "BIAS_EN", "PREF_LEG"),
+         ("tap", "GND"),
          ("n", 1, 0.45, 1, "DONE_N", "DETECT", "GND"),
          ("n", 1, 0.45, 1, "DONE", "DONE_N", "GND"),
          ("n", 1, 0.45, 1, "CLAMP", "DONE", "GND"),
          ("n", 1, 4, 1, "DONE_N", "DONE", "GND"),
          ("tap", "GND")]
-    y = b.row(m, y + 2.0, sd=["GND", "READY_I", "NREADY", "DETECT", "DONE_N", "DONE", "CLAMP"],
-              gates=["READY_I", "IBIAS", "DETECT", "DONE_N", "DONE"])
+    y = b.row(m, y + 2.0, sd=["GND", "READY_I", "NREADY", "DETECT", "PREF_LEG", "PREF", "DONE_N",
+                              "DONE", "CLAMP"],
+              gates=["READY_I", "IBIAS", "BIAS_EN", "DETECT", "DONE_N", "DONE"])
     # the output clamp and the soft-start switches
     k = [("tap", "GND"),
          ("n", 5, 0.45, 1, "VOUT", "CLAMP", "GND"),
@@ -573,12 +577,14 @@ def draw_enable_ss(ly):
          ("p", 2, 0.4, 1, "ENB", "EN", "VIN"),
          ("p", 2, 0.4, 1, "BIAS_EN", "ENB", "VIN"),
          ("tap", "VIN"),
-         ("p", 1, 16, 1, "NREADY", "PB", "VIN"),
+         ("p", 1, 16, 1, "NREADY", "PREF", "VIN"),
          ("tap", "VIN"),
-         ("p", 1, 16, 1, "REF2", "PB", "VIN"),
+         ("p", 2, 4, 1, "PREF", "PREF", "VIN"),
+         ("tap", "VIN"),
+         ("p", 1, 16, 1, "REF2", "PREF", "VIN"),
          ("tap", "VIN"),
          ("p", 1, 0.4, 1, "NREADY", "READY", "REF2"),
-         ("p", 2, 0.4, 1, "NREADY", "VIN", "VIN"),
+         ("p", 2, 0.4, 1, "NREADY", "BIAS_EN", "VIN"),
          ("p", 2, 0.4, 1, "READY", "NREADY", "VIN"),
          ("p", 2, 0.4, 1, "OFF", "EN", "VIN"),
          ("p", 2, 0.4, 1, "OFF", "READY", "VIN"),
@@ -591,14 +597,14 @@ def draw_enable_ss(ly):
          ("p", 2, 0.4, 1, "DONE", "DONE_N", "VIN"),
          ("p", 2, 0.4, 1, "CLAMP", "DONE", "VIN"),
          ("tap", "VIN")]
-    y = b.row(p, y + 2.0, sd=["VIN", "ENB", "BIAS_EN", "NREADY", "REF2", "READY", "OFF", "EN_I",
-                              "DISCHARGE", "GATE", "DETECT", "DONE_N", "DONE", "CLAMP"],
-              gates=["EN", "ENB", "PB", "READY", "VIN", "NREADY", "OFF", "EN_I", "GATE",
+    y = b.row(p, y + 2.0, sd=["VIN", "ENB", "BIAS_EN", "NREADY", "PREF", "REF2", "READY", "OFF",
+                              "EN_I", "DISCHARGE", "GATE", "DETECT", "DONE_N", "DONE", "CLAMP"],
+              gates=["EN", "ENB", "PREF", "READY", "BIAS_EN", "NREADY", "OFF", "EN_I", "GATE",
                      "DONE_N", "DONE"], well="VIN")
     xl = min(r[0] for r in b.rows_x)
     xr = max(r[1] for r in b.rows_x)
     left = ["GND", "VIN", "EN", "ENB", "BIAS_EN", "READY", "NREADY", "OFF", "DETECT", "DONE_N",
-            "DONE", "CLAMP", "PB", "GATE", "VREF"]
+            "DONE", "CLAMP", "PREF", "GATE", "VREF"]
     right = ["READY_I", "IBIAS", "EN_I", "DISCHARGE", "VOUT", "BOTTOM", "REFF"]
     sp = {k: xl - 1.5 - i * BK_SPINE for i, k in enumerate(left)}
     sp.update({k: xr + 1.5 + i * BK_SPINE for i, k in enumerate(right)})
@@ -633,7 +639,7 @@ def draw_enable_ss(ly):
     b.track("REFF", ry, rx, rx)
     ports = {"GND": "bottom", "VIN": "bottom", "EN": "bottom", "GATE": "bottom", "EN_I": "bottom",
              "REFF": "bottom", "VREF": "bottom", "BIAS_EN": "bottom", "IBIAS": "bottom",
-             "READY_I": "bottom", "PB": "bottom", "VOUT": "bottom"}
+             "READY_I": "bottom", "VOUT": "bottom"}
     b.wire(sp, ports, ytop, -1.5)
     return bk_finish(b)
 
@@ -731,7 +737,7 @@ BLOCK_NETS = {
                               "PB": "PB"}),
     "xenable": ("enable_ss", {"VIN": "VIN", "GND": "GND", "EN": "EN", "VREF": "VREF", "REFF": "REFF",
                               "GATE": "GATE", "EN_I": "EN_I", "BIAS_EN": "BIAS_EN", "IBIAS": "IBIAS",
-                              "PB": "PB", "READY_I": "READY_I", "VOUT": "VOUT"}),
+                              "READY_I": "READY_I", "VOUT": "VOUT"}),
     "xota": ("hm_ota", {"VIN": "VIN", "GND": "GND", "REF": "REFF", "FB": "FB_AMP", "OUT": "GATE",
                         "PB": "PB", "SENSE": "SENSE", "VREF": "VREF", "READY_I": "READY_I"}),
     "xdivider": ("fb_divider", {"VOUT": "VOUT", "FB": "FB_DIV", "GND": "GND"}),

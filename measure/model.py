@@ -909,7 +909,7 @@ wrdata sense_lag.txt i(vd) {' '.join(tail)}
 vsupply VIN 0 pwl(0 0 {RELEASE_RAMP:g} {{vdd}})
 xsources VIN VREF IBIAS EN VIN bench_sources
 xbias VIN 0 IBIAS BIAS_EN PB bias_mirror
-xenable VIN 0 EN VREF REFF GATE EN_I BIAS_EN IBIAS PB READY_I 0 enable_ss
+xenable VIN 0 EN VREF REFF GATE EN_I BIAS_EN IBIAS READY_I 0 enable_ss
 xota VIN 0 REFF 0 GATE PB 0 VREF READY_I hm_ota
 * Cc as the netlist has it, its zero side on the held output. Without it the OTA, released with FB
 * at GND, drops the bare gate in nanoseconds, and the schematic's run stopped on a too small step
@@ -1013,7 +1013,7 @@ vdiv DIV 0 {VOUT_NOMINAL}
 xdivider DIV FB 0 fb_divider
 * enable_ss: EN swept (threshold), EN low with GATE held (pull-up), EN high with REFF held (soft-start).
 * The power-up hold has let go in all three: each READY_I takes READY_CURRENT, more than the
-* replica's own, and PB and IBIAS come from one bias mirror, on the gates of the hold's comparator
+* replica's own, and IBIAS comes from one bias mirror, on the gates of the hold's reference leg
 * and the output clamp's detector only. VOUT on GND: the output clamp has nothing to hold
 vin VIN 0 {{vdd}}
 vbsupply BSUPPLY 0 {{vdd}}
@@ -1023,16 +1023,16 @@ iready1 VIN READY_I1 {READY_CURRENT:g}
 iready2 VIN READY_I2 {READY_CURRENT:g}
 iready3 VIN READY_I3 {READY_CURRENT:g}
 ven1 EN1 0 0
-xen1 VIN 0 EN1 VREF1 REFF1 GATE1 EN_I1 BIAS_EN1 IBIAS PB READY_I1 0 enable_ss
+xen1 VIN 0 EN1 VREF1 REFF1 GATE1 EN_I1 BIAS_EN1 IBIAS READY_I1 0 enable_ss
 vref1 VREF1 0 {VREF}
 vgate1 GATE1 0 {{vdd - 0.2}}
 ven2 EN2 0 {{vdd}}
 vref2 VREF2 0 {VREF}
 vreff2 REFF2 0 dc {VREF - 0.1} ac 0
-xen2 VIN 0 EN2 VREF2 REFF2 GATE2 EN_I2 BIAS_EN2 IBIAS PB READY_I2 0 enable_ss
+xen2 VIN 0 EN2 VREF2 REFF2 GATE2 EN_I2 BIAS_EN2 IBIAS READY_I2 0 enable_ss
 vreff3 REFF3 0 dc {VREF} ac 1
 vref3 VREF3 0 {VREF}
-xen3 VIN 0 EN2 VREF3 REFF3 GATE3 EN_I3 BIAS_EN3 IBIAS PB READY_I3 0 enable_ss
+xen3 VIN 0 EN2 VREF3 REFF3 GATE3 EN_I3 BIAS_EN3 IBIAS READY_I3 0 enable_ss
 .control
 op
 wrdata passives_op.txt i(vrz) i(vdiv) v(fb) i(vgate1) i(vreff2)

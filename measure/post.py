@@ -8,8 +8,8 @@ import numpy as np
 
 from measure.waveforms import (
     VOUT_NOMINAL, MeasureError, gain_margin, highest, in_window, lowest, mean_level, overshoot,
-    nearest_phase_approach, phase_margin, read_table, settle_time, settled_level, tian_loop_gain, undershoot,
-    worst_phase_margin)
+    nearest_phase_approach, phase_margin, read_table, rising_crossings, settle_time, settled_level,
+    tian_loop_gain, undershoot, worst_phase_margin)
 
 US = 1e-6
 
@@ -73,8 +73,10 @@ def startup(folder):
             ("vout_floor_v", lowest(t, v, STARTUP_EN, STARTUP_END))]
 
 
-def delayed_startup(folder, name):
-    """Start-up from an edge that the deck prints as `edge_us`: the VIN ramp, or a late bias."""
+def delayed_startup(folder, name, count_starts=False):
+    """Start-up from an edge that the deck prints as `edge_us`: the VIN ramp, or a late bias. The
+    starts are the times the output rises through half its level: a power-up hold that releases and
+    clears again starts it more than once."""
     edge = printed_value(os.path.join(folder, "run.log"), "edge_us") * US
     table = read_table(os.path.join(folder, f"{name}.txt"), 2)
     t, v = table[:, 0], table[:, 1]
@@ -83,13 +85,16 @@ def delayed_startup(folder, name):
         raise MeasureError(f"edge at {edge / US:g} us is outside the run")
     final = settled_level(t, v, end - SETTLED, end)
     regulating(final, "at the end of the run")
-    return [("vout_v", final),
-            ("settle_us", settle_time(t, v, edge, final) / US),
-            ("vout_peak_v", highest(t, v, 0.0, end))]
+    figures = [("vout_v", final),
+               ("settle_us", settle_time(t, v, edge, final) / US),
+               ("vout_peak_v", highest(t, v, 0.0, end))]
+    if count_starts:
+        figures.append(("starts", len(rising_crossings(t, v, VOUT_NOMINAL / 2))))
+    return figures
 
 
 def ramp(folder):
-    return delayed_startup(folder, "ramp")
+    return delayed_startup(folder, "ramp", count_starts=True)
 
 
 def latebias(folder):

@@ -69,6 +69,23 @@ def highest(t, v, start, stop):
     return float(v[_span(t, start, stop)].max())
 
 
+def rising_crossings(t, v, level, rearm=0.05):
+    """Times at which v rises through level. A crossing counts again only once v has fallen more
+    than `rearm` below level, so ripple on the level itself counts once."""
+    if len(t) < 2 or len(t) != len(v):
+        raise MeasureError("no waveform to count crossings on")
+    times = []
+    armed = v[0] < level
+    for k in range(1, len(t)):
+        if armed and v[k - 1] < level <= v[k]:
+            share = (level - v[k - 1]) / (v[k] - v[k - 1])
+            times.append(float(t[k - 1] + share * (t[k] - t[k - 1])))
+            armed = False
+        elif v[k] < level - rearm:
+            armed = True
+    return times
+
+
 def undershoot(level_before, level_after, low):
     """Drop below the worse (higher) of the settled levels on either side of the edge."""
     return max(level_before, level_after) - low

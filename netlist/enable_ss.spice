@@ -1,5 +1,5 @@
 * enable_ss: enable buffer, power-up hold, gate pull-up and soft-start
-.subckt enable_ss VIN GND EN VREF REFF GATE EN_I BIAS_EN IBIAS PB READY_I VOUT
+.subckt enable_ss VIN GND EN VREF REFF GATE EN_I BIAS_EN IBIAS READY_I VOUT
 
 * bias enable, from EN alone
 * the bias runs while the regulator is held off, so the replica in hm_ota can tell when to release
@@ -12,20 +12,31 @@ xmp_bias BIAS_EN ENB VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
 
 * release comparator
 * The replica's current, up to 62 nA once VIN gives it headroom, comes in on READY_I into an NMOS
-* diode whose copy pulls NREADY down against PB copies: 31 nA until it is ready, 16 nA after, so
-* the replica must fall to a quarter of its current to clear it. NREADY is low when ready, the state
-* that an operating point's gmin steps start from
+* diode whose copy pulls NREADY down against copies of PREF: 31 nA until it is ready, 16 nA after,
+* so the replica must fall to a quarter of its current to clear it. NREADY is low when ready, the
+* state that an operating point's gmin steps start from
 * W/L half a bias diode unit, L = 4 um: 0.5 to 0.7 V at 62 nA, which keeps the replica saturated
 xmn_ready_diode READY_I READY_I GND GND sg13_hv_nmos w=1u l=4u ng=1
 xmn_ready_copy NREADY READY_I GND GND sg13_hv_nmos w=1u l=4u ng=1
-* an eighth of the PB diode's W/L each (1/16 against 1/2), 16 nA at rest
-xmp_ready_ref1 NREADY PB VIN VIN sg13_hv_pmos w=1u l=16u ng=1
-xmp_ready_ref2 REF2 PB VIN VIN sg13_hv_pmos w=1u l=16u ng=1
+* references from the bench bias through a leg of their own, not from PB: PB carries the load
+* boost, which in dropout after the release tripled the references while the replica, at the edge of
+* its headroom, could not follow, and the hold released and cleared up to six times on a 1 ms VIN
+* ramp. The replica stays on PB, so the boost only widens the hysteresis
+* leg and diode as the bias mirror's PB leg (0.125 uA), off with BIAS_EN low. A 16 nA leg left the
+* loop bench's operating point at tt, 1.5 V, 200 uA with no homotopy that finished
+xmn_pref_leg PREF_LEG IBIAS GND GND sg13_hv_nmos w=2u l=18u ng=1
+* minimum switch, as the bias mirror's
+xmn_pref_switch PREF BIAS_EN PREF_LEG GND sg13_hv_nmos w=1u l=0.45u ng=1
+* PMOS diode, the PB diode's size
+xmp_pref PREF PREF VIN VIN sg13_hv_pmos w=2u l=4u ng=1
+* an eighth of the diode's W/L each (1/16 against 1/2), 16 nA
+xmp_ready_ref1 NREADY PREF VIN VIN sg13_hv_pmos w=1u l=16u ng=1
+xmp_ready_ref2 REF2 PREF VIN VIN sg13_hv_pmos w=1u l=16u ng=1
 * minimum switch, on until ready
 xmp_ready_ref2_switch NREADY READY REF2 VIN sg13_hv_pmos w=1u l=0.4u ng=1
-* with no bias the copies and the replica are all off: this off device's leakage, picoamps against
-* their tens of nanoamps, then pulls NREADY up to not ready
-xmp_leak NREADY VIN VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
+* not ready while the bias is off, so each enable waits for the replica. With the bias on, its
+* leakage (picoamps against the copies' tens of nanoamps) reads not ready if the bias goes away
+xmp_leak NREADY BIAS_EN VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
 * minimum inverter to full logic levels
 xmn_ready READY NREADY GND GND sg13_hv_nmos w=1u l=0.45u ng=1
 xmp_ready READY NREADY VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1

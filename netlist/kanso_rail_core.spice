@@ -3,7 +3,7 @@
 
 * bias and enable
 xbias VIN GND IBIAS BIAS_EN PB bias_mirror
-xenable VIN GND EN VREF REFF GATE EN_I BIAS_EN IBIAS PB READY_I VOUT enable_ss
+xenable VIN GND EN VREF REFF GATE EN_I BIAS_EN IBIAS READY_I VOUT enable_ss
 
 * error amplifier, pass device, divider
 xota VIN GND REFF FB_AMP GATE PB SENSE VREF READY_I hm_ota

@@ -679,16 +679,18 @@ RAMP_FROM = {"start": "the ramp's start", "end": "VIN reaching its supply"}
 
 
 def ramp_section(rows):
-    lines = ["| corner | VIN | ramp | settled VOUT | highest VOUT | settling (2%) | counted from |",
-             "|---|---|---|---|---|---|---|"]
+    lines = ["| corner | VIN | ramp | settled VOUT | highest VOUT | settling (2%) | counted from | starts |",
+             "|---|---|---|---|---|---|---|---|"]
     for corner, vdd, tramp, f in rows:
         lines.append(f"| {corner} | {vdd:g} V | {time_label(tramp)} | {f['vout_v']:.4f} V | "
-                     f"{f['vout_peak_v']:.4f} V | {f['settle_us']:.2f} us | {RAMP_FROM[f['from']]} |")
+                     f"{f['vout_peak_v']:.4f} V | {f['settle_us']:.2f} us | {RAMP_FROM[f['from']]} | "
+                     f"{f['starts']:g} |")
     where = [(f"{c}, {v:g} V, {time_label(r)} ramp", f) for c, v, r, f in rows]
     high = worst(((w, f["vout_peak_v"]) for w, f in where), "max")
     slow = worst(((f"{w}, from {RAMP_FROM[f['from']]}", f["settle_us"]) for w, f in where), "max")
+    most = worst(((w, f["starts"]) for w, f in where), "max")
     return lines + ["", f"Highest output {high[1]:.4f} V ({high[0]}); longest settling {slow[1]:.2f} us "
-                    f"({slow[0]})."]
+                    f"({slow[0]}); most starts (rises through 0.6 V) {most[1]:g} ({most[0]})."]
 
 
 def ground_section(points):

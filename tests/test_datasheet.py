@@ -435,17 +435,18 @@ def test_ramp_figures_of_a_damaged_run_fail(tmp_path, damage):
 
 
 RAMP_ROWS = [
-    ("tt", 1.8, 10e-6, {"vout_v": 1.2005, "vout_peak_v": 1.2052, "settle_us": 11.6, "from": "start"}),
-    ("ff_hot", 1.8, 50e-6, {"vout_v": 1.2006, "vout_peak_v": 1.3650, "settle_us": 3.2, "from": "end"}),
-    ("ss_cold", 1.5, 1e-3, {"vout_v": 1.2004, "vout_peak_v": 1.2010, "settle_us": 14.9, "from": "end"}),
+    ("tt", 1.8, 10e-6, {"vout_v": 1.2005, "vout_peak_v": 1.2052, "settle_us": 11.6, "from": "start", "starts": 1}),
+    ("ff_hot", 1.8, 50e-6, {"vout_v": 1.2006, "vout_peak_v": 1.3650, "settle_us": 3.2, "from": "end", "starts": 3}),
+    ("ss_cold", 1.5, 1e-3, {"vout_v": 1.2004, "vout_peak_v": 1.2010, "settle_us": 14.9, "from": "end", "starts": 2}),
 ]
 
 
 @pytest.mark.parametrize("rows", [RAMP_ROWS, RAMP_ROWS[::-1]])
 def test_ramp_section_picks_the_worst_in_either_order(rows):
     lines = datasheet.ramp_section(rows)
-    assert "| ff_hot | 1.8 V | 50 us | 1.2006 V | 1.3650 V | 3.20 us | VIN reaching its supply |" in lines
-    assert "| tt | 1.8 V | 10 us | 1.2005 V | 1.2052 V | 11.60 us | the ramp's start |" in lines
-    assert "| ss_cold | 1.5 V | 1 ms | 1.2004 V | 1.2010 V | 14.90 us | VIN reaching its supply |" in lines
+    assert "| ff_hot | 1.8 V | 50 us | 1.2006 V | 1.3650 V | 3.20 us | VIN reaching its supply | 3 |" in lines
+    assert "| tt | 1.8 V | 10 us | 1.2005 V | 1.2052 V | 11.60 us | the ramp's start | 1 |" in lines
+    assert "| ss_cold | 1.5 V | 1 ms | 1.2004 V | 1.2010 V | 14.90 us | VIN reaching its supply | 2 |" in lines
     assert lines[-1] == ("Highest output 1.3650 V (ff_hot, 1.8 V, 50 us ramp); longest settling 14.90 us "
-                         "(ss_cold, 1.5 V, 1 ms ramp, from VIN reaching its supply).")
+                         "(ss_cold, 1.5 V, 1 ms ramp, from VIN reaching its supply); most starts (rises through "
+                         "0.6 V) 3 (ff_hot, 1.8 V, 50 us ramp).")

@@ -8,8 +8,8 @@ import pytest
 
 from measure import post
 from measure.waveforms import (
-    MeasureError, gain_margin, mean_level, nearest_phase_approach, overshoot, phase_margin, read_table, settle_time,
-    tian_loop_gain, undershoot, worst_phase_margin)
+    MeasureError, gain_margin, mean_level, nearest_phase_approach, overshoot, phase_margin, read_table,
+    rising_crossings, settle_time, tian_loop_gain, undershoot, worst_phase_margin)
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
@@ -66,6 +66,32 @@ def test_undershoot_takes_the_higher_level_in_either_order():
 def test_overshoot_takes_the_lower_level_in_either_order():
     assert overshoot(1.20, 1.19, 1.50) == pytest.approx(0.31)
     assert overshoot(1.19, 1.20, 1.50) == pytest.approx(0.31)
+
+
+def test_rising_crossings_of_a_sine():
+    # 0.6 + 0.3 sin(2 pi t) rises through 0.6 at t = 0, 1, 2 and falls through it at 0.5, 1.5, 2.5
+    t = np.linspace(-0.25, 2.75, 3001)
+    v = 0.6 + 0.3 * np.sin(2 * np.pi * t)
+    assert rising_crossings(t, v, 0.6) == pytest.approx([0.0, 1.0, 2.0], abs=1e-6)
+
+
+def test_rising_crossings_ignore_a_falling_edge():
+    t = np.linspace(0, 1, 101)
+    assert rising_crossings(t, 1.2 - 1.2 * t, 0.6) == []
+    assert rising_crossings(t, 1.2 * t, 0.6) == pytest.approx([0.5])
+
+
+def test_rising_crossings_count_ripple_on_the_level_once():
+    # settles onto the level with 10 mV of ripple, then falls to 0 V and rises again: two starts
+    t = np.linspace(0, 3, 3001)
+    v = np.where(t < 1, 0.6 * t, 0.6 + 0.01 * np.sin(2 * np.pi * 40 * t))
+    v = np.where(t < 2, v, np.where(t < 2.5, 0.0, 1.2))
+    assert len(rising_crossings(t, v, 0.6)) == 2
+
+
+def test_rising_crossings_without_a_waveform_fail():
+    with pytest.raises(MeasureError):
+        rising_crossings(np.array([0.0]), np.array([0.0]), 0.6)
 
 
 def test_settle_time_of_an_exponential():
@@ -345,3 +371,37 @@ def test_startup_garbled_table_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["post.py", "startup"]) == 1
     assert "vout_floor_v" not in capsys.readouterr().out
+
+
+# the ramp bench's starts
+
+def ramp_waveform(restarts):
+    """VIN ramp from 2 us; the output rises to 1.1 V and is pulled back to 0 V `restarts` times,
+    each over 10 us, before it starts for good."""
+    t = np.arange(0, 100e-6, 20e-9)
+    v = np.zeros_like(t)
+    for k in range(restarts):
+        start = 5e-6 + 10e-6 * k
+        inside = (t >= start) & (t < start + 10e-6)
+        v[inside] = np.minimum(1.1, 1.1 * (t[inside] - start) / 4e-6) * (t[inside] < start + 8e-6)
+    start = 5e-6 + 10e-6 * restarts
+    v = np.where(t >= start, 1.2 * (1 - np.exp(-(t - start) / 2e-6)), v)
+    return np.column_stack([t, v])
+
+
+@pytest.mark.parametrize("restarts", [0, 3])
+def test_ramp_counts_each_start(tmp_path, monkeypatch, capsys, restarts):
+    write(tmp_path / "ramp.txt", ramp_waveform(restarts))
+    (tmp_path / "run.log").write_text("edge_us = 2\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post.py", "ramp"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)
+    assert float(printed["starts"]) == restarts + 1
+
+
+def test_ramp_garbled_table_fails(tmp_path, monkeypatch, capsys):
+    shutil.copy(os.path.join(CASES, "garbled_step.txt"), tmp_path / "ramp.txt")
+    (tmp_path / "run.log").write_text("edge_us = 2\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post.py", "ramp"]) == 1
+    assert "starts" not in capsys.readouterr().out
