@@ -41,7 +41,7 @@ and cap_cmim in the compensation and soft-start). The bench supplies the 0.6 V r
 | hm_ota | VIN GND REF FB OUT PB SENSE VREF READY_I | PMOS pair, 1 uA tail at rest, split FB-side load (a = 0.75); OUT rises when FB rises above REF; a sense diode on SENSE whose two copies add to PB (the load boost: about 2 uA of tail at 2 mA); REF-side branch at half current into a 1:2 PMOS mirror; a pull-up boost (3 uA at rest) once FB is about 40 mV above REF. A replica of the REF side gated from VREF, which needs 60 to 80 mV more headroom than the OTA, sends its current (62 nA) out on READY_I |
 | pass_device | VIN GATE VOUT SENSE | sg13_hv PMOS, 1000 um by 0.4 um in 100 fingers, and a 0.5 um sense finger whose drain is SENSE |
 | fb_divider | VOUT FB GND | rhigh, 2 x 8 units of 75 kOhm with dummies; FB = VOUT / 2, 1 uA |
-| enable_ss | VIN GND EN VREF REFF GATE EN_I BIAS_EN IBIAS PB READY_I VOUT | EN buffer (BIAS_EN follows EN alone); holds the regulator off until READY_I passes half its current (power-up hold); GATE pull-up when off; rppd and cap_cmim soft-start (tau 1.7 us) with a bottom-plate switch; an output clamp from the hold until the pass device conducts |
+| enable_ss | VIN GND EN VREF REFF GATE EN_I BIAS_EN IBIAS READY_I VOUT | EN buffer (BIAS_EN follows EN alone); holds the regulator off until READY_I passes a reference taken from IBIAS through a leg of its own, 31 nA, then 16 nA (power-up hold); GATE pull-up when off; rppd and cap_cmim soft-start (tau 1.7 us) with a bottom-plate switch; an output clamp from the hold until the pass device conducts |
 | tracking_rz | VOUT CC_ZERO SENSE GND | a triode PMOS beside Rz whose gate follows the sense current, so Rz falls as the OTA's Gm rises |
 | kanso_rail_core | VIN VOUT GND EN VREF IBIAS FB_DIV FB_AMP | the cells above with Cc (four 6.5 pF cap_cmim units) and its 9.8 kOhm rppd zero resistor, feedback broken out for the loop bench |
 | kanso_rail | VIN VOUT GND EN VREF IBIAS | the core with FB_DIV and FB_AMP joined: the cell to place |
@@ -61,12 +61,16 @@ threshold. So the regulator counts as off (gate pulled up, soft-start discharged
 until a replica of the OTA's REF side, gated from the VREF pin at four times the pair's current
 density, carries half its current; then the soft-start runs as it does from EN. The replica needs
 60 to 80 mV more headroom than the OTA, tracks it over the corners by construction, and draws 62 nA.
-EN low or VIN below its headroom clears it. The output clamp stays on after the release until the
-pass device conducts, which keeps the gate's first fall from pulling VOUT below ground through Cc.
-The dVIN/dt feed-forward that the 10 us ramp once needed is gone: no ramp row needs it. One flaw
-stays open (signoff/pending, hold_restarts): on a 1 ms ramp at ff_hot the hold releases and clears
-four times before it holds, because the load boost lifts PB, and with it the comparator's
-references, while the output climbs in dropout; every ramp row is met all the same.
+Its current is compared with copies of a leg of the bench bias, not with copies of PB: the replica
+sits on PB, which carries the load boost, so the boost can only widen the hold's hysteresis. When
+the copies were PB's, the boost lifted them in dropout after the release, while the replica, short
+of headroom, could not follow, and on a 1 ms ramp the hold released and cleared up to six times
+(ff_hot, 2 mA) before it held. The ramp bench now counts the output's rises through 0.6 V, and the
+row ramp_starts holds them to one. EN low, the bias going away or VIN below the replica's headroom
+clears the hold, and it reads not ready while the bias is off, so each enable waits until PB has
+settled. The output clamp stays on after the release until the pass device conducts, which keeps
+the gate's first fall from pulling VOUT below ground through Cc. The dVIN/dt feed-forward that the
+10 us ramp once needed is gone: no ramp row needs it.
 
 The load boost scales the OTA with the load. A 0.5 um finger in the pass array carries 1/1400 to
 1/1800 of the load into hm_ota's sense diode, whose copies add to PB, so the tail goes from 1 uA at
@@ -167,8 +171,8 @@ core: every row but ota_gain held, the worst an undershoot of 171.3 mV and an ov
 peak of 1.2266 V and a ramp settling of 18.96 us.
 
 Not run: wire resistance (the extraction is capacitance only); the kit's antenna and density rules
-(signoff runs neither on this block); mismatch at the crossings; a count of the hold's restarts on
-the ramps (signoff/pending, hold_restarts); a supply that dips and comes back
+(signoff runs neither on this block); mismatch at the crossings and on the ramps; a supply that
+dips and comes back
 (a few one-off runs on the schematic in docs/design-notes.md, no row); the bias going away with the
 regulator on beyond one run a corner (docs/design-notes.md); `signoff run --release` on this commit.
 

@@ -110,7 +110,7 @@ spacing violation, all 23 substrate ties on the GND port's metal.
 ## Curves
 
 Each curve is from `make datasheet` (scripts/datasheet.py) on the extracted core; the commands,
-commit and figures of each are in docs/datasheet/curves.md (commit f0b9937, 2026-12-25, the
+commit and figures of each are in docs/datasheet/curves.md (commit 24bcfb6, 2026-12-25, the
 circuit of the CI run above).
 
 Load step at the five corners, 1.5 and 1.8 V:
@@ -118,24 +118,23 @@ Load step at the five corners, 1.5 and 1.8 V:
 ![Load step](datasheet/step.png)
 
 Start-up from EN at tt and the two extremes. The output clamp holds VOUT at ground until the pass
-device conducts, so the dip that Cc couples onto VOUT as the gate first falls is 1.5 to 3.7 mV
-(ss_cold, 1.5 V, 20 uA, the deepest); settling takes 10.3 to 12.8 us.
+device conducts, so the dip that Cc couples onto VOUT as the gate first falls is 1.5 to 4.2 mV
+(tt, 1.5 V, 20 uA, the deepest); settling takes 11.5 to 15.4 us. The power-up hold waits for the
+OTA's bias to settle after each enable, which adds about 2.6 us at ss_cold (docs/design-notes.md).
 
 ![Start-up](datasheet/startup.png)
 
 VIN ramped from 0 to the corner's supply in 10 us, 50 us and 1 ms with EN tied to VIN, at tt and
 the two extremes, 20 uA. The highest output is 1.2223 V (ff_hot, 50 us) and the longest settling
-18.96 us (ss_cold, 10 us ramp, from its start). Two things show that no row judges. Before the
-hold releases the output rises by up to a few hundred millivolts and comes back to ground (0.38 V at
-tt, 10 us, with VIN at 1.1 V, the most of the nine runs where it came back to under 50 mV), since
-below about 0.7 V of VIN the logic has no defined levels. And on the 1 ms ramp at ff_hot the
-hold releases and clears four times, the output each time rising to about 1.1 V and falling back,
-before it holds: the load boost lifts the release comparator's references in dropout (open,
-docs/design-notes.md).
+19.26 us (ss_cold, 10 us ramp, from its start), and the output rises through 0.6 V once in every
+run (the row ramp_starts holds this at all five corners, both loads and supplies and ramps of 10 us
+to 1 ms). Before the hold releases, the output rises by up to 0.33 V and comes back to ground
+(ss_cold, 10 us, with VIN at 1.19 V, the most of the nine runs); no row judges that rise, and its
+cause was not looked into.
 
 ![VIN ramp](datasheet/ramp.png)
 
-Loop gain and phase at tt, 1.8 V: 20 uA, unity gain at 225 kHz, 54.8 deg, gain margin 25.7 dB;
+Loop gain and phase at tt, 1.8 V: 20 uA, unity gain at 225 kHz, 54.8 deg, gain margin 25.6 dB;
 2 mA, 665 kHz, 96.3 deg, 14.1 dB.
 
 ![Loop gain](datasheet/loop.png)
@@ -147,14 +146,14 @@ that needs rejection above 100 kHz needs a quieter VIN.
 
 ![Supply rejection](datasheet/psrr.png)
 
-Quiescent current at tt over temperature and supply: 4.64 uA (-20 C, 1.5 V) to 5.23 uA (100 C,
+Quiescent current at tt over temperature and supply: 4.76 uA (-20 C, 1.5 V) to 5.36 uA (100 C,
 1.8 V), the 1 uA of bias included.
 
 ![Quiescent current](datasheet/iq.png)
 
 Ground current (input current less load) against load from 20 uA to 2 mA at the five corners, each
-at its own supply, the 1 uA of bias included: 4.4 to 5.7 uA at 20 uA, rising with the load boost to
-8.7 to 11.3 uA at 2 mA (ff_hot the highest).
+at its own supply, the 1 uA of bias included: 4.5 to 5.8 uA at 20 uA, rising with the load boost to
+8.8 to 11.4 uA at 2 mA (ff_hot the highest).
 
 ![Ground current](datasheet/ground.png)
 

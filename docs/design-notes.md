@@ -617,24 +617,83 @@ above about 1.1 V keeps the regulator enabled, and the output follows VIN down a
 it on the way back. Every peak stayed under 1.32 V, the closest 14 mV under it (ff_hot, 1.1 V);
 the other corners, 2 mA and other dip depths were not run.
 
-## The hold releases and clears on a slow ramp (open)
+## The hold released and cleared on a slow ramp
 
-The datasheet's VIN-ramp curve (`make datasheet`, commit f0b9937, 2026-12-25) shows the output at
-ff_hot, 1.8 V, 20 uA on the 1 ms ramp going up to about 1.1 V and back to 0 V four times before it
-holds, while every ramp row is met (the peaks stay under 1.32 V). On a copy of the ramp deck with
+The datasheet's VIN-ramp curve (`make datasheet`, commit f0b9937, 2026-12-25) showed the output at
+ff_hot, 1.8 V, 20 uA on the 1 ms ramp going up to about 1.1 V and back to 0 V several times before
+it held, while every ramp row was met (the peaks stay under 1.32 V). On a copy of the ramp deck with
 the hold's nodes saved (the schematic at ff_hot), the hold released at VIN = 1.076 V, the output
 rose in dropout with the gate near 0.35 V, and PB fell from 0.45 to 0.25 V: the sense finger,
 saturated while the pass device was in triode, fed the load boost, and the comparator's
 references, copies of PB, grew while the replica, at the edge of its headroom, could not follow.
 NREADY rose, the regulator turned off, the clamp pulled the output down, PB recovered, and the hold
-released again. Two attempts, both taken out again:
+released again. Holding the sense share to 1/2000 would not have been enough, since 2 mA of load
+still doubles PB, which takes n U_T ln 2 of the replica's headroom, about the whole hysteresis.
+
+The ramp bench now prints `starts`, the number of times the output rises through 0.6 V
+(measure/waveforms.py, rising_crossings, which counts a rise again only after a fall of 50 mV
+below the level), and the project row ramp_starts holds it to 1 at ramps of 10 us, 50 us, 200 us and
+1 ms, 20 uA and 2 mA, vdd 1.5 and 1.8 V, five corners. On the circuit of 663985e, on its
+extraction (`signoff sim signoff/kanso_rail.toml ramp --corner tt,ss_cold,ff_hot,ss_hot,ff_cold
+-j 7`, with the new row and post script, 2026-12-25), 7 of the 80 points missed it:
+
+| corner | load | ramp | starts at 1.5 V | starts at 1.8 V |
+|---|---|---|---|---|
+| ff_hot | 20 uA | 1 ms | 3 | 3 |
+| ff_hot | 2 mA | 1 ms | 6 | 5 |
+| ff_hot | 2 mA | 200 us | 2 | 1 |
+| ss_hot | 2 mA | 1 ms | 3 | 2 |
+
+The attempts at a comparator that the boost cannot clear, each taken as far as the runs named:
 
 | attempt | change | what it gave |
 |---|---|---|
-| 1 | the references from a 16 nA leg of the bench bias (IBIAS) into a PMOS diode of their own (PREF), switched by BIAS_EN; the replica's tail still on PB | the same deck released once and never cleared, and `signoff sim ... ramp startup latebias softstart iq func --schematic` held every row at the five corners; but in CI (commit f741731) `make typical` found the loop bench's operating point at tt, 1.5 V, 200 uA at 0.663 V (no figure) and the dc bench's at 1.1948 V: the replica and its references no longer scale together in ngspice's homotopy |
-| 2 | as 1, with the replica's tail on PREF too | the nominal operating points converged again, but 82 of the dc bench's 600 mismatch points fell back to the transient operating point (22 of 30 at ss_cold, 1.5 V, 20 uA) and vout_dc_mismatch read 0.874 to 1.474 V on the schematic |
+| 1 | the references from a 16 nA leg of the bench bias (IBIAS, 0.5 um by 32 um) into a PMOS diode of their own (PREF, 1 um by 16 um), switched by BIAS_EN; the replica's tail still on PB | the ramp deck released once and never cleared, and `signoff sim ... ramp startup latebias softstart iq func --schematic` held every row at the five corners; but in CI (commit f741731) `make typical` found the loop bench's operating point at tt, 1.5 V, 200 uA at 0.663 V (no figure) and the dc bench's at 1.1948 V. Taken out |
+| 2 | as 1, with the replica's tail on PREF too | the nominal operating points converged again, but 82 of the dc bench's 600 mismatch points fell back to the transient operating point (22 of 30 at ss_cold, 1.5 V, 20 uA) and vout_dc_mismatch read 0.874 to 1.474 V on the schematic. Taken out |
+| 3 | as 1, with the leg and diode at the bias mirror's PB leg and diode (2 um by 18 um into 2 um by 4 um, 0.125 uA), the references still 16 nA each; and the comparator's leakage device gated from BIAS_EN | kept: below |
 
-The circuit stays as it was at f0b9937, references and replica on PB. A row that counts the
-restarts on the ramps, and a fix (a boost that cannot run away in dropout, or a comparator whose
-bias ignores it and still converges), remain to be done; signoff/pending lists it (hold_restarts).
+What attempt 1 met, on a copy of the loop run at tt, 1.5 V, 200 uA on its extraction: every
+homotopy (dynamic and true gmin stepping, source stepping) failed, and ngspice's transient
+operating point stopped short of the settled state. The circuit has that state: a 200 us transient
+settled at 1.2004 V, and with every node's settled voltage as a nodeset the operating point
+converged at once. Neither the hold's hysteresis nor the load boost made the difference (the
+homotopy failed as well with the REF2 switch or the boost's copies taken out). It converged with
+the references on PB, with no references at all, and with PREF's leg and diode at 0.125 uA in place
+of 16 nA. Why the weaker diode defeats the homotopy was not found. The stronger one costs 0.13 uA
+of quiescent current.
 
+Attempt 3 first left the comparator's leakage device gated from VIN, and startup_settle read 15.35
+us at ss_cold, 1.5 V, 20 uA against 12.76 us (extraction). With EN low the hold's currents are all
+off and NREADY rests low, so each enable released at once; then the references, on a small node,
+came up within a microsecond, while the replica waited for PB, which falls through its 0.125 uA leg
+across the tail's and the boost source's gates (about 4 us at ss_cold). The hold cleared about 4 us
+after the enable and released again 2 us later. The leakage device's gate is now BIAS_EN, so NREADY
+sits at VIN while the bias is off and each enable waits for the replica once. That wait is the cost
+of this design: the release now comes when PB has settled, where before it came at the enable edge,
+so startup_settle reads 15.37 us at ss_cold, 1.5 V, 20 uA and latebias_settle 15.47 us (extraction;
+12.76 and 12.83 us before), and softstart_tau, which counts from the EN edge, 2.63 us at ss_cold
+(enable_ss's schematic; 2.29 us at worst before, ss_hot). The same lag moves the release on the 10
+us ramp later: ramp_settle reads 19.26 us at ss_cold, 1.5 V, 20 uA against 18.96 us, 0.74 us inside
+the limit. A start leg that pulls PB down faster at each enable, as the plan for a lower rest bias
+asks (design review R27), would take this back.
+
+Figures of attempt 3, each on the extraction at commit 24bcfb6, 2026-12-25, `signoff sim
+signoff/kanso_rail.toml BENCH --corner tt,ss_cold,ff_hot,ss_hot,ff_cold -j 7`:
+
+- ramp: starts 1 at all 80 points; peak 1.2417 V (ff_hot, 1.5 V, 20 uA, 200 us); settled within
+  19.26 us (ss_cold, 1.5 V, 20 uA, 10 us).
+- Operating points: with `--samples 30`, none of the dc bench's 620, the loop bench's 330 and the
+  psrr bench's 160 points fell back to the transient operating point (at 663985e, one of the dc
+  bench's did).
+- The wake step 2 us after the release: on copies of the 1 ms, 20 uA ramp deck at the five corners
+  and both supplies, a 600 Ohm load (2 mA at 1.2 V) switched onto the output by a bench-side hv
+  NMOS with a 1 us gate edge, 2 us after EN_I rose (VIN 1.08 V at ff_hot to 1.35 V at ss_cold): one
+  start at all ten points, the lowest output after the step -4 mV (ss_cold) to 0.20 V (ff_hot), the
+  output settled at 1.2002 to 1.2003 V.
+- The model bench fits V_ready 1.076 V (ff_hot) to 1.343 V (ss_cold), as before; model_undershoot
+  5.36% at worst (ff_hot) and model_overshoot 7.49% (ss_cold).
+- quiescent 5.07 uA at tt (4.94 uA before); ground_current 11.44 uA at worst (ff_hot, 1.8 V, 2 mA).
+
+The drawn core grew to 81,580 um2 (77,175 um2 before) with the reference leg, its switch and
+diode in enable_ss's rows. With the bias gone the hold still clears only through the leakage
+device, which was not rerun.

@@ -1,8 +1,9 @@
 # Design review: findings and their closure
 
 The plan was reviewed once before any circuit was drawn (R1 to R11), the first circuit once more
-(R12 to R19), and the drawn regulator with the plan beyond the specification once more (R20 to
-R24); each finding changed the plan. This table keeps each finding's failing case, its severity, the fix, and the test
+(R12 to R19), the drawn regulator with the plan beyond the specification once more (R20 to
+R24), and the load boost and the power-up hold as built once more (R25 to R28); each finding
+changed the plan. This table keeps each finding's failing case, its severity, the fix, and the test
 or run that covers it, with its status today.
 Figures are from the CI run's `signoff run` of signoff/kanso_rail.toml and
 signoff/kanso_rail_core.toml at commit 17baafd (the same as at 4195c83), at the five locked corners, 2026-12-25, on the
@@ -26,7 +27,7 @@ drawn core's extraction unless the row says otherwise.
 | R14 | `make test` without signoff or ngspice skipped the R4 test, a silent pass | serious | the tests that run signoff or ngspice fail when either is missing | tests/test_benches_off.py and the Tian probe test, run once with both taken off PATH: three failures | closed |
 | R15 | ff_hot, 1.8 V, 20 uA: an Rz small enough for the shelf leaves about 34 deg | serious | Cc 26 pF with 9.8 kOhm, from a grid of Cc against Rz at the five corners; a release boost in hm_ota takes back the overshoot that the larger Cc costs | rows phase_margin, gain_margin, undershoot, overshoot on the extraction: 50.7 deg, 12.9 dB, 176.3 mV and 213.8 mV at the worst corners; the layout fault short_rz (Rz a tenth long) is caught by phase_margin at 37.4 deg | closed |
 | R16 | ff_hot, 1.8 V, 20 uA, EN tied to VIN, VIN to 1.8 V in 10 us: the output follows VIN to 1.76 V | serious | a feed-forward from dVIN/dt into the OTA's pull-up mirror (no static current), and a release boost when FB is about 40 mV above REF (6 uA from PB, 0.15 uA more at rest) | project rows ramp_peak and ramp_settle, now at 10 us, 50 us and 1 ms (R20) | closed by R20's power-up hold; the feed-forward came out, since no ramp row needs it |
-| R17 | ff_hot, 1.8 V: a voltage bias-present detector never releases | lesser | no voltage detector is built: the power-up hold (R20) compares currents, a replica of the OTA's REF side against copies of PB, as the fix asks | rows latebias_peak and latebias_settle; the ramp rows of R20 | closed |
+| R17 | ff_hot, 1.8 V: a voltage bias-present detector never releases | lesser | no voltage detector is built: the power-up hold (R20) compares currents, a replica of the OTA's REF side against copies of a bench-bias leg, as the fix asks | rows latebias_peak and latebias_settle; the ramp rows of R20 | closed |
 | R18 | LVS of the drawn core: eight wire-load capacitors in its schematic, counted twice in an extracted run | lesser | drawn cells lose their wire loads: kanso_rail_core and fb_divider carry none | lvs of kanso_rail_core matches; the regulator rows run on the extraction | closed |
 | R19 | ss_hot: the model's pull-down read with FB 100 mV below REF is 6.6 uA against 8 uA saturated | lesser | the model bench (measure/model.py) reads Ipd and Ipu with 400 mV of input, where the current at 300 mV is 0.994 to 1.000 of it | locked row model_undershoot at five corners (worst 5.6%, ff_hot); the fault split_as_diode (pull-down halved in the schematic) is caught by it at 23.8 to 29.2% over the five corners | closed |
 | R20 | ff_hot, 20 uA, EN tied to VIN, VIN to 1.8 V in 50 us: the output follows VIN until the OTA has headroom and peaks at 1.365 V; a UVLO's window would be under 50 mV and the OTA's own tail sees REFF = 0 | serious | enable_ss holds the regulator off until a replica of the OTA's REF side on VREF, needing 60 to 80 mV more headroom, passes half its current (power-up hold); an output clamp until the pass device conducts; the feed-forward taken out | project rows ramp_peak and ramp_settle at 10 us, 50 us and 1 ms, vdd 1.5 and 1.8 V, 20 uA and 2 mA, and startup_floor, five corners, on the extraction: peak 1.2235 V (ss_hot, 1.8 V, 20 uA, 50 us), settled within 18.96 us (ss_cold, 1.5 V, 20 uA, 10 us), floor -5.1 mV (ss_hot, 1.5 V, 20 uA) | closed for its rows; on the 1 ms ramp at ff_hot the hold releases and clears four times before it holds (signoff/pending, hold_restarts); with the bias gone it clears only through a leakage device, slowly and slowest cold; a dipping VIN was run once a corner at tt and ff_hot (docs/design-notes.md) |
@@ -34,3 +35,7 @@ drawn core's extraction unless the row says otherwise.
 | R22 | ff_cold, 1.8 V, 2 mA with Gm boosted: the shelf beta Gm Rz rises, and a PMOS Rz gated from GATE never conducts | serious | tracking_rz: a triode PMOS beside Rz whose gate comes from a PMOS diode at VOUT carrying a copy of the sense current; a capped boost without it left 9.7 dB | project rows gain_margin and phase_margin_all at five corners, 20 uA, 200 uA and 2 mA, on the extraction: 12.9 dB (ff_cold, 1.8 V, 2 mA; 12.0 dB over mismatch), 50.7 deg (ff_hot, 1.8 V, 20 uA; 47.7 deg over 30 mismatch samples); ground_current 11.3 uA at most (ff_hot, 1.8 V, 2 mA; the fault wide_sense_finger is caught by it at 46.8 uA); `make boost-sweep` (docs/boost-sweep.md, on the netlists) | closed |
 | R23 | ss_hot, 20 uA: a retention entry faster than I_load / C_L winds the gate up and the output dips to about 0.73 V against 0.85 V | serious | planned: the level moves on a ramp slower than the light load can follow, with the release boost held off while it moves | none yet: the retention level is not built (signoff/pending, retention_level) | open |
 | R24 | an abstract of the core ships FB_DIV and FB_AMP as pins, and the integrator's route between them closes the loop through the OTA's input | serious | planned: kanso_rail drawn (the core and a short FB strap, no FB pin) with its own configuration and LEF | none yet: kanso_rail is not drawn (signoff/pending, placed_cell) | open |
+| R25 | ff_hot, 2 mA, VIN to 1.5 V in 1 ms, EN tied to VIN: the output rises through 0.6 V six times, since in dropout the load boost lifts PB and with it the hold's references while the replica has no headroom to follow | serious | the release comparator's references from a leg of the bench bias at the PB leg's size, the replica still on PB, so the boost only widens the hysteresis; the comparator reads not ready while the bias is off | project row ramp_starts (at most 1) at 10 us, 50 us, 200 us and 1 ms, 20 uA and 2 mA, 1.5 and 1.8 V, five corners, on the extraction: 1 at all 80 points (7 points of 2 to 6 on the circuit of 663985e); a one-off run with the wake step 2 us after the release on the 1 ms ramp, one start at all ten points (docs/design-notes.md) | closed; each enable now waits for PB to settle, so startup_settle and ramp_settle are longer (design notes) |
+| R26 | ss_hot, 1.5 V, 20 uA to 2 mA at a 0.5 uA rest tail: a detector resting at nanoamps turns on after the lowest point | serious | planned: any wake path budgeted by its turn-on and its node's time constant; the rest tail falls only as far as a step run shows the path working | none yet: no wake path is built (signoff/pending, wake_path); rows undershoot_stretch and quiescent_stretch are printed | open |
+| R27 | ss_cold, 1.5 V, 20 uA: halving the rest bias doubles each current-limited leg of the start, about 22 us against 20 | serious | planned: a start leg set by each enable and hold release, cleared once the regulator has settled | none yet (signoff/pending, wake_path); rows startup_settle, latebias_settle and ramp_settle at today's rest bias | open |
+| R28 | start-up at ss_cold with a TAIL-to-PB kick: the kick's charge leaves through PB's leg and the start takes about 22 us | serious | planned: the kick's lower plate on a node of its own, switched to PB only once the start leg clears | none yet: no kick is built (signoff/pending, wake_path) | open |
