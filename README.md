@@ -85,8 +85,7 @@ current stays near 5 uA and the 4 uA stretch is missed (docs/design-notes.md).
 
 All figures are from `.ci/run` (which calls `make test`, `make typical`, `make kit-rules` and
 `signoff run` on signoff/kanso_rail.toml and signoff/kanso_rail_core.toml) on a fresh clone at
-commit 17baafd, 2026-12-25, in 15 min 24 s on 8 cores; the CI runs at 4195c83 and at c85e76b (15 min
-3 s), on the same netlists, layout and benches, gave the same figures. The regulator's benches simulate
+commit 5cf57bc, 2026-12-25, in 14 min 26 s on 8 cores. The regulator's benches simulate
 kanso_rail_core as drawn (layout/kanso_rail_core.py) and extracted by Magic (capacitance only):
 "extracted" below. The block benches (ota, softstart) simulate their leaf netlists: "schematic".
 Each figure is the worst over the five locked corners (tt; ss_cold, ff_hot with passives moving with
@@ -96,65 +95,70 @@ signoff/pending.
 
 | row | limit | worst | where | from | status |
 |---|---|---|---|---|---|
-| quiescent | at most 12 uA | 4.94 uA | tt | extracted | met |
-| quiescent_stretch (stretch) | at most 4 uA | 4.94 uA | tt | extracted | missed, gates nothing |
+| quiescent | at most 12 uA | 5.07 uA | tt | extracted | met |
+| quiescent_stretch (stretch) | at most 4 uA | 5.07 uA | tt | extracted | missed, gates nothing |
 | vout_dc | 1.164 to 1.236 V | 1.2006 V | ff_hot, 1.5 V, 20 uA | extracted | met |
-| vout_dc_mismatch (mean +- 3 sigma, 30 samples) | 1.164 to 1.236 V | 1.1892 to 1.2123 V | ff_hot, 1.5 V, 20 uA | extracted | met |
+| vout_dc_mismatch (mean +- 3 sigma, 30 samples) | 1.164 to 1.236 V | 1.1851 to 1.2140 V | ss_hot, 1.8 V, 20 uA (low end) | extracted | met |
 | dropout | at least 1.164 V | 1.2002 V | ss_cold, 1.5 V, 2 mA | extracted | met |
 | core_dropout (kanso_rail_core) | at least 1.164 V | 1.2002 V | ss_cold, 1.5 V, 2 mA | extracted | met |
 | phase_margin | at least 45 deg | 50.7 deg | ff_hot, 1.8 V, 20 uA | extracted | met |
-| undershoot | at most 300 mV | 176.3 mV | ss_hot, 1.5 V | extracted | met |
-| overshoot | at most 300 mV | 213.8 mV | ss_hot, 1.5 V | extracted | met |
-| undershoot_stretch (stretch) | at most 180 mV | 176.3 mV | ss_hot, 1.5 V | extracted | met |
+| undershoot | at most 300 mV | 176.7 mV | ss_hot, 1.5 V | extracted | met |
+| overshoot | at most 300 mV | 214.7 mV | ss_hot, 1.5 V | extracted | met |
+| undershoot_stretch (stretch) | at most 180 mV | 176.7 mV | ss_hot, 1.5 V | extracted | met |
 | psrr_dc | at least 40 dB | 79.0 dB | ff_cold, 1.5 V, 1 mA | extracted | met |
-| startup_settle | at most 20 us | 12.76 us | ss_cold, 1.5 V, 20 uA | extracted | met |
-| startup_peak | at most 1.32 V | 1.2087 V | tt, 1.8 V, 20 uA | extracted | met |
+| startup_settle | at most 20 us | 15.37 us | ss_cold, 1.5 V, 20 uA | extracted | met |
+| startup_peak | at most 1.32 V | 1.2006 V | ff_hot, 1.5 V, 20 uA | extracted | met |
 | function_tt | at most 3% | 0.043% | tt | extracted | met |
 | function | at most 3% | 0.049% | ff_hot, 1.5 V | extracted | met |
-| model_undershoot | at most 20% | 5.6% | ff_hot | model against extracted | met |
-| model_overshoot (project) | at most 20% | 7.0% | ss_cold | model against extracted | met |
+| model_undershoot | at most 20% | 5.4% | ff_hot | model against extracted | met |
+| model_overshoot (project) | at most 20% | 7.5% | ss_cold | model against extracted | met |
 | ota_sign (project, R1) | at least 1 | 1 | every corner | schematic | met |
 | ota_gain (project, R10) | at least 60 dB | 45.0 dB | ss_hot | schematic | missed; out of reach after three recorded attempts (docs/attempts/) |
-| softstart_tau (project, R8) | at most 3.5 us | 2.29 us | ss_hot | schematic | met |
+| softstart_tau (project, R8) | at most 3.5 us | 2.63 us | ss_cold | schematic | met |
 | vref_off_current (project, R11) | at most 1 nA | 0.19 nA | ff_hot | extracted | met |
 | gain_margin (project, R12, R22) | at least 10 dB | 12.9 dB | ff_cold, 1.8 V, 2 mA | extracted | met |
 | phase_margin_all (project, R12) | at least 45 deg | 50.7 deg | ff_hot, 1.8 V, 20 uA | extracted | met |
-| latebias_peak (project, R9) | at most 1.32 V | 1.2112 V | tt, 20 uA, bias 10 us late | extracted | met |
-| latebias_settle (project, R9) | at most 20 us | 12.83 us | ss_cold, 20 uA, bias 1 us late | extracted | met |
-| ramp_peak (project, R16, R20; ramps of 10 us, 50 us, 1 ms) | at most 1.32 V | 1.2235 V | ss_hot, 1.8 V, 20 uA, 50 us | extracted | met |
-| ramp_settle (project, R16, R20) | at most 20 us | 18.96 us | ss_cold, 1.5 V, 20 uA, 10 us | extracted | met |
-| startup_floor (project, R20) | at least -10 mV | -5.1 mV | ss_hot, 1.5 V, 20 uA | extracted | met |
-| release_dip (project) | at most 300 mV | 145.2 mV | ss_hot, 1.8 V | extracted | met |
-| ground_current (project, R21) | at most 15 uA | 11.3 uA | ff_hot, 1.8 V, 2 mA | extracted | met |
-| undershoot_mismatch (project, 30 samples) | at most 300 mV | 183.8 mV | ss_hot, 1.5 V, sample 12 | extracted | met |
-| phase_margin_mismatch (project, 30 samples) | at least 45 deg | 47.7 deg | ff_hot, 1.8 V, 20 uA, sample 7 | extracted | met |
-| gain_margin_mismatch (project, 30 samples) | at least 10 dB | 12.0 dB | ff_cold, 1.8 V, 2 mA, sample 4 | extracted | met |
+| latebias_peak (project, R9) | at most 1.32 V | 1.2006 V | ss_hot, 20 uA, bias 1 us late | extracted | met |
+| latebias_settle (project, R9) | at most 20 us | 15.47 us | ss_cold, 20 uA, bias 1 us late | extracted | met |
+| ramp_peak (project, R16, R20, R25; ramps of 10 us, 50 us, 200 us, 1 ms) | at most 1.32 V | 1.2417 V | ff_hot, 1.5 V, 20 uA, 200 us | extracted | met |
+| ramp_settle (project, R16, R20, R25) | at most 20 us | 19.26 us | ss_cold, 1.5 V, 20 uA, 10 us | extracted | met |
+| ramp_starts (project, R25; rises through 0.6 V) | at most 1 | 1 | all 80 points | extracted | met |
+| startup_floor (project, R20) | at least -10 mV | -5.2 mV | ss_hot, 1.5 V, 20 uA | extracted | met |
+| release_dip (project) | at most 300 mV | 144.8 mV | ss_hot, 1.8 V | extracted | met |
+| ground_current (project, R21) | at most 15 uA | 11.4 uA | ff_hot, 1.8 V, 2 mA | extracted | met |
+| undershoot_mismatch (project, 30 samples) | at most 300 mV | 184.4 mV | ss_hot, 1.5 V, sample 13 | extracted | met |
+| phase_margin_mismatch (project, 30 samples) | at least 45 deg | 48.6 deg | ff_hot, 1.8 V, 20 uA, sample 29 | extracted | met |
+| gain_margin_mismatch (project, 30 samples) | at least 10 dB | 12.1 dB | ff_cold, 1.8 V, 2 mA, sample 28 | extracted | met |
 
 The ramp rows settle within 2% counted from the ramp's start for the 10 us ramp and from VIN
-reaching vdd for the 50 us and 1 ms ramps, where the output had settled before VIN got there (0 us).
-One of the dc bench's 600 mismatch operating points (ss_hot, 1.5 V, 2 mA, sample 22) converged
-only by ngspice's transient fallback, which signoff notes; its 1.1944 V lies among its neighbours'.
-At 20 uA the extracted loop's phase comes near -180 deg without passing it at some corners; there
-the gain margin is read at that nearest approach, which is smaller than the true one
+reaching vdd for the slower ramps, where the output had settled before VIN got there (0 us). On
+the circuit of 663985e (before the hold's references came off PB) ramp_starts read 2 to 6 at 7 of
+its 80 points, the most at ff_hot, 1.5 V, 2 mA, 1 ms (docs/design-notes.md). Since the hold now
+waits for PB to settle at each enable, startup_settle (12.76 us at 663985e), latebias_settle
+(12.83 us) and ramp_settle (18.96 us) are longer. Every operating point of the dc, loop and psrr
+benches converged without ngspice's transient fallback, the mismatch samples included. At 20 uA
+the extracted loop's phase comes near -180 deg without passing it at some corners; there the gain
+margin is read at that nearest approach, which is smaller than the true one
 (docs/design-notes.md). The mismatch rows run at tt and at the corner where each figure is worst
 without mismatch.
 
 The drawn core (`signoff run signoff/kanso_rail_core.toml`, same run): no DRC error in the kit's
-KLayout deck, an LVS match of 121 devices and 8 ports (Magic and netgen), 297.4 um by 259.5 um
-(77,175 um2, against 63,473 um2 before the hold and the boost), 1,990 fF of extracted wiring.
+KLayout deck, an LVS match of 124 devices and 8 ports (Magic and netgen), 309.9 um by 263.3 um
+(81,580 um2, against 77,175 um2 before the hold's reference leg and 63,473 um2 before the hold and
+the boost), 2,076 fF of extracted wiring.
 `make kit-rules`, the project's own measurement of the GDS, found no LU.b violation (every point of
 N+ outside a well within 17.3 um of a substrate tie), no wide-line spacing violation (nearest space
 beside a wide Metal1 line 0.85 um, beside a wide Metal2 to 5 line 0.40 um; no line reaches the
-10 um or TopMetal2 rules), and all 23 substrate ties on the GND port's metal net. signoff drops the
+10 um or TopMetal2 rules), and all 24 substrate ties on the GND port's metal net. signoff drops the
 figures of that measurement as a command bench (it reads no netlist), so its rows stay open under
 'tool:' reasons in signoff/pending and `make kit-rules` gates CI.
 
 The four planted faults were caught: tests/faults/wide_bias_leg.patch (the bias leg ten times too
-wide, in the schematic and the layout) by quiescent, 32.7 uA against 12 uA;
+wide, in the schematic and the layout) by quiescent, 32.6 uA against 12 uA;
 tests/faults/wide_sense_finger.patch (the sense finger ten times too wide, in the schematic and the
 layout) by ground_current, 46.8 uA at ff_hot, 1.8 V, 2 mA against 15 uA;
 tests/faults/split_as_diode.patch (a split unit of hm_ota wired as a diode in the schematic) by
-model_undershoot, 29.2% at ss_cold; and tests/faults/short_rz.patch (Rz drawn 3.8 um long instead of
+model_undershoot, 28.9% at ss_cold; and tests/faults/short_rz.patch (Rz drawn 3.8 um long instead of
 38 um in the layout script) by phase_margin, 37.4 deg at ff_cold, 1.8 V, 20 uA.
 
 Runs outside CI, each on the circuit of the commit it names: the datasheet's curves (`make
@@ -163,7 +167,8 @@ commit 96f5005, on the netlists before the power-up hold), the split (`make spli
 docs/split-sweep.md, commit 09c869e), the model over load steps and edge times (`make
 model-sweeps`, docs/model-sweeps.md, commit 1b4e3d5) and the crossings (`make crossings`,
 docs/crossings.md, commit 17baafd). Those of the split and the model sweeps are of the circuit
-before the hold and the boost. The crossings (sf and fs at 1.5 and 1.8 V, ff at 100 C and 1.5 V, ss
+before the hold and the boost, and the crossings of the circuit before the hold's references came
+off PB. The crossings (sf and fs at 1.5 and 1.8 V, ff at 100 C and 1.5 V, ss
 at -20 C and 1.8 V, the transistors against the passives, and the resistors against the
 capacitors) ran the ota, softstart, func, step, loop, startup and ramp benches on the extracted
 core: every row but ota_gain held, the worst an undershoot of 171.3 mV and an overshoot of
