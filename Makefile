@@ -36,7 +36,7 @@ blocks: $(PYTHON) $(GDS) $(CORE_NETLIST) $(MODEL)
 	@for bench in $(BLOCK_BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
 
 # the drawn core's schematic for LVS and for its simulation: every subcircuit it uses, in one file
-LEAVES := bias_mirror enable_ss hm_ota pass_device fb_divider tracking_rz
+LEAVES := bias_mirror enable_ss hm_ota wake_detector pass_device fb_divider tracking_rz
 lvs-netlist: $(CORE_NETLIST)
 $(CORE_NETLIST): $(foreach cell,$(LEAVES),netlist/$(cell).spice) netlist/kanso_rail_core.spice
 	mkdir -p $(@D)

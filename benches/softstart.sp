@@ -18,13 +18,13 @@ ren en_source en 1k
 
 * enable_ss's own supply current through vmeter
 vmeter vin vin_ss 0
-xdut vin_ss 0 en vref reff gate en_i bias_en ibias ready_i vout enable_ss
+xdut vin_ss 0 en vref reff gate en_i bias_en ibias ready_i vout done_n enable_ss
 
 * bias: 1 uA from VIN into the pin, and the bias mirror that enable_ss switches
 ibias vin ibias 1u
 rbias vin ibias 20meg
 cbias vin ibias 0.2p
-xbias vin 0 ibias bias_en pb bias_mirror
+xbias vin 0 ibias bias_en done_n 0 pb bias_mirror
 
 * hm_ota's power-up replica, as there
 xmp_readytail readytail pb vin vin sg13_hv_pmos w=1u l=4u ng=1

@@ -1,5 +1,5 @@
 * bias_mirror: takes the bench's 1 uA, gives PB
-.subckt bias_mirror VIN GND IBIAS EN_I PB
+.subckt bias_mirror VIN GND IBIAS EN_I START FB_LOW PB
 
 * NMOS diode on the pin, two units
 * it takes the bench current in power-down too, which keeps the pin inside the rails
@@ -7,17 +7,30 @@
 xmn_diode1 IBIAS IBIAS GND GND sg13_hv_nmos w=2u l=4u ng=1
 xmn_diode2 IBIAS IBIAS GND GND sg13_hv_nmos w=2u l=4u ng=1
 
-* PB leg: 0.125 uA at rest, through the enable switch
-* the same 2 um width as a diode unit, 4.5 times the length: an eighth of the bench current (a
+* PB leg: 62 nA at rest, through the enable switch
+* the same 2 um width as a diode unit, 9 times the length: a sixteenth of the bench current (an
 * quarter of a unit's), which the tail multiplies by eight
-xmn_leg LEG IBIAS GND GND sg13_hv_nmos w=2u l=18u ng=1
+xmn_leg LEG IBIAS GND GND sg13_hv_nmos w=2u l=36u ng=1
 * off when EN_I is low, so the leg draws nothing in power-down; minimum size, since with full VIN
-* of drive its drop at 0.125 uA is a few mV
+* of drive its drop at 62 nA is a few mV
 xmn_leg_switch PB EN_I LEG GND sg13_hv_nmos w=1u l=0.45u ng=1
 
-* PMOS diode for PB: the OTA tail copies it 1:8 (four units of twice its width give 1 uA at rest);
+* start leg: a second 62 nA onto PB while the regulator starts or slews
+* It doubles the tail, the pull-down and the release boost from the enable (and each hold release)
+* until the pass device conducts (START, enable_ss's DONE_N, high), and again whenever FB_LOW says that
+* FB is far below REF: while the output rises at start-up, and in a deep sag. At the operating point
+* both are low and the leg is off. Halving the rest bias stretched start-up to 22.8 us without it
+* (ss_cold, 1.5 V, 20 uA); with it, 12.9 us (schematic). The leg is the PB leg's size
+xmn_start_leg START_LEG IBIAS GND GND sg13_hv_nmos w=2u l=36u ng=1
+* minimum switches, in parallel: START or FB_LOW; then BIAS_EN in series, so the leg draws nothing
+* in power-down
+xmn_start_switch START_MID START START_LEG GND sg13_hv_nmos w=1u l=0.45u ng=1
+xmn_low_switch START_MID FB_LOW START_LEG GND sg13_hv_nmos w=1u l=0.45u ng=1
+xmn_start_enable PB EN_I START_MID GND sg13_hv_nmos w=1u l=0.45u ng=1
+
+* PMOS diode for PB: the OTA tail copies it 1:8 (four units of twice its width give 0.5 uA at rest);
 * hm_ota's load boost adds a copy of the pass current to this diode's current
-* W = 2 um L = 4 um, half the tail's unit: at 0.125 uA it stays in weak inversion like the tail
+* W = 2 um L = 4 um, half the tail's unit: at 62 nA it stays in weak inversion like the tail
 xmp_diode PB PB VIN VIN sg13_hv_pmos w=2u l=4u ng=1
 
 * pull PB to VIN when off, so the OTA tail is cut; minimum size, it only holds a gate node

@@ -1,5 +1,5 @@
 * enable_ss: enable buffer, power-up hold, gate pull-up and soft-start
-.subckt enable_ss VIN GND EN VREF REFF GATE EN_I BIAS_EN IBIAS READY_I VOUT
+.subckt enable_ss VIN GND EN VREF REFF GATE EN_I BIAS_EN IBIAS READY_I VOUT DONE_N
 
 * bias enable, from EN alone
 * the bias runs while the regulator is held off, so the replica in hm_ota can tell when to release
@@ -11,25 +11,25 @@ xmn_bias BIAS_EN ENB GND GND sg13_hv_nmos w=1u l=0.45u ng=1
 xmp_bias BIAS_EN ENB VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
 
 * release comparator
-* The replica's current, up to 62 nA once VIN gives it headroom, comes in on READY_I into an NMOS
-* diode whose copy pulls NREADY down against copies of PREF: 31 nA until it is ready, 16 nA after,
+* The replica's current, up to 31 nA once VIN gives it headroom, comes in on READY_I into an NMOS
+* diode whose copy pulls NREADY down against copies of PREF: 16 nA until it is ready, 8 nA after,
 * so the replica must fall to a quarter of its current to clear it. NREADY is low when ready, the
 * state that an operating point's gmin steps start from
-* W/L half a bias diode unit, L = 4 um: 0.5 to 0.7 V at 62 nA, which keeps the replica saturated
+* W/L half a bias diode unit, L = 4 um: 0.5 to 0.7 V at 31 nA, which keeps the replica saturated
 xmn_ready_diode READY_I READY_I GND GND sg13_hv_nmos w=1u l=4u ng=1
 xmn_ready_copy NREADY READY_I GND GND sg13_hv_nmos w=1u l=4u ng=1
 * references from the bench bias through a leg of their own, not from PB: PB carries the load
 * boost, which in dropout after the release tripled the references while the replica, at the edge of
 * its headroom, could not follow, and the hold released and cleared up to six times on a 1 ms VIN
 * ramp. The replica stays on PB, so the boost only widens the hysteresis
-* leg and diode as the bias mirror's PB leg (0.125 uA), off with BIAS_EN low. A 16 nA leg left the
+* leg and diode as the bias mirror's PB leg (62 nA), off with BIAS_EN low. A 16 nA leg left the
 * loop bench's operating point at tt, 1.5 V, 200 uA with no homotopy that finished
-xmn_pref_leg PREF_LEG IBIAS GND GND sg13_hv_nmos w=2u l=18u ng=1
+xmn_pref_leg PREF_LEG IBIAS GND GND sg13_hv_nmos w=2u l=36u ng=1
 * minimum switch, as the bias mirror's
 xmn_pref_switch PREF BIAS_EN PREF_LEG GND sg13_hv_nmos w=1u l=0.45u ng=1
 * PMOS diode, the PB diode's size
 xmp_pref PREF PREF VIN VIN sg13_hv_pmos w=2u l=4u ng=1
-* an eighth of the diode's W/L each (1/16 against 1/2), 16 nA
+* an eighth of the diode's W/L each (1/16 against 1/2), 8 nA
 xmp_ready_ref1 NREADY PREF VIN VIN sg13_hv_pmos w=1u l=16u ng=1
 xmp_ready_ref2 REF2 PREF VIN VIN sg13_hv_pmos w=1u l=16u ng=1
 * minimum switch, on until ready
@@ -40,6 +40,12 @@ xmp_leak NREADY BIAS_EN VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
 * minimum inverter to full logic levels
 xmn_ready READY NREADY GND GND sg13_hv_nmos w=1u l=0.45u ng=1
 xmp_ready READY NREADY VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
+* MOS capacitors to GND on both nodes of the latch's loop, about 20 fF each: without them the snap
+* at the release ran ngspice's step down to 1e-19 s and stopped the run (ff_cold, 1.5 V, 1 ms VIN
+* ramp, 20 uA and 2 mA), where the nodes had a few fF of gate of their own. At 8 nA NREADY slews
+* 0.4 V/us, well inside the microseconds that the replica takes to decide
+xmn_filter_nready GND NREADY GND GND sg13_hv_nmos w=2u l=2u ng=1
+xmn_filter_ready GND READY GND GND sg13_hv_nmos w=2u l=2u ng=1
 
 * enable buffer: OFF = NAND of EN and READY
 * DISCHARGE follows EN_I by one stage: the bottom plate opens before the cap is shorted
@@ -69,7 +75,8 @@ xmp_detect DETECT GATE VIN VIN sg13_hv_pmos w=10u l=0.4u ng=1
 * a 64th of a bias diode unit (W/L 1/64 against 1/2), 16 nA: DETECT rises once the pass device
 * carries about 1.6 uA, a thirteenth of the lightest load's current
 xmn_detect_sink DETECT IBIAS GND GND sg13_hv_nmos w=0.5u l=32u ng=1
-* DONE_N falls once DETECT rises and stays low until the regulator is off again, whatever the
+* DONE_N (a port: while high it holds bias_mirror's start leg on) falls once DETECT rises and stays
+* low until the regulator is off again, whatever the
 * gate does on a load release. Low is the done state, the one that an operating point's gmin steps
 * start from
 xmn_done DONE_N DETECT GND GND sg13_hv_nmos w=1u l=0.45u ng=1
@@ -86,7 +93,7 @@ xmn_done_keep DONE_N DONE GND GND sg13_hv_nmos w=1u l=4u ng=1
 xmn_clamp VOUT CLAMP GND GND sg13_hv_nmos w=5u l=0.45u ng=1
 
 * soft-start series resistor, rppd
-* 8 x 120 um at 0.5 um: about 490 kOhm; with the 50 kOhm source and 3.2 pF, tau 1.7 us
+* 8 x 120 um at 0.5 um: about 490 kOhm; with the 50 kOhm source and 2.4 pF, tau 1.3 us
 xr_soft1 VREF SOFT1 GND rppd w=0.5u l=120u b=0
 xr_soft2 SOFT1 SOFT2 GND rppd w=0.5u l=120u b=0
 xr_soft3 SOFT2 SOFT3 GND rppd w=0.5u l=120u b=0
@@ -97,10 +104,10 @@ xr_soft7 SOFT6 SOFT7 GND rppd w=0.5u l=120u b=0
 xr_soft8 SOFT7 REFF GND rppd w=0.5u l=120u b=0
 
 * soft-start capacitor
-* 46 um square: 3.2 pF, against tens of fF of OTA gate; bottom plate on the switched node.
-* tau 1.7 us leaves room for the release at the top of a 10 us VIN ramp (2.2 us settled 20.1 us
-* after the ramp's start, ss_cold, 1.5 V, 2 mA)
-xc_soft REFF BOTTOM cap_cmim w=46u l=46u
+* 40 um square: 2.4 pF, against tens of fF of OTA gate; bottom plate on the switched node.
+* With 3.2 pF (tau 1.7 us) and the hold's comparator at half its former current, the 10 us VIN
+* ramp settled 20.2 us after its start (ss_cold, 1.5 V, 20 uA), against 17.8 us with 2.4 pF.
+xc_soft REFF BOTTOM cap_cmim w=40u l=40u
 
 * bottom-plate switch
 * the only switch in the charging path, with its source at GND: full VIN of drive,

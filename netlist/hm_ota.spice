@@ -1,9 +1,10 @@
 * hm_ota: hybrid-mode error amplifier, split a = 0.75
-.subckt hm_ota VIN GND REF FB OUT PB SENSE VREF READY_I
+.subckt hm_ota VIN GND REF FB OUT PB SENSE VREF READY_I NFB FB_LOW
 
-* tail, 1 uA at rest
-* four units of W = 4 um L = 4 um, each twice the bias mirror's PMOS diode (0.25 uA each at rest).
-* A 0.5 uA rest tail took the wake undershoot to 206 mV (docs/design-notes.md)
+* tail, 0.5 uA at rest
+* four units of W = 4 um L = 4 um, each twice the bias mirror's PMOS diode (0.125 uA each at rest).
+* Without the wake detector a 0.5 uA rest tail took the wake undershoot to 225 mV (ss_hot, 1.5 V);
+* with it, 152 mV (docs/design-notes.md)
 xmp_tail1 TAIL PB VIN VIN sg13_hv_pmos w=4u l=4u ng=1
 xmp_tail2 TAIL PB VIN VIN sg13_hv_pmos w=4u l=4u ng=1
 xmp_tail3 TAIL PB VIN VIN sg13_hv_pmos w=4u l=4u ng=1
@@ -13,7 +14,7 @@ xmp_tail4 TAIL PB VIN VIN sg13_hv_pmos w=4u l=4u ng=1
 * SENSE carries the pass device's sense finger, 1/2000 of its width (1.2 to 1.5 uA at 2 mA, nA at
 * 20 uA). Eight diode units take it; each copy unit, half a diode unit, sinks a sixteenth of it from
 * PB beside the bias leg, so the tail (eight times PB), both output branches and the release boost
-* all grow with the load: two copies take the tail from 1 uA at rest to about 2 uA at 2 mA.
+* all grow with the load: two copies take the tail from 0.5 uA at rest to 1.75 uA at 2 mA (tt, 1.8 V).
 * W = 2 um L = 4 um, the bias mirror's NMOS unit: weak inversion at the 0.2 uA a unit carries at
 * 2 mA, long so that the copies match it
 xmn_sdiode1 SENSE SENSE GND GND sg13_hv_nmos w=2u l=4u ng=1
@@ -30,13 +31,13 @@ xmn_boost1 PB SENSE GND GND sg13_hv_nmos w=1u l=4u ng=1
 xmn_boost2 PB SENSE GND GND sg13_hv_nmos w=1u l=4u ng=1
 
 * input pair, bulk on the common source
-* W/L = 40 keeps 0.5 uA at rest (1.2 uA at 2 mA) in weak inversion (small Vsg, tail headroom);
+* W/L = 40 keeps 0.25 uA at rest (0.9 uA at 2 mA) in weak inversion (small Vsg, tail headroom);
 * 40 um2 for matching
 xmp_ref NREF REF TAIL TAIL sg13_hv_pmos w=40u l=1u ng=4
 xmp_fb NFB FB TAIL TAIL sg13_hv_pmos w=40u l=1u ng=4
 
 * REF-side load, plain diode
-* four units, 0.125 uA each at rest; W/L = 2 keeps them weak, so the mirrors they feed stay
+* four units, 63 nA each at rest; W/L = 2 keeps them weak, so the mirrors they feed stay
 * saturated down to OUT = 0.2 V; 8 um2 a unit (32 um2 a side) for matching. Larger units put the
 * NFB pole, a quarter of the load's gm over nine gates, near the loop's crossover at 20 uA
 xmn_ref1 NREF NREF GND GND sg13_hv_nmos w=4u l=2u ng=1
@@ -45,14 +46,16 @@ xmn_ref3 NREF NREF GND GND sg13_hv_nmos w=4u l=2u ng=1
 xmn_ref4 NREF NREF GND GND sg13_hv_nmos w=4u l=2u ng=1
 
 * FB-side load, split
-* the same four units: one diode sets NFB, three (a = 0.75) are gated from NREF
+* the same four units: one diode sets NFB, three (a = 0.75) are gated from NREF. NFB is a port: the
+* wake detector pulls it up while the output falls fast
 xmn_diode1 NFB NFB GND GND sg13_hv_nmos w=4u l=2u ng=1
 xmn_split1 NFB NREF GND GND sg13_hv_nmos w=4u l=2u ng=1
 xmn_split2 NFB NREF GND GND sg13_hv_nmos w=4u l=2u ng=1
 xmn_split3 NFB NREF GND GND sg13_hv_nmos w=4u l=2u ng=1
 
 * pull-down at OUT from NFB
-* eight units: 1 uA at rest, 2/(1 - a) uA when FB is low; L = 2 um for output resistance
+* eight units: 0.5 uA at rest, 2/(1 - a) x 0.5 = 4 uA when FB is low, and eight times what the
+* wake detector adds to NFB; L = 2 um for output resistance
 xmn_down1 OUT NFB GND GND sg13_hv_nmos w=4u l=2u ng=1
 xmn_down2 OUT NFB GND GND sg13_hv_nmos w=4u l=2u ng=1
 xmn_down3 OUT NFB GND GND sg13_hv_nmos w=4u l=2u ng=1
@@ -65,7 +68,7 @@ xmn_down8 OUT NFB GND GND sg13_hv_nmos w=4u l=2u ng=1
 * REF-side sink into the PMOS diode
 * four units, half the pull-down's current: the PMOS mirror doubles it, so the two output currents
 * match at rest. The pull-up path carries an eighth of the OTA's Gm, so the lower NUP pole costs
-* nothing in the loop, and the branch draws 0.5 uA less
+* nothing in the loop, and the branch draws 0.25 uA less
 xmn_up1 NUP NREF GND GND sg13_hv_nmos w=4u l=2u ng=1
 xmn_up2 NUP NREF GND GND sg13_hv_nmos w=4u l=2u ng=1
 xmn_up3 NUP NREF GND GND sg13_hv_nmos w=4u l=2u ng=1
@@ -80,16 +83,26 @@ xmp_up2 OUT NUP VIN VIN sg13_hv_pmos w=4u l=4u ng=1
 * release boost
 * X stays at VIN until the REF side carries 1.5 times its resting current (FB about 40 mV above
 * REF), then falls and switches a PB copy onto OUT, which cuts the overshoot on release
-* 1.5 times the PB diode's width, 0.19 uA at rest, against one REF load unit, 0.125 uA at rest;
+* 1.5 times the PB diode's width, 94 nA at rest, against one REF load unit, 63 nA at rest;
 * both grow with the load boost, so the threshold stays at 1.5 times
 xmp_cmp X PB VIN VIN sg13_hv_pmos w=3u l=4u ng=1
 * one load unit on NREF, so the NREF pole barely moves
 xmn_cmp X NREF GND GND sg13_hv_nmos w=4u l=2u ng=1
-* 24 PB diodes' width, 3 uA at rest and more with the load boost; it carries nothing while the
-* switch is open
+* 24 PB diodes' width, 1.5 uA at rest and more with the load boost; it carries nothing while the
+* switch is open. 36 widths cut the overshoot by 5 mV but its gate slowed the hold's release on the
+* 10 us VIN ramp by 1 us (ss_cold, 1.5 V)
 xmp_bsrc BSRC PB VIN VIN sg13_hv_pmos w=48u l=4u ng=4
 * minimum switch, its gate swings rail to rail
 xmp_bsw OUT X BSRC VIN sg13_hv_pmos w=4u l=0.4u ng=1
+
+* FB-low comparator
+* FB_LOW rises once the REF side carries less than half its resting current (FB about 35 mV below
+* REF: while the output slews up at start-up or recovers from a deep sag) and switches the start
+* leg in bias_mirror onto PB. Half the PB diode's width, 31 nA, against one REF load unit, 63 nA at
+* rest, so FB_LOW sits low at the operating point; both grow with the load boost
+xmp_low FB_LOW PB VIN VIN sg13_hv_pmos w=1u l=4u ng=1
+* one load unit on NREF, as the release comparator's
+xmn_low FB_LOW NREF GND GND sg13_hv_nmos w=4u l=2u ng=1
 
 * power-up replica of the REF side
 * a quarter of a tail unit over an eighth of one pair finger at half the finger's current, so its
@@ -97,7 +110,7 @@ xmp_bsw OUT X BSRC VIN sg13_hv_pmos w=4u l=0.4u ng=1
 * than the OTA (64 mV at ss_cold, 81 mV at ff_hot, at rest). It sees the VREF pin, the level that
 * REFF ends at, not REFF, which starts from 0 V at the release. Its drain current leaves on READY_I
 * for the release comparator in enable_ss
-* 62 nA when saturated at rest: W = 1 um of the tail's 4 um unit, same L
+* 31 nA when saturated at rest: W = 1 um of the tail's 4 um unit, same L
 xmp_readytail READYTAIL PB VIN VIN sg13_hv_pmos w=1u l=4u ng=1
 * 1.25 um of a 10 um pair finger, same L; bulk on its source as in the pair
 xmp_readyref READY_I VREF READYTAIL READYTAIL sg13_hv_pmos w=1.25u l=1u ng=1

@@ -2,11 +2,13 @@
 .subckt kanso_rail_core VIN VOUT GND EN VREF IBIAS FB_DIV FB_AMP
 
 * bias and enable
-xbias VIN GND IBIAS BIAS_EN PB bias_mirror
-xenable VIN GND EN VREF REFF GATE EN_I BIAS_EN IBIAS READY_I VOUT enable_ss
+xbias VIN GND IBIAS BIAS_EN DONE_N FB_LOW PB bias_mirror
+xenable VIN GND EN VREF REFF GATE EN_I BIAS_EN IBIAS READY_I VOUT DONE_N enable_ss
 
 * error amplifier, pass device, divider
-xota VIN GND REFF FB_AMP GATE PB SENSE VREF READY_I hm_ota
+xota VIN GND REFF FB_AMP GATE PB SENSE VREF READY_I NFB FB_LOW hm_ota
+* the wake detector on VOUT, into the OTA's NFB
+xwake VIN GND VOUT PB NFB wake_detector
 xpass VIN GATE VOUT SENSE pass_device
 xdivider VOUT FB_DIV GND fb_divider
 
