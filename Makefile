@@ -9,10 +9,10 @@ CORE_NETLIST := build/lvs/kanso_rail_core.spice
 # the Verilog-A model, compiled; signoff/kanso_rail.toml loads it through [spice] osdi
 MODEL := build/model/kanso_rail.osdi
 
-REGULATOR_BENCHES := iq dc dropout loop step psrr startup func
+REGULATOR_BENCHES := iq dc dropout loop step wake psrr startup func
 BLOCK_BENCHES := ota softstart
 
-.PHONY: all venv test typical blocks signoff split-sweep boost-sweep crossings datasheet model-sweeps clean lvs-netlist layout kit-rules model
+.PHONY: all venv test typical blocks signoff split-sweep boost-sweep wake-sweep crossings datasheet model-sweeps clean lvs-netlist layout kit-rules model
 
 all: test
 
@@ -93,6 +93,11 @@ split-sweep: $(PYTHON) $(GDS) $(CORE_NETLIST) $(MODEL)
 # schematic (outside CI)
 boost-sweep: $(PYTHON) $(MODEL)
 	$(PYTHON) scripts/boost_sweep.py --out docs/boost-sweep.md
+
+# undershoot at ss_hot, 1.5 V against quiescent current at tt for rest tails of 0.5 to 1 uA, with the
+# wake detector and without it, on the schematic (outside CI)
+wake-sweep: $(PYTHON) $(MODEL)
+	$(PYTHON) scripts/wake_sweep.py --out docs/wake-sweep.md --plot docs/wake-sweep.png
 
 # each block bench and the func, step and loop benches at corners the specification does not lock
 # (outside CI)

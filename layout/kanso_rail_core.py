@@ -4,14 +4,14 @@
 # It writes OUT/kanso_rail_core.gds (OUT from -rd out=..., default build/gds) and docs/layout.png.
 #
 # Floorplan (y up):
-#   VIN trunk | pass_device | VOUT trunk | Rz | Cc: four cmim units 2 x 2 | fb_divider, bias_mirror
-#   (Metal4 over the pass device's Metal3 straps, 7 um each; the pass device turned so that its
-#   gates face the Cc: GATE runs on TopMetal1 from both ends of the gate bar into the top plates)
+#   pass_device | fb_divider (turned) | wake_detector | bias_mirror          pins falling
 #   channel: one Metal3 track a net, the ports labelled at the tracks' left ends
-#   hm_ota (its OUT near the GATE stack), enable_ss
-# Every block pin runs straight up or down on a Metal4 column to its track. fb_divider and
-# bias_mirror are mirrored so that their pins face the channel, enable_ss so that all its pins
-# but VREF do (VREF is labelled on its pin, on the core's lower edge).
+#   hm_ota over tracking_rz and Rz | enable_ss                              pins rising
+#   Cc: four cmim units 2 x 2 over hm_ota, the channel and the pass device's lower part
+# Every pin runs straight up or down on a Metal4 column to its track, over the blocks between if
+# need be: the blocks use Metal1 and Metal2 only, but for the caps of enable_ss and wake_detector,
+# which stand over their own rows, so the Cc may stand over any other part. The upper row's blocks
+# are mirrored so that their pins face the channel, enable_ss likewise.
 import os
 import pya
 
@@ -135,10 +135,11 @@ def read_pins(cell):
 # pass_device: sg13_hv_pmos w=1000u l=0.4u ng=100 as four PCells of 25 fingers of 10 um
 # (w=250u ng=25) in one line, one NWell with an ntap ring; LVS merges the four. One line rather
 # than four stacked rows: every strip then runs straight to a strap on its own side, and the
-# gate bar lies along the Cc's edge. Even source/drain strips are VIN (up to the VIN strap),
-# odd ones VOUT (down to the VOUT strap), each on its own Metal2 strip. The gates are joined by
-# a poly bar under the row, contacted under every finger, and leave on Metal1 at both ends to
-# the GATE stacks (Metal1 to TopMetal1).
+# gate bar faces the channel. Even source/drain strips are VIN (up to the VIN strap), odd ones
+# VOUT (down to the VOUT strap), each on its own Metal2 strip. The gates are joined by a poly bar
+# under the row, contacted under every finger, and leave on Metal1 at the right end to the GATE
+# stack (Metal1 to Metal4): nothing of the device needs Metal5 or TopMetal1, so the Cc may stand
+# over it.
 PASS_PITCH = 21.0  # PCell to PCell
 PASS = {"vin": (13.0, 20.0), "vout": (-11.0, -4.0), "ring_top": 11.0, "ring_bottom": -3.0,
         "gate_stack": 5.2}
@@ -206,12 +207,12 @@ def draw_pass_device(ly):
             pin(c, "Metal2", "SENSE", x - 0.5, SENSE_PIN[0], x + 0.5, SENSE_PIN[1])
             PASS["sense_x"] = x
     rect(c, "Cont", xs0 + s_gate - 0.08, -0.41, xs0 + s_gate + 0.08, -0.25)
-    # gate bar: poly joining every finger under the row, Metal1 out to both stacks
+    # gate bar: poly joining every finger under the row, Metal1 along it out to the stack (its
+    # 90 um at 0.26 um are some 35 Ohm against 1.5 pF of gate)
     rect(c, "GatPoly", gates[0] - 0.2, -0.48, pass_x(3) + gates[-1] + 0.2, -0.10)
     gs = PASS["gate_stack"]
-    rect(c, "Metal1", -gs - 2.4, -0.46, row_w + gs + 2.4, -0.20)
-    for x1 in (-gs - 2.4, row_w + gs):
-        stack(c, "Metal1", "TopMetal1", x1, -1.5, x1 + 2.4, 0.9)
+    rect(c, "Metal1", gates[0] - 0.2, -0.46, row_w + gs + 2.4, -0.20)
+    stack(c, "Metal1", "Metal4", row_w + gs, -1.5, row_w + gs + 2.4, 0.9)
     # ntap ring, 1 um wide (NBL.a): top and bottom across, sides between; nBuLay of the bottom
     # piece stays 1.5 um from the sides' (NBL.b), and the gate bar leaves between them
     rt, rb = PASS["ring_top"], PASS["ring_bottom"]
@@ -230,7 +231,7 @@ def draw_pass_device(ly):
     rect(c, "Metal3", -2.2, vout_lo, row_w + 2.2, vout_hi)
     pin(c, "Metal3", "VIN", -2.2, vin_lo, 0.8, vin_hi)
     pin(c, "Metal3", "VOUT", -2.2, vout_lo, 0.8, vout_hi)
-    pin(c, "TopMetal1", "GATE", -gs - 2.4, -1.5, -gs, 0.9)
+    pin(c, "Metal4", "GATE", row_w + gs, -1.5, row_w + gs + 2.4, 0.9)
     return c
 
 
@@ -308,8 +309,8 @@ def draw_fb_divider(ly):
 
 
 # ---------------------------------------------------------------------------------------------
-# Leaf blocks: bias_mirror, enable_ss, hm_ota. Each returns its cell with Metal2 pins on the
-# top or bottom edge, labelled on 10/25.
+# Leaf blocks: bias_mirror, enable_ss, hm_ota, wake_detector, tracking_rz. Each returns its cell
+# with Metal2 pins on the top or bottom edge, labelled on 10/25.
 # ---- leaf blocks: begin
 BK_LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0),
@@ -512,30 +513,46 @@ def bk_finish(b):
 
 def draw_bias_mirror(ly):
     b = BkBlock(ly, "bias_mirror")
+    # the PB leg and the start leg in two rows, one over the other at the same x, each with its
+    # switches beside it; a tie at both ends of each 36 um leg keeps all of it within LU.b's 20 um
+    # of one
     n = [("tap", "GND"),
-         ("n", 2, 4, 1, "IBIAS", "IBIAS", "GND"),
-         ("n", 2, 4, 1, "IBIAS", "IBIAS", "GND"),
+         ("n", 2, 36, 1, "LEG", "IBIAS", "GND"),
          ("tap", "GND"),
-         ("n", 2, 18, 1, "LEG", "IBIAS", "GND"),
          ("n", 1, 0.45, 1, "PB", "EN_I", "LEG"),
          ("tap", "GND")]
-    y = b.row(n, 0.0, sd=["GND", "LEG", "IBIAS", "PB"], gates=["IBIAS", "EN_I"])
+    y = b.row(n, 0.0, sd=["GND", "LEG", "PB"], gates=["IBIAS", "EN_I"])
+    s = [("tap", "GND"),
+         ("n", 2, 18, 1, "START_LEG", "IBIAS", "GND"),
+         ("tap", "GND"),
+         ("n", 1, 0.45, 1, "START_MID", "START", "START_LEG"),
+         ("n", 1, 0.45, 1, "START_MID", "FB_LOW", "START_LEG"),
+         ("n", 1, 0.45, 1, "PB", "EN_I", "START_MID"),
+         ("tap", "GND")]
+    y = b.row(s, y + 2.0, sd=["GND", "START_LEG", "START_MID", "PB"],
+              gates=["IBIAS", "START", "FB_LOW", "EN_I"])
+    # the NMOS diode's two units
+    d = [("tap", "GND"),
+         ("n", 2, 4, 1, "IBIAS", "IBIAS", "GND"),
+         ("n", 2, 4, 1, "IBIAS", "IBIAS", "GND"),
+         ("tap", "GND")]
+    y = b.row(d, y + 2.0, sd=["GND", "IBIAS"], gates=["IBIAS"])
     p = [("tap", "VIN"),
          ("p", 2, 4, 1, "PB", "PB", "VIN"),
          ("p", 1, 0.4, 1, "PB", "EN_I", "VIN"),
          ("tap", "VIN")]
     y = b.row(p, y + 2.0, sd=["VIN", "PB"], gates=["PB", "EN_I"], well="VIN")
     xl = min(r[0] for r in b.rows_x)
-    sp = {"GND": xl - 1.5, "IBIAS": xl - 1.5 - BK_SPINE, "PB": xl - 1.5 - 2 * BK_SPINE,
-          "EN_I": xl - 1.5 - 3 * BK_SPINE, "VIN": xl - 1.5 - 4 * BK_SPINE}
+    order = ["GND", "IBIAS", "PB", "EN_I", "START", "FB_LOW", "VIN"]
+    sp = {k: xl - 1.5 - i * BK_SPINE for i, k in enumerate(order)}
     b.wire(sp, {k: "top" for k in sp}, y + 1.5, -1.0)
     return bk_finish(b)
 
 
 def draw_enable_ss(ly):
     b = BkBlock(ly, "enable_ss")
-    # logic: EN buffer for the bias, the release flag's inverter, the NAND of EN and READY, and
-    # the enable stages
+    # logic: EN buffer for the bias, the release flag's inverter, the NAND of EN and READY, and the
+    # enable stages; then the output clamp and the soft-start switches
     n = [("tap", "GND"),
          ("n", 1, 0.45, 1, "ENB", "EN", "GND"),
          ("n", 1, 0.45, 1, "BIAS_EN", "ENB", "GND"),
@@ -544,19 +561,25 @@ def draw_enable_ss(ly):
          ("n", 2, 0.45, 1, "STACK", "READY", "GND"),
          ("n", 2, 0.45, 1, "EN_I", "OFF", "GND"),
          ("n", 1, 0.45, 1, "DISCHARGE", "EN_I", "GND"),
+         ("tap", "GND"),
+         ("n", 10, 0.45, 1, "VOUT", "CLAMP", "GND"),
+         ("n", 2, 0.45, 1, "BOTTOM", "EN_I", "GND"),
+         ("n", 2, 0.45, 1, "REFF", "DISCHARGE", "BOTTOM"),
          ("tap", "GND")]
-    y = b.row(n, 0.0, sd=["GND", "ENB", "BIAS_EN", "READY", "OFF", "STACK", "EN_I", "DISCHARGE"],
-              gates=["EN", "ENB", "NREADY", "READY", "OFF", "EN_I"])
-    # the release comparator's diode and copy, the output clamp's detector and latch
+    y = b.row(n, 0.0, sd=["GND", "ENB", "BIAS_EN", "READY", "OFF", "STACK", "EN_I", "DISCHARGE",
+                          "VOUT", "BOTTOM", "REFF"],
+              gates=["EN", "ENB", "NREADY", "READY", "OFF", "EN_I", "CLAMP", "DISCHARGE"])
+    # the release comparator's diode and copy, the output clamp's detector and latch; a tie at
+    # both ends of the 36 um PREF leg keeps all of it within LU.b's 20 um of one
     m = [("tap", "GND"),
          ("n", 1, 4, 1, "READY_I", "READY_I", "GND"),
          ("n", 1, 4, 1, "NREADY", "READY_I", "GND"),
          ("tap", "GND"),
          ("n", 0.5, 32, 1, "DETECT", "IBIAS", "GND"),
          ("tap", "GND"),
-         ("n", 2, 18, 1, "PREF_LEG", "IBIAS", "GND"),
-         ("n", 1, 0.45, 1, "PREF", "BIAS_EN", "PREF_LEG"),
+         ("n", 2, 36, 1, "PREF_LEG", "IBIAS", "GND"),
          ("tap", "GND"),
+         ("n", 1, 0.45, 1, "PREF", "BIAS_EN", "PREF_LEG"),
          ("n", 1, 0.45, 1, "DONE_N", "DETECT", "GND"),
          ("n", 1, 0.45, 1, "DONE", "DONE_N", "GND"),
          ("n", 1, 0.45, 1, "CLAMP", "DONE", "GND"),
@@ -565,23 +588,16 @@ def draw_enable_ss(ly):
     y = b.row(m, y + 2.0, sd=["GND", "READY_I", "NREADY", "DETECT", "PREF_LEG", "PREF", "DONE_N",
                               "DONE", "CLAMP"],
               gates=["READY_I", "IBIAS", "BIAS_EN", "DETECT", "DONE_N", "DONE"])
-    # the output clamp and the soft-start switches
-    k = [("tap", "GND"),
-         ("n", 5, 0.45, 1, "VOUT", "CLAMP", "GND"),
-         ("n", 2, 0.45, 1, "BOTTOM", "EN_I", "GND"),
-         ("n", 2, 0.45, 1, "REFF", "DISCHARGE", "BOTTOM"),
-         ("tap", "GND")]
-    y = b.row(k, y + 2.0, sd=["GND", "VOUT", "BOTTOM", "REFF"], gates=["CLAMP", "EN_I", "DISCHARGE"])
     # ties between the groups keep every P+ area within LU.a's 20 um of an ntap
     p = [("tap", "VIN"),
          ("p", 2, 0.4, 1, "ENB", "EN", "VIN"),
          ("p", 2, 0.4, 1, "BIAS_EN", "ENB", "VIN"),
          ("tap", "VIN"),
-         ("p", 1, 16, 1, "NREADY", "PREF", "VIN"),
+         ("p", 1, 8, 1, "NREADY", "PREF", "VIN"),
          ("tap", "VIN"),
          ("p", 2, 4, 1, "PREF", "PREF", "VIN"),
          ("tap", "VIN"),
-         ("p", 1, 16, 1, "REF2", "PREF", "VIN"),
+         ("p", 1, 8, 1, "REF2", "PREF", "VIN"),
          ("tap", "VIN"),
          ("p", 1, 0.4, 1, "NREADY", "READY", "REF2"),
          ("p", 2, 0.4, 1, "NREADY", "BIAS_EN", "VIN"),
@@ -608,12 +624,14 @@ def draw_enable_ss(ly):
     right = ["READY_I", "IBIAS", "EN_I", "DISCHARGE", "VOUT", "BOTTOM", "REFF"]
     sp = {k: xl - 1.5 - i * BK_SPINE for i, k in enumerate(left)}
     sp.update({k: xr + 1.5 + i * BK_SPINE for i, k in enumerate(right)})
-    # soft-start capacitor right of the spines, wired out of its left side
-    cx = xr + 1.5 + len(right) * BK_SPINE + 5.0
-    # its two tracks at heights where no row's track runs
-    used = [t[1] for t in b.tracks]
-    free = [v / 10.0 for v in range(20, 440) if all(abs(v / 10.0 - u) > 1.2 for u in used)]
-    m5 = bk_cap(b, 46, cx, 0.0, "REFF", "BOTTOM", free[-1], free[0], "left")
+    # soft-start capacitor over the rows' upper right end, wired out of its right side short of
+    # the spines: its Metal5 and TopMetal1 stand over devices that use Metal1 and Metal2 only.
+    # Its two tracks cross the rows at heights where no row's track runs
+    size = 40
+    m5_size = size + 1.2
+    cx, cy = xr - 4.2 - m5_size, y - m5_size
+    free = cap_heights(b, cy + 2.0, cy + m5_size - 2.0)
+    m5 = bk_cap(b, size, cx, cy, "REFF", "BOTTOM", free[-1], free[0], "right")
     # soft-start resistor: eight rppd bars across the top, joined end to end
     ybank = max(y, m5[3]) + 2.0
     x0 = sp["GATE"] - 1.0
@@ -639,7 +657,7 @@ def draw_enable_ss(ly):
     b.track("REFF", ry, rx, rx)
     ports = {"GND": "bottom", "VIN": "bottom", "EN": "bottom", "GATE": "bottom", "EN_I": "bottom",
              "REFF": "bottom", "VREF": "bottom", "BIAS_EN": "bottom", "IBIAS": "bottom",
-             "READY_I": "bottom", "VOUT": "bottom"}
+             "READY_I": "bottom", "VOUT": "bottom", "DONE_N": "bottom"}
     b.wire(sp, ports, ytop, -1.5)
     return bk_finish(b)
 
@@ -647,11 +665,13 @@ def draw_enable_ss(ly):
 def draw_hm_ota(ly):
     b = BkBlock(ly, "hm_ota")
     unit = {"R": ("NREF", "NREF"), "D": ("NFB", "NFB"), "S": ("NFB", "NREF"),
-            "P": ("OUT", "NFB"), "U": ("NUP", "NREF"), "C": ("X", "NREF"), "X": ("GND", "GND")}
+            "P": ("OUT", "NFB"), "U": ("NUP", "NREF"), "C": ("X", "NREF"), "L": ("FB_LOW", "NREF"),
+            "X": ("GND", "GND")}
     # one row of the 4 um / 2 um units: R REF load, D FB diode, S split, P pull-down, U NUP sink,
-    # C xmn_cmp, X dummy (all on GND), | ptap. Mirror-symmetric about the FB diode but for the
-    # third split unit, which faces the comparator unit; the ties stand at symmetric places
-    order = "X P U P P | R U P R S S | D | S C R P U R | P P U P X"
+    # C xmn_cmp, L xmn_low, X dummy (all on GND), | ptap. Mirror-symmetric about the FB diode but
+    # for the third split unit, which faces the comparator unit, and the dummy that faces the FB-low
+    # unit beside it; the ties stand at symmetric places
+    order = "X P U P P | R U P R X S S | D | S C L R P U R | P P U P X"
     a = []
     for ch in order.split():
         if ch == "|":
@@ -660,22 +680,27 @@ def draw_hm_ota(ly):
             dn, gn = unit[ch]
             a.append(("n", 4, 2, 1, dn, gn, "GND"))
     a = [("tap", "GND")] + a + [("tap", "GND")]
-    y = b.row(a, 0.0, sd=["GND", "NREF", "NFB", "OUT", "NUP", "X"], gates=["NREF", "NFB", "GND"])
+    y = b.row(a, 0.0, sd=["GND", "NREF", "NFB", "OUT", "NUP", "X", "FB_LOW"],
+              gates=["NREF", "NFB", "GND"])
     tail = ("p", 4, 4, 1, "TAIL", "PB", "VIN")
     up = ("p", 4, 4, 1, "OUT", "NUP", "VIN")
-    # the power-up replica's tail unit among the tail units
+    # the power-up replica's tail unit among the tail units, the FB-low comparator's PMOS beside the
+    # release comparator's, between ties that keep the row within LU.a's 20 um of an ntap
     c = [("tap", "VIN"),
-         ("p", 48, 4, 4, "BSRC", "PB", "VIN"),
+         ("p", 12, 1, 1, "BSRC", "PB", "VIN"),
          ("p", 4, 0.4, 1, "OUT", "X", "BSRC"),
          ("tap", "VIN"),
          tail, tail,
+         ("tap", "VIN"),
          ("p", 3, 4, 1, "X", "PB", "VIN"),
+         ("p", 1, 4, 1, "FB_LOW", "PB", "VIN"),
+         ("tap", "VIN"),
          tail, tail,
-         ("p", 1, 4, 1, "READYTAIL", "PB", "VIN"),
+         ("p", 2, 4, 1, "READYTAIL", "PB", "VIN"),
          ("tap", "VIN"),
          up, ("p", 4, 4, 1, "NUP", "NUP", "VIN"), up,
          ("tap", "VIN")]
-    y = b.row(c, y + 2.0, sd=["VIN", "TAIL", "NUP", "OUT", "X", "BSRC", "READYTAIL"],
+    y = b.row(c, y + 2.0, sd=["VIN", "TAIL", "NUP", "OUT", "X", "BSRC", "READYTAIL", "FB_LOW"],
               gates=["PB", "NUP", "X"], well="VIN")
     # the load boost's sense diode, eight units, with its two copies onto PB in the middle
     sense = ("n", 2, 4, 1, "SENSE", "SENSE", "GND")
@@ -688,19 +713,74 @@ def draw_hm_ota(ly):
     pb = ("p", 20, 1, 2, "NFB", "FB", "TAIL")
     # the power-up replica's pair unit beside the pair, in a well of its own on its source
     dd = [("tap", "TAIL"), dm, pa, pb, pb, pa, dm, ("tap", "TAIL"), ("split", 3.0),
-          ("tap", "READYTAIL"), ("p", 1.25, 1, 1, "READY_I", "VREF", "READYTAIL"),
+          ("tap", "READYTAIL"), ("p", 2.5, 1, 1, "READY_I", "VREF", "READYTAIL"),
           ("tap", "READYTAIL")]
     y = b.row(dd, y + 2.5, sd=["TAIL", "NREF", "NFB", "READYTAIL", "READY_I"],
               gates=["REF", "FB", "TAIL", "VREF"], well="TAIL")
     xl = min(r[0] for r in b.rows_x)
     xr = max(r[1] for r in b.rows_x)
-    left = ["GND", "NREF", "NFB", "TAIL", "REF", "FB"]
-    right = ["VIN", "SENSE", "OUT", "NUP", "X", "PB", "READYTAIL", "VREF", "READY_I"]
+    # NFB's spine on the right, the side that faces wake_detector
+    left = ["GND", "NREF", "TAIL", "REF", "FB"]
+    right = ["VIN", "SENSE", "OUT", "NUP", "X", "FB_LOW", "PB", "READYTAIL", "VREF", "READY_I",
+             "NFB"]
     sp = {k: xl - 1.5 - i * BK_SPINE for i, k in enumerate(left)}
     sp.update({k: xr + 1.5 + i * BK_SPINE for i, k in enumerate(right)})
     ports = {"GND": "bottom", "OUT": "bottom", "PB": "bottom", "VIN": "top", "REF": "top",
-             "FB": "top", "VREF": "top", "READY_I": "top", "SENSE": "top"}
+             "FB": "top", "VREF": "top", "READY_I": "top", "SENSE": "top", "NFB": "top",
+             "FB_LOW": "top"}
     b.wire(sp, ports, y + 1.5, -1.5)
+    return bk_finish(b)
+
+
+def cap_heights(b, y1, y2):
+    """Heights between y1 and y2 that lie more than 1.2 um from every track of the block so far: a
+    cap's two tracks cross the rows there."""
+    used = [t[1] for t in b.tracks]
+    return [v / 10.0 for v in range(int(y1 * 10) + 1, int(y2 * 10))
+            if all(abs(v / 10.0 - u) > 1.2 for u in used)]
+
+
+def draw_wake_detector(ly):
+    b = BkBlock(ly, "wake_detector")
+    # the stack, detector, sink and cancel units in two rows, each unit the bias mirror's NMOS
+    # unit: xmn_stack0 over the sink (both diodes), xmn_stack1 over the detector, whose gate it
+    # shares, a cancel unit at the left of each row
+    unit = lambda d, g, s: ("n", 2, 4, 1, d, g, s)
+    n = [("tap", "GND"),
+         unit("NFB", "VB0", "GND"),
+         unit("SRC", "SRC", "GND"),
+         unit("DET", "VB1", "SRC"),
+         ("tap", "GND")]
+    y = b.row(n, 0.0, sd=["GND", "NFB", "DET", "SRC"], gates=["VB0", "VB1", "SRC"])
+    n = [("tap", "GND"),
+         unit("NFB", "VB0", "GND"),
+         unit("VB0", "VB0", "GND"),
+         unit("VB1", "VB1", "VB0"),
+         ("tap", "GND")]
+    y = b.row(n, y + 2.0, sd=["GND", "NFB", "VB0", "VB1"], gates=["VB0", "VB1"])
+    # the bias leg's PMOS, then the PMOS diode between its two copies
+    p = [("tap", "VIN"),
+         ("p", 1, 4, 1, "VB1", "PB", "VIN"),
+         ("tap", "VIN"),
+         ("p", 2, 1, 1, "NFB", "DET", "VIN"),
+         ("p", 2, 1, 1, "DET", "DET", "VIN"),
+         ("p", 2, 1, 1, "NFB", "DET", "VIN"),
+         ("tap", "VIN")]
+    y = b.row(p, y + 2.0, sd=["VIN", "VB1", "NFB", "DET"], gates=["PB", "DET"], well="VIN")
+    xl = min(r[0] for r in b.rows_x)
+    left = ["GND", "VIN", "PB", "NFB", "VOUT", "VB0", "VB1", "DET", "SRC"]
+    sp = {k: xl - 1.5 - i * BK_SPINE for i, k in enumerate(left)}
+    # the sense capacitor over the rows and the spines, wired out of its right side short of the
+    # rows' end: its Metal5 and TopMetal1 stand over devices and wires that use Metal1 and Metal2
+    # only. Both its tracks run above the rows
+    xr = max(r[1] for r in b.rows_x)
+    size = 36
+    m5_size = size + 1.2
+    cx, cy = xr - 4.2 - m5_size, 0.0
+    free = cap_heights(b, y + 0.5, cy + m5_size - 2.0)
+    bk_cap(b, size, cx, cy, "VOUT", "SRC", free[-1], free[0], "right")
+    ports = {k: "top" for k in ("GND", "VIN", "PB", "NFB", "VOUT")}
+    b.wire(sp, ports, max(y, cy + m5_size) + 1.5, -1.0)
     return bk_finish(b)
 
 
@@ -727,36 +807,65 @@ def draw_tracking_rz(ly):
 # ---------------------------------------------------------------------------------------------
 # the top cell
 CC_PITCH = 67.4  # cmim units: MIM 65.8 um, 1.6 um apart (MIM.b), top plates 1.88 um (TM1.b)
-TRACK_ORDER = ["GATE", "VOUT", "CC_ZERO", "FB_DIV", "FB_AMP", "REFF", "PB", "SENSE", "READY_I",
-               "BIAS_EN", "EN_I", "EN", "VREF", "IBIAS", "GND", "VIN"]
-TRACK_WIDTH = {"VIN": 2.0, "GND": 2.0, "VOUT": 2.0}
-TRACK_SPACE = 0.6
+# NFB between PB and SENSE, both bias nodes, away from REFF and the feedback tracks
+TRACK_ORDER = ["GATE", "VOUT", "CC_ZERO", "FB_DIV", "FB_AMP", "REFF", "PB", "NFB", "SENSE",
+               "FB_LOW", "READY_I", "DONE_N", "BIAS_EN", "EN_I", "EN", "VREF", "IBIAS", "GND", "VIN"]
+# 0.6 um a track, 0.5 um apart; VIN and VOUT carry the load current
+TRACK_WIDTH = {"VIN": 2.0, "GND": 1.0, "VOUT": 2.0}
+TRACK_SPACE = 0.5
 PORTS = ["VIN", "VOUT", "GND", "EN", "VREF", "IBIAS", "FB_DIV", "FB_AMP"]
 BLOCK_NETS = {
     "xbias": ("bias_mirror", {"VIN": "VIN", "GND": "GND", "IBIAS": "IBIAS", "EN_I": "BIAS_EN",
-                              "PB": "PB"}),
+                              "START": "DONE_N", "FB_LOW": "FB_LOW", "PB": "PB"}),
     "xenable": ("enable_ss", {"VIN": "VIN", "GND": "GND", "EN": "EN", "VREF": "VREF", "REFF": "REFF",
                               "GATE": "GATE", "EN_I": "EN_I", "BIAS_EN": "BIAS_EN", "IBIAS": "IBIAS",
-                              "READY_I": "READY_I", "VOUT": "VOUT"}),
+                              "READY_I": "READY_I", "VOUT": "VOUT", "DONE_N": "DONE_N"}),
     "xota": ("hm_ota", {"VIN": "VIN", "GND": "GND", "REF": "REFF", "FB": "FB_AMP", "OUT": "GATE",
-                        "PB": "PB", "SENSE": "SENSE", "VREF": "VREF", "READY_I": "READY_I"}),
+                        "PB": "PB", "SENSE": "SENSE", "VREF": "VREF", "READY_I": "READY_I",
+                        "NFB": "NFB", "FB_LOW": "FB_LOW"}),
+    "xwake": ("wake_detector", {"VIN": "VIN", "GND": "GND", "VOUT": "VOUT", "PB": "PB",
+                                "NFB": "NFB"}),
     "xdivider": ("fb_divider", {"VOUT": "VOUT", "FB": "FB_DIV", "GND": "GND"}),
     "xtrack": ("tracking_rz", {"VOUT": "VOUT", "CC_ZERO": "CC_ZERO", "SENSE": "SENSE", "GND": "GND"}),
 }
+DRAW = {"bias_mirror": draw_bias_mirror, "enable_ss": draw_enable_ss, "hm_ota": draw_hm_ota,
+        "wake_detector": draw_wake_detector, "fb_divider": draw_fb_divider,
+        "tracking_rz": draw_tracking_rz}
 BLOCK_GAP = 4.0
-# how many block pins a net has; VIN, VOUT and GATE reach the pass device and the Cc as well
+# how many block pins a net has; VIN, VOUT, GATE and SENSE reach the pass device as well, CC_ZERO Rz
 NET_USES = {n: sum(list(m.values()).count(n) for _, m in BLOCK_NETS.values()) for n in TRACK_ORDER}
 for n in ("VIN", "VOUT", "GATE", "SENSE", "CC_ZERO"):
     NET_USES[n] += 1
-# the sense finger's drain drops to its track on Metal2 under the Cc, at this x; CC_ZERO drops
-# from Rz's lower end beside the pass device
-SENSE_DROP = 1.0
-CC_ZERO_DROP = -3.2
+# the pass device's columns to its tracks, 2 um wide, at these fractions of its row: VOUT and VIN
+# in turn, clear of the sense finger's pin
+PASS_COLUMNS = [(k / 16.0, "VOUT" if (k // 2) % 2 == 0 else "VIN") for k in range(1, 16, 2)]
+PASS_COLUMN_W = 2.0
 
 
-# every block's Metal4 columns drawn so far, with their nets: the upper and the lower row reach the
-# same channel, so a column of one may not meet a column of the other
+# every Metal4 column drawn so far, with its net: the upper and the lower row reach the same
+# channel, so a column of one may not meet a column of the other
 COLUMNS = []
+
+
+class ColumnClash(RuntimeError):
+    pass
+
+
+def clash(col, net=None):
+    """The net of a column drawn so far that comes within 0.3 um of `col` and is not on `net`
+    (with no net given, of any net), or None."""
+    for other, other_net in COLUMNS:
+        if other.enlarged(0.3, 0.3).overlaps(col) and other_net != net:
+            return other_net
+    return None
+
+
+def claim(col, net):
+    """Check a column against every column drawn so far, then record it."""
+    other = clash(col, net)
+    if other is not None:
+        raise ColumnClash("a column of %s meets a column of %s" % (net, other))
+    COLUMNS.append((col, net))
 
 
 def block_columns(cell, trans, tracks, nets):
@@ -766,7 +875,7 @@ def block_columns(cell, trans, tracks, nets):
     apart, to be labelled where they are."""
     pins = read_pins(cell)
     bb = cell.dbbox().transformed(trans)
-    y_ch = (tracks["GATE"][1] + tracks["VIN"][0]) / 2
+    y_ch = (tracks[TRACK_ORDER[0]][1] + tracks[TRACK_ORDER[-1]][0]) / 2
     labelled = []
     for name in list(pins):
         p = pins[name].transformed(trans)
@@ -788,22 +897,18 @@ def block_columns(cell, trans, tracks, nets):
         for m, b in block_m3m4:
             if b.overlaps(col.enlarged(0.3, 0.3)) or b.touches(col.enlarged(0.3, 0.3)):
                 raise RuntimeError("%s: the column of %s meets the block's %s" % (cell.name, name, m))
-        for other, other_net in COLUMNS:
-            if other.enlarged(0.3, 0.3).overlaps(col) and other_net != net:
-                raise ColumnClash("%s: the column of %s meets a column of %s" % (cell.name, name, other_net))
+        other = clash(col, net)
+        if other is not None:
+            raise ColumnClash("%s: the column of %s meets a column of %s" % (cell.name, name, other))
         columns.append((name, p, col))
     return columns, labelled
-
-
-class ColumnClash(RuntimeError):
-    pass
 
 
 def route_block(top, cell, trans, tracks, nets):
     """Each pin of the block placed with `trans` runs straight up or down on a Metal4 column,
     1 um wide at its own x, to its net's track, with a Via2 onto the pin and a Via3 at each end.
     The pin of a port that no other part uses, on the block's far side from the channel, is
-    labelled where it is instead. Returns the columns used as (x, net)."""
+    labelled where it is instead. Returns the columns used as ((x1, x2), net)."""
     columns, labelled = block_columns(cell, trans, tracks, nets)
     for name, p in labelled:
         vias(top, "Via2", p.left, p.bottom, p.right, p.top)
@@ -812,17 +917,65 @@ def route_block(top, cell, trans, tracks, nets):
         net = nets[name]
         ty1, ty2 = tracks[net]
         px = col.center().x
-        COLUMNS.append((col, net))
+        claim(col, net)
         vias(top, "Via2", p.left, p.bottom, p.right, p.top)
         stack(top, "Metal3", "Metal4", p.left, p.bottom, p.right, p.top)
         rect(top, "Metal4", col.left, col.bottom, col.right, col.top)
         vias(top, "Via3", px - 0.5, ty1, px + 0.5, ty2)
-    return [(col.center().x, nets[name]) for name, _, col in columns]
+    return [((col.left, col.right), nets[name]) for name, _, col in columns]
+
+
+def drop(top, net, x1, x2, y1, y2, tracks):
+    """A Metal4 column from x1 to x2 and from y1 (on a part's own metal) to its net's track, with
+    a Via3 array onto the track. Returns its span (x1, x2)."""
+    ty1, ty2 = tracks[net]
+    col = pya.DBox(x1, min(y1, ty1), x2, max(y2, ty2))
+    claim(col, net)
+    rect(top, "Metal4", col.left, col.bottom, col.right, col.top)
+    vias(top, "Via3", x1, ty1, x2, ty2)
+    return (x1, x2)
+
+
+def place_block(top, c, x, y_edge, upper, mirror, tracks, nets):
+    """Place block cell `c` with its left edge at x, its lower edge at y_edge (upper row) or its
+    upper edge there (lower row), mirrored in y if asked, stepping it right until none of its
+    columns meets one already drawn; route it. Returns (bbox, columns)."""
+    bb = c.dbbox()
+    if mirror:
+        dyb = y_edge + bb.top if upper else y_edge + bb.bottom
+        trans = pya.DTrans(pya.DTrans.M0, pya.DVector(g(x - bb.left), g(dyb)))
+    else:
+        dyb = y_edge - bb.bottom if upper else y_edge - bb.top
+        trans = pya.DTrans(pya.DVector(g(x - bb.left), g(dyb)))
+    for _ in range(80):
+        try:
+            block_columns(c, trans, tracks, nets)
+            break
+        except ColumnClash:
+            trans = pya.DTrans(pya.DVector(0.7, 0)) * trans
+    else:
+        raise RuntimeError("%s: no place without a column clash" % c.name)
+    top.insert(pya.DCellInstArray(c.cell_index(), trans))
+    return bb.transformed(trans), route_block(top, c, trans, tracks, nets)
 
 
 def draw_core(ly):
+    """Floorplan (y up): a channel of Metal3 tracks, one a net, across the core; under it hm_ota
+    (tracking_rz and Rz below it) and enable_ss, pins rising; over it the pass device, fb_divider
+    (turned), wake_detector and bias_mirror, pins falling. Every pin runs straight up or down on a
+    Metal4 column to its track, over the blocks between if need be (they use Metal1 and Metal2
+    only). The Cc's four units stand over hm_ota, the channel and the lower part of the pass device
+    and of fb_divider: nothing there needs Metal5 or TopMetal1. enable_ss and wake_detector carry
+    their own caps over their rows, right of the Cc."""
     top = ly.create_cell("kanso_rail_core")
-    # Cc: four units, 2 x 2, bottom plates joined on Metal5, top plates bridged on TopMetal1
+    COLUMNS.clear()
+    cells = {inst: DRAW[name](ly) for inst, (name, _) in BLOCK_NETS.items()}
+    pd = draw_pass_device(ly)
+    places = {}
+    columns = {net: [] for net in TRACK_ORDER}
+
+    # Cc: four units, 2 x 2, its lower left MIM corner at the origin; bottom plates joined on
+    # Metal5, top plates bridged on TopMetal1
     cc = pcell(ly, "cmim", w="65.8u", l="65.8u")
     for i in range(2):
         for j in range(2):
@@ -832,121 +985,160 @@ def draw_core(ly):
     for s in (20.0, 100.0):
         rect(top, "TopMetal1", s, 65.0, s + 10.0, 68.0)  # bottom row to top row
         rect(top, "TopMetal1", 65.0, s, 68.0, s + 10.0)  # left column to right column
+    places["xcc1-4"] = ("cap_cmim", -0.6, -0.6, cc_hi + 0.6, cc_hi + 0.6)
 
-    # pass device left of the Cc, turned by 90 degrees: VIN strap at the far left, VOUT strap
-    # towards the Cc; the gate stacks at its two ends run on TopMetal1 into the left top plates
-    pd = draw_pass_device(ly)
+    # the lower row stands on the Cc's lower edge; the channel over it, tracks from the bottom up
+    h = lambda inst: cells[inst].dbbox().height()
+    y_low = -0.6 + max(h("xota") + 2.0 + h("xtrack"), h("xenable"))
+    tracks = {}
+    y = y_low + 2.0
+    for net in reversed(TRACK_ORDER):
+        w = TRACK_WIDTH.get(net, 0.6)
+        tracks[net] = (y, y + w)
+        y += w + TRACK_SPACE
+    y_up = y - TRACK_SPACE + 1.6  # lower edge of the upper row
+
+    # pass device, upright at the upper row's left end: the gate bar and the VOUT strap face the
+    # channel, the VIN strap is the far one. Its columns cross the device on Metal4
     row_w = PASS["row_w"]
     gs = PASS["gate_stack"]
-    dx = g(-0.6 - 5.4 + PASS["vout"][0])  # VOUT strap 5.4 um left of the Cc's Metal5
-    dy = g(cc_hi / 2 - row_w / 2)
-    rot = pya.DTrans(1, False, dx, dy)  # (x, y) -> (dx - y, dy + x)
-    top.insert(pya.DCellInstArray(pd.cell_index(), rot))
-    for y1 in (dy - gs - 2.4, dy + row_w + gs):
-        rect(top, "TopMetal1", dx - 1.5, y1, 5.0, y1 + 2.4)
-    vout_x = (dx - PASS["vout"][1], dx - PASS["vout"][0])  # VOUT strap and trunk (Metal4)
-    vin_x = (dx - PASS["vin"][1], dx - PASS["vin"][0])  # VIN strap and trunk
-    strap_top = dy + row_w + 2.2
-    strap_bottom = dy - 2.2
+    pbb = pd.dbbox()
+    px0, py0 = g(-pbb.left), g(y_up - pbb.bottom)
+    place(top, pd, px0, py0)
+    places["xpass"] = ("pass_device", 0.0, y_up, pbb.width(), y_up + pbb.height())
+    for frac, net in PASS_COLUMNS:
+        xc = px0 + frac * row_w
+        lo, hi = PASS["vout"] if net == "VOUT" else PASS["vin"]
+        x1, x2 = xc - PASS_COLUMN_W / 2, xc + PASS_COLUMN_W / 2
+        vias(top, "Via3", x1, py0 + lo, x2, py0 + hi)
+        columns[net].append(drop(top, net, x1, x2, py0 + lo, py0 + hi, tracks))
+    # SENSE: the sense finger's pin on Metal2 under the VOUT strap
+    xs = px0 + PASS["sense_x"]
+    sy1, sy2 = py0 + SENSE_PIN[0], py0 + SENSE_PIN[1]
+    vias(top, "Via2", xs - 0.5, sy1, xs + 0.5, sy2)
+    stack(top, "Metal3", "Metal4", xs - 0.5, sy1, xs + 0.5, sy2)
+    columns["SENSE"].append(drop(top, "SENSE", xs - 0.5, xs + 0.5, sy1, sy2, tracks))
+    # GATE: the stack at the gate bar's end drops on Metal4 to the GATE track; the track climbs to
+    # TopMetal1 just right of the Cc's Metal5 (Mn.f's 0.6 um and more from it) and runs back on
+    # TopMetal1 into the upper right top plate
+    x1, x2 = px0 + row_w + gs, px0 + row_w + gs + 2.4
+    columns["GATE"].append(drop(top, "GATE", x1, x2, py0 - 1.5, py0 + 0.9, tracks))
+    pass_right = x2
+    gx1 = cc_hi + 0.6 + 1.0
+    gy1, gy2 = tracks["GATE"][0], y_up - 0.4
+    claim(pya.DBox(gx1, gy1, gx1 + 2.4, gy2), "GATE")
+    stack(top, "Metal3", "TopMetal1", gx1, gy1, gx1 + 2.4, gy2)
+    rect(top, "TopMetal1", cc_hi - 5.0, gy1, gx1 + 2.4, gy2)
+    columns["GATE"].append((gx1, gx1 + 2.4))
+
+    # the lower row: hm_ota at the Cc's left edge, tracking_rz under it, enable_ss beside it
+    bb, cols = place_block(top, cells["xota"], 0.0, y_low, False, False, tracks,
+                           BLOCK_NETS["xota"][1])
+    places["xota"] = ("hm_ota", bb.left, bb.bottom, bb.right, bb.top)
+    for span, net in cols:
+        columns[net].append(span)
+    bt, cols = place_block(top, cells["xtrack"], 0.0, bb.bottom - 2.0, False, False, tracks,
+                           BLOCK_NETS["xtrack"][1])
+    if bt.bottom < -0.6:
+        raise RuntimeError("tracking_rz reaches below the lower row")
+    places["xtrack"] = ("tracking_rz", bt.left, bt.bottom, bt.right, bt.top)
+    for span, net in cols:
+        columns[net].append(span)
+    be, cols = place_block(top, cells["xenable"], bb.right + BLOCK_GAP, y_low, False, True, tracks,
+                           BLOCK_NETS["xenable"][1])
+    places["xenable"] = ("enable_ss", be.left, be.bottom, be.right, be.top)
+    for span, net in cols:
+        columns[net].append(span)
 
     # Rz: rppd between the bottom plates and VOUT, beside the units on the VOUT side
     rz = pcell(ly, "rppd", w="1u", l="38u", b=0)
     heads = sorted(shapes_of(rz, "Metal1"), key=lambda b: b.bottom)
     rb, rt = heads[0], heads[-1]
-    xr, yr = -3.7, g(cc_hi / 2 - 19.0)
-    place(top, rz, xr, yr)
-    stack(top, "Metal1", "Metal5", xr - 0.7, yr - 4.0, xr + 1.7, yr - 1.6)
-    rect(top, "Metal1", xr + rb.left, yr - 1.7, xr + rb.right, yr + rb.top)
-    rect(top, "Metal5", xr - 0.7, yr - 4.0, 0.0, yr - 1.6)
-    stack(top, "Metal1", "Metal4", xr - 0.7, yr + rt.top + 1.5, xr + 1.7, yr + rt.top + 3.9)
-    rect(top, "Metal1", xr + rt.left, yr + rt.bottom, xr + rt.right, yr + rt.top + 1.6)
-    rect(top, "Metal4", vout_x[0], yr + rt.top + 1.5, xr + 1.7, yr + rt.top + 3.9)
+    # turned to lie under hm_ota right of tracking_rz, with a stack 1.6 um past each end: the
+    # CC_ZERO end (left) climbs to the Cc's bottom plates over it and drops on Metal4 to its track,
+    # the VOUT end (right) to the VOUT track; both columns cross hm_ota
+    turn = pya.DTrans(1, False, 0.0, 0.0)
+    hz, hv = sorted((head.transformed(turn) for head in (rt, rb)), key=lambda head: head.left)
+    yr = g((bt.bottom + bt.top) / 2 - hz.center().y)
+    yc = g(hz.center().y + yr)
+    # the columns' spans from the resistor's origin: 1 um wide in each end's 2.4 um stack
+    zx, vx = hz.left - 1.6 - 2.4, hv.right + 1.6
+    spans = [(zx + 0.7, zx + 1.7, "CC_ZERO"), (vx + 0.7, vx + 1.7, "VOUT")]
+    # stepped right from tracking_rz until neither column meets one drawn so far, of any net (two
+    # Via3 arrays on one track may not overlap)
+    xr = g(bt.right + 3.0 - zx)
+    for _ in range(80):
+        cols = [pya.DBox(xr + x1, yc - 1.2, xr + x2, tracks[net][1]) for x1, x2, net in spans]
+        if all(clash(c) is None for c in cols):
+            break
+        xr += 0.7
+    else:
+        raise RuntimeError("Rz: no place without a column clash")
+    top.insert(pya.DCellInstArray(rz.cell_index(), pya.DTrans(1, False, xr, yr)))
+    hz, hv = hz.moved(pya.DVector(xr, yr)), hv.moved(pya.DVector(xr, yr))
+    zx1, vx2 = xr + zx, xr + vx + 2.4
+    stack(top, "Metal1", "Metal5", zx1, yc - 1.2, zx1 + 2.4, yc + 1.2)
+    rect(top, "Metal1", zx1 + 1.9, hz.bottom, hz.right, hz.top)
+    columns["CC_ZERO"].append(drop(top, "CC_ZERO", zx1 + 0.7, zx1 + 1.7, yc - 1.2, yc + 1.2,
+                                   tracks))
+    stack(top, "Metal1", "Metal4", vx2 - 2.4, yc - 1.2, vx2, yc + 1.2)
+    rect(top, "Metal1", hv.left, hv.bottom, vx2 - 1.9, hv.top)
+    columns["VOUT"].append(drop(top, "VOUT", vx2 - 1.7, vx2 - 0.7, yc - 1.2, yc + 1.2, tracks))
+    places["xrz"] = ("rppd", zx1, yc - 1.2, vx2, yc + 1.2)
 
-    # blocks: hm_ota and enable_ss in a row under the channel, pins rising; fb_divider and
-    # bias_mirror right of the Cc over the channel, turned so that their pins face it
-    cells = {}
-    for inst, (name, _) in BLOCK_NETS.items():
-        cells[inst] = {"bias_mirror": draw_bias_mirror, "enable_ss": draw_enable_ss,
-                       "hm_ota": draw_hm_ota, "fb_divider": draw_fb_divider,
-                       "tracking_rz": draw_tracking_rz}[name](ly)
-    # channel tracks, from the top down, under the Cc's Metal5 and the GATE stack
-    tracks = {}
-    y = -0.6 - 2.4
-    for net in TRACK_ORDER:
-        w = TRACK_WIDTH.get(net, 1.0)
-        tracks[net] = (y - 0.4 - w, y - 0.4) if net == "GATE" else (y - w, y)
-        y = tracks[net][0] - TRACK_SPACE - (1.4 if net == "GATE" else 0.0)
-    y_low = y - 2.0  # top edge of the lower row
-    y_up = tracks["GATE"][1] + 1.6  # bottom edge of the upper row
-    columns = {net: [] for net in TRACK_ORDER}
-    pb = pd.dbbox().transformed(rot)
-    places = {"xpass": ("pass_device", pb.left, pb.bottom, pb.right, pb.top),
-              "xcc1-4": ("cap_cmim", -0.6, -0.6, cc_hi + 0.6, cc_hi + 0.6),
-              "xrz": ("rppd", xr - 0.7, yr - 4.0, xr + 1.7, yr + rt.top + 3.9)}
-    x_port = vin_x[0] - 4.0
-    # (instance, x or None for next in its row, upper row, mirrored in y)
-    rows = [("xota", vin_x[1] + BLOCK_GAP, False, False), ("xenable", None, False, True),
-            ("xdivider", cc_hi + 0.6 + BLOCK_GAP, True, True), ("xbias", None, True, True),
-            ("xtrack", None, True, True)]
-    x_next = {False: 0.0, True: 0.0}
-    for inst, x, upper, mirror in rows:
-        c = cells[inst]
-        x = x_next[upper] if x is None else x
-        bb = c.dbbox()
-        if mirror:
-            dyb = y_up + bb.top if upper else y_low + bb.bottom
-            trans = pya.DTrans(pya.DTrans.M0, pya.DVector(g(x - bb.left), g(dyb)))
-        else:
-            dyb = y_up - bb.bottom if upper else y_low - bb.top
-            trans = pya.DTrans(pya.DVector(g(x - bb.left), g(dyb)))
-        # the upper row's pins reach the same channel as the lower row's: step the block right
-        # until none of its columns meets one already drawn
-        for _ in range(60):
-            try:
-                block_columns(c, trans, tracks, BLOCK_NETS[inst][1])
-                break
-            except ColumnClash:
-                trans = pya.DTrans(pya.DVector(0.7, 0)) * trans
-        top.insert(pya.DCellInstArray(c.cell_index(), trans))
-        pb = bb.transformed(trans)
-        places[inst] = (c.name, pb.left, pb.bottom, pb.right, pb.top)
-        for xc, net in route_block(top, c, trans, tracks, BLOCK_NETS[inst][1]):
-            columns[net].append(xc)
-        x_next[upper] = pb.right + BLOCK_GAP
+    # fb_divider turned by 90 degrees, its pins (on its upper edge as drawn) on its left side:
+    # each runs left on Metal3 to a column of its own, the lowest pin to the nearest; the block
+    # steps right until none of those columns meets one drawn so far
+    dv = cells["xdivider"]
+    dbb = dv.dbbox()
+    dnets = BLOCK_NETS["xdivider"][1]
+    dpins = sorted(read_pins(dv).items(), key=lambda kv: kv[1].center().x)
 
-    # GATE: from its track up to a bottom top plate, between the block pins on GATE
-    xs = columns["GATE"]
-    xg = g(min(max(sum(xs) / len(xs) - 1.2, 5.0), cc_hi - 8.0))
-    columns["GATE"].append(xg + 1.2)
-    stack(top, "Metal3", "TopMetal1", xg, tracks["GATE"][0] - 0.8, xg + 2.4, tracks["GATE"][0] + 1.6)
-    rect(top, "TopMetal1", xg, tracks["GATE"][0] - 0.8, xg + 2.4, 5.0)
-    # SENSE: from the pass device's pin on Metal2 across Rz, under the Cc and down to its track
-    ys = dy + PASS["sense_x"]
-    rect(top, "Metal2", dx - SENSE_PIN[1], ys - 0.5, SENSE_DROP + 0.5, ys + 0.5)
-    rect(top, "Metal2", SENSE_DROP - 0.5, tracks["SENSE"][0], SENSE_DROP + 0.5, ys + 0.5)
-    vias(top, "Via2", SENSE_DROP - 0.5, tracks["SENSE"][0], SENSE_DROP + 0.5, tracks["SENSE"][1])
-    columns["SENSE"].append(SENSE_DROP)
-    rect(top, "Metal2", CC_ZERO_DROP - 0.5, tracks["CC_ZERO"][0], CC_ZERO_DROP + 0.5, yr - 3.0)
-    vias(top, "Via2", CC_ZERO_DROP - 0.5, tracks["CC_ZERO"][0], CC_ZERO_DROP + 0.5, tracks["CC_ZERO"][1])
-    columns["CC_ZERO"].append(CC_ZERO_DROP)
-    # trunks on Metal4 over the straps, down into the channel
-    for net, (x1, x2) in (("VOUT", vout_x), ("VIN", vin_x)):
-        columns[net] += [x1 + 0.5, x2 - 0.5]
-        rect(top, "Metal4", x1, tracks[net][0], x2, strap_top)
-        vias(top, "Via3", x1, strap_bottom, x2, strap_top)
-        vias(top, "Via3", x1, tracks[net][0], x2, tracks[net][1])
+    def divider_columns(x_left):
+        trans = pya.DTrans(1, False, g(x_left + dbb.top), g(y_up - dbb.left))
+        for k, (name, p) in enumerate(dpins):
+            p = p.transformed(trans)
+            yield dnets[name], p, g(x_left - 1.0 - 1.4 * k)
 
-    # the tracks, and the ports at their left ends
+    x_left = pass_right + 1.0 + 1.4 * (len(dpins) - 1) + 2.0
+    for _ in range(80):
+        if all(clash(pya.DBox(xc - 0.5, tracks[net][0], xc + 0.5, p.top), net) is None
+               for net, p, xc in divider_columns(x_left)):
+            break
+        x_left += 0.7
+    else:
+        raise RuntimeError("fb_divider: no place without a column clash")
+    turned = pya.DTrans(1, False, g(x_left + dbb.top), g(y_up - dbb.left))
+    top.insert(pya.DCellInstArray(dv.cell_index(), turned))
+    for net, p, xc in divider_columns(x_left):
+        vias(top, "Via2", p.left, p.bottom, p.right, p.top)
+        rect(top, "Metal3", xc - 0.5, p.bottom, p.right, p.top)
+        vias(top, "Via3", xc - 0.5, p.bottom, xc + 0.5, p.top)
+        columns[net].append(drop(top, net, xc - 0.5, xc + 0.5, p.bottom, p.top, tracks))
+    bd = dbb.transformed(turned)
+    places["xdivider"] = ("fb_divider", bd.left, bd.bottom, bd.right, bd.top)
+
+    # the rest of the upper row
+    x = bd.right + BLOCK_GAP
+    for inst in ("xwake", "xbias"):
+        bu, cols = place_block(top, cells[inst], x, y_up, True, True, tracks, BLOCK_NETS[inst][1])
+        places[inst] = (cells[inst].name, bu.left, bu.bottom, bu.right, bu.top)
+        for span, net in cols:
+            columns[net].append(span)
+        x = bu.right + BLOCK_GAP
+
+    # the tracks, 0.2 um past their outermost columns (the Via3 endcaps), and the ports at their
+    # left ends
+    x_port = -3.0
     for net in TRACK_ORDER:
         y1, y2 = tracks[net]
-        xs = columns[net]
-        if not xs:
-            continue
-        left = x_port if net in PORTS and net != "VOUT" else min(xs) - 0.5
-        rect(top, "Metal3", left, y1, max(xs) + 0.5, y2)
-        if net in PORTS and net != "VOUT":
+        spans = columns[net]
+        if not spans:
+            raise RuntimeError("track %s has no column" % net)
+        left = x_port if net in PORTS else min(a for a, _ in spans) - 0.2
+        rect(top, "Metal3", left, y1, max(b for _, b in spans) + 0.2, y2)
+        if net in PORTS:
             pin(top, "Metal3", net, x_port, y1, x_port + 2.0, y2)
-    pin(top, "Metal4", "VOUT", vout_x[0], strap_top - 4.0, vout_x[1], strap_top)
     return top, places
 
 

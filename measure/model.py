@@ -3,16 +3,24 @@
 The command bench `model` runs this once per corner, in $SIGNOFF_DIR, with $SIGNOFF_HEADER (models,
 temperature, corner, vdd) included in every deck it writes:
 
-1. hm_ota with bias_mirror, output held: Gm, Go, the input offset, the mirror's pull-up, the release
-   boost and the pull-down currents read with 400 mV of input (saturated, design review R19), the
-   mirror's own share of Gm and the boost's threshold and width from the same sweep, the boost's
-   switching time from FB ramped through its threshold and back, the inner poles' time constant,
-   the output capacitance, the supply current and the tail current;
+1. hm_ota with bias_mirror and wake_detector (at rest on the nominal output), the start leg off and
+   the output held: Gm, Go, the input offset, the mirror's pull-up, the release boost and the
+   pull-down currents read with 400 mV of input (saturated, design review R19), the mirror's own
+   share of Gm and the boost's threshold and width from the same sweep, the boost's switching time
+   from FB ramped through its threshold and back, the inner poles' time constant, the output
+   capacitance, the supply current and the tail current;
+   the start leg: the tail over FB swept below REF with the leg on FB_LOW and without (its size,
+   threshold and width), and FB stepped past the threshold and back (FB_LOW's slew and PB's lag);
+   the wake detector: its coupled node SRC held and swept (a copy of the leaf with SRC as a port),
+   for the common gate's and the sink's EKV branches, its rest current and the pull-down onto the
+   gate per ampere of detector current; its coupling capacitor from an ac run; the lag from SRC to the
+   OTA's output current at the rest point and with the detector at about ten times its rest current;
    the load boost: pass_device's sense finger into hm_ota's SENSE, the gate swept from past the 2 mA
    level to VIN, for the tail's growth per ampere of pass current (1/N), and stepped between the
    20 uA and 2 mA levels, for the lag with which the tail follows (Tsense);
-   the power-up hold: enable_ss, hm_ota and bias_mirror with the bench's bias and reference sources,
-   EN tied to VIN and VIN ramped slowly, for the VIN at which the hold lets go (V_ready);
+   the power-up hold: enable_ss, hm_ota, wake_detector and bias_mirror joined as in the core, with the
+   bench's bias and reference sources, EN tied to VIN and VIN ramped slowly, for the VIN at which the
+   hold lets go (V_ready);
 2. pass_device alone: its drain current over the gate and drain voltages of 20 uA and 2 mA and
    between them, fitted by the EKV law; its gate and drain capacitances at both operating points;
 3. the passives: Cc and Rz as extracted ($SIGNOFF_NETLIST), the gate's wiring capacitance read from
@@ -63,7 +71,10 @@ KIT_DEVICE = {"p": "nsg13_hv_pmos", "n": "nsg13_hv_nmos"}
 # hm_ota in the flat extraction of kanso_rail_core: its inner nets' prefix and its pins' nets
 OTA_PREFIX = "xota_"
 OTA_PINS = {"vin": "VIN", "gnd": "GND", "reff": "REF", "fb_amp": "FB", "gate": "OUT", "pb": "PB",
-            "sense": "SENSE", "vref": "VREF", "ready_i": "READY_I"}
+            "sense": "SENSE", "vref": "VREF", "ready_i": "READY_I", "nfb": "NFB", "fb_low": "FB_LOW"}
+# hm_ota's pins that are its own nets in the core, shared only with the wake detector's injection and
+# the start leg's switches: their wiring goes with hm_ota's inner nets'
+OTA_OWN = ("nfb", "fb_low")
 
 # the load boost: the pass device's gate swept from SENSE_BEYOND past its 2 mA level to VIN in
 # SENSE_STEP; the tail is checked against the model's at I_CHECK
@@ -88,6 +99,39 @@ RELEASE_STEP = 200e-9
 RELEASE_FLOOR = 0.8
 W_READY_MIN = 1e-3
 
+# the wake detector: its coupled node SRC held by a source, in a copy of the leaf that has it as a
+# port (WAKE_EXPOSED), and swept over WAKE_SWEEP in WAKE_STEP with the OTA at rest. Around SRC's rest
+# point the common gate is fitted over WAKE_CG_SPAN (down past the deepest sag that the capacitor
+# couples onto it), the sink over WAKE_SINK_SPAN (up past the rise of a release), the pull-down
+# onto the gate over WAKE_GAIN_SPAN (the detector above its rest current); the pull-down that a
+# detector under its rest current takes away is read WAKE_CUT above the rest point
+WAKE_EXPOSED = "wake_detector_src"
+WAKE_NODE = "SRC"
+WAKE_DETECTOR, WAKE_SINK = "xmn_cg", "xmn_sink"
+WAKE_SWEEP = (0.05, 1.0)
+WAKE_STEP = 1e-3
+WAKE_CG_SPAN = (-0.25, 0.1)
+WAKE_SINK_SPAN = (-0.1, 0.2)
+WAKE_GAIN_SPAN = (-0.15, 0.0)
+WAKE_CUT = 0.15
+# the wake path's lag, from SRC driven in ac to the OTA's output current, at the rest point and
+# WAKE_LAG_DEPTH below it, where the detector carries about ten times its rest current
+WAKE_LAG_DEPTH = 0.1
+# the start leg: FB swept from START_DEPTH and 50 mV below REF to 50 mV above it in START_STEP, with
+# the leg on FB_LOW and without; the leg's size is read START_DEPTH below the offset. Its timing: FB
+# stepped START_OVERDRIVE past the leg's threshold and back in SENSE_EDGE, each level held SENSE_HOLD,
+# about as far as the step's sag takes it (15 to 35 mV at tt): FB_LOW slews on the difference of two
+# currents, faster the further FB goes; the tail's start is where it has made START_EARLY of its
+# change. The FB_LOW comparator is a latch's edge, sharper than the sweep resolves: Wlow is at least
+# W_LOW_MIN. In the model FB_LOW slews, its share within LOW_ROUND of its end rounded off, and the leg
+# switches over LOW_ROUND of it
+START_DEPTH = 0.3
+START_STEP = 0.25e-3
+START_OVERDRIVE = 0.025
+START_EARLY = 0.1
+W_LOW_MIN = 1e-3
+LOW_ROUND = 0.05
+
 # the pass device's two operating points and the grid the fit covers around them
 I_LIGHT, I_HEAVY = 20e-6, 2e-3
 VOUT_NOMINAL = 1.2
@@ -108,6 +152,11 @@ PRINTED = [
     ("go", "go_ns", 1e9), ("vsgq", "vsgq_v", 1), ("tota", "tota_ns", 1e9), ("cota", "cota_ff", 1e15),
     ("iq", "iq_ua", 1e6), ("rbias", "rbias_kohm", 1e-3), ("itail", "itail_ua", 1e6),
     ("ksense", "ksense", 1), ("tsense", "tsense_ns", 1e9), ("vready", "vready_v", 1), ("wready", "wready_mv", 1e3),
+    ("kstart", "kstart", 1), ("vlow", "vlow_mv", 1e3), ("wlow", "wlow_mv", 1e3), ("tlow", "tlow_ns", 1e9),
+    ("tstart", "tstart_ns", 1e9),
+    ("cw", "cw_pf", 1e12), ("iw", "iw_na", 1e9), ("iswc", "iswc_na", 1e9), ("vwc", "vwc_mv", 1e3),
+    ("isws", "isws_na", 1e9), ("vws", "vws_mv", 1e3), ("gw", "gw", 1), ("twake", "twake_ns", 1e9),
+    ("twfix", "twfix_ns", 1e9),
     ("is", "is_ua", 1e6), ("vt", "vt_v", 1), ("n", "n", 1), ("lambda", "lambda_per_v", 1),
     ("theta", "theta_per_v", 1), ("cgs", "cgs_pf", 1e12), ("cgd", "cgd_pf", 1e12), ("cds", "cds_pf", 1e12),
     ("cc", "cc_pf", 1e12), ("rz", "rz_kohm", 1e-3), ("rtop", "rtop_kohm", 1e-3), ("rbot", "rbot_kohm", 1e-3),
@@ -234,9 +283,14 @@ def extracted(text):
     return any(line.split()[0].lower().startswith("c") for line in _netlist_lines(text))
 
 
+def ota_own(node):
+    """Whether a net of the flat extraction is hm_ota's own: an inner net or one of OTA_OWN."""
+    return node.startswith(OTA_PREFIX) or node in OTA_OWN
+
+
 def gate_wiring(text):
     """The extracted wiring capacitors on GATE, summed by the other node: to VIN, to VOUT, across Cc
-    (to cc_zero), to hm_ota's inner nets (which the ota decks carry, ota_wiring) and to the rest
+    (to cc_zero), to hm_ota's own nets (which the ota decks carry, ota_wiring) and to the rest
     (taken to GND). A schematic has none; an extraction with none on GATE fails."""
     sums = {"vin": 0.0, "vout": 0.0, "cc_zero": 0.0, "ota": 0.0, "other": 0.0}
     if not extracted(text):
@@ -246,7 +300,7 @@ def gate_wiring(text):
         if "gate" not in (a, b):
             continue
         other = b if a == "gate" else a
-        if other.startswith(OTA_PREFIX):
+        if ota_own(other):
             other = "ota"
         sums[other if other in sums else "other"] += farads
         found += 1
@@ -256,9 +310,10 @@ def gate_wiring(text):
 
 
 def ota_wiring(text):
-    """The extracted wiring capacitors on hm_ota's inner nets (xota_NET in the flat extraction), as
-    (node, node, farads) in hm_ota's own names: the other end on one of its pins, on another inner
-    net, or on GND (any other net of the core). A schematic has none; an extraction with none fails."""
+    """The extracted wiring capacitors on hm_ota's own nets (its inner nets, xota_NET in the flat
+    extraction, and OTA_OWN), as (node, node, farads) in hm_ota's own names: the other end on one of
+    its pins, on another of its nets, or on GND (any other net of the core). A schematic has none; an
+    extraction with none fails."""
     if not extracted(text):
         return []
     def inside(node):
@@ -266,11 +321,11 @@ def ota_wiring(text):
             return node[len(OTA_PREFIX):].upper()
         return OTA_PINS.get(node, "GND")
 
-    caps = [(inside(a), inside(b), farads) for a, b, farads in _wiring(text)
-            if a.startswith(OTA_PREFIX) or b.startswith(OTA_PREFIX)]
+    caps = [(inside(a), inside(b), farads) for a, b, farads in _wiring(text) if ota_own(a) or ota_own(b)]
     caps = [(a, b, farads) for a, b, farads in caps if a != b]
     if not caps:
-        raise MeasureError(f"no wiring capacitor on an inner net of hm_ota ({OTA_PREFIX}*) in the netlist")
+        raise MeasureError(f"no wiring capacitor on hm_ota's own nets ({OTA_PREFIX}*, {', '.join(OTA_OWN)}) in the "
+                           "netlist")
     return caps
 
 
@@ -288,6 +343,25 @@ def wired_subcircuit(leaf_text, caps):
                 raise MeasureError(f"the extraction's net {net} is not in the leaf")
     added = ["* wiring as extracted"] + [f"cwire{k} {a} {b} {farads:.6g}" for k, (a, b, farads) in enumerate(caps)]
     return "\n".join(lines[:ends[0]] + added + lines[ends[0]:]) + "\n"
+
+
+def exposed_subcircuit(leaf_text, name, nets):
+    """A leaf's one subcircuit under the new `name`, with its inner `nets` added to its ports, so that a
+    deck can hold them. Fails on a net that the leaf does not have or already has as a port."""
+    lines = leaf_text.splitlines()
+    heads = [k for k, line in enumerate(lines) if line.strip().lower().startswith(".subckt")]
+    ends = [k for k, line in enumerate(lines) if line.strip().lower().startswith(".ends")]
+    if len(heads) != 1 or len(ends) != 1:
+        raise MeasureError(f"{len(heads)} .subckt and {len(ends)} .ends lines in the leaf, expected 1 each")
+    head = lines[heads[0]].split()
+    ports = {word.upper() for word in head[2:]}
+    inner = {word.upper() for line in _netlist_lines(leaf_text) for word in line.split()[1:]} - ports
+    for net in nets:
+        if net.upper() not in inner:
+            raise MeasureError(f"{net} is not an inner net of the leaf")
+    lines[heads[0]] = " ".join([".subckt", name] + head[2:] + list(nets))
+    lines[ends[0]] = f".ends {name}"
+    return "\n".join(lines) + "\n"
 
 
 # ---------------------------------------------------------------------------------------------
@@ -580,12 +654,14 @@ def fit_sense_ratio(ipass, itail, i0):
 
 
 def fit_sense_lag(t, tail, static, turn):
-    """Tsense, the time constant of the tail's following, from its current over a step of the pass
-    current up and, from `turn` on, back down; `static` is the tail that the static sweep gives at
-    each instant's pass current.
+    """The mean delay with which the tail follows a step of its input up and, from `turn` on, back
+    down; `static` is the tail that the static sweep gives at each instant's input. Tsense, with the
+    pass current as the input (the model's two equal lags); the start leg's, with FB stepped through
+    its threshold (fit_start_lag).
 
     For a first-order lag y of u, Tsense dy/dt = u - y, so over an edge that starts and ends settled
-    the area between u and y is Tsense times y's change: Tsense is the two edges' areas, in size,
+    the area between u and y is Tsense times y's change, and for lags in cascade the sum of their time
+    constants times it: Tsense is the two edges' areas, in size,
     over the sizes of their changes. Returns (Tsense, Tsense of the rising edge, of the falling edge)."""
     t, tail = _check_sweep(t, tail, "tail's transient")
     static = np.asarray(static, dtype=float)
@@ -604,10 +680,10 @@ def fit_sense_lag(t, tail, static, turn):
         areas.append(float(np.trapezoid(u - y, x)))
         changes.append(change)
     if not (changes[0] > 0 > changes[1]):
-        raise MeasureError("the tail does not rise with the pass current and fall back with it")
+        raise MeasureError("the tail does not rise with its input and fall back with it")
     taus = [area / change for area, change in zip(areas, changes)]
     if not all(tau > 0 for tau in taus):
-        raise MeasureError(f"the tail leads the pass current: lags of {taus[0]:.3g} and {taus[1]:.3g} s")
+        raise MeasureError(f"the tail leads its input: lags of {taus[0]:.3g} and {taus[1]:.3g} s")
     return (areas[0] - areas[1]) / (changes[0] - changes[1]), taus[0], taus[1]
 
 
@@ -631,6 +707,213 @@ def fit_release(vin, en_i, vdd):
         raise MeasureError(f"the hold has not let go at {v[-1]:.3f} V (EN_I {100 * share[-1]:.0f}% of VIN)")
     quarter, half, three_quarters = rising_edges(v, share, "EN_I passes {level} of VIN on the ramp")
     return half, max((three_quarters - quarter) / (2 * math.atanh(0.5)), W_READY_MIN)
+
+
+def fit_start(vd, tail_on, tail_off):
+    """kstart, Vlow and Wlow of the start leg from the tail over FB swept below REF (Vd = FB - REF -
+    Voff), with the leg on FB_LOW and without.
+
+    kstart is the share of the PB leg that the start leg adds, tail_on / tail_off - 1, read
+    START_DEPTH below the offset. Vlow is how far below the offset half of it is on, and Wlow matches
+    the span from a quarter to three quarters of it, which the model's
+    (1 + tanh((-Vd - Vlow) / Wlow)) / 2 covers in 2 atanh(1/2) Wlow, and is at least W_LOW_MIN."""
+    vd, tail_on = _check_sweep(vd, tail_on, "start sweep")
+    _, tail_off = _check_sweep(vd, tail_off, "start sweep")
+    if np.any(tail_on <= 0) or np.any(tail_off <= 0):
+        raise MeasureError("the start sweep holds a tail current that is not positive")
+    if vd[0] > -START_DEPTH or vd[-1] < 0:
+        raise MeasureError(f"the start sweep does not reach from {START_DEPTH * 1e3:.0f} mV below the offset to it")
+    extra = tail_on / tail_off - 1
+    kstart = float(np.interp(-START_DEPTH, vd, extra))
+    if not kstart > 0:
+        raise MeasureError(f"the start leg adds {kstart:.3g} of the PB leg {START_DEPTH * 1e3:.0f} mV below REF")
+    share = extra / kstart
+    resting = float(np.interp(0.0, vd, share))
+    if abs(resting) > 0.05:
+        raise MeasureError(f"the start leg is on at the operating point: {100 * resting:.1f}% of it at FB = REF")
+    # FB falling: the share rises along -Vd
+    quarter, half, three_quarters = rising_edges(-vd[::-1], share[::-1], "the start leg passes {level} of its current")
+    if not half > 0:
+        raise MeasureError(f"the start leg turns on {-half * 1e3:.1f} mV above the offset")
+    return {"kstart": kstart, "vlow": half,
+            "wlow": max((three_quarters - quarter) / (2 * math.atanh(0.5)), W_LOW_MIN)}
+
+
+def lag_of(frequency, response, what):
+    """The time constant 1 / (2 pi f3) of a response over an ac sweep, f3 where its magnitude has fallen
+    by 3 dB from the sweep's first point, interpolated in log-log; `what` names it in a failure."""
+    frequency, magnitude = np.asarray(frequency, dtype=float), np.abs(np.asarray(response))
+    if frequency.shape != magnitude.shape or len(frequency) < 2 or np.any(np.diff(frequency) <= 0):
+        raise MeasureError(f"{what}: not a rising ac sweep of two points or more")
+    if not (np.all(np.isfinite(magnitude)) and np.all(magnitude > 0)):
+        raise MeasureError(f"{what}: a magnitude that is not a positive number")
+    low = magnitude[0]
+    below = np.nonzero(magnitude < low / math.sqrt(2))[0]
+    if not len(below) or below[0] == 0:
+        raise MeasureError(f"{what} does not fall by 3 dB in the ac sweep")
+    k = below[0]
+    share = ((math.log(low / math.sqrt(2)) - math.log(magnitude[k - 1]))
+             / (math.log(magnitude[k]) - math.log(magnitude[k - 1])))
+    f3 = math.exp(math.log(frequency[k - 1]) + share * (math.log(frequency[k]) - math.log(frequency[k - 1])))
+    return 1 / (2 * math.pi * f3)
+
+
+def fit_wake_lag(tau_rest, tau_deep, ratio):
+    """Twake and Twfix of the wake path's lag, tau = Twfix + (Twake - Twfix) Irest / Idown: NFB's pole,
+    whose time constant goes as one over its diode's current, and the mirror's and the rest, which do
+    not. From the lag at the rest point and with the pull-down at `ratio` times its rest current."""
+    for name, value in (("at rest", tau_rest), ("deep", tau_deep)):
+        if not (math.isfinite(value) and value > 0):
+            raise MeasureError(f"the wake path's lag {name} {value:g} s is not positive")
+    if not ratio > 1.5:
+        raise MeasureError(f"the deep point carries {ratio:.3g} times the rest pull-down: too close to rest")
+    scaling = (tau_rest - tau_deep) / (1 - 1 / ratio)
+    if scaling < 0:
+        raise MeasureError(f"the wake path's lag grows with its current: {tau_rest * 1e9:.0f} ns at rest, "
+                           f"{tau_deep * 1e9:.0f} ns at {ratio:.2f} times it")
+    if scaling > tau_rest:
+        raise MeasureError(f"the wake path's lag falls faster than one over its current: {tau_rest * 1e9:.0f} ns at "
+                           f"rest, {tau_deep * 1e9:.0f} ns at {ratio:.2f} times it")
+    return float(tau_rest), float(tau_rest - scaling)
+
+
+def start_model_share(t, vd, vlow, wlow, tlow, tstart, k=1.0):
+    """The model's start leg, as the share of it that is on, over Vd(t) (model/kanso_rail.va): FB_LOW's
+    share c slews towards the comparator's (1 + tanh((-Vd - Vlow) / Wlow)) / 2 at k / Tlow, rounded off
+    within LOW_ROUND of it; the leg switches as c passes a half, over LOW_ROUND; PB follows through a lag
+    of Tstart. Integrated on the time points of t, from rest."""
+    t, vd = np.asarray(t, dtype=float), np.asarray(vd, dtype=float)
+    target = 0.5 * (1 + np.tanh((-vd - vlow) / wlow))
+    c = np.empty_like(t)
+    c[0] = target[0]
+    for n in range(1, len(t)):
+        h = t[n] - t[n - 1]
+        # in steps short against the rounding's own time constant, Tlow LOW_ROUND / k
+        steps = max(1, int(math.ceil(h / (0.2 * tlow * LOW_ROUND / k))))
+        x = c[n - 1]
+        for _ in range(steps):
+            x += h / steps * k / tlow * math.tanh((target[n] - x) / LOW_ROUND)
+        c[n] = x
+    return lag(t, 0.5 * (1 + np.tanh((c - 0.5) / LOW_ROUND)), tstart)
+
+
+def fit_start_lag(t, vd, tail, static, turn, vlow):
+    """Tlow and Tstart of the start leg from the tail while FB is stepped below REF and, from `turn`
+    on, back (Vd = FB - REF - Voff); `static` is the tail that the static sweep gives at each instant.
+
+    FB_LOW slews at its PB copy's current, and the start switch turns on at its threshold: in the model
+    the leg switches Tlow / 2 after Vd passes -Vlow, and PB follows through a lag of Tstart. So on the
+    rising edge the mean delay A, the area between the static and the lagged tail over the change
+    (fit_sense_lag), is Tlow / 2 + Tstart, and the time D from the crossing until the tail has made
+    START_EARLY of its change is Tlow / 2 + Tstart ln(1 / (1 - START_EARLY)). Returns (Tlow, Tstart,
+    A, D)."""
+    t, vd = _check_sweep(t, vd, "start leg's transient")
+    _, mean_delay, _ = fit_sense_lag(t, tail, static, turn)
+    first = t < turn
+    below = np.nonzero(first & (vd <= -vlow))[0]
+    if not len(below) or below[0] == 0:
+        raise MeasureError(f"FB does not pass {vlow * 1e3:.1f} mV below the offset on the first edge")
+    k = below[0]
+    crossing = float(t[k - 1] + (-vlow - vd[k - 1]) * (t[k] - t[k - 1]) / (vd[k] - vd[k - 1]))
+    y = np.asarray(tail, dtype=float)[first]
+    share = (y - y[0]) / (y[-1] - y[0])
+    late = np.nonzero((t[first] > crossing) & (share >= START_EARLY))[0]
+    if not len(late):
+        raise MeasureError(f"the tail does not make {100 * START_EARLY:.0f}% of its change after FB passes the "
+                           "threshold")
+    n = late[0]
+    early = float(t[n - 1] + (START_EARLY - share[n - 1]) * (t[n] - t[n - 1]) / (share[n] - share[n - 1]))
+    delay = early - crossing
+    tstart = (mean_delay - delay) / (1 - math.log(1 / (1 - START_EARLY)))
+    tlow = 2 * (mean_delay - tstart)
+    if not (tstart > 0 and tlow > 0):
+        raise MeasureError(f"no slew and lag give the start leg's mean delay {mean_delay * 1e9:.0f} ns and its start "
+                           f"{delay * 1e9:.0f} ns after the threshold")
+    return float(tlow), float(tstart), float(mean_delay), float(delay)
+
+
+def ekv_inverse(y):
+    """F^-1(y) = 2 ln(e^sqrt(y) - 1), the inverse of the EKV interpolation F, for y > 0."""
+    return 2 * np.log(np.expm1(np.sqrt(np.asarray(y, dtype=float))))
+
+
+def wake_currents(u, k, iw, iswc, vwc, isws, vws):
+    """The wake detector's common gate and sink currents (model/kanso_rail.va), with SRC u above its
+    rest point at k = 1 and the bias at k times its rest current. The sink, a diode, carries
+    isws F(F^-1(iw / isws) + u / vws), and k iw at uk; the common gate, on the stack's gate,
+    carries iswc F(F^-1(k iw / iswc) - (u - uk) / vwc), k iw at uk too. Returns (common gate, sink)."""
+    u = np.asarray(u, dtype=float)
+    uk = vws * (ekv_inverse(k * iw / isws) - ekv_inverse(iw / isws))
+    return (iswc * _ln2exp(ekv_inverse(k * iw / iswc) - (u - uk) / vwc),
+            isws * _ln2exp(ekv_inverse(iw / isws) + u / vws))
+
+
+def fit_wake_branch(u, current, iw, sign, span, what):
+    """The specific current and slope voltage of one of the wake detector's devices, the common gate
+    (sign -1: falls as SRC rises) or the sink (sign +1), in is F(F^-1(iw / is) + sign u / slope), fitted
+    in log over `span` of u. Returns (is, slope, rms and worst relative error in %)."""
+    inside = (u >= span[0]) & (u <= span[1])
+    if np.count_nonzero(inside) < 20:
+        raise MeasureError(f"fewer than 20 points of the {what} in its span")
+    x, y = u[inside], current[inside]
+    if not sign * (y[-1] - y[0]) > 0:
+        raise MeasureError(f"the {what} {'rises' if sign < 0 else 'falls'} as SRC rises")
+
+    def residual(p):
+        specific = math.exp(p[0])
+        return np.log(specific * _ln2exp(ekv_inverse(iw / specific) + sign * x / p[1])) - np.log(y)
+
+    try:
+        result = least_squares(residual, [math.log(2 * iw), 0.03],
+                               bounds=([math.log(iw) - 10, 1e-3], [math.log(iw) + 10, 0.3]), x_scale=[1, 0.01])
+    except ValueError as error:
+        raise MeasureError(f"the {what} fit failed: {error}") from None
+    if not result.success:
+        raise MeasureError(f"the {what} fit did not converge: {result.message}")
+    error = np.expm1(np.abs(result.fun))
+    return (math.exp(result.x[0]), float(result.x[1]), float(100 * np.sqrt(np.mean(error ** 2))),
+            float(100 * error.max()))
+
+
+def fit_wake(vsrc, icg, isink, iout):
+    """The wake detector's parameters from SRC, its coupled node, swept with the OTA at rest and the
+    gate held: the common gate's current, the sink's, and the OTA's output current into the gate.
+
+    The rest point is where the two currents are equal: iw. Each is fitted by its EKV branch around it
+    (fit_wake_branch). gw is the pull-down onto the gate per ampere of detector current above iw (the
+    PMOS mirror's two copies into NFB, eight pull-down units on it); the cut, the pull-up that a
+    detector under its rest current leaves (its cancel then takes NFB's own current), is read
+    WAKE_CUT above the rest point."""
+    vsrc, icg = _check_sweep(vsrc, icg, "wake sweep")
+    _, isink = _check_sweep(vsrc, isink, "wake sweep")
+    _, iout = _check_sweep(vsrc, iout, "wake sweep")
+    if np.any(icg <= 0) or np.any(isink <= 0):
+        raise MeasureError("the wake sweep holds a detector or sink current that is not positive")
+    excess = icg - isink
+    falls = np.nonzero((excess[:-1] > 0) & (excess[1:] <= 0))[0]
+    rises = np.nonzero((excess[:-1] <= 0) & (excess[1:] > 0))[0]
+    if len(falls) != 1 or len(rises):
+        raise MeasureError(f"as SRC rises the detector's current falls through the sink's {len(falls)} times and "
+                           f"rises through it {len(rises)} times, expected to fall through once")
+    k = falls[0]
+    v0 = float(vsrc[k] + excess[k] * (vsrc[k + 1] - vsrc[k]) / (excess[k] - excess[k + 1]))
+    low = v0 + min(WAKE_CG_SPAN[0], WAKE_SINK_SPAN[0], WAKE_GAIN_SPAN[0])
+    high = v0 + max(WAKE_CG_SPAN[1], WAKE_SINK_SPAN[1], WAKE_CUT)
+    if vsrc[0] > low or vsrc[-1] < high:
+        raise MeasureError(f"the wake sweep does not reach from {low:.3f} V to {high:.3f} V around SRC's rest "
+                           f"{v0:.3f} V")
+    u = vsrc - v0
+    iw = float(np.interp(v0, vsrc, icg))
+    iswc, vwc, cg_rms, cg_worst = fit_wake_branch(u, icg, iw, -1, WAKE_CG_SPAN, "detector's current")
+    isws, vws, sink_rms, sink_worst = fit_wake_branch(u, isink, iw, 1, WAKE_SINK_SPAN, "sink's current")
+    rest = float(np.interp(v0, vsrc, iout))
+    side = (u >= WAKE_GAIN_SPAN[0]) & (u <= WAKE_GAIN_SPAN[1])
+    gw = -float(np.polyfit(icg[side] - iw, iout[side] - rest, 1)[0])
+    if not gw > 0:
+        raise MeasureError(f"the detector's current pulls the gate up: {-gw:.3g} A/A")
+    return {"iw": iw, "iswc": iswc, "vwc": vwc, "isws": isws, "vws": vws, "gw": gw, "v0": v0,
+            "cut": float(np.interp(v0 + WAKE_CUT, vsrc, iout)) - rest, "cg_rms_pct": cg_rms,
+            "cg_worst_pct": cg_worst, "sink_rms_pct": sink_rms, "sink_worst_pct": sink_worst}
 
 
 def gate_levels(vg, current, vdd):
@@ -690,6 +973,20 @@ def device_current(instance, device, polarity):
     return f"@n.{instance}.{device}.{KIT_DEVICE[polarity]}[ids]"
 
 
+def ota_copy(tag, fb, out, sense="0", start_leg=False, wake="WAKE", src=None):
+    """One hm_ota with a bias mirror and a wake detector of its own, joined as in the core: instances
+    xbias{tag}, xota{tag} and xwake{tag}, nets IBIAS{tag}, PB{tag}, NFB{tag} and FB_LOW{tag}. The wake
+    detector sees the net `wake` as its output (at rest on a held level); with `src` its coupled node
+    is that net (WAKE_EXPOSED, exposed_subcircuit). The start leg is off (START on ground, as once the
+    pass device conducts), and with start_leg FB_LOW switches it as in the core."""
+    low = f"FB_LOW{tag}" if start_leg else "0"
+    detector = f"NFB{tag} {src} {WAKE_EXPOSED}" if src else f"NFB{tag} wake_detector"
+    return f"""ibias{tag} BSUPPLY IBIAS{tag} 1u
+xbias{tag} VIN 0 IBIAS{tag} EN_I 0 {low} PB{tag} bias_mirror
+xota{tag} VIN 0 REF {fb} {out} PB{tag} {sense} REF 0 NFB{tag} FB_LOW{tag} hm_ota
+xwake{tag} VIN 0 {wake} PB{tag} {detector}"""
+
+
 # ---------------------------------------------------------------------------------------------
 # simulations
 
@@ -740,19 +1037,20 @@ class Bench:
         return sum(farads for _, _, farads in caps)
 
     def ota_fixture(self):
-        """hm_ota (with its extracted wiring, wire_ota), its supply and the bias mirror, as the ota decks
-        share them."""
+        """The leaves (hm_ota with its extracted wiring, wire_ota), the supply, REF and the nominal output
+        for the wake detector (WAKE), as the ota decks share them; each deck adds its copies (ota_copy)."""
         if not getattr(self, "wired_ota", None):
             raise MeasureError("hm_ota's wiring is not read yet")
         return f"""{self.leaf('bias_mirror')}
 .include {self.wired_ota}
-* supply of the OTA and the bias leg; the 1 uA bias from its own source, so that i(vsupply) is theirs
+{self.leaf('wake_detector')}
+* supply of the OTA, its wake detector and the bias leg; each 1 uA bias from its own source, so that
+* i(vsupply) is theirs
 vsupply VIN 0 {{vdd}}
 vbsupply BSUPPLY 0 {{vdd}}
-ibias BSUPPLY IBIAS 1u
 ven EN_I 0 {{vdd}}
-xbias VIN 0 IBIAS EN_I PB bias_mirror
 vref REF 0 {VREF}
+vwake WAKE 0 {VOUT_NOMINAL}
 """
 
     def ota(self, vsgq):
@@ -762,11 +1060,11 @@ vref REF 0 {VREF}
 * copy 1: FB swept, OUT held at the gate's level between 20 uA and 2 mA
 vfb FB 0 dc {VREF} ac 1
 vout OUT 0 dc {vgq:.6f}
-xota VIN 0 REF FB OUT PB 0 REF 0 hm_ota
+{ota_copy('', 'FB', 'OUT')}
 * copy 2: FB at REF, OUT swept (Go) and driven in ac (output capacitance)
 vfb2 FB2 0 {VREF}
 vout2 OUT2 0 dc {vgq:.6f} ac 1
-xota2 VIN 0 REF FB2 OUT2 PB 0 REF 0 hm_ota
+{ota_copy('2', 'FB2', 'OUT2')}
 .control
 save i(vout) {device_current('xota', BOOST_SWITCH, 'p')}
 dc vfb {VREF - READ_INPUT - 0.1} {VREF + READ_INPUT + 0.1} 0.25m
@@ -786,20 +1084,13 @@ wrdata ota_ac.txt i(vout) i(vout2)
         if not go > 0:
             raise MeasureError(f"the OTA's output conductance {go:g} S is not positive")
         frequency, (gm_ac, y_out) = read_complex(os.path.join(where, "ota_ac.txt"), 2)
-        magnitude = np.abs(gm_ac)
-        low = magnitude[0]
-        below = np.nonzero(magnitude < low / math.sqrt(2))[0]
-        if not len(below) or below[0] == 0:
-            raise MeasureError("the OTA's transconductance does not fall by 3 dB in the ac sweep")
-        k = below[0]
-        share = (math.log(low / math.sqrt(2)) - math.log(magnitude[k - 1])) / (math.log(magnitude[k]) - math.log(magnitude[k - 1]))
-        f3 = math.exp(math.log(frequency[k - 1]) + share * (math.log(frequency[k]) - math.log(frequency[k - 1])))
+        tota = lag_of(frequency, gm_ac, "the OTA's transconductance")
         # -i(vout2) is the current into the OTA's output from the driven source
         kc = int(np.argmin(np.abs(frequency - F_CAP)))
         cout = float(-y_out[kc].imag / (2 * math.pi * frequency[kc]))
         if not cout > 0:
             raise MeasureError(f"the OTA's output capacitance {cout:g} F is not positive")
-        return {**fit, "go": go, "tota": 1 / (2 * math.pi * f3), "cout": cout}
+        return {**fit, "go": go, "tota": tota, "cout": cout}
 
     def ota_boost_time(self, vsgq, voff, vboost, wboost, iboost, tota):
         """hm_ota and bias_mirror, OUT held at VIN - vsgq, FB ramped through the boost's threshold and
@@ -812,7 +1103,7 @@ wrdata ota_ac.txt i(vout) i(vout2)
         switch = device_current("xota", BOOST_SWITCH, "p")
         body = self.ota_fixture() + f"""vfb FB 0 pwl({pwl})
 vout OUT 0 {self.vdd - vsgq:.6f}
-xota VIN 0 REF FB OUT PB 0 REF 0 hm_ota
+{ota_copy('', 'FB', 'OUT')}
 .control
 save v(fb) {switch}
 tran {BOOST_STEP:g} {points[-1][0]:.6g} 0 {BOOST_STEP:g}
@@ -826,11 +1117,11 @@ wrdata ota_boost.txt v(fb) {switch}
         return fit_boost_time(t[keep], fb[keep] - VREF - voff, boost[keep], iboost, vboost, wboost, tota)
 
     def ota_supply(self, vsgq):
-        """Supply current of one hm_ota and the bias mirror at rest (FB at REF, OUT held at VIN - vsgq),
-        the IBIAS pin's voltage and the OTA's tail current."""
+        """Supply current of one hm_ota, its wake detector and the bias mirror at rest (FB at REF, OUT held
+        at VIN - vsgq), the IBIAS pin's voltage and the OTA's tail current."""
         tail = " ".join(device_current("xota", device, "p") for device in TAIL_DEVICES)
         body = self.ota_fixture() + f"""vfb FB 0 {VREF}
-xota VIN 0 REF FB OUT PB 0 REF 0 hm_ota
+{ota_copy('', 'FB', 'OUT')}
 vout OUT 0 {self.vdd - vsgq:.6f}
 .control
 save i(vsupply) v(ibias) {tail}
@@ -853,7 +1144,7 @@ wrdata ota_iq.txt i(vsupply) v(ibias) {tail}
         body = self.ota_fixture() + f"""{self.leaf('pass_device')}
 vfb FB 0 {VREF}
 vout OUT 0 {self.vdd - vsgq:.6f}
-xota VIN 0 REF FB OUT PB SENSE REF 0 hm_ota
+{ota_copy('', 'FB', 'OUT', sense='SENSE')}
 vg GATE 0 {{vdd}}
 vd DRAIN 0 {VOUT_NOMINAL}
 xpass VIN GATE DRAIN SENSE pass_device
@@ -879,7 +1170,7 @@ wrdata sense_tail.txt i(vd) {' '.join(tail)}
         body = self.ota_fixture() + f"""{self.leaf('pass_device')}
 vfb FB 0 {VREF}
 vout OUT 0 {self.vdd - vsgq:.6f}
-xota VIN 0 REF FB OUT PB SENSE REF 0 hm_ota
+{ota_copy('', 'FB', 'OUT', sense='SENSE')}
 vg GATE 0 pwl({pwl})
 vd DRAIN 0 {VOUT_NOMINAL}
 xpass VIN GATE DRAIN SENSE pass_device
@@ -894,10 +1185,117 @@ wrdata sense_lag.txt i(vd) {' '.join(tail)}
         keep = np.concatenate(([True], np.diff(t) > 0))
         return t[keep], ipass[keep], np.sum(tails, axis=0)[keep]
 
+    def wake(self, vsgq):
+        """hm_ota, its wake detector and bias mirror at rest (FB at REF, OUT held at VIN - vsgq), the
+        detector's coupled node SRC held by a source (WAKE_EXPOSED) and swept: (SRC, the common gate's
+        current, the sink's, the OTA's output current), and the coupling capacitor, from the ac
+        current of the detector's output side (WOUT) with SRC held."""
+        path = os.path.join(self.root, "netlist", "wake_detector.spice")
+        try:
+            with open(path) as handle:
+                exposed = exposed_subcircuit(handle.read(), WAKE_EXPOSED, [WAKE_NODE])
+        except OSError as error:
+            raise MeasureError(f"{path}: {error.strerror}") from None
+        currents = f"i(vout) {device_current('xwake', WAKE_DETECTOR, 'n')} {device_current('xwake', WAKE_SINK, 'n')}"
+        body = self.ota_fixture() + f"""{exposed}
+vfb FB 0 {VREF}
+vout OUT 0 {self.vdd - vsgq:.6f}
+vwout WOUT 0 dc {VOUT_NOMINAL} ac 1
+vsrc SRC 0 {VREF}
+{ota_copy('', 'FB', 'OUT', wake='WOUT', src=WAKE_NODE)}
+.control
+save {currents}
+dc vsrc {WAKE_SWEEP[0]:g} {WAKE_SWEEP[1]:g} {WAKE_STEP:g}
+wrdata wake_sweep.txt {currents}
+save all
+ac lin 1 {F_CAP:g} {F_CAP:g}
+wrdata wake_ac.txt i(vwout)
+.endc
+"""
+        where = self.run("wake", body)
+        vsrc, (iout, icg, isink) = read_vectors(os.path.join(where, "wake_sweep.txt"), 3)
+        frequency, (current,) = read_complex(os.path.join(where, "wake_ac.txt"), 1)
+        cw = float(-current[0].imag / (2 * math.pi * frequency[0]))
+        if not cw > 0:
+            raise MeasureError(f"the wake detector's coupling capacitor {cw:g} F is not positive")
+        return vsrc, icg, isink, iout, cw
+
+    def wake_lag(self, vsgq, v0):
+        """The wake deck's fixture in two copies, SRC held at its rest point v0 (r) and WAKE_LAG_DEPTH below
+        it (d) and driven in ac: the lag from SRC to the OTA's output current at each (lag_of), and the
+        output currents at the two points."""
+        path = os.path.join(self.root, "netlist", "wake_detector.spice")
+        try:
+            with open(path) as handle:
+                exposed = exposed_subcircuit(handle.read(), WAKE_EXPOSED, [WAKE_NODE])
+        except OSError as error:
+            raise MeasureError(f"{path}: {error.strerror}") from None
+        copies = "\n".join(f"""vfb{tag} FB{tag} 0 {VREF}
+vout{tag} OUT{tag} 0 {self.vdd - vsgq:.6f}
+vsrc{tag} SRC{tag} 0 dc {level:.6f} ac 1
+{ota_copy(tag, f'FB{tag}', f'OUT{tag}', src=f'SRC{tag}')}""" for tag, level in (("r", v0), ("d", v0 - WAKE_LAG_DEPTH)))
+        body = self.ota_fixture() + f"""{exposed}
+{copies}
+.control
+op
+wrdata wake_lag_op.txt i(voutr) i(voutd)
+ac dec 40 1k 1g
+wrdata wake_lag_ac.txt i(voutr) i(voutd)
+.endc
+"""
+        where = self.run("wake_lag", body)
+        rest, deep = read_row(os.path.join(where, "wake_lag_op.txt"), 4)[1::2]
+        frequency, (at_rest, at_depth) = read_complex(os.path.join(where, "wake_lag_ac.txt"), 2)
+        return (lag_of(frequency, at_rest, "the wake path at rest"), lag_of(frequency, at_depth, "the wake path deep"),
+                float(rest), float(deep))
+
+    def start_static(self, vsgq):
+        """Two copies of hm_ota, OUT held at VIN - vsgq, FB swept from START_DEPTH and 50 mV below REF to
+        50 mV above it: one with the start leg on its FB_LOW, one without. Returns (FB, the tail with
+        the leg, the tail without)."""
+        tails = " ".join(device_current(f"xota{tag}", device, "p") for tag in ("a", "b") for device in TAIL_DEVICES)
+        body = self.ota_fixture() + f"""vfb FB 0 {VREF}
+vouta OUTA 0 {self.vdd - vsgq:.6f}
+{ota_copy('a', 'FB', 'OUTA', start_leg=True)}
+voutb OUTB 0 {self.vdd - vsgq:.6f}
+{ota_copy('b', 'FB', 'OUTB')}
+.control
+save {tails}
+dc vfb {VREF - START_DEPTH - 0.05:.6f} {VREF + 0.05:.6f} {START_STEP:g}
+wrdata start_static.txt {tails}
+.endc
+"""
+        where = self.run("start_static", body)
+        fb, tails = read_vectors(os.path.join(where, "start_static.txt"), 2 * len(TAIL_DEVICES))
+        return fb, np.sum(tails[:len(TAIL_DEVICES)], axis=0), np.sum(tails[len(TAIL_DEVICES):], axis=0)
+
+    def start_lag(self, vsgq, voff, vlow):
+        """hm_ota with the start leg on its FB_LOW, OUT held at VIN - vsgq, FB stepped START_OVERDRIVE past
+        the leg's threshold (Vlow below REF and the offset) and back: (time, FB, tail current)."""
+        low = VREF + voff - vlow - START_OVERDRIVE
+        points = [(0, VREF), (SENSE_HOLD, VREF), (SENSE_HOLD + SENSE_EDGE, low), (2 * SENSE_HOLD + SENSE_EDGE, low),
+                  (2 * SENSE_HOLD + 2 * SENSE_EDGE, VREF), (3 * SENSE_HOLD + 2 * SENSE_EDGE, VREF)]
+        pwl = " ".join(f"{time:.6g} {level:.6f}" for time, level in points)
+        tail = " ".join(device_current("xota", device, "p") for device in TAIL_DEVICES)
+        body = self.ota_fixture() + f"""vfb FB 0 pwl({pwl})
+vout OUT 0 {self.vdd - vsgq:.6f}
+{ota_copy('', 'FB', 'OUT', start_leg=True)}
+.control
+save v(fb) {tail}
+tran {SENSE_TRAN_STEP:g} {points[-1][0]:.6g} 0 {SENSE_TRAN_STEP:g}
+wrdata start_lag.txt v(fb) {tail}
+.endc
+"""
+        where = self.run("start_lag", body)
+        t, (fb, *tails) = read_vectors(os.path.join(where, "start_lag.txt"), 1 + len(TAIL_DEVICES))
+        keep = np.concatenate(([True], np.diff(t) > 0))
+        return t[keep], fb[keep], np.sum(tails, axis=0)[keep]
+
     def release(self, netlist_text):
-        """enable_ss, hm_ota and bias_mirror joined as in the core, with the bench's bias and reference
-        sources, EN tied to VIN and VIN ramped from 0 to the supply in RELEASE_RAMP. Held off, the
-        output and FB sit at GND and the pass device sends nothing on SENSE. Returns (VIN, EN_I)."""
+        """enable_ss, hm_ota, wake_detector and bias_mirror joined as in the core (the start leg on DONE_N
+        and FB_LOW), with the bench's bias and reference sources, EN tied to VIN and VIN ramped from 0
+        to the supply in RELEASE_RAMP. Held off, the output and FB sit at GND and the pass device sends
+        nothing on SENSE. Returns (VIN, EN_I)."""
         if not getattr(self, "wired_ota", None):
             raise MeasureError("hm_ota's wiring is not read yet")
         caps, _ = compensation_devices(netlist_text)
@@ -905,12 +1303,14 @@ wrdata sense_lag.txt i(vd) {' '.join(tail)}
         body = f"""{self.leaf('bias_mirror')}
 {self.leaf('enable_ss')}
 .include {self.wired_ota}
+{self.leaf('wake_detector')}
 .include {os.path.join(self.root, 'benches', 'fixture.spice')}
 vsupply VIN 0 pwl(0 0 {RELEASE_RAMP:g} {{vdd}})
 xsources VIN VREF IBIAS EN VIN bench_sources
-xbias VIN 0 IBIAS BIAS_EN PB bias_mirror
-xenable VIN 0 EN VREF REFF GATE EN_I BIAS_EN IBIAS READY_I 0 enable_ss
-xota VIN 0 REFF 0 GATE PB 0 VREF READY_I hm_ota
+xbias VIN 0 IBIAS BIAS_EN DONE_N FB_LOW PB bias_mirror
+xenable VIN 0 EN VREF REFF GATE EN_I BIAS_EN IBIAS READY_I 0 DONE_N enable_ss
+xota VIN 0 REFF 0 GATE PB 0 VREF READY_I NFB FB_LOW hm_ota
+xwake VIN 0 0 PB NFB wake_detector
 * Cc as the netlist has it, its zero side on the held output. Without it the OTA, released with FB
 * at GND, drops the bare gate in nanoseconds, and the schematic's run stopped on a too small step
 {cap_lines}
@@ -1014,25 +1414,26 @@ xdivider DIV FB 0 fb_divider
 * enable_ss: EN swept (threshold), EN low with GATE held (pull-up), EN high with REFF held (soft-start).
 * The power-up hold has let go in all three: each READY_I takes READY_CURRENT, more than the
 * replica's own, and IBIAS comes from one bias mirror, on the gates of the hold's reference leg
-* and the output clamp's detector only. VOUT on GND: the output clamp has nothing to hold
+* and the output clamp's detector only, its start leg off. VOUT on GND: the output clamp has nothing
+* to hold
 vin VIN 0 {{vdd}}
 vbsupply BSUPPLY 0 {{vdd}}
 ibias BSUPPLY IBIAS 1u
-xbias VIN 0 IBIAS VIN PB bias_mirror
+xbias VIN 0 IBIAS VIN 0 0 PB bias_mirror
 iready1 VIN READY_I1 {READY_CURRENT:g}
 iready2 VIN READY_I2 {READY_CURRENT:g}
 iready3 VIN READY_I3 {READY_CURRENT:g}
 ven1 EN1 0 0
-xen1 VIN 0 EN1 VREF1 REFF1 GATE1 EN_I1 BIAS_EN1 IBIAS READY_I1 0 enable_ss
+xen1 VIN 0 EN1 VREF1 REFF1 GATE1 EN_I1 BIAS_EN1 IBIAS READY_I1 0 DONE_N1 enable_ss
 vref1 VREF1 0 {VREF}
 vgate1 GATE1 0 {{vdd - 0.2}}
 ven2 EN2 0 {{vdd}}
 vref2 VREF2 0 {VREF}
 vreff2 REFF2 0 dc {VREF - 0.1} ac 0
-xen2 VIN 0 EN2 VREF2 REFF2 GATE2 EN_I2 BIAS_EN2 IBIAS READY_I2 0 enable_ss
+xen2 VIN 0 EN2 VREF2 REFF2 GATE2 EN_I2 BIAS_EN2 IBIAS READY_I2 0 DONE_N2 enable_ss
 vreff3 REFF3 0 dc {VREF} ac 1
 vref3 VREF3 0 {VREF}
-xen3 VIN 0 EN2 VREF3 REFF3 GATE3 EN_I3 BIAS_EN3 IBIAS READY_I3 0 enable_ss
+xen3 VIN 0 EN2 VREF3 REFF3 GATE3 EN_I3 BIAS_EN3 IBIAS READY_I3 0 DONE_N3 enable_ss
 .control
 op
 wrdata passives_op.txt i(vrz) i(vdiv) v(fb) i(vgate1) i(vreff2)
@@ -1122,6 +1523,17 @@ def fit_corner(bench, netlist_text):
     tsense, tsense_rise, tsense_fall = fit_sense_lag(
         t, tail, np.interp(ipass, ipass_static[order], tail_static[order]), 2 * SENSE_HOLD + SENSE_EDGE)
     vready, wready = fit_release(*bench.release(netlist_text), bench.vdd)
+    fb, tail_on, tail_off = bench.start_static(vsgq)
+    start = fit_start(fb - VREF - ota["voff"], tail_on, tail_off)
+    t, fb_t, tail = bench.start_lag(vsgq, ota["voff"], start["vlow"])
+    tlow, tstart, start_mean, start_delay = fit_start_lag(
+        t, fb_t - VREF - ota["voff"], tail, np.interp(fb_t, fb, tail_on), 2 * SENSE_HOLD + SENSE_EDGE, start["vlow"])
+    vsrc, icg, isink, iout, cw = bench.wake(vsgq)
+    wake = fit_wake(vsrc, icg, isink, iout)
+    tau_rest, tau_deep, out_rest, out_deep = bench.wake_lag(vsgq, wake["v0"])
+    # the pull-down at the deep point over its rest current, the model's Ipu / 2
+    deep_ratio = 1 + (out_rest - out_deep) / (0.5 * ota["ipu"])
+    twake, twfix = fit_wake_lag(tau_rest, tau_deep, deep_ratio)
     passive = bench.passives(netlist_text)
     wiring = gate_wiring(netlist_text)
     params = {
@@ -1130,6 +1542,9 @@ def fit_corner(bench, netlist_text):
         "go": ota["go"],
         "vsgq": vsgq, "tota": ota["tota"], "cota": ota["cout"] + wiring["other"], "iq": iq,
         "rbias": vbias / 1e-6, "itail": itail, "ksense": ksense, "tsense": tsense, "vready": vready, "wready": wready,
+        **start, "tlow": tlow, "tstart": tstart,
+        "cw": cw, **{name: wake[name] for name in ("iw", "iswc", "vwc", "isws", "vws", "gw")},
+        "twake": twake, "twfix": twfix,
         **ekv,
         "cgs": cgs + wiring["vin"], "cgd": cgd + wiring["vout"], "cds": cds,
         **{name: passive[name] for name in ("rz", "rtop", "rbot", "ken", "wen", "gpu", "rss", "css", "rsw")},
@@ -1143,7 +1558,14 @@ def fit_corner(bench, netlist_text):
                "ipu_sat_ratio": ota["ipu_sat_ratio"], "boost_sat_ratio": ota["boost_sat_ratio"],
                "gate_wiring_ff": 1e15 * sum(wiring.values()), "ota_wiring_ff": 1e15 * ota_wires,
                **{f"tail_err_{name}_pct": value for name, value in tail_errors.items()},
-               "tsense_rise_ns": 1e9 * tsense_rise, "tsense_fall_ns": 1e9 * tsense_fall}
+               "tsense_rise_ns": 1e9 * tsense_rise, "tsense_fall_ns": 1e9 * tsense_fall,
+               "start_mean_delay_ns": 1e9 * start_mean, "start_delay_ns": 1e9 * start_delay,
+               "wake_rest_v": wake["v0"], "wake_deep_lag_ns": 1e9 * tau_deep, "wake_deep_ratio": deep_ratio,
+               "wake_cg_fit_rms_pct": wake["cg_rms_pct"],
+               "wake_cg_fit_worst_pct": wake["cg_worst_pct"], "wake_sink_fit_rms_pct": wake["sink_rms_pct"],
+               "wake_sink_fit_worst_pct": wake["sink_worst_pct"], "wake_cut_ua": 1e6 * wake["cut"],
+               # the cut against the model's resting pull-down, Ipu / 2
+               "wake_cut_ratio": wake["cut"] / (0.5 * ota["ipu"])}
     return params, figures
 
 

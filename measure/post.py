@@ -15,6 +15,7 @@ US = 1e-6
 
 # edge times of the decks, in seconds
 STEP_RISE, STEP_FALL, STEP_END = 50 * US, 100 * US, 150 * US
+WAKE_RISE, WAKE_END = 20 * US, 50 * US
 STARTUP_EN, STARTUP_END = 2 * US, 60 * US
 FUNC_EN, FUNC_RISE, FUNC_FALL, FUNC_OFF, FUNC_END = 5 * US, 60 * US, 110 * US, 160 * US, 200 * US
 SETTLED = 5 * US
@@ -41,25 +42,39 @@ def regulating(vout, where):
         raise MeasureError(f"output {vout:.4f} V {where} is outside 1.164 to 1.236 V: no figure")
 
 
+def load_on(t, v, rise, end):
+    """Settled light level before the load edge at `rise`, settled heavy level before `end`, and
+    the undershoot between them in mV."""
+    light = settled_level(t, v, rise - SETTLED, rise)
+    heavy = settled_level(t, v, end - SETTLED, end)
+    for level, where in ((light, "before the step"), (heavy, "at 2 mA")):
+        regulating(level, where)
+    return light, heavy, 1e3 * undershoot(light, heavy, lowest(t, v, rise, end))
+
+
 def step(folder):
     table = read_table(os.path.join(folder, "step.txt"), 2)
     t, v = table[:, 0], table[:, 1]
-    light_before = settled_level(t, v, STEP_RISE - SETTLED, STEP_RISE)
-    heavy = settled_level(t, v, STEP_FALL - SETTLED, STEP_FALL)
+    light_before, heavy, undershoot_mv = load_on(t, v, STEP_RISE, STEP_FALL)
     light_after = settled_level(t, v, STEP_END - SETTLED, STEP_END)
-    for level, where in ((light_before, "before the step"), (heavy, "at 2 mA"),
-                         (light_after, "after the release")):
-        regulating(level, where)
-    low = lowest(t, v, STEP_RISE, STEP_FALL)
+    regulating(light_after, "after the release")
     high = highest(t, v, STEP_FALL, STEP_END)
     # the pull-up boost can carry the gate past its light-load level: a dip after the peak
     release = (t >= STEP_FALL) & (t <= STEP_END)
     peak_time = t[release][np.argmax(v[release])]
     dip = light_after - lowest(t, v, peak_time, STEP_END)
     return [("vout_v", light_before),
-            ("undershoot_mv", 1e3 * undershoot(light_before, heavy, low)),
+            ("undershoot_mv", undershoot_mv),
             ("overshoot_mv", 1e3 * overshoot(heavy, light_after, high)),
             ("release_dip_mv", 1e3 * dip)]
+
+
+def wake(folder):
+    """The load step alone, 20 uA to 2 mA: the edge that the wake detector acts on."""
+    table = read_table(os.path.join(folder, "wake.txt"), 2)
+    t, v = table[:, 0], table[:, 1]
+    light, _, undershoot_mv = load_on(t, v, WAKE_RISE, WAKE_END)
+    return [("vout_v", light), ("undershoot_mv", undershoot_mv)]
 
 
 def startup(folder):
@@ -150,7 +165,7 @@ def loop(folder):
             ("dc_gain_db", 20 * np.log10(abs(gain[0])))]
 
 
-BENCHES = {"step": step, "startup": startup, "func": func, "loop": loop, "ramp": ramp,
+BENCHES = {"step": step, "wake": wake, "startup": startup, "func": func, "loop": loop, "ramp": ramp,
            "latebias": latebias}
 
 

@@ -3,25 +3,62 @@
 // at each corner from the blocks' own simulations by measure/model.py; the defaults are only
 // placeholders of the right order.
 //
-// hm_ota      with Vd = FB - REFF - Voff and the tail's scale k, the current into GATE is
-//               k Ipu / 2 [tanh((Gm - Gmu) Vd / (Ipu / 2)) + tanh(Gmu Vd / (Ipu / 2))]   for Vd > 0
-//               k Ipd tanh(Gm Vd / Ipd)                                                for Vd < 0
+// hm_ota      with Vd = FB - REFF - Voff and the tail's scale k, the net current into GATE is
+//               Inet = k Ipu / 2 [tanh((Gm - Gmu) Vd / (Ipu / 2)) + tanh(Gmu Vd / (Ipu / 2))]   for Vd > 0
+//                      k Ipd tanh(Gm Vd / Ipd)                                                for Vd < 0
 //             continuous in value and slope at Vd = 0 (slope k Gm). Above REF the pull-down's rest
 //             current, Ipu / 2, goes fast, and the PMOS mirror's pull-up rises slowly (Gmu) from Ipu / 2
-//             to Ipu. On top comes the release boost, a copy of the tail's bias switched by a
-//             comparator that lags by Tboost:
+//             to Ipu:
+//               Iup = k Ipu / 2 [1 + tanh(Gmu Vd / (Ipu / 2))],   the pull-down Iup - Inet
+//             The wake detector adds Iwake to NFB's diode, whose current the pull-down copies, but
+//             the diode carries none below zero: above REF the split units (a = 1 - Ipu / Ipd of the
+//             REF side) take more than the FB side gives, and Iwake must first fill that deficit.
+//             With the pair's split, the diode's signed current, in pull-down units, is
+//               Infb = k Ipd [s(-Vd / V1) - a s(Vd / V1)],   s(x) = 1 / (1 + e^-x)
+//             (k Ipu / 2 at Vd = 0), with V1 = Ipd (1 + a) / (4 (Gm - Gmu)) so that its slope at REF
+//             is the pull-down's, -k (Gm - Gmu). The wake detector moves the pull-down by what it
+//             moves the diode's positive part, M(Infb + Iwake) - M(Infb), M a smooth max(x, 0) of
+//             width 1% of k Ipu / 2.
+//             On top comes the release boost, a copy of the tail's bias switched by a comparator that
+//             lags by Tboost:
 //               k Iboost b,   Tboost db/dt + b = (1 + tanh((Vd - Vboost) / Wboost)) / 2
 //             so it switches on once FB is Vboost above REF and stays on a while after FB falls back.
-//             OUT rises when FB rises above REF (design review R1). The sum reaches GATE through a
-//             first-order lag (the OTA's inner poles), into the output conductance Go and the gate
-//             node's capacitance. Its supply current is k Iq, and the sense leg draws Ipass / N.
-//             The load boost: the tail, I0 at rest, grows by 1/N of the pass current, through the
-//             bias node's lag Tsense:
-//               k = 1 + s,   Tsense ds/dt + s = Ipass / (N I0)
-//             1/N = 0 is the circuit without a sense PMOS (k = 1).
+//             OUT rises when FB rises above REF (design review R1). The OTA's own current, the sum,
+//             reaches GATE through a first-order lag (the inner poles, Tota, read at rest):
+//               Tota dx/dt + x = Inet + k Iboost b
+//             and the wake detector's share through a lag of its own: NFB's pole, which quickens as the
+//             lagged pull-down's current Iup - x + y grows past its rest, and the mirror's, which does not:
+//               Tw dy/dt + y = M(Infb + Iwake) - M(Infb),
+//               Tw = Twfix + (Twake - Twfix) (k Ipu / 2) / max(Iup - x + y, k Ipu / 2)
+//             x - y goes into the output conductance Go and the gate node's capacitance. The supply
+//             current is k Iq (the wake detector's rest current in it), and the sense leg draws Ipass / N.
+//             The tail, I0 at rest, is 8 times the PB diode's current: the PB leg, the start leg
+//             (kstart PB legs) while FB_LOW is high, and 1/N of the pass current (the load boost):
+//               k = 1 + s + kstart l
+//             The sense copy reaches PB through two equal first-order lags (the sense diode's node,
+//             then PB), of mean delay Tsense, which start slowly as the transistors do:
+//               Tsense / 2 ds1/dt + s1 = Ipass / (N I0),   Tsense / 2 ds/dt + s = s1
+//             FB_LOW slews at its PB copy's current, its share c towards the comparator's
+//             (1 + tanh((-Vd - Vlow) / Wlow)) / 2 in Tlow / k (rounded within 0.05 of its end); the
+//             start switch turns on as c passes a half, and PB follows through a lag of Tstart:
+//               Tlow dc/dt = k tanh(((1 + tanh((-Vd - Vlow) / Wlow)) / 2 - c) / 0.05)
+//               Tstart dl/dt + l = (1 + tanh((c - 1/2) / 0.05)) / 2
+//             1/N = 0 is the circuit without a sense PMOS. The start leg is FB_LOW's alone: DONE_N's
+//             (from the enable until the pass device conducts) is not modelled.
+// wake_detector
+//             SRC, u above its rest point at k = 1, rides on VOUT through Cw. The common gate from the
+//             bias stack and the diode-connected sink, both EKV devices of F as below, carry
+//               Icg = Iswc F(F^-1(k Iw / Iswc) - (u - uk) / Vwc),   Isink = Isws F(F^-1(Iw / Isws) + u / Vws)
+//             where uk = Vws [F^-1(k Iw / Isws) - F^-1(Iw / Isws)] is the rest point at k, so both carry
+//             k Iw there (the bias leg is a PB copy). Cw d(u - VOUT)/dt = Icg - Isink: a fast fall of
+//             VOUT pulls SRC down and Icg grows as the exponential of the coupled sag, until it carries
+//             Cw times the slope (the capacitor's limit); the sink and Icg pull SRC back. The PMOS mirror's
+//             copies less the cancel's k Iw each, through the pull-down's eight units:
+//               Iwake = Gw (Icg - k Iw)
 // pass_device EKV drain current of VSG and VSD, bulk on VIN:
 //               Id = Is [F(Vp / Ut) - F((Vp - VSD) / Ut)] (1 + lambda VSD) / (1 + theta Vov)
 //               F(x) = ln^2(1 + e^(x / 2)),  Vp = (VSG - Vt) / n,  Vov = 2 n Ut ln(1 + e^((VSG - Vt) / (2 n Ut)))
+//             and F^-1(y) = 2 ln(e^sqrt(y) - 1)
 //             with its gate capacitances to VIN and VOUT and its drain capacitance.
 // Cc, Rz      Miller capacitor from GATE to CC_ZERO and its zero resistor from CC_ZERO to VOUT.
 // fb_divider  Rtop from VOUT to FB, Rbot from FB to GND.
@@ -40,8 +77,11 @@ module kanso_rail(VIN, VOUT, GND, EN, VREF, IBIAS);
     electrical VIN, VOUT, GND, EN, VREF, IBIAS;
     // inner nodes: the gate, the zero resistor's top, the feedback, the filtered reference, the
     // soft-start capacitor's bottom plate, the OTA's lagged output current (1 V = 1 A), the share
-    // of the release boost that is on (1 V = all of it) and the tail's growth (1 V = I0)
-    electrical GATE, CC_ZERO, FB, REFF, BOTTOM, IOTA, BOOST, SHARE;
+    // of the release boost that is on (1 V = all of it), the tail's growth by the sense copy (1 V = I0)
+    // after the first of its two lags and after both, FB_LOW's share of its swing (1 V = all of it),
+    // the start leg's share that is on (1 V = all of it) and the wake detector's SRC (above its rest
+    // point), and its share of the pull-down, lagged (1 V = 1 A)
+    electrical GATE, CC_ZERO, FB, REFF, BOTTOM, IOTA, BOOST, SHARE_IN, SHARE, LOW_IN, LOW, WAKE, IWAKE;
 
     // hm_ota
     (* type = "instance" *) parameter real gm = 80e-6 from (0:inf);       // S, transconductance at Vd = 0
@@ -61,7 +101,23 @@ module kanso_rail(VIN, VOUT, GND, EN, VREF, IBIAS);
     (* type = "instance" *) parameter real rbias = 0.7e6 from (0:inf);    // Ohm, IBIAS pin voltage over its current
     (* type = "instance" *) parameter real itail = 1e-6 from (0:inf);     // A, tail current I0 at rest
     (* type = "instance" *) parameter real ksense = 0 from [0:1);         // 1, sense ratio 1/N into the tail; 0 = none
-    (* type = "instance" *) parameter real tsense = 500e-9 from (0:inf);  // s, time constant of the tail's following
+    (* type = "instance" *) parameter real tsense = 500e-9 from (0:inf);  // s, mean delay of the tail's two lags
+    (* type = "instance" *) parameter real kstart = 1 from [0:inf);       // 1, start leg over the PB leg; 0 = none
+    (* type = "instance" *) parameter real vlow = 0.04 from (0:inf);      // V, -Vd at which half the start leg is on
+    (* type = "instance" *) parameter real wlow = 1e-3 from (0:inf);      // V, width of the FB_LOW transition
+    (* type = "instance" *) parameter real tlow = 500e-9 from (0:inf);    // s, FB_LOW's slew over its swing at k = 1
+    (* type = "instance" *) parameter real tstart = 500e-9 from (0:inf);  // s, time constant of PB's following the leg
+
+    // wake_detector
+    (* type = "instance" *) parameter real cw = 2e-12 from [0:inf);       // F, coupling capacitor, VOUT to SRC
+    (* type = "instance" *) parameter real iw = 31e-9 from (0:inf);       // A, rest current at k = 1
+    (* type = "instance" *) parameter real iswc = 60e-9 from (0:inf);     // A, common gate's specific current
+    (* type = "instance" *) parameter real vwc = 0.025 from (0:inf);      // V, common gate's slope in its source
+    (* type = "instance" *) parameter real isws = 60e-9 from (0:inf);     // A, sink's specific current
+    (* type = "instance" *) parameter real vws = 0.03 from (0:inf);       // V, sink's slope in its gate and drain
+    (* type = "instance" *) parameter real gw = 0 from [0:inf);           // 1, pull-down per A of Icg - k Iw; 0 = none
+    (* type = "instance" *) parameter real twake = 100e-9 from (0:inf);   // s, lag of its share at rest
+    (* type = "instance" *) parameter real twfix = 50e-9 from [0:twake];  // s, the part of it that does not quicken
 
     // pass_device
     (* type = "instance" *) parameter real is = 1e-3 from (0:inf);        // A, specific current 2 n beta Ut^2
@@ -89,7 +145,8 @@ module kanso_rail(VIN, VOUT, GND, EN, VREF, IBIAS);
     (* type = "instance" *) parameter real vready = 0 from [0:inf);       // V, VIN at which the hold lets go; 0 = no hold
     (* type = "instance" *) parameter real wready = 0.01 from (0:inf);    // V, width of the hold's transition
 
-    real en, ready, vd, k, iota, ipull_up, ipull_down, ut, vsg, vsd, vp, vov, id, x;
+    real en, ready, vd, k, iota, iup, idown, infb, asplit, v1, iwake, wclip, icg, isink, uk, inet, ipull_up,
+        ipull_down, ut, vsg, vsd, vp, vov, id, x;
 
     analog function real ln2exp;  // F(x) = ln^2(1 + e^(x / 2)), without overflow
         input x;
@@ -100,6 +157,22 @@ module kanso_rail(VIN, VOUT, GND, EN, VREF, IBIAS);
             else
                 l = ln(1 + exp(x / 2));
             ln2exp = l * l;
+        end
+    endfunction
+
+    analog function real smax;  // a smooth max(x, 0) of width w
+        input x, w;
+        real x, w;
+        begin
+            smax = 0.5 * (x + sqrt(x * x + w * w));
+        end
+    endfunction
+
+    analog function real ln2inv;  // F^-1(y) = 2 ln(e^sqrt(y) - 1), y > 0
+        input y;
+        real y;
+        begin
+            ln2inv = 2 * ln(exp(sqrt(y)) - 1);
         end
     endfunction
 
@@ -126,12 +199,20 @@ module kanso_rail(VIN, VOUT, GND, EN, VREF, IBIAS);
         I(GATE, VOUT) <+ cgd * ddt(V(GATE, VOUT));
         I(VOUT, VIN) <+ cds * ddt(V(VOUT, VIN));
 
-        // hm_ota: the tail follows the sense copy of the pass current
-        // the tail's growth over I0, lagged by the bias node
-        I(SHARE, GND) <+ V(SHARE, GND) - ksense * max(id, 0) / itail;
-        I(SHARE, GND) <+ tsense * ddt(V(SHARE, GND));
-        k = 1 + max(V(SHARE, GND), 0);
+        // hm_ota: the tail follows the sense copy of the pass current and the start leg
         vd = V(FB, GND) - V(REFF, GND) - voff;
+        // the tail's growth by the sense copy over I0, through the sense node's lag and PB's
+        I(SHARE_IN, GND) <+ V(SHARE_IN, GND) - ksense * max(id, 0) / itail;
+        I(SHARE_IN, GND) <+ 0.5 * tsense * ddt(V(SHARE_IN, GND));
+        I(SHARE, GND) <+ V(SHARE, GND) - V(SHARE_IN, GND);
+        I(SHARE, GND) <+ 0.5 * tsense * ddt(V(SHARE, GND));
+        // the start leg: FB_LOW slews at its PB copy's current towards the comparator's state, high once
+        // FB is Vlow below REF; the switch turns on at half its swing, and PB follows
+        k = 1 + max(V(SHARE, GND), 0) + kstart * max(V(LOW, GND), 0);
+        I(LOW_IN, GND) <+ -k * tanh((0.5 * (1 + tanh((-vd - vlow) / wlow)) - V(LOW_IN, GND)) / 0.05);
+        I(LOW_IN, GND) <+ tlow * ddt(V(LOW_IN, GND));
+        I(LOW, GND) <+ V(LOW, GND) - 0.5 * (1 + tanh((V(LOW_IN, GND) - 0.5) / 0.05));
+        I(LOW, GND) <+ tstart * ddt(V(LOW, GND));
         if (vd > 0)
             iota = k * 0.5 * ipu * (tanh((gm - gmu) * vd / (0.5 * ipu)) + tanh(gmu * vd / (0.5 * ipu)));
         else
@@ -143,9 +224,30 @@ module kanso_rail(VIN, VOUT, GND, EN, VREF, IBIAS);
         // the inner poles as one lag: V(IOTA) in volts equals the output current in amperes
         I(IOTA, GND) <+ V(IOTA, GND) - iota;
         I(IOTA, GND) <+ tota * ddt(V(IOTA, GND));
+
+        // wake_detector: SRC on VOUT through Cw; the common gate and the sink at SRC
+        uk = vws * (ln2inv(k * iw / isws) - ln2inv(iw / isws));
+        icg = iswc * ln2exp(ln2inv(k * iw / iswc) - (V(WAKE, GND) - uk) / vwc);
+        isink = isws * ln2exp(ln2inv(iw / isws) + V(WAKE, GND) / vws);
+        I(VOUT, WAKE) <+ cw * ddt(V(VOUT, WAKE));
+        I(WAKE, GND) <+ isink - icg;
+        // its mirror's copies into NFB less the cancel, what they move of NFB's diode current, whose
+        // signed value the FB side and the split units set
+        iup = k * 0.5 * ipu * (1 + tanh(gmu * vd / (0.5 * ipu)));
+        asplit = max(1 - ipu / ipd, 0);
+        v1 = ipd * (1 + asplit) / (4 * (gm - gmu));
+        infb = k * ipd * (1 / (1 + exp(vd / v1)) - asplit / (1 + exp(-vd / v1)));
+        wclip = 0.01 * k * 0.5 * ipu;
+        iwake = smax(infb + gw * (icg - k * iw), wclip) - smax(infb, wclip);
+        // through NFB's pole, quicker as the pull-down's lagged current grows, and the mirror's
+        idown = smax(iup - V(IOTA, GND) + V(IWAKE, GND), wclip);
+        I(IWAKE, GND) <+ V(IWAKE, GND) - iwake;
+        I(IWAKE, GND) <+ (twfix + (twake - twfix) * k * 0.5 * ipu / max(idown, k * 0.5 * ipu)) * ddt(V(IWAKE, GND));
+        inet = V(IOTA, GND) - V(IWAKE, GND);
+
         // the pull-up from VIN, the pull-down to GND; each fades within a few Ut of its rail
-        ipull_up = en * max(V(IOTA, GND), 0) * (1 - exp(-max(V(VIN, GATE), 0) / (4 * ut)));
-        ipull_down = en * max(-V(IOTA, GND), 0) * (1 - exp(-max(V(GATE, GND), 0) / (4 * ut)));
+        ipull_up = en * max(inet, 0) * (1 - exp(-max(V(VIN, GATE), 0) / (4 * ut)));
+        ipull_down = en * max(-inet, 0) * (1 - exp(-max(V(GATE, GND), 0) / (4 * ut)));
         I(VIN, GATE) <+ ipull_up;
         I(GATE, GND) <+ ipull_down;
         I(GATE, VIN) <+ en * go * (V(GATE, VIN) + vsgq);

@@ -15,13 +15,14 @@ xmn_leg LEG IBIAS GND GND sg13_hv_nmos w=2u l=36u ng=1
 * of drive its drop at 62 nA is a few mV
 xmn_leg_switch PB EN_I LEG GND sg13_hv_nmos w=1u l=0.45u ng=1
 
-* start leg: a second 62 nA onto PB while the regulator starts or slews
-* It doubles the tail, the pull-down and the release boost from the enable (and each hold release)
+* start leg: 125 nA more onto PB while the regulator starts or slews
+* It triples the tail, the pull-down and the release boost from the enable (and each hold release)
 * until the pass device conducts (START, enable_ss's DONE_N, high), and again whenever FB_LOW says that
 * FB is far below REF: while the output rises at start-up, and in a deep sag. At the operating point
 * both are low and the leg is off. Halving the rest bias stretched start-up to 22.8 us without it
-* (ss_cold, 1.5 V, 20 uA); with it, 12.9 us (schematic). The leg is the PB leg's size
-xmn_start_leg START_LEG IBIAS GND GND sg13_hv_nmos w=2u l=36u ng=1
+* (ss_cold, 1.5 V, 20 uA, schematic); at the PB leg's size (62 nA) it gave 12.3 us, at twice that
+* 9.7 us (ss_cold, 1.8 V, 20 uA, schematic): 2 um by 18 um
+xmn_start_leg START_LEG IBIAS GND GND sg13_hv_nmos w=2u l=18u ng=1
 * minimum switches, in parallel: START or FB_LOW; then BIAS_EN in series, so the leg draws nothing
 * in power-down
 xmn_start_switch START_MID START START_LEG GND sg13_hv_nmos w=1u l=0.45u ng=1

@@ -11,11 +11,11 @@ xmn_bias BIAS_EN ENB GND GND sg13_hv_nmos w=1u l=0.45u ng=1
 xmp_bias BIAS_EN ENB VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
 
 * release comparator
-* The replica's current, up to 31 nA once VIN gives it headroom, comes in on READY_I into an NMOS
-* diode whose copy pulls NREADY down against copies of PREF: 16 nA until it is ready, 8 nA after,
+* The replica's current, up to 62 nA once VIN gives it headroom, comes in on READY_I into an NMOS
+* diode whose copy pulls NREADY down against copies of PREF: 31 nA until it is ready, 16 nA after,
 * so the replica must fall to a quarter of its current to clear it. NREADY is low when ready, the
 * state that an operating point's gmin steps start from
-* W/L half a bias diode unit, L = 4 um: 0.5 to 0.7 V at 31 nA, which keeps the replica saturated
+* W/L half a bias diode unit, L = 4 um: 0.5 to 0.7 V at 62 nA, which keeps the replica saturated
 xmn_ready_diode READY_I READY_I GND GND sg13_hv_nmos w=1u l=4u ng=1
 xmn_ready_copy NREADY READY_I GND GND sg13_hv_nmos w=1u l=4u ng=1
 * references from the bench bias through a leg of their own, not from PB: PB carries the load
@@ -29,9 +29,10 @@ xmn_pref_leg PREF_LEG IBIAS GND GND sg13_hv_nmos w=2u l=36u ng=1
 xmn_pref_switch PREF BIAS_EN PREF_LEG GND sg13_hv_nmos w=1u l=0.45u ng=1
 * PMOS diode, the PB diode's size
 xmp_pref PREF PREF VIN VIN sg13_hv_pmos w=2u l=4u ng=1
-* an eighth of the diode's W/L each (1/16 against 1/2), 8 nA
-xmp_ready_ref1 NREADY PREF VIN VIN sg13_hv_pmos w=1u l=16u ng=1
-xmp_ready_ref2 REF2 PREF VIN VIN sg13_hv_pmos w=1u l=16u ng=1
+* a quarter of the diode's W/L each (1/8 against 1/2), 16 nA. At 8 nA each, with the replica at
+* 31 nA, NREADY's 46 fF of extracted wiring held the release back (ss_cold, 1.5 V, 10 us VIN ramp)
+xmp_ready_ref1 NREADY PREF VIN VIN sg13_hv_pmos w=1u l=8u ng=1
+xmp_ready_ref2 REF2 PREF VIN VIN sg13_hv_pmos w=1u l=8u ng=1
 * minimum switch, on until ready
 xmp_ready_ref2_switch NREADY READY REF2 VIN sg13_hv_pmos w=1u l=0.4u ng=1
 * not ready while the bias is off, so each enable waits for the replica. With the bias on, its
@@ -40,12 +41,6 @@ xmp_leak NREADY BIAS_EN VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
 * minimum inverter to full logic levels
 xmn_ready READY NREADY GND GND sg13_hv_nmos w=1u l=0.45u ng=1
 xmp_ready READY NREADY VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
-* MOS capacitors to GND on both nodes of the latch's loop, about 20 fF each: without them the snap
-* at the release ran ngspice's step down to 1e-19 s and stopped the run (ff_cold, 1.5 V, 1 ms VIN
-* ramp, 20 uA and 2 mA), where the nodes had a few fF of gate of their own. At 8 nA NREADY slews
-* 0.4 V/us, well inside the microseconds that the replica takes to decide
-xmn_filter_nready GND NREADY GND GND sg13_hv_nmos w=2u l=2u ng=1
-xmn_filter_ready GND READY GND GND sg13_hv_nmos w=2u l=2u ng=1
 
 * enable buffer: OFF = NAND of EN and READY
 * DISCHARGE follows EN_I by one stage: the bottom plate opens before the cap is shorted
@@ -89,8 +84,10 @@ xmn_clamp_drive CLAMP DONE GND GND sg13_hv_nmos w=1u l=0.45u ng=1
 xmp_clamp_drive CLAMP DONE VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
 * keeper; long, so the set wins
 xmn_done_keep DONE_N DONE GND GND sg13_hv_nmos w=1u l=4u ng=1
-* about 1 kOhm at ss, -20 C: 8 uA of Cc current into VOUT moves it by 8 mV
-xmn_clamp VOUT CLAMP GND GND sg13_hv_nmos w=5u l=0.45u ng=1
+* about 0.5 kOhm at ss, -20 C: 8 uA of Cc current into VOUT (the OTA at twice its rest bias on the
+* start leg) moves it by 4 mV. At 5 um the output fell to -9.3 mV at ss_cold, 1.5 V, 20 uA (schematic),
+* against the -10 mV of startup_floor
+xmn_clamp VOUT CLAMP GND GND sg13_hv_nmos w=10u l=0.45u ng=1
 
 * soft-start series resistor, rppd
 * 8 x 120 um at 0.5 um: about 490 kOhm; with the 50 kOhm source and 2.4 pF, tau 1.3 us
@@ -105,8 +102,9 @@ xr_soft8 SOFT7 REFF GND rppd w=0.5u l=120u b=0
 
 * soft-start capacitor
 * 40 um square: 2.4 pF, against tens of fF of OTA gate; bottom plate on the switched node.
-* With 3.2 pF (tau 1.7 us) and the hold's comparator at half its former current, the 10 us VIN
-* ramp settled 20.2 us after its start (ss_cold, 1.5 V, 20 uA), against 17.8 us with 2.4 pF.
+* With 3.2 pF (tau 1.7 us) the 10 us VIN ramp settled 20.2 us after its start (ss_cold, 1.5 V,
+* 20 uA, schematic, the hold's comparator then at half its current); with 1.6 pF it peaked at
+* 1.348 V (ff_hot, 1.8 V, 20 uA), over the 1.32 V row: the release comes mid-ramp there.
 xc_soft REFF BOTTOM cap_cmim w=40u l=40u
 
 * bottom-plate switch

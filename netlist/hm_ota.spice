@@ -88,10 +88,11 @@ xmp_up2 OUT NUP VIN VIN sg13_hv_pmos w=4u l=4u ng=1
 xmp_cmp X PB VIN VIN sg13_hv_pmos w=3u l=4u ng=1
 * one load unit on NREF, so the NREF pole barely moves
 xmn_cmp X NREF GND GND sg13_hv_nmos w=4u l=2u ng=1
-* 24 PB diodes' width, 1.5 uA at rest and more with the load boost; it carries nothing while the
-* switch is open. 36 widths cut the overshoot by 5 mV but its gate slowed the hold's release on the
-* 10 us VIN ramp by 1 us (ss_cold, 1.5 V)
-xmp_bsrc BSRC PB VIN VIN sg13_hv_pmos w=48u l=4u ng=4
+* 24 PB diodes' W/L, 1.5 uA at rest and more with the load boost; it carries nothing while the
+* switch is open. L = 1 um: at 48 um by 4 um its gate was most of PB's capacitance, which the PB leg
+* must discharge at each enable; at 12 um by 1 um start-up took 10.3 us in place of 12.3 us (ss_cold,
+* 1.8 V, 20 uA) and the overshoot read 223.2 mV in place of 211.7 mV (ss_hot, 1.5 V; schematic)
+xmp_bsrc BSRC PB VIN VIN sg13_hv_pmos w=12u l=1u ng=1
 * minimum switch, its gate swings rail to rail
 xmp_bsw OUT X BSRC VIN sg13_hv_pmos w=4u l=0.4u ng=1
 
@@ -105,14 +106,15 @@ xmp_low FB_LOW PB VIN VIN sg13_hv_pmos w=1u l=4u ng=1
 xmn_low FB_LOW NREF GND GND sg13_hv_nmos w=4u l=2u ng=1
 
 * power-up replica of the REF side
-* a quarter of a tail unit over an eighth of one pair finger at half the finger's current, so its
+* half a tail unit over a quarter of one pair finger at half the finger's current, so its
 * pair device runs at four times the pair's current density and needs n U_T ln 4 more headroom
 * than the OTA (64 mV at ss_cold, 81 mV at ff_hot, at rest). It sees the VREF pin, the level that
 * REFF ends at, not REFF, which starts from 0 V at the release. Its drain current leaves on READY_I
 * for the release comparator in enable_ss
-* 31 nA when saturated at rest: W = 1 um of the tail's 4 um unit, same L
-xmp_readytail READYTAIL PB VIN VIN sg13_hv_pmos w=1u l=4u ng=1
-* 1.25 um of a 10 um pair finger, same L; bulk on its source as in the pair
-xmp_readyref READY_I VREF READYTAIL READYTAIL sg13_hv_pmos w=1.25u l=1u ng=1
+* 62 nA when saturated at rest: W = 2 um of the tail's 4 um unit, same L; at 31 nA the release
+* decision was slow on NREADY's extracted wiring (enable_ss)
+xmp_readytail READYTAIL PB VIN VIN sg13_hv_pmos w=2u l=4u ng=1
+* 2.5 um of a 10 um pair finger, same L; bulk on its source as in the pair
+xmp_readyref READY_I VREF READYTAIL READYTAIL sg13_hv_pmos w=2.5u l=1u ng=1
 
 .ends hm_ota

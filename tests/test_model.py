@@ -6,6 +6,7 @@ import subprocess
 
 import numpy as np
 import pytest
+from scipy.optimize import brentq
 
 from measure import model
 from measure.waveforms import MeasureError
@@ -327,6 +328,246 @@ def test_release_refuses_garbage():
         model.fit_release(vin[::-1], en_i[::-1], 1.8)
 
 
+# --- the start leg: the tail doubled once FB is Vlow below REF
+
+def start_sweep(kstart=1.0, vlow=0.041, wlow=2e-3, rest=0.46e-6):
+    """The tail over FB swept below REF, with the start leg on FB_LOW and without, as the start deck gives it."""
+    vd = np.arange(-0.35, 0.05 + 1e-9, 0.25e-3)
+    off = rest * (1 - 0.02 * vd)
+    return vd, off * (1 + kstart * 0.5 * (1 + np.tanh((-vd - vlow) / wlow))), off
+
+
+def test_start_known_answer():
+    fit = model.fit_start(*start_sweep())
+    assert fit["kstart"] == pytest.approx(1.0, rel=1e-3)
+    assert fit["vlow"] == pytest.approx(0.041, abs=0.2e-3)
+    assert fit["wlow"] == pytest.approx(2e-3, rel=0.1)
+    # half the leg and a threshold twice as far, and back: each figure follows its own
+    fit = model.fit_start(*start_sweep(kstart=0.5, vlow=0.082, wlow=4e-3))
+    assert fit["kstart"] == pytest.approx(0.5, rel=1e-3)
+    assert fit["vlow"] == pytest.approx(0.082, abs=0.2e-3)
+    assert fit["wlow"] == pytest.approx(4e-3, rel=0.1)
+
+
+def test_start_of_a_latch_gets_the_least_width():
+    vd, _, off = start_sweep()
+    fit = model.fit_start(vd, off * np.where(vd < -0.041, 2.0, 1.0), off)
+    assert fit["vlow"] == pytest.approx(0.041, abs=0.3e-3)
+    assert fit["wlow"] == model.W_LOW_MIN
+
+
+def test_start_refuses_garbage():
+    vd, on, off = start_sweep()
+    # the leg on above REF and off below it: the sign swapped
+    with pytest.raises(MeasureError, match="adds"):
+        model.fit_start(vd, off * (1 + 0.5 * (1 + np.tanh((vd - 0.041) / 2e-3))), off)
+    # with and without swapped: the leg takes current away
+    with pytest.raises(MeasureError, match="adds"):
+        model.fit_start(vd, off, on)
+    with pytest.raises(MeasureError, match="operating point"):
+        model.fit_start(*start_sweep(vlow=-0.01))
+    with pytest.raises(MeasureError, match="does not reach"):
+        model.fit_start(vd[vd > -0.2], on[vd > -0.2], off[vd > -0.2])
+    bad = on.copy()
+    bad[50] = np.nan
+    with pytest.raises(MeasureError, match="not finite"):
+        model.fit_start(vd, bad, off)
+    with pytest.raises(MeasureError, match="not positive"):
+        model.fit_start(vd, on, -off)
+    with pytest.raises(MeasureError, match="rising sweep"):
+        model.fit_start(vd, on[:-1], off)
+
+
+def start_transient(tlow=540e-9, tstart=640e-9, vlow=0.041, wlow=1.4e-3, kstart=1.0, rest=0.46e-6):
+    """FB stepped 25 mV past the start leg's threshold and back as the start deck does it, the static tail,
+    and the tail through the model's start leg."""
+    hold, edge = 10e-6, 0.1e-6
+    t = np.arange(0, 3 * hold + 2 * edge, 2e-9)
+    depth = vlow + model.START_OVERDRIVE
+    vd = np.interp(t, [0, hold, hold + edge, 2 * hold + edge, 2 * hold + 2 * edge, 3 * hold + 2 * edge],
+                   [0, 0, -depth, -depth, 0, 0])
+    static = rest * (1 + kstart * 0.5 * (1 + np.tanh((-vd - vlow) / wlow)))
+    tail = rest * (1 + kstart * model.start_model_share(t, vd, vlow, wlow, tlow, tstart))
+    return t, vd, tail, static, 2 * hold + edge
+
+
+def test_start_lag_known_answer():
+    t, vd, tail, static, turn = start_transient()
+    tlow, tstart, mean_delay, delay = model.fit_start_lag(t, vd, tail, static, turn, 0.041)
+    assert tlow == pytest.approx(540e-9, rel=0.05)
+    assert tstart == pytest.approx(640e-9, rel=0.05)
+    assert mean_delay == pytest.approx(540e-9 / 2 + 640e-9, rel=0.03)
+    # a slew twice as slow, and a lag twice as long: each figure follows its own
+    t, vd, tail, static, turn = start_transient(tlow=1080e-9)
+    assert model.fit_start_lag(t, vd, tail, static, turn, 0.041)[0] == pytest.approx(1080e-9, rel=0.05)
+    t, vd, tail, static, turn = start_transient(tstart=1280e-9)
+    assert model.fit_start_lag(t, vd, tail, static, turn, 0.041)[1] == pytest.approx(1280e-9, rel=0.05)
+
+
+def test_start_model_share_slews_then_lags():
+    t = np.arange(0, 4e-6, 1e-9)
+    vd = np.where(t > 1e-6, -0.1, 0.0)
+    share = model.start_model_share(t, vd, 0.041, 1e-3, 600e-9, 400e-9)
+    # nothing until FB_LOW has slewed half its swing, 300 ns after the step; then the lag of 400 ns
+    assert np.interp(1.25e-6, t, share) < 0.01
+    assert np.interp(1.3e-6 + 400e-9, t, share) == pytest.approx(1 - np.exp(-1), abs=0.03)
+    # at twice the bias FB_LOW slews twice as fast
+    fast = model.start_model_share(t, vd, 0.041, 1e-3, 600e-9, 400e-9, k=2.0)
+    assert np.interp(1.15e-6 + 400e-9, t, fast) == pytest.approx(1 - np.exp(-1), abs=0.03)
+
+
+def test_start_lag_refuses_garbage():
+    t, vd, tail, static, turn = start_transient()
+    # FB that never passes the threshold
+    with pytest.raises(MeasureError, match="does not pass"):
+        model.fit_start_lag(t, vd, tail, static, turn, 0.2)
+    # the tail ahead of the comparator: static and lagged swapped
+    with pytest.raises(MeasureError, match="leads"):
+        model.fit_start_lag(t, vd, static, tail, turn, 0.041)
+    # a tail that jumps a third of its way as FB passes the threshold: faster than any slew and lag
+    early = static / 3 + 2 / 3 * model.lag(t, static, 1e-6)
+    with pytest.raises(MeasureError, match="no slew and lag"):
+        model.fit_start_lag(t, vd, early, static, turn, 0.041)
+    bad = tail.copy()
+    bad[7000] = np.nan
+    with pytest.raises(MeasureError, match="not finite"):
+        model.fit_start_lag(t, vd, bad, static, turn, 0.041)
+    with pytest.raises(MeasureError, match="rising sweep"):
+        model.fit_start_lag(t[::-1], vd, tail, static, turn, 0.041)
+
+
+# --- the wake detector: the common gate and the sink at SRC, and the pull-down onto the gate
+
+KNOWN_WAKE = {"iw": 31e-9, "iswc": 58e-9, "vwc": 0.0234, "isws": 60e-9, "vws": 0.031}
+
+
+def test_ekv_inverse_known_answer():
+    y = np.array([1e-3, 0.5, 2.0, 50.0])
+    assert model._ln2exp(model.ekv_inverse(y)) == pytest.approx(y, rel=1e-9)
+    # weak inversion: F(x) = e^x (1 - e^(x / 2)) and more, so F^-1(y) = ln y + sqrt(y)
+    assert model.ekv_inverse(1e-6) == pytest.approx(np.log(1e-6) + 1e-3, abs=1e-5)
+    # strong inversion: F(x) = x^2 / 4, so F^-1(y) = 2 sqrt(y)
+    assert model.ekv_inverse(1e4) == pytest.approx(200.0, rel=1e-6)
+
+
+def test_wake_currents_known_answer():
+    w = KNOWN_WAKE
+    cg, sink = model.wake_currents(0.0, 1.0, **w)
+    assert cg == pytest.approx(31e-9, rel=1e-9) and sink == pytest.approx(31e-9, rel=1e-9)
+    # at twice the bias both carry twice the rest current at the rest point uk
+    uk = w["vws"] * (model.ekv_inverse(62e-9 / 60e-9) - model.ekv_inverse(31e-9 / 60e-9))
+    cg, sink = model.wake_currents(uk, 2.0, **w)
+    assert cg == pytest.approx(62e-9, rel=1e-9) and sink == pytest.approx(62e-9, rel=1e-9)
+    # 50 mV of sag coupled onto SRC: the common gate's x grows by 0.05 / vwc, the sink's falls by 0.05 / vws
+    def ekv(specific, x):
+        return specific * np.log1p(np.exp(x / 2)) ** 2
+
+    x_cg, x_sink = (2 * np.log(np.expm1(np.sqrt(31e-9 / specific))) for specific in (58e-9, 60e-9))
+    cg, sink = model.wake_currents(-0.05, 1.0, **w)
+    assert cg == pytest.approx(ekv(58e-9, x_cg + 0.05 / 0.0234), rel=1e-9)
+    assert sink == pytest.approx(ekv(60e-9, x_sink - 0.05 / 0.031), rel=1e-9)
+    assert cg > 3 * 31e-9 and sink < 31e-9 / 3
+
+
+def wake_sweep(gw=16.5, cut=0.49e-6, **overrides):
+    """SRC swept as the wake deck does it, with its rest point at 0.54 V: (SRC, common gate, sink, OTA output)."""
+    w = {**KNOWN_WAKE, **overrides}
+    vsrc = np.arange(0.05, 1.0 + 1e-9, 1e-3)
+    cg, sink = model.wake_currents(vsrc - 0.54, 1.0, **w)
+    # the pull-down grows with the detector's excess, and loses at most its rest current below it
+    drop = gw * (cg - w["iw"])
+    iout = 5e-9 - np.where(drop > 0, drop, -cut * np.tanh(-drop / cut))
+    return vsrc, cg, sink, iout
+
+
+def test_wake_known_answer():
+    fit = model.fit_wake(*wake_sweep())
+    assert fit["v0"] == pytest.approx(0.54, abs=1e-5)
+    for name, value in KNOWN_WAKE.items():
+        assert fit[name] == pytest.approx(value, rel=0.01), name
+    assert fit["gw"] == pytest.approx(16.5, rel=1e-3)
+    below = 31e-9 - model.wake_currents(0.15, 1.0, **KNOWN_WAKE)[0]
+    assert fit["cut"] == pytest.approx(0.49e-6 * np.tanh(16.5 * below / 0.49e-6), rel=1e-3)
+    assert fit["cg_worst_pct"] < 0.1 and fit["sink_worst_pct"] < 0.1
+
+
+def test_wake_follows_its_gain_and_slopes():
+    fit = model.fit_wake(*wake_sweep(gw=33.0, vwc=0.0468, vws=0.0155))
+    assert fit["gw"] == pytest.approx(33.0, rel=1e-3)
+    assert fit["vwc"] == pytest.approx(0.0468, rel=0.01)
+    assert fit["vws"] == pytest.approx(0.0155, rel=0.01)
+
+
+def test_wake_refuses_garbage():
+    vsrc, cg, sink, iout = wake_sweep()
+    # the common gate's and the sink's currents swapped: the detector's current rises through the sink's
+    with pytest.raises(MeasureError, match="fall through once"):
+        model.fit_wake(vsrc, sink, cg, iout)
+    # the detector pulling the gate up
+    with pytest.raises(MeasureError, match="pulls the gate up"):
+        model.fit_wake(vsrc, cg, sink, -iout)
+    with pytest.raises(MeasureError, match="does not reach"):
+        model.fit_wake(vsrc[vsrc > 0.4], cg[vsrc > 0.4], sink[vsrc > 0.4], iout[vsrc > 0.4])
+    with pytest.raises(MeasureError, match="not positive"):
+        model.fit_wake(vsrc, cg - 40e-9, sink, iout)
+    bad = iout.copy()
+    bad[300] = np.nan
+    with pytest.raises(MeasureError, match="not finite"):
+        model.fit_wake(vsrc, cg, sink, bad)
+    with pytest.raises(MeasureError, match="rising sweep"):
+        model.fit_wake(vsrc[::-1], cg, sink, iout)
+    # a sink that falls as SRC rises, beside a detector that still crosses it once
+    flat = np.full_like(cg, 31e-9) * np.exp(-(vsrc - 0.54) / 0.5)
+    with pytest.raises(MeasureError, match="sink's current falls"):
+        model.fit_wake(vsrc, cg, flat, iout)
+
+
+def test_lag_of_known_answer():
+    frequency = np.geomspace(1e3, 1e9, 241)
+    for tau in (100e-9, 200e-9):
+        response = 16.5 / (1 + 2j * np.pi * frequency * tau)
+        assert model.lag_of(frequency, response, "x") == pytest.approx(tau, rel=0.01)
+    # two poles: (1 + w^2 a)(1 + w^2 b) = 2 at the -3 dB point, a and b the time constants squared
+    response = 1 / ((1 + 2j * np.pi * frequency * 100e-9) * (1 + 2j * np.pi * frequency * 50e-9))
+    a, b = 100e-9 ** 2, 50e-9 ** 2
+    w2 = (np.sqrt((a + b) ** 2 + 4 * a * b) - (a + b)) / (2 * a * b)
+    assert model.lag_of(frequency, response, "x") == pytest.approx(1 / np.sqrt(w2), rel=0.01)
+
+
+def test_lag_of_refuses_garbage():
+    frequency = np.geomspace(1e3, 1e9, 241)
+    response = 1 / (1 + 2j * np.pi * frequency * 100e-9)
+    with pytest.raises(MeasureError, match="does not fall"):
+        model.lag_of(frequency[:100], response[:100], "x")
+    with pytest.raises(MeasureError, match="rising"):
+        model.lag_of(frequency[::-1], response, "x")
+    bad = response.copy()
+    bad[5] = np.nan
+    with pytest.raises(MeasureError, match="positive number"):
+        model.lag_of(frequency, bad, "x")
+
+
+def test_wake_lag_known_answer():
+    # 45 ns of mirror and 75 ns of NFB's pole at rest; at ten times the current NFB's is 7.5 ns
+    twake, twfix = model.fit_wake_lag(120e-9, 45e-9 + 7.5e-9, 10.0)
+    assert twake == pytest.approx(120e-9, rel=1e-9) and twfix == pytest.approx(45e-9, rel=1e-9)
+    twake, twfix = model.fit_wake_lag(200e-9, 55e-9 + 145e-9 / 4, 4.0)
+    assert twake == pytest.approx(200e-9, rel=1e-9) and twfix == pytest.approx(55e-9, rel=1e-9)
+
+
+def test_wake_lag_refuses_garbage():
+    # rest and deep swapped: a lag that grows with its current
+    with pytest.raises(MeasureError, match="grows"):
+        model.fit_wake_lag(52.5e-9, 120e-9, 10.0)
+    # quicker than one over its current
+    with pytest.raises(MeasureError, match="faster"):
+        model.fit_wake_lag(120e-9, 5e-9, 10.0)
+    with pytest.raises(MeasureError, match="too close"):
+        model.fit_wake_lag(120e-9, 100e-9, 1.2)
+    with pytest.raises(MeasureError, match="not positive"):
+        model.fit_wake_lag(float("nan"), 50e-9, 10.0)
+
+
 # --- pass_device: EKV law
 
 KNOWN_EKV = {"is": 160e-6, "vt": 0.57, "n": 1.35, "lambda": 0.15, "theta": 0.2}
@@ -398,6 +639,11 @@ Cw109 GND xota_x 9.21072e-15
 Cw7 xota_nref xota_x 2f
 Cw8 xota_nup xenable_off 3e-15
 Cw9 reff xota_tail 6.17579e-15
+Cw10 GND nfb 4.7e-14
+Cw11 nfb xota_nref 1.6e-14
+Cw12 gate nfb 1.5e-15
+Cw13 fb_low pb 3.9e-15
+Cw14 nfb xwake_det 2e-15
 .ends
 """
 
@@ -420,8 +666,8 @@ def test_gate_wiring_known_answer():
     assert sums["vin"] == pytest.approx(81.1715e-15, rel=1e-6)
     assert sums["vout"] == pytest.approx(29.6167e-15, rel=1e-6)
     assert sums["cc_zero"] == pytest.approx(30e-15, rel=1e-6)
-    # the wiring to hm_ota's inner nets goes with the ota decks, not with the rest
-    assert sums["ota"] == pytest.approx(9.24096e-15, rel=1e-6)
+    # the wiring to hm_ota's own nets, inner ones and NFB, goes with the ota decks, not with the rest
+    assert sums["ota"] == pytest.approx(9.24096e-15 + 1.5e-15, rel=1e-6)
     assert sums["other"] == pytest.approx(46.6916e-15, rel=1e-6)
 
 
@@ -431,12 +677,21 @@ def test_ota_wiring_known_answer():
                                    ("GND", "X", pytest.approx(9.21072e-15, rel=1e-6)),
                                    ("NREF", "X", pytest.approx(2e-15, rel=1e-6)),
                                    ("NUP", "GND", pytest.approx(3e-15, rel=1e-6)),
-                                   ("REF", "TAIL", pytest.approx(6.17579e-15, rel=1e-6))])
+                                   ("REF", "TAIL", pytest.approx(6.17579e-15, rel=1e-6)),
+                                   # NFB and FB_LOW are pins, but hm_ota's own nets: to GND, to an inner
+                                   # net, to a pin, and to the wake detector's net taken to GND
+                                   ("GND", "NFB", pytest.approx(47e-15, rel=1e-6)),
+                                   ("NFB", "NREF", pytest.approx(16e-15, rel=1e-6)),
+                                   ("OUT", "NFB", pytest.approx(1.5e-15, rel=1e-6)),
+                                   ("FB_LOW", "PB", pytest.approx(3.9e-15, rel=1e-6)),
+                                   ("NFB", "GND", pytest.approx(2e-15, rel=1e-6))])
 
 
 def test_ota_wiring_missing_or_garbled_fails():
-    with pytest.raises(MeasureError, match="inner net"):
-        model.ota_wiring(NETLIST.replace("xota_", "xbias_"))
+    with pytest.raises(MeasureError, match="own nets"):
+        model.ota_wiring(NETLIST.replace("xota_", "xbias_").replace("nfb", "xbias_nfb").replace("fb_low", "xbias_low"))
+    # NFB's wiring alone is hm_ota's too
+    assert model.ota_wiring(NETLIST.replace("xota_", "xbias_")) != []
     with pytest.raises(MeasureError, match="not a SPICE number"):
         model.ota_wiring(NETLIST.replace("9.21072e-15", "9.2q"))
 
@@ -660,9 +915,10 @@ def test_model_load_tracking_bias(tmp_path):
 
 def test_model_tail_follows_the_load_with_its_lag(tmp_path):
     """1/N = 1/1000, I0 = 1 uA, Iq = 3 uA, the load stepped from nothing to 1 mA at 5 us: the tail's scale
-    goes from 1 to 2 through the lag Tsense, so Tsense after the step the supply current still lacks
-    3 uA e^-1 = 1.10 uA of its final value. With Tsense = 40 us the shortfall 20 us after the step is
-    3 uA e^-0.5 = 1.82 uA."""
+    goes from 1 to 2 through two equal lags of Tsense / 2, so t after the step the supply current
+    still lacks 3 uA (1 + 2 t / Tsense) e^(-2 t / Tsense) of its final value: 3 uA 3 e^-2 = 1.22 uA
+    Tsense = 20 us after it (one lag of Tsense would leave 1.10 uA), and with Tsense = 40 us, 3 uA 2 e^-1
+    = 2.21 uA (one lag: 1.82 uA)."""
     osdi = os.path.join(ROOT, "build", "model", "kanso_rail.osdi")
     assert os.path.isfile(osdi), "build/model/kanso_rail.osdi is missing: make model"
 
@@ -693,8 +949,134 @@ meas tran late find i(vin) at=600u
         # i(vin) is negative: the supply's current flows out of its + node
         return float(found["early"][0]) - float(found["late"][0])
 
-    assert shortfall("20u") == pytest.approx(3e-6 * np.exp(-1), rel=0.05)
-    assert shortfall("40u") == pytest.approx(3e-6 * np.exp(-0.5), rel=0.05)
+    assert shortfall("20u") == pytest.approx(3e-6 * 3 * np.exp(-2), rel=0.03)
+    assert shortfall("40u") == pytest.approx(3e-6 * 2 * np.exp(-1), rel=0.03)
+
+
+WAKE_PARAMS = "cw=2p iw=31n iswc=58n vwc=23.4m isws=60n vws=31m gw=16.5"
+
+
+def test_model_wake_rests_at_the_operating_point(tmp_path):
+    """At rest (k = 1) SRC sits at its rest point, and the wake path moves neither the output nor the
+    supply current."""
+    probes = "v(vout) i(vin) v(ndut#wake)"
+    with_wake = run_model_op(tmp_path, "wake", 1.8, WAKE_PARAMS, probes=probes)
+    without = run_model_op(tmp_path, "nowake", 1.8, WAKE_PARAMS.replace("gw=16.5", "gw=0"), probes=probes)
+    assert with_wake["v(ndut#wake)"] == pytest.approx(0, abs=1e-6)
+    assert with_wake["v(vout)"] == pytest.approx(without["v(vout)"], abs=20e-6)
+    assert with_wake["i(vin)"] == pytest.approx(without["i(vin)"], rel=1e-4)
+
+
+def test_model_wake_node_follows_the_output_slope(tmp_path):
+    """The regulator off (k = 1, the pass device off) and VOUT on a source ramped down at 0.1 V/us, then up:
+    once settled, Cw dVOUT/dt flows through SRC, so the common gate carries Cw 0.1 V/us more than the sink
+    on the fall and less on the rise. SRC's level at the end of each ramp solves that with the model's
+    currents (wake_currents)."""
+    osdi = os.path.join(ROOT, "build", "model", "kanso_rail.osdi")
+    assert os.path.isfile(osdi), "build/model/kanso_rail.osdi is missing: make model"
+    deck = tmp_path / "wake_slope.sp"
+    deck.write_text(f"""kanso_rail model: the wake node on a ramped output
+.model kanso_rail_va kanso_rail
+vin VIN 0 1.8
+ven EN 0 0
+vref VREF 0 0.6
+vbias BSUPPLY 0 1.8
+ibias BSUPPLY IBIAS 1u
+vout VOUT 0 pwl(0 1.8 10u 1.8 15u 1.3 20u 1.3 25u 1.8)
+ndut VIN VOUT 0 EN VREF IBIAS kanso_rail_va {MODEL_PARAMS} {WAKE_PARAMS}
+.control
+pre_osdi {osdi}
+tran 5n 25u 0 5n
+meas tran rest find v(ndut#wake) at=9.9u
+meas tran fall find v(ndut#wake) at=14.9u
+meas tran rise find v(ndut#wake) at=24.9u
+.endc
+.end
+""")
+    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path)
+    assert done.returncode == 0, done.stdout + done.stderr
+    found = {name: re.findall(rf"^{name}\s*=\s*(\S+)", done.stdout, re.M) for name in ("rest", "fall", "rise")}
+    assert all(len(values) == 1 for values in found.values()), done.stdout
+    wake = {"iw": 31e-9, "iswc": 58e-9, "vwc": 23.4e-3, "isws": 60e-9, "vws": 31e-3}
+
+    def level(excess):
+        return brentq(lambda u: np.subtract(*model.wake_currents(u, 1.0, **wake)) - excess, -0.5, 0.5)
+
+    fall, rise = level(2e-12 * 0.1e6), level(-2e-12 * 0.1e6)
+    assert fall < -0.05 and rise > 0.02
+    assert float(found["rest"][0]) == pytest.approx(0, abs=1e-4)
+    assert float(found["fall"][0]) == pytest.approx(fall, abs=0.5e-3)
+    assert float(found["rise"][0]) == pytest.approx(rise, abs=0.5e-3)
+
+
+def test_model_start_leg_below_ref_only(tmp_path):
+    """kstart = 1: in dropout (VIN 1.1 V, FB far below REF) the start leg doubles the tail, so the OTA's
+    3 uA of supply current doubles; regulating at 1.8 V it is off and changes nothing."""
+    load = "iload VOUT 0 0.5m"
+    low = {kstart: run_model_op(tmp_path, f"dropout{kstart}", 1.1, f"kstart={kstart} vlow=41m tlow=0.5u",
+                                load=load, probes="v(vout) v(ndut#fb) i(vin)") for kstart in (0, 1)}
+    assert low[1]["v(ndut#fb)"] < 0.6 - 0.041
+    assert -(low[1]["i(vin)"] - low[0]["i(vin)"]) == pytest.approx(3e-6, rel=0.01)
+    high = {kstart: run_model_op(tmp_path, f"regulating{kstart}", 1.8, f"kstart={kstart} vlow=41m tlow=0.5u",
+                                 load=load) for kstart in (0, 1)}
+    assert high[1]["v(vout)"] == pytest.approx(1.2, abs=0.01)
+    assert high[1]["i(vin)"] == pytest.approx(high[0]["i(vin)"], abs=0.05e-6)
+
+
+# --- the decks against the leaves' ports
+
+def subcircuit_ports(text):
+    """{name: number of ports} of every .subckt in a netlist's text."""
+    return {words[1].lower(): len(words) - 2 for words in (line.split() for line in text.splitlines())
+            if words and words[0].lower() == ".subckt"}
+
+
+class DeckRecorder(model.Bench):
+    """The model bench that writes its decks and runs none of them."""
+
+    class Stop(Exception):
+        pass
+
+    def __init__(self, folder):
+        super().__init__(str(folder), "header.spice", "cells.spice", ROOT, 1.8, 27.0)
+        self.wired_ota = os.path.join(ROOT, "netlist", "hm_ota.spice")
+        self.decks = {}
+
+    def run(self, name, body, title=None, subfolder=None):
+        self.decks[name] = body
+        raise self.Stop
+
+
+def test_decks_give_every_leaf_its_ports(tmp_path):
+    """Each instance of a subcircuit in the bench's decks has as many nodes as the leaf has ports (the
+    ports that fdae247 added to hm_ota, bias_mirror and enable_ss once stopped every deck)."""
+    ports = {}
+    for cell in ("bias_mirror", "enable_ss", "hm_ota", "wake_detector", "pass_device", "fb_divider"):
+        with open(os.path.join(ROOT, "netlist", f"{cell}.spice")) as handle:
+            ports.update(subcircuit_ports(handle.read()))
+    with open(os.path.join(ROOT, "benches", "fixture.spice")) as handle:
+        ports.update(subcircuit_ports(handle.read()))
+    bench = DeckRecorder(tmp_path)
+    calls = [("ota", (0.65,)), ("ota_boost_time", (0.65, 0.0, 0.04, 1e-3, 1e-6, 1e-7)), ("ota_supply", (0.65,)),
+             ("sense_tail", (0.8, 0.65)), ("sense_lag", (0.5, 0.8, 0.65)), ("wake", (0.65,)),
+             ("wake_lag", (0.65, 0.54)),
+             ("start_static", (0.65,)), ("start_lag", (0.65, 0.0, 0.041)), ("release", (NETLIST,)),
+             ("passives", (NETLIST,))]
+    for method, args in calls:
+        with pytest.raises(DeckRecorder.Stop):
+            getattr(bench, method)(*args)
+    assert len(bench.decks) == len(calls)
+    for name, body in bench.decks.items():
+        ports.update(subcircuit_ports(body))
+        instances = 0
+        for line in model._netlist_lines(body):
+            words = [word for word in line.split() if "=" not in word]
+            if words[0].lower().startswith("x") and words[-1].lower() in ports:
+                assert len(words) - 2 == ports[words[-1].lower()], f"{name}: {line}"
+                instances += 1
+        assert instances >= 2, name
+    # the wake deck holds SRC through its copy of the leaf
+    assert ports[model.WAKE_EXPOSED] == ports["wake_detector"] + 1
 
 
 def test_bench_fails_without_its_inputs(tmp_path, monkeypatch, capsys):

@@ -313,6 +313,38 @@ def test_step_garbled_table_fails(tmp_path, monkeypatch):
     assert post.main(["post.py", "step"]) == 1
 
 
+# the wake bench: the load step alone, edge at 20 us
+
+def wake_waveform(light, heavy, dip):
+    t = np.arange(0, 50e-6, 20e-9)
+    v = np.where(t < 20e-6, light, heavy) - dip * np.exp(-((t - 23e-6) / 1e-6) ** 2)
+    return np.column_stack([t, v])
+
+
+@pytest.mark.parametrize("light, heavy", [(1.200, 1.190), (1.190, 1.200)])
+def test_wake_undershoot_from_the_higher_level(tmp_path, monkeypatch, capsys, light, heavy):
+    # the lowest point at 1.040 V: 160 mV below the higher level in either order (150 mV below the
+    # lower one)
+    write(tmp_path / "wake.txt", wake_waveform(light, heavy, heavy - 1.040))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post.py", "wake"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)
+    assert float(printed["undershoot_mv"]) == pytest.approx(160, abs=1)
+    assert float(printed["vout_v"]) == pytest.approx(light, abs=1e-4)
+
+
+def test_wake_outside_the_window_prints_no_figure(tmp_path, monkeypatch, capsys):
+    write(tmp_path / "wake.txt", wake_waveform(0.0, 0.0, 0.0))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post.py", "wake"]) == 1
+    assert "undershoot_mv" not in capsys.readouterr().out
+
+
+def test_wake_missing_table_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post.py", "wake"]) == 1
+
+
 def test_printed_value_missing_fails(tmp_path):
     (tmp_path / "run.log").write_text("vout_v = 1.2\n")
     assert post.printed_value(tmp_path / "run.log", "vout_v") == pytest.approx(1.2)

@@ -1,0 +1,22 @@
+kanso-rail wake: the load step 20 uA to 2 mA alone, 1 us edge, a short run for the wake detector
+.include $ROOT/netlist/kanso_rail_core.spice
+.include $ROOT/netlist/kanso_rail.spice
+.include $ROOT/benches/fixture.spice
+
+vsupply SUPPLY 0 {vdd}
+rsupply SUPPLY VIN 0.5
+ven EN_DRIVE 0 {vdd}
+xsources VIN VREF IBIAS EN EN_DRIVE bench_sources
+xdut VIN VOUT 0 EN VREF IBIAS kanso_rail
+xdecap VOUT domain_decap
+
+* light load and the step on top; edge at 20 us (measure/post.py)
+rlight VOUT 0 60k
+istep VOUT 0 pwl(0 0 20u 0 21u 1.98m)
+
+.control
+save v(vout)
+tran 20n 50u 0 20n
+wrdata wake.txt v(vout)
+.endc
+.end

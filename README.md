@@ -7,10 +7,14 @@ of a current-mirror OTA is split, and a share a = 0.75 of it is gated from the R
 At equal current that raises the DC gain and the pass-gate pull-down by about 1/(1 - a), which is
 what holds the undershoot down when the domain wakes (docs/split-sweep.md). The OTA's bias follows
 the load: a sense finger beside the pass device (1/2000 of its width) feeds a copy of the load
-current into the OTA's PB, so its tail goes from 1 uA at rest to about 2 uA at 2 mA, and a triode
-PMOS beside the zero resistor Rz, biased from the same sense current, lowers Rz as the OTA's Gm
-rises. The OTA's pull-up gets a boost (3 uA at rest, more at heavy load) once FB is about 40 mV
-above REF, which trims the overshoot on release. With EN tied to VIN, the regulator stays off until
+current into the OTA's PB, so its tail goes from 0.5 uA at rest to about 1.75 uA at 2 mA, and a
+triode PMOS beside the zero resistor Rz, biased from the same sense current, lowers Rz as the OTA's
+Gm rises. At rest the tail is too small to hold the wake edge alone, so a wake detector on VOUT
+(a 2 pF capacitor into the source of a common-gate device resting at 31 nA) pulls the OTA's NFB up
+while the output falls fast, and the pull-down multiplies that by eight onto the pass gate. A start
+leg doubles the bias while the regulator starts and while FB is far below REF. The OTA's pull-up
+gets a boost (1.5 uA at rest, more at heavy load) once FB is about 40 mV above REF, which trims the
+overshoot on release. With EN tied to VIN, the regulator stays off until
 a replica of the OTA's input side says that the loop has headroom, so the output does not follow
 VIN up at any ramp rate.
 
@@ -24,6 +28,7 @@ and cap_cmim in the compensation and soft-start). The bench supplies the 0.6 V r
                  |  |             |                  |                    | source            |
  IBIAS ----------+->bias_mirror   |                  |               pass_device              |
                  |  | BIAS_EN PB -+-> hm_ota <-- SENSE -------------- W = 1000 um + sense     |
+                 |  ^ DONE_N FB_LOW    NFB ^ wake_detector on VOUT    |                       |
  EN -------------+->enable_ss <---+-- READY_I (replica on VREF)       |                       |
  VREF -----------+->  | REFF -------> REF  OUT ------+--- GATE ----------> gate    drain --+---+-- VOUT
                  |    | GATE pull-up, hold        FB <--+       Cc 26 pF --+-- Rz 9.8k --+ |   |
@@ -37,11 +42,12 @@ and cap_cmim in the compensation and soft-start). The bench supplies the 0.6 V r
 
 | cell | ports | what it does |
 |---|---|---|
-| bias_mirror | VIN GND IBIAS EN_I PB | NMOS diode on the 1 uA bench current; a 0.125 uA leg makes PB for the OTA tail (1:8); off with EN_I low (in the core, BIAS_EN: EN buffered, so the bias runs while the regulator is held off) |
-| hm_ota | VIN GND REF FB OUT PB SENSE VREF READY_I | PMOS pair, 1 uA tail at rest, split FB-side load (a = 0.75); OUT rises when FB rises above REF; a sense diode on SENSE whose two copies add to PB (the load boost: about 2 uA of tail at 2 mA); REF-side branch at half current into a 1:2 PMOS mirror; a pull-up boost (3 uA at rest) once FB is about 40 mV above REF. A replica of the REF side gated from VREF, which needs 60 to 80 mV more headroom than the OTA, sends its current (62 nA) out on READY_I |
+| bias_mirror | VIN GND IBIAS EN_I START FB_LOW PB | NMOS diode on the 1 uA bench current; a 62 nA leg makes PB for the OTA tail (1:8); a start leg of the same size while START (enable_ss's DONE_N: until the pass device conducts) or FB_LOW is high; off with EN_I low (in the core, BIAS_EN: EN buffered, so the bias runs while the regulator is held off) |
+| hm_ota | VIN GND REF FB OUT PB SENSE VREF READY_I NFB FB_LOW | PMOS pair, 0.5 uA tail at rest, split FB-side load (a = 0.75) whose diode node NFB is a port for the wake detector; OUT rises when FB rises above REF; a sense diode on SENSE whose two copies add to PB (the load boost: about 1.75 uA of tail at 2 mA); REF-side branch at half current into a 1:2 PMOS mirror; a pull-up boost (1.5 uA at rest) once FB is about 40 mV above REF; FB_LOW high once FB is about 35 mV below REF. A replica of the REF side gated from VREF, which needs 60 to 80 mV more headroom than the OTA, sends its current (31 nA) out on READY_I |
 | pass_device | VIN GATE VOUT SENSE | sg13_hv PMOS, 1000 um by 0.4 um in 100 fingers, and a 0.5 um sense finger whose drain is SENSE |
 | fb_divider | VOUT FB GND | rhigh, 2 x 8 units of 75 kOhm with dummies; FB = VOUT / 2, 1 uA |
-| enable_ss | VIN GND EN VREF REFF GATE EN_I BIAS_EN IBIAS READY_I VOUT | EN buffer (BIAS_EN follows EN alone); holds the regulator off until READY_I passes a reference taken from IBIAS through a leg of its own, 31 nA, then 16 nA (power-up hold); GATE pull-up when off; rppd and cap_cmim soft-start (tau 1.7 us) with a bottom-plate switch; an output clamp from the hold until the pass device conducts |
+| enable_ss | VIN GND EN VREF REFF GATE EN_I BIAS_EN IBIAS READY_I VOUT DONE_N | EN buffer (BIAS_EN follows EN alone); holds the regulator off until READY_I passes a reference taken from IBIAS through a leg of its own, 16 nA, then 8 nA (power-up hold); GATE pull-up when off; rppd and cap_cmim soft-start (tau 1.3 us) with a bottom-plate switch; an output clamp from the hold until the pass device conducts (DONE_N low from then on) |
+| wake_detector | VIN GND VOUT PB NFB | a 2 pF cap_cmim from VOUT into the source of a common-gate NMOS resting at 31 nA (a PB copy into two stacked diodes sets its gate); a fast fall of VOUT raises its current tenfold in 80 to 95 mV, and a 1:2 PMOS mirror puts it into NFB, its resting share taken back by two NMOS units; a rising VOUT turns it off. 0.14 uA at rest |
 | tracking_rz | VOUT CC_ZERO SENSE GND | a triode PMOS beside Rz whose gate follows the sense current, so Rz falls as the OTA's Gm rises |
 | kanso_rail_core | VIN VOUT GND EN VREF IBIAS FB_DIV FB_AMP | the cells above with Cc (four 6.5 pF cap_cmim units) and its 9.8 kOhm rppd zero resistor, feedback broken out for the loop bench |
 | kanso_rail | VIN VOUT GND EN VREF IBIAS | the core with FB_DIV and FB_AMP joined: the cell to place |
@@ -60,7 +66,7 @@ REF + VSG + VSD(tail), 1.1 to 1.45 V over the corners, while the pass device con
 threshold. So the regulator counts as off (gate pulled up, soft-start discharged, output clamped)
 until a replica of the OTA's REF side, gated from the VREF pin at four times the pair's current
 density, carries half its current; then the soft-start runs as it does from EN. The replica needs
-60 to 80 mV more headroom than the OTA, tracks it over the corners by construction, and draws 62 nA.
+60 to 80 mV more headroom than the OTA, tracks it over the corners by construction, and draws 31 nA.
 Its current is compared with copies of a leg of the bench bias, not with copies of PB: the replica
 sits on PB, which carries the load boost, so the boost can only widen the hold's hysteresis. When
 the copies were PB's, the boost lifted them in dropout after the release, while the replica, short
@@ -73,13 +79,27 @@ the gate's first fall from pulling VOUT below ground through Cc. The dVIN/dt fee
 10 us ramp once needed is gone: no ramp row needs it.
 
 The load boost scales the OTA with the load. A 0.5 um finger in the pass array carries 1/1400 to
-1/1800 of the load into hm_ota's sense diode, whose copies add to PB, so the tail goes from 1 uA at
-rest to about 2 uA at 2 mA. Above the Rz Cc zero the loop gain sits on a shelf of beta Gm Rz, so a
+1/1800 of the load into hm_ota's sense diode, whose copies add to PB, so the tail goes from 0.5 uA
+at rest to about 1.75 uA at 2 mA. Above the Rz Cc zero the loop gain sits on a shelf of beta Gm Rz, so a
 triode PMOS beside Rz, whose gate follows the same sense current from a diode at VOUT, lowers Rz as
 Gm rises and holds the gain margin at 2 mA. The boost ratio, from no boost to four copies, is in
-docs/boost-sweep.md (`make boost-sweep`, on the netlists). The 1 uA resting tail is what the wake
-edge needs (a 0.5 uA tail gave 214 mV of undershoot before the boost could act), so the quiescent
-current stays near 5 uA and the 4 uA stretch is missed (docs/design-notes.md).
+docs/boost-sweep.md (`make boost-sweep`, on the netlists).
+
+## The wake edge at a 0.5 uA rest tail
+
+The domain's wake is a 20 uA to 2 mA step in 1 us, and the output is lowest 0.4 us into it, before
+the load boost has moved the tail (its nodes run at nanoamps at 20 uA). At a 0.5 uA rest tail the
+OTA alone pulls the gate down with at most 4 uA, and the undershoot at ss_hot, 1.5 V reads 222 mV
+on the schematic. The wake detector acts on the output itself: a 2 pF capacitor from VOUT to the
+source of a common-gate NMOS resting at 31 nA, so a fall of dV multiplies its current by
+exp(dV / n U_T), tenfold in 80 to 95 mV; a 1:2 PMOS mirror puts it into hm_ota's NFB, which the
+pull-down multiplies by eight onto the pass gate. Its resting injection is taken back from NFB by
+two NMOS units, so the output's DC level does not see it, and a rising output turns it off. It
+draws 0.14 uA. A start leg, a second PB leg switched on from the enable (and each hold release)
+until the pass device conducts and whenever FB is about 35 mV or more below REF, keeps start-up
+and the VIN ramps inside 20 us at the halved bias. The trade between the rest tail and the
+undershoot, with and without the detector, is in docs/wake-sweep.md (`make wake-sweep`, on the
+netlists): only the 0.5 uA tail with the detector meets both stretch rows, 4 uA and 180 mV.
 
 ## Results
 

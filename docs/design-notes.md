@@ -697,3 +697,152 @@ signoff/kanso_rail.toml BENCH --corner tt,ss_cold,ff_hot,ss_hot,ff_cold -j 7`:
 The drawn core grew to 81,580 um2 (77,175 um2 before) with the reference leg, its switch and
 diode in enable_ss's rows. With the bias gone the hold still clears only through the leakage
 device, which was not rerun.
+
+## The wake detector and the halved rest bias
+
+The 4 uA stretch needs the resting tail at 0.5 uA (design review R26), and at 0.5 uA the wake edge
+is lost unless something acts within the 0.4 us to the lowest point. The circuit now does it with a
+detector on VOUT (netlist/wake_detector.spice): a 2 pF cap_cmim from VOUT to the source of a
+common-gate NMOS resting at 31 nA, whose current, mirrored 1:2 into hm_ota's NFB, the pull-down
+multiplies by eight onto the pass gate. A sag of dV raises it by exp(dV / n U_T) whatever the tail
+is doing, so it is budgeted by its turn-on: ten times at 80 to 95 mV. Unless named, each run below
+is on the schematic, `signoff sim signoff/kanso_rail.toml BENCH --corner CORNERS --schematic
+--samples 0`, on the netlists on the way from fdae247 to the commit that adds this note,
+2026-12-25; the step at ss_hot, 1.5 V.
+
+What failed on the way, in order:
+- The rest bias halved alone (PB leg and the hold's reference leg 2 um by 36 um, 62 nA): 3.61 uA
+  at tt, an undershoot of 225.4 mV, and startup_settle 22.8 us at ss_cold, 1.5 V, 20 uA (limit 20),
+  as R27 foretold.
+- With the detector's sink a current source, startup_settle read 29.7 us at ss_hot, 1.5 V, 2 mA:
+  start-up lifts the coupled node by 1.2 V, the detector turns off, and 31 nA takes 80 us to pull
+  2 pF back; meanwhile its cancel units kept sinking 62 nA from NFB and the output sat 30 mV low.
+  The sink is now a diode of the same size, which pulls the node back within microseconds.
+- Without the cancel units (two NMOS units taking back the injection's resting 62 nA from NFB) the
+  output read 1.2307 V at ff_hot, 1.8 V, 2 mA; with them 1.2012 V at worst.
+- A start leg on PB switched by enable_ss's DONE_N alone gave 17.1 us from EN, but on the 10 us VIN
+  ramp DONE fires at the release, so the leg cleared at once and the output slewed at 0.115 V/us
+  (ramp_settle 22.1 us at ss_cold, 1.5 V, 20 uA). A FB-low comparator in hm_ota (half a PB diode
+  against one REF load unit: high while FB is about 35 mV or more below REF) now switches the leg
+  too; 19.6 us.
+- The same leg keyed also on FB high (the release comparator's X, inverted): release_dip rose from
+  48.6 to 111.3 mV (ss_hot, 1.8 V) and a ramp run stopped on a too small step. Taken out.
+- ngspice stopped with "Timestep too small" where the hold's latches snap (READY's at the release,
+  DONE's as VIN comes up): one or two of the 80 ramp points in a run, a different one after each
+  change (ff_cold at 1.5 or 1.8 V, tt, 2 mA or 20 uA, 50 us to 1 ms). A longest step of 100 ns in
+  place of 200 ns moved the failure to another point; MOS capacitors of about 20 fF on NREADY and
+  READY ended it for a while, then a third was needed on REF2; cshunt=1e-15 (1 fF on every node)
+  cleared two of the failing decks and not a third. trtol=1 in place of ngspice's default 7 (the
+  configuration's [spice] options) ran all three failing decks and every ramp run since, at about
+  1.5 times the run time; the MOS capacitors were taken out again.
+- On the extraction (`signoff sim signoff/kanso_rail.toml ramp --corner tt,ss_cold,ff_hot,ss_hot,
+  ff_cold -j 4`, the core as first redrawn), ramp_settle read 21.17 us and then, without the MOS
+  capacitors, 20.69 us at ss_cold, 1.5 V, 20 uA, 10 us (17.3 us on the schematic), and start-up 3 us
+  later than on the schematic. The release came 2.7 us later: NREADY carries 46 fF of extracted
+  wiring against a few fF of gate, and at the halved currents (the replica 31 nA against
+  references of 8 nA each) it took microseconds to fall; and PB fell slower through its leg, most
+  of its capacitance the release source's 48 um by 4 um gate. The fixes: the replica and its
+  references back at their former currents (62 nA, 16 nA each; 0.04 uA more at rest), the release
+  source at 12 um by 1 um (the same W/L, a sixteenth of the gate; overshoot 211.7 to 223.2 mV on the
+  schematic), and the start leg at twice the PB leg (125 nA; start-up 12.3 to 9.7 us at ss_cold, 1.8
+  V, 20 uA). On the extraction: ramp_settle 17.74 us, startup_settle 10.43 us.
+- A faster soft-start (1.6 pF, tau 0.9 to 1.3 us) gave ramp_settle 15.3 us but a ramp peak of
+  1.348 V at ff_hot, 1.8 V, 20 uA, 10 us (limit 1.32): the release comes mid-ramp there and the
+  output overshoots a fast REFF while VIN climbs. The cap stays at 2.4 pF (40 um square), tau 1.3 us.
+- With the start leg the OTA pulls the gate down at twice its rest bias at the release, and Cc's
+  current through the output clamp took startup_floor to -9.3 mV at ss_cold, 1.5 V, 20 uA (limit
+  -10 mV). The clamp is now 10 um wide: -6.1 mV on the schematic, -4.3 mV on the extraction.
+- The ramp peak rose from 1.2417 V (extraction at 24bcfb6) to 1.2903 V (extraction, ss_hot, 1.8 V,
+  20 uA, 50 us): after the release VIN still climbs at 36 mV/us and the gate must follow it on the
+  pull-up, which the halved bias halves. It stays 30 mV under the 1.32 V row.
+- On a VIN ramp at ss_cold the output rises to about 0.2 V (schematic) before the hold releases,
+  while the gate lags VIN through Cc at low VIN; the circuit of bdbc2da does the same (0.148 V at
+  8 us on the same deck) and no row counts it, since ramp_starts counts rises through 0.6 V.
+
+The detector's capacitor and its mirror ratio, each alone (iq at tt, step at ss_hot, 1.5 V, the
+circuit of fdae247):
+
+| capacitor | mirror into NFB | undershoot (mV) | quiescent at tt (uA) |
+|---|---|---|---|
+| 1 pF | 1:2 | 165.7 | 3.79 |
+| 2 pF | 1:2 | 152.0 | 3.79 |
+| 3 pF | 1:2 | 150.5 | 3.79 |
+| 2 pF | 1:3 | 140.0 | 3.83 |
+
+The curve that the stretch rows ask for, undershoot at ss_hot, 1.5 V against quiescent current at
+tt for rest tails of 0.5 to 1.0 uA with and without the detector, is in docs/wake-sweep.md (`make
+wake-sweep`, on the netlists). Without the detector no tail meets both rows (180 mV needs the 1.0
+uA tail, 5.13 uA); with it only the 0.5 uA tail does (3.79 uA, 152 mV at fdae247); each step of
+0.125 uA of tail buys 5 to 8 mV with the detector and 11 to 16 mV without it.
+
+The quiescent current's parts at tt, 1.8 V, 20 uA, each device's drain current at the dc bench's
+operating point (schematic, the circuit of this note's commit):
+
+| branch | uA |
+|---|---|
+| bench bias into the IBIAS diode | 1.000 (1.054 in the diode, with the legs' share) |
+| fb_divider | 1.000 |
+| hm_ota tail (four units) | 0.504 |
+| hm_ota output branch (pull-up = pull-down) | 0.525 |
+| hm_ota NUP branch | 0.263 |
+| release comparator | 0.069 |
+| FB-low comparator | 0.035 |
+| power-up replica | 0.065 |
+| PB leg | 0.062 |
+| hold's reference leg (PREF) | 0.062 |
+| hold's reference and the clamp's detector | 0.030 |
+| wake detector: bias leg, detector, injection (taken back by the cancel units) | 0.035 + 0.035 + 0.070 |
+| sense finger and tracking_rz at 20 uA | 0.024 |
+| start leg | 0 (off at rest) |
+| sum | 3.78 (the iq bench's transient: 3.83) |
+
+Hazards, each run once:
+- The quiescent current over 30 mismatch samples at tt: 3.72 to 3.97 uA on the schematic, every
+  sample under 4 uA (project row quiescent_mismatch, every sample in values.csv; the extraction's
+  figures are in the README's table).
+- The loop. The loop bench opens the loop at FB, but the detector closes a second loop from VOUT to
+  the gate that the FB break leaves closed: the FB-break phase margin at 20 uA rose from 52.5 deg to
+  87 deg (ff_hot, 1.8 V, schematic), which says more of the detector than of stability. A copy of
+  each loop run with the Tian probe moved to the pass device's gate pin (every loop passes it: the
+  FB loop, the detector, Cc and the load boost), on the schematic of bdbc2da and of fdae247 (the
+  loop bench's run folders at five corners, 1.5 and 1.8 V, 20 uA, 200 uA and 2 mA, with `xpass` fed
+  through the probe and FB_DIV joined to FB_AMP), gave the worst phase margin over every unity
+  crossing of 50.1 deg before and 54.9 deg after, both at ff_hot, 1.8 V, 20 uA; at 200 uA 58.7 and
+  61.5 deg (ff_cold, 1.8 V); at 2 mA 62.6 deg (ff_hot, 1.8 V) and 59.3 deg (ff_cold, 1.8 V). At the
+  gate the phase crosses -180 deg below the crossover at 20 uA (the Miller loop) in both circuits,
+  so no gain margin is read there. This probe is a one-off on the schematic, not a bench.
+- The planted fault of a tenth-length Rz (tests/faults/short_rz.patch) is no longer caught by the
+  phase margin row: 78.4 deg at FB on its extraction (37.4 deg before the detector). At the gate
+  (the same one-off probe, Rz at 3.8 um in the schematic) the worst margin fell from 54.9 to 47.7 deg
+  (ff_hot, 1.8 V, 20 uA), still over 45, and the step settled at every corner; what the short Rz
+  does show is the wake edge: 194.1 mV of undershoot at ss_hot, 1.5 V on its extraction. The fault
+  is now caught by wake_undershoot.
+- The planted fault of a split unit wired as a diode (tests/faults/split_as_diode.patch, schematic
+  only) is no longer caught: the model fitted from its blocks parts from the unfaulted extraction
+  by 11.5 to 16.1% (ss_hot) against model_undershoot's 20% (28.9% before the detector), since the
+  detector now carries most of the edge's pull-down. It stays planted, listed in signoff/pending.
+- The NFB pole at the halved tail (gm of the FB-side diode over the cgg of it and the eight
+  pull-down units plus 20 fF, from the loop bench's operating point at 20 uA, fdae247): 1.75 MHz
+  (ss_hot, 1.5 V) to 2.34 MHz (ff_cold, 1.8 V), 19 to 21 times the FB-break crossover (88 to 113
+  kHz) and 5.4 to 5.7 times the gate-break crossover (312 to 413 kHz). The drawn core puts 117 fF
+  of wiring on NFB (64 fF before the detector's track).
+- A VIN step at 20 uA, 1.8 to 1.5 V in 1 us and back (copies of the wake deck, ss_hot and ff_hot,
+  1.8 V, fdae247, with and without the xwake instance): on the fall the output dipped to 1.076 V
+  (ss_hot) with the detector and 1.052 V without; on the rise it peaked at 1.415 V with and 1.417 V
+  without, then dipped to 1.180 V with and 1.141 V without. The detector couples to no bias node
+  (R28): its capacitor sits on a node of its own, and it fires only on a falling output.
+
+The drawn core (layout/kanso_rail_core.py) puts the Cc units, the soft-start capacitor and the
+detector's capacitor over devices and wiring that use no Metal5 or TopMetal1 (the kit's DRC has no
+rule against a MIM over devices), turns the divider, and lays Rz under the OTA: 42,967 um2 against
+81,580 um2. CC_ZERO now carries 461 fF of wiring (227 fF before), the Cc's bottom plates over
+other wiring, about 4.5 ns with Rz.
+
+The model (model/kanso_rail.va) follows: the detector's coupled node, its common gate and its
+diode sink as EKV branches fitted by sweeping that node, the injection with a lag of its own that
+goes as one over its current, the FB-low part of the start leg, and the load boost through two lags.
+On the way its decks stopped (they still gave the leaves their old ports; a test now compares each
+deck's instances with the leaves' port counts), the split fault was caught only at 13.6 to 19.1%
+until the wake current got its own lag, and NFB's extracted wiring dropped out of the OTA decks once
+NFB became a port (it is now read as one of hm_ota's own nets). The release dip stays short in the
+model (about 0 against 43 to 83 mV on the extraction); no row judges it.
