@@ -42,20 +42,23 @@ and cap_cmim in the compensation and soft-start). The bench supplies the 0.6 V r
 
 | cell | ports | what it does |
 |---|---|---|
-| bias_mirror | VIN GND IBIAS EN_I START FB_LOW PB | NMOS diode on the 1 uA bench current; a 62 nA leg makes PB for the OTA tail (1:8); a start leg of the same size while START (enable_ss's DONE_N: until the pass device conducts) or FB_LOW is high; off with EN_I low (in the core, BIAS_EN: EN buffered, so the bias runs while the regulator is held off) |
-| hm_ota | VIN GND REF FB OUT PB SENSE VREF READY_I NFB FB_LOW | PMOS pair, 0.5 uA tail at rest, split FB-side load (a = 0.75) whose diode node NFB is a port for the wake detector; OUT rises when FB rises above REF; a sense diode on SENSE whose two copies add to PB (the load boost: about 1.75 uA of tail at 2 mA); REF-side branch at half current into a 1:2 PMOS mirror; a pull-up boost (1.5 uA at rest) once FB is about 40 mV above REF; FB_LOW high once FB is about 35 mV below REF. A replica of the REF side gated from VREF, which needs 60 to 80 mV more headroom than the OTA, sends its current (31 nA) out on READY_I |
+| bias_mirror | VIN GND IBIAS EN_I START FB_LOW PB | NMOS diode on the 1 uA bench current; a 62 nA leg makes PB for the OTA tail (1:8); a start leg of twice its size while START (enable_ss's DONE_N: until the pass device conducts) or FB_LOW is high; off with EN_I low (in the core, BIAS_EN: EN buffered, so the bias runs while the regulator is held off) |
+| hm_ota | VIN GND REF FB OUT PB SENSE VREF READY_I NFB FB_LOW | PMOS pair, 0.5 uA tail at rest, split FB-side load (a = 0.75) whose diode node NFB is a port for the wake detector; OUT rises when FB rises above REF; a sense diode on SENSE whose two copies add to PB (the load boost: about 1.75 uA of tail at 2 mA); REF-side branch at half current into a 1:2 PMOS mirror; a pull-up boost (1.5 uA at rest) once FB is about 40 mV above REF; FB_LOW high once FB is about 35 mV below REF. A replica of the REF side gated from VREF, which needs 60 to 80 mV more headroom than the OTA, sends its current (62 nA) out on READY_I |
 | pass_device | VIN GATE VOUT SENSE | sg13_hv PMOS, 1000 um by 0.4 um in 100 fingers, and a 0.5 um sense finger whose drain is SENSE |
 | fb_divider | VOUT FB GND | rhigh, 2 x 8 units of 75 kOhm with dummies; FB = VOUT / 2, 1 uA |
-| enable_ss | VIN GND EN VREF REFF GATE EN_I BIAS_EN IBIAS READY_I VOUT DONE_N | EN buffer (BIAS_EN follows EN alone); holds the regulator off until READY_I passes a reference taken from IBIAS through a leg of its own, 16 nA, then 8 nA (power-up hold); GATE pull-up when off; rppd and cap_cmim soft-start (tau 1.3 us) with a bottom-plate switch; an output clamp from the hold until the pass device conducts (DONE_N low from then on) |
+| enable_ss | VIN GND EN VREF REFF GATE EN_I BIAS_EN IBIAS READY_I VOUT DONE_N | EN buffer (BIAS_EN follows EN alone); holds the regulator off until READY_I passes a reference taken from IBIAS through a leg of its own, 31 nA, then 16 nA (power-up hold); GATE pull-up when off; rppd and cap_cmim soft-start (tau 1.3 us) with a bottom-plate switch; an output clamp from the hold until the pass device conducts (DONE_N low from then on) |
 | wake_detector | VIN GND VOUT PB NFB | a 2 pF cap_cmim from VOUT into the source of a common-gate NMOS resting at 31 nA (a PB copy into two stacked diodes sets its gate); a fast fall of VOUT raises its current tenfold in 80 to 95 mV, and a 1:2 PMOS mirror puts it into NFB, its resting share taken back by two NMOS units; a rising VOUT turns it off. 0.14 uA at rest |
 | tracking_rz | VOUT CC_ZERO SENSE GND | a triode PMOS beside Rz whose gate follows the sense current, so Rz falls as the OTA's Gm rises |
 | kanso_rail_core | VIN VOUT GND EN VREF IBIAS FB_DIV FB_AMP | the cells above with Cc (four 6.5 pF cap_cmim units) and its 9.8 kOhm rppd zero resistor, feedback broken out for the loop bench |
 | kanso_rail | VIN VOUT GND EN VREF IBIAS | the core with FB_DIV and FB_AMP joined: the cell to place |
 
-The core as drawn by layout/kanso_rail_core.py (`make layout`): the pass device at the left with its
-VIN and VOUT straps and the sense finger in its middle, the four Cc units beside its gates, the
-divider, bias mirror and tracking_rz at the right, hm_ota (with the power-up replica beside its
-pair) and enable_ss below the routing channel.
+The core as drawn by layout/kanso_rail_core.py (`make layout`): above the routing channel the pass
+device at the left with its VIN and VOUT straps and the sense finger in its middle, the divider
+(turned), the wake detector under its own 2 pF capacitor, and the bias mirror with its start leg;
+below it hm_ota (with the power-up replica beside its pair and the FB-low comparator beside the
+release comparator) over tracking_rz and Rz, and enable_ss under the soft-start capacitor. The four
+Cc units stand over hm_ota, the channel and the lower part of the pass device, where nothing uses
+Metal5 or TopMetal1.
 
 ![kanso_rail_core layout](docs/layout.png)
 
@@ -66,7 +69,7 @@ REF + VSG + VSD(tail), 1.1 to 1.45 V over the corners, while the pass device con
 threshold. So the regulator counts as off (gate pulled up, soft-start discharged, output clamped)
 until a replica of the OTA's REF side, gated from the VREF pin at four times the pair's current
 density, carries half its current; then the soft-start runs as it does from EN. The replica needs
-60 to 80 mV more headroom than the OTA, tracks it over the corners by construction, and draws 31 nA.
+60 to 80 mV more headroom than the OTA, tracks it over the corners by construction, and draws 62 nA.
 Its current is compared with copies of a leg of the bench bias, not with copies of PB: the replica
 sits on PB, which carries the load boost, so the boost can only widen the hold's hysteresis. When
 the copies were PB's, the boost lifted them in dropout after the release, while the replica, short
@@ -89,15 +92,16 @@ docs/boost-sweep.md (`make boost-sweep`, on the netlists).
 
 The domain's wake is a 20 uA to 2 mA step in 1 us, and the output is lowest 0.4 us into it, before
 the load boost has moved the tail (its nodes run at nanoamps at 20 uA). At a 0.5 uA rest tail the
-OTA alone pulls the gate down with at most 4 uA, and the undershoot at ss_hot, 1.5 V reads 222 mV
+OTA alone pulls the gate down with at most 4 uA, and the undershoot at ss_hot, 1.5 V reads 215 mV
 on the schematic. The wake detector acts on the output itself: a 2 pF capacitor from VOUT to the
 source of a common-gate NMOS resting at 31 nA, so a fall of dV multiplies its current by
 exp(dV / n U_T), tenfold in 80 to 95 mV; a 1:2 PMOS mirror puts it into hm_ota's NFB, which the
 pull-down multiplies by eight onto the pass gate. Its resting injection is taken back from NFB by
 two NMOS units, so the output's DC level does not see it, and a rising output turns it off. It
-draws 0.14 uA. A start leg, a second PB leg switched on from the enable (and each hold release)
-until the pass device conducts and whenever FB is about 35 mV or more below REF, keeps start-up
-and the VIN ramps inside 20 us at the halved bias. The trade between the rest tail and the
+draws 0.14 uA. A start leg, a second PB leg of twice the first's current, switched on from the
+enable (and each hold release) until the pass device conducts and whenever FB is about 35 mV or
+more below REF, keeps start-up and the VIN ramps inside 20 us at the halved bias (10.43 us and
+17.74 us at worst, extracted). The trade between the rest tail and the
 undershoot, with and without the detector, is in docs/wake-sweep.md (`make wake-sweep`, on the
 netlists): only the 0.5 uA tail with the detector meets both stretch rows, 4 uA and 180 mV.
 
@@ -105,7 +109,7 @@ netlists): only the 0.5 uA tail with the detector meets both stretch rows, 4 uA 
 
 All figures are from `.ci/run` (which calls `make test`, `make typical`, `make kit-rules` and
 `signoff run` on signoff/kanso_rail.toml and signoff/kanso_rail_core.toml) on a fresh clone at
-commit 5cf57bc, 2026-12-25, in 14 min 26 s on 8 cores. The regulator's benches simulate
+commit 75d7c98, 2026-12-25, in 17 min 0 s on 8 cores. The regulator's benches simulate
 kanso_rail_core as drawn (layout/kanso_rail_core.py) and extracted by Magic (capacitance only):
 "extracted" below. The block benches (ota, softstart) simulate their leaf netlists: "schematic".
 Each figure is the worst over the five locked corners (tt; ss_cold, ff_hot with passives moving with
@@ -115,91 +119,97 @@ signoff/pending.
 
 | row | limit | worst | where | from | status |
 |---|---|---|---|---|---|
-| quiescent | at most 12 uA | 5.07 uA | tt | extracted | met |
-| quiescent_stretch (stretch) | at most 4 uA | 5.07 uA | tt | extracted | missed, gates nothing |
-| vout_dc | 1.164 to 1.236 V | 1.2006 V | ff_hot, 1.5 V, 20 uA | extracted | met |
-| vout_dc_mismatch (mean +- 3 sigma, 30 samples) | 1.164 to 1.236 V | 1.1851 to 1.2140 V | ss_hot, 1.8 V, 20 uA (low end) | extracted | met |
-| dropout | at least 1.164 V | 1.2002 V | ss_cold, 1.5 V, 2 mA | extracted | met |
-| core_dropout (kanso_rail_core) | at least 1.164 V | 1.2002 V | ss_cold, 1.5 V, 2 mA | extracted | met |
-| phase_margin | at least 45 deg | 50.7 deg | ff_hot, 1.8 V, 20 uA | extracted | met |
-| undershoot | at most 300 mV | 176.7 mV | ss_hot, 1.5 V | extracted | met |
-| overshoot | at most 300 mV | 214.7 mV | ss_hot, 1.5 V | extracted | met |
-| undershoot_stretch (stretch) | at most 180 mV | 176.7 mV | ss_hot, 1.5 V | extracted | met |
-| psrr_dc | at least 40 dB | 79.0 dB | ff_cold, 1.5 V, 1 mA | extracted | met |
-| startup_settle | at most 20 us | 15.37 us | ss_cold, 1.5 V, 20 uA | extracted | met |
-| startup_peak | at most 1.32 V | 1.2006 V | ff_hot, 1.5 V, 20 uA | extracted | met |
-| function_tt | at most 3% | 0.043% | tt | extracted | met |
-| function | at most 3% | 0.049% | ff_hot, 1.5 V | extracted | met |
-| model_undershoot | at most 20% | 5.4% | ff_hot | model against extracted | met |
-| model_overshoot (project) | at most 20% | 7.5% | ss_cold | model against extracted | met |
+| quiescent | at most 12 uA | 3.83 uA | tt | extracted | met |
+| quiescent_stretch (stretch) | at most 4 uA | 3.83 uA | tt | extracted | met |
+| vout_dc | 1.164 to 1.236 V | 1.2012 V | ff_hot, 1.8 V, 20 uA | extracted | met |
+| vout_dc_mismatch (mean +- 3 sigma, 30 samples) | 1.164 to 1.236 V | 1.1849 to 1.2179 V | ff_hot, 1.8 V, 20 uA (high end) | extracted | met |
+| dropout | at least 1.164 V | 1.1999 V | ss_cold, 1.5 V, 2 mA | extracted | met |
+| core_dropout (kanso_rail_core) | at least 1.164 V | 1.1999 V | ss_cold, 1.5 V, 2 mA | extracted | met |
+| phase_margin | at least 45 deg | 84.6 deg | ff_hot, 1.8 V, 20 uA | extracted | met |
+| undershoot | at most 300 mV | 163.4 mV | ss_hot, 1.5 V | extracted | met |
+| overshoot | at most 300 mV | 247.1 mV | ss_hot, 1.8 V | extracted | met |
+| undershoot_stretch (stretch) | at most 180 mV | 163.4 mV | ss_hot, 1.5 V | extracted | met |
+| psrr_dc | at least 40 dB | 57.2 dB | ss_cold, 1.5 V, 1 mA | extracted | met |
+| startup_settle | at most 20 us | 10.43 us | ss_cold, 1.5 V, 20 uA | extracted | met |
+| startup_peak | at most 1.32 V | 1.2012 V | ff_hot, 1.8 V, 20 uA | extracted | met |
+| function_tt | at most 3% | 0.063% | tt | extracted | met |
+| function | at most 3% | 0.097% | ff_hot, 1.8 V | extracted | met |
+| model_undershoot | at most 20% | 2.5% | ss_cold | model against extracted | met |
+| model_overshoot (project) | at most 20% | 5.1% | ff_hot | model against extracted | met |
 | ota_sign (project, R1) | at least 1 | 1 | every corner | schematic | met |
-| ota_gain (project, R10) | at least 60 dB | 45.0 dB | ss_hot | schematic | missed; out of reach after three recorded attempts (docs/attempts/) |
-| softstart_tau (project, R8) | at most 3.5 us | 2.63 us | ss_cold | schematic | met |
-| vref_off_current (project, R11) | at most 1 nA | 0.19 nA | ff_hot | extracted | met |
-| gain_margin (project, R12, R22) | at least 10 dB | 12.9 dB | ff_cold, 1.8 V, 2 mA | extracted | met |
-| phase_margin_all (project, R12) | at least 45 deg | 50.7 deg | ff_hot, 1.8 V, 20 uA | extracted | met |
-| latebias_peak (project, R9) | at most 1.32 V | 1.2006 V | ss_hot, 20 uA, bias 1 us late | extracted | met |
-| latebias_settle (project, R9) | at most 20 us | 15.47 us | ss_cold, 20 uA, bias 1 us late | extracted | met |
-| ramp_peak (project, R16, R20, R25; ramps of 10 us, 50 us, 200 us, 1 ms) | at most 1.32 V | 1.2417 V | ff_hot, 1.5 V, 20 uA, 200 us | extracted | met |
-| ramp_settle (project, R16, R20, R25) | at most 20 us | 19.26 us | ss_cold, 1.5 V, 20 uA, 10 us | extracted | met |
+| ota_gain (project, R10) | at least 60 dB | 46.4 dB | ss_hot | schematic | missed; out of reach after three recorded attempts (docs/attempts/) |
+| softstart_tau (project, R8) | at most 3.5 us | 1.83 us | ss_cold | schematic | met |
+| vref_off_current (project, R11) | at most 1 nA | 0.26 nA | ff_hot | extracted | met |
+| gain_margin (project, R12, R22) | at least 10 dB | 15.6 dB | ff_cold, 1.8 V, 2 mA | extracted | met |
+| phase_margin_all (project, R12) | at least 45 deg | 84.6 deg | ff_hot, 1.8 V, 20 uA | extracted | met |
+| latebias_peak (project, R9) | at most 1.32 V | 1.2012 V | ff_hot, 20 uA, bias 1 us late | extracted | met |
+| latebias_settle (project, R9) | at most 20 us | 10.67 us | ss_cold, 20 uA, bias 1 us late | extracted | met |
+| ramp_peak (project, R16, R20, R25; ramps of 10 us, 50 us, 200 us, 1 ms) | at most 1.32 V | 1.2903 V | ss_hot, 1.8 V, 20 uA, 50 us | extracted | met |
+| ramp_settle (project, R16, R20, R25) | at most 20 us | 17.74 us | ss_cold, 1.5 V, 20 uA, 10 us | extracted | met |
 | ramp_starts (project, R25; rises through 0.6 V) | at most 1 | 1 | all 80 points | extracted | met |
-| startup_floor (project, R20) | at least -10 mV | -5.2 mV | ss_hot, 1.5 V, 20 uA | extracted | met |
-| release_dip (project) | at most 300 mV | 144.8 mV | ss_hot, 1.8 V | extracted | met |
-| ground_current (project, R21) | at most 15 uA | 11.4 uA | ff_hot, 1.8 V, 2 mA | extracted | met |
-| undershoot_mismatch (project, 30 samples) | at most 300 mV | 184.4 mV | ss_hot, 1.5 V, sample 13 | extracted | met |
-| phase_margin_mismatch (project, 30 samples) | at least 45 deg | 48.6 deg | ff_hot, 1.8 V, 20 uA, sample 29 | extracted | met |
-| gain_margin_mismatch (project, 30 samples) | at least 10 dB | 12.1 dB | ff_cold, 1.8 V, 2 mA, sample 28 | extracted | met |
+| startup_floor (project, R20) | at least -10 mV | -4.3 mV | ss_cold, 1.5 V, 20 uA | extracted | met |
+| release_dip (project) | at most 300 mV | 70.1 mV | ff_hot, 1.8 V | extracted | met |
+| wake_undershoot (project, R26; the short wake bench) | at most 180 mV | 163.4 mV | ss_hot, 1.5 V | extracted | met |
+| ground_current (project, R21) | at most 15 uA | 10.7 uA | ff_hot, 1.8 V, 2 mA | extracted | met |
+| quiescent_mismatch (project, R26, 30 samples) | at most 12 uA | 3.97 uA (3.72 to 3.97) | tt, sample 24 | extracted | met |
+| undershoot_mismatch (project, 30 samples) | at most 300 mV | 165.5 mV | ss_hot, 1.5 V, sample 13 | extracted | met |
+| phase_margin_mismatch (project, 30 samples) | at least 45 deg | 81.6 deg | ff_hot, 1.8 V, 20 uA, sample 25 | extracted | met |
+| gain_margin_mismatch (project, 30 samples) | at least 10 dB | 14.4 dB | ff_cold, 1.8 V, 2 mA, sample 12 | extracted | met |
 
-The ramp rows settle within 2% counted from the ramp's start for the 10 us ramp and from VIN
-reaching vdd for the slower ramps, where the output had settled before VIN got there (0 us). On
-the circuit of 663985e (before the hold's references came off PB) ramp_starts read 2 to 6 at 7 of
-its 80 points, the most at ff_hot, 1.5 V, 2 mA, 1 ms (docs/design-notes.md). Since the hold now
-waits for PB to settle at each enable, startup_settle (12.76 us at 663985e), latebias_settle
-(12.83 us) and ramp_settle (18.96 us) are longer. Every operating point of the dc, loop and psrr
-benches converged without ngspice's transient fallback, the mismatch samples included. At 20 uA
-the extracted loop's phase comes near -180 deg without passing it at some corners; there the gain
-margin is read at that nearest approach, which is smaller than the true one
-(docs/design-notes.md). The mismatch rows run at tt and at the corner where each figure is worst
-without mismatch.
+Both stretch rows are met at once: 3.83 uA at tt with 163.4 mV of undershoot at worst (the
+further aim, 3.5 uA with 150 mV, is not). Every sample of quiescent_mismatch stays under 4 uA.
+The loop bench opens the loop at FB, as the specification's bench does, while the wake detector
+closes a second loop from VOUT to the gate beside that break, so the phase margin there (84.6 deg)
+reads higher than before the detector (50.7 deg at 5cf57bc). A one-off probe at the pass device's
+gate, which every loop passes, gave 54.9 deg at worst on the schematic (50.1 deg on the circuit
+before the detector; docs/design-notes.md); it is not a bench. The ramp rows settle within 2%
+counted from the ramp's start for the 10 us ramp and from VIN reaching vdd for the slower ramps,
+where the output had settled before VIN got there (0 us). Every operating point of the dc, loop,
+psrr and iq benches converged without ngspice's transient fallback, the mismatch samples included
+(620, 150, 10 and 41 points). The mismatch rows run at tt and at the corner where each figure is
+worst without mismatch.
 
 The drawn core (`signoff run signoff/kanso_rail_core.toml`, same run): no DRC error in the kit's
-KLayout deck, an LVS match of 124 devices and 8 ports (Magic and netgen), 309.9 um by 263.3 um
-(81,580 um2, against 77,175 um2 before the hold's reference leg and 63,473 um2 before the hold and
-the boost), 2,076 fF of extracted wiring.
+KLayout deck, an LVS match of 141 devices and 8 ports (Magic and netgen), 271.7 um by 158.1 um
+(42,967 um2, against 81,580 um2 before: the Cc units, the soft-start and the detector's capacitors
+now stand over devices and wiring that use no Metal5 or TopMetal1), 2,562 fF of extracted wiring.
 `make kit-rules`, the project's own measurement of the GDS, found no LU.b violation (every point of
-N+ outside a well within 17.3 um of a substrate tie), no wide-line spacing violation (nearest space
+N+ outside a well within 19.4 um of a substrate tie), no wide-line spacing violation (nearest space
 beside a wide Metal1 line 0.85 um, beside a wide Metal2 to 5 line 0.40 um; no line reaches the
-10 um or TopMetal2 rules), and all 24 substrate ties on the GND port's metal net. signoff drops the
+10 um or TopMetal2 rules), and all 32 substrate ties on the GND port's metal net. signoff drops the
 figures of that measurement as a command bench (it reads no netlist), so its rows stay open under
 'tool:' reasons in signoff/pending and `make kit-rules` gates CI.
 
-The four planted faults were caught: tests/faults/wide_bias_leg.patch (the bias leg ten times too
-wide, in the schematic and the layout) by quiescent, 32.6 uA against 12 uA;
+Four of the five planted faults were caught: tests/faults/wide_bias_leg.patch (the bias leg ten
+times too wide, in the schematic and the layout) by quiescent, 19.9 uA against 12 uA;
 tests/faults/wide_sense_finger.patch (the sense finger ten times too wide, in the schematic and the
-layout) by ground_current, 46.8 uA at ff_hot, 1.8 V, 2 mA against 15 uA;
-tests/faults/split_as_diode.patch (a split unit of hm_ota wired as a diode in the schematic) by
-model_undershoot, 28.9% at ss_cold; and tests/faults/short_rz.patch (Rz drawn 3.8 um long instead of
-38 um in the layout script) by phase_margin, 37.4 deg at ff_cold, 1.8 V, 20 uA.
+layout) by ground_current, 49.5 uA at ff_hot, 1.8 V, 2 mA against 15 uA;
+tests/faults/wake_gate_on_vb0.patch (the wake detector's common gate on the lower diode of its
+bias stack, in the schematic and the layout) by wake_undershoot, 229.8 mV at ss_hot, 1.5 V; and
+tests/faults/short_rz.patch (Rz drawn 3.8 um long instead of 38 um in the layout script) by
+wake_undershoot, 194.1 mV at ss_hot, 1.5 V (the phase margin row caught it before the detector,
+and at FB now reads 78.4 deg). tests/faults/split_as_diode.patch (a split unit of hm_ota wired as a
+diode in the schematic) was not caught: model_undershoot read at most 16.1% against 20% (28.9%
+before the detector), a miss listed in signoff/pending.
 
 Runs outside CI, each on the circuit of the commit it names: the datasheet's curves (`make
-datasheet`, docs/datasheet/curves.md), the boost ratio (`make boost-sweep`, docs/boost-sweep.md,
-commit 96f5005, on the netlists before the power-up hold), the split (`make split-sweep`,
-docs/split-sweep.md, commit 09c869e), the model over load steps and edge times (`make
-model-sweeps`, docs/model-sweeps.md, commit 1b4e3d5) and the crossings (`make crossings`,
-docs/crossings.md, commit 17baafd). Those of the split and the model sweeps are of the circuit
-before the hold and the boost, and the crossings of the circuit before the hold's references came
-off PB. The crossings (sf and fs at 1.5 and 1.8 V, ff at 100 C and 1.5 V, ss
+datasheet`, docs/datasheet/curves.md), the wake detector's trade (`make wake-sweep`,
+docs/wake-sweep.md), the boost ratio (`make boost-sweep`, docs/boost-sweep.md, commit 96f5005, on
+the netlists before the power-up hold), the split (`make split-sweep`, docs/split-sweep.md, commit
+09c869e), the model over load steps and edge times (`make model-sweeps`, docs/model-sweeps.md,
+commit 1b4e3d5) and the crossings (`make crossings`, docs/crossings.md, commit 17baafd). Those of
+the boost, the split, the model sweeps and the crossings are of circuits before the wake detector
+and the halved rest bias. The crossings (sf and fs at 1.5 and 1.8 V, ff at 100 C and 1.5 V, ss
 at -20 C and 1.8 V, the transistors against the passives, and the resistors against the
 capacitors) ran the ota, softstart, func, step, loop, startup and ramp benches on the extracted
-core: every row but ota_gain held, the worst an undershoot of 171.3 mV and an overshoot of
-198.3 mV (ff, 100 C, slow passives), a phase margin of 50.7 deg, a gain margin of 13.5 dB, a ramp
-peak of 1.2266 V and a ramp settling of 18.96 us.
+core of 17baafd: every row but ota_gain held there; they were not rerun on this circuit.
 
 Not run: wire resistance (the extraction is capacitance only); the kit's antenna and density rules
-(signoff runs neither on this block); mismatch at the crossings and on the ramps; a supply that
-dips and comes back
-(a few one-off runs on the schematic in docs/design-notes.md, no row); the bias going away with the
-regulator on beyond one run a corner (docs/design-notes.md); `signoff run --release` on this commit.
+(signoff runs neither on this block); mismatch at the crossings and on the ramps; the crossings on
+this circuit; a supply that dips and comes back on this circuit (one-off runs on the schematic of
+4195c83 in docs/design-notes.md, no row); the bias going away with the regulator on beyond one run
+a corner on an earlier circuit (docs/design-notes.md); the gate-break loop probe on the extraction;
+`signoff run --release` on this commit.
 
 ## Running it
 

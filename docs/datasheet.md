@@ -4,8 +4,9 @@ kanso_rail regulates an always-on 1.2 V domain from a 1.5 to 1.8 V input, with 2
 and no capacitor but the domain's own 300 pF of cap_cmim, from -20 to 100 C. Its error amplifier is
 a hybrid-mode OTA: the FB-side load of a current-mirror OTA is split, and a share a = 0.75 of it is
 gated from the REF-side load, which raises both the DC gain and the pass gate's pull-down by about
-1/(1 - a) at the same few microamps. Its bias follows the load: it draws 5.1 uA at rest and about
-10 uA with 2 mA out. With EN tied to VIN it holds itself off until its loop has headroom, so it
+1/(1 - a) at the same few microamps. Its bias follows the load: it draws 3.8 uA at rest and about
+10 uA with 2 mA out, and a wake detector on the output holds the wake edge that the small rest bias
+alone would lose. With EN tied to VIN it holds itself off until its loop has headroom, so it
 powers up cleanly at any VIN ramp. Every device is the kit's: sg13_hv MOS, rhigh and rppd
 resistors, cap_cmim capacitors.
 
@@ -20,6 +21,7 @@ flow or slack.
                  |  |             |                  |                    | source            |
  IBIAS ----------+->bias_mirror   |                  |               pass_device              |
                  |  | BIAS_EN PB -+-> hm_ota <-- SENSE -------------- W = 1000 um + sense     |
+                 |  ^ DONE_N FB_LOW    NFB ^ wake_detector on VOUT    |                       |
  EN -------------+->enable_ss <---+-- READY_I (replica on VREF)       |                       |
  VREF -----------+->  | REFF -------> REF  OUT ------+--- GATE ----------> gate    drain --+---+-- VOUT
                  |    | GATE pull-up, hold        FB <--+       Cc 26 pF --+-- Rz 9.8k --+ |   |
@@ -36,9 +38,9 @@ flow or slack.
 | pin | direction | what it is |
 |---|---|---|
 | VIN | supply | input, 1.5 to 1.8 V; every bias and the pass device's source |
-| VOUT | output | the regulated 1.2 V domain; 300 pF of cap_cmim expected on it. Pulled to GND (about 1 kOhm) while the regulator is off and after the release until the pass device conducts |
+| VOUT | output | the regulated 1.2 V domain; 300 pF of cap_cmim expected on it. Pulled to GND (about 0.5 kOhm at ss, -20 C) while the regulator is off and after the release until the pass device conducts |
 | GND | supply | ground and substrate |
-| EN | input | high (VIN) enables; low powers down, with the pass gate pulled to VIN and the soft-start discharged. May be tied to VIN: the regulator stays off until VIN gives the OTA headroom (1.08 to 1.34 V over the corners), then starts as from EN |
+| EN | input | high (VIN) enables; low powers down, with the pass gate pulled to VIN and the soft-start discharged. May be tied to VIN: the regulator stays off until VIN gives the OTA headroom (1.02 to 1.30 V over the corners, the model bench's fits in the CI run at 75d7c98), then starts as from EN |
 | VREF | input | 0.6 V reference; VOUT = 2 VREF. In power-down it draws under 1 nA (no switch in its path) |
 | IBIAS | input | 1 uA into the pin from VIN (a current source); an NMOS diode to GND inside |
 
@@ -59,7 +61,7 @@ The drawn core, kanso_rail_core, brings the feedback out as FB_DIV (the divider'
 ## Figures
 
 Every row of the specification and the project's own rows, from the CI run (`.ci/run` on a fresh
-clone: `signoff run` on signoff/kanso_rail.toml and signoff/kanso_rail_core.toml) at commit 5cf57bc,
+clone: `signoff run` on signoff/kanso_rail.toml and signoff/kanso_rail_core.toml) at commit 75d7c98,
 2026-12-25. "Typical" is tt (27 C, 1.8 V unless the row sets the supply), over the row's loads,
 supplies and ramps; "worst" is the worst over the five locked corners (tt; ss_cold, ff_hot with the
 passives moving with the transistors; ss_hot, ff_cold with them crossed), the loads, supplies and
@@ -69,44 +71,49 @@ extracted core.
 
 | row | limit | typical | worst | where | from |
 |---|---|---|---|---|---|
-| quiescent current | at most 12 uA | 5.07 uA | 5.07 uA | tt (the specification sets tt only) | extracted |
-| ground current at 2 mA (input current less load) | at most 15 uA | 9.92 to 10.07 uA | 11.44 uA | ff_hot, 1.8 V | extracted |
-| output, DC | 1.164 to 1.236 V | 1.2002 to 1.2006 V | 1.2006 V | ff_hot, 1.5 V, 20 uA | extracted |
-| output, DC, mismatch (mean +- 3 sigma, 30 samples) | 1.164 to 1.236 V | | 1.1851 to 1.2140 V | ss_hot, 1.8 V, 20 uA | extracted |
-| dropout: output at 1.5 V, 2 mA | at least 1.164 V | 1.2003 V | 1.2002 V | ss_cold | extracted (both configurations) |
-| phase margin | at least 45 deg | 54.8 deg | 50.7 deg | ff_hot, 1.8 V, 20 uA | extracted |
-| phase margin, every unity crossing | at least 45 deg | 54.8 deg | 50.7 deg | ff_hot, 1.8 V, 20 uA | extracted |
-| phase margin, mismatch (30 samples) | at least 45 deg | | 48.6 deg | ff_hot, 1.8 V, 20 uA | extracted |
-| gain margin | at least 10 dB | 14.1 dB | 12.9 dB | ff_cold, 1.8 V, 2 mA | extracted |
-| gain margin, mismatch (30 samples) | at least 10 dB | | 12.1 dB | ff_cold, 1.8 V, 2 mA | extracted |
-| undershoot, 20 uA to 2 mA in 1 us | at most 300 mV | 134.7 to 136.7 mV | 176.7 mV | ss_hot, 1.5 V | extracted |
-| undershoot, mismatch (30 samples) | at most 300 mV | | 184.4 mV | ss_hot, 1.5 V | extracted |
-| overshoot, 2 mA to 20 uA in 1 us | at most 300 mV | 174.6 to 179.7 mV | 214.7 mV | ss_hot, 1.5 V | extracted |
-| release dip after the overshoot | at most 300 mV | 121.5 to 129.8 mV | 144.8 mV | ss_hot, 1.8 V | extracted |
-| supply rejection, DC (1 Hz) at 1 mA | at least 40 dB | 81.2 to 88.9 dB | 79.0 dB | ff_cold, 1.5 V | extracted |
-| start-up settling from EN, within 2% | at most 20 us | 13.3 to 13.4 us | 15.37 us | ss_cold, 1.5 V, 20 uA | extracted |
-| start-up peak | at most 1.32 V | 1.2006 V | 1.2006 V | ff_hot, 1.5 V, 20 uA | extracted |
-| start-up, lowest output after the EN edge | at least -10 mV | -4.2 mV | -5.2 mV | ss_hot, 1.5 V, 20 uA | extracted |
-| VIN ramped from 0 in 10 us, 50 us, 200 us or 1 ms, EN tied to VIN: peak | at most 1.32 V | 1.2203 V | 1.2417 V | ff_hot, 1.5 V, 20 uA, 200 us | extracted |
-| the same: settling within 2% (from the start of a 10 us ramp, from VIN at its level for slower ones) | at most 20 us | 16.9 us | 19.26 us | ss_cold, 1.5 V, 20 uA, 10 us | extracted |
+| quiescent current | at most 12 uA | 3.83 uA | 3.83 uA | tt (the specification sets tt only) | extracted |
+| quiescent current over mismatch (30 samples) | at most 12 uA |  | 3.97 uA (3.72 to 3.97) | tt, sample 24 | extracted |
+| ground current at 2 mA (input current less load) | at most 15 uA | 9.20 to 9.35 uA | 10.72 uA | ff_hot, 1.8 V | extracted |
+| output, DC | 1.164 to 1.236 V | 1.2000 to 1.2008 V | 1.2012 V | ff_hot, 1.8 V, 20 uA | extracted |
+| output, DC, mismatch (mean +- 3 sigma, 30 samples) | 1.164 to 1.236 V |  | 1.1849 to 1.2179 V | ff_hot, 1.8 V, 20 uA | extracted |
+| dropout: output at 1.5 V, 2 mA | at least 1.164 V | 1.2000 V | 1.1999 V | ss_cold | extracted (both configurations) |
+| phase margin (loop opened at FB) | at least 45 deg | 86.4 to 104.2 deg | 84.6 deg | ff_hot, 1.8 V, 20 uA | extracted |
+| phase margin, every unity crossing | at least 45 deg | 86.4 to 104.2 deg | 84.6 deg | ff_hot, 1.8 V, 20 uA | extracted |
+| phase margin, mismatch (30 samples) | at least 45 deg |  | 81.6 deg | ff_hot, 1.8 V, 20 uA | extracted |
+| gain margin | at least 10 dB | 17.1 to 27.8 dB | 15.6 dB | ff_cold, 1.8 V, 2 mA | extracted |
+| gain margin, mismatch (30 samples) | at least 10 dB |  | 14.4 dB | ff_cold, 1.8 V, 2 mA | extracted |
+| undershoot, 20 uA to 2 mA in 1 us | at most 300 mV | 126.5 to 128.3 mV | 163.4 mV | ss_hot, 1.5 V | extracted |
+| the same on the short wake bench | at most 180 mV | 126.5 to 128.3 mV | 163.4 mV | ss_hot, 1.5 V | extracted |
+| undershoot, mismatch (30 samples) | at most 300 mV |  | 165.5 mV | ss_hot, 1.5 V | extracted |
+| overshoot, 2 mA to 20 uA in 1 us | at most 300 mV | 206.4 to 210.2 mV | 247.1 mV | ss_hot, 1.8 V | extracted |
+| release dip after the overshoot | at most 300 mV | 58.1 to 65.0 mV | 70.1 mV | ff_hot, 1.8 V | extracted |
+| supply rejection, DC (1 Hz) at 1 mA | at least 40 dB | 57.6 to 59.9 dB | 57.2 dB | ss_cold, 1.5 V | extracted |
+| start-up settling from EN, within 2% | at most 20 us | 8.07 to 9.15 us | 10.43 us | ss_cold, 1.5 V, 20 uA | extracted |
+| start-up peak | at most 1.32 V | 1.2000 to 1.2008 V | 1.2012 V | ff_hot, 1.8 V, 20 uA | extracted |
+| start-up, lowest output after the EN edge | at least -10 mV | -3.6 to -2.1 mV | -4.3 mV | ss_cold, 1.5 V, 20 uA | extracted |
+| VIN ramped from 0 in 10 us, 50 us, 200 us or 1 ms, EN tied to VIN: peak | at most 1.32 V | 1.2000 to 1.2892 V | 1.2903 V | ss_hot, 1.8 V, 20 uA, 50 us | extracted |
+| the same: settling within 2% (from the start of a 10 us ramp, from VIN at its level for slower ones) | at most 20 us | 16.15 us (10 us ramp; 0 for the slower ones) | 17.74 us | ss_cold, 1.5 V, 20 uA, 10 us | extracted |
 | the same: times the output rises through 0.6 V | at most 1 | 1 | 1 | every corner, supply, load and ramp | extracted |
-| IBIAS 1 or 10 us after EN: peak | at most 1.32 V | 1.2005 V | 1.2006 V | ss_hot, 20 uA, 1 us late | extracted |
-| the same: settling within 2% | at most 20 us | 12.8 to 13.5 us | 15.47 us | ss_cold, 20 uA, 1 us late | extracted |
-| function (EN toggled, steps), worst error | at most 3% | 0.043% | 0.049% | ff_hot, 1.5 V | extracted |
-| VREF current 35 to 40 us into power-down | at most 1 nA | 0.13 nA | 0.19 nA | ff_hot | extracted |
+| IBIAS 1 or 10 us after EN: peak | at most 1.32 V | 1.2004 to 1.2008 V | 1.2012 V | ff_hot, 20 uA, 1 us late | extracted |
+| the same: settling within 2% | at most 20 us | 7.62 to 8.97 us | 10.67 us | ss_cold, 20 uA, 1 us late | extracted |
+| function (EN toggled, steps), worst error | at most 3% | 0.039 to 0.063% | 0.097% | ff_hot, 1.8 V | extracted |
+| VREF current 35 to 40 us into power-down | at most 1 nA | 0.18 nA | 0.26 nA | ff_hot | extracted |
 | OTA sign (OUT rises with FB above REF) | 1 | 1 | 1 | every corner | schematic |
-| OTA DC gain, OUT from 0.15 V to VIN - 0.45 V | at least 60 dB | 49.8 dB | 45.0 dB | ss_hot | schematic: unmet, out of reach after three recorded attempts (docs/attempts/) |
-| soft-start time constant, from the EN edge | at most 3.5 us | 2.27 us | 2.63 us | ss_cold | schematic |
-| model against transistors, undershoot | at most 20% | 1.9% | 5.4% | ff_hot | model |
-| model against transistors, overshoot | at most 20% | 4.1% | 7.5% | ss_cold | model |
+| OTA DC gain, OUT from 0.15 V to VIN - 0.45 V | at least 60 dB | 51.7 dB | 46.4 dB | ss_hot | schematic: unmet, out of reach after three recorded attempts (docs/attempts/) |
+| soft-start time constant, from the EN edge | at most 3.5 us | 1.55 us | 1.83 us | ss_cold | schematic |
+| model against transistors, undershoot | at most 20% | 0.2% | 2.5% | ss_cold | model |
+| model against transistors, overshoot | at most 20% | 0.1% | 5.1% | ff_hot | model |
 
-Two stretch rows gate nothing: quiescent current at most 4 uA (missed, 5.07 uA) and undershoot at
-most 180 mV (met, 176.7 mV).
+Two stretch rows gate nothing, and both are met: quiescent current at most 4 uA (3.83 uA) and
+undershoot at most 180 mV (163.4 mV). The loop is opened at FB, as the specification's bench does;
+the wake detector closes a second loop from VOUT to the gate beside that break, so the margin there
+reads high. A one-off probe at the pass device's gate, which every loop passes, gave 54.9 deg at
+worst on the schematic (docs/design-notes.md).
 
-The drawn core: 309.9 um by 263.3 um (0.0816 mm2), no DRC error in the kit's deck, an LVS match,
-2,076 fF of extracted wiring. The project's own checks of the GDS (`make kit-rules`, same run): no
-LU.b violation (every point of N+ outside a well within 17.3 um of a substrate tie), no wide-line
-spacing violation, all 24 substrate ties on the GND port's metal.
+The drawn core: 271.7 um by 158.1 um (0.0430 mm2), no DRC error in the kit's deck, an LVS match of
+141 devices, 2,562 fF of extracted wiring. The project's own checks of the GDS (`make kit-rules`,
+same run): no LU.b violation (every point of N+ outside a well within 19.4 um of a substrate tie),
+no wide-line spacing violation, all 32 substrate ties on the GND port's metal.
 
 ## Curves
 
@@ -171,11 +178,13 @@ parameters are fitted at each corner from the blocks' own simulations by the mod
 pull-up, its release boost and its pull-down read with 400 mV of input, the boost's threshold and
 its switching time, with the wiring that the extraction puts on the OTA's nets; the load boost's
 ratio (1/1836 to 1/1403 of the pass current into the tail) and its lag from pass_device and hm_ota
-at rest and at 2 mA; the power-up hold's release level (1.08 to 1.34 V of VIN) from a slow VIN ramp
-of enable_ss, hm_ota and bias_mirror; the pass device over its 20 uA to 2 mA range; Cc, Rz and the
-gate's wiring from the extracted core. Against the extracted core on the load step (CI run at
-5cf57bc), its undershoot is within 1.9 to 5.4% (worst ff_hot) and its overshoot within 1.9 to 7.5%
-(worst ss_cold), rows model_undershoot and model_overshoot. The model has no tracking Rz (its Rz is
+at rest and at 2 mA; the power-up hold's release level (1.02 to 1.30 V of VIN) from a slow VIN ramp
+of enable_ss, hm_ota and bias_mirror; the wake detector's common gate and diode sink, fitted by
+sweeping its coupled node, and its injection's lag; the start leg's part keyed on FB_LOW; the pass
+device over its 20 uA to 2 mA range; Cc, Rz and the gate's wiring from the extracted core. Against
+the extracted core on the load step (CI run at 75d7c98), its undershoot is within 0.2 to 2.5%
+(worst ss_cold) and its overshoot within 0.1 to 5.1% (worst ff_hot), rows model_undershoot and
+model_overshoot. The model has no tracking Rz (its Rz is
 the rppd alone) and its release dip is smaller than the transistors'; no row judges either.
 `make model-sweeps` runs the model over load steps of 0.2 to 2 mA and edge times of 100 ns to 10 us
 at the five corners, with three points beside the extracted core at each (docs/model-sweeps.md,
@@ -189,9 +198,11 @@ faster than the specification's 1 us deepened the undershoot of that circuit: wi
 
 Wire resistance (the extraction is capacitance only); the kit's antenna and density rules; noise;
 mismatch at the crossings and in the block benches; loads outside 20 uA to 2 mA and temperatures
-outside -20 to 100 C; a supply that dips and comes back (one-off runs on the schematic at tt and
-ff_hot, 20 uA, peaked at 1.306 V at most, docs/design-notes.md); the bias going away with the
-regulator on (the hold then clears only through a leakage device, slowly). The crossings outside
-the locked corners (sf, fs, ff hot at 1.5 V, ss cold at 1.8 V, passives crossed) are in
-docs/crossings.md (commit 17baafd, the circuit before the hold's references came off PB): every
-row but the OTA's gain held there.
+outside -20 to 100 C; a supply that dips and comes back on this circuit (one-off runs on the
+schematic of an earlier circuit at tt and ff_hot, 20 uA, peaked at 1.306 V at most,
+docs/design-notes.md); the bias going away with the regulator on (the hold then clears only
+through a leakage device, slowly); the loop probed at the pass gate on the extraction (a one-off
+on the schematic only). The crossings outside the locked corners (sf, fs, ff hot at 1.5 V, ss cold
+at 1.8 V, passives crossed) are in docs/crossings.md (commit 17baafd, the circuit before the hold's
+references came off PB and before the wake detector): every row but the OTA's gain held there;
+they were not rerun on this circuit.

@@ -771,9 +771,10 @@ circuit of fdae247):
 
 The curve that the stretch rows ask for, undershoot at ss_hot, 1.5 V against quiescent current at
 tt for rest tails of 0.5 to 1.0 uA with and without the detector, is in docs/wake-sweep.md (`make
-wake-sweep`, on the netlists). Without the detector no tail meets both rows (180 mV needs the 1.0
-uA tail, 5.13 uA); with it only the 0.5 uA tail does (3.79 uA, 152 mV at fdae247); each step of
-0.125 uA of tail buys 5 to 8 mV with the detector and 11 to 16 mV without it.
+wake-sweep`, on the netlists of 75d7c98). Without the detector no tail meets both rows (180 mV
+needs the 0.875 uA tail, at 4.83 uA); with it only the 0.5 uA tail does (3.83 uA, 151.7 mV); each
+0.125 uA of tail buys 5 to 8 mV with the detector and 8 to 14 mV without it, and the detector costs
+0.14 to 0.27 uA.
 
 The quiescent current's parts at tt, 1.8 V, 20 uA, each device's drain current at the dc bench's
 operating point (schematic, the circuit of this note's commit):
