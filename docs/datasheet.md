@@ -118,50 +118,52 @@ no wide-line spacing violation, all 32 substrate ties on the GND port's metal.
 ## Curves
 
 Each curve is from `make datasheet` (scripts/datasheet.py) on the extracted core; the commands,
-commit and figures of each are in docs/datasheet/curves.md (commit 24bcfb6, 2026-12-25, the
+commit and figures of each are in docs/datasheet/curves.md (commit 0f96024, 2026-12-25, the
 circuit of the CI run above).
 
-Load step at the five corners, 1.5 and 1.8 V:
+Load step at the five corners, 1.5 and 1.8 V: undershoot 105.9 to 163.4 mV (ss_hot, 1.5 V the
+deepest), overshoot 179.1 to 247.1 mV (ss_hot, 1.8 V), release dip 50.3 to 70.1 mV.
 
 ![Load step](datasheet/step.png)
 
 Start-up from EN at tt and the two extremes. The output clamp holds VOUT at ground until the pass
-device conducts, so the dip that Cc couples onto VOUT as the gate first falls is 1.5 to 4.2 mV
-(tt, 1.5 V, 20 uA, the deepest); settling takes 11.5 to 15.4 us. The power-up hold waits for the
-OTA's bias to settle after each enable, which adds about 2.6 us at ss_cold (docs/design-notes.md).
+device conducts, so the dip that Cc couples onto VOUT as the gate first falls is 1.2 to 4.3 mV
+(ss_cold, 1.5 V, 20 uA, the deepest); settling takes 6.9 to 10.4 us, the start leg carrying twice
+the rest bias onto PB until the pass device conducts and while FB is far below REF.
 
 ![Start-up](datasheet/startup.png)
 
-VIN ramped from 0 to the corner's supply in 10 us, 50 us and 1 ms with EN tied to VIN, at tt and
-the two extremes, 20 uA. The highest output is 1.2223 V (ff_hot, 50 us) and the longest settling
-19.26 us (ss_cold, 10 us ramp, from its start), and the output rises through 0.6 V once in every
-run (the row ramp_starts holds this at all five corners, both loads and supplies and ramps of 10 us
-to 1 ms). Before the hold releases, the output rises by up to 0.33 V and comes back to ground
-(ss_cold, 10 us, with VIN at 1.19 V, the most of the nine runs); no row judges that rise, and its
-cause was not looked into.
+VIN ramped from 0 to the corner's supply in 10 us, 50 us, 200 us and 1 ms with EN tied to VIN, at
+tt and the two extremes, 20 uA. The highest output is 1.2892 V (tt, 1.8 V, 50 us) and the longest
+settling 17.74 us (ss_cold, 10 us ramp, from its start), and the output rises through 0.6 V once in
+every run (the row ramp_starts holds this at all five corners, both loads and supplies and ramps of
+10 us to 1 ms). Before the hold releases, the output rises by up to about 0.3 V on the 10 us ramp
+(read from the plot) and comes back to ground, while the gate lags VIN through Cc at low VIN; no
+row judges that rise.
 
 ![VIN ramp](datasheet/ramp.png)
 
-Loop gain and phase at tt, 1.8 V: 20 uA, unity gain at 225 kHz, 54.8 deg, gain margin 25.6 dB;
-2 mA, 665 kHz, 96.3 deg, 14.1 dB.
+Loop gain and phase at tt, 1.8 V, with the loop opened at FB (the wake detector's loop closed
+beside the break): 20 uA, unity gain at 105 kHz, 86.4 deg, gain margin 27.6 dB; 2 mA, 328 kHz,
+104.2 deg, 17.1 dB.
 
 ![Loop gain](datasheet/loop.png)
 
-Supply rejection at tt, 1 mA: 81 to 89 dB at 1 Hz, 52 dB at 1 kHz, 13 dB at 100 kHz, 2 dB at
-1 MHz and 6 dB at 10 MHz; it falls to -1.2 dB at 3.2 MHz, where the output's ripple is slightly
-larger than the supply's. A capless regulator with 300 pF has little to reject with there; a domain
-that needs rejection above 100 kHz needs a quieter VIN.
+Supply rejection at tt, 1 mA: 57.6 to 59.9 dB at 1 Hz, 49 dB at 1 kHz, 11 dB at 100 kHz, 1.2 to
+1.4 dB at 1 MHz and 5.6 dB at 10 MHz; it falls to -1.5 dB at 2.8 MHz, where the output's ripple is
+slightly larger than the supply's. A capless regulator with 300 pF has little to reject with there;
+a domain that needs rejection above 100 kHz needs a quieter VIN.
 
 ![Supply rejection](datasheet/psrr.png)
 
-Quiescent current at tt over temperature and supply: 4.76 uA (-20 C, 1.5 V) to 5.36 uA (100 C,
+Quiescent current at tt over temperature and supply: 3.60 uA (-20 C, 1.5 V) to 4.09 uA (100 C,
 1.8 V), the 1 uA of bias included.
 
 ![Quiescent current](datasheet/iq.png)
 
 Ground current (input current less load) against load from 20 uA to 2 mA at the five corners, each
-at its own supply, the 1 uA of bias included: 4.5 to 5.8 uA at 20 uA, rising with the load boost to
-8.8 to 11.4 uA at 2 mA (ff_hot the highest).
+at its own supply, the 1 uA of bias included: 3.35 to 4.54 uA at 20 uA, rising with the load boost
+to 7.89 to 10.72 uA at 2 mA (ff_hot the highest).
 
 ![Ground current](datasheet/ground.png)
 

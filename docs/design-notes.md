@@ -798,9 +798,14 @@ operating point (schematic, the circuit of this note's commit):
 | sum | 3.78 (the iq bench's transient: 3.83) |
 
 Hazards, each run once:
-- The quiescent current over 30 mismatch samples at tt: 3.72 to 3.97 uA on the schematic, every
-  sample under 4 uA (project row quiescent_mismatch, every sample in values.csv; the extraction's
-  figures are in the README's table).
+- The quiescent current over 30 mismatch samples at tt (project row quiescent_mismatch), on the
+  extraction in the CI run at 75d7c98, every sample in uA:
+  1: 3.801; 2: 3.759; 3: 3.882; 4: 3.762; 5: 3.716; 6: 3.783; 7: 3.888; 8: 3.886; 9: 3.947;
+  10: 3.933; 11: 3.830; 12: 3.806; 13: 3.782; 14: 3.887; 15: 3.844; 16: 3.881; 17: 3.954;
+  18: 3.805; 19: 3.923; 20: 3.763; 21: 3.852; 22: 3.789; 23: 3.769; 24: 3.973; 25: 3.862;
+  26: 3.846; 27: 3.784; 28: 3.831; 29: 3.889; 30: 3.896.
+  Mean 3.844 uA, standard deviation 0.066 uA, every sample under 4 uA (3.72 to 3.97 uA on the
+  schematic as well).
 - The loop. The loop bench opens the loop at FB, but the detector closes a second loop from VOUT to
   the gate that the FB break leaves closed: the FB-break phase margin at 20 uA rose from 52.5 deg to
   87 deg (ff_hot, 1.8 V, schematic), which says more of the detector than of stability. A copy of
