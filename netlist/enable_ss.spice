@@ -84,9 +84,10 @@ xmn_clamp_drive CLAMP DONE GND GND sg13_hv_nmos w=1u l=0.45u ng=1
 xmp_clamp_drive CLAMP DONE VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
 * keeper; long, so the set wins
 xmn_done_keep DONE_N DONE GND GND sg13_hv_nmos w=1u l=4u ng=1
-* about 0.5 kOhm at ss, -20 C: 8 uA of Cc current into VOUT (the OTA at twice its rest bias on the
-* start leg) moves it by 4 mV. At 5 um the output fell to -9.3 mV at ss_cold, 1.5 V, 20 uA (schematic),
-* against the -10 mV of startup_floor
+* about 0.5 kOhm at ss, -20 C against the Cc current into VOUT as the gate first falls, which the
+* start leg raises (the OTA at up to three times its rest bias). At 5 um, with the start leg then at
+* the PB leg's size, the output fell to -9.3 mV at ss_cold, 1.5 V, 20 uA (schematic), against the
+* -10 mV of startup_floor; at 10 um it reads -4.3 mV there (extraction)
 xmn_clamp VOUT CLAMP GND GND sg13_hv_nmos w=10u l=0.45u ng=1
 
 * soft-start series resistor, rppd

@@ -106,7 +106,7 @@ xmp_low FB_LOW PB VIN VIN sg13_hv_pmos w=1u l=4u ng=1
 xmn_low FB_LOW NREF GND GND sg13_hv_nmos w=4u l=2u ng=1
 
 * power-up replica of the REF side
-* half a tail unit over a quarter of one pair finger at half the finger's current, so its
+* half a tail unit over a quarter of one pair finger at the finger's current, so its
 * pair device runs at four times the pair's current density and needs n U_T ln 4 more headroom
 * than the OTA (64 mV at ss_cold, 81 mV at ff_hot, at rest). It sees the VREF pin, the level that
 * REFF ends at, not REFF, which starts from 0 V at the release. Its drain current leaves on READY_I

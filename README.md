@@ -109,7 +109,8 @@ netlists): only the 0.5 uA tail with the detector meets both stretch rows, 4 uA 
 
 All figures are from `.ci/run` (which calls `make test`, `make typical`, `make kit-rules` and
 `signoff run` on signoff/kanso_rail.toml and signoff/kanso_rail_core.toml) on a fresh clone at
-commit 75d7c98, 2026-12-25, in 17 min 0 s on 8 cores. The regulator's benches simulate
+commit 75d7c98, 2026-12-25, in 17 min 0 s on 8 cores; the run at 4c35992 (documents, the
+datasheet's ramp curve and comments since) gave the same figures, in 18 min. The regulator's benches simulate
 kanso_rail_core as drawn (layout/kanso_rail_core.py) and extracted by Magic (capacitance only):
 "extracted" below. The block benches (ota, softstart) simulate their leaf netlists: "schematic".
 Each figure is the worst over the five locked corners (tt; ss_cold, ff_hot with passives moving with

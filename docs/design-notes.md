@@ -749,9 +749,9 @@ What failed on the way, in order:
 - A faster soft-start (1.6 pF, tau 0.9 to 1.3 us) gave ramp_settle 15.3 us but a ramp peak of
   1.348 V at ff_hot, 1.8 V, 20 uA, 10 us (limit 1.32): the release comes mid-ramp there and the
   output overshoots a fast REFF while VIN climbs. The cap stays at 2.4 pF (40 um square), tau 1.3 us.
-- With the start leg the OTA pulls the gate down at twice its rest bias at the release, and Cc's
-  current through the output clamp took startup_floor to -9.3 mV at ss_cold, 1.5 V, 20 uA (limit
-  -10 mV). The clamp is now 10 um wide: -6.1 mV on the schematic, -4.3 mV on the extraction.
+- With the start leg (then at the PB leg's 62 nA) the OTA pulls the gate down at twice its rest
+  bias at the release, and Cc's current through the output clamp took startup_floor to -9.3 mV at
+  ss_cold, 1.5 V, 20 uA (limit -10 mV). The clamp is now 10 um wide: -6.1 mV on the schematic, -4.3 mV on the extraction.
 - The ramp peak rose from 1.2417 V (extraction at 24bcfb6) to 1.2903 V (extraction, ss_hot, 1.8 V,
   20 uA, 50 us): after the release VIN still climbs at 36 mV/us and the gate must follow it on the
   pull-up, which the halved bias halves. It stays 30 mV under the 1.32 V row.
