@@ -95,10 +95,10 @@ POINTS = {"quiescent": 1, "ground_current": 2, "undershoot": 2, "overshoot": 2, 
           "phase_margin_all": 6, "gain_margin": 6}
 
 
-def run(folder, bench, corners):
+def run(folder, bench, corners, *at):
     # exit 1 is a missed row (the stretch rows and ota_gain may miss); the figures are checked where read
     result = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corners, "--schematic",
-                             "--samples", "0", "-j", "2"], cwd=folder, capture_output=True, text=True)
+                             "--samples", "0", *at, "-j", "2"], cwd=folder, capture_output=True, text=True)
     if result.returncode not in (0, 1):
         raise MeasureError(f"signoff sim {bench} in {folder} failed:\n{result.stdout}{result.stderr}")
 

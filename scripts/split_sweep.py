@@ -60,6 +60,12 @@ def row_value(folder, row, count):
 def copy_with_ota(folder, ota_text):
     """A fresh copy of the sources and the compiled model in `folder`, with hm_ota's netlist
     replaced by `ota_text` and the core's schematic (every subcircuit in one file) made from it."""
+    copy_with_netlists(folder, {"netlist/hm_ota.spice": ota_text})
+
+
+def copy_with_netlists(folder, texts):
+    """A fresh copy of the sources and the compiled model in `folder`, with `texts` ({path: text})
+    written over its netlists and the core's schematic (every subcircuit in one file) made from them."""
     shutil.rmtree(folder, ignore_errors=True)
     os.makedirs(folder)
     for name in COPIED:
@@ -69,8 +75,9 @@ def copy_with_ota(folder, ota_text):
             raise SystemExit(f"{name} is missing: make model")
         os.makedirs(os.path.dirname(os.path.join(folder, name)), exist_ok=True)
         shutil.copy(os.path.join(ROOT, name), os.path.join(folder, name))
-    with open(os.path.join(folder, "netlist/hm_ota.spice"), "w") as handle:
-        handle.write(ota_text)
+    for path, text in texts.items():
+        with open(os.path.join(folder, path), "w") as handle:
+            handle.write(text)
     shutil.copy(os.path.join(ROOT, "Makefile"), folder)
     subprocess.run(["make", "-s", "lvs-netlist"], cwd=folder, check=True)
 

@@ -7,7 +7,7 @@ kept), snapped to the kit's 5 nm grid, with the wake detector (xwake in kanso_ra
 without it. Each point is a copy of the project under build/wake/ with those netlists edited,
 simulated from its netlists (--schematic) with the iq bench at tt and the step bench at ss_hot,
 1.5 V, without mismatch. The netlists so written are build outputs and are not committed. The start
-leg (xmn_start_leg, off at rest) stays at the PB leg's design size at every point.
+leg (xmn_start_leg, off at rest) stays at its design size, 2 um by 18 um, at every point.
 """
 
 import argparse
@@ -23,11 +23,10 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
-from boost_sweep import read_values  # noqa: E402
+from boost_sweep import read_values, run  # noqa: E402
 from measure.waveforms import MeasureError  # noqa: E402
-from split_sweep import copy_with_ota  # noqa: E402
+from split_sweep import copy_with_netlists  # noqa: E402
 
-CONFIG = "signoff/kanso_rail.toml"
 TAILS_UA = [0.5, 0.625, 0.75, 0.875, 1.0]
 # the design: both legs 36 um long at a rest tail of 0.5 uA
 DESIGN_LENGTH_UM = 36
@@ -94,30 +93,16 @@ def figure(values, row, where):
     return points[0]
 
 
-def build(folder, ota_text, texts):
+def build(folder, texts):
     """A fresh copy of the project in `folder` with `texts` written over its netlists, and the core's
     schematic made from them."""
-    copy_with_ota(folder, ota_text)
-    for path, text in texts.items():
-        with open(os.path.join(folder, path), "w") as handle:
-            handle.write(text)
-    # copy_with_ota made the schematic from the leaves as they were
+    copy_with_netlists(folder, texts)
     schematic = os.path.join(folder, "build/lvs/kanso_rail_core.spice")
-    os.remove(schematic)
-    subprocess.run(["make", "-s", "build/lvs/kanso_rail_core.spice"], cwd=folder, check=True)
     with open(schematic) as handle:
         made = handle.read()
     for path, text in texts.items():
         if text not in made:
             raise MeasureError(f"{schematic} does not hold the edited {path}")
-
-
-def run(folder, bench, corner, *at):
-    # exit 1 is a missed row (the stretch rows may miss); the figures are checked where read
-    result = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--schematic", "--samples", "0",
-                             *at, "-j", "2"], cwd=folder, capture_output=True, text=True)
-    if result.returncode not in (0, 1):
-        raise MeasureError(f"signoff sim {bench} in {folder} failed:\n{result.stdout}{result.stderr}")
 
 
 def source():
@@ -180,7 +165,7 @@ def main():
     args = parser.parse_args()
 
     originals = {}
-    for path in [CORE, "netlist/hm_ota.spice"] + [path for path, _ in LEGS]:
+    for path in [CORE] + [path for path, _ in LEGS]:
         with open(os.path.join(ROOT, path)) as handle:
             originals[path] = handle.read()
 
@@ -188,7 +173,7 @@ def main():
     for tail in TAILS_UA:
         for wake in (True, False):
             folder = os.path.join(ROOT, "build", "wake", f"tail_{tail:.3f}ua_{'wake' if wake else 'nowake'}")
-            build(folder, originals["netlist/hm_ota.spice"], edited(originals, tail, wake))
+            build(folder, edited(originals, tail, wake))
             run(folder, "iq", "tt")
             run(folder, "step", "ss_hot", "--at", "vdd=1.5")
             iq = figure(read_values(folder, "iq"), "quiescent", "tt")
@@ -206,7 +191,7 @@ def main():
                      "grid, with the wake detector (xwake) and without it: `signoff sim signoff/kanso_rail.toml iq "
                      "--corner tt --schematic --samples 0` and `signoff sim signoff/kanso_rail.toml step --corner "
                      "ss_hot --schematic --samples 0 --at vdd=1.5` on the netlists. The start leg stays at the "
-                     "design's 36 um. The quiescent current is the row's (tt, 1.8 V, 20 uA, bench bias "
+                     "design's 2 um by 18 um. The quiescent current is the row's (tt, 1.8 V, 20 uA, bench bias "
                      "included); the step is 20 uA to 2 mA and back in 1 us, 300 pF. The stretch rows ask for "
                      f"at most {STRETCH_IQ_UA} uA and {STRETCH_UNDERSHOOT_MV} mV.\n\n")
         handle.write("\n".join(table(results)) + "\n\n")
