@@ -2,20 +2,26 @@ kanso-rail dc: operating point at vdd and iload
 .include $ROOT/netlist/kanso_rail_core.spice
 .include $ROOT/netlist/kanso_rail.spice
 .include $ROOT/benches/fixture.spice
+.param ret=0
 .param iload=20u
 
 vsupply SUPPLY 0 {vdd}
 rsupply SUPPLY VIN 0.5
 ven EN_DRIVE 0 {vdd}
 xsources VIN VREF IBIAS EN EN_DRIVE bench_sources
-xdut VIN VOUT 0 EN VREF IBIAS kanso_rail
+xdut VIN VOUT 0 EN VREF IBIAS RET kanso_rail
+* RET from the domain's own logic: low (retention off) unless ret = 1
+vret RET_CTRL 0 {ret}
+xret VOUT RET_CTRL RET ret_driver
 xdecap VOUT domain_decap
 iload VOUT 0 {iload}
 
 * start the operating point from the regulated state: from zero it went singular in the divider's
 * rhigh (tt, 1.5 V, 2 mA) or the soft-start rppd (ss_cold, one mismatch sample), and ngspice's
 * transient fallback then failed or never finished
-.nodeset v(VOUT)=1.2 v(xdut.xcore.reff)=0.6 v(xdut.xcore.gate)={vdd - 0.6}
+.nodeset v(VOUT)={1.2 - 0.3 * ret} v(xdut.xcore.reff)={0.6 - 0.15 * ret} v(xdut.xcore.gate)={vdd - 0.6}
+* the retention select's latch and buffers in the state that RET asks for
+.nodeset v(xdut.xcore.xret.b)={vdd * ret} v(xdut.xcore.xret.a)={vdd * (1 - ret)} v(xdut.xcore.xret.ret_hb)={vdd * (1 - ret)} v(xdut.xcore.ret_h)={vdd * ret}
 
 .control
 op

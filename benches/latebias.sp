@@ -2,12 +2,16 @@ kanso-rail latebias: EN high, the bias current bias_late after it, resistive loa
 .include $ROOT/netlist/kanso_rail_core.spice
 .include $ROOT/netlist/kanso_rail.spice
 .include $ROOT/benches/fixture.spice
+.param ret=0
 .param iload=20u bias_late=10u
 
 vsupply SUPPLY 0 {vdd}
 rsupply SUPPLY VIN 0.5
 xsources VIN VREF IBIAS EN EN_DRIVE bench_sources
-xdut VIN VOUT 0 EN VREF IBIAS kanso_rail
+xdut VIN VOUT 0 EN VREF IBIAS RET kanso_rail
+* RET from the domain's own logic: low (retention off) unless ret = 1
+vret RET_CTRL 0 {ret}
+xret VOUT RET_CTRL RET ret_driver
 xdecap VOUT domain_decap
 rload VOUT 0 {1.2/iload}
 

@@ -1,13 +1,17 @@
 kanso-rail loop: Tian probe between FB_DIV and FB_AMP of the core
 .include $ROOT/netlist/kanso_rail_core.spice
 .include $ROOT/benches/fixture.spice
+.param ret=0
 .param iload=20u
 
 vsupply SUPPLY 0 {vdd}
 rsupply SUPPLY VIN 0.5
 ven EN_DRIVE 0 {vdd}
 xsources VIN VREF IBIAS EN EN_DRIVE bench_sources
-xcore VIN VOUT 0 EN VREF IBIAS FB_DIV FB_AMP kanso_rail_core
+xcore VIN VOUT 0 EN VREF IBIAS RET FB_DIV FB_AMP kanso_rail_core
+* RET from the domain's own logic: low (retention off) unless ret = 1
+vret RET_CTRL 0 {ret}
+xret VOUT RET_CTRL RET ret_driver
 xdecap VOUT domain_decap
 iload VOUT 0 {iload}
 
@@ -18,12 +22,18 @@ iprobe 0 FB_AMP dc 0 ac 0
 * start the operating point from the regulated state: from zero it went singular in the divider's
 * rhigh (tt, 1.5 V, 2 mA) or the soft-start rppd (ss_cold, one mismatch sample), and ngspice's
 * transient fallback then failed or never finished
-.nodeset v(VOUT)=1.2 v(xcore.reff)=0.6 v(xcore.gate)={vdd - 0.6}
+.nodeset v(VOUT)={1.2 - 0.3 * ret} v(xcore.reff)={0.6 - 0.15 * ret} v(xcore.gate)={vdd - 0.6}
+* the retention select's latch and buffers in the state that RET asks for
+.nodeset v(xcore.xret.b)={vdd * ret} v(xcore.xret.a)={vdd * (1 - ret)} v(xcore.xret.ret_hb)={vdd * (1 - ret)} v(xcore.ret_h)={vdd * ret}
+
+* the mode, for measure/post.py: 1 in retention
+.csparam ret_mode={ret}
 
 .control
 op
 let vout = v(vout)
 echo "vout_v = $&vout"
+echo "ret = $&ret_mode"
 alter @vprobe[acmag] = 1
 ac dec 40 1 100meg
 alter @vprobe[acmag] = 0

@@ -21,7 +21,7 @@ vref REF 0 0.6
 vfb FB 0 0.6
 * SENSE on ground: no pass device here, so the OTA sits at its rest point (no load boost); the
 * power-up replica's drain to ground, as into the release comparator's diode
-xota VIN 0 REF FB OUT PB 0 REF 0 NFB FB_LOW hm_ota
+xota VIN 0 REF FB OUT PB 0 REF 0 NFB FB_LOW 0 hm_ota
 * gate load, about 17 pF to VIN
 xcgate1 OUT VIN cap_cmim w=53u l=53u
 xcgate2 OUT VIN cap_cmim w=53u l=53u
@@ -32,7 +32,7 @@ xcgate4 OUT VIN cap_cmim w=53u l=53u
 vfbheld FBHELD 0 0.6
 vsense VIN VINHELD 0
 vhold OUTHELD VIN -0.7
-xheld VINHELD 0 REF FBHELD OUTHELD PB 0 REF 0 NFBHELD FB_LOWHELD hm_ota
+xheld VINHELD 0 REF FBHELD OUTHELD PB 0 REF 0 NFBHELD FB_LOWHELD 0 hm_ota
 
 .control
 save v(vin) v(fb) v(out) v(xheld.tail) vhold#branch vsense#branch

@@ -2,6 +2,7 @@ kanso-rail psrr_sweep: supply rejection from 1 Hz to 10 MHz at 1 mA, for the dat
 .include $ROOT/netlist/kanso_rail_core.spice
 .include $ROOT/netlist/kanso_rail.spice
 .include $ROOT/benches/fixture.spice
+.param ret=0
 .param iload=1m
 
 * the circuit of benches/psrr.sp: 1 V of ac on the supply source, ahead of its 0.5 Ohm
@@ -9,12 +10,17 @@ vsupply SUPPLY 0 {vdd} ac 1
 rsupply SUPPLY VIN 0.5
 ven EN_DRIVE 0 {vdd}
 xsources VIN VREF IBIAS EN EN_DRIVE bench_sources
-xdut VIN VOUT 0 EN VREF IBIAS kanso_rail
+xdut VIN VOUT 0 EN VREF IBIAS RET kanso_rail
+* RET from the domain's own logic: low (retention off) unless ret = 1
+vret RET_CTRL 0 {ret}
+xret VOUT RET_CTRL RET ret_driver
 xdecap VOUT domain_decap
 iload VOUT 0 {iload}
 
 * start the operating point from the regulated state, as in benches/psrr.sp
-.nodeset v(VOUT)=1.2 v(xdut.xcore.reff)=0.6 v(xdut.xcore.gate)={vdd - 0.6}
+.nodeset v(VOUT)={1.2 - 0.3 * ret} v(xdut.xcore.reff)={0.6 - 0.15 * ret} v(xdut.xcore.gate)={vdd - 0.6}
+* the retention select's latch and buffers in the state that RET asks for
+.nodeset v(xdut.xcore.xret.b)={vdd * ret} v(xdut.xcore.xret.a)={vdd * (1 - ret)} v(xdut.xcore.xret.ret_hb)={vdd * (1 - ret)} v(xdut.xcore.ret_h)={vdd * ret}
 
 * 20 points a decade from 1 Hz to 10 MHz; v(vout) per volt of supply, as real and imaginary parts
 .control

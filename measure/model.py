@@ -983,7 +983,7 @@ def ota_copy(tag, fb, out, sense="0", start_leg=False, wake="WAKE", src=None):
     detector = f"NFB{tag} {src} {WAKE_EXPOSED}" if src else f"NFB{tag} wake_detector"
     return f"""ibias{tag} BSUPPLY IBIAS{tag} 1u
 xbias{tag} VIN 0 IBIAS{tag} EN_I 0 {low} PB{tag} bias_mirror
-xota{tag} VIN 0 REF {fb} {out} PB{tag} {sense} REF 0 NFB{tag} FB_LOW{tag} hm_ota
+xota{tag} VIN 0 REF {fb} {out} PB{tag} {sense} REF 0 NFB{tag} FB_LOW{tag} 0 hm_ota
 xwake{tag} VIN 0 {wake} PB{tag} {detector}"""
 
 
@@ -1309,7 +1309,7 @@ vsupply VIN 0 pwl(0 0 {RELEASE_RAMP:g} {{vdd}})
 xsources VIN VREF IBIAS EN VIN bench_sources
 xbias VIN 0 IBIAS BIAS_EN DONE_N FB_LOW PB bias_mirror
 xenable VIN 0 EN VREF REFF GATE EN_I BIAS_EN IBIAS READY_I 0 DONE_N enable_ss
-xota VIN 0 REFF 0 GATE PB 0 VREF READY_I NFB FB_LOW hm_ota
+xota VIN 0 REFF 0 GATE PB 0 VREF READY_I NFB FB_LOW 0 hm_ota
 xwake VIN 0 0 PB NFB wake_detector
 * Cc as the netlist has it, its zero side on the held output. Without it the OTA, released with FB
 * at GND, drops the bare gate in nanoseconds, and the schematic's run stopped on a too small step

@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 from measure.waveforms import (
-    VOUT_NOMINAL, MeasureError, gain_margin, highest, in_window, lowest, mean_level, overshoot,
+    VOUT_NOMINAL, MeasureError, gain_margin, highest, lowest, mean_level, overshoot,
     nearest_phase_approach, phase_margin, read_table, rising_crossings, settle_time, settled_level,
     tian_loop_gain, undershoot, worst_phase_margin)
 
@@ -18,6 +18,10 @@ STEP_RISE, STEP_FALL, STEP_END = 50 * US, 100 * US, 150 * US
 WAKE_RISE, WAKE_END = 20 * US, 50 * US
 STARTUP_EN, STARTUP_END = 2 * US, 60 * US
 FUNC_EN, FUNC_RISE, FUNC_FALL, FUNC_OFF, FUNC_END = 5 * US, 60 * US, 110 * US, 160 * US, 200 * US
+RET_EN, RET_EXIT, RET_ENTRY, RET_END = 2 * US, 40 * US, 80 * US, 130 * US
+RET_FUNC_ON, RET_FUNC_FALL, RET_FUNC_STEP, RET_FUNC_RELEASE = 40 * US, 80 * US, 120 * US, 160 * US
+# the retention level: the nominal output scaled as REFF is (ret_level)
+VOUT_RETENTION = 0.9
 SETTLED = 5 * US
 
 
@@ -37,9 +41,10 @@ def printed_value(log, name):
         raise MeasureError(f"{log}: '{name} = {found[-1]}' is not a number") from None
 
 
-def regulating(vout, where):
-    if not in_window(vout):
-        raise MeasureError(f"output {vout:.4f} V {where} is outside 1.164 to 1.236 V: no figure")
+def regulating(vout, where, nominal=VOUT_NOMINAL):
+    low, high = 0.97 * nominal, 1.03 * nominal
+    if not low <= vout <= high:
+        raise MeasureError(f"output {vout:.4f} V {where} is outside {low:.4g} to {high:.4g} V: no figure")
 
 
 def load_on(t, v, rise, end):
@@ -135,6 +140,40 @@ def func(folder):
             ("i_vref_off_na", 1e9 * float(np.abs(iref[mask]).max()))]
 
 
+def ret(folder):
+    """Start-up with RET high, exit from retention (RET falling) and entry into it (RET rising).
+    Each settle time runs from its edge until the output stays within 2% of the level settled at the
+    end of its part; the start-up's peak, the exit's highest and the entry's lowest output are over
+    the whole part."""
+    table = read_table(os.path.join(folder, "ret.txt"), 2)
+    t, v = table[:, 0], table[:, 1]
+    figures = []
+    for name, edge, end, extreme in (("startup", RET_EN, RET_EXIT, "peak"), ("exit", RET_EXIT, RET_ENTRY, "max"),
+                                     ("entry", RET_ENTRY, RET_END, "min")):
+        part = (t >= edge) & (t <= end)
+        level = settled_level(t, v, end - SETTLED, end)
+        value = lowest(t, v, edge, end) if extreme == "min" else highest(t, v, edge, end)
+        figures += [(f"{name}_{extreme}_v", value),
+                    (f"{name}_settle_us", settle_time(t[part], v[part], edge, level) / US),
+                    (f"{name}_level_v", level)]
+    return figures
+
+
+def ret_func(folder):
+    """Enable, 1.2 V, RET high, 0.9 V, RET low, 1.2 V, the 2 mA step: the worst settled error of the
+    four levels, each over the 5 us before the next edge, in % of the level wanted."""
+    table = read_table(os.path.join(folder, "ret_func.txt"), 2)
+    t, v = table[:, 0], table[:, 1]
+    worst = 0.0
+    for stop, wanted in ((RET_FUNC_ON, VOUT_NOMINAL), (RET_FUNC_FALL, VOUT_RETENTION),
+                         (RET_FUNC_STEP, VOUT_NOMINAL), (RET_FUNC_RELEASE, VOUT_NOMINAL)):
+        start = stop - SETTLED
+        settled_level(t, v, start, stop)
+        error = max(abs(highest(t, v, start, stop) - wanted), abs(lowest(t, v, start, stop) - wanted))
+        worst = max(worst, error / wanted)
+    return [("vout_err_pct", 100 * worst)]
+
+
 def loop_gain(folder):
     """Frequencies and complex loop gain from the two probe tables of a loop run."""
     runs = []
@@ -148,7 +187,10 @@ def loop_gain(folder):
 
 
 def loop(folder):
-    regulating(printed_value(os.path.join(folder, "run.log"), "vout_v"), "at the operating point")
+    # the deck prints ret = 1 in retention, where the output regulates at 0.9 V
+    log = os.path.join(folder, "run.log")
+    nominal = VOUT_RETENTION if printed_value(log, "ret") == 1 else VOUT_NOMINAL
+    regulating(printed_value(log, "vout_v"), "at the operating point", nominal)
     frequency, gain = loop_gain(folder)
     margin, crossing = phase_margin(frequency, gain)
     # where the phase never passes -180 deg in the sweep, the margin at its nearest approach, and
@@ -166,7 +208,7 @@ def loop(folder):
 
 
 BENCHES = {"step": step, "wake": wake, "startup": startup, "func": func, "loop": loop, "ramp": ramp,
-           "latebias": latebias}
+           "latebias": latebias, "ret": ret, "ret_func": ret_func}
 
 
 def main(argv):

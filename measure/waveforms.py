@@ -5,7 +5,6 @@ import math
 import numpy as np
 
 VOUT_NOMINAL = 1.2
-VOUT_WINDOW = (1.164, 1.236)
 
 
 class MeasureError(Exception):
@@ -33,10 +32,6 @@ def read_table(path, columns):
             raise MeasureError(f"{path}:{number}: not finite")
         rows.append(values)
     return np.array(rows)
-
-
-def in_window(vout):
-    return VOUT_WINDOW[0] <= vout <= VOUT_WINDOW[1]
 
 
 def _span(t, start, stop):

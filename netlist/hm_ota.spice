@@ -1,5 +1,5 @@
 * hm_ota: hybrid-mode error amplifier, split a = 0.75
-.subckt hm_ota VIN GND REF FB OUT PB SENSE VREF READY_I NFB FB_LOW
+.subckt hm_ota VIN GND REF FB OUT PB SENSE VREF READY_I NFB FB_LOW BOOST_OFF
 
 * tail, 0.5 uA at rest
 * four units of W = 4 um L = 4 um, each twice the bias mirror's PMOS diode (0.125 uA each at rest).
@@ -94,7 +94,11 @@ xmn_cmp X NREF GND GND sg13_hv_nmos w=4u l=2u ng=1
 * 1.8 V, 20 uA) and the overshoot read 223.2 mV in place of 211.7 mV (ss_hot, 1.5 V; schematic)
 xmp_bsrc BSRC PB VIN VIN sg13_hv_pmos w=12u l=1u ng=1
 * minimum switch, its gate swings rail to rail
-xmp_bsw OUT X BSRC VIN sg13_hv_pmos w=4u l=0.4u ng=1
+xmp_bsw OUT X BOFF VIN sg13_hv_pmos w=4u l=0.4u ng=1
+* held off while BOOST_OFF is high (in retention, from ret_level): as the reference falls to the
+* retention level FB runs above REF, and the boost would take the gate to VIN faster than the light
+* load can bring the output down (design review R23); the switch's size, in series
+xmp_boff BOFF BOOST_OFF BSRC VIN sg13_hv_pmos w=4u l=0.4u ng=1
 
 * FB-low comparator
 * FB_LOW rises once the REF side carries less than half its resting current (FB about 35 mV below

@@ -1,12 +1,14 @@
 * kanso_rail_core: the regulator from pass device to divider, feedback broken out
-.subckt kanso_rail_core VIN VOUT GND EN VREF IBIAS FB_DIV FB_AMP
+.subckt kanso_rail_core VIN VOUT GND EN VREF IBIAS RET FB_DIV FB_AMP
 
 * bias and enable
 xbias VIN GND IBIAS BIAS_EN DONE_N FB_LOW PB bias_mirror
 xenable VIN GND EN VREF REFF GATE EN_I BIAS_EN IBIAS READY_I VOUT DONE_N enable_ss
+* retention: RET from the domain selects 0.9 V, by scaling REFF to 0.45 V on a 4.9 us ramp
+xret VIN GND VOUT RET VREF REFF EN_I RET_H ret_level
 
 * error amplifier, pass device, divider
-xota VIN GND REFF FB_AMP GATE PB SENSE VREF READY_I NFB FB_LOW hm_ota
+xota VIN GND REFF FB_AMP GATE PB SENSE VREF READY_I NFB FB_LOW RET_H hm_ota
 * the wake detector on VOUT, into the OTA's NFB
 xwake VIN GND VOUT PB NFB wake_detector
 xpass VIN GATE VOUT SENSE pass_device

@@ -392,19 +392,6 @@ def test_startup_floor_above_ground(tmp_path, monkeypatch, capsys):
     assert float(printed["vout_floor_v"]) == pytest.approx(0.0, abs=0.5e-3)
 
 
-def test_startup_missing_table_fails(tmp_path, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert post.main(["post.py", "startup"]) == 1
-    assert "vout_floor_v" not in capsys.readouterr().out
-
-
-def test_startup_garbled_table_fails(tmp_path, monkeypatch, capsys):
-    shutil.copy(os.path.join(CASES, "garbled_step.txt"), tmp_path / "startup.txt")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert post.main(["post.py", "startup"]) == 1
-    assert "vout_floor_v" not in capsys.readouterr().out
-
-
 # the ramp bench's starts
 
 def ramp_waveform(restarts):
@@ -437,3 +424,100 @@ def test_ramp_garbled_table_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["post.py", "ramp"]) == 1
     assert "starts" not in capsys.readouterr().out
+
+
+# the retention bench: start-up with RET high at 2 us, exit at 40 us, entry at 80 us, end at 130 us
+
+def ret_waveform(startup_peak=0.0, exit_peak=0.0, entry_dip=0.0, exit_tau=2e-6, entry_tau=4e-6):
+    """0 V until 2 us, then up to 0.9 V with a bump of `startup_peak` at 20 us; from 40 us an
+    exponential rise to 1.2 V with a bump of `exit_peak` at 60 us; from 80 us an exponential fall
+    to 0.9 V with a dip of `entry_dip` at 110 us."""
+    t = np.arange(0, 130e-6, 20e-9)
+    v = np.where(t < 2e-6, 0.0, 0.9 * (1 - np.exp(-(t - 2e-6) / 1e-6)))
+    v = v + startup_peak * np.exp(-((t - 20e-6) / 0.5e-6) ** 2)
+    v = np.where(t < 40e-6, v, 1.2 - 0.3 * np.exp(-(t - 40e-6) / exit_tau)
+                 + exit_peak * np.exp(-((t - 60e-6) / 0.5e-6) ** 2))
+    v = np.where(t < 80e-6, v, 0.9 + 0.3 * np.exp(-(t - 80e-6) / entry_tau)
+                 - entry_dip * np.exp(-((t - 110e-6) / 0.5e-6) ** 2))
+    return np.column_stack([t, v])
+
+
+def printed_figures(capsys):
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)}
+
+
+def test_ret_figures(tmp_path, monkeypatch, capsys):
+    write(tmp_path / "ret.txt", ret_waveform(startup_peak=0.05, exit_peak=0.04, entry_dip=0.06))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post.py", "ret"]) == 0
+    printed = printed_figures(capsys)
+    assert printed["startup_peak_v"] == pytest.approx(0.95, abs=0.002)
+    assert printed["exit_max_v"] == pytest.approx(1.2 + 0.04, abs=0.003)
+    assert printed["entry_min_v"] == pytest.approx(0.9 - 0.06, abs=0.003)
+    assert printed["startup_level_v"] == pytest.approx(0.9, abs=1e-3)
+    assert printed["exit_level_v"] == pytest.approx(1.2, abs=1e-3)
+    assert printed["entry_level_v"] == pytest.approx(0.9, abs=1e-3)
+
+
+def test_ret_settle_times_from_their_own_edges(tmp_path, monkeypatch, capsys):
+    # within 2%: exit tau 2 us, 0.3 V from 1.2 V, ln(0.3 / 0.024) tau; entry tau 4 us, ln(0.3 / 0.018) tau
+    write(tmp_path / "ret.txt", ret_waveform(exit_tau=2e-6, entry_tau=4e-6))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post.py", "ret"]) == 0
+    printed = printed_figures(capsys)
+    assert printed["exit_settle_us"] == pytest.approx(2 * math.log(0.3 / 0.024), abs=0.05)
+    assert printed["entry_settle_us"] == pytest.approx(4 * math.log(0.3 / 0.018), abs=0.05)
+    # from the EN edge at 2 us: 0.9 V with tau 1 us, ln(0.9 / 0.018) tau
+    assert printed["startup_settle_us"] == pytest.approx(math.log(0.9 / 0.018), abs=0.05)
+
+
+def ret_func_waveform(error_nominal, error_retention):
+    """Levels before 40 us at 1.2 V + error_nominal, 40 to 80 us at 0.9 V + error_retention, 1.2 V
+    after, the 2 mA step from 120 to 160 us at 1.2 V."""
+    t = np.arange(0, 180e-6, 20e-9)
+    v = np.where(t < 40e-6, 1.2 + error_nominal, np.where(t < 80e-6, 0.9 + error_retention, 1.2))
+    return np.column_stack([t, v])
+
+
+@pytest.mark.parametrize("nominal, retention, worst_pct", [
+    (0.012, 0.0045, 1.0),     # 1% at 1.2 V, 0.5% at 0.9 V
+    (0.006, -0.018, 2.0)])    # 0.5% at 1.2 V, 2% under 0.9 V
+def test_ret_func_worst_error_in_either_order(tmp_path, monkeypatch, capsys, nominal, retention, worst_pct):
+    write(tmp_path / "ret_func.txt", ret_func_waveform(nominal, retention))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post.py", "ret_func"]) == 0
+    assert printed_figures(capsys)["vout_err_pct"] == pytest.approx(worst_pct, abs=0.01)
+
+
+@pytest.mark.parametrize("vout, nominal, ok", [(0.9, post.VOUT_RETENTION, True), (1.2, post.VOUT_RETENTION, False),
+                                               (1.2, post.VOUT_NOMINAL, True), (0.9, post.VOUT_NOMINAL, False)])
+def test_regulating_window_follows_the_level(vout, nominal, ok):
+    if ok:
+        post.regulating(vout, "here", nominal)
+    else:
+        with pytest.raises(MeasureError):
+            post.regulating(vout, "here", nominal)
+
+
+def test_loop_without_its_mode_line_fails(tmp_path, monkeypatch):
+    (tmp_path / "run.log").write_text("vout_v = 1.2\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post.py", "loop"]) == 1
+
+
+@pytest.mark.parametrize("bench, figure", [("startup", "vout_floor_v"), ("ret", "entry_min_v"),
+                                           ("ret_func", "vout_err_pct")])
+def test_missing_table_fails(tmp_path, monkeypatch, capsys, bench, figure):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post.py", bench]) == 1
+    assert figure not in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("bench, figure", [("startup", "vout_floor_v"), ("ret", "entry_min_v"),
+                                           ("ret_func", "vout_err_pct")])
+def test_garbled_table_fails(tmp_path, monkeypatch, capsys, bench, figure):
+    shutil.copy(os.path.join(CASES, "garbled_step.txt"), tmp_path / f"{bench}.txt")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post.py", bench]) == 1
+    assert figure not in capsys.readouterr().out

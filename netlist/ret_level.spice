@@ -1,0 +1,91 @@
+* ret_level: the retention select and the reference's scaling to 0.75, for 0.9 V at the output
+.subckt ret_level VIN GND VOUT RET VREF REFF EN_I RET_H
+
+* EN_I inverted, one stage after it
+* clears the select while off and shorts the ramp capacitor once its bottom plate is open, as the
+* soft-start's DISCHARGE does in enable_ss; minimum inverter
+xmn_off OFF_R EN_I GND GND sg13_hv_nmos w=1u l=0.45u ng=1
+xmp_off OFF_R EN_I VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
+
+* level shifter, RET (0 or VOUT) to VIN, no static current in either state
+* RET high: xmn_set pulls A low and the latch sets B to VIN. RET low: xmn_clr, gated from VOUT with
+* its source on RET, pulls B down to RET. Each NMOS sees at most VOUT = 0.873 V of gate drive
+* (retention level, low end, ss_cold) against an hv threshold near 0.8 V there, so the latch's PMOS
+* are long and weak: 1 um by 8 um, against 4 um by 0.45 um NMOS
+xmn_set A RET GND GND sg13_hv_nmos w=4u l=0.45u ng=1
+xmn_clr B VOUT RET GND sg13_hv_nmos w=4u l=0.45u ng=1
+xmp_a A B VIN VIN sg13_hv_pmos w=1u l=8u ng=1
+xmp_b B A VIN VIN sg13_hv_pmos w=1u l=8u ng=1
+* cleared while off, so every enable starts at 1.2 V until RET (which the domain drives from VOUT)
+* says otherwise; twice the NMOS of the minimum inverter, it overrides xmp_b at power-down
+xmn_reset B OFF_R GND GND sg13_hv_nmos w=2u l=0.45u ng=1
+* minimum inverters: RET_HB to the precharge switch, RET_H to the shunt, the ramp switch and the
+* OTA's release boost
+xmn_buf1 RET_HB B GND GND sg13_hv_nmos w=1u l=0.45u ng=1
+xmp_buf1 RET_HB B VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
+xmn_buf2 RET_H RET_HB GND GND sg13_hv_nmos w=1u l=0.45u ng=1
+xmp_buf2 RET_H RET_HB VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
+
+* shunt at REFF, on in retention
+* REFF = VREF x Rsh / (Rsh + Rsoft + Rsrc) = 0.45 V with Rsoft = 8 units of the soft-start's rppd
+* (enable_ss) and Rsrc = 50 kOhm (the reference's source on the bench): Rsh = 3 (Rsoft + Rsrc),
+* 26.4 units. The same rppd unit as the soft-start's, so the ratio holds over process and
+* temperature by matching; only the source's share (Rsrc, about 9% of the series side) does not
+* track. 0.28 uA from VREF in retention, none from VIN
+xr_sh1 SH0 SH1 GND rppd w=0.5u l=120u b=0
+xr_sh2 SH1 SH2 GND rppd w=0.5u l=120u b=0
+xr_sh3 SH2 SH3 GND rppd w=0.5u l=120u b=0
+xr_sh4 SH3 SH4 GND rppd w=0.5u l=120u b=0
+xr_sh5 SH4 SH5 GND rppd w=0.5u l=120u b=0
+xr_sh6 SH5 SH6 GND rppd w=0.5u l=120u b=0
+xr_sh7 SH6 SH7 GND rppd w=0.5u l=120u b=0
+xr_sh8 SH7 SH8 GND rppd w=0.5u l=120u b=0
+xr_sh9 SH8 SH9 GND rppd w=0.5u l=120u b=0
+xr_sh10 SH9 SH10 GND rppd w=0.5u l=120u b=0
+xr_sh11 SH10 SH11 GND rppd w=0.5u l=120u b=0
+xr_sh12 SH11 SH12 GND rppd w=0.5u l=120u b=0
+xr_sh13 SH12 SH13 GND rppd w=0.5u l=120u b=0
+xr_sh14 SH13 SH14 GND rppd w=0.5u l=120u b=0
+xr_sh15 SH14 SH15 GND rppd w=0.5u l=120u b=0
+xr_sh16 SH15 SH16 GND rppd w=0.5u l=120u b=0
+xr_sh17 SH16 SH17 GND rppd w=0.5u l=120u b=0
+xr_sh18 SH17 SH18 GND rppd w=0.5u l=120u b=0
+xr_sh19 SH18 SH19 GND rppd w=0.5u l=120u b=0
+xr_sh20 SH19 SH20 GND rppd w=0.5u l=120u b=0
+xr_sh21 SH20 SH21 GND rppd w=0.5u l=120u b=0
+xr_sh22 SH21 SH22 GND rppd w=0.5u l=120u b=0
+xr_sh23 SH22 SH23 GND rppd w=0.5u l=120u b=0
+xr_sh24 SH23 SH24 GND rppd w=0.5u l=120u b=0
+xr_sh25 SH24 SH25 GND rppd w=0.5u l=120u b=0
+xr_sh26 SH25 SH26 GND rppd w=0.5u l=120u b=0
+* the 0.4 unit
+xr_sh27 SH26 GND GND rppd w=0.5u l=48u b=0
+* the switch at the string's top, on REFF: about 1 V of gate drive at 1.5 V in, a few kOhm against
+* 1.6 MOhm. Outside retention the string then rests at GND, where an operating point's first guess
+* puts it; with the switch at its ground end the string rested at REFF, and the loop bench's
+* operating point in retention fell back to a transient that stopped short (ss_hot, 1.5 V, 20 uA:
+* 0.885 V in place of 0.899 V)
+xmn_shunt REFF RET_H SH0 GND sg13_hv_nmos w=1u l=0.45u ng=1
+
+* ramp capacitor, switched onto REFF in retention
+* With the shunt alone, REFF would move with (Rsoft + Rsrc) || Rsh x 2.4 pF, about 1 us: the output
+* would be asked to fall 0.3 V faster than 20 uA can discharge 300 pF (0.067 V/us), and the gate
+* would run up (design review R23). Four units of the soft-start's 2.4 pF make 12 pF on REFF and a
+* time constant of 4.9 us on entry, 0.061 V/us at the output at first
+xc_ramp1 XT XB cap_cmim w=40u l=40u
+xc_ramp2 XT XB cap_cmim w=40u l=40u
+xc_ramp3 XT XB cap_cmim w=40u l=40u
+xc_ramp4 XT XB cap_cmim w=40u l=40u
+* bottom plate switch and short across it, as the soft-start's (enable_ss), four times as wide
+xmn_ramp_bottom XB EN_I GND GND sg13_hv_nmos w=8u l=0.45u ng=1
+xmn_ramp_short XT OFF_R XB GND sg13_hv_nmos w=2u l=0.45u ng=1
+* precharge: outside retention XT follows REFF through a quarter of the soft-start resistor, so
+* (Rsoft / 4) x (4 x 2.4 pF) = Rsoft x 2.4 pF: XT moves with REFF from each enable, both from the
+* VREF pin, and the ramp capacitor joins REFF with no step whenever RET rises, also while the output
+* is still coming up
+xr_pre1 VREF PRE1 GND rppd w=0.5u l=120u b=0
+xr_pre2 PRE1 PRE2 GND rppd w=0.5u l=120u b=0
+* minimum switches: XT to its precharge outside retention, to REFF in it
+xmn_pre PRE2 RET_HB XT GND sg13_hv_nmos w=1u l=0.45u ng=1
+xmn_ramp XT RET_H REFF GND sg13_hv_nmos w=1u l=0.45u ng=1
+.ends ret_level

@@ -33,7 +33,8 @@ and cap_cmim in the compensation and soft-start). The bench supplies the 0.6 V r
  VREF -----------+->  | REFF -------> REF  OUT ------+--- GATE ----------> gate    drain --+---+-- VOUT
                  |    | GATE pull-up, hold        FB <--+       Cc 26 pF --+-- Rz 9.8k --+ |   |
                  |    | VOUT clamp until the pass device conducts |  tracking_rz beside Rz | |   |
-                 |    |                                 |                                | |   |
+ RET ------------+->ret_level: REFF x 0.75 in retention           |  RET_H holds the       | |   |
+                 |    on a ramp; RET latched to VIN               |  boost off             | |   |
                  |    |                      FB_AMP <---+-- (joined in kanso_rail) -- FB_DIV <-+
                  |    |                                                    fb_divider        |   |
  GND ------------+-----------------------------------------------------------------------------+
@@ -43,14 +44,15 @@ and cap_cmim in the compensation and soft-start). The bench supplies the 0.6 V r
 | cell | ports | what it does |
 |---|---|---|
 | bias_mirror | VIN GND IBIAS EN_I START FB_LOW PB | NMOS diode on the 1 uA bench current; a 62 nA leg makes PB for the OTA tail (1:8); a start leg of twice its size while START (enable_ss's DONE_N: until the pass device conducts) or FB_LOW is high; off with EN_I low (in the core, BIAS_EN: EN buffered, so the bias runs while the regulator is held off) |
-| hm_ota | VIN GND REF FB OUT PB SENSE VREF READY_I NFB FB_LOW | PMOS pair, 0.5 uA tail at rest, split FB-side load (a = 0.75) whose diode node NFB is a port for the wake detector; OUT rises when FB rises above REF; a sense diode on SENSE whose two copies add to PB (the load boost: about 1.75 uA of tail at 2 mA); REF-side branch at half current into a 1:2 PMOS mirror; a pull-up boost (1.5 uA at rest) once FB is about 40 mV above REF; FB_LOW high once FB is about 35 mV below REF. A replica of the REF side gated from VREF, which needs 60 to 80 mV more headroom than the OTA, sends its current (62 nA) out on READY_I |
+| hm_ota | VIN GND REF FB OUT PB SENSE VREF READY_I NFB FB_LOW BOOST_OFF | PMOS pair, 0.5 uA tail at rest, split FB-side load (a = 0.75) whose diode node NFB is a port for the wake detector; OUT rises when FB rises above REF; a sense diode on SENSE whose two copies add to PB (the load boost: about 1.75 uA of tail at 2 mA); REF-side branch at half current into a 1:2 PMOS mirror; a pull-up boost (1.5 uA at rest) once FB is about 40 mV above REF, held off while BOOST_OFF is high (in retention); FB_LOW high once FB is about 35 mV below REF. A replica of the REF side gated from VREF, which needs 60 to 80 mV more headroom than the OTA, sends its current (62 nA) out on READY_I |
 | pass_device | VIN GATE VOUT SENSE | sg13_hv PMOS, 1000 um by 0.4 um in 100 fingers, and a 0.5 um sense finger whose drain is SENSE |
 | fb_divider | VOUT FB GND | rhigh, 2 x 8 units of 75 kOhm with dummies; FB = VOUT / 2, 1 uA |
 | enable_ss | VIN GND EN VREF REFF GATE EN_I BIAS_EN IBIAS READY_I VOUT DONE_N | EN buffer (BIAS_EN follows EN alone); holds the regulator off until READY_I passes a reference taken from IBIAS through a leg of its own, 31 nA, then 16 nA (power-up hold); GATE pull-up when off; rppd and cap_cmim soft-start (tau 1.3 us) with a bottom-plate switch; an output clamp from the hold until the pass device conducts (DONE_N low from then on) |
 | wake_detector | VIN GND VOUT PB NFB | a 2 pF cap_cmim from VOUT into the source of a common-gate NMOS resting at 31 nA (a PB copy into two stacked diodes sets its gate); a fast fall of VOUT raises its current tenfold in 80 to 95 mV, and a 1:2 PMOS mirror puts it into NFB, its resting share taken back by two NMOS units; a rising VOUT turns it off. 0.14 uA at rest |
 | tracking_rz | VOUT CC_ZERO SENSE GND | a triode PMOS beside Rz whose gate follows the sense current, so Rz falls as the OTA's Gm rises |
-| kanso_rail_core | VIN VOUT GND EN VREF IBIAS FB_DIV FB_AMP | the cells above with Cc (four 6.5 pF cap_cmim units) and its 9.8 kOhm rppd zero resistor, feedback broken out for the loop bench |
-| kanso_rail | VIN VOUT GND EN VREF IBIAS | the core with FB_DIV and FB_AMP joined: the cell to place |
+| ret_level | VIN GND VOUT RET VREF REFF EN_I RET_H | retention select: a latch on VIN set by RET (0 or VOUT from the domain) with no static current, cleared while off; in retention (RET_H high) an rppd shunt of 26.4 soft-start units pulls REFF to 0.45 V through the soft-start resistor and the reference's 50 kOhm, and a 9.6 pF ramp capacitor joins REFF (4.9 us on entry); outside retention its top plate follows REFF through a quarter of the soft-start resistor, so it joins with no step |
+| kanso_rail_core | VIN VOUT GND EN VREF IBIAS RET FB_DIV FB_AMP | the cells above with Cc (four 6.5 pF cap_cmim units) and its 9.8 kOhm rppd zero resistor, feedback broken out for the loop bench |
+| kanso_rail | VIN VOUT GND EN VREF IBIAS RET | the core with FB_DIV and FB_AMP joined: the cell to place, drawn (layout/kanso_rail.py) with its LEF abstract |
 
 The core as drawn by layout/kanso_rail_core.py (`make layout`): above the routing channel the pass
 device at the left with its VIN and VOUT straps and the sense finger in its middle, the divider
@@ -61,6 +63,16 @@ Cc units stand over hm_ota, the channel and the lower part of the pass device, w
 Metal5 or TopMetal1.
 
 ![kanso_rail_core layout](docs/layout.png)
+
+kanso_rail, the cell to place, is drawn by layout/kanso_rail.py from the core's GDS: the core placed
+once, FB_DIV and FB_AMP joined by a Metal3 strap 2 um by 1.7 um across the 0.5 um between their
+tracks' left ends, at the core's left edge, and every other port of the core labelled again in the
+top cell on its Metal3 end there. FB has no pin, so the integrator never routes it. The
+ports come from the core's labels, so a port the core gains is labelled with no edit. 271.72 um by
+158.13 um (0.0430 mm2), the core's own outline. `make lef` writes its LEF abstract
+(layout/write_lef.py): each port a PIN holding all the metal joined to its label, and OBS over all
+other metal. signoff/kanso_rail_placed.toml checks DRC, LVS and the LEF of the placed cell, and the
+row placed_dropout on its extraction.
 
 ## Power-up and the load boost
 
@@ -230,8 +242,9 @@ of this from a fresh clone.
 The drawn core and the project's own checks of it:
 
     make layout       # build/gds/kanso_rail_core.gds (not committed) and docs/layout.png
-    make lvs-netlist  # build/lvs/kanso_rail_core.spice: the core and every leaf, for LVS
-    make kit-rules    # LU.b, the wide-line spacing rules and the substrate ties on the GDS
+    make lvs-netlist  # build/lvs/kanso_rail_core.spice and kanso_rail.spice: each with every leaf, for LVS
+    make lef          # build/gds/kanso_rail.gds, the placed cell, and build/lef/kanso_rail.lef, its abstract
+    make kit-rules    # LU.b, the wide-line spacing rules and the substrate ties on both GDS
 
 The Verilog-A model, model/kanso_rail.va, and its command bench:
 
@@ -260,12 +273,12 @@ The Makefile puts numpy, scipy, pytest, matplotlib and the klayout module in `.v
 | folder | holds |
 |---|---|
 | netlist/ | one hand-written SPICE subcircuit a cell |
-| layout/ | kanso_rail_core.py, the KLayout script that draws the core from the kit's PCells |
+| layout/ | kanso_rail_core.py, the KLayout script that draws the core from the kit's PCells; kanso_rail.py, which places the core and draws its FB strap; write_lef.py, which writes the placed cell's LEF abstract from its GDS |
 | model/ | kanso_rail.va, the Verilog-A model of kanso_rail (continuous time, OpenVAF) |
 | benches/ | the ngspice decks, one a bench, and the shared bench sources |
 | measure/ | the Python that turns bench tables into figures (post-processing of loop, step, startup, func), the model bench (model.py), and the checks of the drawn GDS (kit_rules.py, substrate_ties.py) |
 | scripts/ | `split_sweep.py`, `boost_sweep.py`, `crossings.py`, `model_sweeps.py` and `datasheet.py`, the recorded runs outside CI |
-| signoff/ | the configurations (kanso_rail.toml, the regulator; kanso_rail_core.toml, the drawn core), the locked limits copies and the pending list |
+| signoff/ | the configurations (kanso_rail.toml, the regulator; kanso_rail_core.toml, the drawn core; kanso_rail_placed.toml, the placed cell and its LEF), the locked limits copies and the pending list |
 | crossings/, sweeps/, datasheet/ | the configurations of the runs outside CI (crossings, model sweeps, datasheet curves), kept out of signoff/ so CI does not run them |
 | tests/ | pytest cases, known-answer inputs in tests/cases/, planted faults in tests/faults/ |
 | docs/ | the datasheet and its curves, design notes, the design review's table, the split sweep, the boost sweep, the crossings, the model sweeps, the ota_gain attempts, the layout plot |

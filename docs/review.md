@@ -34,7 +34,7 @@ drawn core's extraction unless the row says otherwise.
 | R21 | tt, 20 uA: a 0.5 uA resting tail with a = 0.875 and 16 pull-down units puts the NFB pole near 1.7 times the crossover (about 25 deg) | serious | a = 0.75 and M_d = 8 kept, so (1 - a) / (M_d (1 + M_d)) is unchanged; the load boost adds to the tail; a pull-down boost keyed on FB below REF was tried and taken out (it switched too late, docs/design-notes.md); the tail stayed at 1 uA until the wake detector (R26) let it rest at 0.5 uA | NFB pole 19 to 21 times the FB-break 20 uA crossover at the 0.5 uA tail, 5.4 to 5.7 times the crossover of a probe at the pass gate (design notes, from the loop bench's operating point on the schematic); rows phase_margin and undershoot on the extraction: 84.6 deg (ff_hot, 1.8 V, 20 uA; 81.6 deg over 30 mismatch samples), 163.4 mV (ss_hot, 1.5 V; 165.5 mV over mismatch) | closed; the 4 uA stretch is met since the wake detector (3.83 uA at tt, R26) |
 | R22 | ff_cold, 1.8 V, 2 mA with Gm boosted: the shelf beta Gm Rz rises, and a PMOS Rz gated from GATE never conducts | serious | tracking_rz: a triode PMOS beside Rz whose gate comes from a PMOS diode at VOUT carrying a copy of the sense current; a capped boost without it left 9.7 dB | project rows gain_margin and phase_margin_all at five corners, 20 uA, 200 uA and 2 mA, on the extraction: 15.6 dB (ff_cold, 1.8 V, 2 mA; 14.4 dB over mismatch), 84.6 deg (ff_hot, 1.8 V, 20 uA; 81.6 deg over 30 mismatch samples); ground_current 10.7 uA at most (ff_hot, 1.8 V, 2 mA; the fault wide_sense_finger is caught by it at 49.5 uA); `make boost-sweep` (docs/boost-sweep.md, on the netlists) | closed |
 | R23 | ss_hot, 20 uA: a retention entry faster than I_load / C_L winds the gate up and the output dips to about 0.73 V against 0.85 V | serious | planned: the level moves on a ramp slower than the light load can follow, with the release boost held off while it moves | none yet: the retention level is not built (signoff/pending, retention_level) | open |
-| R24 | an abstract of the core ships FB_DIV and FB_AMP as pins, and the integrator's route between them closes the loop through the OTA's input | serious | planned: kanso_rail drawn (the core and a short FB strap, no FB pin) with its own configuration and LEF | none yet: kanso_rail is not drawn (signoff/pending, placed_cell) | open |
+| R24 | an abstract of the core ships FB_DIV and FB_AMP as pins, and the integrator's route between them closes the loop through the OTA's input | serious | kanso_rail drawn (layout/kanso_rail.py: the core and a Metal3 FB strap 2 um by 1.7 um, no FB pin) with its own configuration, signoff/kanso_rail_placed.toml, and LEF (`make lef`, layout/write_lef.py) | drc, lvs (six ports; FB one net) and lef (size, each pin on its own net's metal, all metal covered) of kanso_rail, and the row placed_dropout on its extraction at five corners; `make kit-rules` on its GDS | closed |
 | R25 | ff_hot, 2 mA, VIN to 1.5 V in 1 ms, EN tied to VIN: the output rises through 0.6 V six times, since in dropout the load boost lifts PB and with it the hold's references while the replica has no headroom to follow | serious | the release comparator's references from a leg of the bench bias at the PB leg's size, the replica still on PB, so the boost only widens the hysteresis; the comparator reads not ready while the bias is off | project row ramp_starts (at most 1) at 10 us, 50 us, 200 us and 1 ms, 20 uA and 2 mA, 1.5 and 1.8 V, five corners, on the extraction: 1 at all 80 points (7 points of 2 to 6 on the circuit of 663985e); a one-off run with the wake step 2 us after the release on the 1 ms ramp, one start at all ten points (docs/design-notes.md) | closed; each enable waits for PB to settle, and the start leg (R27) takes start-up back to 10.43 us (design notes) |
 | R26 | ss_hot, 1.5 V, 20 uA to 2 mA at a 0.5 uA rest tail: a detector resting at nanoamps turns on after the lowest point | serious | a wake detector on VOUT (netlist/wake_detector.spice): 2 pF of cap_cmim into the source of a common-gate NMOS resting at 31 nA, its current mirrored 1:2 into hm_ota's NFB and multiplied by eight onto the gate, its resting injection taken back from NFB; budgeted by its turn-on (tenfold in 80 to 95 mV); the rest tail at 0.5 uA | project row wake_undershoot (at most 180 mV, five corners, 1.5 and 1.8 V, the short wake bench): 163.4 mV (ss_hot, 1.5 V), and its planted fault wake_gate_on_vb0 caught at 229.8 mV; undershoot_stretch 163.4 mV and quiescent_stretch 3.83 uA, both met; quiescent_mismatch 3.72 to 3.97 uA over 30 samples at tt; the curve of undershoot against quiescent current, `make wake-sweep` (docs/wake-sweep.md); a probe at the pass gate on the schematic, 54.9 deg at worst (design notes) | closed; the further aim, 3.5 uA with 150 mV, is not met |
 | R27 | ss_cold, 1.5 V, 20 uA: halving the rest bias doubles each current-limited leg of the start, about 22 us against 20 | serious | a start leg in bias_mirror, 125 nA more onto PB, on while enable_ss's DONE_N is high (from each enable and hold release until the pass device conducts) or hm_ota's FB_LOW is (FB about 35 mV or more below REF); both low at the operating point | rows startup_settle 10.43 us, latebias_settle 10.67 us, ramp_settle 17.74 us, ramp_starts 1 at all 80 points and startup_floor -4.3 mV, five corners, on the extraction | closed |
