@@ -142,16 +142,19 @@ def func(folder):
 
 def ret(folder):
     """Start-up with RET high, exit from retention (RET falling) and entry into it (RET rising).
-    Each settle time runs from its edge until the output stays within 2% of the level settled at the
-    end of its part; the start-up's peak, the exit's highest and the entry's lowest output are over
+    Each part must end settled within 3% of its level (0.9 V, 1.2 V, 0.9 V), or no figure is
+    printed; each settle time runs from its edge until the output stays within 2% of the level settled
+    at the end of its part; the start-up's peak, the exit's highest and the entry's lowest output are over
     the whole part."""
     table = read_table(os.path.join(folder, "ret.txt"), 2)
     t, v = table[:, 0], table[:, 1]
     figures = []
-    for name, edge, end, extreme in (("startup", RET_EN, RET_EXIT, "peak"), ("exit", RET_EXIT, RET_ENTRY, "max"),
-                                     ("entry", RET_ENTRY, RET_END, "min")):
+    for name, edge, end, extreme, nominal in (("startup", RET_EN, RET_EXIT, "peak", VOUT_RETENTION),
+                                              ("exit", RET_EXIT, RET_ENTRY, "max", VOUT_NOMINAL),
+                                              ("entry", RET_ENTRY, RET_END, "min", VOUT_RETENTION)):
         part = (t >= edge) & (t <= end)
         level = settled_level(t, v, end - SETTLED, end)
+        regulating(level, f"at the end of the {name}", nominal)
         value = lowest(t, v, edge, end) if extreme == "min" else highest(t, v, edge, end)
         figures += [(f"{name}_{extreme}_v", value),
                     (f"{name}_settle_us", settle_time(t[part], v[part], edge, level) / US),

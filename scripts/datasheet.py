@@ -46,6 +46,12 @@ GROUND_LOADS = ["20u", "50u", "100u", "200u", "500u", "1m", "2m"]
 RAMP_TIMES = ["10u", "50u", "200u", "1m"]
 # benches/ramp.sp: VIN starts rising at 2 us
 RAMP_START = 2e-6
+# the retention curves: time from each RET edge (us), and the figures of measure.post.ret in the
+# table's order, each with its worst ('min' or 'max') and its heading
+RET_WINDOW = (-2, 25)
+RET_FIGURES = [("entry_min_v", "min", "lowest after entry"), ("entry_settle_us", "max", "entry settling"),
+               ("exit_max_v", "max", "highest after exit"), ("exit_settle_us", "max", "exit settling"),
+               ("startup_peak_v", "max", "start-up peak"), ("startup_settle_us", "max", "start-up settling")]
 PNG_LIMIT = 60_000
 US = 1e-6
 
@@ -56,6 +62,8 @@ PLOTS = {
                 "at": {"vdd": ["1.5", "1.8"], "iload": ["20u", "2m"]}},
     # the corner's own supply: no vdd here
     "ramp": {"benches": ["ramp_curve"], "corners": EXTREMES, "at": {"iload": ["20u"], "tramp": RAMP_TIMES}},
+    # both supplies, as the ret rows; the curves are each corner's own supply, the table both
+    "ret": {"benches": ["ret"], "corners": LOCKED, "at": {"vdd": ["1.5", "1.8"], "iload": ["20u", "2m"]}},
     "loop": {"benches": ["loop"], "corners": ["tt"], "at": {"vdd": ["1.8"], "iload": ["20u", "2m"]}},
     "psrr": {"benches": ["psrr_sweep", "psrr"], "corners": ["tt"],
              "at": {"vdd": ["1.5", "1.8"], "iload": ["1m"]}},
@@ -353,6 +361,19 @@ def plot_step(runs, corner_table, path, commit):
     return rows
 
 
+def finish_transient(fig, axes, titles, xlabel, suptitle, top, bottom, ncol=3, wspace=0.06, fontsize=11):
+    """The titles, axis labels and grid of a row of VOUT panels, the figure's title, its legend on top
+    and its margins."""
+    for ax, title in zip(axes, titles):
+        ax.set_title(title, fontsize=9)
+        ax.set_xlabel(xlabel)
+        ax.grid(alpha=0.3)
+    axes[0].set_ylabel("VOUT (V)")
+    fig.suptitle(suptitle, fontsize=fontsize, y=0.985)
+    fig.legend(loc="upper center", ncol=ncol, fontsize=7, frameon=False, bbox_to_anchor=(0.5, 0.93))
+    fig.subplots_adjust(left=0.09, right=0.98, top=top, bottom=bottom, wspace=wspace)
+
+
 def plot_startup(runs, corner_table, path, commit):
     plt = pyplot()
     rows = []
@@ -370,14 +391,8 @@ def plot_startup(runs, corner_table, path, commit):
         mask = t <= 25
         ax.plot(t[mask], v[mask], color=COLOURS[EXTREMES.index(corner)], ls=style(vdd), lw=1.1,
                 label=f"{corner_label(corner, corner_table)}, {vdd:g} V" if nearest(loads, iload) == 0 else None)
-    for ax, iload in zip(axes, ["20 uA", "2 mA"]):
-        ax.set_title(f"load {iload} (resistor)", fontsize=9)
-        ax.set_xlabel("time (us)")
-        ax.grid(alpha=0.3)
-    axes[0].set_ylabel("VOUT (V)")
-    fig.suptitle("Start-up from EN (edge at 2 us), 300 pF", fontsize=11, y=0.985)
-    fig.legend(loc="upper center", ncol=3, fontsize=7, frameon=False, bbox_to_anchor=(0.5, 0.93))
-    fig.subplots_adjust(left=0.09, right=0.98, top=0.74, bottom=0.19, wspace=0.06)
+    finish_transient(fig, axes, [f"load {iload} (resistor)" for iload in ("20 uA", "2 mA")], "time (us)",
+                     "Start-up from EN (edge at 2 us), 300 pF", top=0.74, bottom=0.19)
     save(fig, path, commit, "tt and the two extremes, extracted kanso_rail_core; VIN 1.5 V solid, 1.8 V dashed")
     plt.close(fig)
     return rows
@@ -477,6 +492,22 @@ def ramp_figures(run):
     return t - RAMP_START, v, figures
 
 
+def ret_figures(run):
+    """VOUT against time (s, V) of a ret run and the figures of measure.post.ret, which fails on a
+    level settled outside 3% of 0.9 V after the start-up or the entry, or of 1.2 V after the exit."""
+    folder = run["folder"]
+    figures = dict(post.ret(folder))
+    table = read_table(os.path.join(folder, "ret.txt"), 2)
+    return table[:, 0], table[:, 1], figures
+
+
+def ret_worst(rows):
+    """The worst of each figure of RET_FIGURES over (corner, VIN, load, figures) rows, as
+    (where, value) by name."""
+    where = [(f"{c}, {v:g} V, {load_label(i)}", f) for c, v, i, f in rows]
+    return {name: worst(((w, f[name]) for w, f in where), pick) for name, pick, _ in RET_FIGURES}
+
+
 def plot_psrr(runs, dc_runs, path, commit):
     plt = pyplot()
     rows = []
@@ -565,15 +596,45 @@ def plot_ramp(runs, corner_table, path, commit):
             ax.plot([-RAMP_START / US, 0.0, tramp / US, ends[column] / US], [0.0, 0.0, vdd, vdd], color="0.55",
                     ls=":", lw=1.0, label="supply source" if column == 0 and vdd == supplies[0] else None)
         ax.set_xlim(-RAMP_START / US, ends[column] / US)
-        ax.set_title(f"ramp of {time_label(tramp)}", fontsize=9)
-        ax.set_xlabel("time (us)")
-        ax.grid(alpha=0.3)
-    axes[0].set_ylabel("VOUT (V)")
-    fig.suptitle("VIN ramped from 0 with EN tied to VIN, 20 uA (resistor), 300 pF; time from the ramp's start",
-                 fontsize=10, y=0.985)
-    fig.legend(loc="upper center", ncol=4, fontsize=7, frameon=False, bbox_to_anchor=(0.5, 0.93))
-    fig.subplots_adjust(left=0.09, right=0.98, top=0.76, bottom=0.19, wspace=0.08)
+    finish_transient(fig, axes, [f"ramp of {time_label(tramp)}" for tramp in ramps], "time (us)",
+                     "VIN ramped from 0 with EN tied to VIN, 20 uA (resistor), 300 pF; time from the ramp's start",
+                     top=0.76, bottom=0.19, ncol=4, wspace=0.08, fontsize=10)
     save(fig, path, commit, "Extracted kanso_rail_core, each corner at its own supply")
+    plt.close(fig)
+    return rows
+
+
+def plot_ret(runs, corner_table, path, commit):
+    plt = pyplot()
+    rows = []
+    fig, axes = plt.subplots(1, 2, figsize=(7, 3.9), sharey=True)
+    edges = [post.RET_ENTRY / US, post.RET_EXIT / US]
+    order = sorted(runs.items(), key=lambda item: (LOCKED.index(item[0][0]), item[0][1], item[0][2]))
+    for (corner, vdd, iload), run in order:
+        t, v, figures = ret_figures(run)
+        rows.append((corner, vdd, iload, figures))
+        if not math.isclose(vdd, corner_table[corner]["vdd"]):
+            continue
+        colour, line = COLOURS[LOCKED.index(corner)], "-" if iload < 1e-4 else "--"
+        for ax, edge, part in zip(axes, edges, ["entry", "exit"]):
+            x = t / US - edge
+            mask = (x >= RET_WINDOW[0]) & (x <= RET_WINDOW[1])
+            ax.plot(x[mask], v[mask], color=colour, ls=line, lw=1.1,
+                    label=f"{corner_label(corner, corner_table)}, {vdd:g} V"
+                    if part == "entry" and line == "-" else None)
+            # where it settles: the figure of the table
+            settle = figures[f"{part}_settle_us"]
+            ax.plot(settle, np.interp(settle, x, v), "o", color=colour, ms=3)
+    for load, line in (("20 uA", "-"), ("2 mA", "--")):
+        axes[0].plot([], [], color="0.3", ls=line, lw=1.1, label=load)
+    axes[0].plot([], [], "o", color="0.3", ms=3, label="settled within 2%")
+    for ax in axes:
+        ax.set_xlim(*RET_WINDOW)
+    finish_transient(fig, axes, [f"entry: RET rising at {edges[0]:g} us", f"exit: RET falling at {edges[1]:g} us"],
+                     "time from the RET edge (us)",
+                     "Retention entry (1.2 V to 0.9 V) and exit, RET driven from VOUT, 300 pF", top=0.71, bottom=0.17)
+    save(fig, path, commit, "Five locked corners, extracted kanso_rail_core, each at its own supply; "
+         "20 uA solid, 2 mA dashed")
     plt.close(fig)
     return rows
 
@@ -709,6 +770,24 @@ def ground_section(points):
                     f"({heavy[0]}); over every load {high[1]:.2f} uA ({high[0]})."]
 
 
+def ret_value(name, value):
+    return f"{value:.4f} V" if name.endswith("_v") else f"{value:.2f} us"
+
+
+def ret_section(rows):
+    """Each corner's worst of every figure over its supplies and loads, then the worst of all and where."""
+    lines = ["| corner | " + " | ".join(heading for *_, heading in RET_FIGURES) + " |",
+             "|---|" + "---|" * len(RET_FIGURES)]
+    for corner in dict.fromkeys(row[0] for row in rows):
+        at = ret_worst([row for row in rows if row[0] == corner])
+        cells = " | ".join(ret_value(name, at[name][1]) for name, *_ in RET_FIGURES)
+        lines.append(f"| {corner} | {cells} |")
+    every = ret_worst(rows)
+    words = "; ".join(f"{heading} {ret_value(name, every[name][1])} ({every[name][0]})"
+                      for name, _, heading in RET_FIGURES)
+    return lines + ["", f"Worst of all: {words}."]
+
+
 def commit_of():
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
                             check=True, cwd=ROOT).stdout.strip()
@@ -735,12 +814,19 @@ SECTIONS = [
     ("startup", "Start-up from EN", "VOUT from the EN edge at 2 us (benches/startup.sp), resistive loads of "
      "20 uA and 2 mA, at tt and the two extremes (ss_cold, ff_hot), VIN 1.5 and 1.8 V. Settling: from the EN "
      "edge until VOUT stays within 2% of its settled value."),
-    ("ramp", "VIN ramp", "VOUT with VIN ramped from 0 to the corner's supply in 10 us, 50 us and 1 ms from "
-     "2 us, EN tied to VIN (benches/ramp.sp), a resistive load of 20 uA, at tt and the two extremes (ss_cold, "
-     "ff_hot), each at its own supply. Time from the ramp's start; dotted, the supply source. Highest output: "
-     "over the whole run; settling: until VOUT stays within 2% of its settled value, counted from the ramp's "
-     "start for the 10 us ramp and from VIN reaching its supply for the slower ones, as the deck prints its "
-     "edge (measure/post.py)."),
+    ("ramp", "VIN ramp", "VOUT with VIN ramped from 0 to the corner's supply in 10 us, 50 us, 200 us and 1 ms "
+     "from 2 us, EN tied to VIN (benches/ramp.sp), a resistive load of 20 uA, at tt and the two extremes "
+     "(ss_cold, ff_hot), each at its own supply. Time from the ramp's start; dotted, the supply source. Highest "
+     "output: over the whole run; settling: until VOUT stays within 2% of its settled value, counted from the "
+     "ramp's start for the 10 us ramp and from VIN reaching its supply for the slower ones, as the deck prints "
+     "its edge (measure/post.py)."),
+    ("ret", "Retention", "VOUT at the RET edges of benches/ret.sp: enabled at 2 us with RET high (0.9 V), RET "
+     "low at 40 us (exit to 1.2 V) and high again at 80 us (entry to 0.9 V), RET driven from VOUT by an inverter "
+     "pair as the domain's logic would, loads of 20 uA and 2 mA, at the five locked corners and VIN 1.5 and "
+     "1.8 V. The curves are each corner at its own supply, time from the RET edge, a dot where each settles; the "
+     "table holds each corner's worst over both supplies and both loads. Settling: from its edge (EN for the "
+     "start-up) until VOUT stays within 2% of the level settled at the end of its part; lowest, highest and "
+     "peak: over the whole part (measure/post.py)."),
     ("loop", "Loop gain", "Loop gain and phase from the Tian probe between FB_DIV and FB_AMP (benches/loop.sp, "
      "measure.waveforms.tian_loop_gain as in measure/post.py), tt, VIN 1.8 V, 27 C, 20 uA and 2 mA."),
     ("psrr", "Supply rejection", "Supply rejection from 1 Hz to 10 MHz (benches/psrr_sweep.sp: the circuit of "
@@ -791,8 +877,10 @@ def main():
             results[plot] = plot_iq(runs["iq"], path, commit)
         elif plot == "ground":
             results[plot] = plot_ground(runs["iq_curve"], corner_table, path, commit)
+        elif plot == "ret":
+            results[plot] = plot_ret(runs["ret"], corner_table, path, commit)
     writers = {"step": step_section, "startup": startup_section, "ramp": ramp_section, "loop": loop_section,
-               "psrr": psrr_section, "iq": iq_section, "ground": ground_section}
+               "psrr": psrr_section, "iq": iq_section, "ground": ground_section, "ret": ret_section}
     layout_commit, layout_date = layout_record()
     lines = ["# kanso_rail: the datasheet's curves", "",
              "Generated by scripts/datasheet.py (`make datasheet`); do not edit. Every curve is from "

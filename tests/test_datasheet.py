@@ -416,18 +416,24 @@ def test_ramp_figures_with_a_wrong_edge_fail(tmp_path, edge_us):
         datasheet.ramp_figures(ramp_run(tmp_path, 20e-6, edge_us))
 
 
-@pytest.mark.parametrize("damage", ["no log", "no table", "garbled", "short"])
-def test_ramp_figures_of_a_damaged_run_fail(tmp_path, damage):
-    run = ramp_run(tmp_path, 10e-6, 2)
-    table = os.path.join(run["folder"], "ramp.txt")
-    if damage == "no log":
-        os.remove(os.path.join(run["folder"], "run.log"))
-    elif damage == "no table":
+def damage_table(table, damage, bad_line):
+    """Take a run's table away, or add a line that is no pair of numbers; False for other damage."""
+    if damage == "no table":
         os.remove(table)
     elif damage == "garbled":
         with open(table, "a") as handle:
-            handle.write(" 6.0e-05 nan\n")
+            handle.write(bad_line)
     else:
+        return False
+    return True
+
+
+@pytest.mark.parametrize("damage", ["no log", "no table", "garbled", "short"])
+def test_ramp_figures_of_a_damaged_run_fail(tmp_path, damage):
+    run = ramp_run(tmp_path, 10e-6, 2)
+    if damage == "no log":
+        os.remove(os.path.join(run["folder"], "run.log"))
+    elif not damage_table(os.path.join(run["folder"], "ramp.txt"), damage, " 6.0e-05 nan\n"):
         # a run that stops before the ramp ends
         run["tramp"] = 1e-3
     with pytest.raises(MeasureError):
@@ -450,3 +456,108 @@ def test_ramp_section_picks_the_worst_in_either_order(rows):
     assert lines[-1] == ("Highest output 1.3650 V (ff_hot, 1.8 V, 50 us ramp); longest settling 14.90 us "
                          "(ss_cold, 1.5 V, 1 ms ramp, from VIN reaching its supply); most starts (rises through "
                          "0.6 V) 3 (ff_hot, 1.8 V, 50 us ramp).")
+
+
+# retention
+
+def ret_run(tmp_path, name="ret", startup=0.9, exit=1.2, entry=0.9, vdd=1.8, iload=20e-6):
+    """A ret run: 0 V until 2 us, up to startup + 0.05 V at 4 us, startup at 8 us; from 40 us up to
+    exit + 0.04 V at 42 us, exit at 46 us; from 80 us down to entry - 0.06 V at 84 us, entry at 92 us;
+    flat to 130 us. At the levels given it leaves the 2% band for the last time at 6.56, 43.6 and
+    89.6 us: settling of 4.56 us from EN, 3.6 us from the exit, 9.6 us from the entry."""
+    folder = tmp_path / name
+    folder.mkdir()
+    t = np.arange(0, 13001) * 10e-9
+    corners = np.array([0, 2, 4, 8, 40, 42, 46, 80, 84, 92, 130]) * 1e-6
+    levels = [0.0, 0.0, startup + 0.05, startup, startup, exit + 0.04, exit, exit, entry - 0.06, entry, entry]
+    v = np.interp(t, corners, levels)
+    np.savetxt(folder / "ret.txt", np.column_stack([t, v]), fmt=" %.8e")
+    return {"folder": str(folder), "vdd": vdd, "iload": iload}
+
+
+def test_ret_figures_of_a_known_run(tmp_path):
+    t, v, figures = datasheet.ret_figures(ret_run(tmp_path))
+    assert t[-1] == pytest.approx(130e-6)
+    assert v[np.argmin(np.abs(t - 84e-6))] == pytest.approx(0.84, abs=1e-6)
+    assert figures["startup_peak_v"] == pytest.approx(0.95, abs=1e-6)
+    assert figures["exit_max_v"] == pytest.approx(1.24, abs=1e-6)
+    assert figures["entry_min_v"] == pytest.approx(0.84, abs=1e-6)
+    assert figures["startup_settle_us"] == pytest.approx(4.56, abs=0.02)
+    assert figures["exit_settle_us"] == pytest.approx(3.6, abs=0.02)
+    assert figures["entry_settle_us"] == pytest.approx(9.6, abs=0.02)
+
+
+@pytest.mark.parametrize("levels", [
+    # RET taken the other way: 1.2 V in the start-up and after the entry, 0.9 V after the exit
+    {"startup": 1.2, "exit": 0.9, "entry": 1.2},
+    # no retention level: the entry stays at 1.2 V less 0.1 V
+    {"entry": 1.1},
+    {"exit": 1.0},
+])
+def test_ret_figures_at_wrong_levels_fail(tmp_path, levels):
+    with pytest.raises(MeasureError, match="outside"):
+        datasheet.ret_figures(ret_run(tmp_path, **levels))
+
+
+@pytest.mark.parametrize("damage", ["no table", "garbled", "short"])
+def test_ret_figures_of_a_damaged_run_fail(tmp_path, damage):
+    run = ret_run(tmp_path)
+    table = os.path.join(run["folder"], "ret.txt")
+    if not damage_table(table, damage, " 1.3001e-04 0.9x\n"):
+        # a run that stops before the end of the entry
+        with open(table) as handle:
+            lines = handle.readlines()
+        with open(table, "w") as handle:
+            handle.writelines(lines[:10001])
+    with pytest.raises(MeasureError):
+        datasheet.ret_figures(run)
+
+
+def ret_figure_set(entry_min, entry_settle, exit_max, exit_settle, peak, settle):
+    return {"entry_min_v": entry_min, "entry_settle_us": entry_settle, "exit_max_v": exit_max,
+            "exit_settle_us": exit_settle, "startup_peak_v": peak, "startup_settle_us": settle}
+
+
+# tt: its 2 mA run is lower after entry and slower to exit, its 20 uA run the rest; ss_hot worst of all
+# but the entry settling and the exit's highest
+RET_ROWS = [
+    ("tt", 1.8, 20e-6, ret_figure_set(0.9011, 16.37, 1.2008, 7.01, 0.9011, 7.02)),
+    ("tt", 1.5, 2e-3, ret_figure_set(0.9005, 14.54, 1.2000, 7.09, 0.9006, 6.70)),
+    ("ss_hot", 1.8, 2e-3, ret_figure_set(0.8990, 12.30, 1.2005, 4.90, 0.9220, 8.54)),
+    ("ss_hot", 1.5, 20e-6, ret_figure_set(0.9002, 14.85, 1.2006, 6.90, 0.9170, 4.46)),
+]
+
+
+@pytest.mark.parametrize("rows", [RET_ROWS, RET_ROWS[::-1]])
+def test_ret_worst_in_either_order(rows):
+    every = datasheet.ret_worst(rows)
+    assert every["entry_min_v"] == ("ss_hot, 1.8 V, 2 mA", 0.8990)
+    assert every["entry_settle_us"] == ("tt, 1.8 V, 20 uA", 16.37)
+    assert every["exit_max_v"] == ("tt, 1.8 V, 20 uA", 1.2008)
+    assert every["exit_settle_us"] == ("tt, 1.5 V, 2 mA", 7.09)
+    assert every["startup_peak_v"] == ("ss_hot, 1.8 V, 2 mA", 0.9220)
+    assert every["startup_settle_us"] == ("ss_hot, 1.8 V, 2 mA", 8.54)
+
+
+@pytest.mark.parametrize("rows", [RET_ROWS, RET_ROWS[::-1]])
+def test_ret_section_holds_each_corners_worst(rows):
+    lines = datasheet.ret_section(rows)
+    assert lines[0] == ("| corner | lowest after entry | entry settling | highest after exit | exit settling "
+                        "| start-up peak | start-up settling |")
+    assert "| tt | 0.9005 V | 16.37 us | 1.2008 V | 7.09 us | 0.9011 V | 7.02 us |" in lines
+    assert "| ss_hot | 0.8990 V | 14.85 us | 1.2006 V | 6.90 us | 0.9220 V | 8.54 us |" in lines
+    assert len(lines) == 6
+    assert lines[-1] == ("Worst of all: lowest after entry 0.8990 V (ss_hot, 1.8 V, 2 mA); entry settling "
+                         "16.37 us (tt, 1.8 V, 20 uA); highest after exit 1.2008 V (tt, 1.8 V, 20 uA); exit "
+                         "settling 7.09 us (tt, 1.5 V, 2 mA); start-up peak 0.9220 V (ss_hot, 1.8 V, 2 mA); "
+                         "start-up settling 8.54 us (ss_hot, 1.8 V, 2 mA).")
+
+
+def test_plot_ret_reads_every_run_in_corner_order(tmp_path):
+    corners = {"tt": {"temp": 27, "vdd": 1.8}}
+    runs = {("tt", 1.8, 2e-3): ret_run(tmp_path, "a", entry=0.905, iload=2e-3),
+            ("tt", 1.5, 20e-6): ret_run(tmp_path, "b", vdd=1.5)}
+    rows = datasheet.plot_ret(runs, corners, tmp_path / "ret.png", "abc1234")
+    assert [row[:3] for row in rows] == [("tt", 1.5, 20e-6), ("tt", 1.8, 2e-3)]
+    assert rows[1][3]["entry_min_v"] == pytest.approx(0.845, abs=1e-6)
+    assert 0 < os.path.getsize(tmp_path / "ret.png") <= datasheet.PNG_LIMIT

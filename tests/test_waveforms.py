@@ -521,3 +521,16 @@ def test_garbled_table_fails(tmp_path, monkeypatch, capsys, bench, figure):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["post.py", bench]) == 1
     assert figure not in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("swap", ["inverted", "stuck"])
+def test_ret_at_a_wrong_level_prints_no_figure(tmp_path, monkeypatch, capsys, swap):
+    table = ret_waveform()
+    if swap == "inverted":      # RET read the wrong way round: 1.2 V where 0.9 V belongs and back
+        table[:, 1] = np.where(table[:, 0] < 2e-6, 0.0, 2.1 - table[:, 1])
+    else:                       # never leaves 1.2 V
+        table[:, 1] = np.where(table[:, 0] < 2e-6, 0.0, 1.2)
+    write(tmp_path / "ret.txt", table)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post.py", "ret"]) == 1
+    assert "entry_min_v" not in capsys.readouterr().out

@@ -852,3 +852,65 @@ deck's instances with the leaves' port counts), the split fault was caught only 
 until the wake current got its own lag, and NFB's extracted wiring dropped out of the OTA decks once
 NFB became a port (it is now read as one of hm_ota's own nets). The release dip stays short in the
 model (about 0 against 43 to 83 mV on the extraction); no row judges it.
+
+## Retention level
+
+RET (0 or VOUT, from the domain's own logic) selects 0.9 V. The plan gives two ways: divider taps
+(24 units, FB at 12 or 16 through a break-before-make pair) or reference scaling (a switched rppd
+shunt at REFF). Reference scaling was built; the taps were not built or simulated. The choice:
+the level must move on a ramp slower than the light load can follow (design review R23), and with
+scaling the ramp comes from the reference's own RC (a capacitor joined to REFF), while a tap moves
+FB in one step and would need a timed sequence of switches. Its costs, measured (schematic,
+netlists of 48e6553, 2026-12-26): the level follows the reference's source impedance, which the
+bench fixes at 50 kOhm: `signoff sim signoff/kanso_rail.toml dc --schematic --at vdd=1.8 --at
+iload=20u --at ret=1` with the bench's rref at 1 Ohm, 50 kOhm and 100 kOhm gave 0.9223, 0.9009
+and 0.8805 V at tt, 0.9228, 0.8995 and 0.8773 V at ss_hot, 0.9220, 0.9024 and 0.8836 V at
+ff_cold (about 2.4% for 50 kOhm, inside the 3% window from 0 to 100 kOhm but little to spare); and
+0.28 uA from VREF in retention (none from VIN). The shunt is the soft-start's rppd unit (26 units
+and a 0.4 unit against its 8), so the ratio holds over process and temperature; the five corners
+gave 0.8990 to 0.9025 V at 1.5 and 1.8 V, 20 uA and 2 mA.
+
+The entry, 1.2 to 0.9 V at 20 uA (`signoff sim ... ret --schematic --at vdd=1.5 --at
+iload=20u`, ss_hot, ss_cold and tt, netlists of 48e6553 and copies of them without the ramp
+capacitor's switch or with BOOST_OFF on ground):
+
+| variant | lowest output after RET rises (ss_hot / ss_cold / tt) | settled within 2% after |
+|---|---|---|
+| shunt alone (REFF moves in about 1 us), release boost free | 0.8647 / 0.8579 / 0.8497 V | 6.9 / 8.2 / 7.9 us |
+| shunt alone, boost held off | 0.9002 / 0.9025 / 0.9011 V (no dip) | 9.7 / 11.0 / 9.8 us |
+| ramp capacitor (4.9 us), boost free | 0.9002 / 0.9026 / 0.9011 V (no dip) | 14.8 / 18.9 / 16.4 us |
+| ramp capacitor and boost held off (built) | 0.9002 / 0.9026 / 0.9011 V (no dip) | 14.8 / 18.9 / 16.4 us |
+
+R23's mechanism is there: with REFF moving in about 1 us, FB runs above REF, the release boost
+fires and the gate runs up; the dip reaches 0.8497 V at tt, under the 0.85 V row. Either fix
+alone takes the dip away. With the boost held off, the OTA's own pull-up (about 1 uA at rest)
+into Cc (26 pF) lets the output fall at about 0.04 V/us, under the 0.067 V/us that 20 uA takes
+from 300 pF, so the pass device never turns off. Both are built, as the plan asks; the ramp costs
+settling time: 18.9 us at ss_cold against the 20 us row (the ramp's time constant, 4.9 us at
+typical, grows with rppd and cap_cmim at the wcs corners).
+
+The ramp capacitor must join REFF with no step. Its top plate follows REFF outside retention
+through a quarter of the soft-start resistor (Rsoft / 4 with 4 units of its 2.4 pF: the same RC,
+both fed from the VREF pin, both discharged while off), so it carries REFF's level whenever RET
+rises, also while the output is still coming up with RET high (start-up straight to 0.9 V:
+peak 0.914 V at ss_hot, 1.8 V, settled 4.3 to 15.6 us; schematic at 48e6553).
+
+The level shifter: two NMOS (RET on one gate; VOUT on the other, its source on RET) against a
+latch of long PMOS (1 um by 8 um); at VOUT = 0.873 V it switched both ways at all five corners
+(ret_shift bench), with 0.04 to 0.33 nA from VIN in either state. It is cleared while EN is low,
+so each enable starts toward 1.2 V until RET, which rises with VOUT, sets it.
+
+Failures on the way:
+- The loop bench in retention at ss_hot, 1.5 V, 20 uA read 0.885 V against 0.899 V on the dc
+  bench. Its operating point had fallen back to a transient (dynamic and true gmin stepping and
+  source stepping all failed), which stopped before REFF's 5 us ramp had settled. Cause: with the
+  shunt's switch at the string's ground end, the string rested at REFF outside retention and at a
+  gradient in it, far from the zero first guess; nodesets on its two lowest nodes were enough, but
+  the fix is the switch at the string's top, on REFF, so the string rests at GND when off. The
+  operating point then converged directly at all 30 loop points.
+- The iq and loop benches judged the output against 1.164 to 1.236 V and printed no figure at
+  0.9 V; their windows now follow ret (3% about 1.2 or 0.9 V), the loop bench printing its mode.
+
+The planted fault tests/faults/ret_clear_on_vin.patch (the clear device gated from VIN) is caught by
+ret_shift_static_high: 11.8 uA at tt and 21.5 uA at ff_hot against 1 nA (ret_shift bench,
+48e6553); at ss_cold, where VIN - VOUT is 0.63 V, it drew 0.28 nA, and at ss_hot 17.5 nA.
