@@ -28,10 +28,15 @@ temperature, corner, vdd) included in every deck it writes:
    soft-start R and C);
    the ota decks carry the wiring that the same netlist puts on hm_ota's inner nets (none when
    signoff gives the schematic, --schematic);
-4. the step deck (benches/step.sp) twice: on the model, and on the extracted core (or the schematic).
+   ret_level alone: in retention with REFF held, the shunt; outside it with VREF driven in ac, the
+   precharge resistor and the ramp capacitor in series; RET swept up, the select's threshold and width;
+4. the step deck (benches/step.sp) twice: on the model, and on the extracted core (or the schematic);
+5. the dc deck (benches/dc.sp) with ret = 1 at 20 uA and 2 mA, on the model and on the same netlist:
+   the retention level.
 
-It prints `name = value` lines: undershoot_err_pct, overshoot_err_pct, the step figures of both runs
-and every parameter. Any failed simulation, read or fit exits non-zero.
+It prints `name = value` lines: undershoot_err_pct, overshoot_err_pct, ret_level_err_pct, the step
+and retention figures of both runs and every parameter. Any failed simulation, read or fit exits
+non-zero.
 """
 
 import math
@@ -71,7 +76,8 @@ KIT_DEVICE = {"p": "nsg13_hv_pmos", "n": "nsg13_hv_nmos"}
 # hm_ota in the flat extraction of kanso_rail_core: its inner nets' prefix and its pins' nets
 OTA_PREFIX = "xota_"
 OTA_PINS = {"vin": "VIN", "gnd": "GND", "reff": "REF", "fb_amp": "FB", "gate": "OUT", "pb": "PB",
-            "sense": "SENSE", "vref": "VREF", "ready_i": "READY_I", "nfb": "NFB", "fb_low": "FB_LOW"}
+            "sense": "SENSE", "vref": "VREF", "ready_i": "READY_I", "nfb": "NFB", "fb_low": "FB_LOW",
+            "ret_h": "BOOST_OFF"}
 # hm_ota's pins that are its own nets in the core, shared only with the wake detector's injection and
 # the start leg's switches: their wiring goes with hm_ota's inner nets'
 OTA_OWN = ("nfb", "fb_low")
@@ -139,6 +145,21 @@ VOUT_NOMINAL = 1.2
 # frequency at which capacitances are read from an ac run
 F_CAP = 1e6
 
+# ret_level alone: in retention (RET and VOUT at the retention level) REFF held at RET_SCALE of VREF,
+# the shunt's current; outside it (VOUT nominal, RET on GND) VREF driven in ac at F_PRE, near the
+# corner of the precharge resistor and the ramp capacitor (about 130 kHz) so that both are read, with
+# REFF held at VREF; then RET swept from GND to the nominal output in RET_STEP. The select is a
+# latch's edge, sharper than the sweep resolves: the model's share gets a width of at least W_RET_MIN
+RET_SCALE = 0.75
+F_PRE = 100e3
+RET_STEP = 1e-3
+W_RET_MIN = 10e-3
+# the retention level: the dc deck with ret = 1 at I_LIGHT and I_HEAVY. A level, of the model or of
+# the transistors, further than RET_WINDOW of VOUT_RETENTION from it has not entered retention (or
+# does not regulate): no figure
+DC_DECK = "benches/dc.sp"
+RET_WINDOW = 0.1
+
 # the lines of benches/step.sp that the two step runs change
 STEP_DECK = "benches/step.sp"
 CORE_INCLUDE = "netlist/kanso_rail_core.spice"
@@ -162,6 +183,8 @@ PRINTED = [
     ("cc", "cc_pf", 1e12), ("rz", "rz_kohm", 1e-3), ("rtop", "rtop_kohm", 1e-3), ("rbot", "rbot_kohm", 1e-3),
     ("ken", "ken", 1), ("wen", "wen_mv", 1e3), ("gpu", "gpu_us", 1e6), ("rss", "rss_kohm", 1e-3),
     ("css", "css_pf", 1e12), ("rsw", "rsw_kohm", 1e-3),
+    ("vret", "vret_v", 1), ("wret", "wret_mv", 1e3), ("rsh", "rsh_kohm", 1e-3), ("cx", "cx_pf", 1e12),
+    ("rpre", "rpre_kohm", 1e-3),
 ]
 
 _SPICE_ERROR = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
@@ -709,6 +732,47 @@ def fit_release(vin, en_i, vdd):
     return half, max((three_quarters - quarter) / (2 * math.atanh(0.5)), W_READY_MIN)
 
 
+def fit_ret_select(ret, ret_h, vdd):
+    """Vret and Wret of the retention select from RET_H (0 or VIN) over RET swept up from GND.
+
+    Vret is the RET at which RET_H passes half of VIN; Wret matches the span in which it goes from a
+    quarter to three quarters of VIN, which the model's (1 + tanh((V(RET) - Vret) / Wret)) / 2 covers
+    in 2 atanh(1/2) Wret, and is at least W_RET_MIN."""
+    ret, ret_h = _check_sweep(ret, ret_h, "RET sweep")
+    share = ret_h / vdd
+    if share[0] >= 0.1:
+        raise MeasureError(f"RET_H is {100 * share[0]:.0f}% of VIN with RET on GND: the select is set outside retention")
+    if share[-1] <= 0.9:
+        raise MeasureError(f"RET_H is {100 * share[-1]:.0f}% of VIN with RET at {ret[-1]:.3f} V: the select is not set")
+    quarter, half, three_quarters = rising_edges(ret, share, "RET_H passes {level} of VIN as RET rises")
+    return half, max((three_quarters - quarter) / (2 * math.atanh(0.5)), W_RET_MIN)
+
+
+def series_rc(admittance, omega):
+    """The resistance and capacitance in series that have this admittance at omega: (R, C)."""
+    if not (np.isfinite(admittance) and admittance != 0 and omega > 0):
+        raise MeasureError(f"no series R and C from an admittance of {admittance} S at {omega:g} rad/s")
+    impedance = 1 / complex(admittance)
+    if not (impedance.real > 0 and impedance.imag < 0):
+        raise MeasureError(f"the impedance {impedance:.4g} Ohm is not a resistor and a capacitor in series")
+    return impedance.real, -1 / (omega * impedance.imag)
+
+
+def level_error_pct(model_levels, transistor_levels):
+    """The worst of the model's retention levels against the transistors', load by load, in % of the
+    latter. A level further than RET_WINDOW from VOUT_RETENTION has not entered retention: it fails."""
+    if len(model_levels) != len(transistor_levels) or not len(model_levels):
+        raise MeasureError(f"{len(model_levels)} model levels against {len(transistor_levels)} transistor levels")
+    worst = 0.0
+    for model_level, transistor_level in zip(model_levels, transistor_levels):
+        for who, level in (("model", model_level), ("transistors", transistor_level)):
+            if not (math.isfinite(level) and abs(level - post.VOUT_RETENTION) <= RET_WINDOW * post.VOUT_RETENTION):
+                raise MeasureError(f"the {who}' retention level {level} V is not within {100 * RET_WINDOW:.0f}% of "
+                                   f"{post.VOUT_RETENTION} V")
+        worst = max(worst, 100 * abs(model_level - transistor_level) / transistor_level)
+    return worst
+
+
 def fit_start(vd, tail_on, tail_off):
     """kstart, Vlow and Wlow of the start leg from the tail over FB swept below REF (Vd = FB - REF -
     Voff), with the leg on FB_LOW and without.
@@ -949,6 +1013,26 @@ def swap_core_include(text, replacement):
         raise MeasureError(f"{len(found)} includes of {CORE_INCLUDE} in the step deck, expected 1")
     lines[found[0]] = replacement
     return "\n".join(lines) + "\n"
+
+
+def swap_param(text, name, value):
+    """A deck's text with its one `.param NAME=...` line set to value; fails unless there is one."""
+    lines = text.splitlines()
+    found = [k for k, line in enumerate(lines) if re.fullmatch(rf"\.param\s+{name}\s*=.*", line.strip(), re.I)]
+    if len(found) != 1:
+        raise MeasureError(f"{len(found)} lines .param {name}= in the deck, expected 1")
+    lines[found[0]] = f".param {name}={value}"
+    return "\n".join(lines) + "\n"
+
+
+def swap_control(text, control):
+    """A deck's text with its one .control block, through its .endc, replaced by `control`."""
+    lines = text.splitlines()
+    starts = [k for k, line in enumerate(lines) if line.strip().lower() == ".control"]
+    ends = [k for k, line in enumerate(lines) if line.strip().lower() == ".endc"]
+    if len(starts) != 1 or len(ends) != 1 or ends[0] < starts[0]:
+        raise MeasureError(f"{len(starts)} .control and {len(ends)} .endc lines in the deck, expected one block")
+    return "\n".join(lines[:starts[0]] + control.splitlines() + lines[ends[0] + 1:]) + "\n"
 
 
 def step_error_pct(model, transistors, what):
@@ -1458,9 +1542,7 @@ wrdata enable_sweep.txt v(en_i1)
         # REFF held 0.1 V under VREF: the series resistor's current flows into the held source
         rss = 0.1 / i_reff
         # REFF driven in ac: the resistor to the (ac-grounded) VREF, and the switch and capacitor
-        y_branch = -i_reff3[0] - 1 / rss
-        z_branch = 1 / y_branch
-        rsw, css = z_branch.real, -1 / (omega * z_branch.imag)
+        rsw, css = series_rc(-i_reff3[0] - 1 / rss, omega)
         en, (en_i,) = read_vectors(os.path.join(where, "enable_sweep.txt"), 1)
         share = en_i / self.vdd
         if not (share[0] < 0.1 and share[-1] > 0.9):
@@ -1475,9 +1557,57 @@ wrdata enable_sweep.txt v(en_i1)
                 raise MeasureError(f"{name} = {value:g} is not positive")
         return values
 
-    # -- the step, on the model and on the transistors -----------------------------------------
-    def step_text(self):
-        path = os.path.join(self.root, STEP_DECK)
+    def ret_level(self, rsw):
+        """ret_level alone, EN_I high. Copy 1 in retention (RET and VOUT at VOUT_RETENTION), REFF held at
+        RET_SCALE of VREF: the shunt's current, Rsh. Copy 2 outside it (VOUT at VOUT_NOMINAL, RET on GND),
+        REFF held at VREF, where the shunt must carry nothing, and VREF driven in ac at F_PRE: the
+        precharge path's R and C in series, Cx and Rpre (less the bottom switch, which the model gives
+        Rsw, the soft-start's, `rsw`); then its RET swept from GND to VOUT_NOMINAL: Vret and Wret
+        (fit_ret_select)."""
+        reff = RET_SCALE * VREF
+        body = f"""{self.leaf('ret_level')}
+vin VIN 0 {{vdd}}
+ven EN_I 0 {{vdd}}
+vout1 VOUT1 0 {post.VOUT_RETENTION}
+vret1 RET1 0 {post.VOUT_RETENTION}
+vref1 VREF1 0 {VREF}
+vreff1 REFF1 0 {reff}
+xret1 VIN 0 VOUT1 RET1 VREF1 REFF1 EN_I RET_H1 ret_level
+vout2 VOUT2 0 {VOUT_NOMINAL}
+vret2 RET2 0 0
+vref2 VREF2 0 dc {VREF} ac 1
+vreff2 REFF2 0 {VREF}
+xret2 VIN 0 VOUT2 RET2 VREF2 REFF2 EN_I RET_H2 ret_level
+.control
+op
+wrdata ret_op.txt i(vreff1) i(vreff2) v(ret_h1) v(ret_h2)
+ac lin 1 {F_PRE:g} {F_PRE:g}
+wrdata ret_ac.txt i(vref2)
+dc vret2 0 {VOUT_NOMINAL} {RET_STEP:g}
+wrdata ret_sweep.txt v(ret_h2)
+.endc
+"""
+        where = self.run("ret_level", body)
+        op = read_row(os.path.join(where, "ret_op.txt"), 8)
+        i_shunt, i_off, ret_h_on, ret_h_off = -op[1], -op[3], op[5], op[7]
+        if not (ret_h_on > 0.9 * self.vdd and ret_h_off < 0.1 * self.vdd):
+            raise MeasureError(f"RET_H reads {ret_h_on:.3f} V in retention and {ret_h_off:.3f} V outside it")
+        if not i_shunt > 0:
+            raise MeasureError(f"the shunt carries {i_shunt:.3g} A in retention")
+        if abs(i_off) > 0.01 * i_shunt:
+            raise MeasureError(f"the shunt carries {i_off:.3g} A outside retention")
+        frequency, (current,) = read_complex(os.path.join(where, "ret_ac.txt"), 1)
+        rpre, cx = series_rc(-current[0], 2 * math.pi * frequency[0])
+        if not rpre > rsw:
+            raise MeasureError(f"the precharge path reads {rpre:.4g} Ohm, no more than the bottom switch's {rsw:.4g} Ohm")
+        ret, (ret_h,) = read_vectors(os.path.join(where, "ret_sweep.txt"), 1)
+        vret, wret = fit_ret_select(ret, ret_h, self.vdd)
+        return {"rsh": reff / i_shunt, "cx": cx, "rpre": rpre - rsw, "vret": vret, "wret": wret}
+
+    # -- the step and the retention level, on the model and on the transistors -----------------
+    def deck_text(self, deck):
+        """A bench deck's title and body, $ROOT filled in."""
+        path = os.path.join(self.root, deck)
         try:
             with open(path) as handle:
                 text = handle.read()
@@ -1487,21 +1617,46 @@ wrdata enable_sweep.txt v(en_i1)
         title, _, body = text.partition("\n")
         return title, body.replace("$ROOT", self.root)
 
-    def step_model(self, params):
-        title, body = self.step_text()
+    def on_dut(self, body, params):
+        """A bench deck's body on the transistors ($SIGNOFF_NETLIST), or with params on the model: its
+        instance in place of the DUT line, and without the lines that name a net inside the DUT (the dc
+        deck's nodesets), which the model does not have."""
+        if params is None:
+            return swap_core_include(body, f".include {self.netlist}")
         body = swap_core_include(body, "* the core's transistors are not simulated: the model stands in")
         body = body.replace(f".include {os.path.join(self.root, 'netlist/kanso_rail.spice')}",
                             "* kanso_rail is the Verilog-A model")
         instance = " ".join(f"{name}={params[name]:.8g}" for name, _, _ in PRINTED)
-        body = swap_dut(body, f".model kanso_rail_va kanso_rail\nndut VIN VOUT 0 EN VREF IBIAS kanso_rail_va {instance}")
-        where = self.run("step", body, title=title + " (model)", subfolder="model")
+        body = swap_dut(body, f".model kanso_rail_va kanso_rail\n"
+                              f"ndut VIN VOUT 0 EN VREF IBIAS RET kanso_rail_va {instance}")
+        return "\n".join(line for line in body.splitlines() if "xdut." not in line.lower()) + "\n"
+
+    def step_text(self):
+        return self.deck_text(STEP_DECK)
+
+    def step_model(self, params):
+        title, body = self.step_text()
+        where = self.run("step", self.on_dut(body, params), title=title + " (model)", subfolder="model")
         return dict(post.step(where))
 
     def step_transistors(self):
         title, body = self.step_text()
-        body = swap_core_include(body, f".include {self.netlist}")
-        where = self.run("step", body, title=title + " (transistors)", subfolder="transistors")
+        where = self.run("step", self.on_dut(body, None), title=title + " (transistors)", subfolder="transistors")
         return dict(post.step(where))
+
+    def retention_levels(self, params=None):
+        """The output at the dc deck's operating point with ret = 1, at I_LIGHT and at I_HEAVY: on the
+        model with params, else on the transistors."""
+        title, body = self.deck_text(DC_DECK)
+        source = "transistors" if params is None else "model"
+        levels = []
+        for name, load in (("light", I_LIGHT), ("heavy", I_HEAVY)):
+            deck = swap_param(swap_param(body, "ret", 1), "iload", f"{load:g}")
+            deck = swap_control(deck, f".control\nop\nwrdata ret_{name}.txt v(vout)\n.endc")
+            where = self.run(f"ret_{name}", self.on_dut(deck, params), title=f"{title} (retention, {source})",
+                             subfolder=source)
+            levels.append(float(read_row(os.path.join(where, f"ret_{name}.txt"), 2)[1]))
+        return levels
 
 
 def fit_corner(bench, netlist_text):
@@ -1535,6 +1690,7 @@ def fit_corner(bench, netlist_text):
     deep_ratio = 1 + (out_rest - out_deep) / (0.5 * ota["ipu"])
     twake, twfix = fit_wake_lag(tau_rest, tau_deep, deep_ratio)
     passive = bench.passives(netlist_text)
+    ret = bench.ret_level(passive["rsw"])
     wiring = gate_wiring(netlist_text)
     params = {
         "gm": ota["gm"], "ipu": ota["ipu"], "gmu": ota["gmu"], "ipd": ota["ipd"], "voff": ota["voff"],
@@ -1549,6 +1705,7 @@ def fit_corner(bench, netlist_text):
         "cgs": cgs + wiring["vin"], "cgd": cgd + wiring["vout"], "cds": cds,
         **{name: passive[name] for name in ("rz", "rtop", "rbot", "ken", "wen", "gpu", "rss", "css", "rsw")},
         "cc": passive["cc"] + wiring["cc_zero"],
+        **ret,
     }
     figures = {"vsg_light_v": vsg_light, "vsg_heavy_v": vsg_heavy, "pass_fit_rms_pct": rms_pct,
                "pass_fit_worst_pct": worst_pct, "gm_slope_us": 1e6 * ota["gm_slope"],
@@ -1565,7 +1722,10 @@ def fit_corner(bench, netlist_text):
                "wake_cg_fit_worst_pct": wake["cg_worst_pct"], "wake_sink_fit_rms_pct": wake["sink_rms_pct"],
                "wake_sink_fit_worst_pct": wake["sink_worst_pct"], "wake_cut_ua": 1e6 * wake["cut"],
                # the cut against the model's resting pull-down, Ipu / 2
-               "wake_cut_ratio": wake["cut"] / (0.5 * ota["ipu"])}
+               "wake_cut_ratio": wake["cut"] / (0.5 * ota["ipu"]),
+               # against the soft-start's, as drawn: 26.4 / 8 of its rppd units, 4 of its capacitor, 2 / 8 units
+               "rsh_ratio": ret["rsh"] / passive["rss"], "cx_ratio": ret["cx"] / passive["css"],
+               "rpre_ratio": ret["rpre"] / passive["rss"]}
     return params, figures
 
 
@@ -1598,14 +1758,21 @@ def main():
         transistors = bench.step_transistors()
         undershoot = undershoot_error_pct(model["undershoot_mv"], transistors["undershoot_mv"])
         overshoot = overshoot_error_pct(model["overshoot_mv"], transistors["overshoot_mv"])
+        model_ret = bench.retention_levels(params)
+        transistors_ret = bench.retention_levels()
+        ret_error = level_error_pct(model_ret, transistors_ret)
     except MeasureError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
     print(f"undershoot_err_pct = {undershoot:.6g}")
     print(f"overshoot_err_pct = {overshoot:.6g}")
+    print(f"ret_level_err_pct = {ret_error:.6g}")
     for name in ("undershoot_mv", "overshoot_mv", "release_dip_mv", "vout_v"):
         print(f"model_{name} = {model[name]:.6g}")
         print(f"tran_{name} = {transistors[name]:.6g}")
+    for k, name in enumerate(("light", "heavy")):
+        print(f"model_ret_{name}_v = {model_ret[k]:.6g}")
+        print(f"tran_ret_{name}_v = {transistors_ret[k]:.6g}")
     for name, printed, scale in PRINTED:
         print(f"{printed} = {params[name] * scale:.6g}")
     for name, value in figures.items():

@@ -20,6 +20,7 @@ STARTUP_EN, STARTUP_END = 2 * US, 60 * US
 FUNC_EN, FUNC_RISE, FUNC_FALL, FUNC_OFF, FUNC_END = 5 * US, 60 * US, 110 * US, 160 * US, 200 * US
 RET_EN, RET_EXIT, RET_ENTRY, RET_END = 2 * US, 40 * US, 80 * US, 130 * US
 RET_FUNC_ON, RET_FUNC_FALL, RET_FUNC_STEP, RET_FUNC_RELEASE = 40 * US, 80 * US, 120 * US, 160 * US
+RET_FUNC_OFF, RET_FUNC_END = 200 * US, 240 * US
 # the retention level: the nominal output scaled as REFF is (ret_level)
 VOUT_RETENTION = 0.9
 SETTLED = 5 * US
@@ -131,13 +132,16 @@ def func(folder):
         error = max(abs(highest(t, v, start, stop) - VOUT_NOMINAL),
                     abs(lowest(t, v, start, stop) - VOUT_NOMINAL))
         worst = max(worst, error)
-    mask = (t >= FUNC_END - SETTLED) & (t <= FUNC_END)
+    return [("vout_v", mean_level(t, v, FUNC_RISE - SETTLED, FUNC_RISE)),
+            ("vout_err_pct", 100 * worst / VOUT_NOMINAL)] + power_down(t, v, iref, FUNC_END)
+
+
+def power_down(t, v, iref, end):
+    """The highest output and the VREF pin's largest current over the last 5 us before `end`."""
+    mask = (t >= end - SETTLED) & (t <= end)
     if np.count_nonzero(mask) < 2:
         raise MeasureError("no points late in power-down")
-    return [("vout_v", mean_level(t, v, FUNC_RISE - SETTLED, FUNC_RISE)),
-            ("vout_err_pct", 100 * worst / VOUT_NOMINAL),
-            ("vout_off_v", float(v[mask].max())),
-            ("i_vref_off_na", 1e9 * float(np.abs(iref[mask]).max()))]
+    return [("vout_off_v", float(v[mask].max())), ("i_vref_off_na", 1e9 * float(np.abs(iref[mask]).max()))]
 
 
 def ret(folder):
@@ -164,8 +168,9 @@ def ret(folder):
 
 def ret_func(folder):
     """Enable, 1.2 V, RET high, 0.9 V, RET low, 1.2 V, the 2 mA step: the worst settled error of the
-    four levels, each over the 5 us before the next edge, in % of the level wanted."""
-    table = read_table(os.path.join(folder, "ret_func.txt"), 2)
+    four levels, each over the 5 us before the next edge, in % of the level wanted. Then RET high
+    again and EN low: the output and the VREF pin's current over the last 5 us, as func's."""
+    table = read_table(os.path.join(folder, "ret_func.txt"), 4)
     t, v = table[:, 0], table[:, 1]
     worst = 0.0
     for stop, wanted in ((RET_FUNC_ON, VOUT_NOMINAL), (RET_FUNC_FALL, VOUT_RETENTION),
@@ -174,7 +179,7 @@ def ret_func(folder):
         settled_level(t, v, start, stop)
         error = max(abs(highest(t, v, start, stop) - wanted), abs(lowest(t, v, start, stop) - wanted))
         worst = max(worst, error / wanted)
-    return [("vout_err_pct", 100 * worst)]
+    return [("vout_err_pct", 100 * worst)] + power_down(t, v, table[:, 3], RET_FUNC_END)
 
 
 def loop_gain(folder):

@@ -20,12 +20,12 @@
 //             moves the diode's positive part, M(Infb + Iwake) - M(Infb), M a smooth max(x, 0) of
 //             width 1% of k Ipu / 2.
 //             On top comes the release boost, a copy of the tail's bias switched by a comparator that
-//             lags by Tboost:
-//               k Iboost b,   Tboost db/dt + b = (1 + tanh((Vd - Vboost) / Wboost)) / 2
+//             lags by Tboost, and held off in retention (r below):
+//               k Iboost b (1 - r),   Tboost db/dt + b = (1 + tanh((Vd - Vboost) / Wboost)) / 2
 //             so it switches on once FB is Vboost above REF and stays on a while after FB falls back.
 //             OUT rises when FB rises above REF (design review R1). The OTA's own current, the sum,
 //             reaches GATE through a first-order lag (the inner poles, Tota, read at rest):
-//               Tota dx/dt + x = Inet + k Iboost b
+//               Tota dx/dt + x = Inet + k Iboost b (1 - r)
 //             and the wake detector's share through a lag of its own: NFB's pole, which quickens as the
 //             lagged pull-down's current Iup - x + y grows past its rest, and the mirror's, which does not:
 //               Tw dy/dt + y = M(Infb + Iwake) - M(Infb),
@@ -67,21 +67,31 @@
 //             first-order lag of VREF through Rss and Css (a switch of Rsw in series).
 //             The power-up hold keeps it off until VIN passes V_ready:
 //               ready = (1 + tanh((V(VIN) - V_ready) / W_ready)) / 2,   or 1 for V_ready = 0 (no hold)
+// ret_level   the retention share, from RET (0 or VOUT, from the domain; no hysteresis), cleared while off
+//             as the level shifter's latch is:
+//               r = en (1 + tanh((V(RET) - Vret) / Wret)) / 2
+//             The shunt pulls REFF down, so that in retention REFF = V(VREF) Rsh / (Rsh + Rss) (the
+//             reference's source, on the bench, lowers V(VREF) by its share):
+//               I(REFF -> GND) = r V(REFF) / Rsh
+//             The ramp capacitor Cx, from its top plate XT to a bottom plate on a switch of its own as the
+//             soft-start capacitor's (Rsw to GND when on, shorted when off), is precharged from VREF outside
+//             retention and joins REFF in it:
+//               I(VREF -> XT) = (1 - r) V(VREF, XT) / Rpre,   I(XT -> REFF) = r V(XT, REFF) / Rsw
 // bias        IBIAS: the bias mirror's diode as a resistor to GND.
 
 `include "constants.vams"
 `include "disciplines.vams"
 
-module kanso_rail(VIN, VOUT, GND, EN, VREF, IBIAS);
-    inout VIN, VOUT, GND, EN, VREF, IBIAS;
-    electrical VIN, VOUT, GND, EN, VREF, IBIAS;
+module kanso_rail(VIN, VOUT, GND, EN, VREF, IBIAS, RET);
+    inout VIN, VOUT, GND, EN, VREF, IBIAS, RET;
+    electrical VIN, VOUT, GND, EN, VREF, IBIAS, RET;
     // inner nodes: the gate, the zero resistor's top, the feedback, the filtered reference, the
     // soft-start capacitor's bottom plate, the OTA's lagged output current (1 V = 1 A), the share
     // of the release boost that is on (1 V = all of it), the tail's growth by the sense copy (1 V = I0)
     // after the first of its two lags and after both, FB_LOW's share of its swing (1 V = all of it),
     // the start leg's share that is on (1 V = all of it) and the wake detector's SRC (above its rest
-    // point), and its share of the pull-down, lagged (1 V = 1 A)
-    electrical GATE, CC_ZERO, FB, REFF, BOTTOM, IOTA, BOOST, SHARE_IN, SHARE, LOW_IN, LOW, WAKE, IWAKE;
+    // point), and its share of the pull-down, lagged (1 V = 1 A); the ramp capacitor's top and bottom plates
+    electrical GATE, CC_ZERO, FB, REFF, BOTTOM, IOTA, BOOST, SHARE_IN, SHARE, LOW_IN, LOW, WAKE, IWAKE, XT, XB;
 
     // hm_ota
     (* type = "instance" *) parameter real gm = 80e-6 from (0:inf);       // S, transconductance at Vd = 0
@@ -145,7 +155,14 @@ module kanso_rail(VIN, VOUT, GND, EN, VREF, IBIAS);
     (* type = "instance" *) parameter real vready = 0 from [0:inf);       // V, VIN at which the hold lets go; 0 = no hold
     (* type = "instance" *) parameter real wready = 0.01 from (0:inf);    // V, width of the hold's transition
 
-    real en, ready, vd, k, iota, iup, idown, infb, asplit, v1, iwake, wclip, icg, isink, uk, inet, ipull_up,
+    // ret_level
+    (* type = "instance" *) parameter real vret = 0.6 from (0:inf);       // V, RET at which half the share is on
+    (* type = "instance" *) parameter real wret = 0.01 from (0:inf);      // V, width of the share's transition
+    (* type = "instance" *) parameter real rsh = 1.6e6 from (0:inf);      // Ohm, shunt from REFF to GND in retention
+    (* type = "instance" *) parameter real cx = 9.6e-12 from (0:inf);     // F, ramp capacitor
+    (* type = "instance" *) parameter real rpre = 120e3 from (0:inf);     // Ohm, precharge from VREF to the ramp capacitor
+
+    real en, ready, ret, vd, k, iota, iup, idown, infb, asplit, v1, iwake, wclip, icg, isink, uk, inet, ipull_up,
         ipull_down, ut, vsg, vsd, vp, vov, id, x;
 
     analog function real ln2exp;  // F(x) = ln^2(1 + e^(x / 2)), without overflow
@@ -183,6 +200,7 @@ module kanso_rail(VIN, VOUT, GND, EN, VREF, IBIAS);
         else
             ready = 1;
         en = ready * 0.5 * (1 + tanh((V(EN, GND) - ken * V(VIN, GND)) / wen));
+        ret = en * 0.5 * (1 + tanh((V(RET, GND) - vret) / wret));
 
         // pass_device, bulk on VIN
         vsg = V(VIN, GATE);
@@ -220,7 +238,7 @@ module kanso_rail(VIN, VOUT, GND, EN, VREF, IBIAS);
         // the release boost's share that is on, lagged by its comparator
         I(BOOST, GND) <+ V(BOOST, GND) - 0.5 * (1 + tanh((vd - vboost) / wboost));
         I(BOOST, GND) <+ tboost * ddt(V(BOOST, GND));
-        iota = iota + k * iboost * V(BOOST, GND);
+        iota = iota + k * iboost * V(BOOST, GND) * (1 - ret);
         // the inner poles as one lag: V(IOTA) in volts equals the output current in amperes
         I(IOTA, GND) <+ V(IOTA, GND) - iota;
         I(IOTA, GND) <+ tota * ddt(V(IOTA, GND));
@@ -268,5 +286,14 @@ module kanso_rail(VIN, VOUT, GND, EN, VREF, IBIAS);
         I(REFF, BOTTOM) <+ css * ddt(V(REFF, BOTTOM));
         I(BOTTOM, GND) <+ en * V(BOTTOM, GND) / rsw;
         I(REFF, BOTTOM) <+ (1 - en) * V(REFF, BOTTOM) / rsw;
+
+        // ret_level: the shunt at REFF in retention; the ramp capacitor on its bottom switch when on,
+        // shorted when off, precharged from VREF outside retention and switched onto REFF in it
+        I(REFF, GND) <+ ret * V(REFF, GND) / rsh;
+        I(XT, XB) <+ cx * ddt(V(XT, XB));
+        I(XB, GND) <+ en * V(XB, GND) / rsw;
+        I(XT, XB) <+ (1 - en) * V(XT, XB) / rsw;
+        I(VREF, XT) <+ (1 - ret) * V(VREF, XT) / rpre;
+        I(XT, REFF) <+ ret * V(XT, REFF) / rsw;
     end
 endmodule

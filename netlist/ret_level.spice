@@ -85,7 +85,11 @@ xmn_ramp_short XT OFF_R XB GND sg13_hv_nmos w=2u l=0.45u ng=1
 * is still coming up
 xr_pre1 VREF PRE1 GND rppd w=0.5u l=120u b=0
 xr_pre2 PRE1 PRE2 GND rppd w=0.5u l=120u b=0
-* minimum switches: XT to its precharge outside retention, to REFF in it
-xmn_pre PRE2 RET_HB XT GND sg13_hv_nmos w=1u l=0.45u ng=1
+* XT to its precharge outside retention: in series with Rsoft / 4 (122 kOhm), its source near 0.6 V
+* leaves it 0.9 V of gate drive at 1.5 V in; at the minimum width it added about 30 kOhm at ss_cold
+* and ss_hot (precharge 0.31 of Rsoft in place of 0.25, read by the model bench's fit), 4 um keeps
+* it under a tenth of the resistor
+xmn_pre PRE2 RET_HB XT GND sg13_hv_nmos w=4u l=0.45u ng=1
+* XT to REFF in retention, minimum: tens of kOhm against 405 kOhm of REFF's source
 xmn_ramp XT RET_H REFF GND sg13_hv_nmos w=1u l=0.45u ng=1
 .ends ret_level

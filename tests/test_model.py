@@ -328,6 +328,84 @@ def test_release_refuses_garbage():
         model.fit_release(vin[::-1], en_i[::-1], 1.8)
 
 
+# --- ret_level: the select's threshold, the precharge path's R and C, the retention level's error
+
+def ret_sweep(vret=0.55, wret=0.02, vdd=1.8):
+    """RET_H over RET swept up from GND, as the ret_level deck gives it."""
+    ret = np.arange(0, 1.2 + 1e-9, 1e-3)
+    return ret, vdd * 0.5 * (1 + np.tanh((ret - vret) / wret))
+
+
+def test_ret_select_known_answer():
+    vret, wret = model.fit_ret_select(*ret_sweep(), 1.8)
+    assert vret == pytest.approx(0.55, abs=0.5e-3)
+    assert wret == pytest.approx(0.02, rel=0.05)
+    vret, wret = model.fit_ret_select(*ret_sweep(vret=0.7, wret=0.04, vdd=1.5), 1.5)
+    assert vret == pytest.approx(0.7, abs=0.5e-3)
+    assert wret == pytest.approx(0.04, rel=0.05)
+
+
+def test_ret_select_of_a_latch_gets_the_least_width():
+    ret, _ = ret_sweep()
+    vret, wret = model.fit_ret_select(ret, np.where(ret >= 0.6, 1.8, 0.0), 1.8)
+    assert vret == pytest.approx(0.6, abs=1e-3)
+    assert wret == model.W_RET_MIN
+
+
+def test_ret_select_refuses_garbage():
+    ret, ret_h = ret_sweep()
+    with pytest.raises(MeasureError, match="not set"):
+        model.fit_ret_select(ret, 0.3 * ret_h, 1.8)
+    with pytest.raises(MeasureError, match="outside retention"):
+        model.fit_ret_select(ret, np.full_like(ret, 1.8), 1.8)
+    # the select set by a falling RET: the sweep read backwards
+    with pytest.raises(MeasureError, match="rising sweep"):
+        model.fit_ret_select(ret[::-1], ret_h, 1.8)
+    bad = ret_h.copy()
+    bad[(ret > 0.3) & (ret < 0.31)] = 1.8
+    with pytest.raises(MeasureError, match="times"):
+        model.fit_ret_select(ret, bad, 1.8)
+    bad[700] = np.nan
+    with pytest.raises(MeasureError, match="not finite"):
+        model.fit_ret_select(ret, bad, 1.8)
+
+
+def test_series_rc_known_answer():
+    omega = 2 * np.pi * 100e3
+    resistance, capacitance = model.series_rc(1 / (125e3 + 1 / (1j * omega * 9.6e-12)), omega)
+    assert resistance == pytest.approx(125e3, rel=1e-9)
+    assert capacitance == pytest.approx(9.6e-12, rel=1e-9)
+    # an inductor in place of the capacitor, a resistor of the wrong sign, nothing at all
+    with pytest.raises(MeasureError, match="not a resistor and a capacitor"):
+        model.series_rc(1 / (125e3 + 1j * omega * 1e-3), omega)
+    with pytest.raises(MeasureError, match="not a resistor and a capacitor"):
+        model.series_rc(1 / (-125e3 + 1 / (1j * omega * 9.6e-12)), omega)
+    for admittance in (0, complex("nan")):
+        with pytest.raises(MeasureError, match="no series"):
+            model.series_rc(admittance, omega)
+
+
+def test_level_error_known_answer():
+    # 1% at one load and 0.2% at the other, in either order: the worse
+    assert model.level_error_pct([0.909, 0.9018], [0.9, 0.9]) == pytest.approx(1.0)
+    assert model.level_error_pct([0.9018, 0.909], [0.9, 0.9]) == pytest.approx(1.0)
+    # in % of the transistors' level, not the model's
+    assert model.level_error_pct([0.9], [0.88]) == pytest.approx(100 * 0.02 / 0.88)
+
+
+def test_level_error_refuses_a_level_out_of_retention():
+    with pytest.raises(MeasureError, match="model"):
+        model.level_error_pct([1.2, 0.9], [0.9, 0.9])
+    with pytest.raises(MeasureError, match="transistors"):
+        model.level_error_pct([0.9, 0.9], [0.9, 1.2])
+    with pytest.raises(MeasureError, match="not within"):
+        model.level_error_pct([float("nan")], [0.9])
+    with pytest.raises(MeasureError, match="levels"):
+        model.level_error_pct([0.9], [0.9, 0.9])
+    with pytest.raises(MeasureError, match="levels"):
+        model.level_error_pct([], [])
+
+
 # --- the start leg: the tail doubled once FB is Vlow below REF
 
 def start_sweep(kstart=1.0, vlow=0.041, wlow=2e-3, rest=0.46e-6):
@@ -623,7 +701,7 @@ def test_gate_levels_known_answer():
 # --- readers and the deck's changes
 
 NETLIST = """* extracted
-.subckt kanso_rail_core VIN VOUT GND EN VREF IBIAS FB_DIV FB_AMP
+.subckt kanso_rail_core VIN VOUT GND EN VREF IBIAS RET FB_DIV FB_AMP
 X78 gate cc_zero cap_cmim l=65.8u w=65.8u
 X190 gate cc_zero cap_cmim l=65.8u
 + w=65.8u
@@ -717,7 +795,7 @@ def test_device_current():
 
 
 SCHEMATIC = """* schematic
-.subckt kanso_rail_core VIN VOUT GND EN VREF IBIAS FB_DIV FB_AMP
+.subckt kanso_rail_core VIN VOUT GND EN VREF IBIAS RET FB_DIV FB_AMP
 xcc1 GATE CC_ZERO cap_cmim w=65.8u l=65.8u
 xota VIN GND REFF FB_AMP GATE PB hm_ota
 .ends
@@ -776,14 +854,38 @@ def test_read_complex_and_row(tmp_path):
 def test_step_deck_swaps():
     with open(os.path.join(ROOT, model.STEP_DECK)) as handle:
         text = handle.read()
-    swapped = model.swap_dut(text, "ndut VIN VOUT 0 EN VREF IBIAS kanso_rail_va")
-    assert "ndut VIN VOUT 0 EN VREF IBIAS kanso_rail_va" in swapped
+    swapped = model.swap_dut(text, "ndut VIN VOUT 0 EN VREF IBIAS RET kanso_rail_va")
+    assert "ndut VIN VOUT 0 EN VREF IBIAS RET kanso_rail_va" in swapped
     assert not re.search(r"^xdut ", swapped, re.M)
     assert model.CORE_INCLUDE not in model.swap_core_include(text, "* none")
     with pytest.raises(MeasureError, match="0 DUT lines"):
         model.swap_dut(swapped, "x")
     with pytest.raises(MeasureError, match="2 DUT lines"):
         model.swap_dut(text + "xdut a b c kanso_rail\n", "x")
+
+
+def test_dc_deck_in_retention_on_the_model_and_the_transistors():
+    """The dc deck with ret = 1 and 2 mA: on the model, its instance with RET and none of the lines that
+    name the transistors' inner nets; on the transistors, the netlist in place of the core's include."""
+    bench = model.Bench("folder", "header.spice", "cells.spice", ROOT, 1.8, 27.0)
+    _, body = bench.deck_text(model.DC_DECK)
+    deck = model.swap_param(model.swap_param(body, "ret", 1), "iload", "2m")
+    deck = model.swap_control(deck, ".control\nop\nwrdata ret.txt v(vout)\n.endc")
+    assert re.search(r"^\.param ret=1$", deck, re.M) and re.search(r"^\.param iload=2m$", deck, re.M)
+    assert "echo" not in deck and deck.count(".control") == 1
+    transistors = bench.on_dut(deck, None)
+    assert ".include cells.spice" in transistors and "xdut.xcore.xret.b" in transistors
+    params = {name: 1.0 for name, _, _ in model.PRINTED}
+    on_model = bench.on_dut(deck, params)
+    assert "xdut." not in on_model.lower() and model.CORE_INCLUDE not in on_model
+    instance = re.search(r"^ndut (.*) kanso_rail_va ", on_model, re.M)[1].split()
+    with open(os.path.join(ROOT, "model", "kanso_rail.va")) as handle:
+        ports = re.search(r"^module kanso_rail\((.*)\);", handle.read(), re.M)[1].split(", ")
+    assert ports[-1] == "RET" and len(instance) == len(ports) == 7 and instance[-1] == "RET"
+    with pytest.raises(MeasureError, match="param vdd"):
+        model.swap_param(body, "vdd", 1.5)
+    with pytest.raises(MeasureError, match=".control"):
+        model.swap_control(deck.replace(".endc", ""), ".control\n.endc")
 
 
 def test_undershoot_error_known_answer():
@@ -836,7 +938,7 @@ ven EN 0 1.8
 vref VREF 0 0.6
 ibias VIN IBIAS 1u
 iload VOUT 0 1m
-ndut VIN VOUT 0 EN VREF IBIAS kanso_rail_va gm=100u ipu=8u ipd=8u go=80n vsgq=0.65 is=160u vt=0.57 n=1.35
+ndut VIN VOUT 0 EN VREF IBIAS 0 kanso_rail_va gm=100u ipu=8u ipd=8u go=80n vsgq=0.65 is=160u vt=0.57 n=1.35
 + lambda=0.15 theta=0.2 rtop=600k rbot=600k
 .control
 pre_osdi {osdi}
@@ -860,8 +962,9 @@ MODEL_PARAMS = ("gm=100u ipu=2u gmu=20u ipd=8u go=80n vsgq=0.65 is=160u vt=0.57 
                 "rtop=600k rbot=600k iq=3u itail=1u")
 
 
-def run_model_op(tmp_path, name, vin, instance, load="rload VOUT 0 1.2k", probes="v(vout) i(vin)"):
-    """The compiled model at one operating point, EN tied to VIN: the printed values of probes."""
+def run_model_op(tmp_path, name, vin, instance, load="rload VOUT 0 1.2k", probes="v(vout) i(vin)", ret="0"):
+    """The compiled model at one operating point, EN tied to VIN, RET on the node `ret` (GND: retention
+    off): the printed values of probes."""
     osdi = os.path.join(ROOT, "build", "model", "kanso_rail.osdi")
     assert os.path.isfile(osdi), "build/model/kanso_rail.osdi is missing: make model"
     deck = tmp_path / f"{name}.sp"
@@ -873,7 +976,7 @@ vref VREF 0 0.6
 vbias BSUPPLY 0 {vin}
 ibias BSUPPLY IBIAS 1u
 {load}
-ndut VIN VOUT 0 EN VREF IBIAS kanso_rail_va {MODEL_PARAMS} {instance}
+ndut VIN VOUT 0 EN VREF IBIAS {ret} kanso_rail_va {MODEL_PARAMS} {instance}
 .control
 pre_osdi {osdi}
 op
@@ -933,7 +1036,7 @@ vbias BSUPPLY 0 1.8
 ibias BSUPPLY IBIAS 1u
 iload VOUT 0 pwl(0 0 5u 0 5.1u 1m)
 cload VOUT 0 300p
-ndut VIN VOUT 0 EN VREF IBIAS kanso_rail_va {MODEL_PARAMS} ksense=1m tsense={tsense}
+ndut VIN VOUT 0 EN VREF IBIAS 0 kanso_rail_va {MODEL_PARAMS} ksense=1m tsense={tsense}
 .control
 pre_osdi {osdi}
 tran 20n 600u 0 200n
@@ -983,7 +1086,7 @@ vref VREF 0 0.6
 vbias BSUPPLY 0 1.8
 ibias BSUPPLY IBIAS 1u
 vout VOUT 0 pwl(0 1.8 10u 1.8 15u 1.3 20u 1.3 25u 1.8)
-ndut VIN VOUT 0 EN VREF IBIAS kanso_rail_va {MODEL_PARAMS} {WAKE_PARAMS}
+ndut VIN VOUT 0 EN VREF IBIAS 0 kanso_rail_va {MODEL_PARAMS} {WAKE_PARAMS}
 .control
 pre_osdi {osdi}
 tran 5n 25u 0 5n
@@ -1023,6 +1126,46 @@ def test_model_start_leg_below_ref_only(tmp_path):
     assert high[1]["i(vin)"] == pytest.approx(high[0]["i(vin)"], abs=0.05e-6)
 
 
+RET_PARAMS = "rsh=1.47meg vret=0.6 wret=10m"
+
+
+def test_model_retention_level(tmp_path):
+    """Rsh = 3 Rss (490 kOhm, the default) puts REFF at 0.6 V x 3/4 = 0.45 V in retention and the output at
+    0.9 V, whether RET comes from a source or from the output itself (as the domain drives it); below Vret,
+    and with RET on GND, 1.2 V. In retention the ramp capacitor's top plate sits on REFF, outside it on
+    VREF."""
+    probes = "v(vout) v(ndut#reff) v(ndut#xt)"
+    def level(name, ret, source="", instance=RET_PARAMS):
+        load = f"rload VOUT 0 1.2k\n{source}"
+        return run_model_op(tmp_path, name, 1.8, instance, load=load, probes=probes, ret=ret)
+
+    off = level("off", "0")
+    assert off["v(vout)"] == pytest.approx(1.2, abs=2e-3)
+    assert off["v(ndut#xt)"] == pytest.approx(0.6, abs=1e-4)
+    held = level("held", "RET", "vret RET 0 0.9")
+    assert held["v(vout)"] == pytest.approx(0.9, abs=2e-3)
+    assert held["v(ndut#reff)"] == pytest.approx(0.45, abs=1e-3)
+    assert held["v(ndut#xt)"] == pytest.approx(held["v(ndut#reff)"], abs=1e-4)
+    assert level("domain", "VOUT")["v(vout)"] == pytest.approx(0.9, abs=2e-3)
+    # RET at 0.5 V: below a threshold of 0.6 V, above one of 0.4 V
+    assert level("below", "RET", "vret RET 0 0.5")["v(vout)"] == pytest.approx(1.2, abs=2e-3)
+    above = level("above", "RET", "vret RET 0 0.5", RET_PARAMS.replace("vret=0.6", "vret=0.4"))
+    assert above["v(vout)"] == pytest.approx(0.9, abs=2e-3)
+
+
+def test_model_release_boost_held_off_in_retention(tmp_path):
+    """The output held at 1.6 V, FB 0.2 V or more above REF: the pull-up saturated at Ipu = 2 uA and the
+    boost fully on, so the OTA's current (IOTA, 1 V = 1 A) is Ipu + Iboost = 8 uA with RET low and Ipu
+    alone in retention."""
+    probes = "v(ndut#iota)"
+    load = "vhold VOUT 0 1.6\nvret RET 0 0.9"
+    low = run_model_op(tmp_path, "boost", 1.8, RET_PARAMS + " iboost=6u", load=load, probes=probes)
+    high = run_model_op(tmp_path, "boost_off", 1.8, RET_PARAMS + " iboost=6u", load=load, probes=probes,
+                        ret="RET")
+    assert low["v(ndut#iota)"] == pytest.approx(8e-6, rel=1e-3)
+    assert high["v(ndut#iota)"] == pytest.approx(2e-6, rel=1e-3)
+
+
 # --- the decks against the leaves' ports
 
 def subcircuit_ports(text):
@@ -1051,7 +1194,8 @@ def test_decks_give_every_leaf_its_ports(tmp_path):
     """Each instance of a subcircuit in the bench's decks has as many nodes as the leaf has ports (the
     ports that fdae247 added to hm_ota, bias_mirror and enable_ss once stopped every deck)."""
     ports = {}
-    for cell in ("bias_mirror", "enable_ss", "hm_ota", "wake_detector", "pass_device", "fb_divider"):
+    for cell in ("bias_mirror", "enable_ss", "ret_level", "hm_ota", "wake_detector", "pass_device", "fb_divider",
+                 "kanso_rail"):
         with open(os.path.join(ROOT, "netlist", f"{cell}.spice")) as handle:
             ports.update(subcircuit_ports(handle.read()))
     with open(os.path.join(ROOT, "benches", "fixture.spice")) as handle:
@@ -1061,7 +1205,7 @@ def test_decks_give_every_leaf_its_ports(tmp_path):
              ("sense_tail", (0.8, 0.65)), ("sense_lag", (0.5, 0.8, 0.65)), ("wake", (0.65,)),
              ("wake_lag", (0.65, 0.54)),
              ("start_static", (0.65,)), ("start_lag", (0.65, 0.0, 0.041)), ("release", (NETLIST,)),
-             ("passives", (NETLIST,))]
+             ("passives", (NETLIST,)), ("ret_level", (2e3,)), ("retention_levels", ())]
     for method, args in calls:
         with pytest.raises(DeckRecorder.Stop):
             getattr(bench, method)(*args)

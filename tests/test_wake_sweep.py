@@ -17,7 +17,7 @@ xmn_start_leg START_LEG IBIAS GND GND sg13_hv_nmos w=2u l=36u ng=1
 """
 
 CORE = """* error amplifier
-xota VIN GND REFF FB_AMP GATE PB SENSE VREF READY_I NFB FB_LOW hm_ota
+xota VIN GND REFF FB_AMP GATE PB SENSE VREF READY_I NFB FB_LOW RET_H hm_ota
 * the wake detector
 xwake VIN GND VOUT PB NFB wake_detector
 xpass VIN GATE VOUT SENSE pass_device
@@ -64,7 +64,7 @@ def test_a_leg_not_at_36_um_fails():
 def test_without_wake_takes_the_instance_line_out():
     assert wake_sweep.without_wake(CORE).splitlines() == [
         "* error amplifier",
-        "xota VIN GND REFF FB_AMP GATE PB SENSE VREF READY_I NFB FB_LOW hm_ota",
+        "xota VIN GND REFF FB_AMP GATE PB SENSE VREF READY_I NFB FB_LOW RET_H hm_ota",
         "* the wake detector",
         "xpass VIN GATE VOUT SENSE pass_device"]
 

@@ -472,12 +472,15 @@ def test_ret_settle_times_from_their_own_edges(tmp_path, monkeypatch, capsys):
     assert printed["startup_settle_us"] == pytest.approx(math.log(0.9 / 0.018), abs=0.05)
 
 
-def ret_func_waveform(error_nominal, error_retention):
+def ret_func_waveform(error_nominal, error_retention, iref_off=0.5e-9):
     """Levels before 40 us at 1.2 V + error_nominal, 40 to 80 us at 0.9 V + error_retention, 1.2 V
-    after, the 2 mA step from 120 to 160 us at 1.2 V."""
-    t = np.arange(0, 180e-6, 20e-9)
+    after, the 2 mA step from 120 to 160 us at 1.2 V, 0.9 V from 170 us and off from 200 us with a
+    time constant of 5 us; the VREF pin's current 2 uA while on, iref_off after 210 us."""
+    t = np.arange(0, 240e-6, 20e-9)
     v = np.where(t < 40e-6, 1.2 + error_nominal, np.where(t < 80e-6, 0.9 + error_retention, 1.2))
-    return np.column_stack([t, v])
+    v = np.where(t < 170e-6, v, np.where(t < 200e-6, 0.9, 0.9 * np.exp(-(t - 200e-6) / 5e-6)))
+    iref = np.where(t < 210e-6, 2e-6, iref_off)
+    return np.column_stack([t, v, t, iref])
 
 
 @pytest.mark.parametrize("nominal, retention, worst_pct", [
@@ -487,7 +490,11 @@ def test_ret_func_worst_error_in_either_order(tmp_path, monkeypatch, capsys, nom
     write(tmp_path / "ret_func.txt", ret_func_waveform(nominal, retention))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["post.py", "ret_func"]) == 0
-    assert printed_figures(capsys)["vout_err_pct"] == pytest.approx(worst_pct, abs=0.01)
+    printed = printed_figures(capsys)
+    assert printed["vout_err_pct"] == pytest.approx(worst_pct, abs=0.01)
+    # off from 200 us: the output at 235 us, seven time constants down, and the pin's 0.5 nA
+    assert printed["vout_off_v"] == pytest.approx(0.9 * math.exp(-7), rel=0.02)
+    assert printed["i_vref_off_na"] == pytest.approx(0.5, rel=1e-3)
 
 
 @pytest.mark.parametrize("vout, nominal, ok", [(0.9, post.VOUT_RETENTION, True), (1.2, post.VOUT_RETENTION, False),
