@@ -137,11 +137,12 @@ def func(folder):
 
 
 def power_down(t, v, iref, end):
-    """The highest output and the VREF pin's largest current over the last 5 us before `end`."""
+    """The output's and the VREF pin's current's largest magnitudes over the last 5 us before `end`
+    (the clamp holds VOUT a few nV either side of GND)."""
     mask = (t >= end - SETTLED) & (t <= end)
     if np.count_nonzero(mask) < 2:
         raise MeasureError("no points late in power-down")
-    return [("vout_off_v", float(v[mask].max())), ("i_vref_off_na", 1e9 * float(np.abs(iref[mask]).max()))]
+    return [("vout_off_v", float(np.abs(v[mask]).max())), ("i_vref_off_na", 1e9 * float(np.abs(iref[mask]).max()))]
 
 
 def ret(folder):

@@ -541,3 +541,13 @@ def test_ret_at_a_wrong_level_prints_no_figure(tmp_path, monkeypatch, capsys, sw
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["post.py", "ret"]) == 1
     assert "entry_min_v" not in capsys.readouterr().out
+
+
+def test_ret_func_output_off_below_ground_counts_by_its_size(tmp_path, monkeypatch, capsys):
+    table = ret_func_waveform(0.0, 0.0)
+    off = table[:, 0] >= 230e-6
+    table[off, 1] = -0.02       # 20 mV under GND late in power-down
+    write(tmp_path / "ret_func.txt", table)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post.py", "ret_func"]) == 0
+    assert printed_figures(capsys)["vout_off_v"] == pytest.approx(0.02, abs=1e-6)
