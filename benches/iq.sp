@@ -21,8 +21,8 @@ iload LOAD 0 {iload}
 * rhigh (tt, 1.5 V, 2 mA) or the soft-start rppd (ss_cold, one mismatch sample), and ngspice's
 * transient fallback then failed or never finished
 .nodeset v(VOUT)={1.2 - 0.3 * ret} v(xdut.xcore.reff)={0.6 - 0.15 * ret} v(xdut.xcore.gate)={vdd - 0.6}
-* the retention select's latch and buffers in the state that RET asks for
-.nodeset v(xdut.xcore.xret.b)={vdd * ret} v(xdut.xcore.xret.a)={vdd * (1 - ret)} v(xdut.xcore.xret.ret_hb)={vdd * (1 - ret)} v(xdut.xcore.ret_h)={vdd * ret}
+* the retention select in the state that RET asks for
+.nodeset v(xdut.xcore.ret_h)={vdd * ret} v(xdut.xcore.ret_hb)={vdd * (1 - ret)}
 
 * the output's window, 3% about 1.2 V, or about 0.9 V in retention
 .csparam vout_low={0.97 * (1.2 - 0.3 * ret)}

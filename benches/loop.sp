@@ -23,13 +23,17 @@ iprobe 0 FB_AMP dc 0 ac 0
 * rhigh (tt, 1.5 V, 2 mA) or the soft-start rppd (ss_cold, one mismatch sample), and ngspice's
 * transient fallback then failed or never finished
 .nodeset v(VOUT)={1.2 - 0.3 * ret} v(xcore.reff)={0.6 - 0.15 * ret} v(xcore.gate)={vdd - 0.6}
-* the retention select's latch and buffers in the state that RET asks for
-.nodeset v(xcore.xret.b)={vdd * ret} v(xcore.xret.a)={vdd * (1 - ret)} v(xcore.xret.ret_hb)={vdd * (1 - ret)} v(xcore.ret_h)={vdd * ret}
+* the retention select in the state that RET asks for
+.nodeset v(xcore.ret_h)={vdd * ret} v(xcore.ret_hb)={vdd * (1 - ret)}
 
 * the mode, for measure/post.py: 1 in retention
 .csparam ret_mode={ret}
 
 .control
+* an operating point that falls back to a transient runs it for 100 us, twenty of REFF's time
+* constants in retention: ngspice's default 10 us stopped short (loop bench, ss_hot, 1.5 V,
+* 200 uA in retention: 0.8979 V in place of 0.9000 V)
+optran 1 1 1 100n 100u 0
 op
 let vout = v(vout)
 echo "vout_v = $&vout"

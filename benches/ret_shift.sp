@@ -21,7 +21,7 @@ ven EN_I 0 {vdd}
 vret RET_SOURCE 0 pwl(0 0 20u 0 20.001u 0.873 60u 0.873 60.001u 0)
 rret RET_SOURCE RET 2k
 
-xdut VIN 0 VOUT RET VREF REFF EN_I RET_H ret_level
+xdut VIN 0 VOUT RET VREF REFF EN_I RET_H RET_HB ret_level
 
 .control
 save v(ret_h) i(vmeter)

@@ -5,13 +5,16 @@
 #
 # Floorplan (y up):
 #   pass_device | fb_divider (turned) | wake_detector | bias_mirror          pins falling
-#   channel: one Metal3 track a net, the ports labelled at the tracks' left ends
-#   hm_ota over tracking_rz and Rz | enable_ss                              pins rising
+#   channel: one Metal3 track a net, the ports labelled at the tracks' left ends; under the
+#            tracks the rppd array of the soft-start, shunt and precharge strings
+#   hm_ota over tracking_rz, ret_level and Rz | enable_ss                   pins rising
 #   Cc: four cmim units 2 x 2 over hm_ota, the channel and the pass device's lower part
+#   ramp capacitor (ret_level): three cmim units over the channel and enable_ss right of the Cc,
+#   a fourth over the channel and bias_mirror
 # Every pin runs straight up or down on a Metal4 column to its track, over the blocks between if
 # need be: the blocks use Metal1 and Metal2 only, but for the caps of enable_ss and wake_detector,
-# which stand over their own rows, so the Cc may stand over any other part. The upper row's blocks
-# are mirrored so that their pins face the channel, enable_ss likewise.
+# which stand over their own rows, so the Cc and the ramp capacitor may stand over any other part.
+# The upper row's blocks are mirrored so that their pins face the channel, enable_ss likewise.
 import os
 import pya
 
@@ -620,7 +623,7 @@ def draw_enable_ss(ly):
     xl = min(r[0] for r in b.rows_x)
     xr = max(r[1] for r in b.rows_x)
     left = ["GND", "VIN", "EN", "ENB", "BIAS_EN", "READY", "NREADY", "OFF", "DETECT", "DONE_N",
-            "DONE", "CLAMP", "PREF", "GATE", "VREF"]
+            "DONE", "CLAMP", "PREF", "GATE"]
     right = ["READY_I", "IBIAS", "EN_I", "DISCHARGE", "VOUT", "BOTTOM", "REFF"]
     sp = {k: xl - 1.5 - i * BK_SPINE for i, k in enumerate(left)}
     sp.update({k: xr + 1.5 + i * BK_SPINE for i, k in enumerate(right)})
@@ -632,33 +635,12 @@ def draw_enable_ss(ly):
     cx, cy = xr - 4.2 - m5_size, y - m5_size
     free = cap_heights(b, cy + 2.0, cy + m5_size - 2.0)
     m5 = bk_cap(b, size, cx, cy, "REFF", "BOTTOM", free[-1], free[0], "right")
-    # soft-start resistor: eight rppd bars across the top, joined end to end
-    ybank = max(y, m5[3]) + 2.0
-    x0 = sp["GATE"] - 1.0
-    ends = []
-    for k in range(8):
-        d = bk_place(b.cell, "rppd", {"w": "0.5u", "l": "120u", "b": 0}, x0, ybank + 2.0 * k, 1)
-        pads = sorted(d["m1"])
-        ends.append((pads[0], pads[-1]))
-    ends.reverse()      # ends[0] is the top bar, xr_soft1
-    for k in range(7):
-        side = 1 if k % 2 == 0 else 0
-        p, q = ends[k][side], ends[k + 1][side]
-        bk_rect(b.cell, "Metal1", p[0], q[1], p[2], p[3])
-    vref, reff = ends[0][0], ends[7][0]
-    ytop = vref[3] + 2.0
-    vx = (vref[0] + vref[2]) / 2
-    bk_rect(b.cell, "Metal1", vx - 0.15, vref[1], vx + 0.15, ytop - 0.5)
-    bk_via(b.cell, vx, ytop - 0.5)
-    b.track("VREF", ytop - 0.5, vx, vx)
-    rx = (reff[0] + reff[2]) / 2
-    ry = (reff[1] + reff[3]) / 2
-    bk_via(b.cell, rx, ry)
-    b.track("REFF", ry, rx, rx)
+    # the soft-start resistor stands in the rppd array under the channel, beside the retention
+    # strings that it matches (draw_strings)
     ports = {"GND": "bottom", "VIN": "bottom", "EN": "bottom", "GATE": "bottom", "EN_I": "bottom",
-             "REFF": "bottom", "VREF": "bottom", "BIAS_EN": "bottom", "IBIAS": "bottom",
-             "READY_I": "bottom", "VOUT": "bottom", "DONE_N": "bottom"}
-    b.wire(sp, ports, ytop, -1.5)
+             "REFF": "bottom", "BIAS_EN": "bottom", "IBIAS": "bottom", "READY_I": "bottom",
+             "VOUT": "bottom", "DONE_N": "bottom"}
+    b.wire(sp, ports, max(y, m5[3]) + 1.0, -1.5)
     return bk_finish(b)
 
 
@@ -685,10 +667,12 @@ def draw_hm_ota(ly):
     tail = ("p", 4, 4, 1, "TAIL", "PB", "VIN")
     up = ("p", 4, 4, 1, "OUT", "NUP", "VIN")
     # the power-up replica's tail unit among the tail units, the FB-low comparator's PMOS beside the
-    # release comparator's, between ties that keep the row within LU.a's 20 um of an ntap
+    # release comparator's, between ties that keep the row within LU.a's 20 um of an ntap; the
+    # release boost's hold-off switch between its source and its switch
     c = [("tap", "VIN"),
          ("p", 12, 1, 1, "BSRC", "PB", "VIN"),
-         ("p", 4, 0.4, 1, "OUT", "X", "BSRC"),
+         ("p", 4, 0.4, 1, "BOFF", "BOOST_OFF", "BSRC"),
+         ("p", 4, 0.4, 1, "OUT", "X", "BOFF"),
          ("tap", "VIN"),
          tail, tail,
          ("tap", "VIN"),
@@ -700,8 +684,9 @@ def draw_hm_ota(ly):
          ("tap", "VIN"),
          up, ("p", 4, 4, 1, "NUP", "NUP", "VIN"), up,
          ("tap", "VIN")]
-    y = b.row(c, y + 2.0, sd=["VIN", "TAIL", "NUP", "OUT", "X", "BSRC", "READYTAIL", "FB_LOW"],
-              gates=["PB", "NUP", "X"], well="VIN")
+    y = b.row(c, y + 2.0, sd=["VIN", "TAIL", "NUP", "OUT", "X", "BSRC", "BOFF", "READYTAIL",
+                              "FB_LOW"],
+              gates=["PB", "NUP", "X", "BOOST_OFF"], well="VIN")
     # the load boost's sense diode, eight units, with its two copies onto PB in the middle
     sense = ("n", 2, 4, 1, "SENSE", "SENSE", "GND")
     boost = ("n", 1, 4, 1, "PB", "SENSE", "GND")
@@ -720,14 +705,14 @@ def draw_hm_ota(ly):
     xl = min(r[0] for r in b.rows_x)
     xr = max(r[1] for r in b.rows_x)
     # NFB's spine on the right, the side that faces wake_detector
-    left = ["GND", "NREF", "TAIL", "REF", "FB"]
+    left = ["GND", "NREF", "TAIL", "REF", "FB", "BOOST_OFF"]
     right = ["VIN", "SENSE", "OUT", "NUP", "X", "FB_LOW", "PB", "READYTAIL", "VREF", "READY_I",
              "NFB"]
     sp = {k: xl - 1.5 - i * BK_SPINE for i, k in enumerate(left)}
     sp.update({k: xr + 1.5 + i * BK_SPINE for i, k in enumerate(right)})
     ports = {"GND": "bottom", "OUT": "bottom", "PB": "bottom", "VIN": "top", "REF": "top",
              "FB": "top", "VREF": "top", "READY_I": "top", "SENSE": "top", "NFB": "top",
-             "FB_LOW": "top"}
+             "FB_LOW": "top", "BOOST_OFF": "top"}
     b.wire(sp, ports, y + 1.5, -1.5)
     return bk_finish(b)
 
@@ -801,28 +786,81 @@ def draw_tracking_rz(ly):
     return bk_finish(b)
 
 
+def draw_ret_level(ly):
+    """ret_level's transistors. Its shunt and precharge strings stand in the rppd array under the
+    channel with the soft-start string that they match, its ramp capacitor over the channel
+    (draw_core); SH0, PRE2, XT and XB reach them on tracks of their own."""
+    b = BkBlock(ly, "ret_level")
+    # the inverter of EN_I, the level shifter's NMOS and the buffers, then the switches of the
+    # strings and of the ramp capacitor; a tie at each end and between the groups
+    n = [("tap", "GND"),
+         ("n", 1, 0.45, 1, "OFF_R", "EN_I", "GND"),
+         ("n", 2, 0.45, 1, "B", "OFF_R", "GND"),
+         ("n", 4, 0.45, 1, "A", "RET", "GND"),
+         ("n", 4, 0.45, 1, "B", "VOUT", "RET"),
+         ("n", 1, 0.45, 1, "RET_HB", "B", "GND"),
+         ("n", 1, 0.45, 1, "RET_H", "RET_HB", "GND"),
+         ("tap", "GND"),
+         ("n", 1, 0.45, 1, "REFF", "RET_H", "SH0"),
+         ("n", 1, 0.45, 1, "XT", "RET_H", "REFF"),
+         ("n", 4, 0.45, 1, "PRE2", "RET_HB", "XT"),
+         ("n", 2, 0.45, 1, "XT", "OFF_R", "XB"),
+         ("n", 8, 0.45, 1, "XB", "EN_I", "GND"),
+         ("tap", "GND")]
+    y = b.row(n, 0.0, sd=["GND", "OFF_R", "B", "A", "RET", "RET_HB", "RET_H", "XB", "XT", "PRE2",
+                          "SH0", "REFF"],
+              gates=["EN_I", "OFF_R", "RET", "VOUT", "B", "RET_HB", "RET_H"])
+    # the inverter's PMOS, the latch's two long PMOS, the buffers'
+    p = [("tap", "VIN"),
+         ("p", 2, 0.4, 1, "OFF_R", "EN_I", "VIN"),
+         ("p", 1, 8, 1, "A", "B", "VIN"),
+         ("p", 1, 8, 1, "B", "A", "VIN"),
+         ("p", 2, 0.4, 1, "RET_HB", "B", "VIN"),
+         ("p", 2, 0.4, 1, "RET_H", "RET_HB", "VIN"),
+         ("tap", "VIN")]
+    y = b.row(p, y + 2.0, sd=["VIN", "OFF_R", "A", "B", "RET_HB", "RET_H"],
+              gates=["EN_I", "B", "A", "RET_HB"], well="VIN")
+    xl = min(r[0] for r in b.rows_x)
+    xr = max(r[1] for r in b.rows_x)
+    # the ports' spines on the left, where their columns rise through hm_ota, REFF's at the far end
+    # away from the logic (XB, on GND through its switch whenever the regulator is on, between);
+    # the nets between the rows on the right
+    left = ["GND", "VIN", "VOUT", "RET", "EN_I", "RET_H", "XB", "XT", "PRE2", "SH0", "REFF"]
+    right = ["OFF_R", "B", "A", "RET_HB"]
+    sp = {k: xl - 1.5 - i * BK_SPINE for i, k in enumerate(left)}
+    sp.update({k: xr + 1.5 + i * BK_SPINE for i, k in enumerate(right)})
+    b.wire(sp, {k: "top" for k in left}, y + 1.5, -1.0)
+    return bk_finish(b)
+
+
 # ---- leaf blocks: end
 
 
 # ---------------------------------------------------------------------------------------------
 # the top cell
 CC_PITCH = 67.4  # cmim units: MIM 65.8 um, 1.6 um apart (MIM.b), top plates 1.88 um (TM1.b)
-# NFB between PB and SENSE, both bias nodes, away from REFF and the feedback tracks
-TRACK_ORDER = ["GATE", "VOUT", "CC_ZERO", "FB_DIV", "FB_AMP", "REFF", "PB", "NFB", "SENSE",
-               "FB_LOW", "READY_I", "DONE_N", "BIAS_EN", "EN_I", "EN", "VREF", "IBIAS", "GND", "VIN"]
+# NFB between PB and SENSE, both bias nodes, away from REFF and the feedback tracks; the
+# retention strings' switch nodes and the ramp capacitor's plates beside REFF, which they join in
+# retention; RET and RET_H among the logic
+TRACK_ORDER = ["GATE", "VOUT", "CC_ZERO", "FB_DIV", "FB_AMP", "REFF", "SH0", "PRE2", "XT", "XB",
+               "PB", "NFB", "SENSE", "FB_LOW", "READY_I", "DONE_N", "BIAS_EN", "EN_I", "RET_H",
+               "RET", "EN", "VREF", "IBIAS", "GND", "VIN"]
 # 0.6 um a track, 0.5 um apart; VIN and VOUT carry the load current
 TRACK_WIDTH = {"VIN": 2.0, "GND": 1.0, "VOUT": 2.0}
 TRACK_SPACE = 0.5
-PORTS = ["VIN", "VOUT", "GND", "EN", "VREF", "IBIAS", "FB_DIV", "FB_AMP"]
+PORTS = ["VIN", "VOUT", "GND", "EN", "VREF", "IBIAS", "RET", "FB_DIV", "FB_AMP"]
 BLOCK_NETS = {
     "xbias": ("bias_mirror", {"VIN": "VIN", "GND": "GND", "IBIAS": "IBIAS", "EN_I": "BIAS_EN",
                               "START": "DONE_N", "FB_LOW": "FB_LOW", "PB": "PB"}),
-    "xenable": ("enable_ss", {"VIN": "VIN", "GND": "GND", "EN": "EN", "VREF": "VREF", "REFF": "REFF",
+    "xenable": ("enable_ss", {"VIN": "VIN", "GND": "GND", "EN": "EN", "REFF": "REFF",
                               "GATE": "GATE", "EN_I": "EN_I", "BIAS_EN": "BIAS_EN", "IBIAS": "IBIAS",
                               "READY_I": "READY_I", "VOUT": "VOUT", "DONE_N": "DONE_N"}),
+    "xret": ("ret_level", {"VIN": "VIN", "GND": "GND", "VOUT": "VOUT", "RET": "RET", "EN_I": "EN_I",
+                           "RET_H": "RET_H", "REFF": "REFF", "SH0": "SH0", "PRE2": "PRE2",
+                           "XT": "XT", "XB": "XB"}),
     "xota": ("hm_ota", {"VIN": "VIN", "GND": "GND", "REF": "REFF", "FB": "FB_AMP", "OUT": "GATE",
                         "PB": "PB", "SENSE": "SENSE", "VREF": "VREF", "READY_I": "READY_I",
-                        "NFB": "NFB", "FB_LOW": "FB_LOW"}),
+                        "NFB": "NFB", "FB_LOW": "FB_LOW", "BOOST_OFF": "RET_H"}),
     "xwake": ("wake_detector", {"VIN": "VIN", "GND": "GND", "VOUT": "VOUT", "PB": "PB",
                                 "NFB": "NFB"}),
     "xdivider": ("fb_divider", {"VOUT": "VOUT", "FB": "FB_DIV", "GND": "GND"}),
@@ -830,11 +868,13 @@ BLOCK_NETS = {
 }
 DRAW = {"bias_mirror": draw_bias_mirror, "enable_ss": draw_enable_ss, "hm_ota": draw_hm_ota,
         "wake_detector": draw_wake_detector, "fb_divider": draw_fb_divider,
-        "tracking_rz": draw_tracking_rz}
+        "tracking_rz": draw_tracking_rz, "ret_level": draw_ret_level}
 BLOCK_GAP = 4.0
-# how many block pins a net has; VIN, VOUT, GATE and SENSE reach the pass device as well, CC_ZERO Rz
+# how many block pins a net has; VIN, VOUT, GATE and SENSE reach the pass device as well, CC_ZERO
+# Rz, VREF, REFF, GND, SH0 and PRE2 the rppd array, XT and XB the ramp capacitor
 NET_USES = {n: sum(list(m.values()).count(n) for _, m in BLOCK_NETS.values()) for n in TRACK_ORDER}
-for n in ("VIN", "VOUT", "GATE", "SENSE", "CC_ZERO"):
+for n in ("VIN", "VOUT", "GATE", "SENSE", "CC_ZERO", "VREF", "REFF", "GND", "SH0", "PRE2", "XT",
+          "XB"):
     NET_USES[n] += 1
 # the pass device's columns to its tracks, 2 um wide, at these fractions of its row: VOUT and VIN
 # in turn, clear of the sense finger's pin
@@ -959,14 +999,180 @@ def place_block(top, c, x, y_edge, upper, mirror, tracks, nets):
     return bb.transformed(trans), route_block(top, c, trans, tracks, nets)
 
 
+# the rppd array under the channel: the soft-start string (enable_ss, 8 units from VREF to REFF),
+# ret_level's shunt (26 units and the 0.4 unit, SH0 to GND) and its precharge string (2 units,
+# VREF to PRE2), all of the unit w = 0.5 um l = 120 um, so that REFF's ratio in retention holds by
+# matching. Two columns of bars turned to lie along x, side by side, 20 rows at 1.6 um: in every row
+# the two bars are in series, joined across the gap between the columns, and the rows of a string
+# are joined at the outer ends in turn. From the bottom: two dummies, the precharge string, six rows
+# of the shunt, the soft-start string in the four middle rows, seven rows of the shunt, and a dummy
+# beside the 0.4 unit; the shunt's two groups put its centre within a row of the soft-start
+# string's. The dummies lie on GND. The channel's Metal3 tracks run over the array; its ends reach
+# their tracks on Metal2 lanes beyond the outer ends and in the gap.
+STR_PITCH = 1.6
+STR_ROWS = 20
+STR_GAP = 1.0       # between the columns' SalBlock (Sal.b 0.42 um)
+STR_LANE = 0.9      # Metal2 lanes, 0.4 um wide
+STR_MARGIN = 1.0    # to the blocks above and below
+# the rows of each string, first to last; a string enters its first row at the left end
+STR_SOFT = [8, 9, 10, 11]
+STR_SHUNT = [[2, 3, 4, 5, 6, 7], [12, 13, 14, 15, 16, 17, 18]]
+# the lanes: side ("L" left of the left column, "R" right of the right one, "M" in the gap), net
+# (None: a jump between two rows of the shunt), rows met
+STR_LANES = [("L", None, [7, 12]), ("L", "SH0", [2]), ("L", "VREF", [1, 8]), ("L", "REFF", [11]),
+             ("L", "GND", [0, 19]), ("R", "PRE2", [1]), ("R", "GND", [0]), ("M", "GND", [0, 19])]
+RPPD_UNIT = {"w": "0.5u", "l": "120u", "b": 0}
+RPPD_SHORT = {"w": "0.5u", "l": "48u", "b": 0}
+
+
+def strings_size(ly):
+    """Width and height of the rppd array's bars (without its lanes)."""
+    bar = pcell(ly, "rppd", **RPPD_UNIT).dbbox()
+    return 2 * bar.height() + STR_GAP, (STR_ROWS - 1) * STR_PITCH + bar.width()
+
+
+def draw_strings(top, x0, y0, tracks, columns):
+    """The rppd array with the lower left corner of its bars at (x0, y0), under the channel; its
+    lanes reach the tracks with a Via2 each. Returns its box."""
+    ly = top.layout()
+    length = pcell(ly, "rppd", **RPPD_UNIT).dbbox().height()
+    xr = x0 + length + STR_GAP
+    heads = {}      # (end, row) -> Metal1 head: "L", "ML" (the left bar's ends), "MR", "R"
+
+    def bar(params, x, r, ends):
+        m = sorted(bk_place(top, "rppd", params, x, y0 + r * STR_PITCH, 1)["m1"])
+        heads[(ends[0], r)], heads[(ends[1], r)] = m[0], m[-1]
+
+    top_row = STR_ROWS - 1
+    for r in range(STR_ROWS):
+        bar(RPPD_UNIT, x0, r, ("L", "ML"))
+        if r < top_row:
+            bar(RPPD_UNIT, xr, r, ("MR", "R"))
+    # the 0.4 unit at the right end of the top row; its left end lies on GND along the row
+    short = pcell(ly, "rppd", **RPPD_SHORT).dbbox().height()
+    bar(RPPD_SHORT, xr + length - short, top_row, ("MR", "R"))
+
+    def join(a, b):
+        """Metal1 over two heads: one above the other at an outer end, or across the gap."""
+        ha, hb = heads[a], heads[b]
+        rect(top, "Metal1", min(ha[0], hb[0]), min(ha[1], hb[1]), max(ha[2], hb[2]),
+             max(ha[3], hb[3]))
+
+    for r in range(STR_ROWS):
+        join(("ML", r), ("MR", r))
+    for rows in [STR_SOFT] + STR_SHUNT:
+        for k in range(len(rows) - 1):
+            end = "R" if k % 2 == 0 else "L"
+            join((end, rows[k]), (end, rows[k + 1]))
+    join(("R", STR_SHUNT[-1][-1]), ("R", top_row))     # into the 0.4 unit
+    # lanes: Metal1 from each head out to its lane, a Via1 there, the lane on Metal2 up or down to
+    # its net's track and a Via2 onto it
+    count = {"L": 0, "R": 0}
+    for side, net, rows in STR_LANES:
+        if side == "M":
+            x = x0 + length + STR_GAP / 2
+        elif side == "L":
+            x = heads[("L", 0)][0] - 1.0 - count["L"] * STR_LANE
+        else:
+            x = heads[("R", 0)][2] + 1.0 + count["R"] * STR_LANE
+        if side in count:
+            count[side] += 1
+        ys = []
+        for r in rows:
+            hd = heads[(side if side != "M" else "ML", r)]
+            yc = (hd[1] + hd[3]) / 2
+            if side == "L":
+                rect(top, "Metal1", x - 0.2, yc - 0.15, hd[2], yc + 0.15)
+            elif side == "R":
+                rect(top, "Metal1", hd[0], yc - 0.15, x + 0.2, yc + 0.15)
+            bk_via(top, x, yc)
+            ys.append(yc)
+        if net is not None:
+            ty1, ty2 = tracks[net]
+            yt = (ty1 + ty2) / 2
+            rect(top, "Via2", x - 0.095, yt - 0.095, x + 0.095, yt + 0.095)
+            columns[net].append((x - 0.2, x + 0.2))
+            ys.append(yt)
+        rect(top, "Metal2", x - 0.2, min(ys) - 0.2, x + 0.2, max(ys) + 0.2)
+    return pya.DBox(x0, y0, xr + length, y0 + (STR_ROWS - 1) * STR_PITCH + 0.9)
+
+
+# ret_level's ramp capacitor: four cmim units of 40 um, 1.6 um apart as the Cc's
+RAMP = 40.0
+RAMP_PITCH = RAMP + 1.6
+
+
+def draw_ramp(top, x0, y0, tracks, columns):
+    """The ramp capacitor with the lower left corner of its Metal5 at (x0, y0): three units in a
+    row over the channel and the channel side of enable_ss, the fourth over the third, over the
+    channel and bias_mirror. Bottom plates (XB) on one Metal5, top plates (XT) bridged on
+    TopMetal1. XB leaves the Metal5 on a Via4 to a Metal4 column down to its track; XT leaves a top
+    plate upwards on TopMetal1 to a Metal5 island past the row and drops from there. Each column
+    takes the first place along the row where it meets no column drawn so far. Returns the
+    capacitor's Metal5 boxes."""
+    ly = top.layout()
+    unit = pcell(ly, "cmim", w="%gu" % RAMP, l="%gu" % RAMP)
+    mims = [(x0 + 0.6 + k * RAMP_PITCH, y0 + 0.6) for k in range(3)]
+    mims.append((mims[2][0], y0 + 0.6 + RAMP_PITCH))
+    for mx, my in mims:
+        place(top, unit, mx, my)
+    row = pya.DBox(x0, y0, mims[2][0] + RAMP + 0.6, y0 + RAMP + 1.2)
+    col = pya.DBox(mims[2][0] - 0.6, y0, mims[2][0] + RAMP + 0.6, y0 + RAMP_PITCH + RAMP + 1.2)
+    for b in (row, col):
+        rect(top, "Metal5", b.left, b.bottom, b.right, b.top)
+    for k in range(2):      # unit to unit along the row, and the third to the fourth
+        (ax, ay), (bx, by) = mims[k], mims[k + 1]
+        rect(top, "TopMetal1", ax + RAMP - 5.0, ay + 15.0, bx + 5.0, ay + 25.0)
+    (ax, ay), (bx, by) = mims[2], mims[3]
+    rect(top, "TopMetal1", ax + 15.0, ay + RAMP - 5.0, ax + 25.0, by + 5.0)
+
+    def free_x(net, y1, y2, x_first, x_last):
+        """The first x (a column's centre) from x_first to x_last whose 1 um column from y1 to y2
+        and on to the net's track meets no column drawn so far."""
+        ty1, ty2 = tracks[net]
+        x = x_first
+        while x <= x_last:
+            if clash(pya.DBox(x - 0.5, min(y1, ty1), x + 0.5, max(y2, ty2)), net) is None:
+                return x
+            x += 0.7
+        raise RuntimeError("ramp capacitor: no place for the %s column" % net)
+
+    # XB: under the row, at the track's height if the track runs under it
+    ty1, ty2 = tracks["XB"]
+    yb = min(max((ty1 + ty2) / 2, row.bottom + 1.0), row.top - 1.0)
+    xb = free_x("XB", yb - 0.5, yb + 0.5, row.left + 3.0, col.left - 3.0)
+    vias(top, "Via4", xb - 0.5, yb - 0.5, xb + 0.5, yb + 0.5)
+    columns["XB"].append(drop(top, "XB", xb - 0.5, xb + 0.5, yb - 0.5, yb + 0.5, tracks))
+    # XT: the island 0.6 um over the row, off the first two units' top plates (the fourth unit
+    # stands over the third)
+    yi = row.top + 0.6
+    xt = None
+    for mx, my in mims[:2]:
+        try:
+            xt = free_x("XT", yi + 2.0, yi + 3.0, mx + 3.0, mx + RAMP - 3.0)
+            break
+        except RuntimeError:
+            continue
+    if xt is None:
+        raise RuntimeError("ramp capacitor: no place for the XT column")
+    my = mims[0][1]
+    rect(top, "TopMetal1", xt - 0.82, my + RAMP - 2.0, xt + 0.82, yi + 1.64)
+    rect(top, "TopVia1", xt - 0.21, yi + 0.61, xt + 0.21, yi + 1.03)
+    rect(top, "Metal5", xt - 0.82, yi, xt + 0.82, yi + 3.0)
+    vias(top, "Via4", xt - 0.5, yi + 2.0, xt + 0.5, yi + 3.0)
+    columns["XT"].append(drop(top, "XT", xt - 0.5, xt + 0.5, yi + 2.0, yi + 3.0, tracks))
+    return [row, col, pya.DBox(xt - 0.82, yi, xt + 0.82, yi + 3.0)]
+
+
 def draw_core(ly):
-    """Floorplan (y up): a channel of Metal3 tracks, one a net, across the core; under it hm_ota
-    (tracking_rz and Rz below it) and enable_ss, pins rising; over it the pass device, fb_divider
-    (turned), wake_detector and bias_mirror, pins falling. Every pin runs straight up or down on a
-    Metal4 column to its track, over the blocks between if need be (they use Metal1 and Metal2
-    only). The Cc's four units stand over hm_ota, the channel and the lower part of the pass device
-    and of fb_divider: nothing there needs Metal5 or TopMetal1. enable_ss and wake_detector carry
-    their own caps over their rows, right of the Cc."""
+    """Floorplan (y up): a channel of Metal3 tracks, one a net, across the core, over the rppd
+    array of the reference's strings; under it hm_ota (tracking_rz, ret_level and Rz below it) and
+    enable_ss, pins rising; over it the pass device, fb_divider (turned), wake_detector and
+    bias_mirror, pins falling. Every pin runs straight up or down on a Metal4 column to its track,
+    over the blocks between if need be (they use Metal1 and Metal2 only). The Cc's four units stand
+    over hm_ota, the channel and the lower part of the pass device and of fb_divider: nothing there
+    needs Metal5 or TopMetal1. enable_ss and wake_detector carry their own caps over their rows,
+    right of the Cc; ret_level's ramp capacitor stands over the channel beside them."""
     top = ly.create_cell("kanso_rail_core")
     COLUMNS.clear()
     cells = {inst: DRAW[name](ly) for inst, (name, _) in BLOCK_NETS.items()}
@@ -987,16 +1193,18 @@ def draw_core(ly):
         rect(top, "TopMetal1", 65.0, s, 68.0, s + 10.0)  # left column to right column
     places["xcc1-4"] = ("cap_cmim", -0.6, -0.6, cc_hi + 0.6, cc_hi + 0.6)
 
-    # the lower row stands on the Cc's lower edge; the channel over it, tracks from the bottom up
+    # the lower row stands on the Cc's lower edge; the channel over it, tracks from the bottom up,
+    # and at least as tall as the rppd array under the tracks with its margins
     h = lambda inst: cells[inst].dbbox().height()
-    y_low = -0.6 + max(h("xota") + 2.0 + h("xtrack"), h("xenable"))
+    y_low = -0.6 + max(h("xota") + 2.0 + max(h("xtrack"), h("xret")), h("xenable"))
     tracks = {}
     y = y_low + 2.0
     for net in reversed(TRACK_ORDER):
         w = TRACK_WIDTH.get(net, 0.6)
         tracks[net] = (y, y + w)
         y += w + TRACK_SPACE
-    y_up = y - TRACK_SPACE + 1.6  # lower edge of the upper row
+    str_w, str_h = strings_size(ly)
+    y_up = max(y - TRACK_SPACE + 1.6, y_low + str_h + 2 * STR_MARGIN)  # lower edge of the upper row
 
     # pass device, upright at the upper row's left end: the gate bar and the VOUT strap face the
     # channel, the VIN strap is the far one. Its columns cross the device on Metal4
@@ -1020,7 +1228,7 @@ def draw_core(ly):
     columns["SENSE"].append(drop(top, "SENSE", xs - 0.5, xs + 0.5, sy1, sy2, tracks))
     # GATE: the stack at the gate bar's end drops on Metal4 to the GATE track; the track climbs to
     # TopMetal1 just right of the Cc's Metal5 (Mn.f's 0.6 um and more from it) and runs back on
-    # TopMetal1 into the upper right top plate
+    # TopMetal1 into the upper right top plate, down onto it where the channel stands higher
     x1, x2 = px0 + row_w + gs, px0 + row_w + gs + 2.4
     columns["GATE"].append(drop(top, "GATE", x1, x2, py0 - 1.5, py0 + 0.9, tracks))
     pass_right = x2
@@ -1028,10 +1236,11 @@ def draw_core(ly):
     gy1, gy2 = tracks["GATE"][0], y_up - 0.4
     claim(pya.DBox(gx1, gy1, gx1 + 2.4, gy2), "GATE")
     stack(top, "Metal3", "TopMetal1", gx1, gy1, gx1 + 2.4, gy2)
-    rect(top, "TopMetal1", cc_hi - 5.0, gy1, gx1 + 2.4, gy2)
+    rect(top, "TopMetal1", cc_hi - 5.0, min(gy1, cc_hi - 5.0), gx1 + 2.4, gy2)
     columns["GATE"].append((gx1, gx1 + 2.4))
 
-    # the lower row: hm_ota at the Cc's left edge, tracking_rz under it, enable_ss beside it
+    # the lower row: hm_ota at the Cc's left edge, tracking_rz, ret_level and Rz under it, enable_ss
+    # beside it
     bb, cols = place_block(top, cells["xota"], 0.0, y_low, False, False, tracks,
                            BLOCK_NETS["xota"][1])
     places["xota"] = ("hm_ota", bb.left, bb.bottom, bb.right, bb.top)
@@ -1049,6 +1258,13 @@ def draw_core(ly):
     places["xenable"] = ("enable_ss", be.left, be.bottom, be.right, be.top)
     for span, net in cols:
         columns[net].append(span)
+    # ret_level right of tracking_rz, its columns rising through hm_ota between the pass device's
+    # VIN columns, which cross the whole channel
+    br, cols = place_block(top, cells["xret"], bt.right + 2.0, bb.bottom - 2.0, False, False,
+                           tracks, BLOCK_NETS["xret"][1])
+    places["xret"] = ("ret_level", br.left, br.bottom, br.right, br.top)
+    for span, net in cols:
+        columns[net].append(span)
 
     # Rz: rppd between the bottom plates and VOUT, beside the units on the VOUT side
     rz = pcell(ly, "rppd", w="1u", l="38u", b=0)
@@ -1064,9 +1280,9 @@ def draw_core(ly):
     # the columns' spans from the resistor's origin: 1 um wide in each end's 2.4 um stack
     zx, vx = hz.left - 1.6 - 2.4, hv.right + 1.6
     spans = [(zx + 0.7, zx + 1.7, "CC_ZERO"), (vx + 0.7, vx + 1.7, "VOUT")]
-    # stepped right from tracking_rz until neither column meets one drawn so far, of any net (two
-    # Via3 arrays on one track may not overlap)
-    xr = g(bt.right + 3.0 - zx)
+    # stepped right from ret_level (which stands between it and tracking_rz) until neither column
+    # meets one drawn so far, of any net (two Via3 arrays on one track may not overlap)
+    xr = g(br.right + 2.0 - zx)
     for _ in range(80):
         cols = [pya.DBox(xr + x1, yc - 1.2, xr + x2, tracks[net][1]) for x1, x2, net in spans]
         if all(clash(c) is None for c in cols):
@@ -1085,6 +1301,14 @@ def draw_core(ly):
     rect(top, "Metal1", hv.left, hv.bottom, vx2 - 1.9, hv.top)
     columns["VOUT"].append(drop(top, "VOUT", vx2 - 1.7, vx2 - 0.7, yc - 1.2, yc + 1.2, tracks))
     places["xrz"] = ("rppd", zx1, yc - 1.2, vx2, yc + 1.2)
+
+    if vx2 > be.left - 2.0 and yc + 1.2 > be.bottom - 2.0:
+        raise RuntimeError("Rz: no room under hm_ota")
+
+    # the rppd array under the channel, its bars' left end near the core's left edge (its lanes
+    # beyond it), halfway between the rows
+    bs = draw_strings(top, 2.0, g((y_low + y_up - str_h) / 2), tracks, columns)
+    places["xr_soft, xr_sh, xr_pre"] = ("rppd", bs.left, bs.bottom, bs.right, bs.top)
 
     # fb_divider turned by 90 degrees, its pins (on its upper edge as drawn) on its left side:
     # each runs left on Metal3 to a column of its own, the lowest pin to the nearest; the block
@@ -1126,6 +1350,19 @@ def draw_core(ly):
         for span, net in cols:
             columns[net].append(span)
         x = bu.right + BLOCK_GAP
+
+    # ret_level's ramp capacitor right of the Cc and its GATE climb (Metal5 1 um from each): its
+    # row stands 1 um over enable_ss's own capacitor, its fourth unit over bias_mirror
+    x_ramp = max(cc_hi + 0.6, gx1 + 2.4) + 1.0
+    row_x2 = x_ramp + 2 * RAMP_PITCH + RAMP + 1.2
+    others = shapes_of(top, "Metal5")
+    y_ramp = g(max(b.top for b in others if b.top < y_low and b.right > x_ramp
+                   and b.left < row_x2) + 1.0)
+    ramp = draw_ramp(top, x_ramp, y_ramp, tracks, columns)
+    for r in ramp:
+        if any(b.overlaps(r.enlarged(1.0, 1.0)) for b in others):
+            raise RuntimeError("ramp capacitor: its Metal5 within 1 um of another part's")
+    places["xc_ramp1-4"] = ("cap_cmim", ramp[0].left, ramp[0].bottom, ramp[1].right, ramp[1].top)
 
     # the tracks, 0.2 um past their outermost columns (the Via3 endcaps), and the ports at their
     # left ends

@@ -1572,12 +1572,12 @@ vout1 VOUT1 0 {post.VOUT_RETENTION}
 vret1 RET1 0 {post.VOUT_RETENTION}
 vref1 VREF1 0 {VREF}
 vreff1 REFF1 0 {reff}
-xret1 VIN 0 VOUT1 RET1 VREF1 REFF1 EN_I RET_H1 ret_level
+xret1 VIN 0 VOUT1 RET1 VREF1 REFF1 EN_I RET_H1 RET_HB1 ret_level
 vout2 VOUT2 0 {VOUT_NOMINAL}
 vret2 RET2 0 0
 vref2 VREF2 0 dc {VREF} ac 1
 vreff2 REFF2 0 {VREF}
-xret2 VIN 0 VOUT2 RET2 VREF2 REFF2 EN_I RET_H2 ret_level
+xret2 VIN 0 VOUT2 RET2 VREF2 REFF2 EN_I RET_H2 RET_HB2 ret_level
 .control
 op
 wrdata ret_op.txt i(vreff1) i(vreff2) v(ret_h1) v(ret_h2)

@@ -1,5 +1,8 @@
 * ret_level: the retention select and the reference's scaling to 0.75, for 0.9 V at the output
-.subckt ret_level VIN GND VOUT RET VREF REFF EN_I RET_H
+.subckt ret_level VIN GND VOUT RET VREF REFF EN_I RET_H RET_HB
+* RET_HB, RET_H's complement, is a port so that a bench can give an operating point the state that
+* RET asks for: a net inside a leaf has no name that reaches the drawn core's extraction, and the
+* loop bench in retention at ss_hot, 1.5 V fell back to a transient operating point without it
 
 * EN_I inverted, one stage after it
 * clears the select while off and shorts the ramp capacitor once its bottom plate is open, as the

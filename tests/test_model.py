@@ -874,7 +874,7 @@ def test_dc_deck_in_retention_on_the_model_and_the_transistors():
     assert re.search(r"^\.param ret=1$", deck, re.M) and re.search(r"^\.param iload=2m$", deck, re.M)
     assert "echo" not in deck and deck.count(".control") == 1
     transistors = bench.on_dut(deck, None)
-    assert ".include cells.spice" in transistors and "xdut.xcore.xret.b" in transistors
+    assert ".include cells.spice" in transistors and "xdut.xcore.reff" in transistors
     params = {name: 1.0 for name, _, _ in model.PRINTED}
     on_model = bench.on_dut(deck, params)
     assert "xdut." not in on_model.lower() and model.CORE_INCLUDE not in on_model
