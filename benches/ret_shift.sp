@@ -21,7 +21,12 @@ ven EN_I 0 {vdd}
 vret RET_SOURCE 0 pwl(0 0 20u 0 20.001u 0.873 60u 0.873 60.001u 0)
 rret RET_SOURCE RET 2k
 
-xdut VIN 0 VOUT RET VREF REFF EN_I RET_H RET_HB ret_level
+* the bias pin's 1 uA, from the supply ahead of vmeter, into a diode as bias_mirror's (two units of
+* 2 um by 4 um), for the join timer
+ibias VIN_BUS IBIAS 1u
+xmn_bias IBIAS IBIAS 0 0 sg13_hv_nmos w=4u l=4u ng=1
+
+xdut VIN 0 VOUT RET VREF REFF EN_I RET_H RET_HB IBIAS ret_level
 
 .control
 save v(ret_h) i(vmeter)

@@ -1557,27 +1557,30 @@ wrdata enable_sweep.txt v(en_i1)
                 raise MeasureError(f"{name} = {value:g} is not positive")
         return values
 
-    def ret_level(self, rsw):
+    def ret_level(self):
         """ret_level alone, EN_I high. Copy 1 in retention (RET and VOUT at VOUT_RETENTION), REFF held at
         RET_SCALE of VREF: the shunt's current, Rsh. Copy 2 outside it (VOUT at VOUT_NOMINAL, RET on GND),
         REFF held at VREF, where the shunt must carry nothing, and VREF driven in ac at F_PRE: the
-        precharge path's R and C in series, Cx and Rpre (less the bottom switch, which the model gives
-        Rsw, the soft-start's, `rsw`); then its RET swept from GND to VOUT_NOMINAL: Vret and Wret
+        precharge path's R and C in series (the capacitor's bottom plates on GND), Cx and Rpre; then its
+        RET swept from GND to VOUT_NOMINAL: Vret and Wret
         (fit_ret_select)."""
         reff = RET_SCALE * VREF
         body = f"""{self.leaf('ret_level')}
 vin VIN 0 {{vdd}}
 ven EN_I 0 {{vdd}}
+* the bias pin's 1 uA into a diode as bias_mirror's, for the join timer
+ibias VIN IBIAS 1u
+xmn_bias IBIAS IBIAS 0 0 sg13_hv_nmos w=4u l=4u ng=1
 vout1 VOUT1 0 {post.VOUT_RETENTION}
 vret1 RET1 0 {post.VOUT_RETENTION}
 vref1 VREF1 0 {VREF}
 vreff1 REFF1 0 {reff}
-xret1 VIN 0 VOUT1 RET1 VREF1 REFF1 EN_I RET_H1 RET_HB1 ret_level
+xret1 VIN 0 VOUT1 RET1 VREF1 REFF1 EN_I RET_H1 RET_HB1 IBIAS ret_level
 vout2 VOUT2 0 {VOUT_NOMINAL}
 vret2 RET2 0 0
 vref2 VREF2 0 dc {VREF} ac 1
 vreff2 REFF2 0 {VREF}
-xret2 VIN 0 VOUT2 RET2 VREF2 REFF2 EN_I RET_H2 RET_HB2 ret_level
+xret2 VIN 0 VOUT2 RET2 VREF2 REFF2 EN_I RET_H2 RET_HB2 IBIAS ret_level
 .control
 op
 wrdata ret_op.txt i(vreff1) i(vreff2) v(ret_h1) v(ret_h2)
@@ -1598,11 +1601,9 @@ wrdata ret_sweep.txt v(ret_h2)
             raise MeasureError(f"the shunt carries {i_off:.3g} A outside retention")
         frequency, (current,) = read_complex(os.path.join(where, "ret_ac.txt"), 1)
         rpre, cx = series_rc(-current[0], 2 * math.pi * frequency[0])
-        if not rpre > rsw:
-            raise MeasureError(f"the precharge path reads {rpre:.4g} Ohm, no more than the bottom switch's {rsw:.4g} Ohm")
         ret, (ret_h,) = read_vectors(os.path.join(where, "ret_sweep.txt"), 1)
         vret, wret = fit_ret_select(ret, ret_h, self.vdd)
-        return {"rsh": reff / i_shunt, "cx": cx, "rpre": rpre - rsw, "vret": vret, "wret": wret}
+        return {"rsh": reff / i_shunt, "cx": cx, "rpre": rpre, "vret": vret, "wret": wret}
 
     # -- the step and the retention level, on the model and on the transistors -----------------
     def deck_text(self, deck):
@@ -1690,7 +1691,7 @@ def fit_corner(bench, netlist_text):
     deep_ratio = 1 + (out_rest - out_deep) / (0.5 * ota["ipu"])
     twake, twfix = fit_wake_lag(tau_rest, tau_deep, deep_ratio)
     passive = bench.passives(netlist_text)
-    ret = bench.ret_level(passive["rsw"])
+    ret = bench.ret_level()
     wiring = gate_wiring(netlist_text)
     params = {
         "gm": ota["gm"], "ipu": ota["ipu"], "gmu": ota["gmu"], "ipd": ota["ipd"], "voff": ota["voff"],

@@ -73,9 +73,9 @@
 //             The shunt pulls REFF down, so that in retention REFF = V(VREF) Rsh / (Rsh + Rss) (the
 //             reference's source, on the bench, lowers V(VREF) by its share):
 //               I(REFF -> GND) = r V(REFF) / Rsh
-//             The ramp capacitor Cx, from its top plate XT to a bottom plate on a switch of its own as the
-//             soft-start capacitor's (Rsw to GND when on, shorted when off), is precharged from VREF outside
-//             retention and joins REFF in it:
+//             The ramp capacitor Cx, from its top plate XT to GND, is precharged from VREF outside
+//             retention and joins REFF in it (the circuit's join timer, which keeps Cx out after an
+//             enable with RET high, is not modelled):
 //               I(VREF -> XT) = (1 - r) V(VREF, XT) / Rpre,   I(XT -> REFF) = r V(XT, REFF) / Rsw
 // bias        IBIAS: the bias mirror's diode as a resistor to GND.
 
@@ -90,8 +90,8 @@ module kanso_rail(VIN, VOUT, GND, EN, VREF, IBIAS, RET);
     // of the release boost that is on (1 V = all of it), the tail's growth by the sense copy (1 V = I0)
     // after the first of its two lags and after both, FB_LOW's share of its swing (1 V = all of it),
     // the start leg's share that is on (1 V = all of it) and the wake detector's SRC (above its rest
-    // point), and its share of the pull-down, lagged (1 V = 1 A); the ramp capacitor's top and bottom plates
-    electrical GATE, CC_ZERO, FB, REFF, BOTTOM, IOTA, BOOST, SHARE_IN, SHARE, LOW_IN, LOW, WAKE, IWAKE, XT, XB;
+    // point), and its share of the pull-down, lagged (1 V = 1 A); the ramp capacitor's top plate
+    electrical GATE, CC_ZERO, FB, REFF, BOTTOM, IOTA, BOOST, SHARE_IN, SHARE, LOW_IN, LOW, WAKE, IWAKE, XT;
 
     // hm_ota
     (* type = "instance" *) parameter real gm = 80e-6 from (0:inf);       // S, transconductance at Vd = 0
@@ -287,12 +287,10 @@ module kanso_rail(VIN, VOUT, GND, EN, VREF, IBIAS, RET);
         I(BOTTOM, GND) <+ en * V(BOTTOM, GND) / rsw;
         I(REFF, BOTTOM) <+ (1 - en) * V(REFF, BOTTOM) / rsw;
 
-        // ret_level: the shunt at REFF in retention; the ramp capacitor on its bottom switch when on,
-        // shorted when off, precharged from VREF outside retention and switched onto REFF in it
+        // ret_level: the shunt at REFF in retention; the ramp capacitor to GND, precharged from VREF
+        // outside retention and switched onto REFF in it (the join timer is not modelled)
         I(REFF, GND) <+ ret * V(REFF, GND) / rsh;
-        I(XT, XB) <+ cx * ddt(V(XT, XB));
-        I(XB, GND) <+ en * V(XB, GND) / rsw;
-        I(XT, XB) <+ (1 - en) * V(XT, XB) / rsw;
+        I(XT, GND) <+ cx * ddt(V(XT, GND));
         I(VREF, XT) <+ (1 - ret) * V(VREF, XT) / rpre;
         I(XT, REFF) <+ ret * V(XT, REFF) / rsw;
     end

@@ -5,7 +5,7 @@
 xbias VIN GND IBIAS BIAS_EN DONE_N FB_LOW PB bias_mirror
 xenable VIN GND EN VREF REFF GATE EN_I BIAS_EN IBIAS READY_I VOUT DONE_N enable_ss
 * retention: RET from the domain selects 0.9 V, by scaling REFF to 0.45 V on a 4.9 us ramp
-xret VIN GND VOUT RET VREF REFF EN_I RET_H RET_HB ret_level
+xret VIN GND VOUT RET VREF REFF EN_I RET_H RET_HB IBIAS ret_level
 
 * error amplifier, pass device, divider
 xota VIN GND REFF FB_AMP GATE PB SENSE VREF READY_I NFB FB_LOW RET_H hm_ota

@@ -1,12 +1,10 @@
 * ret_level: the retention select and the reference's scaling to 0.75, for 0.9 V at the output
-.subckt ret_level VIN GND VOUT RET VREF REFF EN_I RET_H RET_HB
+.subckt ret_level VIN GND VOUT RET VREF REFF EN_I RET_H RET_HB IBIAS
 * RET_HB, RET_H's complement, is a port so that a bench can give an operating point the state that
 * RET asks for: a net inside a leaf has no name that reaches the drawn core's extraction, and the
 * loop bench in retention at ss_hot, 1.5 V fell back to a transient operating point without it
 
-* EN_I inverted, one stage after it
-* clears the select while off and shorts the ramp capacitor once its bottom plate is open, as the
-* soft-start's DISCHARGE does in enable_ss; minimum inverter
+* EN_I inverted: clears the select while off; minimum inverter
 xmn_off OFF_R EN_I GND GND sg13_hv_nmos w=1u l=0.45u ng=1
 xmp_off OFF_R EN_I VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
 
@@ -70,29 +68,54 @@ xr_sh27 SH26 GND GND rppd w=0.5u l=48u b=0
 * 0.885 V in place of 0.899 V)
 xmn_shunt REFF RET_H SH0 GND sg13_hv_nmos w=1u l=0.45u ng=1
 
-* ramp capacitor, switched onto REFF in retention
+* ramp capacitor, joined to REFF in retention
 * With the shunt alone, REFF would move with (Rsoft + Rsrc) || Rsh x 2.4 pF, about 1 us: the output
 * would be asked to fall 0.3 V faster than 20 uA can discharge 300 pF (0.067 V/us), and the gate
 * would run up (design review R23). Four units of the soft-start's 2.4 pF make 12 pF on REFF and a
-* time constant of 4.9 us on entry, 0.061 V/us at the output at first
-xc_ramp1 XT XB cap_cmim w=40u l=40u
-xc_ramp2 XT XB cap_cmim w=40u l=40u
-xc_ramp3 XT XB cap_cmim w=40u l=40u
-xc_ramp4 XT XB cap_cmim w=40u l=40u
-* bottom plate switch and short across it, as the soft-start's (enable_ss), four times as wide
-xmn_ramp_bottom XB EN_I GND GND sg13_hv_nmos w=8u l=0.45u ng=1
-xmn_ramp_short XT OFF_R XB GND sg13_hv_nmos w=2u l=0.45u ng=1
-* precharge: outside retention XT follows REFF through a quarter of the soft-start resistor, so
-* (Rsoft / 4) x (4 x 2.4 pF) = Rsoft x 2.4 pF: XT moves with REFF from each enable, both from the
-* VREF pin, and the ramp capacitor joins REFF with no step whenever RET rises, also while the output
-* is still coming up
+* time constant of 4.9 us on entry, 0.061 V/us at the output at first. Bottom plates on GND
+xc_ramp1 XT GND cap_cmim w=40u l=40u
+xc_ramp2 XT GND cap_cmim w=40u l=40u
+xc_ramp3 XT GND cap_cmim w=40u l=40u
+xc_ramp4 XT GND cap_cmim w=40u l=40u
+* precharge: outside retention XT sits at the VREF pin's level, which REFF settles to, through two
+* soft-start units (tau 1.2 us), also while off; so XT is never discharged at an enable, and draws
+* nothing from VREF while the soft-start runs. (Discharged at each enable and charged with REFF,
+* its 5.8 pC pulled the VREF pin down through the reference's 50 kOhm, and the 10 us VIN ramp
+* settled in 20.08 us at ss_cold, 1.5 V, 20 uA against 20)
 xr_pre1 VREF PRE1 GND rppd w=0.5u l=120u b=0
 xr_pre2 PRE1 PRE2 GND rppd w=0.5u l=120u b=0
-* XT to its precharge outside retention: in series with Rsoft / 4 (122 kOhm), its source near 0.6 V
-* leaves it 0.9 V of gate drive at 1.5 V in; at the minimum width it added about 30 kOhm at ss_cold
-* and ss_hot (precharge 0.31 of Rsoft in place of 0.25, read by the model bench's fit), 4 um keeps
-* it under a tenth of the resistor
+* XT to its precharge outside retention: its source near 0.6 V leaves it 0.9 V of gate drive at
+* 1.5 V in; 4 um keeps it a few kOhm at ss
 xmn_pre PRE2 RET_HB XT GND sg13_hv_nmos w=4u l=0.45u ng=1
-* XT to REFF in retention, minimum: tens of kOhm against 405 kOhm of REFF's source
-xmn_ramp XT RET_H REFF GND sg13_hv_nmos w=1u l=0.45u ng=1
+* XT to REFF in retention once JOIN is set, minimum switches in series: tens of kOhm against 405 kOhm
+* of REFF's source
+xmn_ramp XT RET_H XJ GND sg13_hv_nmos w=1u l=0.45u ng=1
+xmn_join XJ JOIN REFF GND sg13_hv_nmos w=1u l=0.45u ng=1
+
+* join timer: XT at 0.6 V may join REFF only once REFF has settled there, so JOIN sets after the
+* regulator has run outside retention for about 12 us, and clears while off. With RET high from an
+* enable (the domain's logic drives RET up with VOUT, and the select sets as the output passes
+* about 0.6 V, REFF still on its way to 0.6 V), XT stays out and REFF takes the shunt alone, with
+* no step up from XT; it joins from the next entry on
+* TD held at VIN while off or in retention (minimum PMOS in parallel); outside retention a
+* sixty-fourth of the bias diode (0.5 um by 32 um against its 2 x 2 um by 4 um: 16 nA, from IBIAS,
+* so the start leg does not quicken it) takes it down through two minimum switches
+xmp_td_off TD EN_I VIN VIN sg13_hv_pmos w=1u l=0.4u ng=1
+xmp_td_ret TD RET_HB VIN VIN sg13_hv_pmos w=1u l=0.4u ng=1
+xmn_td_norm TD RET_HB TD1 GND sg13_hv_nmos w=1u l=0.45u ng=1
+xmn_td_on TD1 EN_I TD2 GND sg13_hv_nmos w=1u l=0.45u ng=1
+xmn_td_sink TD2 IBIAS GND GND sg13_hv_nmos w=0.5u l=32u ng=1
+* 14 um square, about 0.3 pF: 16 nA takes it the 0.7 to 0.9 V to the NAND's threshold in about 12 us
+xc_td TD GND cap_cmim w=14u l=14u
+* set-reset latch of two NAND gates, minimum devices: JOIN = NAND(TD, JOIN_B) sets once TD has
+* fallen; JOIN_B = NAND(EN_I, JOIN) clears it while off. With TD back at VIN in retention it holds.
+* The latch's NMOS stacks twice the inverters' width, so each NAND's threshold stays near mid-supply
+xmp_join_td JOIN TD VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
+xmp_join_b JOIN JOIN_B VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
+xmn_join_td JOIN TD JN GND sg13_hv_nmos w=2u l=0.45u ng=1
+xmn_join_b JN JOIN_B GND GND sg13_hv_nmos w=2u l=0.45u ng=1
+xmp_joinb_en JOIN_B EN_I VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
+xmp_joinb_q JOIN_B JOIN VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
+xmn_joinb_en JOIN_B EN_I JBN GND sg13_hv_nmos w=2u l=0.45u ng=1
+xmn_joinb_q JBN JOIN GND GND sg13_hv_nmos w=2u l=0.45u ng=1
 .ends ret_level

@@ -1205,7 +1205,7 @@ def test_decks_give_every_leaf_its_ports(tmp_path):
              ("sense_tail", (0.8, 0.65)), ("sense_lag", (0.5, 0.8, 0.65)), ("wake", (0.65,)),
              ("wake_lag", (0.65, 0.54)),
              ("start_static", (0.65,)), ("start_lag", (0.65, 0.0, 0.041)), ("release", (NETLIST,)),
-             ("passives", (NETLIST,)), ("ret_level", (2e3,)), ("retention_levels", ())]
+             ("passives", (NETLIST,)), ("ret_level", ()), ("retention_levels", ())]
     for method, args in calls:
         with pytest.raises(DeckRecorder.Stop):
             getattr(bench, method)(*args)

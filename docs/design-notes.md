@@ -910,6 +910,29 @@ Failures on the way:
   operating point then converged directly at all 30 loop points.
 - The iq and loop benches judged the output against 1.164 to 1.236 V and printed no figure at
   0.9 V; their windows now follow ret (3% about 1.2 or 0.9 V), the loop bench printing its mode.
+- Nodesets on the select's latch (v(xdut.xcore.xret.b) and its neighbours) held the operating
+  points in retention on the schematic, but on the extraction the latch's nets are flat
+  (xret_b) and ngspice stopped on a ".nodeset syntax error" in every dc run. Without them the dc
+  bench at ss_hot, 1.5 V, 20 uA fell back to a transient again (0.889 V). A nodeset on RET_H, a
+  net of the core, mended the dc bench but not the loop bench (ss_hot, 1.5 V, 20 uA and 200 uA);
+  one on RET_HB, the buffer between the latch and RET_H, mended both, so RET_HB became a port of
+  ret_level and a net of the core, named alike on the schematic and the extraction.
+- With the precharge switch widened to 4 um (the model bench's fit read the 1 um switch as 0.31
+  of Rsoft at ss_cold and ss_hot against 0.25), the loop bench's operating point in retention at
+  ss_hot, 1.5 V, 200 uA fell back to a transient once more, whose default 10 us left REFF short of
+  its level (0.8979 V against 0.9000 V). No nodeset tried (the latch, XT, the shunt's nodes, PB)
+  mended it; the decks with an operating point (dc, loop, psrr, psrr_sweep) now give that
+  transient 100 us (`optran 1 1 1 100n 100u 0`), twenty of REFF's time constants, and it reads
+  0.89998 V.
+- The drawn core (layout/kanso_rail_core.py): placed right of Rz, ret_level was pushed 7 um into
+  enable_ss by the pass device's VIN columns; it now stands right of tracking_rz with Rz after it.
+  The taller channel lifted the GATE track above the Cc units' top plates, and LVS found the top
+  plates on a net of their own while DRC was clean; the TopMetal1 of GATE's climb now runs down
+  onto them. The shunt and precharge strings would have added about 58 um of height beside the
+  soft-start's; the three now share one rppd array of 2 columns by 20 rows at 1.6 um pitch under
+  the channel, the soft-start's units in the middle four rows and the shunt's on both sides, with
+  grounded dummies at the ends. The core is 271.7 by 179.2 um, 48,692 um2 (42,967 before), 191
+  devices.
 
 The planted fault tests/faults/ret_clear_on_vin.patch (the clear device gated from VIN) is caught by
 ret_shift_static_high: 11.8 uA at tt and 21.5 uA at ff_hot against 1 nA (ret_shift bench,
