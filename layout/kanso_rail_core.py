@@ -7,13 +7,15 @@
 #   pass_device | fb_divider (turned) | wake_detector | bias_mirror          pins falling
 #   channel: one Metal3 track a net, the ports labelled at the tracks' left ends; under the
 #            tracks the rppd array of the soft-start, shunt and precharge strings
-#   hm_ota over tracking_rz, ret_level and Rz | enable_ss                   pins rising
+#   hm_ota over tracking_rz and Rz | enable_ss                              pins rising
+#   ret_level under both, its join timer's capacitor at its right end, right of the Cc
 #   Cc: four cmim units 2 x 2 over hm_ota, the channel and the pass device's lower part
 #   ramp capacitor (ret_level): three cmim units over the channel and enable_ss right of the Cc,
 #   a fourth over the channel and bias_mirror
 # Every pin runs straight up or down on a Metal4 column to its track, over the blocks between if
-# need be: the blocks use Metal1 and Metal2 only, but for the caps of enable_ss and wake_detector,
-# which stand over their own rows, so the Cc and the ramp capacitor may stand over any other part.
+# need be: the blocks use Metal1 and Metal2 only, but for the caps of enable_ss, wake_detector and
+# ret_level, which stand over their own rows, so the Cc and the ramp capacitor may stand over any
+# other part.
 # The upper row's blocks are mirrored so that their pins face the channel, enable_ss likewise.
 import os
 import pya
@@ -384,13 +386,15 @@ class BkBlock:
         items: ("n"|"p", w, l, ng, d, g, s) for sg13_hv MOS, ("tap", net) for a tie, ("gap", um), and
         ("split", um), a gap that also ends the NWell, so that the devices after it sit in a well of
         their own (tied by their own tap).
-        sd, gates: the nets of the tracks above (nearest first) and below (nearest first).
+        sd, gates: the tracks above (nearest first) and below (nearest first), each a net or a
+        tuple of nets that share its height, one beside the other (wire() checks that they keep
+        apart).
         well: the net of the row's NWell (PMOS rows), drawn over the whole row or each part of it
         between splits (ThickGateOx covers every row).
         Returns the y of the row's top edge (above its last track)."""
         c = self.cell
         y0 = base + 0.35 + BK_TRACK * len(gates) + 0.65
-        gy = {n: y0 - 1.0 - BK_TRACK * i for i, n in enumerate(gates)}
+        gy = bk_levels(gates, y0 - 1.0, -BK_TRACK)
         x = 0.0
         hmax = 0.0
         stubs_sd, stubs_g = [], []
@@ -425,7 +429,7 @@ class BkBlock:
             xs.append((a[0], a[2]))
             x = a[2] + BK_GAP
         ytop = y0 + hmax + 0.8
-        sy = {n: ytop + BK_TRACK * i for i, n in enumerate(sd)}
+        sy = bk_levels(sd, ytop, BK_TRACK)
         ext = {}
         for net, sx, ystart, wdt in stubs_sd:
             ty = sy[net]
@@ -450,11 +454,13 @@ class BkBlock:
 
     def wire(self, spines, ports, top, bottom):
         """Draw every track, extended to its net's spine (net -> x), the spines, and the ports
-        (net -> "top" or "bottom") at the given edge y, or at the block's edge if that is further."""
+        (net -> "top" or "bottom") at the given edge y, or at the block's edge if that is further.
+        Tracks of two nets at one height must stay 0.4 um apart, end to end."""
         c = self.cell
         bb = c.dbbox()
         top, bottom = max(top, bb.top), min(bottom, bb.bottom)
         span = {}
+        drawn = []
         for net, y, x1, x2 in self.tracks:
             if net in spines:
                 sx = spines[net]
@@ -462,6 +468,11 @@ class BkBlock:
                 bk_via(c, sx, y)
                 lo, hi = span.get(net, (y, y))
                 span[net] = (min(lo, y), max(hi, y))
+            for other, oy, ox1, ox2 in drawn:
+                if other != net and abs(oy - y) < BK_TRACK - 0.05 and x1 < ox2 + 0.8 and ox1 < x2 + 0.8:
+                    raise RuntimeError("%s: the tracks of %s and %s meet at y = %.2f"
+                                       % (c.name, net, other, y))
+            drawn.append((net, y, x1, x2))
             bk_rect(c, "Metal2", x1 - 0.2, y - 0.15, x2 + 0.2, y + 0.15)
         for net, sx in spines.items():
             lo, hi = span[net]
@@ -474,6 +485,12 @@ class BkBlock:
                 bk_via(c, sx, py)
                 bk_pin(c, net, sx - 0.5, py - 0.5, sx + 0.5, py + 0.5)
             bk_rect(c, "Metal1", sx - 0.15, lo - 0.2, sx + 0.15, hi + 0.2)
+
+
+def bk_levels(levels, y, step):
+    """net -> track height: the i-th entry of `levels` (a net, or a tuple of nets that share the
+    height) at y + i step."""
+    return {n: y + step * i for i, e in enumerate(levels) for n in (e if isinstance(e, tuple) else (e,))}
 
 
 def bk_pin(cell, net, x1, y1, x2, y2):
@@ -787,12 +804,15 @@ def draw_tracking_rz(ly):
 
 
 def draw_ret_level(ly):
-    """ret_level's transistors. Its shunt and precharge strings stand in the rppd array under the
-    channel with the soft-start string that they match, its ramp capacitor over the channel
-    (draw_core); SH0, PRE2, XT and XB reach them on tracks of their own."""
+    """ret_level's transistors and its join timer's capacitor. Its shunt and precharge strings stand
+    in the rppd array under the channel with the soft-start string that they match, its ramp
+    capacitor over the channel (draw_core); SH0, PRE2 and XT reach them on tracks of their own."""
     b = BkBlock(ly, "ret_level")
-    # the inverter of EN_I, the level shifter's NMOS and the buffers, then the switches of the
-    # strings and of the ramp capacitor; a tie at each end and between the groups
+    # one NMOS row: the inverter of EN_I, the level shifter's NMOS and the buffers; the switches of
+    # the strings and of the ramp capacitor; the join timer's stack, its 32 um sink between two ties
+    # (LU.b's 20 um from one), and the latch's NMOS. The select's nets run to spines on the left,
+    # the timer's to spines on the right, so each of the timer's tracks shares a height with one of
+    # the select's
     n = [("tap", "GND"),
          ("n", 1, 0.45, 1, "OFF_R", "EN_I", "GND"),
          ("n", 2, 0.45, 1, "B", "OFF_R", "GND"),
@@ -802,34 +822,64 @@ def draw_ret_level(ly):
          ("n", 1, 0.45, 1, "RET_H", "RET_HB", "GND"),
          ("tap", "GND"),
          ("n", 1, 0.45, 1, "REFF", "RET_H", "SH0"),
-         ("n", 1, 0.45, 1, "XT", "RET_H", "REFF"),
          ("n", 4, 0.45, 1, "PRE2", "RET_HB", "XT"),
-         ("n", 2, 0.45, 1, "XT", "OFF_R", "XB"),
-         ("n", 8, 0.45, 1, "XB", "EN_I", "GND"),
+         ("n", 1, 0.45, 1, "XT", "RET_H", "XJ"),
+         ("n", 1, 0.45, 1, "XJ", "JOIN", "REFF"),
+         ("n", 1, 0.45, 1, "TD", "RET_HB", "TD1"),
+         ("n", 1, 0.45, 1, "TD1", "EN_I", "TD2"),
+         ("tap", "GND"),
+         ("n", 0.5, 32, 1, "TD2", "IBIAS", "GND"),
+         ("tap", "GND"),
+         ("n", 2, 0.45, 1, "JOIN", "TD", "JN"),
+         ("n", 2, 0.45, 1, "JN", "JOIN_B", "GND"),
+         ("n", 2, 0.45, 1, "JOIN_B", "EN_I", "JBN"),
+         ("n", 2, 0.45, 1, "JBN", "JOIN", "GND"),
          ("tap", "GND")]
-    y = b.row(n, 0.0, sd=["GND", "OFF_R", "B", "A", "RET", "RET_HB", "RET_H", "XB", "XT", "PRE2",
-                          "SH0", "REFF"],
-              gates=["EN_I", "OFF_R", "RET", "VOUT", "B", "RET_HB", "RET_H"])
-    # the inverter's PMOS, the latch's two long PMOS, the buffers'
+    y = b.row(n, 0.0, sd=["GND", ("OFF_R", "XJ", "TD"), ("B", "TD1"), ("A", "TD2"), ("RET", "JOIN"),
+                          ("RET_HB", "JN"), ("RET_H", "JOIN_B"), ("SH0", "JBN"), "REFF", "XT",
+                          "PRE2"],
+              gates=["EN_I", ("OFF_R", "IBIAS"), ("RET", "TD"), ("VOUT", "JOIN_B"), ("B", "JOIN"),
+                     "RET_HB", "RET_H"])
+    # the inverter's PMOS, the latch's two long PMOS, the buffers'; the timer's two pull-ups and the
+    # latch's PMOS
     p = [("tap", "VIN"),
          ("p", 2, 0.4, 1, "OFF_R", "EN_I", "VIN"),
          ("p", 1, 8, 1, "A", "B", "VIN"),
          ("p", 1, 8, 1, "B", "A", "VIN"),
          ("p", 2, 0.4, 1, "RET_HB", "B", "VIN"),
          ("p", 2, 0.4, 1, "RET_H", "RET_HB", "VIN"),
+         ("tap", "VIN"),
+         ("p", 1, 0.4, 1, "TD", "EN_I", "VIN"),
+         ("p", 1, 0.4, 1, "TD", "RET_HB", "VIN"),
+         ("p", 2, 0.4, 1, "JOIN", "TD", "VIN"),
+         ("p", 2, 0.4, 1, "JOIN", "JOIN_B", "VIN"),
+         ("p", 2, 0.4, 1, "JOIN_B", "EN_I", "VIN"),
+         ("p", 2, 0.4, 1, "JOIN_B", "JOIN", "VIN"),
          ("tap", "VIN")]
-    y = b.row(p, y + 2.0, sd=["VIN", "OFF_R", "A", "B", "RET_HB", "RET_H"],
-              gates=["EN_I", "B", "A", "RET_HB"], well="VIN")
+    y = b.row(p, y + 2.0, sd=["VIN", ("OFF_R", "TD"), ("A", "JOIN"), ("B", "JOIN_B"), "RET_HB",
+                              "RET_H"],
+              gates=["EN_I", ("B", "TD"), ("A", "JOIN_B"), ("RET_HB", "JOIN")], well="VIN")
     xl = min(r[0] for r in b.rows_x)
     xr = max(r[1] for r in b.rows_x)
-    # the ports' spines on the left, where their columns rise through hm_ota, REFF's at the far end
-    # away from the logic (XB, on GND through its switch whenever the regulator is on, between);
-    # the nets between the rows on the right
-    left = ["GND", "VIN", "VOUT", "RET", "EN_I", "RET_H", "XB", "XT", "PRE2", "SH0", "REFF"]
-    right = ["OFF_R", "B", "A", "RET_HB"]
+    # the ports' spines on the left, where their columns rise to the channel, REFF's at the far end
+    # away from the logic, the select's inner nets nearest the rows; the timer's nets and IBIAS on
+    # the right. RET_HB, a port in the netlist, gets no pin: no other block uses it, and LVS
+    # flattens the core
+    left = ["OFF_R", "B", "A", "RET_HB", "GND", "VIN", "VOUT", "RET", "EN_I", "RET_H", "XT", "PRE2",
+            "SH0", "REFF"]
+    right = ["TD", "JOIN", "JOIN_B", "IBIAS"]
     sp = {k: xl - 1.5 - i * BK_SPINE for i, k in enumerate(left)}
     sp.update({k: xr + 1.5 + i * BK_SPINE for i, k in enumerate(right)})
-    b.wire(sp, {k: "top" for k in left}, y + 1.5, -1.0)
+    # the timer's capacitor over the NMOS row's right end, wired out of its right side short of the
+    # spines: its Metal5 and TopMetal1 stand over devices that use Metal1 and Metal2 only. Its two
+    # tracks run along the row at heights where no row's track runs
+    size = 14
+    m5_size = size + 1.2
+    cx, cy = xr - 4.2 - m5_size, b.cell.dbbox().bottom
+    free = cap_heights(b, cy + 2.0, cy + m5_size - 2.0)
+    bk_cap(b, size, cx, cy, "TD", "GND", free[-1], free[0], "right")
+    ports = ["GND", "VIN", "VOUT", "RET", "EN_I", "RET_H", "XT", "PRE2", "SH0", "REFF", "IBIAS"]
+    b.wire(sp, {k: "top" for k in ports}, y + 1.5, -1.0)
     return bk_finish(b)
 
 
@@ -840,9 +890,9 @@ def draw_ret_level(ly):
 # the top cell
 CC_PITCH = 67.4  # cmim units: MIM 65.8 um, 1.6 um apart (MIM.b), top plates 1.88 um (TM1.b)
 # NFB between PB and SENSE, both bias nodes, away from REFF and the feedback tracks; the
-# retention strings' switch nodes and the ramp capacitor's plates beside REFF, which they join in
+# retention strings' switch nodes and the ramp capacitor's top plate beside REFF, which they join in
 # retention; RET and RET_H among the logic
-TRACK_ORDER = ["GATE", "VOUT", "CC_ZERO", "FB_DIV", "FB_AMP", "REFF", "SH0", "PRE2", "XT", "XB",
+TRACK_ORDER = ["GATE", "VOUT", "CC_ZERO", "FB_DIV", "FB_AMP", "REFF", "SH0", "PRE2", "XT",
                "PB", "NFB", "SENSE", "FB_LOW", "READY_I", "DONE_N", "BIAS_EN", "EN_I", "RET_H",
                "RET", "EN", "VREF", "IBIAS", "GND", "VIN"]
 # 0.6 um a track, 0.5 um apart; VIN and VOUT carry the load current
@@ -857,7 +907,7 @@ BLOCK_NETS = {
                               "READY_I": "READY_I", "VOUT": "VOUT", "DONE_N": "DONE_N"}),
     "xret": ("ret_level", {"VIN": "VIN", "GND": "GND", "VOUT": "VOUT", "RET": "RET", "EN_I": "EN_I",
                            "RET_H": "RET_H", "REFF": "REFF", "SH0": "SH0", "PRE2": "PRE2",
-                           "XT": "XT", "XB": "XB"}),
+                           "XT": "XT", "IBIAS": "IBIAS"}),
     "xota": ("hm_ota", {"VIN": "VIN", "GND": "GND", "REF": "REFF", "FB": "FB_AMP", "OUT": "GATE",
                         "PB": "PB", "SENSE": "SENSE", "VREF": "VREF", "READY_I": "READY_I",
                         "NFB": "NFB", "FB_LOW": "FB_LOW", "BOOST_OFF": "RET_H"}),
@@ -871,10 +921,9 @@ DRAW = {"bias_mirror": draw_bias_mirror, "enable_ss": draw_enable_ss, "hm_ota": 
         "tracking_rz": draw_tracking_rz, "ret_level": draw_ret_level}
 BLOCK_GAP = 4.0
 # how many block pins a net has; VIN, VOUT, GATE and SENSE reach the pass device as well, CC_ZERO
-# Rz, VREF, REFF, GND, SH0 and PRE2 the rppd array, XT and XB the ramp capacitor
+# Rz, VREF, REFF, GND, SH0 and PRE2 the rppd array, XT the ramp capacitor
 NET_USES = {n: sum(list(m.values()).count(n) for _, m in BLOCK_NETS.values()) for n in TRACK_ORDER}
-for n in ("VIN", "VOUT", "GATE", "SENSE", "CC_ZERO", "VREF", "REFF", "GND", "SH0", "PRE2", "XT",
-          "XB"):
+for n in ("VIN", "VOUT", "GATE", "SENSE", "CC_ZERO", "VREF", "REFF", "GND", "SH0", "PRE2", "XT"):
     NET_USES[n] += 1
 # the pass device's columns to its tracks, 2 um wide, at these fractions of its row: VOUT and VIN
 # in turn, clear of the sense finger's pin
@@ -893,9 +942,12 @@ class ColumnClash(RuntimeError):
 
 def clash(col, net=None):
     """The net of a column drawn so far that comes within 0.3 um of `col` and is not on `net`
-    (with no net given, of any net), or None."""
+    (with no net given, of any net), or that is on `net` and overlaps it off its own x span (both
+    end on the net's track, where their Via3 arrays would overlap out of step), or None."""
     for other, other_net in COLUMNS:
         if other.enlarged(0.3, 0.3).overlaps(col) and other_net != net:
+            return other_net
+        if other_net == net and other.overlaps(col) and (other.left, other.right) != (col.left, col.right):
             return other_net
     return None
 
@@ -996,7 +1048,11 @@ def place_block(top, c, x, y_edge, upper, mirror, tracks, nets):
     else:
         raise RuntimeError("%s: no place without a column clash" % c.name)
     top.insert(pya.DCellInstArray(c.cell_index(), trans))
-    return bb.transformed(trans), route_block(top, c, trans, tracks, nets)
+    routed = route_block(top, c, trans, tracks, nets)
+    # the block's own Metal4 (a capacitor's via stacks) stands in the way of later columns
+    for b in shapes_of(c, "Metal4"):
+        COLUMNS.append((b.transformed(trans), c.name))
+    return bb.transformed(trans), routed
 
 
 # the rppd array under the channel: the soft-start string (enable_ss, 8 units from VREF to REFF),
@@ -1105,8 +1161,8 @@ RAMP_PITCH = RAMP + 1.6
 def draw_ramp(top, x0, y0, tracks, columns):
     """The ramp capacitor with the lower left corner of its Metal5 at (x0, y0): three units in a
     row over the channel and the channel side of enable_ss, the fourth over the third, over the
-    channel and bias_mirror. Bottom plates (XB) on one Metal5, top plates (XT) bridged on
-    TopMetal1. XB leaves the Metal5 on a Via4 to a Metal4 column down to its track; XT leaves a top
+    channel and bias_mirror. Bottom plates (GND) on one Metal5, top plates (XT) bridged on
+    TopMetal1. GND leaves the Metal5 on a Via4 to a Metal4 column down to its track; XT leaves a top
     plate upwards on TopMetal1 to a Metal5 island past the row and drops from there. Each column
     takes the first place along the row where it meets no column drawn so far. Returns the
     capacitor's Metal5 boxes."""
@@ -1137,12 +1193,12 @@ def draw_ramp(top, x0, y0, tracks, columns):
             x += 0.7
         raise RuntimeError("ramp capacitor: no place for the %s column" % net)
 
-    # XB: under the row, at the track's height if the track runs under it
-    ty1, ty2 = tracks["XB"]
+    # GND: under the row, at the track's height if the track runs under it
+    ty1, ty2 = tracks["GND"]
     yb = min(max((ty1 + ty2) / 2, row.bottom + 1.0), row.top - 1.0)
-    xb = free_x("XB", yb - 0.5, yb + 0.5, row.left + 3.0, col.left - 3.0)
+    xb = free_x("GND", yb - 0.5, yb + 0.5, row.left + 3.0, col.left - 3.0)
     vias(top, "Via4", xb - 0.5, yb - 0.5, xb + 0.5, yb + 0.5)
-    columns["XB"].append(drop(top, "XB", xb - 0.5, xb + 0.5, yb - 0.5, yb + 0.5, tracks))
+    columns["GND"].append(drop(top, "GND", xb - 0.5, xb + 0.5, yb - 0.5, yb + 0.5, tracks))
     # XT: the island 0.6 um over the row, off the first two units' top plates (the fourth unit
     # stands over the third)
     yi = row.top + 0.6
@@ -1166,13 +1222,13 @@ def draw_ramp(top, x0, y0, tracks, columns):
 
 def draw_core(ly):
     """Floorplan (y up): a channel of Metal3 tracks, one a net, across the core, over the rppd
-    array of the reference's strings; under it hm_ota (tracking_rz, ret_level and Rz below it) and
-    enable_ss, pins rising; over it the pass device, fb_divider (turned), wake_detector and
+    array of the reference's strings; under it hm_ota (tracking_rz and Rz below it) and enable_ss,
+    ret_level below both, pins rising; over it the pass device, fb_divider (turned), wake_detector and
     bias_mirror, pins falling. Every pin runs straight up or down on a Metal4 column to its track,
     over the blocks between if need be (they use Metal1 and Metal2 only). The Cc's four units stand
     over hm_ota, the channel and the lower part of the pass device and of fb_divider: nothing there
-    needs Metal5 or TopMetal1. enable_ss and wake_detector carry their own caps over their rows,
-    right of the Cc; ret_level's ramp capacitor stands over the channel beside them."""
+    needs Metal5 or TopMetal1. enable_ss, wake_detector and ret_level carry their own caps over
+    their rows, right of the Cc; ret_level's ramp capacitor stands over the channel beside them."""
     top = ly.create_cell("kanso_rail_core")
     COLUMNS.clear()
     cells = {inst: DRAW[name](ly) for inst, (name, _) in BLOCK_NETS.items()}
@@ -1196,7 +1252,7 @@ def draw_core(ly):
     # the lower row stands on the Cc's lower edge; the channel over it, tracks from the bottom up,
     # and at least as tall as the rppd array under the tracks with its margins
     h = lambda inst: cells[inst].dbbox().height()
-    y_low = -0.6 + max(h("xota") + 2.0 + max(h("xtrack"), h("xret")), h("xenable"))
+    y_low = -0.6 + max(h("xota") + 2.0 + h("xtrack"), h("xenable") + 2.0 + h("xret"))
     tracks = {}
     y = y_low + 2.0
     for net in reversed(TRACK_ORDER):
@@ -1239,8 +1295,8 @@ def draw_core(ly):
     rect(top, "TopMetal1", cc_hi - 5.0, min(gy1, cc_hi - 5.0), gx1 + 2.4, gy2)
     columns["GATE"].append((gx1, gx1 + 2.4))
 
-    # the lower row: hm_ota at the Cc's left edge, tracking_rz, ret_level and Rz under it, enable_ss
-    # beside it
+    # the lower row: hm_ota at the Cc's left edge, tracking_rz and Rz under it, enable_ss beside it,
+    # ret_level (placed after Rz) under both
     bb, cols = place_block(top, cells["xota"], 0.0, y_low, False, False, tracks,
                            BLOCK_NETS["xota"][1])
     places["xota"] = ("hm_ota", bb.left, bb.bottom, bb.right, bb.top)
@@ -1258,13 +1314,6 @@ def draw_core(ly):
     places["xenable"] = ("enable_ss", be.left, be.bottom, be.right, be.top)
     for span, net in cols:
         columns[net].append(span)
-    # ret_level right of tracking_rz, its columns rising through hm_ota between the pass device's
-    # VIN columns, which cross the whole channel
-    br, cols = place_block(top, cells["xret"], bt.right + 2.0, bb.bottom - 2.0, False, False,
-                           tracks, BLOCK_NETS["xret"][1])
-    places["xret"] = ("ret_level", br.left, br.bottom, br.right, br.top)
-    for span, net in cols:
-        columns[net].append(span)
 
     # Rz: rppd between the bottom plates and VOUT, beside the units on the VOUT side
     rz = pcell(ly, "rppd", w="1u", l="38u", b=0)
@@ -1280,9 +1329,9 @@ def draw_core(ly):
     # the columns' spans from the resistor's origin: 1 um wide in each end's 2.4 um stack
     zx, vx = hz.left - 1.6 - 2.4, hv.right + 1.6
     spans = [(zx + 0.7, zx + 1.7, "CC_ZERO"), (vx + 0.7, vx + 1.7, "VOUT")]
-    # stepped right from ret_level (which stands between it and tracking_rz) until neither column
-    # meets one drawn so far, of any net (two Via3 arrays on one track may not overlap)
-    xr = g(br.right + 2.0 - zx)
+    # stepped right from tracking_rz until neither column meets one drawn so far, of any net (two
+    # Via3 arrays on one track may not overlap)
+    xr = g(bt.right + 2.0 - zx)
     for _ in range(80):
         cols = [pya.DBox(xr + x1, yc - 1.2, xr + x2, tracks[net][1]) for x1, x2, net in spans]
         if all(clash(c) is None for c in cols):
@@ -1304,6 +1353,24 @@ def draw_core(ly):
 
     if vx2 > be.left - 2.0 and yc + 1.2 > be.bottom - 2.0:
         raise RuntimeError("Rz: no room under hm_ota")
+    if zx1 + 2.4 > cc_hi + 0.6:
+        raise RuntimeError("Rz: its CC_ZERO end stands beyond the Cc's bottom plates")
+
+    # ret_level right of Rz, under hm_ota and enable_ss: its columns rise through both, between the
+    # pass device's VIN columns, which cross the whole channel, and the timer's capacitor at its
+    # right end stands clear of the Cc
+    others = shapes_of(top, "Metal5")
+    br, cols = place_block(top, cells["xret"], vx2 + 2.0, be.bottom - 2.0, False, False,
+                           tracks, BLOCK_NETS["xret"][1])
+    if br.bottom < -0.6:
+        raise RuntimeError("ret_level reaches below the lower row")
+    inst = next(i for i in top.each_inst() if i.cell_index == cells["xret"].cell_index())
+    own = [b.transformed(inst.dcplx_trans) for b in shapes_of(cells["xret"], "Metal5")]
+    if any(a.overlaps(b.enlarged(1.0, 1.0)) for a in others for b in own):
+        raise RuntimeError("ret_level: its capacitor's Metal5 within 1 um of another part's")
+    places["xret"] = ("ret_level", br.left, br.bottom, br.right, br.top)
+    for span, net in cols:
+        columns[net].append(span)
 
     # the rppd array under the channel, its bars' left end near the core's left edge (its lanes
     # beyond it), halfway between the rows

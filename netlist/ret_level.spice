@@ -107,9 +107,9 @@ xmn_td_on TD1 EN_I TD2 GND sg13_hv_nmos w=1u l=0.45u ng=1
 xmn_td_sink TD2 IBIAS GND GND sg13_hv_nmos w=0.5u l=32u ng=1
 * 14 um square, about 0.3 pF: 16 nA takes it the 0.7 to 0.9 V to the NAND's threshold in about 12 us
 xc_td TD GND cap_cmim w=14u l=14u
-* set-reset latch of two NAND gates, minimum devices: JOIN = NAND(TD, JOIN_B) sets once TD has
-* fallen; JOIN_B = NAND(EN_I, JOIN) clears it while off. With TD back at VIN in retention it holds.
-* The latch's NMOS stacks twice the inverters' width, so each NAND's threshold stays near mid-supply
+* set-reset latch of two NAND gates: JOIN = NAND(TD, JOIN_B) sets once TD has fallen; JOIN_B =
+* NAND(EN_I, JOIN) clears it while off. With TD back at VIN in retention it holds. 2 um devices:
+* each NAND's NMOS stack twice the minimum inverter's width, so its threshold stays near mid-supply
 xmp_join_td JOIN TD VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
 xmp_join_b JOIN JOIN_B VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
 xmn_join_td JOIN TD JN GND sg13_hv_nmos w=2u l=0.45u ng=1

@@ -50,7 +50,7 @@ and cap_cmim in the compensation and soft-start). The bench supplies the 0.6 V r
 | enable_ss | VIN GND EN VREF REFF GATE EN_I BIAS_EN IBIAS READY_I VOUT DONE_N | EN buffer (BIAS_EN follows EN alone); holds the regulator off until READY_I passes a reference taken from IBIAS through a leg of its own, 31 nA, then 16 nA (power-up hold); GATE pull-up when off; rppd and cap_cmim soft-start (tau 1.3 us) with a bottom-plate switch; an output clamp from the hold until the pass device conducts (DONE_N low from then on) |
 | wake_detector | VIN GND VOUT PB NFB | a 2 pF cap_cmim from VOUT into the source of a common-gate NMOS resting at 31 nA (a PB copy into two stacked diodes sets its gate); a fast fall of VOUT raises its current tenfold in 80 to 95 mV, and a 1:2 PMOS mirror puts it into NFB, its resting share taken back by two NMOS units; a rising VOUT turns it off. 0.14 uA at rest |
 | tracking_rz | VOUT CC_ZERO SENSE GND | a triode PMOS beside Rz whose gate follows the sense current, so Rz falls as the OTA's Gm rises |
-| ret_level | VIN GND VOUT RET VREF REFF EN_I RET_H | retention select: a latch on VIN set by RET (0 or VOUT from the domain) with no static current, cleared while off; in retention (RET_H high) an rppd shunt of 26.4 soft-start units pulls REFF to 0.45 V through the soft-start resistor and the reference's 50 kOhm, and a 9.6 pF ramp capacitor joins REFF (4.9 us on entry); outside retention its top plate follows REFF through a quarter of the soft-start resistor, so it joins with no step |
+| ret_level | VIN GND VOUT RET VREF REFF EN_I RET_H RET_HB IBIAS | retention select: a latch on VIN set by RET (0 or VOUT from the domain) with no static current, cleared while off (RET_H, RET_HB its buffered outputs); in retention an rppd shunt of 26.4 soft-start units pulls REFF to 0.45 V through the soft-start resistor and the reference's 50 kOhm, and a 9.6 pF ramp capacitor, held at the VREF pin's level outside retention, joins REFF (4.9 us on entry) once a join timer (16 nA from IBIAS into 0.3 pF and a NAND latch) has seen the regulator run about 12 us outside retention |
 | kanso_rail_core | VIN VOUT GND EN VREF IBIAS RET FB_DIV FB_AMP | the cells above with Cc (four 6.5 pF cap_cmim units) and its 9.8 kOhm rppd zero resistor, feedback broken out for the loop bench |
 | kanso_rail | VIN VOUT GND EN VREF IBIAS RET | the core with FB_DIV and FB_AMP joined: the cell to place, drawn (layout/kanso_rail.py) with its LEF abstract |
 

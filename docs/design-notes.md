@@ -889,11 +889,30 @@ from 300 pF, so the pass device never turns off. Both are built, as the plan ask
 settling time: 18.9 us at ss_cold against the 20 us row (the ramp's time constant, 4.9 us at
 typical, grows with rppd and cap_cmim at the wcs corners).
 
-The ramp capacitor must join REFF with no step. Its top plate follows REFF outside retention
-through a quarter of the soft-start resistor (Rsoft / 4 with 4 units of its 2.4 pF: the same RC,
-both fed from the VREF pin, both discharged while off), so it carries REFF's level whenever RET
-rises, also while the output is still coming up with RET high (start-up straight to 0.9 V:
-peak 0.914 V at ss_hot, 1.8 V, settled 4.3 to 15.6 us; schematic at 48e6553).
+The ramp capacitor must join REFF with no step. The first circuit (48e6553 to c44ab40) made its top
+plate follow REFF outside retention through a quarter of the soft-start resistor (Rsoft / 4 with
+4 units of its 2.4 pF: the same RC, both fed from the VREF pin, both discharged while off), so it
+carried REFF's level whenever RET rose, also while the output was still coming up with RET high.
+It failed a row: the CI run at c44ab40 read ramp_settle 20.08 us at ss_cold, 1.5 V, 20 uA on the
+10 us ramp (17.74 us before the retention parts). Cause: at each enable the discharged capacitor
+took its 5.8 pC from the VREF pin through the reference's 50 kOhm along with the soft-start, so
+VREF dipped (by about 0.17 V at first) and REFF's approach slowed. The runs that found it
+(schematic, ss_cold, 1.5 V, 20 uA, 10 us ramp, copies of c44ab40): 19.61 us as built, 17.32 us
+with no precharge at all, 22.61 us with the precharge through 8 units (it drew for longer), 18.87
+us through 1 unit, where the capacitor led REFF and a start with RET high then stepped REFF up and
+peaked at 0.989 to 1.002 V (ss_cold and ss_hot) against 0.99.
+The fix (b1158cd): the capacitor's bottom plates on GND and its top plate held at the VREF pin's
+level outside retention, also while off, so nothing is drawn at an enable; and it joins REFF only
+through a second switch, JOIN, which a timer sets once the regulator has run outside retention for
+about 12 us (16 nA from IBIAS into 0.3 pF, then a NAND latch that holds through retention and
+clears while off). A start with RET high thus takes the shunt alone (REFF moves in about 1 us; the
+output rises, where the gate cannot run up) and the capacitor joins from the next entry on. On the
+schematic at b1158cd: ramp settle 17.94 us (ss_cold, 1.5 V, 20 uA, 10 us); retention start-up
+peak 0.920 V at most, settled in 3.9 to 5.3 us; entry settled in 12.2 to 19.1 us (ss_cold, 1.5 V,
+20 uA), no dip.
+- ret_func stopped once on the new circuit with "Timestep too small" just after EN's fall at
+  200 us (tt, 1.5 V), the regulator in retention; with steps of at most 10 ns in place of 20 ns
+  (or 40 ns) it ran through, and all ten points ran at 10 ns.
 
 The level shifter: two NMOS (RET on one gate; VOUT on the other, its source on RET) against a
 latch of long PMOS (1 um by 8 um); at VOUT = 0.873 V it switched both ways at all five corners
@@ -931,8 +950,15 @@ Failures on the way:
   onto them. The shunt and precharge strings would have added about 58 um of height beside the
   soft-start's; the three now share one rppd array of 2 columns by 20 rows at 1.6 um pitch under
   the channel, the soft-start's units in the middle four rows and the shunt's on both sides, with
-  grounded dummies at the ends. The core is 271.7 by 179.2 um, 48,692 um2 (42,967 before), 191
-  devices.
+  grounded dummies at the ends. The core was then 271.7 by 179.2 um, 48,692 um2 (42,967 before),
+  191 devices.
+- Redrawn for the join timer (b1158cd's netlist): the first DRC run failed V3.a and V3.b on the
+  GND track, where a GND column of ret_level and one of fb_divider overlapped slightly out of line
+  and their Via3 arrays overlapped (LVS was clean). The script now treats two columns of one net
+  that overlap without lining up as a clash, which moved fb_divider, wake_detector and bias_mirror
+  1.4 um right. ret_level is one NMOS and one PMOS row under hm_ota and enable_ss, the timer's
+  capacitor over its NMOS row, Rz right of tracking_rz again; the XB track is gone, the ramp
+  capacitor's bottom plates on the GND track.
 
 The planted fault tests/faults/ret_clear_on_vin.patch (the clear device gated from VIN) is caught by
 ret_shift_static_high: 11.8 uA at tt and 21.5 uA at ff_hot against 1 nA (ret_shift bench,
