@@ -57,9 +57,12 @@ and cap_cmim in the compensation and soft-start). The bench supplies the 0.6 V r
 The core as drawn by layout/kanso_rail_core.py (`make layout`): above the routing channel the pass
 device at the left with its VIN and VOUT straps and the sense finger in its middle, the divider
 (turned), the wake detector under its own 2 pF capacitor, and the bias mirror with its start leg;
-below it hm_ota (with the power-up replica beside its pair and the FB-low comparator beside the
-release comparator) over tracking_rz and Rz, and enable_ss under the soft-start capacitor. The four
-Cc units stand over hm_ota, the channel and the lower part of the pass device, where nothing uses
+under the channel's tracks one rppd array holds the soft-start string and the retention shunt and
+precharge strings that match it; below the channel hm_ota (with the power-up replica beside its pair
+and the FB-low comparator beside the release comparator) over tracking_rz and Rz, enable_ss under
+the soft-start capacitor, and ret_level in two rows under both, its join timer's capacitor over its
+NMOS row. The four Cc units stand over hm_ota, the channel and the lower part of the pass device, and
+the ramp capacitor's four units over the channel, enable_ss and the bias mirror, where nothing uses
 Metal5 or TopMetal1.
 
 ![kanso_rail_core layout](docs/layout.png)
@@ -69,7 +72,7 @@ once, FB_DIV and FB_AMP joined by a Metal3 strap 2 um by 1.7 um across the 0.5 u
 tracks' left ends, at the core's left edge, and every other port of the core labelled again in the
 top cell on its Metal3 end there. FB has no pin, so the integrator never routes it. The
 ports come from the core's labels, so a port the core gains is labelled with no edit. 271.72 um by
-158.13 um (0.0430 mm2), the core's own outline. `make lef` writes its LEF abstract
+179.35 um (0.0487 mm2), the core's own outline. `make lef` writes its LEF abstract
 (layout/write_lef.py): each port a PIN holding all the metal joined to its label, and OBS over all
 other metal. signoff/kanso_rail_placed.toml checks DRC, LVS and the LEF of the placed cell, and the
 row placed_dropout on its extraction.

@@ -7,8 +7,11 @@ gated from the REF-side load, which raises both the DC gain and the pass gate's 
 1/(1 - a) at the same few microamps. Its bias follows the load: it draws 3.8 uA at rest and about
 10 uA with 2 mA out, and a wake detector on the output holds the wake edge that the small rest bias
 alone would lose. With EN tied to VIN it holds itself off until its loop has headroom, so it
-powers up cleanly at any VIN ramp. Every device is the kit's: sg13_hv MOS, rhigh and rppd
-resistors, cap_cmim capacitors.
+powers up cleanly at any VIN ramp. For retention, RET from the domain's own logic selects a second
+level, 0.9 V: the reference is scaled by 0.75 through a switched shunt, on a ramp that the lightest
+load can follow, and the pull-up's release boost is held off. Every device is the kit's: sg13_hv
+MOS, rhigh and rppd resistors, cap_cmim capacitors (the benches' RET driver alone is sg13_lv, on
+VOUT, as the domain's logic is).
 
 The regulator has no synthesised logic (EN is handled by transistors), so there is no logic bench,
 flow or slack.
@@ -26,7 +29,8 @@ flow or slack.
  VREF -----------+->  | REFF -------> REF  OUT ------+--- GATE ----------> gate    drain --+---+-- VOUT
                  |    | GATE pull-up, hold        FB <--+       Cc 26 pF --+-- Rz 9.8k --+ |   |
                  |    | VOUT clamp until the pass device conducts |  tracking_rz beside Rz | |   |
-                 |    |                                 |                                | |   |
+ RET ------------+->ret_level: REFF x 0.75 in retention           |  RET_H holds the       | |   |
+                 |    on a ramp; RET latched to VIN               |  boost off             | |   |
                  |    |                      FB_AMP <---+-- (joined in kanso_rail) -- FB_DIV <-+
                  |    |                                                    fb_divider        |   |
  GND ------------+-----------------------------------------------------------------------------+
@@ -43,9 +47,22 @@ flow or slack.
 | EN | input | high (VIN) enables; low powers down, with the pass gate pulled to VIN and the soft-start discharged. May be tied to VIN: the regulator stays off until VIN gives the OTA headroom (1.02 to 1.30 V over the corners, the model bench's fits in the CI run at 75d7c98), then starts as from EN |
 | VREF | input | 0.6 V reference; VOUT = 2 VREF. In power-down it draws under 1 nA (no switch in its path) |
 | IBIAS | input | 1 uA into the pin from VIN (a current source); an NMOS diode to GND inside |
+| RET | input | retention select from the domain's own logic, 0 or VOUT: high sets VOUT to 0.9 V (VREF x 1.5), low to 1.2 V. A latch on VIN with no static current in either state takes it (it switches with VOUT at 0.873 V, the retention window's low end, at ss_cold); cleared while EN is low, so EN low turns the regulator off whatever RET is, and an enable with RET high (RET rising with VOUT, as the domain drives it) starts straight to 0.9 V. In retention the VREF pin carries 0.28 uA into the shunt |
 
 The drawn core, kanso_rail_core, brings the feedback out as FB_DIV (the divider's tap) and FB_AMP
-(the OTA's input); kanso_rail joins them. Its ports are labelled on metal in the layout.
+(the OTA's input) for the loop bench; kanso_rail, the cell to place, joins them with a short strap
+inside and has no FB pin. Its ports are labelled on metal in its top cell.
+
+## Views for integration
+
+| view | how to make it | what it is |
+|---|---|---|
+| netlist | `make lvs-netlist` | build/lvs/kanso_rail.spice: kanso_rail, kanso_rail_core and every leaf in one file (from the hand-written netlist/*.spice), ports VIN VOUT GND EN VREF IBIAS RET |
+| GDS | `make layout build/gds/kanso_rail.gds` | build/gds/kanso_rail.gds, the placed cell: the core (layout/kanso_rail_core.py) and its FB strap (layout/kanso_rail.py); every port on Metal3 at the cell's left edge |
+| LEF | `make lef` | build/lef/kanso_rail.lef (layout/write_lef.py, from the GDS): MACRO kanso_rail, CLASS BLOCK, its size, each port a PIN holding the metal joined to its label, OBS over all other metal; checked by signoff's lef check (signoff/kanso_rail_placed.toml) |
+| model | `make model` | build/model/kanso_rail.osdi from model/kanso_rail.va, the Verilog-A model with kanso_rail's seven ports, for ngspice's `osdi` |
+
+None of these is committed: `make` writes them into build/.
 
 ## Operating conditions
 
@@ -55,7 +72,8 @@ The drawn core, kanso_rail_core, brings the feedback out as FB_DIV (the divider'
 | load | 20 uA to 2 mA, steps of 1 us edges |
 | output capacitance | 300 pF of cap_cmim, no other capacitor |
 | temperature | -20 to 100 C |
-| reference | 0.6 V, through up to 50 kOhm of source impedance (the benches' source) |
+| reference | 0.6 V, through up to 50 kOhm of source impedance (the benches' source; the retention level is set for 50 kOhm: about +2.4% at 0 Ohm, -2.3% at 100 kOhm, schematic runs in docs/design-notes.md) |
+| RET | 0 or VOUT, from logic powered by VOUT |
 | bias | 1 uA |
 
 ## Figures
