@@ -55,7 +55,9 @@ RET_FIGURES = [("entry_min_v", "min", "lowest after entry"), ("entry_settle_us",
 PNG_LIMIT = 60_000
 US = 1e-6
 
-# what each plot simulates: benches, corners, and the points of each corner (--at)
+# what each plot simulates: benches, corners, and the points of each corner (--at); "fixed" sets
+# parameters the plot does not sweep (ret = 0 where rows of the same bench also run in retention,
+# which signoff sim would otherwise run too)
 PLOTS = {
     "step": {"benches": ["step"], "corners": LOCKED, "at": {"vdd": ["1.5", "1.8"]}},
     "startup": {"benches": ["startup"], "corners": EXTREMES,
@@ -64,12 +66,13 @@ PLOTS = {
     "ramp": {"benches": ["ramp_curve"], "corners": EXTREMES, "at": {"iload": ["20u"], "tramp": RAMP_TIMES}},
     # both supplies, as the ret rows; the curves are each corner's own supply, the table both
     "ret": {"benches": ["ret"], "corners": LOCKED, "at": {"vdd": ["1.5", "1.8"], "iload": ["20u", "2m"]}},
-    "loop": {"benches": ["loop"], "corners": ["tt"], "at": {"vdd": ["1.8"], "iload": ["20u", "2m"]}},
+    "loop": {"benches": ["loop"], "corners": ["tt"], "at": {"vdd": ["1.8"], "iload": ["20u", "2m"]},
+             "fixed": {"ret": "0"}},
     "psrr": {"benches": ["psrr_sweep", "psrr"], "corners": ["tt"],
              "at": {"vdd": ["1.5", "1.8"], "iload": ["1m"]}},
     # the iq bench runs at 2 mA too (ground_current), so the load is named here
     "iq": {"benches": ["iq"], "corners": TEMPERATURES,
-           "at": {"vdd": ["1.5", "1.65", "1.8"], "iload": ["20u"]}},
+           "at": {"vdd": ["1.5", "1.65", "1.8"], "iload": ["20u"]}, "fixed": {"ret": "0"}},
     "ground": {"benches": ["iq_curve"], "corners": LOCKED, "at": {"iload": GROUND_LOADS}},
 }
 
@@ -262,6 +265,8 @@ def sim(plot, out_folder):
                "--samples", "0", "-j", str(JOBS), "--out", out_folder]
     for name, values in spec["at"].items():
         command += ["--at", f"{name}={','.join(values)}"]
+    for name, value in spec.get("fixed", {}).items():
+        command += ["--at", f"{name}={value}"]
     started = datetime.datetime.now(datetime.timezone.utc)
     print(f"datasheet: {' '.join(command)}", file=sys.stderr, flush=True)
     done = subprocess.run(command, capture_output=True, text=True, cwd=ROOT)

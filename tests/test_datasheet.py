@@ -561,3 +561,20 @@ def test_plot_ret_reads_every_run_in_corner_order(tmp_path):
     assert [row[:3] for row in rows] == [("tt", 1.5, 20e-6), ("tt", 1.8, 2e-3)]
     assert rows[1][3]["entry_min_v"] == pytest.approx(0.845, abs=1e-6)
     assert 0 < os.path.getsize(tmp_path / "ret.png") <= datasheet.PNG_LIMIT
+
+
+@pytest.mark.parametrize("plot, fixed", [("loop", "ret=0"), ("iq", "ret=0"), ("step", None)])
+def test_sim_sets_the_fixed_parameters(monkeypatch, plot, fixed):
+    seen = {}
+
+    class Done:
+        returncode, stdout, stderr = 0, "", ""
+
+    def run(command, **kwargs):
+        seen["command"] = command
+        return Done()
+
+    monkeypatch.setattr(datasheet.subprocess, "run", run)
+    datasheet.sim(plot, "build/nowhere")
+    pairs = [seen["command"][k + 1] for k, word in enumerate(seen["command"]) if word == "--at"]
+    assert (fixed in pairs) if fixed else not any(pair.startswith("ret=") for pair in pairs)
