@@ -120,111 +120,162 @@ more below REF, keeps start-up and the VIN ramps inside 20 us at the halved bias
 undershoot, with and without the detector, is in docs/wake-sweep.md (`make wake-sweep`, on the
 netlists): only the 0.5 uA tail with the detector meets both stretch rows, 4 uA and 180 mV.
 
+## Retention level
+
+RET, logic from the domain itself (0 or VOUT), selects 0.9 V for retention, where the domain's
+registers and timer leak less. ret_level latches it to VIN with no static current in either state:
+two NMOS, one gated by RET and one gated by VOUT with its source on RET, against a latch of long
+PMOS, which switch with VOUT at 0.873 V (the window's low end) at ss_cold. In retention a switched
+rppd shunt of 26.4 soft-start units pulls REFF to 0.75 of the VREF pin's level through the
+soft-start resistor (8 units) and the reference's source; the ratio holds by matching over process
+and temperature, and the level is set for the bench's 50 kOhm source (about +2.4% at 0 Ohm and
+-2.3% at 100 kOhm; the divider-tap way was not built, docs/design-notes.md). At 20 uA the output
+can fall no faster than 0.067 V/us into 300 pF, so the level moves on a ramp (design review R23):
+a 9.6 pF ramp capacitor joins REFF, 4.9 us with the shunt, and the pull-up's release boost is held
+off in retention, so the gate never runs up to VIN. The capacitor waits at the VREF pin's level
+outside retention, so it draws nothing from VREF at an enable and joins with no step; it joins only
+once a timer (16 nA from IBIAS into 0.3 pF) has seen the regulator run about 12 us outside
+retention. After an enable with RET high (RET rises with VOUT, as the domain drives it), the shunt
+acts alone and the output rises straight to 0.9 V. EN low turns the regulator off whatever RET is.
+In retention the regulator draws 3.58 uA at tt (3.83 uA at 1.2 V) and VREF carries 0.28 uA.
+
 ## Results
 
 All figures are from `.ci/run` (which calls `make test`, `make typical`, `make kit-rules` and
-`signoff run` on signoff/kanso_rail.toml and signoff/kanso_rail_core.toml) on a fresh clone at
-commit 75d7c98, 2026-12-25, in 17 min 0 s on 8 cores; the run at 4c35992 (documents, the
-datasheet's ramp curve and comments since) gave the same figures, in 18 min. The regulator's benches simulate
+`signoff run` on signoff/kanso_rail.toml, signoff/kanso_rail_core.toml and
+signoff/kanso_rail_placed.toml) on a fresh clone at commit 9a9bad4, 2026-12-26, in 33 min on 8
+cores, with `make datasheet` running beside it on the same cores. The regulator's benches simulate
 kanso_rail_core as drawn (layout/kanso_rail_core.py) and extracted by Magic (capacitance only):
-"extracted" below. The block benches (ota, softstart) simulate their leaf netlists: "schematic".
-Each figure is the worst over the five locked corners (tt; ss_cold, ff_hot with passives moving with
-the transistors; ss_hot, ff_cold with them crossed) and over the supply, load, ramp, delay and
-mismatch points of its row. Both verdicts were SIGNOFF OPEN, with every open item in
-signoff/pending.
+"extracted" below. The block benches (ota, softstart, ret_shift) simulate their leaf netlists:
+"schematic". Each figure is the worst over the five locked corners (tt; ss_cold, ff_hot with
+passives moving with the transistors; ss_hot, ff_cold with them crossed) and over the supply, load,
+ramp, delay and mismatch points of its row. The verdicts were SIGNOFF OPEN for kanso_rail and
+kanso_rail_core, with every open item in signoff/pending, and SIGNOFF PASS for kanso_rail_placed.
+RET is low (1.2 V) except in the rows named ret_.
 
 | row | limit | worst | where | from | status |
 |---|---|---|---|---|---|
 | quiescent | at most 12 uA | 3.83 uA | tt | extracted | met |
 | quiescent_stretch (stretch) | at most 4 uA | 3.83 uA | tt | extracted | met |
-| vout_dc | 1.164 to 1.236 V | 1.2012 V | ff_hot, 1.8 V, 20 uA | extracted | met |
-| vout_dc_mismatch (mean +- 3 sigma, 30 samples) | 1.164 to 1.236 V | 1.1849 to 1.2179 V | ff_hot, 1.8 V, 20 uA (high end) | extracted | met |
+| vout_dc | 1.164 to 1.236 V | 1.1999 to 1.2012 V | ss_cold, 1.5 V, 2 mA; ff_hot, 1.8 V, 20 uA | extracted | met |
+| vout_dc_mismatch (mean +- 3 sigma, 30 samples) | 1.164 to 1.236 V | 1.1853 to 1.2178 V | tt, 1.5 V, 20 uA; ff_hot, 1.8 V, 20 uA | extracted | met |
 | dropout | at least 1.164 V | 1.1999 V | ss_cold, 1.5 V, 2 mA | extracted | met |
 | core_dropout (kanso_rail_core) | at least 1.164 V | 1.1999 V | ss_cold, 1.5 V, 2 mA | extracted | met |
-| phase_margin | at least 45 deg | 84.6 deg | ff_hot, 1.8 V, 20 uA | extracted | met |
-| undershoot | at most 300 mV | 163.4 mV | ss_hot, 1.5 V | extracted | met |
-| overshoot | at most 300 mV | 247.1 mV | ss_hot, 1.8 V | extracted | met |
-| undershoot_stretch (stretch) | at most 180 mV | 163.4 mV | ss_hot, 1.5 V | extracted | met |
+| placed_dropout (kanso_rail, project, R24) | at least 1.164 V | 1.1999 V | ss_cold, 1.5 V, 2 mA | extracted | met |
+| phase_margin | at least 45 deg | 84.0 deg | ff_hot, 1.8 V, 20 uA | extracted | met |
+| undershoot | at most 300 mV | 164.5 mV | ss_hot, 1.5 V | extracted | met |
+| overshoot | at most 300 mV | 247.3 mV | ss_hot, 1.8 V | extracted | met |
+| undershoot_stretch (stretch) | at most 180 mV | 164.5 mV | ss_hot, 1.5 V | extracted | met |
 | psrr_dc | at least 40 dB | 57.2 dB | ss_cold, 1.5 V, 1 mA | extracted | met |
-| startup_settle | at most 20 us | 10.43 us | ss_cold, 1.5 V, 20 uA | extracted | met |
-| startup_peak | at most 1.32 V | 1.2012 V | ff_hot, 1.8 V, 20 uA | extracted | met |
+| startup_settle | at most 20 us | 10.60 us | ss_cold, 1.5 V, 20 uA | extracted | met |
+| startup_peak | at most 1.32 V | 1.2013 V | ff_hot, 1.8 V, 20 uA | extracted | met |
 | function_tt | at most 3% | 0.063% | tt | extracted | met |
-| function | at most 3% | 0.097% | ff_hot, 1.8 V | extracted | met |
-| model_undershoot | at most 20% | 2.5% | ss_cold | model against extracted | met |
-| model_overshoot (project) | at most 20% | 5.1% | ff_hot | model against extracted | met |
+| function | at most 3% | 0.096% | ff_hot, 1.8 V | extracted | met |
+| model_undershoot | at most 20% | 3.3% | ss_cold | model against extracted | met |
+| model_overshoot (project) | at most 20% | 4.9% | ff_hot | model against extracted | met |
 | ota_sign (project, R1) | at least 1 | 1 | every corner | schematic | met |
 | ota_gain (project, R10) | at least 60 dB | 46.4 dB | ss_hot | schematic | missed; out of reach after three recorded attempts (docs/attempts/) |
 | softstart_tau (project, R8) | at most 3.5 us | 1.83 us | ss_cold | schematic | met |
-| vref_off_current (project, R11) | at most 1 nA | 0.26 nA | ff_hot | extracted | met |
-| gain_margin (project, R12, R22) | at least 10 dB | 15.6 dB | ff_cold, 1.8 V, 2 mA | extracted | met |
-| phase_margin_all (project, R12) | at least 45 deg | 84.6 deg | ff_hot, 1.8 V, 20 uA | extracted | met |
-| latebias_peak (project, R9) | at most 1.32 V | 1.2012 V | ff_hot, 20 uA, bias 1 us late | extracted | met |
-| latebias_settle (project, R9) | at most 20 us | 10.67 us | ss_cold, 20 uA, bias 1 us late | extracted | met |
-| ramp_peak (project, R16, R20, R25; ramps of 10 us, 50 us, 200 us, 1 ms) | at most 1.32 V | 1.2903 V | ss_hot, 1.8 V, 20 uA, 50 us | extracted | met |
-| ramp_settle (project, R16, R20, R25) | at most 20 us | 17.74 us | ss_cold, 1.5 V, 20 uA, 10 us | extracted | met |
+| vref_off_current (project, R11) | at most 1 nA | 0.30 nA | ff_hot | extracted | met |
+| gain_margin (project, R12, R22) | at least 10 dB | 15.9 dB | ff_cold, 1.8 V, 2 mA | extracted | met |
+| phase_margin_all (project, R12) | at least 45 deg | 84.0 deg | ff_hot, 1.8 V, 20 uA | extracted | met |
+| latebias_peak (project, R9) | at most 1.32 V | 1.2013 V | ff_hot, 20 uA, bias 1 us late | extracted | met |
+| latebias_settle (project, R9) | at most 20 us | 10.86 us | ss_cold, 20 uA, bias 1 us late | extracted | met |
+| ramp_peak (project, R16, R20, R25; ramps of 10 us, 50 us, 200 us, 1 ms) | at most 1.32 V | 1.2886 V | tt, 1.8 V, 20 uA, 50 us | extracted | met |
+| ramp_settle (project, R16, R20, R25) | at most 20 us | 18.31 us | ss_cold, 1.5 V, 20 uA, 10 us | extracted | met |
 | ramp_starts (project, R25; rises through 0.6 V) | at most 1 | 1 | all 80 points | extracted | met |
-| startup_floor (project, R20) | at least -10 mV | -4.3 mV | ss_cold, 1.5 V, 20 uA | extracted | met |
-| release_dip (project) | at most 300 mV | 70.1 mV | ff_hot, 1.8 V | extracted | met |
-| wake_undershoot (project, R26; the short wake bench) | at most 180 mV | 163.4 mV | ss_hot, 1.5 V | extracted | met |
+| startup_floor (project, R20) | at least -10 mV | -4.2 mV | ss_cold, 1.5 V, 20 uA | extracted | met |
+| release_dip (project) | at most 300 mV | 71.1 mV | ff_hot, 1.8 V | extracted | met |
+| wake_undershoot (project, R26; the short wake bench) | at most 180 mV | 164.5 mV | ss_hot, 1.5 V | extracted | met |
 | ground_current (project, R21) | at most 15 uA | 10.7 uA | ff_hot, 1.8 V, 2 mA | extracted | met |
-| quiescent_mismatch (project, R26, 30 samples) | at most 12 uA | 3.97 uA (3.72 to 3.97) | tt, sample 24 | extracted | met |
-| undershoot_mismatch (project, 30 samples) | at most 300 mV | 165.5 mV | ss_hot, 1.5 V, sample 13 | extracted | met |
-| phase_margin_mismatch (project, 30 samples) | at least 45 deg | 81.6 deg | ff_hot, 1.8 V, 20 uA, sample 25 | extracted | met |
-| gain_margin_mismatch (project, 30 samples) | at least 10 dB | 14.4 dB | ff_cold, 1.8 V, 2 mA, sample 12 | extracted | met |
+| quiescent_mismatch (project, R26, 30 samples) | at most 12 uA | 3.94 uA (3.72 to 3.94) | tt, sample 23 | extracted | met |
+| undershoot_mismatch (project, 30 samples) | at most 300 mV | 169.0 mV | ss_hot, 1.5 V, sample 26 | extracted | met |
+| phase_margin_mismatch (project, 30 samples) | at least 45 deg | 81.5 deg | ff_hot, 1.8 V, 20 uA, sample 10 | extracted | met |
+| gain_margin_mismatch (project, 30 samples) | at least 10 dB | 14.5 dB | ff_cold, 1.8 V, 2 mA, sample 10 | extracted | met |
+| ret_vout_dc (project, R23) | 0.873 to 0.927 V | 0.8990 to 0.9025 V | ss_hot, 1.8 V, 2 mA; ss_cold, 1.5 V, 20 uA | extracted | met |
+| ret_vout_dc_mismatch (project, mean +- 3 sigma, 30 samples, tt and ss_cold) | 0.873 to 0.927 V | 0.8861 to 0.9182 V | tt, 1.8 V, 20 uA; ss_cold, 1.8 V, 20 uA | extracted | met |
+| ret_phase_margin (project) | at least 45 deg | 83.7 deg | ff_hot, 1.8 V, 20 uA | extracted | met |
+| ret_gain_margin (project) | at least 10 dB | 15.8 dB | ff_cold, 1.8 V, 2 mA | extracted | met |
+| ret_entry_min (project, R23) | at least 0.85 V | 0.8990 V (no dip) | ss_hot, 1.8 V, 2 mA | extracted | met |
+| ret_entry_settle (project, R23) | at most 20 us | 19.14 us | ss_cold, 1.5 V, 20 uA | extracted | met |
+| ret_exit_max (project) | at most 1.26 V | 1.2015 V | ff_hot, 1.8 V, 20 uA | extracted | met |
+| ret_exit_settle (project) | at most 20 us | 6.73 us | ss_cold, 1.8 V, 20 uA | extracted | met |
+| ret_startup_peak (project) | at most 0.99 V | 0.9464 V | ss_cold, 1.5 V, 20 uA | extracted | met |
+| ret_startup_settle (project) | at most 20 us | 8.92 us | ss_cold, 1.5 V, 20 uA | extracted | met |
+| ret_quiescent (project) | at most 12 uA | 3.58 uA | tt | extracted | met |
+| ret_quiescent_aim (stretch) | at most 4 uA | 3.58 uA | tt | extracted | met |
+| ret_function (project) | at most 3% | 0.430% | ss_cold, 1.5 V | extracted | met |
+| ret_off_vout (project: EN low with RET high) | at most 0.05 V | 8.3 uV | ff_hot | extracted | met |
+| ret_vref_off_current (project) | at most 1 nA | 0.29 nA | ff_hot | extracted | met |
+| ret_model_level (project) | at most 1% | 0.019% | ss_hot | model against extracted | met |
+| ret_shift_set / ret_shift_clear (project; VOUT = 0.873 V) | at least 1.4 V / at most 0.1 V | 1.5 V / 0.23 uV | ss_cold / ff_hot | schematic | met |
+| ret_shift_static_low / _high (project) | at most 1 nA | 0.66 / 0.59 nA | ff_hot | schematic | met |
 
-Both stretch rows are met at once: 3.83 uA at tt with 163.4 mV of undershoot at worst (the
+Both stretch rows are met at once: 3.83 uA at tt with 164.5 mV of undershoot at worst (the
 further aim, 3.5 uA with 150 mV, is not). Every sample of quiescent_mismatch stays under 4 uA.
 The loop bench opens the loop at FB, as the specification's bench does, while the wake detector
-closes a second loop from VOUT to the gate beside that break, so the phase margin there (84.6 deg)
+closes a second loop from VOUT to the gate beside that break, so the phase margin there (84.0 deg)
 reads higher than before the detector (50.7 deg at 5cf57bc). A one-off probe at the pass device's
-gate, which every loop passes, gave 54.9 deg at worst on the schematic (50.1 deg on the circuit
-before the detector; docs/design-notes.md); it is not a bench. The ramp rows settle within 2%
-counted from the ramp's start for the 10 us ramp and from VIN reaching vdd for the slower ramps,
-where the output had settled before VIN got there (0 us). Every operating point of the dc, loop,
-psrr and iq benches converged without ngspice's transient fallback, the mismatch samples included
-(620, 150, 10 and 41 points). The mismatch rows run at tt and at the corner where each figure is
-worst without mismatch.
+gate, which every loop passes, gave 54.9 deg at worst on the schematic of an earlier commit (50.1 deg
+on the circuit before the detector; docs/design-notes.md); it is not a bench and was not rerun on
+this circuit. The ramp rows settle within 2% counted from the ramp's start for the 10 us ramp and
+from VIN reaching vdd for the slower ramps, where the output had settled before VIN got there
+(0 us). Every operating point of the dc, loop, psrr and iq benches converged without ngspice's
+transient fallback, the mismatch samples included (880, 180, 10 and 42 runs); the decks give
+that fallback 100 us where it is taken (on the schematic, the loop bench in retention at ss_hot,
+1.5 V, 200 uA takes it). The mismatch rows run at tt and at the corner where each figure is worst
+without mismatch.
 
 The drawn core (`signoff run signoff/kanso_rail_core.toml`, same run): no DRC error in the kit's
-KLayout deck, an LVS match of 141 devices and 8 ports (Magic and netgen), 271.7 um by 158.1 um
-(42,967 um2, against 81,580 um2 before: the Cc units, the soft-start and the detector's capacitors
-now stand over devices and wiring that use no Metal5 or TopMetal1), 2,562 fF of extracted wiring.
-`make kit-rules`, the project's own measurement of the GDS, found no LU.b violation (every point of
-N+ outside a well within 19.4 um of a substrate tie), no wide-line spacing violation (nearest space
-beside a wide Metal1 line 0.85 um, beside a wide Metal2 to 5 line 0.40 um; no line reaches the
-10 um or TopMetal2 rules), and all 32 substrate ties on the GND port's metal net. signoff drops the
-figures of that measurement as a command bench (it reads no netlist), so its rows stay open under
-'tool:' reasons in signoff/pending and `make kit-rules` gates CI.
+KLayout deck, an LVS match of 204 devices and 9 ports (Magic and netgen), 271.7 um by 179.35 um
+(48,733 um2, within the goal of 50,000 um2; 42,967 um2 before the retention parts), 3,598 fF of
+extracted wiring. kanso_rail, the placed cell (`signoff run signoff/kanso_rail_placed.toml`): the
+same outline, no DRC error, an LVS match of 204 devices and 7 ports, its LEF true of its layout
+(size, each pin on its own net's metal, all metal under a PIN or OBS), and placed_dropout met on
+its extraction: SIGNOFF PASS. `make kit-rules`, the project's own measurement of both GDS, found no
+LU.b violation (every point of N+ outside a well within 19.4 um of a substrate tie), no wide-line
+spacing violation (nearest space beside a wide Metal1 line 0.85 um, beside a wide Metal2 to 5 line
+0.40 um, beside a Metal2 to 5 line over 10 um wide 1.00 um; no Metal1 line reaches the 10 um rule
+and no TopMetal2 is drawn), and all 37 substrate ties on the GND port's metal net. signoff drops
+the figures of that measurement as a command bench (it reads no netlist), so its rows stay open
+under 'tool:' reasons in signoff/pending and `make kit-rules` gates CI.
 
-Four of the five planted faults were caught: tests/faults/wide_bias_leg.patch (the bias leg ten
+Five of the six planted faults were caught: tests/faults/wide_bias_leg.patch (the bias leg ten
 times too wide, in the schematic and the layout) by quiescent, 19.9 uA against 12 uA;
 tests/faults/wide_sense_finger.patch (the sense finger ten times too wide, in the schematic and the
 layout) by ground_current, 49.5 uA at ff_hot, 1.8 V, 2 mA against 15 uA;
 tests/faults/wake_gate_on_vb0.patch (the wake detector's common gate on the lower diode of its
-bias stack, in the schematic and the layout) by wake_undershoot, 229.8 mV at ss_hot, 1.5 V; and
+bias stack, in the schematic and the layout) by wake_undershoot, 230.4 mV at ss_hot, 1.5 V;
 tests/faults/short_rz.patch (Rz drawn 3.8 um long instead of 38 um in the layout script) by
-wake_undershoot, 194.1 mV at ss_hot, 1.5 V (the phase margin row caught it before the detector,
-and at FB now reads 78.4 deg). tests/faults/split_as_diode.patch (a split unit of hm_ota wired as a
-diode in the schematic) was not caught: model_undershoot read at most 16.1% against 20% (28.9%
-before the detector), a miss listed in signoff/pending.
+wake_undershoot, 194.5 mV at ss_hot, 1.5 V; and tests/faults/ret_clear_on_vin.patch (the level
+shifter's clear device gated from VIN, in the schematic) by ret_shift_static_high, 21.6 uA at
+ff_hot against 1 nA. tests/faults/split_as_diode.patch (a split unit of hm_ota wired as a diode in
+the schematic) was not caught: model_undershoot read at most 15.4% against 20% (28.9% before the
+detector), a miss listed in signoff/pending.
 
 Runs outside CI, each on the circuit of the commit it names: the datasheet's curves (`make
-datasheet`, docs/datasheet/curves.md), the wake detector's trade (`make wake-sweep`,
-docs/wake-sweep.md), the boost ratio (`make boost-sweep`, docs/boost-sweep.md, commit 96f5005, on
-the netlists before the power-up hold), the split (`make split-sweep`, docs/split-sweep.md, commit
-09c869e), the model over load steps and edge times (`make model-sweeps`, docs/model-sweeps.md,
-commit 1b4e3d5) and the crossings (`make crossings`, docs/crossings.md, commit 17baafd). Those of
-the boost, the split, the model sweeps and the crossings are of circuits before the wake detector
-and the halved rest bias. The crossings (sf and fs at 1.5 and 1.8 V, ff at 100 C and 1.5 V, ss
-at -20 C and 1.8 V, the transistors against the passives, and the resistors against the
-capacitors) ran the ota, softstart, func, step, loop, startup and ramp benches on the extracted
-core of 17baafd: every row but ota_gain held there; they were not rerun on this circuit.
+datasheet`, docs/datasheet/curves.md, commit a30bf65, the circuit of the CI run above), the wake
+detector's trade (`make wake-sweep`, docs/wake-sweep.md), the boost ratio (`make boost-sweep`,
+docs/boost-sweep.md, commit 96f5005, on the netlists before the power-up hold), the split (`make
+split-sweep`, docs/split-sweep.md, commit 09c869e), the model over load steps and edge times (`make
+model-sweeps`, docs/model-sweeps.md, commit 1b4e3d5) and the crossings (`make crossings`,
+docs/crossings.md, commit 17baafd). Those of the wake detector, the boost, the split, the model
+sweeps and the crossings are of circuits before the retention parts, and all but the first before
+the wake detector and the halved rest bias. The crossings (sf and fs at 1.5 and 1.8 V, ff at 100 C
+and 1.5 V, ss at -20 C and 1.8 V, the transistors against the passives, and the resistors against
+the capacitors) ran the ota, softstart, func, step, loop, startup and ramp benches on the extracted
+core of 17baafd: every row but ota_gain held there; they were not rerun on this circuit. The
+retention choices were made by schematic runs recorded in docs/design-notes.md (the reference's
+source impedance, the entry with and without the ramp capacitor and the boost's hold-off, the
+precharge).
 
 Not run: wire resistance (the extraction is capacitance only); the kit's antenna and density rules
 (signoff runs neither on this block); mismatch at the crossings and on the ramps; the crossings on
 this circuit; a supply that dips and comes back on this circuit (one-off runs on the schematic of
 4195c83 in docs/design-notes.md, no row); the bias going away with the regulator on beyond one run
 a corner on an earlier circuit (docs/design-notes.md); the gate-break loop probe on the extraction;
+load steps in retention; a retention longer than the benches' 50 us at most (leakage on the ramp
+capacitor and the join timer); RET edges closer together than the join timer's 12 us;
 `signoff run --release` on this commit.
 
 ## Running it

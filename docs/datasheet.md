@@ -44,7 +44,7 @@ flow or slack.
 | VIN | supply | input, 1.5 to 1.8 V; every bias and the pass device's source |
 | VOUT | output | the regulated 1.2 V domain; 300 pF of cap_cmim expected on it. Pulled to GND (about 0.5 kOhm at ss, -20 C) while the regulator is off and after the release until the pass device conducts |
 | GND | supply | ground and substrate |
-| EN | input | high (VIN) enables; low powers down, with the pass gate pulled to VIN and the soft-start discharged. May be tied to VIN: the regulator stays off until VIN gives the OTA headroom (1.02 to 1.30 V over the corners, the model bench's fits in the CI run at 75d7c98), then starts as from EN |
+| EN | input | high (VIN) enables; low powers down, with the pass gate pulled to VIN and the soft-start discharged. May be tied to VIN: the regulator stays off until VIN gives the OTA headroom (1.02 to 1.30 V over the corners, the model bench's fits in the CI run at 9a9bad4), then starts as from EN |
 | VREF | input | 0.6 V reference; VOUT = 2 VREF. In power-down it draws under 1 nA (no switch in its path) |
 | IBIAS | input | 1 uA into the pin from VIN (a current source); an NMOS diode to GND inside |
 | RET | input | retention select from the domain's own logic, 0 or VOUT: high sets VOUT to 0.9 V (VREF x 1.5), low to 1.2 V. A latch on VIN with no static current in either state takes it (it switches with VOUT at 0.873 V, the retention window's low end, at ss_cold); cleared while EN is low, so EN low turns the regulator off whatever RET is, and an enable with RET high (RET rising with VOUT, as the domain drives it) starts straight to 0.9 V. In retention the VREF pin carries 0.28 uA into the shunt |
@@ -79,81 +79,102 @@ None of these is committed: `make` writes them into build/.
 ## Figures
 
 Every row of the specification and the project's own rows, from the CI run (`.ci/run` on a fresh
-clone: `signoff run` on signoff/kanso_rail.toml and signoff/kanso_rail_core.toml) at commit 75d7c98,
-2026-12-25. "Typical" is tt (27 C, 1.8 V unless the row sets the supply), over the row's loads,
-supplies and ramps; "worst" is the worst over the five locked corners (tt; ss_cold, ff_hot with the
-passives moving with the transistors; ss_hot, ff_cold with them crossed), the loads, supplies and
-mismatch samples. "Extracted" is kanso_rail_core as drawn and extracted (capacitance only);
-"schematic" the leaf netlists (the block benches); "model" the Verilog-A model against the
-extracted core.
+clone: `signoff run` on signoff/kanso_rail.toml, signoff/kanso_rail_core.toml and
+signoff/kanso_rail_placed.toml) at commit 9a9bad4, 2026-12-26. "Typical" is tt (27 C, 1.8 V unless
+the row sets the supply), over the row's loads, supplies and ramps; "worst" is the worst over the
+five locked corners (tt; ss_cold, ff_hot with the passives moving with the transistors; ss_hot,
+ff_cold with them crossed), the loads, supplies and mismatch samples. "Extracted" is kanso_rail_core
+as drawn and extracted (capacitance only); "schematic" the leaf netlists (the block benches);
+"model" the Verilog-A model against the extracted core. RET is low (1.2 V) unless the row says
+retention.
 
 | row | limit | typical | worst | where | from |
 |---|---|---|---|---|---|
 | quiescent current | at most 12 uA | 3.83 uA | 3.83 uA | tt (the specification sets tt only) | extracted |
-| quiescent current over mismatch (30 samples) | at most 12 uA |  | 3.97 uA (3.72 to 3.97) | tt, sample 24 | extracted |
-| ground current at 2 mA (input current less load) | at most 15 uA | 9.20 to 9.35 uA | 10.72 uA | ff_hot, 1.8 V | extracted |
-| output, DC | 1.164 to 1.236 V | 1.2000 to 1.2008 V | 1.2012 V | ff_hot, 1.8 V, 20 uA | extracted |
-| output, DC, mismatch (mean +- 3 sigma, 30 samples) | 1.164 to 1.236 V |  | 1.1849 to 1.2179 V | ff_hot, 1.8 V, 20 uA | extracted |
-| dropout: output at 1.5 V, 2 mA | at least 1.164 V | 1.2000 V | 1.1999 V | ss_cold | extracted (both configurations) |
-| phase margin (loop opened at FB) | at least 45 deg | 86.4 to 104.2 deg | 84.6 deg | ff_hot, 1.8 V, 20 uA | extracted |
-| phase margin, every unity crossing | at least 45 deg | 86.4 to 104.2 deg | 84.6 deg | ff_hot, 1.8 V, 20 uA | extracted |
-| phase margin, mismatch (30 samples) | at least 45 deg |  | 81.6 deg | ff_hot, 1.8 V, 20 uA | extracted |
-| gain margin | at least 10 dB | 17.1 to 27.8 dB | 15.6 dB | ff_cold, 1.8 V, 2 mA | extracted |
-| gain margin, mismatch (30 samples) | at least 10 dB |  | 14.4 dB | ff_cold, 1.8 V, 2 mA | extracted |
-| undershoot, 20 uA to 2 mA in 1 us | at most 300 mV | 126.5 to 128.3 mV | 163.4 mV | ss_hot, 1.5 V | extracted |
-| the same on the short wake bench | at most 180 mV | 126.5 to 128.3 mV | 163.4 mV | ss_hot, 1.5 V | extracted |
-| undershoot, mismatch (30 samples) | at most 300 mV |  | 165.5 mV | ss_hot, 1.5 V | extracted |
-| overshoot, 2 mA to 20 uA in 1 us | at most 300 mV | 206.4 to 210.2 mV | 247.1 mV | ss_hot, 1.8 V | extracted |
-| release dip after the overshoot | at most 300 mV | 58.1 to 65.0 mV | 70.1 mV | ff_hot, 1.8 V | extracted |
+| quiescent current over mismatch (30 samples) | at most 12 uA |  | 3.94 uA (3.72 to 3.94) | tt, sample 23 | extracted |
+| ground current at 2 mA (input current less load) | at most 15 uA | 9.20 to 9.35 uA | 10.73 uA | ff_hot, 1.8 V | extracted |
+| output, DC | 1.164 to 1.236 V | 1.2000 to 1.2008 V | 1.1999 to 1.2012 V | ss_cold, 1.5 V, 2 mA; ff_hot, 1.8 V, 20 uA | extracted |
+| output, DC, mismatch (mean +- 3 sigma, 30 samples) | 1.164 to 1.236 V | 1.1853 to 1.2174 V | 1.1853 to 1.2178 V | tt, 1.5 V, 20 uA; ff_hot, 1.8 V, 20 uA | extracted |
+| dropout: output at 1.5 V, 2 mA | at least 1.164 V | 1.2000 V | 1.1999 V | ss_cold | extracted (all three configurations) |
+| phase margin (loop opened at FB) | at least 45 deg | 85.8 to 103.4 deg | 84.0 deg | ff_hot, 1.8 V, 20 uA | extracted |
+| phase margin, every unity crossing | at least 45 deg | 85.8 to 103.4 deg | 84.0 deg | ff_hot, 1.8 V, 20 uA | extracted |
+| phase margin, mismatch (30 samples) | at least 45 deg |  | 81.5 deg | ff_hot, 1.8 V, 20 uA | extracted |
+| gain margin | at least 10 dB | 17.3 to 27.6 dB | 15.9 dB | ff_cold, 1.8 V, 2 mA | extracted |
+| gain margin, mismatch (30 samples) | at least 10 dB |  | 14.5 dB | ff_cold, 1.8 V, 2 mA | extracted |
+| undershoot, 20 uA to 2 mA in 1 us | at most 300 mV | 127.6 to 129.4 mV | 164.5 mV | ss_hot, 1.5 V | extracted |
+| the same on the short wake bench | at most 180 mV | 127.6 to 129.4 mV | 164.5 mV | ss_hot, 1.5 V | extracted |
+| undershoot, mismatch (30 samples) | at most 300 mV |  | 169.0 mV | ss_hot, 1.5 V | extracted |
+| overshoot, 2 mA to 20 uA in 1 us | at most 300 mV | 206.6 to 210.5 mV | 247.3 mV | ss_hot, 1.8 V | extracted |
+| release dip after the overshoot | at most 300 mV | 59.2 to 66.1 mV | 71.1 mV | ff_hot, 1.8 V | extracted |
 | supply rejection, DC (1 Hz) at 1 mA | at least 40 dB | 57.6 to 59.9 dB | 57.2 dB | ss_cold, 1.5 V | extracted |
-| start-up settling from EN, within 2% | at most 20 us | 8.07 to 9.15 us | 10.43 us | ss_cold, 1.5 V, 20 uA | extracted |
-| start-up peak | at most 1.32 V | 1.2000 to 1.2008 V | 1.2012 V | ff_hot, 1.8 V, 20 uA | extracted |
-| start-up, lowest output after the EN edge | at least -10 mV | -3.6 to -2.1 mV | -4.3 mV | ss_cold, 1.5 V, 20 uA | extracted |
-| VIN ramped from 0 in 10 us, 50 us, 200 us or 1 ms, EN tied to VIN: peak | at most 1.32 V | 1.2000 to 1.2892 V | 1.2903 V | ss_hot, 1.8 V, 20 uA, 50 us | extracted |
-| the same: settling within 2% (from the start of a 10 us ramp, from VIN at its level for slower ones) | at most 20 us | 16.15 us (10 us ramp; 0 for the slower ones) | 17.74 us | ss_cold, 1.5 V, 20 uA, 10 us | extracted |
+| start-up settling from EN, within 2% | at most 20 us | 8.15 to 9.48 us | 10.60 us | ss_cold, 1.5 V, 20 uA | extracted |
+| start-up peak | at most 1.32 V | 1.2000 to 1.2008 V | 1.2013 V | ff_hot, 1.8 V, 20 uA | extracted |
+| start-up, lowest output after the EN edge | at least -10 mV | -3.8 to -2.1 mV | -4.2 mV | ss_cold, 1.5 V, 20 uA | extracted |
+| VIN ramped from 0 in 10 us, 50 us, 200 us or 1 ms, EN tied to VIN: peak | at most 1.32 V | 1.2000 to 1.2886 V | 1.2886 V | tt, 1.8 V, 20 uA, 50 us | extracted |
+| the same: settling within 2% (from the start of a 10 us ramp, from VIN at its level for slower ones) | at most 20 us | 15.34 to 16.62 us (10 us ramp; 0 for the slower ones) | 18.31 us | ss_cold, 1.5 V, 20 uA, 10 us | extracted |
 | the same: times the output rises through 0.6 V | at most 1 | 1 | 1 | every corner, supply, load and ramp | extracted |
-| IBIAS 1 or 10 us after EN: peak | at most 1.32 V | 1.2004 to 1.2008 V | 1.2012 V | ff_hot, 20 uA, 1 us late | extracted |
-| the same: settling within 2% | at most 20 us | 7.62 to 8.97 us | 10.67 us | ss_cold, 20 uA, 1 us late | extracted |
-| function (EN toggled, steps), worst error | at most 3% | 0.039 to 0.063% | 0.097% | ff_hot, 1.8 V | extracted |
-| VREF current 35 to 40 us into power-down | at most 1 nA | 0.18 nA | 0.26 nA | ff_hot | extracted |
+| IBIAS 1 or 10 us after EN: peak | at most 1.32 V | 1.2004 to 1.2008 V | 1.2013 V | ff_hot, 20 uA, 1 us late | extracted |
+| the same: settling within 2% | at most 20 us | 7.72 to 9.53 us | 10.86 us | ss_cold, 20 uA, 1 us late | extracted |
+| function (EN toggled, steps), worst error | at most 3% | 0.039 to 0.063% | 0.096% | ff_hot, 1.8 V | extracted |
+| VREF current 35 to 40 us into power-down | at most 1 nA | 0.19 nA | 0.30 nA | ff_hot | extracted |
+| retention: output, DC | 0.873 to 0.927 V | 0.9005 to 0.9011 V | 0.8990 to 0.9025 V | ss_hot, 1.8 V, 2 mA; ss_cold, 1.5 V, 20 uA | extracted |
+| retention: output, DC, mismatch (mean +- 3 sigma, 30 samples) | 0.873 to 0.927 V | 0.8861 to 0.9172 V | 0.8861 to 0.9182 V | tt, 1.8 V, 20 uA; ss_cold, 1.8 V, 20 uA | extracted |
+| retention: phase margin, every unity crossing | at least 45 deg | 86.3 to 104.3 deg | 83.7 deg | ff_hot, 1.8 V, 20 uA | extracted |
+| retention: gain margin | at least 10 dB | 17.3 to 27.3 dB | 15.8 dB | ff_cold, 1.8 V, 2 mA | extracted |
+| retention entry (RET rising): lowest output | at least 0.85 V | 0.9005 to 0.9011 V | 0.8990 V (no dip: the settled level) | ss_hot, 1.8 V, 2 mA | extracted |
+| retention entry: settling within 2% | at most 20 us | 14.58 to 16.49 us | 19.14 us | ss_cold, 1.5 V, 20 uA | extracted |
+| retention exit (RET falling): highest output | at most 1.26 V | 1.2002 to 1.2011 V | 1.2015 V (no overshoot) | ff_hot, 1.8 V, 20 uA | extracted |
+| retention exit: settling within 2% | at most 20 us | 4.40 to 6.22 us | 6.73 us | ss_cold, 1.8 V, 20 uA | extracted |
+| start-up from EN with RET high: peak | at most 0.99 V | 0.9158 to 0.9238 V | 0.9464 V | ss_cold, 1.5 V, 20 uA | extracted |
+| the same: settling within 2% | at most 20 us | 5.20 to 7.03 us | 8.92 us | ss_cold, 1.5 V, 20 uA | extracted |
+| retention: quiescent current at 20 uA | at most 12 uA (aim 4 uA) | 3.58 uA | 3.58 uA | tt (the specification sets tt only) | extracted |
+| retention function (enable, 1.2 V, RET, 0.9 V, RET low, 1.2 V, 2 mA step), worst error | at most 3% | 0.146 to 0.175% | 0.430% | ss_cold, 1.5 V | extracted |
+| power-down with RET high: output 35 to 40 us in | at most 0.05 V | 0.03 uV | 8.3 uV | ff_hot | extracted |
+| the same: VREF current | at most 1 nA | 0.19 nA | 0.29 nA | ff_hot | extracted |
+| level shifter alone, VOUT = 0.873 V: RET_H after RET rises / after it falls | at least 1.4 V / at most 0.1 V | 1.8 V / 0 V | 1.5 V / 0.23 uV | ss_cold / ff_hot | schematic |
+| the same: supply current with RET low / high, settled | at most 1 nA | 0.10 / 0.11 nA | 0.66 / 0.59 nA | ff_hot | schematic |
 | OTA sign (OUT rises with FB above REF) | 1 | 1 | 1 | every corner | schematic |
 | OTA DC gain, OUT from 0.15 V to VIN - 0.45 V | at least 60 dB | 51.7 dB | 46.4 dB | ss_hot | schematic: unmet, out of reach after three recorded attempts (docs/attempts/) |
 | soft-start time constant, from the EN edge | at most 3.5 us | 1.55 us | 1.83 us | ss_cold | schematic |
-| model against transistors, undershoot | at most 20% | 0.2% | 2.5% | ss_cold | model |
-| model against transistors, overshoot | at most 20% | 0.1% | 5.1% | ff_hot | model |
+| model against transistors, undershoot | at most 20% | 0.4% | 3.3% | ss_cold | model |
+| model against transistors, overshoot | at most 20% | 0.3% | 4.9% | ff_hot | model |
+| model against transistors, retention level | at most 1% | 0.012% | 0.019% | ss_hot | model |
 
-Two stretch rows gate nothing, and both are met: quiescent current at most 4 uA (3.83 uA) and
-undershoot at most 180 mV (163.4 mV). The loop is opened at FB, as the specification's bench does;
-the wake detector closes a second loop from VOUT to the gate beside that break, so the margin there
-reads high. A one-off probe at the pass device's gate, which every loop passes, gave 54.9 deg at
-worst on the schematic (docs/design-notes.md).
+Three stretch rows gate nothing, and all are met: quiescent current at most 4 uA (3.83 uA), in
+retention too (3.58 uA), and undershoot at most 180 mV (164.5 mV). The loop is opened at FB, as
+the specification's bench does; the wake detector closes a second loop from VOUT to the gate beside
+that break, so the margin there reads high. A one-off probe at the pass device's gate, which every
+loop passes, gave 54.9 deg at worst on the schematic of an earlier commit (docs/design-notes.md);
+it was not rerun on this circuit.
 
-The drawn core: 271.7 um by 158.1 um (0.0430 mm2), no DRC error in the kit's deck, an LVS match of
-141 devices, 2,562 fF of extracted wiring. The project's own checks of the GDS (`make kit-rules`,
-same run): no LU.b violation (every point of N+ outside a well within 19.4 um of a substrate tie),
-no wide-line spacing violation, all 32 substrate ties on the GND port's metal.
+The drawn core: 271.7 um by 179.35 um (48,733 um2, within the goal of 50,000 um2), no DRC error in
+the kit's deck, an LVS match of 204 devices and 9 ports, 3,598 fF of extracted wiring; kanso_rail,
+the placed cell, the same outline, DRC and LVS (7 ports) clean and its LEF true of its layout
+(signoff/kanso_rail_placed.toml: SIGNOFF PASS). The project's own checks of both GDS (`make
+kit-rules`, same run): no LU.b violation (every point of N+ outside a well within 19.4 um of a
+substrate tie), no wide-line spacing violation, all 37 substrate ties on the GND port's metal.
 
 ## Curves
 
 Each curve is from `make datasheet` (scripts/datasheet.py) on the extracted core; the commands,
-commit and figures of each are in docs/datasheet/curves.md (commit 0f96024, 2026-12-25, the
-circuit of the CI run above).
+commit and figures of each are in docs/datasheet/curves.md (commit a30bf65, 2026-12-26, the circuit
+of the CI run above).
 
-Load step at the five corners, 1.5 and 1.8 V: undershoot 105.9 to 163.4 mV (ss_hot, 1.5 V the
-deepest), overshoot 179.1 to 247.1 mV (ss_hot, 1.8 V), release dip 50.3 to 70.1 mV.
+Load step at the five corners, 1.5 and 1.8 V: undershoot 106.9 to 164.5 mV (ss_hot, 1.5 V the
+deepest), overshoot 179.4 to 247.3 mV (ss_hot, 1.8 V), release dip 51.3 to 71.1 mV.
 
 ![Load step](datasheet/step.png)
 
 Start-up from EN at tt and the two extremes. The output clamp holds VOUT at ground until the pass
-device conducts, so the dip that Cc couples onto VOUT as the gate first falls is 1.2 to 4.3 mV
-(ss_cold, 1.5 V, 20 uA, the deepest); settling takes 6.9 to 10.4 us, the start leg carrying twice
+device conducts, so the dip that Cc couples onto VOUT as the gate first falls is 1.3 to 4.2 mV
+(ss_cold, 1.5 V, 20 uA, the deepest); settling takes 7.0 to 10.6 us, the start leg carrying twice
 the rest bias onto PB until the pass device conducts and while FB is far below REF.
 
 ![Start-up](datasheet/startup.png)
 
 VIN ramped from 0 to the corner's supply in 10 us, 50 us, 200 us and 1 ms with EN tied to VIN, at
-tt and the two extremes, 20 uA. The highest output is 1.2892 V (tt, 1.8 V, 50 us) and the longest
-settling 17.74 us (ss_cold, 10 us ramp, from its start), and the output rises through 0.6 V once in
+tt and the two extremes, 20 uA. The highest output is 1.2886 V (tt, 1.8 V, 50 us) and the longest
+settling 18.31 us (ss_cold, 10 us ramp, from its start), and the output rises through 0.6 V once in
 every run (the row ramp_starts holds this at all five corners, both loads and supplies and ramps of
 10 us to 1 ms). Before the hold releases, the output rises by up to about 0.3 V on the 10 us ramp
 (read from the plot) and comes back to ground, while the gate lags VIN through Cc at low VIN; no
@@ -161,16 +182,24 @@ row judges that rise.
 
 ![VIN ramp](datasheet/ramp.png)
 
+Retention entry and exit at the five corners, 20 uA and 2 mA, RET driven from VOUT: on entry REFF
+moves with the ramp capacitor (4.9 us at typical) and the output follows with no dip, settled within
+2% of 0.9 V in 12.27 to 19.14 us (ss_cold, 1.5 V, 20 uA the slowest); on exit it rises to 1.2 V with
+no overshoot (1.2015 V at most) and settles in 6.73 us at most. An enable with RET high peaks at
+0.9464 V at most (ss_cold, 1.5 V, 20 uA) and settles within 8.92 us.
+
+![Retention](datasheet/ret.png)
+
 Loop gain and phase at tt, 1.8 V, with the loop opened at FB (the wake detector's loop closed
-beside the break): 20 uA, unity gain at 105 kHz, 86.4 deg, gain margin 27.6 dB; 2 mA, 328 kHz,
-104.2 deg, 17.1 dB.
+beside the break): 20 uA, unity gain at 105.5 kHz, 85.8 deg, gain margin 27.4 dB; 2 mA, 328.4 kHz,
+103.4 deg, 17.3 dB.
 
 ![Loop gain](datasheet/loop.png)
 
 Supply rejection at tt, 1 mA: 57.6 to 59.9 dB at 1 Hz, 49 dB at 1 kHz, 11 dB at 100 kHz, 1.2 to
-1.4 dB at 1 MHz and 5.6 dB at 10 MHz; it falls to -1.5 dB at 2.8 MHz, where the output's ripple is
-slightly larger than the supply's. A capless regulator with 300 pF has little to reject with there;
-a domain that needs rejection above 100 kHz needs a quieter VIN.
+1.3 dB at 1 MHz and 5.5 to 5.6 dB at 10 MHz; it falls to -1.5 dB at 2.8 MHz, where the output's
+ripple is slightly larger than the supply's. A capless regulator with 300 pF has little to reject
+with there; a domain that needs rejection above 100 kHz needs a quieter VIN.
 
 ![Supply rejection](datasheet/psrr.png)
 
@@ -180,12 +209,12 @@ Quiescent current at tt over temperature and supply: 3.60 uA (-20 C, 1.5 V) to 4
 ![Quiescent current](datasheet/iq.png)
 
 Ground current (input current less load) against load from 20 uA to 2 mA at the five corners, each
-at its own supply, the 1 uA of bias included: 3.35 to 4.54 uA at 20 uA, rising with the load boost
-to 7.89 to 10.72 uA at 2 mA (ff_hot the highest).
+at its own supply, the 1 uA of bias included: 3.35 to 4.55 uA at 20 uA, rising with the load boost
+to 7.89 to 10.73 uA at 2 mA (ff_hot the highest).
 
 ![Ground current](datasheet/ground.png)
 
-Layout of kanso_rail_core (`make layout`):
+Layout of kanso_rail_core (`make layout`), which kanso_rail places with its FB strap:
 
 ![Layout](layout.png)
 
@@ -201,11 +230,16 @@ ratio (1/1836 to 1/1403 of the pass current into the tail) and its lag from pass
 at rest and at 2 mA; the power-up hold's release level (1.02 to 1.30 V of VIN) from a slow VIN ramp
 of enable_ss, hm_ota and bias_mirror; the wake detector's common gate and diode sink, fitted by
 sweeping its coupled node, and its injection's lag; the start leg's part keyed on FB_LOW; the pass
-device over its 20 uA to 2 mA range; Cc, Rz and the gate's wiring from the extracted core. Against
-the extracted core on the load step (CI run at 75d7c98), its undershoot is within 0.2 to 2.5%
-(worst ss_cold) and its overshoot within 0.1 to 5.1% (worst ff_hot), rows model_undershoot and
-model_overshoot. The model has no tracking Rz (its Rz is
-the rppd alone) and its release dip is smaller than the transistors'; no row judges either.
+device over its 20 uA to 2 mA range; Cc, Rz and the gate's wiring from the extracted core; and the
+retention path from ret_level alone: the shunt, the ramp capacitor and its precharge, and RET's
+threshold. RET enters as a continuous input: a share from V(RET) through a smooth step, cleared
+while off, which scales in the shunt and the ramp capacitor's switch and holds the release boost
+off. Against the extracted core on the load step (CI run at 9a9bad4), its undershoot is within 0.4
+to 3.3% (worst ss_cold) and its overshoot within 0.2 to 4.9% (worst ff_hot), rows model_undershoot
+and model_overshoot; its retention level within 0.005 to 0.019% (worst ss_hot), row
+ret_model_level. The model has no tracking Rz (its Rz is the rppd alone), no join timer (its ramp
+capacitor joins whenever RET is high, so its start with RET high moves more slowly than the
+circuit's), and its release dip is smaller than the transistors'; no row judges these.
 `make model-sweeps` runs the model over load steps of 0.2 to 2 mA and edge times of 100 ns to 10 us
 at the five corners, with three points beside the extracted core at each (docs/model-sweeps.md,
 commit 1b4e3d5, the circuit before the power-up hold and the load boost, run with 2 jobs): the
@@ -225,4 +259,9 @@ through a leakage device, slowly); the loop probed at the pass gate on the extra
 on the schematic only). The crossings outside the locked corners (sf, fs, ff hot at 1.5 V, ss cold
 at 1.8 V, passives crossed) are in docs/crossings.md (commit 17baafd, the circuit before the hold's
 references came off PB and before the wake detector): every row but the OTA's gain held there;
-they were not rerun on this circuit.
+they were not rerun on this circuit. In retention: the retention rows at the other corners than
+tt and ss_cold over mismatch; the reference's source impedance other than 50 kOhm beyond one-off
+schematic runs at tt, ss_hot and ff_cold (docs/design-notes.md); a retention longer than the
+benches' (leakage on the ramp capacitor and the join timer over milliseconds); load steps and
+their overshoot in retention, where the release boost is held off; RET edges closer together than
+the join timer (an entry within about 12 us of an exit or an enable takes the shunt alone).
