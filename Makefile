@@ -33,9 +33,10 @@ venv: $(PYTHON)
 test: $(PYTHON) $(GDS) $(CORE_NETLIST) $(MODEL) $(PLACED_GDS) $(PLACED_NETLIST) $(LEF)
 	$(PYTHON) -m pytest -q tests
 
-# the whole regulator at typical, one bench after another, without the mismatch samples
+# the whole regulator at typical, every regulator bench in one run (their points side by side on
+# the cores), without the mismatch samples
 typical: $(PYTHON) $(GDS) $(CORE_NETLIST) $(MODEL)
-	@for bench in $(REGULATOR_BENCHES); do signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; done
+	signoff sim $(CONFIG) $(REGULATOR_BENCHES) --corner tt --samples 0
 
 blocks: $(PYTHON) $(GDS) $(CORE_NETLIST) $(MODEL)
 	@for bench in $(BLOCK_BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done

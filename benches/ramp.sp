@@ -19,11 +19,12 @@ rload VOUT 0 {1.2/iload}
 * settling counts from the ramp's start for ramps up to 10 us, from its end for slower ones
 .csparam edge={tramp > 10.5u ? 2 + tramp * 1e6 : 2}
 .csparam tstop={2u + tramp + 48u}
-* longest step: 20 ns up to a 200 us ramp, 100 ns at 1 ms. At 200 ns on the 1 ms ramp the figures
-* had matched a 20 ns run to 0.1 mV, but with the retention parts the step shrank to nothing as the
-* hold released at ss_cold, 2 mA ("Timestep too small" at 874 us; 100, 150 and 400 ns ran through
-* there); with 500 ns or 2 us, runs had stopped so where the hold releases
-.csparam tmax={max(20n, tramp / 10000)}
+* longest step: a five-thousandth of the ramp, at least 20 ns (up to a 100 us ramp) and at most
+* 100 ns (the 1 ms ramp). At 200 ns on the 1 ms ramp the figures had matched a 20 ns run to 0.1 mV,
+* but with the retention parts the step shrank to nothing as the hold released at ss_cold, 2 mA
+* ("Timestep too small" at 874 us; 100, 150 and 400 ns ran through there); with 500 ns or 2 us,
+* runs had stopped so where the hold releases
+.csparam tmax={min(100n, max(20n, tramp / 5000))}
 
 .control
 save v(vout)

@@ -20,9 +20,10 @@ istep VOUT 0 pwl(0 0 120u 0 121u 1.98m 160u 1.98m 161u 0)
 
 .control
 save v(vout) i(v.xsources.vref)
-* steps of 10 ns at most: at 20 ns, the step after EN's fall at 200 us shrank to nothing at tt,
-* 1.5 V ("Timestep too small", the regulator in retention with its join timer)
-tran 20n 240u 0 10n
+* steps of 15 ns at most: at 20 ns, the step after EN's fall at 200 us shrank to nothing at tt,
+* 1.5 V ("Timestep too small", the regulator in retention with its join timer); 10 and 15 ns ran
+* through at every point
+tran 20n 240u 0 15n
 wrdata ret_func.txt v(vout) i(v.xsources.vref)
 .endc
 .end

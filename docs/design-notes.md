@@ -912,7 +912,14 @@ peak 0.920 V at most, settled in 3.9 to 5.3 us; entry settled in 12.2 to 19.1 us
 20 uA), no dip.
 - ret_func stopped once on the new circuit with "Timestep too small" just after EN's fall at
   200 us (tt, 1.5 V), the regulator in retention; with steps of at most 10 ns in place of 20 ns
-  (or 40 ns) it ran through, and all ten points ran at 10 ns.
+  (or 40 ns) it ran through, and all ten points ran at 10 ns and at 15 ns (15 ns kept: the CI run
+  at 0c9ab01 took 31.5 min against the 30 min aim, ret_func's runs 87 s each at 10 ns, 63 s at 15 ns).
+- The ramp deck's 1 ms runs stopped likewise at 200 ns steps (ss_cold, 2 mA, as the hold released,
+  CI at 1faae70); 100, 150 and 400 ns ran through there. A ten-thousandth of every ramp (CI at
+  9a9bad4 and 0c9ab01) also halved the 200 us ramp's steps, which had run at 40 ns; the deck now
+  takes a five-thousandth, at least 20 ns and at most 100 ns, the steps with which every ramp point
+  ran in one of those runs. With that, ret_func's 15 ns and `make typical` as one `signoff sim` of
+  all its benches, CI went back under its 30 min aim.
 
 The level shifter: two NMOS (RET on one gate; VOUT on the other, its source on RET) against a
 latch of long PMOS (1 um by 8 um); at VOUT = 0.873 V it switched both ways at all five corners
