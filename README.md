@@ -143,8 +143,10 @@ In retention the regulator draws 3.58 uA at tt (3.83 uA at 1.2 V) and VREF carri
 
 All figures are from `.ci/run` (which calls `make test`, `make typical`, `make kit-rules` and
 `signoff run` on signoff/kanso_rail.toml, signoff/kanso_rail_core.toml and
-signoff/kanso_rail_placed.toml) on a fresh clone at commit 9a9bad4, 2026-12-26, in 33 min on 8
-cores, with `make datasheet` running beside it on the same cores. The regulator's benches simulate
+signoff/kanso_rail_placed.toml) on a fresh clone at commit 2826f07, 2026-12-26, in 28 min 50 s on
+8 cores. The run at 9a9bad4, with `make datasheet` beside it on the same cores, took 33 min and gave
+the same figures but those of ret_function, ret_off_vout and ret_vref_off_current, whose deck and
+points changed since. The regulator's benches simulate
 kanso_rail_core as drawn (layout/kanso_rail_core.py) and extracted by Magic (capacitance only):
 "extracted" below. The block benches (ota, softstart, ret_shift) simulate their leaf netlists:
 "schematic". Each figure is the worst over the five locked corners (tt; ss_cold, ff_hot with
@@ -205,8 +207,8 @@ RET is low (1.2 V) except in the rows named ret_.
 | ret_quiescent (project) | at most 12 uA | 3.58 uA | tt | extracted | met |
 | ret_quiescent_aim (stretch) | at most 4 uA | 3.58 uA | tt | extracted | met |
 | ret_function (project) | at most 3% | 0.430% | ss_cold, 1.5 V | extracted | met |
-| ret_off_vout (project: EN low with RET high) | at most 0.05 V | 8.3 uV | ff_hot | extracted | met |
-| ret_vref_off_current (project) | at most 1 nA | 0.29 nA | ff_hot | extracted | met |
+| ret_off_vout (project: EN low with RET high) | at most 0.05 V | 10.0 uV | ff_hot, 1.5 V | extracted | met |
+| ret_vref_off_current (project) | at most 1 nA | 0.29 nA | ff_hot, 1.8 V | extracted | met |
 | ret_model_level (project) | at most 1% | 0.019% | ss_hot | model against extracted | met |
 | ret_shift_set / ret_shift_clear (project; VOUT = 0.873 V) | at least 1.4 V / at most 0.1 V | 1.5 V / 0.23 uV | ss_cold / ff_hot | schematic | met |
 | ret_shift_static_low / _high (project) | at most 1 nA | 0.66 / 0.59 nA | ff_hot | schematic | met |

@@ -44,7 +44,7 @@ flow or slack.
 | VIN | supply | input, 1.5 to 1.8 V; every bias and the pass device's source |
 | VOUT | output | the regulated 1.2 V domain; 300 pF of cap_cmim expected on it. Pulled to GND (about 0.5 kOhm at ss, -20 C) while the regulator is off and after the release until the pass device conducts |
 | GND | supply | ground and substrate |
-| EN | input | high (VIN) enables; low powers down, with the pass gate pulled to VIN and the soft-start discharged. May be tied to VIN: the regulator stays off until VIN gives the OTA headroom (1.02 to 1.30 V over the corners, the model bench's fits in the CI run at 9a9bad4), then starts as from EN |
+| EN | input | high (VIN) enables; low powers down, with the pass gate pulled to VIN and the soft-start discharged. May be tied to VIN: the regulator stays off until VIN gives the OTA headroom (1.02 to 1.30 V over the corners, the model bench's fits in the CI run at 2826f07), then starts as from EN |
 | VREF | input | 0.6 V reference; VOUT = 2 VREF. In power-down it draws under 1 nA (no switch in its path) |
 | IBIAS | input | 1 uA into the pin from VIN (a current source); an NMOS diode to GND inside |
 | RET | input | retention select from the domain's own logic, 0 or VOUT: high sets VOUT to 0.9 V (VREF x 1.5), low to 1.2 V. A latch on VIN with no static current in either state takes it (it switches with VOUT at 0.873 V, the retention window's low end, at ss_cold); cleared while EN is low, so EN low turns the regulator off whatever RET is, and an enable with RET high (RET rising with VOUT, as the domain drives it) starts straight to 0.9 V. In retention the VREF pin carries 0.28 uA into the shunt |
@@ -80,7 +80,7 @@ None of these is committed: `make` writes them into build/.
 
 Every row of the specification and the project's own rows, from the CI run (`.ci/run` on a fresh
 clone: `signoff run` on signoff/kanso_rail.toml, signoff/kanso_rail_core.toml and
-signoff/kanso_rail_placed.toml) at commit 9a9bad4, 2026-12-26. "Typical" is tt (27 C, 1.8 V unless
+signoff/kanso_rail_placed.toml) at commit 2826f07, 2026-12-26. "Typical" is tt (27 C, 1.8 V unless
 the row sets the supply), over the row's loads, supplies and ramps; "worst" is the worst over the
 five locked corners (tt; ss_cold, ff_hot with the passives moving with the transistors; ss_hot,
 ff_cold with them crossed), the loads, supplies and mismatch samples. "Extracted" is kanso_rail_core
@@ -129,8 +129,8 @@ retention.
 | the same: settling within 2% | at most 20 us | 5.20 to 7.03 us | 8.92 us | ss_cold, 1.5 V, 20 uA | extracted |
 | retention: quiescent current at 20 uA | at most 12 uA (aim 4 uA) | 3.58 uA | 3.58 uA | tt (the specification sets tt only) | extracted |
 | retention function (enable, 1.2 V, RET, 0.9 V, RET low, 1.2 V, 2 mA step), worst error | at most 3% | 0.146 to 0.175% | 0.430% | ss_cold, 1.5 V | extracted |
-| power-down with RET high: output 35 to 40 us in | at most 0.05 V | 0.03 uV | 8.3 uV | ff_hot | extracted |
-| the same: VREF current | at most 1 nA | 0.19 nA | 0.29 nA | ff_hot | extracted |
+| power-down with RET high: output 35 to 40 us in | at most 0.05 V | 0.02 to 0.03 uV | 10.0 uV | ff_hot, 1.5 V | extracted |
+| the same: VREF current | at most 1 nA | 0.18 to 0.19 nA | 0.29 nA | ff_hot, 1.8 V | extracted |
 | level shifter alone, VOUT = 0.873 V: RET_H after RET rises / after it falls | at least 1.4 V / at most 0.1 V | 1.8 V / 0 V | 1.5 V / 0.23 uV | ss_cold / ff_hot | schematic |
 | the same: supply current with RET low / high, settled | at most 1 nA | 0.10 / 0.11 nA | 0.66 / 0.59 nA | ff_hot | schematic |
 | OTA sign (OUT rises with FB above REF) | 1 | 1 | 1 | every corner | schematic |
@@ -234,7 +234,7 @@ device over its 20 uA to 2 mA range; Cc, Rz and the gate's wiring from the extra
 retention path from ret_level alone: the shunt, the ramp capacitor and its precharge, and RET's
 threshold. RET enters as a continuous input: a share from V(RET) through a smooth step, cleared
 while off, which scales in the shunt and the ramp capacitor's switch and holds the release boost
-off. Against the extracted core on the load step (CI run at 9a9bad4), its undershoot is within 0.4
+off. Against the extracted core on the load step (CI run at 2826f07), its undershoot is within 0.4
 to 3.3% (worst ss_cold) and its overshoot within 0.2 to 4.9% (worst ff_hot), rows model_undershoot
 and model_overshoot; its retention level within 0.005 to 0.019% (worst ss_hot), row
 ret_model_level. The model has no tracking Rz (its Rz is the rppd alone), no join timer (its ramp

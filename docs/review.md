@@ -6,7 +6,7 @@ R24), and the load boost and the power-up hold as built once more (R25 to R28); 
 changed the plan. This table keeps each finding's failing case, its severity, the fix, and the test
 or run that covers it, with its status today.
 Figures are from the CI run's `signoff run` of signoff/kanso_rail.toml,
-signoff/kanso_rail_core.toml and signoff/kanso_rail_placed.toml at commit 9a9bad4, at the five
+signoff/kanso_rail_core.toml and signoff/kanso_rail_placed.toml at commit 2826f07, at the five
 locked corners, 2026-12-26, on the drawn core's extraction unless the row says otherwise.
 
 | id | failing case | severity | fix | test or run | status |
@@ -33,8 +33,8 @@ locked corners, 2026-12-26, on the drawn core's extraction unless the row says o
 | R20 | ff_hot, 20 uA, EN tied to VIN, VIN to 1.8 V in 50 us: the output follows VIN until the OTA has headroom and peaks at 1.365 V; a UVLO's window would be under 50 mV and the OTA's own tail sees REFF = 0 | serious | enable_ss holds the regulator off until a replica of the OTA's REF side on VREF, needing 60 to 80 mV more headroom, passes half its current (power-up hold); an output clamp until the pass device conducts; the feed-forward taken out | project rows ramp_peak and ramp_settle at 10 us, 50 us, 200 us and 1 ms, vdd 1.5 and 1.8 V, 20 uA and 2 mA, and startup_floor, five corners, on the extraction: peak 1.2886 V (tt, 1.8 V, 20 uA, 50 us), settled within 18.31 us (ss_cold, 1.5 V, 20 uA, 10 us), floor -4.2 mV (ss_cold, 1.5 V, 20 uA) | closed for its rows; the hold's restarts on slow ramps are R25, closed; with the bias gone it clears only through a leakage device, slowly and slowest cold; a dipping VIN was run once a corner at tt and ff_hot (docs/design-notes.md) |
 | R21 | tt, 20 uA: a 0.5 uA resting tail with a = 0.875 and 16 pull-down units puts the NFB pole near 1.7 times the crossover (about 25 deg) | serious | a = 0.75 and M_d = 8 kept, so (1 - a) / (M_d (1 + M_d)) is unchanged; the load boost adds to the tail; a pull-down boost keyed on FB below REF was tried and taken out (it switched too late, docs/design-notes.md); the tail stayed at 1 uA until the wake detector (R26) let it rest at 0.5 uA | NFB pole 19 to 21 times the FB-break 20 uA crossover at the 0.5 uA tail, 5.4 to 5.7 times the crossover of a probe at the pass gate (design notes, from the loop bench's operating point on the schematic); rows phase_margin and undershoot on the extraction: 84.0 deg (ff_hot, 1.8 V, 20 uA; 81.5 deg over 30 mismatch samples), 164.5 mV (ss_hot, 1.5 V; 169.0 mV over mismatch) | closed; the 4 uA stretch is met since the wake detector (3.83 uA at tt, R26) |
 | R22 | ff_cold, 1.8 V, 2 mA with Gm boosted: the shelf beta Gm Rz rises, and a PMOS Rz gated from GATE never conducts | serious | tracking_rz: a triode PMOS beside Rz whose gate comes from a PMOS diode at VOUT carrying a copy of the sense current; a capped boost without it left 9.7 dB | project rows gain_margin and phase_margin_all at five corners, 20 uA, 200 uA and 2 mA, on the extraction: 15.9 dB (ff_cold, 1.8 V, 2 mA; 14.5 dB over mismatch), 84.0 deg (ff_hot, 1.8 V, 20 uA; 81.5 deg over 30 mismatch samples); ground_current 10.7 uA at most (ff_hot, 1.8 V, 2 mA; the fault wide_sense_finger is caught by it at 49.5 uA); `make boost-sweep` (docs/boost-sweep.md, on the netlists) | closed |
-| R23 | ss_hot, 20 uA: a retention entry faster than I_load / C_L winds the gate up and the output dips to about 0.73 V against 0.85 V | serious | ret_level scales REFF to 0.75 of the reference by a switched rppd shunt (reference scaling; divider taps not built, design notes); on entry a 9.6 pF ramp capacitor joins REFF (4.9 us at typical, 0.061 V/us at the output at first, under 0.067 V/us), held at the VREF pin's level outside retention and joined only once a join timer has seen the regulator run about 12 us outside retention; the release boost held off in retention (hm_ota's BOOST_OFF) | schematic runs at ss_hot, ss_cold and tt, 1.5 V, 20 uA (design notes): with the shunt alone and the boost free the entry dipped to 0.8497 V at tt, with either fix no dip; project rows at five corners on the extraction, CI at 9a9bad4: ret_entry_min 0.8990 V (no dip; ss_hot, 1.8 V, 2 mA), ret_entry_settle 19.14 us (ss_cold, 1.5 V, 20 uA), ret_exit_max 1.2015 V, ret_exit_settle 6.73 us, ret_startup_peak 0.9464 V, ret_startup_settle 8.92 us, ret_vout_dc 0.8990 to 0.9025 V (0.8861 to 0.9182 V over mismatch), ret_phase_margin 83.7 deg, ret_gain_margin 15.8 dB, ret_quiescent 3.58 uA, ret_function 0.430%, ret_model_level 0.019%; fault ret_clear_on_vin caught by ret_shift_static_high (21.6 uA) | closed; the level depends on the reference's source impedance (about 2.4% for 50 kOhm), and load steps in retention were not run |
-| R24 | an abstract of the core ships FB_DIV and FB_AMP as pins, and the integrator's route between them closes the loop through the OTA's input | serious | kanso_rail drawn (layout/kanso_rail.py: the core and a Metal3 FB strap 2 um by 1.7 um, no FB pin) with its own configuration, signoff/kanso_rail_placed.toml, and LEF (`make lef`, layout/write_lef.py); the core redrawn closer with the retention parts, a goal of 50,000 um2 on its area | CI at 9a9bad4: kanso_rail's drc, lvs (204 devices, seven ports; FB one net) and lef (size, each pin on its own net's metal, all metal covered) pass, placed_dropout 1.1999 V (ss_cold) on its extraction, SIGNOFF PASS; the core 48,733 um2 (goal met); `make kit-rules` clean on both GDS; the regulator's benches still open the loop on the core's extraction | closed |
+| R23 | ss_hot, 20 uA: a retention entry faster than I_load / C_L winds the gate up and the output dips to about 0.73 V against 0.85 V | serious | ret_level scales REFF to 0.75 of the reference by a switched rppd shunt (reference scaling; divider taps not built, design notes); on entry a 9.6 pF ramp capacitor joins REFF (4.9 us at typical, 0.061 V/us at the output at first, under 0.067 V/us), held at the VREF pin's level outside retention and joined only once a join timer has seen the regulator run about 12 us outside retention; the release boost held off in retention (hm_ota's BOOST_OFF) | schematic runs at ss_hot, ss_cold and tt, 1.5 V, 20 uA (design notes): with the shunt alone and the boost free the entry dipped to 0.8497 V at tt, with either fix no dip; project rows at five corners on the extraction, CI at 2826f07: ret_entry_min 0.8990 V (no dip; ss_hot, 1.8 V, 2 mA), ret_entry_settle 19.14 us (ss_cold, 1.5 V, 20 uA), ret_exit_max 1.2015 V, ret_exit_settle 6.73 us, ret_startup_peak 0.9464 V, ret_startup_settle 8.92 us, ret_vout_dc 0.8990 to 0.9025 V (0.8861 to 0.9182 V over mismatch), ret_phase_margin 83.7 deg, ret_gain_margin 15.8 dB, ret_quiescent 3.58 uA, ret_function 0.430%, ret_model_level 0.019%; fault ret_clear_on_vin caught by ret_shift_static_high (21.6 uA) | closed; the level depends on the reference's source impedance (about 2.4% for 50 kOhm), and load steps in retention were not run |
+| R24 | an abstract of the core ships FB_DIV and FB_AMP as pins, and the integrator's route between them closes the loop through the OTA's input | serious | kanso_rail drawn (layout/kanso_rail.py: the core and a Metal3 FB strap 2 um by 1.7 um, no FB pin) with its own configuration, signoff/kanso_rail_placed.toml, and LEF (`make lef`, layout/write_lef.py); the core redrawn closer with the retention parts, a goal of 50,000 um2 on its area | CI at 2826f07: kanso_rail's drc, lvs (204 devices, seven ports; FB one net) and lef (size, each pin on its own net's metal, all metal covered) pass, placed_dropout 1.1999 V (ss_cold) on its extraction, SIGNOFF PASS; the core 48,733 um2 (goal met); `make kit-rules` clean on both GDS; the regulator's benches still open the loop on the core's extraction | closed |
 | R25 | ff_hot, 2 mA, VIN to 1.5 V in 1 ms, EN tied to VIN: the output rises through 0.6 V six times, since in dropout the load boost lifts PB and with it the hold's references while the replica has no headroom to follow | serious | the release comparator's references from a leg of the bench bias at the PB leg's size, the replica still on PB, so the boost only widens the hysteresis; the comparator reads not ready while the bias is off | project row ramp_starts (at most 1) at 10 us, 50 us, 200 us and 1 ms, 20 uA and 2 mA, 1.5 and 1.8 V, five corners, on the extraction: 1 at all 80 points (7 points of 2 to 6 on the circuit of 663985e); a one-off run with the wake step 2 us after the release on the 1 ms ramp, one start at all ten points (docs/design-notes.md) | closed; each enable waits for PB to settle, and the start leg (R27) takes start-up back to 10.60 us (design notes) |
 | R26 | ss_hot, 1.5 V, 20 uA to 2 mA at a 0.5 uA rest tail: a detector resting at nanoamps turns on after the lowest point | serious | a wake detector on VOUT (netlist/wake_detector.spice): 2 pF of cap_cmim into the source of a common-gate NMOS resting at 31 nA, its current mirrored 1:2 into hm_ota's NFB and multiplied by eight onto the gate, its resting injection taken back from NFB; budgeted by its turn-on (tenfold in 80 to 95 mV); the rest tail at 0.5 uA | project row wake_undershoot (at most 180 mV, five corners, 1.5 and 1.8 V, the short wake bench): 164.5 mV (ss_hot, 1.5 V), and its planted fault wake_gate_on_vb0 caught at 230.4 mV; undershoot_stretch 164.5 mV and quiescent_stretch 3.83 uA, both met; quiescent_mismatch 3.72 to 3.94 uA over 30 samples at tt; the curve of undershoot against quiescent current, `make wake-sweep` (docs/wake-sweep.md); a probe at the pass gate on the schematic, 54.9 deg at worst (design notes) | closed; the further aim, 3.5 uA with 150 mV, is not met |
 | R27 | ss_cold, 1.5 V, 20 uA: halving the rest bias doubles each current-limited leg of the start, about 22 us against 20 | serious | a start leg in bias_mirror, 125 nA more onto PB, on while enable_ss's DONE_N is high (from each enable and hold release until the pass device conducts) or hm_ota's FB_LOW is (FB about 35 mV or more below REF); both low at the operating point | rows startup_settle 10.60 us, latebias_settle 10.86 us, ramp_settle 18.31 us, ramp_starts 1 at all 80 points and startup_floor -4.2 mV, five corners, on the extraction | closed |
