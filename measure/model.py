@@ -728,8 +728,7 @@ def fit_release(vin, en_i, vdd):
         raise MeasureError(f"EN_I is {100 * share[0]:.0f}% of VIN at {v[0]:.2f} V: the hold does not hold")
     if share[-1] < 0.9:
         raise MeasureError(f"the hold has not let go at {v[-1]:.3f} V (EN_I {100 * share[-1]:.0f}% of VIN)")
-    quarter, half, three_quarters = rising_edges(v, share, "EN_I passes {level} of VIN on the ramp")
-    return half, max((three_quarters - quarter) / (2 * math.atanh(0.5)), W_READY_MIN)
+    return tanh_step(v, share, "EN_I passes {level} of VIN on the ramp", W_READY_MIN)
 
 
 def fit_ret_select(ret, ret_h, vdd):
@@ -744,8 +743,15 @@ def fit_ret_select(ret, ret_h, vdd):
         raise MeasureError(f"RET_H is {100 * share[0]:.0f}% of VIN with RET on GND: the select is set outside retention")
     if share[-1] <= 0.9:
         raise MeasureError(f"RET_H is {100 * share[-1]:.0f}% of VIN with RET at {ret[-1]:.3f} V: the select is not set")
-    quarter, half, three_quarters = rising_edges(ret, share, "RET_H passes {level} of VIN as RET rises")
-    return half, max((three_quarters - quarter) / (2 * math.atanh(0.5)), W_RET_MIN)
+    return tanh_step(ret, share, "RET_H passes {level} of VIN as RET rises", W_RET_MIN)
+
+
+def tanh_step(x, share, what, width_min):
+    """The centre and width of (1 + tanh((x - centre) / width)) / 2 matched to a rising share: the
+    centre where it passes a half, the width from its quarter to its three quarters (2 atanh(1/2)
+    widths of the tanh), at least width_min."""
+    quarter, half, three_quarters = rising_edges(x, share, what)
+    return half, max((three_quarters - quarter) / (2 * math.atanh(0.5)), width_min)
 
 
 def series_rc(admittance, omega):
