@@ -704,12 +704,15 @@ def draw_hm_ota(ly):
     y = b.row(c, y + 2.0, sd=["VIN", "TAIL", "NUP", "OUT", "X", "BSRC", "BOFF", "READYTAIL",
                               "FB_LOW"],
               gates=["PB", "NUP", "X", "BOOST_OFF"], well="VIN")
-    # the load boost's sense diode, eight units, with its two copies onto PB in the middle
+    # the load boost's sense diode, eight units, with its two copies onto PB in the middle; the
+    # supply-ramp feed-forward's diode and its two copies onto NUP beyond (its capacitor stands over
+    # the pass device)
     sense = ("n", 2, 4, 1, "SENSE", "SENSE", "GND")
     boost = ("n", 1, 4, 1, "PB", "SENSE", "GND")
+    ff = ("n", 6, 1, 6, "NUP", "FFN", "GND")
     r = [("tap", "GND"), sense, sense, sense, sense, boost, ("tap", "GND"), boost, sense, sense,
-         sense, sense, ("tap", "GND")]
-    y = b.row(r, y + 2.0, sd=["GND", "SENSE", "PB"], gates=["SENSE"])
+         sense, sense, ("tap", "GND"), ff, ("n", 1, 1, 1, "FFN", "FFN", "GND"), ff, ("tap", "GND")]
+    y = b.row(r, y + 2.0, sd=["GND", "SENSE", "PB", "FFN", "NUP"], gates=["SENSE", "FFN"])
     dm = ("p", 10, 1, 1, "TAIL", "TAIL", "TAIL")
     pa = ("p", 20, 1, 2, "NREF", "REF", "TAIL")
     pb = ("p", 20, 1, 2, "NFB", "FB", "TAIL")
@@ -724,12 +727,12 @@ def draw_hm_ota(ly):
     # NFB's spine on the right, the side that faces wake_detector
     left = ["GND", "NREF", "TAIL", "REF", "FB", "BOOST_OFF"]
     right = ["VIN", "SENSE", "OUT", "NUP", "X", "FB_LOW", "PB", "READYTAIL", "VREF", "READY_I",
-             "NFB"]
+             "FFN", "NFB"]
     sp = {k: xl - 1.5 - i * BK_SPINE for i, k in enumerate(left)}
     sp.update({k: xr + 1.5 + i * BK_SPINE for i, k in enumerate(right)})
     ports = {"GND": "bottom", "OUT": "bottom", "PB": "bottom", "VIN": "top", "REF": "top",
              "FB": "top", "VREF": "top", "READY_I": "top", "SENSE": "top", "NFB": "top",
-             "FB_LOW": "top", "BOOST_OFF": "top"}
+             "FB_LOW": "top", "BOOST_OFF": "top", "FFN": "top"}
     b.wire(sp, ports, y + 1.5, -1.5)
     return bk_finish(b)
 
@@ -894,7 +897,7 @@ CC_PITCH = 67.4  # cmim units: MIM 65.8 um, 1.6 um apart (MIM.b), top plates 1.8
 # retention; RET and RET_H among the logic
 TRACK_ORDER = ["GATE", "VOUT", "CC_ZERO", "FB_DIV", "FB_AMP", "REFF", "SH0", "PRE2", "XT",
                "PB", "NFB", "SENSE", "FB_LOW", "READY_I", "DONE_N", "BIAS_EN", "EN_I", "RET_H",
-               "RET", "EN", "VREF", "IBIAS", "GND", "VIN"]
+               "RET", "EN", "VREF", "IBIAS", "GND", "FFN", "VIN"]
 # 0.6 um a track, 0.5 um apart; VIN and VOUT carry the load current
 TRACK_WIDTH = {"VIN": 2.0, "GND": 1.0, "VOUT": 2.0}
 TRACK_SPACE = 0.5
@@ -910,7 +913,7 @@ BLOCK_NETS = {
                            "XT": "XT", "IBIAS": "IBIAS"}),
     "xota": ("hm_ota", {"VIN": "VIN", "GND": "GND", "REF": "REFF", "FB": "FB_AMP", "OUT": "GATE",
                         "PB": "PB", "SENSE": "SENSE", "VREF": "VREF", "READY_I": "READY_I",
-                        "NFB": "NFB", "FB_LOW": "FB_LOW", "BOOST_OFF": "RET_H"}),
+                        "NFB": "NFB", "FB_LOW": "FB_LOW", "BOOST_OFF": "RET_H", "FFN": "FFN"}),
     "xwake": ("wake_detector", {"VIN": "VIN", "GND": "GND", "VOUT": "VOUT", "PB": "PB",
                                 "NFB": "NFB"}),
     "xdivider": ("fb_divider", {"VOUT": "VOUT", "FB": "FB_DIV", "GND": "GND"}),
@@ -921,9 +924,11 @@ DRAW = {"bias_mirror": draw_bias_mirror, "enable_ss": draw_enable_ss, "hm_ota": 
         "tracking_rz": draw_tracking_rz, "ret_level": draw_ret_level}
 BLOCK_GAP = 4.0
 # how many block pins a net has; VIN, VOUT, GATE and SENSE reach the pass device as well, CC_ZERO
-# Rz, VREF, REFF, GND, SH0 and PRE2 the rppd array, XT the ramp capacitor
+# Rz, VREF, REFF, GND, SH0 and PRE2 the rppd array, XT the ramp capacitor, FFN the feed-forward
+# capacitor
 NET_USES = {n: sum(list(m.values()).count(n) for _, m in BLOCK_NETS.values()) for n in TRACK_ORDER}
-for n in ("VIN", "VOUT", "GATE", "SENSE", "CC_ZERO", "VREF", "REFF", "GND", "SH0", "PRE2", "XT"):
+for n in ("VIN", "VOUT", "GATE", "SENSE", "CC_ZERO", "VREF", "REFF", "GND", "SH0", "PRE2", "XT",
+          "FFN"):
     NET_USES[n] += 1
 # the pass device's columns to its tracks, 2 um wide, at these fractions of its row: VOUT and VIN
 # in turn, clear of the sense finger's pin
@@ -1220,6 +1225,44 @@ def draw_ramp(top, x0, y0, tracks, columns):
     return [row, col, pya.DBox(xt - 0.82, yi, xt + 0.82, yi + 3.0)]
 
 
+# hm_ota's feed-forward capacitor, one cmim unit over the pass device
+FF = 30.0
+
+
+def draw_ff(top, px0, py0, y_up, tracks, columns):
+    """The feed-forward capacitor over the pass device, its MIM's lower left 1 um right of the
+    pass device's second VIN column and 1.6 um over the device's lower edge. Its Metal5 plate (VIN)
+    reaches over that column on a tab with a Via4 array; the top plate (FFN) leaves downwards on
+    TopMetal1 to a Metal5 island 0.6 um under the plate, and drops from there on Metal4 to its track,
+    at the first place along the plate where that column meets no column drawn so far. Returns the
+    capacitor's Metal5 boxes."""
+    ly = top.layout()
+    row_w = PASS["row_w"]
+    vin = [px0 + frac * row_w for frac, net in PASS_COLUMNS if net == "VIN"]
+    xv = vin[0]
+    mx, my = g(xv + PASS_COLUMN_W / 2 + 1.6), g(y_up + 1.6)
+    place(top, pcell(ly, "cmim", w="%gu" % FF, l="%gu" % FF), mx, my)
+    # the VIN tab: the plate's left edge out over the column, vias on the column alone
+    tab = pya.DBox(xv - PASS_COLUMN_W / 2, my + 2.0, mx, my + FF - 2.0)
+    rect(top, "Metal5", tab.left, tab.bottom, tab.right, tab.top)
+    vias(top, "Via4", xv - PASS_COLUMN_W / 2, tab.bottom, xv + PASS_COLUMN_W / 2, tab.top)
+    plate = pya.DBox(mx - 0.6, my - 0.6, mx + FF + 0.6, my + FF + 0.6)
+    # FFN: the island under the plate, its column to the track
+    yi = plate.bottom - 0.6
+    ty1, ty2 = tracks["FFN"]
+    xt = mx + 3.0
+    while clash(pya.DBox(xt - 0.5, ty1, xt + 0.5, yi), "FFN") is not None:
+        xt += 0.7
+        if xt > mx + FF - 3.0:
+            raise RuntimeError("feed-forward capacitor: no place for the FFN column")
+    rect(top, "TopMetal1", xt - 0.82, yi - 1.64, xt + 0.82, my + 2.0)
+    rect(top, "TopVia1", xt - 0.21, yi - 1.03, xt + 0.21, yi - 0.61)
+    rect(top, "Metal5", xt - 0.82, yi - 3.0, xt + 0.82, yi)
+    vias(top, "Via4", xt - 0.5, yi - 3.0, xt + 0.5, yi - 2.0)
+    columns["FFN"].append(drop(top, "FFN", xt - 0.5, xt + 0.5, yi - 3.0, yi - 2.0, tracks))
+    return [plate, tab, pya.DBox(xt - 0.82, yi - 3.0, xt + 0.82, yi)]
+
+
 def draw_core(ly):
     """Floorplan (y up): a channel of Metal3 tracks, one a net, across the core, over the rppd
     array of the reference's strings; under it hm_ota (tracking_rz and Rz below it) and enable_ss,
@@ -1430,6 +1473,14 @@ def draw_core(ly):
         if any(b.overlaps(r.enlarged(1.0, 1.0)) for b in others):
             raise RuntimeError("ramp capacitor: its Metal5 within 1 um of another part's")
     places["xc_ramp1-4"] = ("cap_cmim", ramp[0].left, ramp[0].bottom, ramp[1].right, ramp[1].top)
+
+    # hm_ota's feed-forward capacitor over the pass device, where nothing else uses Metal5
+    others = shapes_of(top, "Metal5")
+    ff = draw_ff(top, px0, py0, y_up, tracks, columns)
+    for r in ff:
+        if any(b.overlaps(r.enlarged(1.0, 1.0)) for b in others):
+            raise RuntimeError("feed-forward capacitor: its Metal5 within 1 um of another part's")
+    places["xota.xc_ff"] = ("cap_cmim", ff[0].left, ff[0].bottom, ff[0].right, ff[0].top)
 
     # the tracks, 0.2 um past their outermost columns (the Via3 endcaps), and the ports at their
     # left ends

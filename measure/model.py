@@ -21,6 +21,8 @@ temperature, corner, vdd) included in every deck it writes:
    the power-up hold: enable_ss, hm_ota, wake_detector and bias_mirror joined as in the core, with the
    bench's bias and reference sources, EN tied to VIN and VIN ramped slowly, for the VIN at which the
    hold lets go (V_ready);
+   the supply-ramp feed-forward: VIN ramped with the output held below it and FB at REF, against the
+   same held output over VIN swept at DC, for the pull-up per V/s of VIN (Cff);
 2. pass_device alone: its drain current over the gate and drain voltages of 20 uA and 2 mA and
    between them, fitted by the EKV law; its gate and drain capacitances at both operating points;
 3. the passives: Cc and Rz as extracted ($SIGNOFF_NETLIST), the gate's wiring capacitance read from
@@ -104,6 +106,18 @@ RELEASE_RAMP = 1e-3
 RELEASE_STEP = 200e-9
 RELEASE_FLOOR = 0.8
 W_READY_MIN = 1e-3
+# the feed-forward: VIN ramped from GND to FF_TOP at FF_SLOPE (a 20 us ramp to 1.8 V) and held
+# FF_HOLD, longest step FF_STEP. Its diode conducts only once the capacitor has lifted its node to a
+# threshold, 0.6 to 0.9 V of VIN into the ramp, so Cff is read over the ramp's last FF_SWING against
+# the same output held over VIN swept at DC in FF_DC_STEP. FF_TOP is the top of the input range at
+# every corner: on a ramp to 1.5 V the OTA was still gaining headroom over the last 0.15 V at ss_cold
+# (12 pF against 34 pF at tt)
+FF_TOP = 1.8
+FF_SLOPE = 0.09e6
+FF_HOLD = 3e-6
+FF_STEP = 5e-9
+FF_SWING = 0.15
+FF_DC_STEP = 1e-3
 
 # the wake detector: its coupled node SRC held by a source, in a copy of the leaf that has it as a
 # port (WAKE_EXPOSED), and swept over WAKE_SWEEP in WAKE_STEP with the OTA at rest. Around SRC's rest
@@ -174,7 +188,7 @@ PRINTED = [
     ("iq", "iq_ua", 1e6), ("rbias", "rbias_kohm", 1e-3), ("itail", "itail_ua", 1e6),
     ("ksense", "ksense", 1), ("tsense", "tsense_ns", 1e9), ("vready", "vready_v", 1), ("wready", "wready_mv", 1e3),
     ("kstart", "kstart", 1), ("vlow", "vlow_mv", 1e3), ("wlow", "wlow_mv", 1e3), ("tlow", "tlow_ns", 1e9),
-    ("tstart", "tstart_ns", 1e9),
+    ("tstart", "tstart_ns", 1e9), ("cff", "cff_pf", 1e12),
     ("cw", "cw_pf", 1e12), ("iw", "iw_na", 1e9), ("iswc", "iswc_na", 1e9), ("vwc", "vwc_mv", 1e3),
     ("isws", "isws_na", 1e9), ("vws", "vws_mv", 1e3), ("gw", "gw", 1), ("twake", "twake_ns", 1e9),
     ("twfix", "twfix_ns", 1e9),
@@ -731,6 +745,32 @@ def fit_release(vin, en_i, vdd):
     return tanh_step(v, share, "EN_I passes {level} of VIN on the ramp", W_READY_MIN)
 
 
+def fit_feed_forward(t, vin, current, vin_dc, current_dc, start, end):
+    """Cff, the feed-forward's pull-up per V/s of VIN, from the output current while VIN rises, from
+    `start` to `end`, less the same held output's current at each VIN at DC: the mean extra current
+    there against VIN's slope. Cff is positive: the feed-forward pulls the gate up."""
+    t, vin = _check_sweep(t, vin, "feed-forward transient")
+    current = np.asarray(current, dtype=float)
+    if current.shape != t.shape or not np.all(np.isfinite(current)):
+        raise MeasureError("the feed-forward's output current is not one finite value a time point")
+    vin_dc, current_dc = _check_sweep(vin_dc, current_dc, "feed-forward DC sweep")
+    if not start < end or start < t[0] or end > t[-1]:
+        raise MeasureError(f"the ramp from {start:g} to {end:g} s lies outside the run")
+    window = (t >= start) & (t <= end)
+    if np.count_nonzero(window) < 20:
+        raise MeasureError(f"fewer than 20 points from {start:g} to {end:g} s")
+    if vin[window].min() < vin_dc[0] or vin[window].max() > vin_dc[-1]:
+        raise MeasureError("the ramp's VIN lies outside the DC sweep")
+    slope = float(np.polyfit(t[window], vin[window], 1)[0])
+    if not slope > 0:
+        raise MeasureError(f"VIN does not rise over the ramp (slope {slope:g} V/s)")
+    extra = current[window] - np.interp(vin[window], vin_dc, current_dc)
+    cff = float(np.trapezoid(extra, t[window]) / (t[window][-1] - t[window][0]) / slope)
+    if not cff > 0:
+        raise MeasureError(f"the feed-forward does not pull the gate up: {cff:.3g} F")
+    return cff
+
+
 def fit_ret_select(ret, ret_h, vdd):
     """Vret and Wret of the retention select from RET_H (0 or VIN) over RET swept up from GND.
 
@@ -1126,9 +1166,10 @@ class Bench:
             handle.write(wired_subcircuit(leaf, caps))
         return sum(farads for _, _, farads in caps)
 
-    def ota_fixture(self):
-        """The leaves (hm_ota with its extracted wiring, wire_ota), the supply, REF and the nominal output
-        for the wake detector (WAKE), as the ota decks share them; each deck adds its copies (ota_copy)."""
+    def ota_fixture(self, supply="{vdd}"):
+        """The leaves (hm_ota with its extracted wiring, wire_ota), the supply (its value or waveform
+        `supply`), REF and the nominal output for the wake detector (WAKE), as the ota decks share them;
+        each deck adds its copies (ota_copy)."""
         if not getattr(self, "wired_ota", None):
             raise MeasureError("hm_ota's wiring is not read yet")
         return f"""{self.leaf('bias_mirror')}
@@ -1136,9 +1177,10 @@ class Bench:
 {self.leaf('wake_detector')}
 * supply of the OTA, its wake detector and the bias leg; each 1 uA bias from its own source, so that
 * i(vsupply) is theirs
-vsupply VIN 0 {{vdd}}
+vsupply VIN 0 {supply}
 vbsupply BSUPPLY 0 {{vdd}}
-ven EN_I 0 {{vdd}}
+* EN_I at VIN, as in the core while the regulator is on
+ven EN_I VIN 0
 vref REF 0 {VREF}
 vwake WAKE 0 {VOUT_NOMINAL}
 """
@@ -1205,6 +1247,40 @@ wrdata ota_boost.txt v(fb) {switch}
         # the simulator's own time points may repeat at the breakpoints
         keep = np.concatenate(([True], np.diff(t) > 0))
         return fit_boost_time(t[keep], fb[keep] - VREF - voff, boost[keep], iboost, vboost, wboost, tota)
+
+    def ota_feed_forward(self, vsgq):
+        """hm_ota and bias_mirror, FB at REF and OUT held vsgq under VIN (at GND while VIN is lower), VIN
+        ramped from GND to FF_TOP at FF_SLOPE (ota_ff) and swept over its last FF_SWING at DC
+        (ota_ff_dc): Cff (fit_feed_forward)."""
+        end = FF_TOP / FF_SLOPE
+        start = end - FF_SWING / FF_SLOPE
+        low = FF_TOP - FF_SWING
+        pwl = f"pwl(0 0 {end:.6g} {FF_TOP:g} {end + FF_HOLD:.6g} {FF_TOP:g})"
+        held = f"""vfb FB 0 {VREF}
+* OUT held vsgq under VIN; i(vout) is the OTA's current into it, as in the ota deck
+bout OUT_HELD 0 v = max(v(VIN) - {vsgq:.6f}, 0)
+vout OUT OUT_HELD 0
+{ota_copy('', 'FB', 'OUT')}
+"""
+        body = self.ota_fixture(pwl) + held + f""".control
+save v(vin) i(vout)
+tran {FF_STEP:g} {end + FF_HOLD:.6g} 0 {FF_STEP:g}
+wrdata ota_ff.txt v(vin) i(vout)
+.endc
+"""
+        where = self.run("ota_ff", body)
+        t, (vin, current) = read_vectors(os.path.join(where, "ota_ff.txt"), 2)
+        body = self.ota_fixture() + held + f""".control
+save i(vout)
+dc vsupply {low - 0.01:.6f} {FF_TOP + 0.01:.6f} {FF_DC_STEP:g}
+wrdata ota_ff_dc.txt i(vout)
+.endc
+"""
+        where = self.run("ota_ff_dc", body)
+        vin_dc, (current_dc,) = read_vectors(os.path.join(where, "ota_ff_dc.txt"), 1)
+        # the simulator's own time points may repeat at the breakpoints
+        keep = np.concatenate(([True], np.diff(t) > 0))
+        return fit_feed_forward(t[keep], vin[keep], current[keep], vin_dc, current_dc, start, end)
 
     def ota_supply(self, vsgq):
         """Supply current of one hm_ota, its wake detector and the bias mirror at rest (FB at REF, OUT held
@@ -1678,6 +1754,7 @@ def fit_corner(bench, netlist_text):
     tboost, delay_on, delay_off = bench.ota_boost_time(vsgq, ota["voff"], ota["vboost"], ota["wboost"],
                                                        ota["iboost"], ota["tota"])
     iq, vbias, itail = bench.ota_supply(vsgq)
+    cff = bench.ota_feed_forward(vsgq)
     ipass_static, tail_static = bench.sense_tail(vsg_heavy, vsgq)
     ksense, tail_errors = fit_sense_ratio(ipass_static, tail_static, itail)
     t, ipass, tail = bench.sense_lag(vsg_light, vsg_heavy, vsgq)
@@ -1705,7 +1782,7 @@ def fit_corner(bench, netlist_text):
         "go": ota["go"],
         "vsgq": vsgq, "tota": ota["tota"], "cota": ota["cout"] + wiring["other"], "iq": iq,
         "rbias": vbias / 1e-6, "itail": itail, "ksense": ksense, "tsense": tsense, "vready": vready, "wready": wready,
-        **start, "tlow": tlow, "tstart": tstart,
+        **start, "tlow": tlow, "tstart": tstart, "cff": cff,
         "cw": cw, **{name: wake[name] for name in ("iw", "iswc", "vwc", "isws", "vws", "gw")},
         "twake": twake, "twfix": twfix,
         **ekv,

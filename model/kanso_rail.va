@@ -45,6 +45,11 @@
 //               Tstart dl/dt + l = (1 + tanh((c - 1/2) / 0.05)) / 2
 //             1/N = 0 is the circuit without a sense PMOS. The start leg is FB_LOW's alone: DONE_N's
 //             (from the enable until the pass device conducts) is not modelled.
+//             The supply-ramp feed-forward, a capacitor from VIN into a diode whose copies the PMOS
+//             mirror passes to the gate, adds to the OTA's current, before its lag, Cff times VIN's
+//             slope while VIN rises and nothing while it falls (M as below, of width 1% of Ipu / 2):
+//               Iff = M(Cff dVIN/dt) - M(0)
+//             The diode's slow discharge after a ramp is not modelled.
 // wake_detector
 //             SRC, u above its rest point at k = 1, rides on VOUT through Cw. The common gate from the
 //             bias stack and the diode-connected sink, both EKV devices of F as below, carry
@@ -90,8 +95,9 @@ module kanso_rail(VIN, VOUT, GND, EN, VREF, IBIAS, RET);
     // of the release boost that is on (1 V = all of it), the tail's growth by the sense copy (1 V = I0)
     // after the first of its two lags and after both, FB_LOW's share of its swing (1 V = all of it),
     // the start leg's share that is on (1 V = all of it) and the wake detector's SRC (above its rest
-    // point), and its share of the pull-down, lagged (1 V = 1 A); the ramp capacitor's top plate
-    electrical GATE, CC_ZERO, FB, REFF, BOTTOM, IOTA, BOOST, SHARE_IN, SHARE, LOW_IN, LOW, WAKE, IWAKE, XT;
+    // point), and its share of the pull-down, lagged (1 V = 1 A); the ramp capacitor's top plate; the
+    // feed-forward's Cff dVIN/dt (1 V = 1 A)
+    electrical GATE, CC_ZERO, FB, REFF, BOTTOM, IOTA, BOOST, SHARE_IN, SHARE, LOW_IN, LOW, WAKE, IWAKE, XT, FF;
 
     // hm_ota
     (* type = "instance" *) parameter real gm = 80e-6 from (0:inf);       // S, transconductance at Vd = 0
@@ -117,6 +123,7 @@ module kanso_rail(VIN, VOUT, GND, EN, VREF, IBIAS, RET);
     (* type = "instance" *) parameter real wlow = 1e-3 from (0:inf);      // V, width of the FB_LOW transition
     (* type = "instance" *) parameter real tlow = 500e-9 from (0:inf);    // s, FB_LOW's slew over its swing at k = 1
     (* type = "instance" *) parameter real tstart = 500e-9 from (0:inf);  // s, time constant of PB's following the leg
+    (* type = "instance" *) parameter real cff = 0 from [0:inf);          // F, feed-forward's pull-up per V/s of VIN; 0 = none
 
     // wake_detector
     (* type = "instance" *) parameter real cw = 2e-12 from [0:inf);       // F, coupling capacitor, VOUT to SRC
@@ -239,6 +246,9 @@ module kanso_rail(VIN, VOUT, GND, EN, VREF, IBIAS, RET);
         I(BOOST, GND) <+ V(BOOST, GND) - 0.5 * (1 + tanh((vd - vboost) / wboost));
         I(BOOST, GND) <+ tboost * ddt(V(BOOST, GND));
         iota = iota + k * iboost * V(BOOST, GND) * (1 - ret);
+        // the supply-ramp feed-forward, while VIN rises
+        I(FF, GND) <+ V(FF, GND) - cff * ddt(V(VIN, GND));
+        iota = iota + smax(V(FF, GND), 0.005 * ipu) - 0.0025 * ipu;
         // the inner poles as one lag: V(IOTA) in volts equals the output current in amperes
         I(IOTA, GND) <+ V(IOTA, GND) - iota;
         I(IOTA, GND) <+ tota * ddt(V(IOTA, GND));

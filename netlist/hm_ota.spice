@@ -109,6 +109,20 @@ xmp_low FB_LOW PB VIN VIN sg13_hv_pmos w=1u l=4u ng=1
 * one load unit on NREF, as the release comparator's
 xmn_low FB_LOW NREF GND GND sg13_hv_nmos w=4u l=2u ng=1
 
+* supply-ramp feed-forward into the PMOS mirror
+* While VIN rises with the output in regulation, the gate must rise with it, and Cc then takes
+* Cc dVIN/dt: 2.3 uA at 26 pF on a 20 us ramp to 1.8 V, over the 1 uA that the mirror gives at the
+* 0.5 uA rest tail, so the output rode up with VIN to 1.36 V (ff_hot). xc_ff passes
+* C_ff dVIN/dt into the FFN diode, and 12 copies sink it from NUP, so the mirror's 1:2 pulls OUT up
+* by 33 pF worth of dVIN/dt, a little over Cc. With VIN steady FFN sits at 0 V and nothing flows
+* 30 um square, 1.36 pF; drawn over the pass device, its Metal5 plate on VIN under the FFN plate
+xc_ff FFN VIN cap_cmim w=30u l=30u
+* 1 um square diode, the unit of the 1:12 copy
+xmn_ffdiode FFN FFN GND GND sg13_hv_nmos w=1u l=1u ng=1
+* 1:12 in two devices of six 1 um fingers
+xmn_ff1 NUP FFN GND GND sg13_hv_nmos w=6u l=1u ng=6
+xmn_ff2 NUP FFN GND GND sg13_hv_nmos w=6u l=1u ng=6
+
 * power-up replica of the REF side
 * half a tail unit over a quarter of one pair finger at the finger's current, so its
 * pair device runs at four times the pair's current density and needs n U_T ln 4 more headroom

@@ -43,7 +43,7 @@ TEMPERATURES = ["tt_cold", "tt", "tt_hot"]
 EXTRACTED = "* kanso_rail_core, extracted by Magic"
 PSRR_FREQUENCIES = [1.0, 1e3, 1e5, 1e6, 1e7]
 GROUND_LOADS = ["20u", "50u", "100u", "200u", "500u", "1m", "2m"]
-RAMP_TIMES = ["10u", "50u", "200u", "1m"]
+RAMP_TIMES = ["10u", "20u", "50u", "200u", "1m"]
 # benches/ramp.sp: VIN starts rising at 2 us
 RAMP_START = 2e-6
 # the retention curves: time from each RET edge (us), and the figures of measure.post.ret in the

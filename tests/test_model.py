@@ -328,6 +328,59 @@ def test_release_refuses_garbage():
         model.fit_release(vin[::-1], en_i[::-1], 1.8)
 
 
+# --- the supply-ramp feed-forward: the held output's extra current per V/s of rising VIN
+
+def feed_forward_run(cff=33e-12, slope=0.09e6, vdd=1.8, lag=0.3e-6):
+    """VIN ramped from 0.5 V to vdd at `slope` and held, the output current a static part that grows
+    with VIN (an output conductance) and, once VIN passes 1.1 V, cff times the slope through a
+    first-order lag of `lag`; the DC sweep's static part alone. Returns the fit's arguments."""
+    end = (vdd - 0.5) / slope
+    t = np.linspace(0, end + 3e-6, 8001)
+    vin = np.minimum(0.5 + slope * t, vdd)
+    static = lambda v: 2e-9 + 40e-9 * (v - 1.5)
+    on = (1.1 - 0.5) / slope
+    extra = np.where((t > on) & (t <= end), cff * slope * (1 - np.exp(-np.maximum(t - on, 0) / lag)), 0.0)
+    vin_dc = np.arange(vdd - 0.16, vdd + 0.01 + 1e-9, 1e-3)
+    return t, vin, static(vin) + extra, vin_dc, static(vin_dc), end - 0.15 / slope, end
+
+
+def test_feed_forward_known_answer():
+    assert model.fit_feed_forward(*feed_forward_run()) == pytest.approx(33e-12, rel=0.01)
+    assert model.fit_feed_forward(*feed_forward_run(cff=10e-12, slope=0.36e6, vdd=1.5)) == \
+        pytest.approx(10e-12, rel=0.01)
+
+
+def test_feed_forward_follows_a_doubled_capacitor_not_the_slope():
+    one = model.fit_feed_forward(*feed_forward_run())
+    assert model.fit_feed_forward(*feed_forward_run(cff=66e-12)) == pytest.approx(2 * one, rel=0.01)
+    assert model.fit_feed_forward(*feed_forward_run(slope=0.18e6)) == pytest.approx(one, rel=0.01)
+
+
+def test_feed_forward_refuses_garbage():
+    t, vin, current, vin_dc, current_dc, start, end = feed_forward_run()
+    # a pull-down while VIN rises: the feed-forward's sign swapped
+    static = np.interp(vin, vin_dc, current_dc, left=current_dc[0])
+    with pytest.raises(MeasureError, match="does not pull the gate up"):
+        model.fit_feed_forward(t, vin, 2 * static - current, vin_dc, current_dc, start, end)
+    # VIN falling over the window, within the DC sweep
+    window = (t >= start) & (t <= end)
+    falling = np.where(window, vin[window].min() + vin[window].max() - vin, vin)
+    with pytest.raises(MeasureError, match="does not rise"):
+        model.fit_feed_forward(t, falling, current, vin_dc, current_dc, start, end)
+    with pytest.raises(MeasureError, match="outside the run"):
+        model.fit_feed_forward(t, vin, current, vin_dc, current_dc, end, start)
+    with pytest.raises(MeasureError, match="outside the DC sweep"):
+        model.fit_feed_forward(t, vin, current, vin_dc[vin_dc > 1.75], current_dc[vin_dc > 1.75], start, end)
+    bad = current.copy()
+    bad[7000] = np.nan
+    with pytest.raises(MeasureError, match="finite"):
+        model.fit_feed_forward(t, vin, bad, vin_dc, current_dc, start, end)
+    with pytest.raises(MeasureError, match="one finite value"):
+        model.fit_feed_forward(t, vin, current[:-1], vin_dc, current_dc, start, end)
+    with pytest.raises(MeasureError, match="rising sweep"):
+        model.fit_feed_forward(t[:10], vin[:10], current[:10], vin_dc, current_dc, start, end)
+
+
 # --- ret_level: the select's threshold, the precharge path's R and C, the retention level's error
 
 def ret_sweep(vret=0.55, wret=0.02, vdd=1.8):
@@ -994,6 +1047,17 @@ print {probes}
     return values
 
 
+def run_model_meas(tmp_path, name, text, names):
+    """A deck of the compiled model written to `name`.sp and run: the value of each `meas` in names."""
+    deck = tmp_path / f"{name}.sp"
+    deck.write_text(text)
+    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path)
+    assert done.returncode == 0, done.stdout + done.stderr
+    found = {key: re.findall(rf"^{key}\s*=\s*(\S+)", done.stdout, re.M) for key in names}
+    assert all(len(values) == 1 for values in found.values()), done.stdout
+    return {key: float(values[0]) for key, values in found.items()}
+
+
 def test_model_power_up_hold(tmp_path):
     """V_ready = 1.3 V: off at VIN = 1.2 V (gate at VIN, no output), on at 1.5 V; V_ready = 0 is no hold."""
     held = run_model_op(tmp_path, "held", 1.2, "vready=1.3 wready=10m")
@@ -1026,8 +1090,7 @@ def test_model_tail_follows_the_load_with_its_lag(tmp_path):
     assert os.path.isfile(osdi), "build/model/kanso_rail.osdi is missing: make model"
 
     def shortfall(tsense):
-        deck = tmp_path / "lag.sp"
-        deck.write_text(f"""kanso_rail model: the tail's lag
+        found = run_model_meas(tmp_path, "lag", f"""kanso_rail model: the tail's lag
 .model kanso_rail_va kanso_rail
 vin VIN 0 1.8
 ven EN 0 1.8
@@ -1044,16 +1107,48 @@ meas tran early find i(vin) at=25u
 meas tran late find i(vin) at=600u
 .endc
 .end
-""")
-        done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path)
-        assert done.returncode == 0, done.stdout + done.stderr
-        found = {name: re.findall(rf"^{name}\s*=\s*(\S+)", done.stdout, re.M) for name in ("early", "late")}
-        assert all(len(values) == 1 for values in found.values()), done.stdout
+""", ("early", "late"))
         # i(vin) is negative: the supply's current flows out of its + node
-        return float(found["early"][0]) - float(found["late"][0])
+        return found["early"] - found["late"]
 
     assert shortfall("20u") == pytest.approx(3e-6 * 3 * np.exp(-2), rel=0.03)
     assert shortfall("40u") == pytest.approx(3e-6 * 2 * np.exp(-1), rel=0.03)
+
+
+def test_model_feed_forward_pulls_the_gate_up_while_vin_rises(tmp_path):
+    """The regulator at 1 mA, VIN ramped from 1.5 to 1.8 V in 3 us and back in 3 us. Rising at 0.1 V/us,
+    VIN lifts the output far less with Cff = 30 pF (3 uA more pull-up, about what Cc = 26 pF takes
+    to follow VIN) than without; falling, it moves nothing: the two runs dip alike."""
+    osdi = os.path.join(ROOT, "build", "model", "kanso_rail.osdi")
+    assert os.path.isfile(osdi), "build/model/kanso_rail.osdi is missing: make model"
+
+    def swing(cff):
+        found = run_model_meas(tmp_path, "ff", f"""kanso_rail model: the feed-forward
+.model kanso_rail_va kanso_rail
+vin VIN 0 pwl(0 1.5 20u 1.5 23u 1.8 60u 1.8 63u 1.5)
+ven EN 0 1.8
+vref VREF 0 0.6
+vbias BSUPPLY 0 1.8
+ibias BSUPPLY IBIAS 1u
+iload VOUT 0 1m
+cload VOUT 0 300p
+ndut VIN VOUT 0 EN VREF IBIAS 0 kanso_rail_va {MODEL_PARAMS} cc=26p cff={cff}
+.control
+pre_osdi {osdi}
+tran 10n 100u 0 20n
+meas tran rest find v(vout) at=19u
+meas tran high max v(vout) from=20u to=40u
+meas tran low min v(vout) from=60u to=100u
+.endc
+.end
+""", ("rest", "high", "low"))
+        return found["high"] - found["rest"], found["rest"] - found["low"]
+
+    rise_without, fall_without = swing("0")
+    rise_with, fall_with = swing("30p")
+    assert rise_without > 0.01
+    assert rise_with < 0.5 * rise_without
+    assert fall_with == pytest.approx(fall_without, rel=0.05, abs=1e-3)
 
 
 WAKE_PARAMS = "cw=2p iw=31n iswc=58n vwc=23.4m isws=60n vws=31m gw=16.5"
@@ -1077,8 +1172,7 @@ def test_model_wake_node_follows_the_output_slope(tmp_path):
     currents (wake_currents)."""
     osdi = os.path.join(ROOT, "build", "model", "kanso_rail.osdi")
     assert os.path.isfile(osdi), "build/model/kanso_rail.osdi is missing: make model"
-    deck = tmp_path / "wake_slope.sp"
-    deck.write_text(f"""kanso_rail model: the wake node on a ramped output
+    found = run_model_meas(tmp_path, "wake_slope", f"""kanso_rail model: the wake node on a ramped output
 .model kanso_rail_va kanso_rail
 vin VIN 0 1.8
 ven EN 0 0
@@ -1095,11 +1189,7 @@ meas tran fall find v(ndut#wake) at=14.9u
 meas tran rise find v(ndut#wake) at=24.9u
 .endc
 .end
-""")
-    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path)
-    assert done.returncode == 0, done.stdout + done.stderr
-    found = {name: re.findall(rf"^{name}\s*=\s*(\S+)", done.stdout, re.M) for name in ("rest", "fall", "rise")}
-    assert all(len(values) == 1 for values in found.values()), done.stdout
+""", ("rest", "fall", "rise"))
     wake = {"iw": 31e-9, "iswc": 58e-9, "vwc": 23.4e-3, "isws": 60e-9, "vws": 31e-3}
 
     def level(excess):
@@ -1107,9 +1197,9 @@ meas tran rise find v(ndut#wake) at=24.9u
 
     fall, rise = level(2e-12 * 0.1e6), level(-2e-12 * 0.1e6)
     assert fall < -0.05 and rise > 0.02
-    assert float(found["rest"][0]) == pytest.approx(0, abs=1e-4)
-    assert float(found["fall"][0]) == pytest.approx(fall, abs=0.5e-3)
-    assert float(found["rise"][0]) == pytest.approx(rise, abs=0.5e-3)
+    assert found["rest"] == pytest.approx(0, abs=1e-4)
+    assert found["fall"] == pytest.approx(fall, abs=0.5e-3)
+    assert found["rise"] == pytest.approx(rise, abs=0.5e-3)
 
 
 def test_model_start_leg_below_ref_only(tmp_path):
