@@ -4,12 +4,13 @@
 # It writes OUT/kanso_rail_core.gds (OUT from -rd out=..., default build/gds) and docs/layout.png.
 #
 # Floorplan (y up):
-#   pass_device | fb_divider (turned) | wake_detector | bias_mirror          pins falling
+#   pass_device, hm_ota's feed-forward capacitor over it | fb_divider (turned) | wake_detector |
+#   bias_mirror                                                              pins falling
 #   channel: one Metal3 track a net, the ports labelled at the tracks' left ends; under the
 #            tracks the rppd array of the soft-start, shunt and precharge strings
 #   hm_ota over tracking_rz and Rz | enable_ss                              pins rising
 #   ret_level under both, its join timer's capacitor at its right end, right of the Cc
-#   Cc: four cmim units 2 x 2 over hm_ota, the channel and the pass device's lower part
+#   Cc: four cmim units 2 x 2 over hm_ota and the channel
 #   ramp capacitor (ret_level): three cmim units over the channel and enable_ss right of the Cc,
 #   a fourth over the channel and bias_mirror
 # Every pin runs straight up or down on a Metal4 column to its track, over the blocks between if
@@ -1269,9 +1270,9 @@ def draw_core(ly):
     ret_level below both, pins rising; over it the pass device, fb_divider (turned), wake_detector and
     bias_mirror, pins falling. Every pin runs straight up or down on a Metal4 column to its track,
     over the blocks between if need be (they use Metal1 and Metal2 only). The Cc's four units stand
-    over hm_ota, the channel and the lower part of the pass device and of fb_divider: nothing there
-    needs Metal5 or TopMetal1. enable_ss, wake_detector and ret_level carry their own caps over
-    their rows, right of the Cc; ret_level's ramp capacitor stands over the channel beside them."""
+    over hm_ota and the channel: nothing there needs Metal5 or TopMetal1. enable_ss, wake_detector
+    and ret_level carry their own caps over their rows, right of the Cc; ret_level's ramp capacitor
+    stands over the channel beside them, hm_ota's feed-forward capacitor over the pass device."""
     top = ly.create_cell("kanso_rail_core")
     COLUMNS.clear()
     cells = {inst: DRAW[name](ly) for inst, (name, _) in BLOCK_NETS.items()}

@@ -819,12 +819,13 @@ SECTIONS = [
     ("startup", "Start-up from EN", "VOUT from the EN edge at 2 us (benches/startup.sp), resistive loads of "
      "20 uA and 2 mA, at tt and the two extremes (ss_cold, ff_hot), VIN 1.5 and 1.8 V. Settling: from the EN "
      "edge until VOUT stays within 2% of its settled value."),
-    ("ramp", "VIN ramp", "VOUT with VIN ramped from 0 to the corner's supply in 10 us, 50 us, 200 us and 1 ms "
-     "from 2 us, EN tied to VIN (benches/ramp.sp), a resistive load of 20 uA, at tt and the two extremes "
-     "(ss_cold, ff_hot), each at its own supply. Time from the ramp's start; dotted, the supply source. Highest "
-     "output: over the whole run; settling: until VOUT stays within 2% of its settled value, counted from the "
-     "ramp's start for the 10 us ramp and from VIN reaching its supply for the slower ones, as the deck prints "
-     "its edge (measure/post.py)."),
+    ("ramp", "VIN ramp", "VOUT with VIN ramped from 0 to the corner's supply in "
+     + ", ".join(time_label(spice_number(t)) for t in RAMP_TIMES[:-1])
+     + f" and {time_label(spice_number(RAMP_TIMES[-1]))} from 2 us, EN tied to VIN (benches/ramp.sp), a "
+     "resistive load of 20 uA, at tt and the two extremes (ss_cold, ff_hot), each at its own supply. Time from "
+     "the ramp's start; dotted, the supply source. Highest output: over the whole run; settling: until VOUT "
+     "stays within 2% of its settled value, counted from the ramp's start for the 10 us ramp and from VIN "
+     "reaching its supply for the slower ones, as the deck prints its edge (measure/post.py)."),
     ("ret", "Retention", "VOUT at the RET edges of benches/ret.sp: enabled at 2 us with RET high (0.9 V), RET "
      "low at 40 us (exit to 1.2 V) and high again at 80 us (entry to 0.9 V), RET driven from VOUT by an inverter "
      "pair as the domain's logic would, loads of 20 uA and 2 mA, at the five locked corners and VIN 1.5 and "

@@ -15,8 +15,9 @@ while the output falls fast, and the pull-down multiplies that by eight onto the
 leg doubles the bias while the regulator starts and while FB is far below REF. The OTA's pull-up
 gets a boost (1.5 uA at rest, more at heavy load) once FB is about 40 mV above REF, which trims the
 overshoot on release. With EN tied to VIN, the regulator stays off until
-a replica of the OTA's input side says that the loop has headroom, so the output does not follow
-VIN up at any ramp rate.
+a replica of the OTA's input side says that the loop has headroom, and a feed-forward from VIN's
+slope lifts the pass gate with VIN while VIN still rises, so the output does not follow VIN up on
+any VIN ramp run, from 1 us to 1 ms.
 
 Every block is transistors on the kit (sg13_hv devices on the input supply, rhigh divider, rppd
 and cap_cmim in the compensation and soft-start). The bench supplies the 0.6 V reference and the
@@ -44,7 +45,7 @@ and cap_cmim in the compensation and soft-start). The bench supplies the 0.6 V r
 | cell | ports | what it does |
 |---|---|---|
 | bias_mirror | VIN GND IBIAS EN_I START FB_LOW PB | NMOS diode on the 1 uA bench current; a 62 nA leg makes PB for the OTA tail (1:8); a start leg of twice its size while START (enable_ss's DONE_N: until the pass device conducts) or FB_LOW is high; off with EN_I low (in the core, BIAS_EN: EN buffered, so the bias runs while the regulator is held off) |
-| hm_ota | VIN GND REF FB OUT PB SENSE VREF READY_I NFB FB_LOW BOOST_OFF | PMOS pair, 0.5 uA tail at rest, split FB-side load (a = 0.75) whose diode node NFB is a port for the wake detector; OUT rises when FB rises above REF; a sense diode on SENSE whose two copies add to PB (the load boost: about 1.75 uA of tail at 2 mA); REF-side branch at half current into a 1:2 PMOS mirror; a pull-up boost (1.5 uA at rest) once FB is about 40 mV above REF, held off while BOOST_OFF is high (in retention); FB_LOW high once FB is about 35 mV below REF. A replica of the REF side gated from VREF, which needs 60 to 80 mV more headroom than the OTA, sends its current (62 nA) out on READY_I |
+| hm_ota | VIN GND REF FB OUT PB SENSE VREF READY_I NFB FB_LOW BOOST_OFF | PMOS pair, 0.5 uA tail at rest, split FB-side load (a = 0.75) whose diode node NFB is a port for the wake detector; OUT rises when FB rises above REF; a sense diode on SENSE whose two copies add to PB (the load boost: about 1.75 uA of tail at 2 mA); REF-side branch at half current into a 1:2 PMOS mirror; a pull-up boost (1.5 uA at rest) once FB is about 40 mV above REF, held off while BOOST_OFF is high (in retention); FB_LOW high once FB is about 35 mV below REF. A replica of the REF side gated from VREF, which needs 60 to 80 mV more headroom than the OTA, sends its current (62 nA) out on READY_I. A supply-ramp feed-forward: 1.36 pF from VIN into a diode whose 12 copies the 1:2 mirror passes to OUT, about 33 pF times dVIN/dt of pull-up while VIN rises, nothing at rest |
 | pass_device | VIN GATE VOUT SENSE | sg13_hv PMOS, 1000 um by 0.4 um in 100 fingers, and a 0.5 um sense finger whose drain is SENSE |
 | fb_divider | VOUT FB GND | rhigh, 2 x 8 units of 75 kOhm with dummies; FB = VOUT / 2, 1 uA |
 | enable_ss | VIN GND EN VREF REFF GATE EN_I BIAS_EN IBIAS READY_I VOUT DONE_N | EN buffer (BIAS_EN follows EN alone); holds the regulator off until READY_I passes a reference taken from IBIAS through a leg of its own, 31 nA, then 16 nA (power-up hold); GATE pull-up when off; rppd and cap_cmim soft-start (tau 1.3 us) with a bottom-plate switch; an output clamp from the hold until the pass device conducts (DONE_N low from then on) |
@@ -55,15 +56,15 @@ and cap_cmim in the compensation and soft-start). The bench supplies the 0.6 V r
 | kanso_rail | VIN VOUT GND EN VREF IBIAS RET | the core with FB_DIV and FB_AMP joined: the cell to place, drawn (layout/kanso_rail.py) with its LEF abstract |
 
 The core as drawn by layout/kanso_rail_core.py (`make layout`): above the routing channel the pass
-device at the left with its VIN and VOUT straps and the sense finger in its middle, the divider
+device at the left with its VIN and VOUT straps and the sense finger in its middle, hm_ota's
+feed-forward capacitor over it (its Metal5 plate on VIN), the divider
 (turned), the wake detector under its own 2 pF capacitor, and the bias mirror with its start leg;
 under the channel's tracks one rppd array holds the soft-start string and the retention shunt and
 precharge strings that match it; below the channel hm_ota (with the power-up replica beside its pair
 and the FB-low comparator beside the release comparator) over tracking_rz and Rz, enable_ss under
 the soft-start capacitor, and ret_level in two rows under both, its join timer's capacitor over its
-NMOS row. The four Cc units stand over hm_ota, the channel and the lower part of the pass device, and
-the ramp capacitor's four units over the channel, enable_ss and the bias mirror, where nothing uses
-Metal5 or TopMetal1.
+NMOS row. The four Cc units stand over hm_ota and the channel, and the ramp capacitor's four units
+over the channel, enable_ss and the bias mirror, where nothing uses Metal5 or TopMetal1.
 
 ![kanso_rail_core layout](docs/layout.png)
 
@@ -71,8 +72,8 @@ kanso_rail, the cell to place, is drawn by layout/kanso_rail.py from the core's 
 once, FB_DIV and FB_AMP joined by a Metal3 strap 2 um by 1.7 um across the 0.5 um between their
 tracks' left ends, at the core's left edge, and every other port of the core labelled again in the
 top cell on its Metal3 end there. FB has no pin, so the integrator never routes it. The
-ports come from the core's labels, so a port the core gains is labelled with no edit. 271.72 um by
-179.35 um (0.0487 mm2), the core's own outline. `make lef` writes its LEF abstract
+ports come from the core's labels, so a port the core gains is labelled with no edit. 273.12 um by
+179.85 um (0.0491 mm2), the core's own outline. `make lef` writes its LEF abstract
 (layout/write_lef.py): each port a PIN holding all the metal joined to its label, and OBS over all
 other metal. signoff/kanso_rail_placed.toml checks DRC, LVS and the LEF of the placed cell, and the
 row placed_dropout on its extraction.
@@ -90,11 +91,27 @@ sits on PB, which carries the load boost, so the boost can only widen the hold's
 the copies were PB's, the boost lifted them in dropout after the release, while the replica, short
 of headroom, could not follow, and on a 1 ms ramp the hold released and cleared up to six times
 (ff_hot, 2 mA) before it held. The ramp bench now counts the output's rises through 0.6 V, and the
-row ramp_starts holds them to one. EN low, the bias going away or VIN below the replica's headroom
-clears the hold, and it reads not ready while the bias is off, so each enable waits until PB has
-settled. The output clamp stays on after the release until the pass device conducts, which keeps
-the gate's first fall from pulling VOUT below ground through Cc. The dVIN/dt feed-forward that the
-10 us ramp once needed is gone: no ramp row needs it.
+row ramp_starts holds them to one. EN low clears the hold, and so does the bias going away (then
+slowly, through a leakage device). A dip of VIN clears it only if it takes the replica below a
+quarter of its current: a dip that leaves VIN above that level keeps the hold set, so the regulator
+stays on in dropout, and a dip well below the devices' thresholds may leave it set too, since the
+comparator has no logic levels there (one-off runs in docs/design-notes.md, Brown-out). The hold
+reads not ready while the bias is off, so each enable waits until PB has settled. The output clamp stays on after the release until the pass device conducts, which keeps
+the gate's first fall from pulling VOUT below ground through Cc.
+
+Once the hold lets go on a ramp of 10 to 50 us, VIN is still rising when the output reaches 1.2 V,
+and the gate must rise with it. Cc then takes Cc dVIN/dt (2.3 uA at 90 mV/us), more than the OTA's
+pull-up at its 0.5 uA rest tail, and without help the output rode up with VIN to 1.36 V (20 us
+ramp, ff_hot, 1.8 V, 20 uA). A feed-forward in hm_ota supplies that current from VIN's slope: a
+1.36 pF capacitor from VIN into an NMOS diode, copied 12 times onto the PMOS mirror's diode, so the
+mirror pulls the gate up by about 33 pF times dVIN/dt while VIN rises and by nothing at rest. Its
+diode conducts only after 0.6 to 0.9 V of VIN, while the regulator is still held off, and after a
+ramp its node discharges slowly, which leaves the output about 1.5 mV low 50 us after the ramp's
+end. The ramp rows run ramps of 10, 20, 35, 50 and 200 us and 1 ms; a sweep from 10 us to 1 ms at
+tt and ff_hot, before and after the feed-forward, and one-off ramps of 1 to 5 us are in
+docs/design-notes.md. On a VIN ramp the soft-start capacitor is only partly discharged while the
+regulator is held off (the discharge switch's gate has only VIN), so REFF starts from about 0.24 V
+(20 us ramp, ff_hot).
 
 The load boost scales the OTA with the load. A 0.5 um finger in the pass array carries 1/1400 to
 1/1800 of the load into hm_ota's sense diode, whose copies add to PB, so the tail goes from 0.5 uA
@@ -168,7 +185,7 @@ RET is low (1.2 V) except in the rows named ret_.
 | undershoot | at most 300 mV | 164.5 mV | ss_hot, 1.5 V | extracted | met |
 | overshoot | at most 300 mV | 247.3 mV | ss_hot, 1.8 V | extracted | met |
 | undershoot_stretch (stretch) | at most 180 mV | 164.5 mV | ss_hot, 1.5 V | extracted | met |
-| psrr_dc | at least 40 dB | 57.2 dB | ss_cold, 1.5 V, 1 mA | extracted | met |
+| psrr_dc (nominal devices) | at least 40 dB | 57.2 dB | ss_cold, 1.5 V, 1 mA | extracted | met |
 | startup_settle | at most 20 us | 10.60 us | ss_cold, 1.5 V, 20 uA | extracted | met |
 | startup_peak | at most 1.32 V | 1.2013 V | ff_hot, 1.8 V, 20 uA | extracted | met |
 | function_tt | at most 3% | 0.063% | tt | extracted | met |
@@ -177,12 +194,12 @@ RET is low (1.2 V) except in the rows named ret_.
 | model_overshoot (project) | at most 20% | 4.9% | ff_hot | model against extracted | met |
 | ota_sign (project, R1) | at least 1 | 1 | every corner | schematic | met |
 | ota_gain (project, R10) | at least 60 dB | 46.4 dB | ss_hot | schematic | missed; out of reach after three recorded attempts (docs/attempts/) |
-| softstart_tau (project, R8) | at most 3.5 us | 1.83 us | ss_cold | schematic | met |
+| softstart_tau (project, R8; enable_ss's block bench, the hold let go at once, from the EN edge) | at most 3.5 us | 1.83 us | ss_cold | schematic | met |
 | vref_off_current (project, R11) | at most 1 nA | 0.30 nA | ff_hot | extracted | met |
 | gain_margin (project, R12, R22) | at least 10 dB | 15.9 dB | ff_cold, 1.8 V, 2 mA | extracted | met |
 | phase_margin_all (project, R12) | at least 45 deg | 84.0 deg | ff_hot, 1.8 V, 20 uA | extracted | met |
 | latebias_peak (project, R9) | at most 1.32 V | 1.2013 V | ff_hot, 20 uA, bias 1 us late | extracted | met |
-| latebias_settle (project, R9) | at most 20 us | 10.86 us | ss_cold, 20 uA, bias 1 us late | extracted | met |
+| latebias_settle (project, R9; from the bias's arrival) | at most 20 us | 10.86 us | ss_cold, 20 uA, bias 1 us late | extracted | met |
 | ramp_peak (project, R16, R20, R25; ramps of 10 us, 50 us, 200 us, 1 ms) | at most 1.32 V | 1.2886 V | tt, 1.8 V, 20 uA, 50 us | extracted | met |
 | ramp_settle (project, R16, R20, R25) | at most 20 us | 18.31 us | ss_cold, 1.5 V, 20 uA, 10 us | extracted | met |
 | ramp_starts (project, R25; rises through 0.6 V) | at most 1 | 1 | all 80 points | extracted | met |
@@ -226,7 +243,14 @@ from VIN reaching vdd for the slower ramps, where the output had settled before 
 transient fallback, the mismatch samples included (880, 180, 10 and 42 runs); the decks give
 that fallback 100 us where it is taken (on the schematic, the loop bench in retention at ss_hot,
 1.5 V, 200 uA takes it). The mismatch rows run at tt and at the corner where each figure is worst
-without mismatch.
+without mismatch. Supply rejection has no mismatch row, and over mismatch at the slow cold corner
+it has been seen below 40 dB: 4 of 20 samples at ss_cold, 1.5 V, 1 mA, the lowest 35.7 dB (53.8 dB
+at worst at tt; `signoff sim signoff/kanso_rail.toml psrr --corner ss_cold,tt --at vdd=1.5 --at
+iload=1m --at ret=0 --samples 20`, extraction, commit 2793fff). softstart_tau is enable_ss's block
+bench, where the hold lets go almost at once; in the regulator the hold first waits for PB, and from
+the EN edge REFF reaches 63% of the reference 2.77 to 3.92 us after it, past 3.5 us at ss_cold and
+ff_cold (docs/design-notes.md, Soft-start from the EN edge). latebias_settle counts from
+the bias's arrival, as benches/latebias.sp does.
 
 The drawn core (`signoff run signoff/kanso_rail_core.toml`, same run): no DRC error in the kit's
 KLayout deck, an LVS match of 204 devices and 9 ports (Magic and netgen), 271.7 um by 179.35 um
@@ -273,8 +297,9 @@ precharge).
 
 Not run: wire resistance (the extraction is capacitance only); the kit's antenna and density rules
 (signoff runs neither on this block); mismatch at the crossings and on the ramps; the crossings on
-this circuit; a supply that dips and comes back on this circuit (one-off runs on the schematic of
-4195c83 in docs/design-notes.md, no row); the bias going away with the regulator on beyond one run
+this circuit; a supply that dips and comes back as a row (one-off runs on the extraction of this
+circuit, docs/design-notes.md, Brown-out: a dip below the input range that returns in 1 us has
+taken the output to as much as 1.72 V); the bias going away with the regulator on beyond one run
 a corner on an earlier circuit (docs/design-notes.md); the gate-break loop probe on the extraction;
 load steps in retention; a retention longer than the benches' 50 us at most (leakage on the ramp
 capacitor and the join timer); RET edges closer together than the join timer's 12 us;
@@ -314,7 +339,10 @@ undershoot_err_pct and overshoot_err_pct with both runs' step figures and every 
 model's tail follows the load, k = (I0 + Ipass / N) / I0 scaling the OTA's currents through a lag
 (ksense = 1/N and tsense, fitted from pass_device and hm_ota at rest and at 2 mA), and a power-up
 hold keeps it off until VIN passes vready (fitted from a slow VIN ramp of enable_ss, hm_ota and
-bias_mirror). The model has no tracking_rz: its Rz is the rppd alone.
+bias_mirror). The supply-ramp feed-forward adds Cff dVIN/dt to the OTA's current while VIN rises (Cff
+fitted from hm_ota with OUT held under VIN and VIN ramped to 1.8 V, against the same held output at
+DC), without its diode's turn-on early in a ramp or its slow discharge after one. The model has no
+tracking_rz: its Rz is the rppd alone.
 
 Longer runs outside CI, whose results are committed: `make crossings` (docs/crossings.md),
 `make model-sweeps` (docs/model-sweeps.md), `make datasheet` (docs/datasheet/), `make

@@ -6,8 +6,9 @@ a hybrid-mode OTA: the FB-side load of a current-mirror OTA is split, and a shar
 gated from the REF-side load, which raises both the DC gain and the pass gate's pull-down by about
 1/(1 - a) at the same few microamps. Its bias follows the load: it draws 3.8 uA at rest and about
 10 uA with 2 mA out, and a wake detector on the output holds the wake edge that the small rest bias
-alone would lose. With EN tied to VIN it holds itself off until its loop has headroom, so it
-powers up cleanly at any VIN ramp. For retention, RET from the domain's own logic selects a second
+alone would lose. With EN tied to VIN it holds itself off until its loop has headroom, and a
+feed-forward from VIN's slope lifts the pass gate with VIN while VIN still rises, so it powers up
+cleanly on every VIN ramp run, from 1 us to 1 ms. For retention, RET from the domain's own logic selects a second
 level, 0.9 V: the reference is scaled by 0.75 through a switched shunt, on a ramp that the lightest
 load can follow, and the pull-up's release boost is held off. Every device is the kit's: sg13_hv
 MOS, rhigh and rppd resistors, cap_cmim capacitors (the benches' RET driver alone is sg13_lv, on
@@ -106,7 +107,7 @@ retention.
 | undershoot, mismatch (30 samples) | at most 300 mV |  | 169.0 mV | ss_hot, 1.5 V | extracted |
 | overshoot, 2 mA to 20 uA in 1 us | at most 300 mV | 206.6 to 210.5 mV | 247.3 mV | ss_hot, 1.8 V | extracted |
 | release dip after the overshoot | at most 300 mV | 59.2 to 66.1 mV | 71.1 mV | ff_hot, 1.8 V | extracted |
-| supply rejection, DC (1 Hz) at 1 mA | at least 40 dB | 57.6 to 59.9 dB | 57.2 dB | ss_cold, 1.5 V | extracted |
+| supply rejection, DC (1 Hz) at 1 mA, nominal devices (no mismatch run in the row) | at least 40 dB | 57.6 to 59.9 dB | 57.2 dB | ss_cold, 1.5 V | extracted |
 | start-up settling from EN, within 2% | at most 20 us | 8.15 to 9.48 us | 10.60 us | ss_cold, 1.5 V, 20 uA | extracted |
 | start-up peak | at most 1.32 V | 1.2000 to 1.2008 V | 1.2013 V | ff_hot, 1.8 V, 20 uA | extracted |
 | start-up, lowest output after the EN edge | at least -10 mV | -3.8 to -2.1 mV | -4.2 mV | ss_cold, 1.5 V, 20 uA | extracted |
@@ -114,7 +115,7 @@ retention.
 | the same: settling within 2% (from the start of a 10 us ramp, from VIN at its level for slower ones) | at most 20 us | 15.34 to 16.62 us (10 us ramp; 0 for the slower ones) | 18.31 us | ss_cold, 1.5 V, 20 uA, 10 us | extracted |
 | the same: times the output rises through 0.6 V | at most 1 | 1 | 1 | every corner, supply, load and ramp | extracted |
 | IBIAS 1 or 10 us after EN: peak | at most 1.32 V | 1.2004 to 1.2008 V | 1.2013 V | ff_hot, 20 uA, 1 us late | extracted |
-| the same: settling within 2% | at most 20 us | 7.72 to 9.53 us | 10.86 us | ss_cold, 20 uA, 1 us late | extracted |
+| the same: settling within 2%, from the bias's arrival | at most 20 us | 7.72 to 9.53 us | 10.86 us | ss_cold, 20 uA, 1 us late | extracted |
 | function (EN toggled, steps), worst error | at most 3% | 0.039 to 0.063% | 0.096% | ff_hot, 1.8 V | extracted |
 | VREF current 35 to 40 us into power-down | at most 1 nA | 0.19 nA | 0.30 nA | ff_hot | extracted |
 | retention: output, DC | 0.873 to 0.927 V | 0.9005 to 0.9011 V | 0.8990 to 0.9025 V | ss_hot, 1.8 V, 2 mA; ss_cold, 1.5 V, 20 uA | extracted |
@@ -135,10 +136,24 @@ retention.
 | the same: supply current with RET low / high, settled | at most 1 nA | 0.10 / 0.11 nA | 0.66 / 0.59 nA | ff_hot | schematic |
 | OTA sign (OUT rises with FB above REF) | 1 | 1 | 1 | every corner | schematic |
 | OTA DC gain, OUT from 0.15 V to VIN - 0.45 V | at least 60 dB | 51.7 dB | 46.4 dB | ss_hot | schematic: unmet, out of reach after three recorded attempts (docs/attempts/) |
-| soft-start time constant, from the EN edge | at most 3.5 us | 1.55 us | 1.83 us | ss_cold | schematic |
+| soft-start time constant, from the EN edge, enable_ss's block bench (the hold let go almost at once) | at most 3.5 us | 1.55 us | 1.83 us | ss_cold | schematic |
 | model against transistors, undershoot | at most 20% | 0.4% | 3.3% | ss_cold | model |
 | model against transistors, overshoot | at most 20% | 0.3% | 4.9% | ff_hot | model |
 | model against transistors, retention level | at most 1% | 0.012% | 0.019% | ss_hot | model |
+
+The soft-start row is enable_ss's block bench, where PB feeds only the replica and the hold lets go
+almost at once. In the regulator the hold first waits for PB to settle, so from the EN edge REFF
+reaches 63% of the reference later: the hold lets go 1.71 to 2.41 us after the EN edge, and REFF
+reaches 63% 2.77 to 3.92 us after it (3.40 us at tt, 1.8 V; 3.92 us at ss_cold, 1.5 V), past 3.5 us
+at ss_cold and ff_cold at both supplies (a one-off copy of the startup deck on the extraction, EN
+through the benches' 1 kOhm with a 20 ns edge, 20 uA, five corners, commit 2793fff). Start-up
+settling, which includes that wait, is the start-up row.
+
+The supply rejection row is for nominal devices. Over mismatch at the slow cold corner it has been
+seen below 40 dB: of 20 samples at ss_cold, 1.5 V, 1 mA, 4 read under 40 dB, the lowest 35.7 dB,
+while at tt, 1.5 V the lowest read 53.8 dB (`signoff sim signoff/kanso_rail.toml psrr --corner
+ss_cold,tt --at vdd=1.5 --at iload=1m --at ret=0 --samples 20`, extraction, commit 2793fff). The
+specification sets the row at the worst corner and names no mismatch.
 
 Three stretch rows gate nothing, and all are met: quiescent current at most 4 uA (3.83 uA), in
 retention too (3.58 uA), and undershoot at most 180 mV (164.5 mV). The loop is opened at FB, as
@@ -237,7 +252,9 @@ while off, which scales in the shunt and the ramp capacitor's switch and holds t
 off. Against the extracted core on the load step (CI run at 2826f07), its undershoot is within 0.4
 to 3.3% (worst ss_cold) and its overshoot within 0.2 to 4.9% (worst ff_hot), rows model_undershoot
 and model_overshoot; its retention level within 0.005 to 0.019% (worst ss_hot), row
-ret_model_level. The model has no tracking Rz (its Rz is the rppd alone), no join timer (its ramp
+ret_model_level. The supply-ramp feed-forward is in the model as Cff dVIN/dt of pull-up while VIN
+rises (Cff fitted from hm_ota with VIN ramped to 1.8 V), without its diode's turn-on early in a
+ramp or its slow discharge after one. The model has no tracking Rz (its Rz is the rppd alone), no join timer (its ramp
 capacitor joins whenever RET is high, so its start with RET high moves more slowly than the
 circuit's), and its release dip is smaller than the transistors'; no row judges these.
 `make model-sweeps` runs the model over load steps of 0.2 to 2 mA and edge times of 100 ns to 10 us
@@ -248,13 +265,31 @@ faster than the specification's 1 us deepened the undershoot of that circuit: wi
 2 mA the extracted core dipped 334 mV (ff_hot) and 344 mV (ss_hot), over the 300 mV that holds for
 1 us edges. The sweep has not been run on this circuit.
 
+## A supply that dips and comes back
+
+VIN under 1.5 V is outside the operating conditions, and no row judges a dip. One-off runs on the
+extracted core, EN tied to VIN, 20 uA and 2 mA, VIN from its level (1.8 V, and 1.5 V at ss_cold as
+well) down to the dip in 1 us, held 30 us (300 us in three runs at 0.5 V) and back in 1 us, at tt,
+ff_hot, ff_cold and ss_cold (docs/design-notes.md, Brown-out):
+
+| dip to | the hold | highest output after the return |
+|---|---|---|
+| 1.2 V | stays set at tt, ff_hot and ff_cold (the regulator on in dropout); clears at ss_cold | 1.67 to 1.72 V at 20 uA, 1.52 to 1.56 V at 2 mA where it stayed set; 1.2002 V at ss_cold |
+| 0.9 V | clears at every corner run | 1.2008 V at most: a clean restart |
+| 0.5 V | stays set at tt, ff_cold and ss_cold for 30 us; clears at ff_hot, and at tt in 300 us | up to 1.56 V (ff_cold, 20 uA) and 1.44 V (ss_cold, 1.8 V, 20 uA) |
+
+A dip below the input range that returns in 1 us has been seen to take the output above 1.32 V.
+The hold clears only once the replica falls to a quarter of its current, so a dip that leaves VIN
+above that level keeps the regulator on, and one far below the devices' thresholds may leave it set
+too. A domain whose supply can dip so can drive EN low through the dip: an enable from EN with VIN
+in its range is the start-up that the start-up rows judge.
+
 ## Not run
 
 Wire resistance (the extraction is capacitance only); the kit's antenna and density rules; noise;
 mismatch at the crossings and in the block benches; loads outside 20 uA to 2 mA and temperatures
-outside -20 to 100 C; a supply that dips and comes back on this circuit (one-off runs on the
-schematic of an earlier circuit at tt and ff_hot, 20 uA, peaked at 1.306 V at most,
-docs/design-notes.md); the bias going away with the regulator on (the hold then clears only
+outside -20 to 100 C; a supply that dips and comes back, as a row (one-off runs below); the bias
+going away with the regulator on (the hold then clears only
 through a leakage device, slowly); the loop probed at the pass gate on the extraction (a one-off
 on the schematic only). The crossings outside the locked corners (sf, fs, ff hot at 1.5 V, ss cold
 at 1.8 V, passives crossed) are in docs/crossings.md (commit 17baafd, the circuit before the hold's

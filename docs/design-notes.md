@@ -120,8 +120,9 @@ FB alone brought the peak to 1.41 V, because it can only act after the output is
 The fix is a feed-forward from VIN's slope: a 1.36 pF cap_cmim from VIN into a small NMOS diode,
 copied 24 times onto NUP, so the pull-up mirror carries about 33 pF times dVIN/dt while VIN rises
 and nothing at rest. In the CI run at commit 6003c9a the ramp peaks at 1.205 V and settles within
-12.3 us at worst (ss_hot, 20 uA). The power-up hold has since made the feed-forward unnecessary, and it
-was taken out (Power-up hold, below).
+12.3 us at worst (ss_hot, 20 uA). The power-up hold then seemed to make the feed-forward unnecessary,
+and it was taken out (Power-up hold, below), until a 20 us ramp showed otherwise; it is back at half
+its old gain (A 20 us VIN ramp rode over 1.32 V, below).
 
 ## Release overshoot and the boost's dip
 
@@ -502,7 +503,7 @@ tt,ss_cold,ff_hot,ss_hot,ff_cold --schematic -j 2` (2026-12-25):
   --schematic` on this design and on commit 47c74d2).
 
 Without the feed-forward (C_ff, the FFN diode, its keeper and the 24 copies in hm_ota) every ramp
-row still holds, so it was taken out: on a copy without it, the ramp bench at the five corners, vdd
+row of that time (10 us, 50 us, 1 ms) still held, so it was taken out: on a copy without it, the ramp bench at the five corners, vdd
 1.5 and 1.8 V, 20 uA and 2 mA and all three ramps (`signoff sim signoff/kanso_rail.toml ramp
 --corner tt,ss_cold,ff_hot,ss_hot,ff_cold --schematic -j 2 --samples 0`, 2026-12-25) peaked at
 1.237 V (ff_hot, 1.8 V, 20 uA, 1 ms) and settled within 18.5 us (ss_cold, 1.5 V, 2 mA, 10 us), and
@@ -616,6 +617,39 @@ The hold clears only once the replica falls to a quarter of its current, so a di
 above about 1.1 V keeps the regulator enabled, and the output follows VIN down and the loop catches
 it on the way back. Every peak stayed under 1.32 V, the closest 14 mV under it (ff_hot, 1.1 V);
 the other corners, 2 mA and other dip depths were not run.
+
+Rerun on the extracted core with the feed-forward (2793fff, 2026-12-26), with sharper edges and
+deeper dips: a copy of the ramp deck (build/oneoff/dip.sp, not kept) with EN tied to VIN, VIN up in
+10 us, held to 60 us, down to the dip in 1 us, held 30 us (300 us where named) and back in 1 us,
+`signoff sim` on a configuration that includes signoff/kanso_rail.toml and adds that deck, at the
+corner's own supply (1.8 V, and 1.5 V at ss_cold as well). "Set" means EN_I stayed at VIN through the
+dip, so the regulator was still enabled when VIN came back:
+
+| corner | dip to | hold | highest output after the return, 20 uA / 2 mA |
+|---|---|---|---|
+| tt | 1.2 V | set | 1.689 / 1.561 V |
+| ff_hot | 1.2 V | set | 1.724 / 1.523 V |
+| ff_cold | 1.2 V | set | 1.672 / 1.565 V |
+| ss_cold, 1.5 and 1.8 V | 1.2 V | cleared | 1.2001 / 1.2002 V at most |
+| every corner run | 0.9 V | cleared | 1.2008 V at most |
+| tt | 0.5 V | set | 1.1999 / 1.2374 V |
+| ff_hot | 0.5 V | cleared | 1.1999 / 1.2004 V |
+| ff_cold | 0.5 V | set | 1.5643 / 1.2783 V |
+| ss_cold, 1.8 V | 0.5 V | set | 1.4364 / 1.2202 V |
+| ss_cold, 1.5 V | 0.5 V | set | 1.2527 / 1.2044 V |
+| tt, 300 us | 0.5 V | cleared | 1.1999 / 1.2001 V |
+| ff_hot, 300 us | 0.5 V | cleared | 1.1999 / 1.2004 V |
+| ff_cold, 300 us | 0.5 V | set | 1.2001 / 1.2004 V |
+
+A dip to 1.2 V leaves VIN above the level at which the replica falls to a quarter of its current at
+tt, ff_hot and ff_cold, so the regulator stays on in dropout with its gate pulled to GND, and the
+gate cannot climb the 1.3 V back to its level within the 1 us return: the output follows VIN up.
+The feed-forward can lift it by about 33/26 of VIN's 0.6 V rise (an estimate from its gain; the
+gate was not probed), short of that. At 0.5 V VIN is below every threshold, the comparator has no logic levels, and whether the
+hold is still set on the return depends on the corner and how long the dip lasts. A dip below the
+input range that returns in 1 us has thus been seen to take the output above 1.32 V; a dip to 0.9 V
+cleared the hold and restarted cleanly everywhere it was run. No row judges this: VIN under 1.5 V is
+outside the specification's range.
 
 ## The hold released and cleared on a slow ramp
 
@@ -970,3 +1004,103 @@ Failures on the way:
 The planted fault tests/faults/ret_clear_on_vin.patch (the clear device gated from VIN) is caught by
 ret_shift_static_high: 11.8 uA at tt and 21.5 uA at ff_hot against 1 nA (ret_shift bench,
 48e6553); at ss_cold, where VIN - VOUT is 0.63 V, it drew 0.28 nA, and at ss_hot 17.5 nA.
+
+## A 20 us VIN ramp rode over 1.32 V
+
+With EN tied to VIN, a 20 us VIN ramp took the output to 1.3597 V at ff_hot, 1.8 V, 20 uA on the
+extracted core (`signoff sim signoff/kanso_rail.toml ramp --corner ff_hot --at vdd=1.8 --at
+iload=20u --at tramp=20u --samples 0`, circuit of 20004ec, 2026-12-26), over the 1.32 V that the
+start-up row holds. The ramp rows sampled 10 us, 50 us, 200 us and 1 ms only, and passed; ramp_peak,
+ramp_settle and ramp_starts now run 20 us and 35 us ramps as well (120 points).
+
+On a copy of that run with the core's nets saved: the hold released at 14.1 us (VIN 1.09 V), REFF
+dipped to 0.24 V and was back at 0.5 V 1.5 us later (the soft-start capacitor is barely discharged
+on a VIN ramp, since the discharge switch's gate is only at VIN), and the output reached 1.2 V at
+18.5 us with VIN at 1.49 V and still rising at 90 mV/us. From there the gate rose with VIN, its VSG
+held at 0.36 V: the OTA's pull-up, the PMOS mirror's 1 uA at the 0.5 uA rest tail, is less than
+the 2.3 uA that Cc (26 pF) takes to follow VIN, and the release comparator's node fell only at
+21.5 us, with FB 66 mV above REF and the output at 1.35 V. The peak came at the ramp's end and the
+output was back 3 us later. At 10 us VIN is at its level before the hold lets go, and at 50 us the
+slope is within the pull-up's reach, which is why those rows held.
+
+Sweep of ramp times at tt and ff_hot, 1.8 V, 20 uA, before and after the fix, each `signoff sim
+signoff/kanso_rail.toml ramp --corner tt,ff_hot --at vdd=1.8 --at iload=20u --at
+tramp=10u,12u,15u,17u,20u,25u,30u,35u,40u,50u,70u,100u,200u,500u,1m --samples 0 -j 8` on the
+extraction, 2026-12-26 (before: 20004ec; after: the feed-forward, 2793fff). Highest output:
+
+| ramp | ff_hot before | ff_hot after | tt before | tt after |
+|---|---|---|---|---|
+| 10 us | 1.2525 V | 1.1996 V | 1.2008 V | 1.1996 V |
+| 12 us | 1.3032 V | 1.1996 V | 1.2008 V | 1.1996 V |
+| 15 us | 1.3478 V | 1.1996 V | 1.2008 V | 1.1996 V |
+| 17 us | 1.3604 V | 1.1996 V | 1.2338 V | 1.1996 V |
+| 20 us | 1.3597 V | 1.1996 V | 1.2693 V | 1.1996 V |
+| 25 us | 1.3467 V | 1.1996 V | 1.3021 V | 1.1996 V |
+| 30 us | 1.3353 V | 1.1996 V | 1.3147 V | 1.1997 V |
+| 35 us | 1.3249 V | 1.1996 V | 1.3151 V | 1.1997 V |
+| 40 us | 1.3148 V | 1.1996 V | 1.3091 V | 1.1997 V |
+| 50 us | 1.2870 V | 1.1996 V | 1.2886 V | 1.1997 V |
+| 70 us | 1.2385 V | 1.1996 V | 1.2412 V | 1.1997 V |
+| 100 us | 1.2830 V | 1.2156 V | 1.2202 V | 1.1997 V |
+| 200 us | 1.2799 V | 1.2675 V | 1.2106 V | 1.1997 V |
+| 500 us | 1.2376 V | 1.2350 V | 1.2052 V | 1.2000 V |
+| 1 ms | 1.2234 V | 1.2226 V | 1.2043 V | 1.2012 V |
+
+Before, the peak was highest at 17 to 20 us at ff_hot (1.360 V) and at 30 to 35 us at tt (1.315 V).
+After, up to 70 us the highest output is the settled level itself; the highest is now 1.2675 V on
+the 200 us ramp at ff_hot, where the feed-forward carries little (9 mV/us) and the output rises in
+dropout as the hold lets go near the OTA's headroom, as before the fix.
+
+The fix is the feed-forward that R16 once had, taken out with the power-up hold: a 1.36 pF cap_cmim
+(30 um square) from VIN into a 1 um square NMOS diode, whose 12 copies sink its current from NUP, so
+the PMOS mirror's 1:2 pulls the gate up by 33 pF worth of dVIN/dt, a little over Cc, while VIN rises,
+and nothing at rest or while VIN falls. Its diode conducts only once the capacitor has lifted FFN to
+a threshold, 0.6 to 0.9 V of VIN into a ramp, where the regulator is still held off; after a ramp
+FFN discharges through the diode slowly, so 48 us after the ramp's end the output still sits 1.5 mV
+under its DC level (1.1996 V on the ramp bench against 1.2011 V on the dc bench, ff_hot, 1.8 V,
+20 uA). The capacitor is drawn over the pass device, where nothing else uses Metal5, its Metal5
+plate on VIN over the device's second VIN column, its FFN plate dropping on Metal4 to a track of
+its own beside VIN; the diode and copies end hm_ota's sense row. The core grew to 273.1 by 179.8 um
+(49,121 um2, 208 devices). With it (`signoff sim signoff/kanso_rail.toml ramp --corner
+tt,ss_cold,ff_hot,ss_hot,ff_cold --samples 0 -j 8`, extraction, 2793fff): ramp_peak 1.2675 V,
+ramp_settle 18.79 us (ss_cold, 1.5 V, 20 uA, 10 us; 18.31 us without it, the feed-forward opposing
+the start while the 10 us ramp still rises), ramp_starts 1 at all 120 points. Faster ramps than the
+rows run, 1, 3 and 5 us at tt, ss_cold and ff_hot, 1.8 V, 20 uA and 2 mA (same command with
+`--at tramp=1u,3u,5u`), each peaked at its settled level (1.2003 V at most). ota_gain is unchanged
+(46.38 dB at ss_hot, ota bench), since the copies sit on NUP, not on OUT.
+
+The model gained the term, Cff dVIN/dt into the OTA's current while VIN rises, fitted from hm_ota
+with OUT held under VIN and FB at REF. The fit's first deck ramped VIN by 0.3 V under the supply and
+read -0.29 pF at tt: over so short a ramp FFN never reached the diode's threshold. Ramped from 0.5 V
+to the corner's supply, it read 12 pF at ss_cold, 1.5 V against 34 pF at tt: there the OTA was still
+gaining headroom over the ramp's last 0.15 V. The deck now ramps VIN from GND to 1.8 V at every
+corner and reads the last 0.15 V: 30.2 (ss_hot) to 37.2 pF (ff_cold), 33.4 pF at tt
+(`signoff sim signoff/kanso_rail.toml model --corner tt,ss_cold,ff_hot,ss_hot,ff_cold -j 5`,
+extraction, 2026-12-26).
+
+## Soft-start from the EN edge, and supply rejection over mismatch
+
+The row softstart_tau is enable_ss's block bench (benches/softstart.sp), where PB feeds only the
+replica and the hold lets go almost at once. In the regulator the hold first waits for PB to
+settle. A one-off copy of the startup deck (build/oneoff/softstart_en.sp, not kept) printed the
+hold's release (EN_I through half of VIN) and REFF's crossing of 63% of its settled level, both
+from the EN edge (EN through the benches' 1 kOhm, 20 ns edge, 20 uA), on the extraction at
+2793fff, 2026-12-26:
+
+| corner | release, 1.5 V / 1.8 V | REFF at 63%, 1.5 V / 1.8 V |
+|---|---|---|
+| tt | 2.12 / 2.13 us | 3.39 / 3.40 us |
+| ss_cold | 2.41 / 2.39 us | 3.92 / 3.92 us |
+| ff_hot | 1.71 / 1.72 us | 2.77 / 2.78 us |
+| ss_hot | 2.00 / 2.00 us | 3.06 / 3.06 us |
+| ff_cold | 2.11 / 2.12 us | 3.63 / 3.64 us |
+
+From the EN edge REFF is past the row's 3.5 us at ss_cold and ff_cold; the RC alone, after the
+release, takes 1.06 to 1.52 us. No row needs the EN-edge figure: start-up settling, which
+includes the wait, is startup_settle.
+
+The supply rejection row has no mismatch run. `signoff sim signoff/kanso_rail.toml psrr --corner
+ss_cold,tt --at vdd=1.5 --at iload=1m --at ret=0 --samples 20 -j 5` (extraction, 2793fff): at
+ss_cold 4 of the 20 samples read under 40 dB (35.7, 36.2, 37.1 and 39.7 dB; 57.2 dB without
+mismatch), at tt the lowest read 53.8 dB. The specification sets the row at the worst corner and
+names no mismatch, so no row is missed; the datasheet says it.
