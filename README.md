@@ -84,8 +84,8 @@ With EN tied to VIN, the commonest way the IP is wired, the OTA has no headroom 
 REF + VSG + VSD(tail), 1.1 to 1.45 V over the corners, while the pass device conducts from one
 threshold. So the regulator counts as off (gate pulled up, soft-start discharged, output clamped)
 until a replica of the OTA's REF side, gated from the VREF pin at four times the pair's current
-density, carries half its current; then the soft-start runs as it does from EN. The replica needs
-60 to 80 mV more headroom than the OTA, tracks it over the corners by construction, and draws 62 nA.
+density, carries half its current; then the soft-start runs as it does from EN. The replica needs 60
+to 80 mV more headroom than the OTA, tracks it over the corners by construction, and draws 62 nA.
 Its current is compared with copies of a leg of the bench bias, not with copies of PB: the replica
 sits on PB, which carries the load boost, so the boost can only widen the hold's hysteresis. When
 the copies were PB's, the boost lifted them in dropout after the release, while the replica, short
@@ -96,19 +96,20 @@ slowly, through a leakage device). A dip of VIN clears it only if it takes the r
 quarter of its current: a dip that leaves VIN above that level keeps the hold set, so the regulator
 stays on in dropout, and a dip well below the devices' thresholds may leave it set too, since the
 comparator has no logic levels there (one-off runs in docs/design-notes.md, Brown-out). The hold
-reads not ready while the bias is off, so each enable waits until PB has settled. The output clamp stays on after the release until the pass device conducts, which keeps
-the gate's first fall from pulling VOUT below ground through Cc.
+reads not ready while the bias is off, so each enable waits until PB has settled. The output clamp
+stays on after the release until the pass device conducts, which keeps the gate's first fall from
+pulling VOUT below ground through Cc.
 
-Once the hold lets go on a ramp of 10 to 50 us, VIN is still rising when the output reaches 1.2 V,
-and the gate must rise with it. Cc then takes Cc dVIN/dt (2.3 uA at 90 mV/us), more than the OTA's
-pull-up at its 0.5 uA rest tail, and without help the output rode up with VIN to 1.36 V (20 us
-ramp, ff_hot, 1.8 V, 20 uA). A feed-forward in hm_ota supplies that current from VIN's slope: a
-1.36 pF capacitor from VIN into an NMOS diode, copied 12 times onto the PMOS mirror's diode, so the
+Once the hold lets go on a ramp of about 12 to 50 us, VIN is still rising when the output reaches
+1.2 V, and the gate must rise with it. Cc then takes Cc dVIN/dt (2.3 uA at 90 mV/us), more than the
+OTA's pull-up at its 0.5 uA rest tail, and without help the output rode up with VIN to 1.36 V (20 us
+ramp, ff_hot, 1.8 V, 20 uA). A feed-forward in hm_ota supplies that current from VIN's slope: a 1.36
+pF capacitor from VIN into an NMOS diode, copied 12 times onto the PMOS mirror's diode, so the
 mirror pulls the gate up by about 33 pF times dVIN/dt while VIN rises and by nothing at rest. Its
 diode conducts only after 0.6 to 0.9 V of VIN, while the regulator is still held off, and after a
 ramp its node discharges slowly, which leaves the output about 1.5 mV low 50 us after the ramp's
-end. The ramp rows run ramps of 10, 20, 35, 50 and 200 us and 1 ms; a sweep from 10 us to 1 ms at
-tt and ff_hot, before and after the feed-forward, and one-off ramps of 1 to 5 us are in
+end. The ramp rows run ramps of 10, 20, 35, 50 and 200 us and 1 ms; a sweep from 10 us to 1 ms at tt
+and ff_hot, before and after the feed-forward, and one-off ramps of 1 to 5 us are in
 docs/design-notes.md. On a VIN ramp the soft-start capacitor is only partly discharged while the
 regulator is held off (the discharge switch's gate has only VIN), so REFF starts from about 0.24 V
 (20 us ramp, ff_hot).
@@ -132,8 +133,8 @@ pull-down multiplies by eight onto the pass gate. Its resting injection is taken
 two NMOS units, so the output's DC level does not see it, and a rising output turns it off. It
 draws 0.14 uA. A start leg, a second PB leg of twice the first's current, switched on from the
 enable (and each hold release) until the pass device conducts and whenever FB is about 35 mV or
-more below REF, keeps start-up and the VIN ramps inside 20 us at the halved bias (10.43 us and
-17.74 us at worst, extracted). The trade between the rest tail and the
+more below REF, keeps start-up and the VIN ramps inside 20 us at the halved bias (10.61 us and
+18.79 us at worst, extracted, CI at e0b60a9). The trade between the rest tail and the
 undershoot, with and without the detector, is in docs/wake-sweep.md (`make wake-sweep`, on the
 netlists): only the 0.5 uA tail with the detector meets both stretch rows, 4 uA and 180 mV.
 
@@ -160,140 +161,144 @@ In retention the regulator draws 3.58 uA at tt (3.83 uA at 1.2 V) and VREF carri
 
 All figures are from `.ci/run` (which calls `make test`, `make typical`, `make kit-rules` and
 `signoff run` on signoff/kanso_rail.toml, signoff/kanso_rail_core.toml and
-signoff/kanso_rail_placed.toml) on a fresh clone at commit 2826f07, 2026-12-26, in 28 min 50 s on
-8 cores. The run at 9a9bad4, with `make datasheet` beside it on the same cores, took 33 min and gave
-the same figures but those of ret_function, ret_off_vout and ret_vref_off_current, whose deck and
-points changed since. The regulator's benches simulate
-kanso_rail_core as drawn (layout/kanso_rail_core.py) and extracted by Magic (capacitance only):
-"extracted" below. The block benches (ota, softstart, ret_shift) simulate their leaf netlists:
-"schematic". Each figure is the worst over the five locked corners (tt; ss_cold, ff_hot with
-passives moving with the transistors; ss_hot, ff_cold with them crossed) and over the supply, load,
-ramp, delay and mismatch points of its row. The verdicts were SIGNOFF OPEN for kanso_rail and
-kanso_rail_core, with every open item in signoff/pending, and SIGNOFF PASS for kanso_rail_placed.
-RET is low (1.2 V) except in the rows named ret_.
+signoff/kanso_rail_placed.toml) on a fresh clone with an empty HOME at commit e0b60a9, 2026-12-26,
+in 39 min 20 s on 8 cores, over the 30 min aim (28 min 50 s at 2826f07). The 40 runs of the 20 us
+and 35 us ramp points add about 1,500 s of CPU time (about 3 min on 8 cores); the step, func,
+ret_func, ret, startup, latebias, dc, loop, iq, model and ramp benches, timed at one or two corners
+on both commits side by side on this machine, took the same time, and the rest of the difference was
+not found. The regulator's benches simulate kanso_rail_core as drawn (layout/kanso_rail_core.py) and
+extracted by Magic (capacitance only): "extracted" below. The block benches (ota, softstart,
+ret_shift) simulate their leaf netlists: "schematic". Each figure is the worst over the five locked
+corners (tt; ss_cold, ff_hot with passives moving with the transistors; ss_hot, ff_cold with them
+crossed) and over the supply, load, ramp, delay and mismatch points of its row. The verdicts were
+SIGNOFF OPEN for kanso_rail and kanso_rail_core, with every open item in signoff/pending, and
+SIGNOFF PASS for kanso_rail_placed. RET is low (1.2 V) except in the rows named ret_.
 
 | row | limit | worst | where | from | status |
 |---|---|---|---|---|---|
 | quiescent | at most 12 uA | 3.83 uA | tt | extracted | met |
 | quiescent_stretch (stretch) | at most 4 uA | 3.83 uA | tt | extracted | met |
 | vout_dc | 1.164 to 1.236 V | 1.1999 to 1.2012 V | ss_cold, 1.5 V, 2 mA; ff_hot, 1.8 V, 20 uA | extracted | met |
-| vout_dc_mismatch (mean +- 3 sigma, 30 samples) | 1.164 to 1.236 V | 1.1853 to 1.2178 V | tt, 1.5 V, 20 uA; ff_hot, 1.8 V, 20 uA | extracted | met |
+| vout_dc_mismatch (mean +- 3 sigma, 30 samples) | 1.164 to 1.236 V | 1.1828 to 1.2185 V | ss_hot, 1.5 V, 20 uA; ff_hot, 1.8 V, 20 uA | extracted | met |
 | dropout | at least 1.164 V | 1.1999 V | ss_cold, 1.5 V, 2 mA | extracted | met |
 | core_dropout (kanso_rail_core) | at least 1.164 V | 1.1999 V | ss_cold, 1.5 V, 2 mA | extracted | met |
 | placed_dropout (kanso_rail, project, R24) | at least 1.164 V | 1.1999 V | ss_cold, 1.5 V, 2 mA | extracted | met |
 | phase_margin | at least 45 deg | 84.0 deg | ff_hot, 1.8 V, 20 uA | extracted | met |
-| undershoot | at most 300 mV | 164.5 mV | ss_hot, 1.5 V | extracted | met |
+| undershoot | at most 300 mV | 164.7 mV | ss_hot, 1.5 V | extracted | met |
 | overshoot | at most 300 mV | 247.3 mV | ss_hot, 1.8 V | extracted | met |
-| undershoot_stretch (stretch) | at most 180 mV | 164.5 mV | ss_hot, 1.5 V | extracted | met |
+| undershoot_stretch (stretch) | at most 180 mV | 164.7 mV | ss_hot, 1.5 V | extracted | met |
 | psrr_dc (nominal devices) | at least 40 dB | 57.2 dB | ss_cold, 1.5 V, 1 mA | extracted | met |
-| startup_settle | at most 20 us | 10.60 us | ss_cold, 1.5 V, 20 uA | extracted | met |
+| startup_settle | at most 20 us | 10.61 us | ss_cold, 1.5 V, 20 uA | extracted | met |
 | startup_peak | at most 1.32 V | 1.2013 V | ff_hot, 1.8 V, 20 uA | extracted | met |
 | function_tt | at most 3% | 0.063% | tt | extracted | met |
-| function | at most 3% | 0.096% | ff_hot, 1.8 V | extracted | met |
-| model_undershoot | at most 20% | 3.3% | ss_cold | model against extracted | met |
-| model_overshoot (project) | at most 20% | 4.9% | ff_hot | model against extracted | met |
+| function | at most 3% | 0.095% | ff_hot, 1.8 V | extracted | met |
+| model_undershoot | at most 20% | 3.4% | ss_cold | model against extracted | met |
+| model_overshoot (project) | at most 20% | 4.5% | ff_hot | model against extracted | met |
 | ota_sign (project, R1) | at least 1 | 1 | every corner | schematic | met |
 | ota_gain (project, R10) | at least 60 dB | 46.4 dB | ss_hot | schematic | missed; out of reach after three recorded attempts (docs/attempts/) |
 | softstart_tau (project, R8; enable_ss's block bench, the hold let go at once, from the EN edge) | at most 3.5 us | 1.83 us | ss_cold | schematic | met |
-| vref_off_current (project, R11) | at most 1 nA | 0.30 nA | ff_hot | extracted | met |
-| gain_margin (project, R12, R22) | at least 10 dB | 15.9 dB | ff_cold, 1.8 V, 2 mA | extracted | met |
+| vref_off_current (project, R11) | at most 1 nA | 0.29 nA | ff_hot | extracted | met |
+| gain_margin (project, R12, R22) | at least 10 dB | 16.0 dB | ff_cold, 1.8 V, 2 mA | extracted | met |
 | phase_margin_all (project, R12) | at least 45 deg | 84.0 deg | ff_hot, 1.8 V, 20 uA | extracted | met |
 | latebias_peak (project, R9) | at most 1.32 V | 1.2013 V | ff_hot, 20 uA, bias 1 us late | extracted | met |
-| latebias_settle (project, R9; from the bias's arrival) | at most 20 us | 10.86 us | ss_cold, 20 uA, bias 1 us late | extracted | met |
-| ramp_peak (project, R16, R20, R25; ramps of 10 us, 50 us, 200 us, 1 ms) | at most 1.32 V | 1.2886 V | tt, 1.8 V, 20 uA, 50 us | extracted | met |
-| ramp_settle (project, R16, R20, R25) | at most 20 us | 18.31 us | ss_cold, 1.5 V, 20 uA, 10 us | extracted | met |
-| ramp_starts (project, R25; rises through 0.6 V) | at most 1 | 1 | all 80 points | extracted | met |
-| startup_floor (project, R20) | at least -10 mV | -4.2 mV | ss_cold, 1.5 V, 20 uA | extracted | met |
-| release_dip (project) | at most 300 mV | 71.1 mV | ff_hot, 1.8 V | extracted | met |
-| wake_undershoot (project, R26; the short wake bench) | at most 180 mV | 164.5 mV | ss_hot, 1.5 V | extracted | met |
+| latebias_settle (project, R9; from the bias's arrival) | at most 20 us | 10.87 us | ss_cold, 20 uA, bias 1 us late | extracted | met |
+| ramp_peak (project, R16, R20, R25; ramps of 10 us, 20 us, 35 us, 50 us, 200 us, 1 ms) | at most 1.32 V | 1.2675 V | ff_hot, 1.8 V, 20 uA, 200 us | extracted | met |
+| ramp_settle (project, R16, R20, R25) | at most 20 us | 18.79 us | ss_cold, 1.5 V, 20 uA, 10 us | extracted | met |
+| ramp_starts (project, R25; rises through 0.6 V) | at most 1 | 1 | all 120 points | extracted | met |
+| startup_floor (project, R20) | at least -10 mV | -4.2 mV | ss_hot, 1.5 V, 20 uA | extracted | met |
+| release_dip (project) | at most 300 mV | 71.3 mV | ff_hot, 1.8 V | extracted | met |
+| wake_undershoot (project, R26; the short wake bench) | at most 180 mV | 164.7 mV | ss_hot, 1.5 V | extracted | met |
 | ground_current (project, R21) | at most 15 uA | 10.7 uA | ff_hot, 1.8 V, 2 mA | extracted | met |
-| quiescent_mismatch (project, R26, 30 samples) | at most 12 uA | 3.94 uA (3.72 to 3.94) | tt, sample 23 | extracted | met |
-| undershoot_mismatch (project, 30 samples) | at most 300 mV | 169.0 mV | ss_hot, 1.5 V, sample 26 | extracted | met |
-| phase_margin_mismatch (project, 30 samples) | at least 45 deg | 81.5 deg | ff_hot, 1.8 V, 20 uA, sample 10 | extracted | met |
-| gain_margin_mismatch (project, 30 samples) | at least 10 dB | 14.5 dB | ff_cold, 1.8 V, 2 mA, sample 10 | extracted | met |
+| quiescent_mismatch (project, R26, 30 samples) | at most 12 uA | 3.96 uA (3.71 to 3.96) | tt, sample 22 | extracted | met |
+| undershoot_mismatch (project, 30 samples) | at most 300 mV | 168.6 mV | ss_hot, 1.5 V, sample 27 | extracted | met |
+| phase_margin_mismatch (project, 30 samples) | at least 45 deg | 79.5 deg | ff_hot, 1.8 V, 20 uA, sample 2 | extracted | met |
+| gain_margin_mismatch (project, 30 samples) | at least 10 dB | 15.0 dB | ff_cold, 1.8 V, 2 mA, sample 5 | extracted | met |
 | ret_vout_dc (project, R23) | 0.873 to 0.927 V | 0.8990 to 0.9025 V | ss_hot, 1.8 V, 2 mA; ss_cold, 1.5 V, 20 uA | extracted | met |
-| ret_vout_dc_mismatch (project, mean +- 3 sigma, 30 samples, tt and ss_cold) | 0.873 to 0.927 V | 0.8861 to 0.9182 V | tt, 1.8 V, 20 uA; ss_cold, 1.8 V, 20 uA | extracted | met |
-| ret_phase_margin (project) | at least 45 deg | 83.7 deg | ff_hot, 1.8 V, 20 uA | extracted | met |
-| ret_gain_margin (project) | at least 10 dB | 15.8 dB | ff_cold, 1.8 V, 2 mA | extracted | met |
+| ret_vout_dc_mismatch (project, mean +- 3 sigma, 30 samples, tt and ss_cold) | 0.873 to 0.927 V | 0.8841 to 0.9183 V | tt, 1.8 V, 20 uA; ss_cold, 1.8 V, 20 uA | extracted | met |
+| ret_phase_margin (project) | at least 45 deg | 83.6 deg | ff_hot, 1.8 V, 20 uA | extracted | met |
+| ret_gain_margin (project) | at least 10 dB | 15.9 dB | ff_cold, 1.8 V, 2 mA | extracted | met |
 | ret_entry_min (project, R23) | at least 0.85 V | 0.8990 V (no dip) | ss_hot, 1.8 V, 2 mA | extracted | met |
 | ret_entry_settle (project, R23) | at most 20 us | 19.14 us | ss_cold, 1.5 V, 20 uA | extracted | met |
 | ret_exit_max (project) | at most 1.26 V | 1.2015 V | ff_hot, 1.8 V, 20 uA | extracted | met |
 | ret_exit_settle (project) | at most 20 us | 6.73 us | ss_cold, 1.8 V, 20 uA | extracted | met |
-| ret_startup_peak (project) | at most 0.99 V | 0.9464 V | ss_cold, 1.5 V, 20 uA | extracted | met |
-| ret_startup_settle (project) | at most 20 us | 8.92 us | ss_cold, 1.5 V, 20 uA | extracted | met |
+| ret_startup_peak (project) | at most 0.99 V | 0.9470 V | ss_cold, 1.5 V, 20 uA | extracted | met |
+| ret_startup_settle (project) | at most 20 us | 8.97 us | ss_cold, 1.5 V, 20 uA | extracted | met |
 | ret_quiescent (project) | at most 12 uA | 3.58 uA | tt | extracted | met |
 | ret_quiescent_aim (stretch) | at most 4 uA | 3.58 uA | tt | extracted | met |
 | ret_function (project) | at most 3% | 0.430% | ss_cold, 1.5 V | extracted | met |
 | ret_off_vout (project: EN low with RET high) | at most 0.05 V | 10.0 uV | ff_hot, 1.5 V | extracted | met |
 | ret_vref_off_current (project) | at most 1 nA | 0.29 nA | ff_hot, 1.8 V | extracted | met |
-| ret_model_level (project) | at most 1% | 0.019% | ss_hot | model against extracted | met |
+| ret_model_level (project) | at most 1% | 0.018% | ss_hot | model against extracted | met |
 | ret_shift_set / ret_shift_clear (project; VOUT = 0.873 V) | at least 1.4 V / at most 0.1 V | 1.5 V / 0.23 uV | ss_cold / ff_hot | schematic | met |
 | ret_shift_static_low / _high (project) | at most 1 nA | 0.66 / 0.59 nA | ff_hot | schematic | met |
 
-Both stretch rows are met at once: 3.83 uA at tt with 164.5 mV of undershoot at worst (the
-further aim, 3.5 uA with 150 mV, is not). Every sample of quiescent_mismatch stays under 4 uA.
-The loop bench opens the loop at FB, as the specification's bench does, while the wake detector
-closes a second loop from VOUT to the gate beside that break, so the phase margin there (84.0 deg)
-reads higher than before the detector (50.7 deg at 5cf57bc). A one-off probe at the pass device's
-gate, which every loop passes, gave 54.9 deg at worst on the schematic of an earlier commit (50.1 deg
-on the circuit before the detector; docs/design-notes.md); it is not a bench and was not rerun on
-this circuit. The ramp rows settle within 2% counted from the ramp's start for the 10 us ramp and
-from VIN reaching vdd for the slower ramps, where the output had settled before VIN got there
-(0 us). Every operating point of the dc, loop, psrr and iq benches converged without ngspice's
-transient fallback, the mismatch samples included (880, 180, 10 and 42 runs); the decks give
-that fallback 100 us where it is taken (on the schematic, the loop bench in retention at ss_hot,
-1.5 V, 200 uA takes it). The mismatch rows run at tt and at the corner where each figure is worst
-without mismatch. Supply rejection has no mismatch row, and over mismatch at the slow cold corner
-it has been seen below 40 dB: 4 of 20 samples at ss_cold, 1.5 V, 1 mA, the lowest 35.7 dB (53.8 dB
-at worst at tt; `signoff sim signoff/kanso_rail.toml psrr --corner ss_cold,tt --at vdd=1.5 --at
-iload=1m --at ret=0 --samples 20`, extraction, commit 2793fff). softstart_tau is enable_ss's block
-bench, where the hold lets go almost at once; in the regulator the hold first waits for PB, and from
-the EN edge REFF reaches 63% of the reference 2.77 to 3.92 us after it, past 3.5 us at ss_cold and
-ff_cold (docs/design-notes.md, Soft-start from the EN edge). latebias_settle counts from
-the bias's arrival, as benches/latebias.sp does.
+Both stretch rows are met at once: 3.83 uA at tt with 164.7 mV of undershoot at worst (the further
+aim, 3.5 uA with 150 mV, is not). Every sample of quiescent_mismatch stays under 4 uA. The loop
+bench opens the loop at FB, as the specification's bench does, while the wake detector closes a
+second loop from VOUT to the gate beside that break, so the phase margin there (84.0 deg) reads
+higher than before the detector (50.7 deg at 5cf57bc). A one-off probe at the pass device's gate,
+which every loop passes, gave 54.9 deg at worst on the schematic of an earlier commit (50.1 deg on
+the circuit before the detector; docs/design-notes.md); it is not a bench and was not rerun on this
+circuit. The ramp rows settle within 2% counted from the ramp's start for the 10 us ramp and from
+VIN reaching vdd for the slower ramps: the 20, 35 and 50 us ramps settle up to 7.48, 5.86 and 4.43
+us after VIN gets there (ss_cold, 1.5 V, 20 uA each), and on the 200 us and 1 ms ramps the output
+has settled before it does (0 us). Every operating point of the dc, loop, psrr and iq benches
+converged without ngspice's transient fallback, the mismatch samples included (880, 180, 10 and 42
+runs); the decks give that fallback 100 us where it is taken (on the schematic, the loop bench in
+retention at ss_hot, 1.5 V, 200 uA takes it). The mismatch rows run at tt and at the corner where
+each figure is worst without mismatch. Supply rejection has no mismatch row, and over mismatch at
+the slow cold corner it has been seen below 40 dB: 4 of 20 samples at ss_cold, 1.5 V, 1 mA, the
+lowest 35.7 dB (53.8 dB at worst at tt; `signoff sim signoff/kanso_rail.toml psrr --corner
+ss_cold,tt --at vdd=1.5 --at iload=1m --at ret=0 --samples 20`, extraction, commit 2793fff).
+softstart_tau is enable_ss's block bench, where the hold lets go almost at once; in the regulator
+the hold first waits for PB, and from the EN edge REFF reaches 63% of the reference 2.77 to 3.92 us
+after it, past 3.5 us at ss_cold and ff_cold (docs/design-notes.md, Soft-start from the EN edge).
+latebias_settle counts from the bias's arrival, as benches/latebias.sp does.
 
 The drawn core (`signoff run signoff/kanso_rail_core.toml`, same run): no DRC error in the kit's
-KLayout deck, an LVS match of 204 devices and 9 ports (Magic and netgen), 271.7 um by 179.35 um
-(48,733 um2, within the goal of 50,000 um2; 42,967 um2 before the retention parts), 3,598 fF of
-extracted wiring. kanso_rail, the placed cell (`signoff run signoff/kanso_rail_placed.toml`): the
-same outline, no DRC error, an LVS match of 204 devices and 7 ports, its LEF true of its layout
-(size, each pin on its own net's metal, all metal under a PIN or OBS), and placed_dropout met on
-its extraction: SIGNOFF PASS. `make kit-rules`, the project's own measurement of both GDS, found no
-LU.b violation (every point of N+ outside a well within 19.4 um of a substrate tie), no wide-line
-spacing violation (nearest space beside a wide Metal1 line 0.85 um, beside a wide Metal2 to 5 line
-0.40 um, beside a Metal2 to 5 line over 10 um wide 1.00 um; no Metal1 line reaches the 10 um rule
-and no TopMetal2 is drawn), and all 37 substrate ties on the GND port's metal net. signoff drops
-the figures of that measurement as a command bench (it reads no netlist), so its rows stay open
-under 'tool:' reasons in signoff/pending and `make kit-rules` gates CI.
+KLayout deck, an LVS match of 208 devices and 9 ports (Magic and netgen), 273.12 um by 179.85 um
+(49,121 um2, within the goal of 50,000 um2; 48,733 um2 before the feed-forward, 42,967 um2 before
+the retention parts), 3,677 fF of extracted wiring. kanso_rail, the placed cell (`signoff run
+signoff/kanso_rail_placed.toml`): the same outline, no DRC error, an LVS match of 208 devices and 7
+ports, its LEF true of its layout (size, each pin on its own net's metal, all metal under a PIN or
+OBS), and placed_dropout met on its extraction: SIGNOFF PASS. `make kit-rules`, the project's own
+measurement of both GDS, found no LU.b violation (every point of N+ outside a well within 19.4 um of
+a substrate tie), no wide-line spacing violation (nearest space beside a wide Metal1 line 0.85 um,
+beside a wide Metal2 to 5 line 0.40 um, beside a Metal2 to 5 line over 10 um wide 1.00 um; no Metal1
+line reaches the 10 um rule and no TopMetal2 is drawn), and all 38 substrate ties on the GND port's
+metal net. signoff drops the figures of that measurement as a command bench (it reads no netlist),
+so its rows stay open under 'tool:' reasons in signoff/pending and `make kit-rules` gates CI.
 
 Five of the six planted faults were caught: tests/faults/wide_bias_leg.patch (the bias leg ten
 times too wide, in the schematic and the layout) by quiescent, 19.9 uA against 12 uA;
 tests/faults/wide_sense_finger.patch (the sense finger ten times too wide, in the schematic and the
 layout) by ground_current, 49.5 uA at ff_hot, 1.8 V, 2 mA against 15 uA;
 tests/faults/wake_gate_on_vb0.patch (the wake detector's common gate on the lower diode of its
-bias stack, in the schematic and the layout) by wake_undershoot, 230.4 mV at ss_hot, 1.5 V;
+bias stack, in the schematic and the layout) by wake_undershoot, 230.7 mV at ss_hot, 1.5 V;
 tests/faults/short_rz.patch (Rz drawn 3.8 um long instead of 38 um in the layout script) by
-wake_undershoot, 194.5 mV at ss_hot, 1.5 V; and tests/faults/ret_clear_on_vin.patch (the level
+wake_undershoot, 194.6 mV at ss_hot, 1.5 V; and tests/faults/ret_clear_on_vin.patch (the level
 shifter's clear device gated from VIN, in the schematic) by ret_shift_static_high, 21.6 uA at
 ff_hot against 1 nA. tests/faults/split_as_diode.patch (a split unit of hm_ota wired as a diode in
-the schematic) was not caught: model_undershoot read at most 15.4% against 20% (28.9% before the
+the schematic) was not caught: model_undershoot read 10.4 to 15.5% against 20% (28.9% before the
 detector), a miss listed in signoff/pending.
 
 Runs outside CI, each on the circuit of the commit it names: the datasheet's curves (`make
-datasheet`, docs/datasheet/curves.md, commit a30bf65, the circuit of the CI run above), the wake
-detector's trade (`make wake-sweep`, docs/wake-sweep.md), the boost ratio (`make boost-sweep`,
-docs/boost-sweep.md, commit 96f5005, on the netlists before the power-up hold), the split (`make
-split-sweep`, docs/split-sweep.md, commit 09c869e), the model over load steps and edge times (`make
-model-sweeps`, docs/model-sweeps.md, commit 1b4e3d5) and the crossings (`make crossings`,
-docs/crossings.md, commit 17baafd). Those of the wake detector, the boost, the split, the model
-sweeps and the crossings are of circuits before the retention parts, and all but the first before
-the wake detector and the halved rest bias. The crossings (sf and fs at 1.5 and 1.8 V, ff at 100 C
-and 1.5 V, ss at -20 C and 1.8 V, the transistors against the passives, and the resistors against
-the capacitors) ran the ota, softstart, func, step, loop, startup and ramp benches on the extracted
-core of 17baafd: every row but ota_gain held there; they were not rerun on this circuit. The
-retention choices were made by schematic runs recorded in docs/design-notes.md (the reference's
-source impedance, the entry with and without the ramp capacitor and the boost's hold-off, the
-precharge).
+datasheet`, docs/datasheet/curves.md, commit e0b60a9 with uncommitted changes to documents only, the
+circuit of the CI run above), the wake detector's trade (`make wake-sweep`, docs/wake-sweep.md), the
+boost ratio (`make boost-sweep`, docs/boost-sweep.md, commit 96f5005, on the netlists before the
+power-up hold), the split (`make split-sweep`, docs/split-sweep.md, commit 09c869e), the model over
+load steps and edge times (`make model-sweeps`, docs/model-sweeps.md, commit 1b4e3d5) and the
+crossings (`make crossings`, docs/crossings.md, commit 17baafd). Those of the wake detector, the
+boost, the split, the model sweeps and the crossings are of circuits before the retention parts, and
+all but the first before the wake detector and the halved rest bias. The crossings (sf and fs at 1.5
+and 1.8 V, ff at 100 C and 1.5 V, ss at -20 C and 1.8 V, the transistors against the passives, and
+the resistors against the capacitors) ran the ota, softstart, func, step, loop, startup and ramp
+benches on the extracted core of 17baafd: every row but ota_gain held there; they were not rerun on
+this circuit. The retention choices were made by schematic runs recorded in docs/design-notes.md
+(the reference's source impedance, the entry with and without the ramp capacitor and the boost's
+hold-off, the precharge). The sweep of VIN ramp times before and after the feed-forward, the ramps
+of 1 to 5 us, the supply dips, the soft-start from the EN edge in the regulator and supply rejection
+over mismatch were one-off runs on the extraction at 20004ec and 2793fff (docs/design-notes.md).
 
 Not run: wire resistance (the extraction is capacitance only); the kit's antenna and density rules
 (signoff runs neither on this block); mismatch at the crossings and on the ramps; the crossings on
@@ -339,10 +344,10 @@ undershoot_err_pct and overshoot_err_pct with both runs' step figures and every 
 model's tail follows the load, k = (I0 + Ipass / N) / I0 scaling the OTA's currents through a lag
 (ksense = 1/N and tsense, fitted from pass_device and hm_ota at rest and at 2 mA), and a power-up
 hold keeps it off until VIN passes vready (fitted from a slow VIN ramp of enable_ss, hm_ota and
-bias_mirror). The supply-ramp feed-forward adds Cff dVIN/dt to the OTA's current while VIN rises (Cff
-fitted from hm_ota with OUT held under VIN and VIN ramped to 1.8 V, against the same held output at
-DC), without its diode's turn-on early in a ramp or its slow discharge after one. The model has no
-tracking_rz: its Rz is the rppd alone.
+bias_mirror). The supply-ramp feed-forward adds Cff dVIN/dt to the OTA's current while VIN rises
+(Cff fitted from hm_ota with OUT held under VIN and VIN ramped to 1.8 V, against the same held
+output at DC), without its diode's turn-on early in a ramp or its slow discharge after one. The
+model has no tracking_rz: its Rz is the rppd alone.
 
 Longer runs outside CI, whose results are committed: `make crossings` (docs/crossings.md),
 `make model-sweeps` (docs/model-sweeps.md), `make datasheet` (docs/datasheet/), `make

@@ -45,7 +45,7 @@ flow or slack.
 | VIN | supply | input, 1.5 to 1.8 V; every bias and the pass device's source |
 | VOUT | output | the regulated 1.2 V domain; 300 pF of cap_cmim expected on it. Pulled to GND (about 0.5 kOhm at ss, -20 C) while the regulator is off and after the release until the pass device conducts |
 | GND | supply | ground and substrate |
-| EN | input | high (VIN) enables; low powers down, with the pass gate pulled to VIN and the soft-start discharged. May be tied to VIN: the regulator stays off until VIN gives the OTA headroom (1.02 to 1.30 V over the corners, the model bench's fits in the CI run at 2826f07), then starts as from EN |
+| EN | input | high (VIN) enables; low powers down, with the pass gate pulled to VIN and the soft-start discharged. May be tied to VIN: the regulator stays off until VIN gives the OTA headroom (1.02 to 1.30 V over the corners, the model bench's fits in the CI run at e0b60a9), then starts as from EN, a feed-forward from VIN's slope lifting the pass gate with VIN while VIN still rises (no VIN ramp run, 1 us to 1 ms, took the output over 1.32 V) |
 | VREF | input | 0.6 V reference; VOUT = 2 VREF. In power-down it draws under 1 nA (no switch in its path) |
 | IBIAS | input | 1 uA into the pin from VIN (a current source); an NMOS diode to GND inside |
 | RET | input | retention select from the domain's own logic, 0 or VOUT: high sets VOUT to 0.9 V (VREF x 1.5), low to 1.2 V. A latch on VIN with no static current in either state takes it (it switches with VOUT at 0.873 V, the retention window's low end, at ss_cold); cleared while EN is low, so EN low turns the regulator off whatever RET is, and an enable with RET high (RET rising with VOUT, as the domain drives it) starts straight to 0.9 V. In retention the VREF pin carries 0.28 uA into the shunt |
@@ -81,7 +81,7 @@ None of these is committed: `make` writes them into build/.
 
 Every row of the specification and the project's own rows, from the CI run (`.ci/run` on a fresh
 clone: `signoff run` on signoff/kanso_rail.toml, signoff/kanso_rail_core.toml and
-signoff/kanso_rail_placed.toml) at commit 2826f07, 2026-12-26. "Typical" is tt (27 C, 1.8 V unless
+signoff/kanso_rail_placed.toml) at commit e0b60a9, 2026-12-26. "Typical" is tt (27 C, 1.8 V unless
 the row sets the supply), over the row's loads, supplies and ramps; "worst" is the worst over the
 five locked corners (tt; ss_cold, ff_hot with the passives moving with the transistors; ss_hot,
 ff_cold with them crossed), the loads, supplies and mismatch samples. "Extracted" is kanso_rail_core
@@ -92,42 +92,42 @@ retention.
 | row | limit | typical | worst | where | from |
 |---|---|---|---|---|---|
 | quiescent current | at most 12 uA | 3.83 uA | 3.83 uA | tt (the specification sets tt only) | extracted |
-| quiescent current over mismatch (30 samples) | at most 12 uA |  | 3.94 uA (3.72 to 3.94) | tt, sample 23 | extracted |
+| quiescent current over mismatch (30 samples) | at most 12 uA |  | 3.96 uA (3.71 to 3.96) | tt, sample 22 | extracted |
 | ground current at 2 mA (input current less load) | at most 15 uA | 9.20 to 9.35 uA | 10.73 uA | ff_hot, 1.8 V | extracted |
 | output, DC | 1.164 to 1.236 V | 1.2000 to 1.2008 V | 1.1999 to 1.2012 V | ss_cold, 1.5 V, 2 mA; ff_hot, 1.8 V, 20 uA | extracted |
-| output, DC, mismatch (mean +- 3 sigma, 30 samples) | 1.164 to 1.236 V | 1.1853 to 1.2174 V | 1.1853 to 1.2178 V | tt, 1.5 V, 20 uA; ff_hot, 1.8 V, 20 uA | extracted |
+| output, DC, mismatch (mean +- 3 sigma, 30 samples) | 1.164 to 1.236 V | 1.1829 to 1.2180 V | 1.1828 to 1.2185 V | ss_hot, 1.5 V, 20 uA; ff_hot, 1.8 V, 20 uA | extracted |
 | dropout: output at 1.5 V, 2 mA | at least 1.164 V | 1.2000 V | 1.1999 V | ss_cold | extracted (all three configurations) |
-| phase margin (loop opened at FB) | at least 45 deg | 85.8 to 103.4 deg | 84.0 deg | ff_hot, 1.8 V, 20 uA | extracted |
-| phase margin, every unity crossing | at least 45 deg | 85.8 to 103.4 deg | 84.0 deg | ff_hot, 1.8 V, 20 uA | extracted |
-| phase margin, mismatch (30 samples) | at least 45 deg |  | 81.5 deg | ff_hot, 1.8 V, 20 uA | extracted |
-| gain margin | at least 10 dB | 17.3 to 27.6 dB | 15.9 dB | ff_cold, 1.8 V, 2 mA | extracted |
-| gain margin, mismatch (30 samples) | at least 10 dB |  | 14.5 dB | ff_cold, 1.8 V, 2 mA | extracted |
-| undershoot, 20 uA to 2 mA in 1 us | at most 300 mV | 127.6 to 129.4 mV | 164.5 mV | ss_hot, 1.5 V | extracted |
-| the same on the short wake bench | at most 180 mV | 127.6 to 129.4 mV | 164.5 mV | ss_hot, 1.5 V | extracted |
-| undershoot, mismatch (30 samples) | at most 300 mV |  | 169.0 mV | ss_hot, 1.5 V | extracted |
-| overshoot, 2 mA to 20 uA in 1 us | at most 300 mV | 206.6 to 210.5 mV | 247.3 mV | ss_hot, 1.8 V | extracted |
-| release dip after the overshoot | at most 300 mV | 59.2 to 66.1 mV | 71.1 mV | ff_hot, 1.8 V | extracted |
+| phase margin (loop opened at FB) | at least 45 deg | 85.8 to 103.3 deg | 84.0 deg | ff_hot, 1.8 V, 20 uA | extracted |
+| phase margin, every unity crossing | at least 45 deg | 85.8 to 103.3 deg | 84.0 deg | ff_hot, 1.8 V, 20 uA | extracted |
+| phase margin, mismatch (30 samples) | at least 45 deg |  | 79.5 deg | ff_hot, 1.8 V, 20 uA | extracted |
+| gain margin | at least 10 dB | 17.4 to 27.3 dB | 16.0 dB | ff_cold, 1.8 V, 2 mA | extracted |
+| gain margin, mismatch (30 samples) | at least 10 dB |  | 15.0 dB | ff_cold, 1.8 V, 2 mA | extracted |
+| undershoot, 20 uA to 2 mA in 1 us | at most 300 mV | 127.8 to 129.5 mV | 164.7 mV | ss_hot, 1.5 V | extracted |
+| the same on the short wake bench | at most 180 mV | 127.8 to 129.5 mV | 164.7 mV | ss_hot, 1.5 V | extracted |
+| undershoot, mismatch (30 samples) | at most 300 mV |  | 168.6 mV | ss_hot, 1.5 V | extracted |
+| overshoot, 2 mA to 20 uA in 1 us | at most 300 mV | 206.6 to 210.4 mV | 247.3 mV | ss_hot, 1.8 V | extracted |
+| release dip after the overshoot | at most 300 mV | 59.4 to 66.3 mV | 71.3 mV | ff_hot, 1.8 V | extracted |
 | supply rejection, DC (1 Hz) at 1 mA, nominal devices (no mismatch run in the row) | at least 40 dB | 57.6 to 59.9 dB | 57.2 dB | ss_cold, 1.5 V | extracted |
-| start-up settling from EN, within 2% | at most 20 us | 8.15 to 9.48 us | 10.60 us | ss_cold, 1.5 V, 20 uA | extracted |
+| start-up settling from EN, within 2% | at most 20 us | 8.17 to 9.49 us | 10.61 us | ss_cold, 1.5 V, 20 uA | extracted |
 | start-up peak | at most 1.32 V | 1.2000 to 1.2008 V | 1.2013 V | ff_hot, 1.8 V, 20 uA | extracted |
-| start-up, lowest output after the EN edge | at least -10 mV | -3.8 to -2.1 mV | -4.2 mV | ss_cold, 1.5 V, 20 uA | extracted |
-| VIN ramped from 0 in 10 us, 50 us, 200 us or 1 ms, EN tied to VIN: peak | at most 1.32 V | 1.2000 to 1.2886 V | 1.2886 V | tt, 1.8 V, 20 uA, 50 us | extracted |
-| the same: settling within 2% (from the start of a 10 us ramp, from VIN at its level for slower ones) | at most 20 us | 15.34 to 16.62 us (10 us ramp; 0 for the slower ones) | 18.31 us | ss_cold, 1.5 V, 20 uA, 10 us | extracted |
+| start-up, lowest output after the EN edge | at least -10 mV | -3.8 to -2.1 mV | -4.2 mV | ss_hot, 1.5 V, 20 uA | extracted |
+| VIN ramped from 0 in 10 us, 20 us, 35 us, 50 us, 200 us or 1 ms, EN tied to VIN: peak | at most 1.32 V | 1.1994 to 1.2048 V | 1.2675 V | ff_hot, 1.8 V, 20 uA, 200 us | extracted |
+| the same: settling within 2% (from the start of a 10 us ramp, from VIN at its level for slower ones) | at most 20 us | 13.99 to 17.45 us (10 us ramp); 5.77 us at most on the slower ones | 18.79 us | ss_cold, 1.5 V, 20 uA, 10 us | extracted |
 | the same: times the output rises through 0.6 V | at most 1 | 1 | 1 | every corner, supply, load and ramp | extracted |
 | IBIAS 1 or 10 us after EN: peak | at most 1.32 V | 1.2004 to 1.2008 V | 1.2013 V | ff_hot, 20 uA, 1 us late | extracted |
-| the same: settling within 2%, from the bias's arrival | at most 20 us | 7.72 to 9.53 us | 10.86 us | ss_cold, 20 uA, 1 us late | extracted |
-| function (EN toggled, steps), worst error | at most 3% | 0.039 to 0.063% | 0.096% | ff_hot, 1.8 V | extracted |
-| VREF current 35 to 40 us into power-down | at most 1 nA | 0.19 nA | 0.30 nA | ff_hot | extracted |
+| the same: settling within 2%, from the bias's arrival | at most 20 us | 7.74 to 9.52 us | 10.87 us | ss_cold, 20 uA, 1 us late | extracted |
+| function (EN toggled, steps), worst error | at most 3% | 0.039 to 0.063% | 0.095% | ff_hot, 1.8 V | extracted |
+| VREF current 35 to 40 us into power-down | at most 1 nA | 0.19 nA | 0.29 nA | ff_hot | extracted |
 | retention: output, DC | 0.873 to 0.927 V | 0.9005 to 0.9011 V | 0.8990 to 0.9025 V | ss_hot, 1.8 V, 2 mA; ss_cold, 1.5 V, 20 uA | extracted |
-| retention: output, DC, mismatch (mean +- 3 sigma, 30 samples) | 0.873 to 0.927 V | 0.8861 to 0.9172 V | 0.8861 to 0.9182 V | tt, 1.8 V, 20 uA; ss_cold, 1.8 V, 20 uA | extracted |
-| retention: phase margin, every unity crossing | at least 45 deg | 86.3 to 104.3 deg | 83.7 deg | ff_hot, 1.8 V, 20 uA | extracted |
-| retention: gain margin | at least 10 dB | 17.3 to 27.3 dB | 15.8 dB | ff_cold, 1.8 V, 2 mA | extracted |
+| retention: output, DC, mismatch (mean +- 3 sigma, 30 samples) | 0.873 to 0.927 V | 0.8841 to 0.9173 V | 0.8841 to 0.9183 V | tt, 1.8 V, 20 uA; ss_cold, 1.8 V, 20 uA | extracted |
+| retention: phase margin, every unity crossing | at least 45 deg | 85.5 to 104.4 deg | 83.6 deg | ff_hot, 1.8 V, 20 uA | extracted |
+| retention: gain margin | at least 10 dB | 17.3 to 27.3 dB | 15.9 dB | ff_cold, 1.8 V, 2 mA | extracted |
 | retention entry (RET rising): lowest output | at least 0.85 V | 0.9005 to 0.9011 V | 0.8990 V (no dip: the settled level) | ss_hot, 1.8 V, 2 mA | extracted |
 | retention entry: settling within 2% | at most 20 us | 14.58 to 16.49 us | 19.14 us | ss_cold, 1.5 V, 20 uA | extracted |
 | retention exit (RET falling): highest output | at most 1.26 V | 1.2002 to 1.2011 V | 1.2015 V (no overshoot) | ff_hot, 1.8 V, 20 uA | extracted |
 | retention exit: settling within 2% | at most 20 us | 4.40 to 6.22 us | 6.73 us | ss_cold, 1.8 V, 20 uA | extracted |
-| start-up from EN with RET high: peak | at most 0.99 V | 0.9158 to 0.9238 V | 0.9464 V | ss_cold, 1.5 V, 20 uA | extracted |
-| the same: settling within 2% | at most 20 us | 5.20 to 7.03 us | 8.92 us | ss_cold, 1.5 V, 20 uA | extracted |
+| start-up from EN with RET high: peak | at most 0.99 V | 0.9163 to 0.9242 V | 0.9470 V | ss_cold, 1.5 V, 20 uA | extracted |
+| the same: settling within 2% | at most 20 us | 5.23 to 7.08 us | 8.97 us | ss_cold, 1.5 V, 20 uA | extracted |
 | retention: quiescent current at 20 uA | at most 12 uA (aim 4 uA) | 3.58 uA | 3.58 uA | tt (the specification sets tt only) | extracted |
 | retention function (enable, 1.2 V, RET, 0.9 V, RET low, 1.2 V, 2 mA step), worst error | at most 3% | 0.146 to 0.175% | 0.430% | ss_cold, 1.5 V | extracted |
 | power-down with RET high: output 35 to 40 us in | at most 0.05 V | 0.02 to 0.03 uV | 10.0 uV | ff_hot, 1.5 V | extracted |
@@ -137,9 +137,9 @@ retention.
 | OTA sign (OUT rises with FB above REF) | 1 | 1 | 1 | every corner | schematic |
 | OTA DC gain, OUT from 0.15 V to VIN - 0.45 V | at least 60 dB | 51.7 dB | 46.4 dB | ss_hot | schematic: unmet, out of reach after three recorded attempts (docs/attempts/) |
 | soft-start time constant, from the EN edge, enable_ss's block bench (the hold let go almost at once) | at most 3.5 us | 1.55 us | 1.83 us | ss_cold | schematic |
-| model against transistors, undershoot | at most 20% | 0.4% | 3.3% | ss_cold | model |
-| model against transistors, overshoot | at most 20% | 0.3% | 4.9% | ff_hot | model |
-| model against transistors, retention level | at most 1% | 0.012% | 0.019% | ss_hot | model |
+| model against transistors, undershoot | at most 20% | 0.5% | 3.4% | ss_cold | model |
+| model against transistors, overshoot | at most 20% | 0.7% | 4.5% | ff_hot | model |
+| model against transistors, retention level | at most 1% | 0.012% | 0.018% | ss_hot | model |
 
 The soft-start row is enable_ss's block bench, where PB feeds only the replica and the hold lets go
 almost at once. In the regulator the hold first waits for PB to settle, so from the EN edge REFF
@@ -156,42 +156,44 @@ ss_cold,tt --at vdd=1.5 --at iload=1m --at ret=0 --samples 20`, extraction, comm
 specification sets the row at the worst corner and names no mismatch.
 
 Three stretch rows gate nothing, and all are met: quiescent current at most 4 uA (3.83 uA), in
-retention too (3.58 uA), and undershoot at most 180 mV (164.5 mV). The loop is opened at FB, as
+retention too (3.58 uA), and undershoot at most 180 mV (164.7 mV). The loop is opened at FB, as
 the specification's bench does; the wake detector closes a second loop from VOUT to the gate beside
 that break, so the margin there reads high. A one-off probe at the pass device's gate, which every
 loop passes, gave 54.9 deg at worst on the schematic of an earlier commit (docs/design-notes.md);
 it was not rerun on this circuit.
 
-The drawn core: 271.7 um by 179.35 um (48,733 um2, within the goal of 50,000 um2), no DRC error in
-the kit's deck, an LVS match of 204 devices and 9 ports, 3,598 fF of extracted wiring; kanso_rail,
+The drawn core: 273.12 um by 179.85 um (49,121 um2, within the goal of 50,000 um2), no DRC error in
+the kit's deck, an LVS match of 208 devices and 9 ports, 3,677 fF of extracted wiring; kanso_rail,
 the placed cell, the same outline, DRC and LVS (7 ports) clean and its LEF true of its layout
 (signoff/kanso_rail_placed.toml: SIGNOFF PASS). The project's own checks of both GDS (`make
 kit-rules`, same run): no LU.b violation (every point of N+ outside a well within 19.4 um of a
-substrate tie), no wide-line spacing violation, all 37 substrate ties on the GND port's metal.
+substrate tie), no wide-line spacing violation, all 38 substrate ties on the GND port's metal.
 
 ## Curves
 
 Each curve is from `make datasheet` (scripts/datasheet.py) on the extracted core; the commands,
-commit and figures of each are in docs/datasheet/curves.md (commit a30bf65, 2026-12-26, the circuit
+commit and figures of each are in docs/datasheet/curves.md (commit e0b60a9, 2026-12-26, the circuit
 of the CI run above).
 
-Load step at the five corners, 1.5 and 1.8 V: undershoot 106.9 to 164.5 mV (ss_hot, 1.5 V the
-deepest), overshoot 179.4 to 247.3 mV (ss_hot, 1.8 V), release dip 51.3 to 71.1 mV.
+Load step at the five corners, 1.5 and 1.8 V: undershoot 107.1 to 164.7 mV (ss_hot, 1.5 V the
+deepest), overshoot 179.4 to 247.3 mV (ss_hot, 1.8 V), release dip 51.5 to 71.3 mV.
 
 ![Load step](datasheet/step.png)
 
 Start-up from EN at tt and the two extremes. The output clamp holds VOUT at ground until the pass
-device conducts, so the dip that Cc couples onto VOUT as the gate first falls is 1.3 to 4.2 mV
+device conducts, so the dip that Cc couples onto VOUT as the gate first falls is 1.3 to 4.1 mV
 (ss_cold, 1.5 V, 20 uA, the deepest); settling takes 7.0 to 10.6 us, the start leg carrying twice
 the rest bias onto PB until the pass device conducts and while FB is far below REF.
 
 ![Start-up](datasheet/startup.png)
 
-VIN ramped from 0 to the corner's supply in 10 us, 50 us, 200 us and 1 ms with EN tied to VIN, at
-tt and the two extremes, 20 uA. The highest output is 1.2886 V (tt, 1.8 V, 50 us) and the longest
-settling 18.31 us (ss_cold, 10 us ramp, from its start), and the output rises through 0.6 V once in
-every run (the row ramp_starts holds this at all five corners, both loads and supplies and ramps of
-10 us to 1 ms). Before the hold releases, the output rises by up to about 0.3 V on the 10 us ramp
+VIN ramped from 0 to the corner's supply in 10 us, 20 us, 50 us, 200 us and 1 ms with EN tied to
+VIN, at tt and the two extremes, 20 uA. Up to 50 us the highest output is the settled level itself:
+the feed-forward lifts the gate with VIN while it still rises after the release. The highest output
+is 1.2675 V (ff_hot, 1.8 V, 200 us), where the feed-forward carries little and the output rises in
+dropout as the hold lets go near the OTA's headroom; the longest settling is 18.79 us (ss_cold,
+10 us ramp, from its start), and the output rises through 0.6 V once in every run (the row
+ramp_starts holds this at all five corners, both loads and supplies and ramps of 10 us to 1 ms). Before the hold releases, the output rises by up to about 0.3 V on the 10 us ramp
 (read from the plot) and comes back to ground, while the gate lags VIN through Cc at low VIN; no
 row judges that rise.
 
@@ -199,20 +201,21 @@ row judges that rise.
 
 Retention entry and exit at the five corners, 20 uA and 2 mA, RET driven from VOUT: on entry REFF
 moves with the ramp capacitor (4.9 us at typical) and the output follows with no dip, settled within
-2% of 0.9 V in 12.27 to 19.14 us (ss_cold, 1.5 V, 20 uA the slowest); on exit it rises to 1.2 V with
-no overshoot (1.2015 V at most) and settles in 6.73 us at most. An enable with RET high peaks at
-0.9464 V at most (ss_cold, 1.5 V, 20 uA) and settles within 8.92 us.
+2% of 0.9 V within 14.51 us (ff_hot) to 19.14 us (ss_cold, 1.5 V, 20 uA), each corner's slowest;
+on exit it rises to 1.2 V with no overshoot (1.2015 V at most) and settles in 6.73 us at most. An
+enable with RET high peaks at 0.9470 V at most (ss_cold, 1.5 V, 20 uA) and settles within
+8.97 us.
 
 ![Retention](datasheet/ret.png)
 
 Loop gain and phase at tt, 1.8 V, with the loop opened at FB (the wake detector's loop closed
-beside the break): 20 uA, unity gain at 105.5 kHz, 85.8 deg, gain margin 27.4 dB; 2 mA, 328.4 kHz,
-103.4 deg, 17.3 dB.
+beside the break): 20 uA, unity gain at 105.5 kHz, 85.8 deg, gain margin 27.1 dB; 2 mA, 328.3 kHz,
+103.3 deg, 17.4 dB.
 
 ![Loop gain](datasheet/loop.png)
 
-Supply rejection at tt, 1 mA: 57.6 to 59.9 dB at 1 Hz, 49 dB at 1 kHz, 11 dB at 100 kHz, 1.2 to
-1.3 dB at 1 MHz and 5.5 to 5.6 dB at 10 MHz; it falls to -1.5 dB at 2.8 MHz, where the output's
+Supply rejection at tt, 1 mA: 57.6 to 59.9 dB at 1 Hz, 49 dB at 1 kHz, 11 dB at 100 kHz, 1.1 to
+1.3 dB at 1 MHz and 5.5 to 5.6 dB at 10 MHz; it falls to -1.5 to -1.6 dB at 2.8 MHz, where the output's
 ripple is slightly larger than the supply's. A capless regulator with 300 pF has little to reject
 with there; a domain that needs rejection above 100 kHz needs a quieter VIN.
 
@@ -241,7 +244,7 @@ parameters are fitted at each corner from the blocks' own simulations by the mod
 (`python3 -m measure.model`, run by signoff as the bench `model`): the OTA's Gm, Go, its mirror's
 pull-up, its release boost and its pull-down read with 400 mV of input, the boost's threshold and
 its switching time, with the wiring that the extraction puts on the OTA's nets; the load boost's
-ratio (1/1836 to 1/1403 of the pass current into the tail) and its lag from pass_device and hm_ota
+ratio (1/1828 to 1/1401 of the pass current into the tail) and its lag from pass_device and hm_ota
 at rest and at 2 mA; the power-up hold's release level (1.02 to 1.30 V of VIN) from a slow VIN ramp
 of enable_ss, hm_ota and bias_mirror; the wake detector's common gate and diode sink, fitted by
 sweeping its coupled node, and its injection's lag; the start leg's part keyed on FB_LOW; the pass
@@ -249,12 +252,13 @@ device over its 20 uA to 2 mA range; Cc, Rz and the gate's wiring from the extra
 retention path from ret_level alone: the shunt, the ramp capacitor and its precharge, and RET's
 threshold. RET enters as a continuous input: a share from V(RET) through a smooth step, cleared
 while off, which scales in the shunt and the ramp capacitor's switch and holds the release boost
-off. Against the extracted core on the load step (CI run at 2826f07), its undershoot is within 0.4
-to 3.3% (worst ss_cold) and its overshoot within 0.2 to 4.9% (worst ff_hot), rows model_undershoot
-and model_overshoot; its retention level within 0.005 to 0.019% (worst ss_hot), row
+off. Against the extracted core on the load step (CI run at e0b60a9), its undershoot is within 0.5
+to 3.4% (worst ss_cold) and its overshoot within 0.1 to 4.5% (worst ff_hot), rows model_undershoot
+and model_overshoot; its retention level within 0.005 to 0.018% (worst ss_hot), row
 ret_model_level. The supply-ramp feed-forward is in the model as Cff dVIN/dt of pull-up while VIN
-rises (Cff fitted from hm_ota with VIN ramped to 1.8 V), without its diode's turn-on early in a
-ramp or its slow discharge after one. The model has no tracking Rz (its Rz is the rppd alone), no join timer (its ramp
+rises (Cff fitted from hm_ota with VIN ramped to 1.8 V: 30.2 to 37.2 pF), without its diode's
+turn-on early in a ramp or its slow discharge after one; no row judges the model on a VIN ramp.
+The model has no tracking Rz (its Rz is the rppd alone), no join timer (its ramp
 capacitor joins whenever RET is high, so its start with RET high moves more slowly than the
 circuit's), and its release dip is smaller than the transistors'; no row judges these.
 `make model-sweeps` runs the model over load steps of 0.2 to 2 mA and edge times of 100 ns to 10 us
@@ -269,7 +273,7 @@ faster than the specification's 1 us deepened the undershoot of that circuit: wi
 
 VIN under 1.5 V is outside the operating conditions, and no row judges a dip. One-off runs on the
 extracted core, EN tied to VIN, 20 uA and 2 mA, VIN from its level (1.8 V, and 1.5 V at ss_cold as
-well) down to the dip in 1 us, held 30 us (300 us in three runs at 0.5 V) and back in 1 us, at tt,
+well) down to the dip in 1 us, held 30 us (and 300 us at three corners at 0.5 V) and back in 1 us, at tt,
 ff_hot, ff_cold and ss_cold (docs/design-notes.md, Brown-out):
 
 | dip to | the hold | highest output after the return |

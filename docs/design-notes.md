@@ -1063,8 +1063,9 @@ plate on VIN over the device's second VIN column, its FFN plate dropping on Meta
 its own beside VIN; the diode and copies end hm_ota's sense row. The core grew to 273.1 by 179.8 um
 (49,121 um2, 208 devices). With it (`signoff sim signoff/kanso_rail.toml ramp --corner
 tt,ss_cold,ff_hot,ss_hot,ff_cold --samples 0 -j 8`, extraction, 2793fff): ramp_peak 1.2675 V,
-ramp_settle 18.79 us (ss_cold, 1.5 V, 20 uA, 10 us; 18.31 us without it, the feed-forward opposing
-the start while the 10 us ramp still rises), ramp_starts 1 at all 120 points. Faster ramps than the
+ramp_settle 18.79 us (ss_cold, 1.5 V, 20 uA, 10 us; 18.31 us in the CI run at 2826f07, without
+the feed-forward; which part of the 0.48 us is the feed-forward's and which the redrawn core's was
+not run apart), ramp_starts 1 at all 120 points. Faster ramps than the
 rows run, 1, 3 and 5 us at tt, ss_cold and ff_hot, 1.8 V, 20 uA and 2 mA (same command with
 `--at tramp=1u,3u,5u`), each peaked at its settled level (1.2003 V at most). ota_gain is unchanged
 (46.38 dB at ss_hot, ota bench), since the copies sit on NUP, not on OUT.
