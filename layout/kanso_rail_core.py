@@ -1230,17 +1230,16 @@ def draw_ramp(top, x0, y0, tracks, columns):
 FF = 30.0
 
 
-def draw_ff(top, px0, py0, y_up, tracks, columns):
-    """The feed-forward capacitor over the pass device, its MIM's lower left 1 um right of the
-    pass device's second VIN column and 1.6 um over the device's lower edge. Its Metal5 plate (VIN)
+def draw_ff(top, px0, y_up, tracks, columns):
+    """The feed-forward capacitor over the pass device, its Metal5 plate 1 um right of the pass
+    device's first VIN column and its MIM 1.6 um over the device's lower edge. Its Metal5 plate (VIN)
     reaches over that column on a tab with a Via4 array; the top plate (FFN) leaves downwards on
     TopMetal1 to a Metal5 island 0.6 um under the plate, and drops from there on Metal4 to its track,
     at the first place along the plate where that column meets no column drawn so far. Returns the
     capacitor's Metal5 boxes."""
     ly = top.layout()
     row_w = PASS["row_w"]
-    vin = [px0 + frac * row_w for frac, net in PASS_COLUMNS if net == "VIN"]
-    xv = vin[0]
+    xv = next(px0 + frac * row_w for frac, net in PASS_COLUMNS if net == "VIN")
     mx, my = g(xv + PASS_COLUMN_W / 2 + 1.6), g(y_up + 1.6)
     place(top, pcell(ly, "cmim", w="%gu" % FF, l="%gu" % FF), mx, my)
     # the VIN tab: the plate's left edge out over the column, vias on the column alone
@@ -1477,7 +1476,7 @@ def draw_core(ly):
 
     # hm_ota's feed-forward capacitor over the pass device, where nothing else uses Metal5
     others = shapes_of(top, "Metal5")
-    ff = draw_ff(top, px0, py0, y_up, tracks, columns)
+    ff = draw_ff(top, px0, y_up, tracks, columns)
     for r in ff:
         if any(b.overlaps(r.enlarged(1.0, 1.0)) for b in others):
             raise RuntimeError("feed-forward capacitor: its Metal5 within 1 um of another part's")

@@ -250,6 +250,13 @@ def read_vectors(path, vectors):
     return scale, [table[:, 2 * k + 1] for k in range(vectors)]
 
 
+def distinct_times(t, vectors):
+    """A transient's time points and vectors with the repeats dropped: the simulator's own time points
+    may repeat at the breakpoints. Returns (t, [vector, ...])."""
+    keep = np.concatenate(([True], np.diff(t) > 0))
+    return t[keep], [vector[keep] for vector in vectors]
+
+
 def read_complex(path, vectors):
     """An ngspice wrdata file of `vectors` complex vectors: (frequency, [vector, ...])."""
     table = read_rows(path, 3 * vectors)
@@ -1243,10 +1250,8 @@ wrdata ota_boost.txt v(fb) {switch}
 .endc
 """
         where = self.run("ota_boost", body)
-        t, (fb, boost) = read_vectors(os.path.join(where, "ota_boost.txt"), 2)
-        # the simulator's own time points may repeat at the breakpoints
-        keep = np.concatenate(([True], np.diff(t) > 0))
-        return fit_boost_time(t[keep], fb[keep] - VREF - voff, boost[keep], iboost, vboost, wboost, tota)
+        t, (fb, boost) = distinct_times(*read_vectors(os.path.join(where, "ota_boost.txt"), 2))
+        return fit_boost_time(t, fb - VREF - voff, boost, iboost, vboost, wboost, tota)
 
     def ota_feed_forward(self, vsgq):
         """hm_ota and bias_mirror, FB at REF and OUT held vsgq under VIN (at GND while VIN is lower), VIN
@@ -1269,7 +1274,7 @@ wrdata ota_ff.txt v(vin) i(vout)
 .endc
 """
         where = self.run("ota_ff", body)
-        t, (vin, current) = read_vectors(os.path.join(where, "ota_ff.txt"), 2)
+        t, (vin, current) = distinct_times(*read_vectors(os.path.join(where, "ota_ff.txt"), 2))
         body = self.ota_fixture() + held + f""".control
 save i(vout)
 dc vsupply {low - 0.01:.6f} {FF_TOP + 0.01:.6f} {FF_DC_STEP:g}
@@ -1278,9 +1283,7 @@ wrdata ota_ff_dc.txt i(vout)
 """
         where = self.run("ota_ff_dc", body)
         vin_dc, (current_dc,) = read_vectors(os.path.join(where, "ota_ff_dc.txt"), 1)
-        # the simulator's own time points may repeat at the breakpoints
-        keep = np.concatenate(([True], np.diff(t) > 0))
-        return fit_feed_forward(t[keep], vin[keep], current[keep], vin_dc, current_dc, start, end)
+        return fit_feed_forward(t, vin, current, vin_dc, current_dc, start, end)
 
     def ota_supply(self, vsgq):
         """Supply current of one hm_ota, its wake detector and the bias mirror at rest (FB at REF, OUT held
@@ -1347,9 +1350,9 @@ wrdata sense_lag.txt i(vd) {' '.join(tail)}
 .endc
 """
         where = self.run("sense_lag", body)
-        t, (ipass, *tails) = read_vectors(os.path.join(where, "sense_lag.txt"), 1 + len(TAIL_DEVICES))
-        keep = np.concatenate(([True], np.diff(t) > 0))
-        return t[keep], ipass[keep], np.sum(tails, axis=0)[keep]
+        t, (ipass, *tails) = distinct_times(*read_vectors(os.path.join(where, "sense_lag.txt"),
+                                                          1 + len(TAIL_DEVICES)))
+        return t, ipass, np.sum(tails, axis=0)
 
     def wake(self, vsgq):
         """hm_ota, its wake detector and bias mirror at rest (FB at REF, OUT held at VIN - vsgq), the
@@ -1453,9 +1456,9 @@ wrdata start_lag.txt v(fb) {tail}
 .endc
 """
         where = self.run("start_lag", body)
-        t, (fb, *tails) = read_vectors(os.path.join(where, "start_lag.txt"), 1 + len(TAIL_DEVICES))
-        keep = np.concatenate(([True], np.diff(t) > 0))
-        return t[keep], fb[keep], np.sum(tails, axis=0)[keep]
+        t, (fb, *tails) = distinct_times(*read_vectors(os.path.join(where, "start_lag.txt"),
+                                                       1 + len(TAIL_DEVICES)))
+        return t, fb, np.sum(tails, axis=0)
 
     def release(self, netlist_text):
         """enable_ss, hm_ota, wake_detector and bias_mirror joined as in the core (the start leg on DONE_N

@@ -1059,7 +1059,7 @@ a threshold, 0.6 to 0.9 V of VIN into a ramp, where the regulator is still held 
 FFN discharges through the diode slowly, so 48 us after the ramp's end the output still sits 1.5 mV
 under its DC level (1.1996 V on the ramp bench against 1.2011 V on the dc bench, ff_hot, 1.8 V,
 20 uA). The capacitor is drawn over the pass device, where nothing else uses Metal5, its Metal5
-plate on VIN over the device's second VIN column, its FFN plate dropping on Metal4 to a track of
+plate on VIN over the device's first VIN column, its FFN plate dropping on Metal4 to a track of
 its own beside VIN; the diode and copies end hm_ota's sense row. The core grew to 273.1 by 179.8 um
 (49,121 um2, 208 devices). With it (`signoff sim signoff/kanso_rail.toml ramp --corner
 tt,ss_cold,ff_hot,ss_hot,ff_cold --samples 0 -j 8`, extraction, 2793fff): ramp_peak 1.2675 V,
