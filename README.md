@@ -166,7 +166,9 @@ in 39 min 20 s on 8 cores, over the 30 min aim (28 min 50 s at 2826f07). The 40 
 and 35 us ramp points add about 1,500 s of CPU time (about 3 min on 8 cores); the step, func,
 ret_func, ret, startup, latebias, dc, loop, iq, model and ramp benches, timed at one or two corners
 on both commits side by side on this machine, took the same time, and the rest of the difference was
-not found. The regulator's benches simulate kanso_rail_core as drawn (layout/kanso_rail_core.py) and
+not found. The run at 495014b, in a clone beside the locked limits (`CI=true`, signoff's lock check
+passed), gave every figure the same in 48 min 57 s, with other runs on the same cores for part of
+it. The regulator's benches simulate kanso_rail_core as drawn (layout/kanso_rail_core.py) and
 extracted by Magic (capacitance only): "extracted" below. The block benches (ota, softstart,
 ret_shift) simulate their leaf netlists: "schematic". Each figure is the worst over the five locked
 corners (tt; ss_cold, ff_hot with passives moving with the transistors; ss_hot, ff_cold with them
